@@ -1,0 +1,28 @@
+"""One error type for every bad input shtick meets.
+
+A library designer must be able to find the problem from the message alone, so every
+error names the file, the line, the cell and the problem (or the rule that cannot be met).
+"""
+
+
+class ShtickError(Exception):
+    def __init__(self, problem, cell=None, line=None, path=None, rule=None):
+        self.problem = problem
+        self.cell = cell
+        self.line = line
+        self.path = path
+        self.rule = rule
+        super().__init__(self.__str__())
+
+    def __str__(self):
+        where = []
+        if self.path:
+            where.append(str(self.path) + (f":{self.line}" if self.line else ""))
+        elif self.line:
+            where.append(f"line {self.line}")
+        if self.cell:
+            where.append(f"cell {self.cell}")
+        if self.rule:
+            where.append(f"rule {self.rule}")
+        prefix = ": ".join(where)
+        return f"{prefix}: {self.problem}" if prefix else self.problem

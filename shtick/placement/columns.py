@@ -1,0 +1,89 @@
+"""Column order: line the PMOS and NMOS trails up so that shared gates share a poly column.
+
+A row sequence is its trails in some order and orientation, with a break between trails
+that do not meet on a common net. The two sequences are aligned (longest common run of gate
+nets, by dynamic programming) so that a P and an N finger on the same gate net sit in one
+column and share one straight poly rectangle. Candidates are ranked by column count and
+breaks; the plan stage's CP-SAT router takes the first it can route.
+"""
+import itertools
+from dataclasses import dataclass
+
+from shtick.topology.euler import candidate_rows
+
+BREAK = None
+
+
+@dataclass
+class Column:
+    p: object = None   # Placed or None
+    n: object = None
+
+
+def row_sequences(chains, limit=24):
+    """Orders of the trails (each already oriented); a break between non-meeting trails."""
+    out = []
+    orders = itertools.islice(itertools.permutations(range(len(chains))), limit)
+    for order in orders:
+        seq = []
+        for i in order:
+            c = chains[i]
+            if seq and seq[-1] is not BREAK and seq[-1].right == c[0].left:
+                seq.extend(c)
+            else:
+                if seq:
+                    seq.append(BREAK)
+                seq.extend(c)
+        out.append(seq)
+    return out
+
+
+def align(pseq, nseq):
+    """Columns for two sequences; matching gates share a column. Breaks stay in place."""
+    pf = [x for x in pseq if x is not BREAK]
+    nf = [x for x in nseq if x is not BREAK]
+    P, N = len(pf), len(nf)
+    best = [[0] * (N + 1) for _ in range(P + 1)]
+    for i in range(P - 1, -1, -1):
+        for j in range(N - 1, -1, -1):
+            m = best[i + 1][j + 1] + 1 if pf[i].finger.gate == nf[j].finger.gate else -1
+            best[i][j] = max(m, best[i + 1][j], best[i][j + 1])
+    cols, i, j = [], 0, 0
+    while i < P or j < N:
+        if i < P and j < N and pf[i].finger.gate == nf[j].finger.gate \
+                and best[i][j] == best[i + 1][j + 1] + 1:
+            cols.append(Column(pf[i], nf[j])); i += 1; j += 1
+        elif j >= N or (i < P and best[i + 1][j] >= best[i][j + 1]):
+            cols.append(Column(pf[i], None)); i += 1
+        else:
+            cols.append(Column(None, nf[j])); j += 1
+    return cols
+
+
+def breaks_after(seq):
+    """Set of fingers (by identity) that are followed by a break in their row."""
+    out = set()
+    for a, b in zip(seq, seq[1:]):
+        if a is not BREAK and b is BREAK:
+            out.add(id(a))
+    return out
+
+
+def candidates(p_fingers, n_fingers, limit=40):
+    """Ranked (columns, p_breaks, n_breaks) candidates, fewest columns first."""
+    found = []
+    seen = set()
+    for pch in candidate_rows(p_fingers):
+        for pseq in row_sequences(pch):
+            for nch in candidate_rows(n_fingers):
+                for nseq in row_sequences(nch):
+                    cols = align(pseq, nseq)
+                    key = tuple((c.p and (c.p.finger, c.p.left), c.n and (c.n.finger, c.n.left))
+                                for c in cols)
+                    if key in seen:
+                        continue
+                    seen.add(key)
+                    pb, nb = breaks_after(pseq), breaks_after(nseq)
+                    found.append((len(cols) * 4 + len(pb) + len(nb), len(found), cols, pb, nb))
+    found.sort(key=lambda t: (t[0], t[1]))
+    return [(c, pb, nb) for _, _, c, pb, nb in found[:limit]]

@@ -1,0 +1,252 @@
+"""Column x positions and the fixed shapes of the devices (Activ, gates, diffusion contacts).
+
+Input: the placement's columns. Output: a Layout holding per-layer rectangles (nm) owned by
+a net, and the terminals the router must join. Every distance comes from the frame's rules.
+"""
+from dataclasses import dataclass, field
+
+from shtick.errors import ShtickError
+from shtick.placement.columns import BREAK
+
+RAILS = ("VDD", "VSS")
+
+
+@dataclass
+class Shape:
+    layer: str
+    box: tuple      # (x1, y1, x2, y2) nm
+    net: str = None
+
+
+@dataclass
+class Terminal:
+    net: str
+    kind: str       # 'diff' or 'gate'
+    row: str        # 'p' or 'n'
+    x: int
+    y: int          # diff: channel-side end of the contact strip; gate: channel-side poly end
+    column: int = -1
+
+
+@dataclass
+class Layout:
+    width: int = 0
+    shapes: list = field(default_factory=list)
+    terminals: list = field(default_factory=list)
+    gate_x: list = field(default_factory=list)      # left edge of each poly column
+    gate_nets: list = field(default_factory=list)   # (p gate net, n gate net) per column
+
+
+def rail_of(frame, net, cell):
+    dirs = cell.directions
+    if dirs.get(net) == "P" or net.upper() == "VDD":
+        return "VDD"
+    if dirs.get(net) == "G" or net.upper() == "VSS":
+        return "VSS"
+    return None
+
+
+def row_states(cols, row, breaks):
+    """Per slot s (left of column s; slot K at the right end) the diffusion state of a row:
+    ('contact'|'plain'|'break'|'end'|'start'|None, net, span_columns)."""
+    K = len(cols)
+    states = [[] for _ in range(K + 1)]
+    items = [(i, getattr(c, row)) for i, c in enumerate(cols) if getattr(c, row) is not None]
+    through = {}   # columns crossed by diffusion without a gate -> net
+    for k, (i, a) in enumerate(items):
+        if k == 0:
+            states[i].append(("start", a.left))
+        if k + 1 < len(items):
+            j, b = items[k + 1]
+            if id(a) not in breaks and a.right == b.left:
+                for s in range(i + 1, j + 1):
+                    states[s].append(("diff", a.right))
+                for c in range(i + 1, j):
+                    through[c] = a.right
+            elif j == i + 1:
+                states[j].append(("break", (a.right, b.left)))
+            else:
+                states[i + 1].append(("end", a.right))
+                states[j].append(("start", b.left))
+        else:
+            states[i + 1].append(("end", a.right))
+    return states, through
+
+
+def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
+    r, L = frame.r, frame.l
+    e_end = r["Cnt_f"] + r["Cnt_a"] + r["Cnt_c"]            # gate edge to Activ end
+    w_contact = 2 * r["Cnt_f"] + r["Cnt_a"]
+    need = {"diff": w_contact, "end": e_end + (r["Act_b"] + 1) // 2,
+            "start": e_end + (r["Act_b"] + 1) // 2, "break": 2 * e_end + r["Act_b"]}
+    pst, pthrough = row_states(cols, "p", pbreaks)
+    nst, nthrough = row_states(cols, "n", nbreaks)
+    K = len(cols)
+    slot_w = []
+    for s in range(K + 1):
+        w = r["Gat_b"]
+        for kind, _ in pst[s] + nst[s]:
+            w = max(w, need[kind])
+        slot_w.append(frame.snap_up(w))
+    # end slots: from the cell edge
+    left = frame.edge + max([e_end] + [0]) + offset
+    gx = []
+    x = left - slot_w[0] + (slot_w[0] - 0)   # first gate's left edge sits e_end past the edge clearance
+    x = frame.snap_up(frame.edge + e_end) + offset
+    for s in range(K):
+        if s:
+            x += L + slot_w[s]
+        gx.append(x)
+    right = gx[-1] + L + e_end + frame.edge if K else frame.edge * 2
+    width = -(-right // frame.site) * frame.site + extra * frame.site
+    lay = Layout(width=width, gate_x=gx)
+    nets_used = _net_uses(cols)
+
+    def slot_x(s):
+        if s == 0:
+            return gx[0] - r["Cnt_f"] - r["Cnt_a"] // 2
+        if s == K:
+            return gx[-1] + L + r["Cnt_f"] + r["Cnt_a"] // 2
+        return (gx[s - 1] + L + gx[s]) // 2
+
+    for row, states, through, breaks in (("p", pst, pthrough, pbreaks), ("n", nst, nthrough, nbreaks)):
+        edge_y = frame.p_bot if row == "p" else frame.n_top
+        sign = 1 if row == "p" else -1
+
+        def yr(w):  # Activ y-range for a width
+            return (edge_y, edge_y + w) if row == "p" else (edge_y - w, edge_y)
+
+        widths = {}
+        for i, c in enumerate(cols):
+            pl = getattr(c, row)
+            if pl is not None:
+                widths[i] = pl.finger.w
+        for i, c in enumerate(cols):
+            pl = getattr(c, row)
+            if pl is None:
+                continue
+            # Activ of the finger: from its left slot to its right slot
+            lk = [k for k, _ in states[i]]
+            rk = [k for k, _ in states[i + 1]]
+            x1 = gx[i] - e_end if ("start" in lk or "break" in lk) else slot_x(i)
+            x2 = gx[i] + L + e_end if ("end" in rk or "break" in rk) else slot_x(i + 1)
+            lay.shapes.append(Shape("Activ", (x1, *yr(pl.finger.w)[:1], x2, yr(pl.finger.w)[1])))
+        for c, net in through.items():
+            lo = max(k for k in widths if k < c)
+            hi = min(k for k in widths if k > c)
+            w = min(widths[lo], widths[hi])
+            y1, y2 = yr(w)
+            lay.shapes.append(Shape("Activ", (slot_x(c), y1, slot_x(c + 1), y2)))
+        # diffusion contacts
+        done = set()
+        for s in range(K + 1):
+            for kind, net in states[s]:
+                spots = []
+                if kind == "break":
+                    spots = [(net[0], gx[s - 1] + L + r["Cnt_f"] + r["Cnt_a"] // 2, widths[s - 1]),
+                             (net[1], gx[s] - r["Cnt_f"] - r["Cnt_a"] // 2, widths[s])]
+                elif kind == "end":
+                    spots = [(net, gx[s - 1] + L + r["Cnt_f"] + r["Cnt_a"] // 2, widths[s - 1])]
+                elif kind == "start":
+                    spots = [(net, gx[s] - r["Cnt_f"] - r["Cnt_a"] // 2, widths[s])]
+                elif kind == "diff":
+                    if (net, id(states), _run_start(states, s, net)) in done:
+                        continue
+                    if not _needs_contact(net, nets_used, cell, row):
+                        continue
+                    done.add((net, id(states), _run_start(states, s, net)))
+                    w = min(widths.get(s - 1, 10 ** 9), widths.get(s, 10 ** 9))
+                    if s - 1 not in widths or s not in widths:
+                        lo = max(k for k in widths if k < s)
+                        hi = min(k for k in widths if k >= s)
+                        w = min(widths[lo], widths[hi])
+                    spots = [(net, slot_x(s), w)]
+                for net_, x, w in spots:
+                    _contact_strip(frame, lay, row, net_, x, w, edge_y, sign, cell)
+    # gates
+    for i, c in enumerate(cols):
+        pn = c.p.finger.gate if c.p else None
+        nn = c.n.finger.gate if c.n else None
+        lay.gate_nets.append((pn, nn))
+        for net in {pn, nn} - {None}:
+            if rail_of(frame, net, cell):
+                raise ShtickError(f"gate of a device is tied to the rail {net}: use a tie cell",
+                                  cell=cell.name, line=cell.line, path=cell.path, rule="gate on rail")
+        x1, x2 = gx[i], gx[i] + L
+        if c.p:
+            top = frame.p_bot + c.p.finger.w + r["Gat_c"]
+            bot = frame.p_bot - r["Gat_c"]
+        if c.n:
+            bot_n = frame.n_top - c.n.finger.w - r["Gat_c"]
+            top_n = frame.n_top + r["Gat_c"]
+        if c.p and c.n and pn == nn:
+            lay.shapes.append(Shape("GatPoly", (x1, bot_n, x2, top), pn))
+            lay.terminals.append(Terminal(pn, "gate", "pn", (x1 + x2) // 2, 0, i))
+        else:
+            if c.p:
+                lay.shapes.append(Shape("GatPoly", (x1, bot, x2, top), pn))
+                lay.terminals.append(Terminal(pn, "gate", "p", (x1 + x2) // 2, bot, i))
+            if c.n:
+                lay.shapes.append(Shape("GatPoly", (x1, bot_n, x2, top_n), nn))
+                lay.terminals.append(Terminal(nn, "gate", "n", (x1 + x2) // 2, top_n, i))
+    for sh in lay.shapes:
+        if sh.box[2] > width - frame.edge + (0 if sh.layer == "Activ" else frame.edge):
+            raise ShtickError("internal: shape beyond the cell edge", cell=cell.name)
+    return lay
+
+
+def _run_start(states, s, net):
+    while s > 0 and ("diff", net) in states[s - 1]:
+        s -= 1
+    return s
+
+
+def _net_uses(cols):
+    uses = {}
+    for c in cols:
+        for pl in (c.p, c.n):
+            if pl is None:
+                continue
+            f = pl.finger
+            uses.setdefault(f.gate, set()).add("gate")
+            for n in (f.a, f.b):
+                uses.setdefault(n, set()).add(("diff", f.kind))
+    return uses
+
+
+def _needs_contact(net, uses, cell, row):
+    """A shared diffusion needs a contact unless it is a pure series node of this row."""
+    if net in cell.pins:
+        return True
+    u = uses.get(net, set())
+    return "gate" in u or len(u) > 1
+
+
+def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell):
+    r = frame.r
+    h = w - 2 * r["Cnt_c"]
+    if h < r["Cnt_a"]:
+        raise ShtickError(f"finger width {w / 1000}u leaves no room for a contact on net {net}",
+                          cell=cell.name, line=cell.line, path=cell.path, rule="Cnt.c")
+    n = max(1, (h + r["Cnt_b"]) // (r["Cnt_a"] + r["Cnt_b"]))
+    used = n * r["Cnt_a"] + (n - 1) * r["Cnt_b"]
+    # contacts packed against the channel side, so the strip meets its channel stub
+    far = edge_y + sign * (r["Cnt_c"] + (h - used) // 2 // frame.grid * frame.grid)
+    ys = []
+    for k in range(n):
+        a = far + sign * k * (r["Cnt_a"] + r["Cnt_b"])
+        ys.append((a, a + sign * r["Cnt_a"]))
+    half = r["Cnt_a"] // 2
+    for a, b in ys:
+        lay.shapes.append(Shape("Cont", (x - half, min(a, b), x + half, max(a, b)), net))
+    lo = min(min(a, b) for a, b in ys) - r["M1_c1"]
+    hi = max(max(a, b) for a, b in ys) + r["M1_c1"]
+    sw = frame.stub_w // 2
+    rail = rail_of(frame, net, cell)
+    if rail == "VDD":
+        hi = frame.height
+    elif rail == "VSS":
+        lo = 0
+    lay.shapes.append(Shape("Metal1", (x - sw, lo, x + sw, hi), net))
+    if not rail:
+        lay.terminals.append(Terminal(net, "diff", row, x, hi if row == "n" else lo))

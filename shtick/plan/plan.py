@@ -1,0 +1,130 @@
+"""The channel plan of one cell: placement + routes + the row frame, as JSON-ready data.
+
+The plan is what the draw stage (a KLayout Ruby macro) turns into GDS; it is written beside
+the GDS as CELL.plan.json so a designer can see which track and window each net took.
+"""
+import re
+
+from shtick.errors import ShtickError
+from shtick.placement.columns import candidates
+from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout
+from shtick.plan.route import route
+from shtick.topology.euler import fingers
+
+_ROLE = re.compile(r"^\*\.ROLE\s+(\w+)", re.M | re.I)
+_SITES = re.compile(r"^\*\.SITES\s+(\d+)", re.M | re.I)
+
+
+def role_of(cell):
+    m = _ROLE.search(cell.text or "")
+    return m.group(1).lower() if m else ("fill" if not cell.devices else "logic")
+
+
+def frame_shapes(frame, width, role="logic"):
+    """Rails, wells, implant, thick oxide and boundaries common to every cell of the row."""
+    H, rh = frame.height, frame.rail_half
+    out = [Shape("Metal1", (0, -rh, width, rh), "VSS"),
+           Shape("Metal1", (0, H - rh, width, H + rh), "VDD"),
+           Shape("NWell", (0, frame.nwell_y, width, H)),
+           Shape("pSD", (0, frame.psd_y, width, H)) if role != "tap" else None,
+           Shape("ThickGateOx", (0, 0, width, H)),
+           Shape("prBoundary", (0, 0, width, H))]
+    if frame.template["row"]["digibnd"]:
+        out.append(Shape("DigiBnd", (0, 0, width, H)))
+    return [s for s in out if s]
+
+
+def tap_shapes(frame, width, cell):
+    """Substrate tie (P+ in pSD) under VSS and NWell tie (N+) under VDD."""
+    r, H = frame.r, frame.height
+    x1, x2 = frame.edge, width - frame.edge
+    # a tie is one contact high, taller where Activ would fall below its minimum area
+    tie_h = frame.snap_up(max(r["Cnt_a"] + 2 * r["Cnt_c"], -(-r["Act_d"] * 1000 // max(1, x2 - x1))))
+    out = []
+    ys = {"VSS": max(r["TGO_a"], r["pSD_c"], r["Act_b"] // 2),
+          "VDD": H - max(r["TGO_a"], r["NW_e1_dig"] if frame.template["row"]["digibnd"]
+                         else r["NW_e1"]) - tie_h}
+    if x2 - x1 < r["Cnt_a"] + 2 * r["Cnt_c"]:
+        raise ShtickError("tap cell too narrow for a tie", cell=cell.name, rule="Cnt.c")
+    for net, y in ys.items():
+        y = frame.snap_up(y) if net == "VSS" else frame.snap_down(y)
+        out.append(Shape("Activ", (x1, y, x2, y + tie_h), net))
+        n = max(1, (x2 - x1 - 2 * r["Cnt_c"] + r["Cnt_b"]) // (r["Cnt_a"] + r["Cnt_b"]))
+        used = n * r["Cnt_a"] + (n - 1) * r["Cnt_b"]
+        cx = frame.snap_down(x1 + (x2 - x1 - used) // 2)
+        for k in range(n):
+            a = cx + k * (r["Cnt_a"] + r["Cnt_b"])
+            out.append(Shape("Cont", (a, y + r["Cnt_c"], a + r["Cnt_a"], y + r["Cnt_c"] + r["Cnt_a"]), net))
+        lo, hi = y + r["Cnt_c"] - r["M1_c1"], y + r["Cnt_c"] + r["Cnt_a"] + r["M1_c1"]
+        if net == "VSS":
+            out.append(Shape("Metal1", (cx - r["M1_c"], 0, cx + used + r["M1_c"], hi), net))
+            out.append(Shape("pSD", (0, 0, width, frame.snap_up(y + tie_h + r["pSD_c"])), net))
+        else:
+            out.append(Shape("Metal1", (cx - r["M1_c"], lo, cx + used + r["M1_c"], H), net))
+    return out
+
+
+def plan_cell(cell, frame):
+    role = role_of(cell)
+    k = frame.template["pins"]["min_m2_access"]
+    if role in ("fill", "tap"):
+        m = _SITES.search(cell.text or "")
+        sites = int(m.group(1)) if m else (2 if role == "tap" else 1)
+        width = sites * frame.site
+        shapes = frame_shapes(frame, width, role)
+        if role == "tap":
+            shapes += tap_shapes(frame, width, cell)
+        return _plan_dict(cell, frame, width, shapes, {}, role)
+    fs = fingers(cell, frame)
+    pf = [f for f in fs if f.kind == "p"]
+    nf = [f for f in fs if f.kind == "n"]
+    tried = 0
+    for extra in range(3):
+        for cols, pb, nb in candidates(pf, nf):
+            slack_done = False
+            for offset in range(0, frame.site, 4 * frame.grid):
+                lay = layout_columns(frame, cols, pb, nb, cell, offset=offset, extra=extra)
+                base = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra)
+                if lay.width != base.width:
+                    break
+                tried += 1
+                routes = route(frame, lay, cell, k)
+                if routes is not None:
+                    shapes = frame_shapes(frame, lay.width) + lay.shapes
+                    for o in routes.values():
+                        shapes += o["shapes"]
+                    return _plan_dict(cell, frame, lay.width, shapes, routes, role, cols)
+    raise ShtickError(f"no column order and track assignment routes this cell in channel tracks "
+                      f"{frame.tracks} with {k} Metal2 access points per pin ({tried} tried)",
+                      cell=cell.name, line=cell.line, path=cell.path, rule="channel capacity")
+
+
+def _plan_dict(cell, frame, width, shapes, routes, role, cols=None):
+    labels = []
+    pins = []
+    for net, o in sorted(routes.items()):
+        if o["window"] is None:
+            continue
+        line = o["shapes"][-1]
+        x = (o["window"][0] + o["window"][1]) // 2
+        labels.append({"layer": "Metal1.text", "text": net, "x": x, "y": frame.track_y[o["track"]]})
+        pins.append({"net": net, "layer": "Metal1.pin", "box": list(line.box), "track": o["track"],
+                     "window": list(o["window"])})
+    for net, y in (("VSS", 0), ("VDD", frame.height)):
+        if net in cell.pins or role in ("fill", "tap") or True:
+            name = next((p for p in cell.pins if rail_of(frame, p, cell) == net), net)
+            labels.append({"layer": "Metal1.text", "text": name, "x": width // 2, "y": y})
+            rh = frame.rail_half
+            pins.append({"net": name, "layer": "Metal1.pin", "box": [0, y - rh, width, y + rh],
+                         "use": "POWER" if net == "VDD" else "GROUND"})
+    shapes_out = sorted(([s.layer, *s.box, s.net or ""] for s in shapes),
+                        key=lambda s: (s[0], s[1:5], s[5]))
+    return {
+        "cell": cell.name, "role": role, "width_nm": width, "height_nm": frame.height,
+        "site_nm": frame.site, "tracks": frame.tracks, "dynamic": list(cell.dynamic),
+        "columns": [{"p": c.p and [c.p.finger.device, c.p.finger.gate, c.p.left, c.p.right],
+                     "n": c.n and [c.n.finger.device, c.n.finger.gate, c.n.left, c.n.right]}
+                    for c in (cols or [])],
+        "routes": {n: {"track": o["track"], "window": o["window"]} for n, o in sorted(routes.items())},
+        "pins": pins, "labels": labels, "shapes": shapes_out,
+    }

@@ -1,0 +1,170 @@
+"""Channel routing by CP-SAT: one Metal1 track per net, one pin window per signal pin.
+
+Each net gets candidate routes: a channel track, a line on it joining the net's terminals
+(vertical Metal1 stubs from diffusion contacts, poly extensions and contacts for gates,
+optionally a poly bar joining adjacent gate columns of the net), and for a signal pin a
+window covering the template's number of Metal2 tracks. CP-SAT picks one route per net such
+that no two nets' shapes come closer than the kit's Metal1 and GatPoly spacings.
+"""
+import itertools
+import math
+
+from ortools.sat.python import cp_model
+
+from shtick.plan.geometry import Shape, rail_of
+
+SPACING = {"Metal1": "M1_b", "GatPoly": "Gat_b", "Cont": "Cnt_b"}
+
+
+def gap(a, b):
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    if dx and dy:
+        return math.hypot(dx, dy)
+    return max(dx, dy)
+
+
+def clash(shapes_a, shapes_b, r):
+    for sa in shapes_a:
+        for sb in shapes_b:
+            if sa.layer == sb.layer and sa.layer in SPACING:
+                if _overlap(sa.box, sb.box) or gap(sa.box, sb.box) < r[SPACING[sa.layer]]:
+                    return True
+    return False
+
+
+def _overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def _runs(cols):
+    """Maximal runs of adjacent columns per gate net."""
+    runs = {}
+    for net in sorted({t.net for t in cols}):
+        cs = sorted(t.column for t in cols if t.net == net)
+        run = [cs[0]]
+        for c in cs[1:]:
+            if c == run[-1] + 1:
+                run.append(c)
+            else:
+                runs.setdefault(net, []).append(run)
+                run = [c]
+        runs.setdefault(net, []).append(run)
+    return runs
+
+
+def route_options(frame, lay, cell, net, terms, is_pin, k_access):
+    r = frame.r
+    L = frame.l
+    lw = frame.line_w // 2
+    sw = frame.stub_w // 2
+    poly_half = r["Cnt_a"] // 2 + r["Cnt_d"]
+    cont_half = r["Cnt_a"] // 2
+    pad = cont_half + r["M1_c1"]
+    via_ext = r["V1_a"] // 2 + r["V1_c1"]
+    gates = [t for t in terms if t.kind == "gate"]
+    diffs = [t for t in terms if t.kind == "diff"]
+    by_col = {}
+    for t in gates:
+        by_col.setdefault(t.column, []).append(t)
+    runs = _runs(gates)[net] if gates else []
+    # contact column choices: one per run (bar) or every column (no bar)
+    choices = [[run[len(run) // 2]] if len(run) == 1 else [run[0], run[-1], run[len(run) // 2]]
+               for run in runs]
+    combos = list(itertools.islice(itertools.product(*choices), 12)) if runs else [()]
+    m2 = [frame.site // 2 + j * frame.m2_pitch for j in range(lay.width // frame.m2_pitch)]
+    windows = [None]
+    if is_pin:
+        windows = [(m2[j], m2[j + k_access - 1]) for j in range(len(m2) - k_access + 1)
+                   if m2[j] - via_ext >= (r["M1_b"] + 1) // 2
+                   and m2[j + k_access - 1] + via_ext <= lay.width - (r["M1_b"] + 1) // 2]
+    opts = []
+    for t in frame.tracks:
+        y = frame.track_y[t]
+        for combo in combos:
+            shapes, xs = [], []
+            for d in diffs:
+                y1, y2 = sorted((d.y, y + (lw if d.row == "p" else -lw)))
+                shapes.append(Shape("Metal1", (d.x - sw, y1, d.x + sw, y2), net))
+                xs += [d.x - sw, d.x + sw]
+            for run, cc in zip(runs, combo):
+                for c in run:
+                    x1 = lay.gate_x[c]
+                    for g in by_col[c]:
+                        if g.row == "p":
+                            shapes.append(Shape("GatPoly", (x1, y - poly_half, x1 + L, g.y), net))
+                        elif g.row == "n":
+                            shapes.append(Shape("GatPoly", (x1, g.y, x1 + L, y + poly_half), net))
+                if len(run) > 1:
+                    shapes.append(Shape("GatPoly", (lay.gate_x[run[0]], y - poly_half,
+                                                    lay.gate_x[run[-1]] + L, y + poly_half), net))
+                xc = lay.gate_x[cc] + L // 2
+                shapes.append(Shape("Cont", (xc - cont_half, y - cont_half, xc + cont_half,
+                                             y + cont_half), net))
+                xs += [xc - pad, xc + pad]
+            for win in windows:
+                xw = list(xs)
+                if win:
+                    xw += [win[0] - via_ext, win[1] + via_ext]
+                x1, x2 = min(xw), max(xw)
+                line = Shape("Metal1", (x1, y - lw, x2, y + lw), net)
+                # Metal1 min area: lengthen a short line symmetrically
+                if (x2 - x1) * 2 * lw < r["M1_d"] * 1000:
+                    need = -(-r["M1_d"] * 1000 // (2 * lw))
+                    grow = -(-(need - (x2 - x1)) // 2 // frame.grid) * frame.grid + frame.grid
+                    line = Shape("Metal1", (x1 - grow, y - lw, x2 + grow, y + lw), net)
+                if line.box[0] < (r["M1_b"] + 1) // 2 or line.box[2] > lay.width - (r["M1_b"] + 1) // 2:
+                    continue
+                opts.append({"net": net, "track": t, "window": win, "shapes": shapes + [line],
+                             "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10})
+    return opts
+
+
+def route(frame, lay, cell, k_access, time_limit=10.0):
+    """Pick one route per net; None if the channel cannot hold them."""
+    r = frame.r
+    terms = {}
+    for t in lay.terminals:
+        terms.setdefault(t.net, []).append(t)
+    signal_pins = [p for p in cell.pins if not rail_of(frame, p, cell)]
+    nets = sorted(set(terms) | set(signal_pins))
+    for p in signal_pins:
+        if p not in terms:
+            return None
+    fixed = {}
+    for sh in lay.shapes:
+        fixed.setdefault(sh.net, []).append(sh)
+    options = {}
+    for net in nets:
+        ts = terms[net]
+        if len(ts) < 2 and net not in signal_pins and ts[0].kind == "diff":
+            continue
+        opts = [o for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access)
+                if not any(clash(o["shapes"], fx, r) for n2, fx in fixed.items() if n2 != net)]
+        if not opts:
+            return None
+        options[net] = opts
+    model = cp_model.CpModel()
+    var = {}
+    for net, opts in options.items():
+        vs = [model.NewBoolVar(f"{net}_{i}") for i in range(len(opts))]
+        model.AddExactlyOne(vs)
+        for i, v in enumerate(vs):
+            var[net, i] = v
+    names = sorted(options)
+    for a, b in itertools.combinations(names, 2):
+        for i, oa in enumerate(options[a]):
+            for j, ob in enumerate(options[b]):
+                if clash(oa["shapes"], ob["shapes"], r):
+                    model.AddBoolOr([var[a, i].Not(), var[b, j].Not()])
+    model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
+                       for i, o in enumerate(opts)))
+    solver = cp_model.CpSolver()
+    solver.parameters.max_time_in_seconds = time_limit
+    solver.parameters.num_workers = 1          # deterministic
+    solver.parameters.random_seed = 0
+    status = solver.Solve(model)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return None
+    return {net: opts[next(i for i in range(len(opts)) if solver.Value(var[net, i]))]
+            for net, opts in options.items()}

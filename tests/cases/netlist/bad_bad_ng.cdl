@@ -1,0 +1,3 @@
+.SUBCKT inv_x1 Y A VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0.74u l=0.45u ng=0
+.ENDS

@@ -1,0 +1,3 @@
+.SUBCKT inv_x1 Y A VDD VSS
+*.PININFO A:I Y:X
+.ENDS

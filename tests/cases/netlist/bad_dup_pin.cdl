@@ -1,0 +1,2 @@
+.SUBCKT inv_x1 Y A A VDD VSS
+.ENDS

@@ -1,0 +1,2 @@
+* stray .ENDS
+.ENDS

@@ -1,0 +1,5 @@
+.SUBCKT inv_x1 Y A VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
+MN0 Y A VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP0 Y nx VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS

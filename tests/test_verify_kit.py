@@ -1,0 +1,97 @@
+"""Kit DRC/LVS wrappers, checked against the kit's own sg13g2_inv_1 (copied to tmp at run time)."""
+import os
+import subprocess
+import time
+
+import pytest
+
+from shtick.verify.kit_drc import KIT_PYTHON, PDK_ROOT, drc_by_cell, kit_env, run_drc
+from shtick.verify.kit_lvs import run_lvs, run_lvs_many
+
+pytestmark = pytest.mark.kit
+LIB = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell")
+CELL = "sg13g2_inv_1"
+# Metal1 strip 0.10 um right of the inverter's output M1 (x 0.855..1.085): M1.b needs 0.18.
+# 0.16 x 0.7 um keeps it above M1.d min area, so M1.b is the only new error.
+BAD_BOX = (1185, 1400, 1345, 2100)  # dbu (1 nm)
+
+# Runs under the kit's python (klayout.db is not importable here).
+_BUILD = r"""
+import sys, klayout.db as db
+src, out, mode = sys.argv[1:4]
+ly = db.Layout(); ly.read(src)
+inv = ly.cell("%(cell)s")
+for c in [c.cell_index() for c in ly.each_cell()]:
+    if c != inv.cell_index() and c not in inv.called_cells():
+        ly.delete_cell(c)
+bad = ly.create_cell("inv_bad"); bad.copy_shapes(inv)
+bad.shapes(ly.layer(8, 0)).insert(db.Box(*%(box)r))
+if mode == "bad":
+    inv.clear(); inv.copy_shapes(bad)
+if mode == "batch":
+    top = ly.create_cell("SHTICK_DRC_BATCH")
+    top.insert(db.CellInstArray(inv.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(bad.cell_index(), db.Trans(5000, 0)))
+else:
+    bad.delete()
+ly.write(out)
+""" % {"cell": CELL, "box": BAD_BOX}
+
+
+def _gds(tmp_path, mode):
+    script = tmp_path / "build.py"
+    script.write_text(_BUILD)
+    out = tmp_path / f"{mode}.gds"
+    subprocess.run([KIT_PYTHON, str(script), os.path.join(LIB, "gds/sg13g2_stdcell.gds"),
+                    str(out), mode], check=True, env=kit_env())
+    return out
+
+
+def _cdl(tmp_path, name, edit=lambda s: s):
+    lines, keep = [], False
+    for line in open(os.path.join(LIB, "cdl/sg13g2_stdcell.cdl")):
+        keep = keep or line.upper().startswith(f".SUBCKT {CELL.upper()} ")
+        if keep:
+            lines.append(line)
+            if line.upper().startswith(".ENDS"):
+                break
+    path = tmp_path / name
+    path.write_text(edit("".join(lines)))
+    return path
+
+
+def test_drc_clean_inverter(tmp_path):
+    t = time.time()
+    res = run_drc(_gds(tmp_path, "clean"), CELL, tmp_path / "drc")
+    print(f"DRC one cell: {time.time() - t:.1f} s")
+    assert res["errors"] == {} and res["ok"], res["errors"]
+
+
+def test_drc_damaged_inverter(tmp_path):
+    res = run_drc(_gds(tmp_path, "bad"), CELL, tmp_path / "drc")
+    assert not res["ok"]
+    assert res["errors"].get("M1.b", 0) >= 1, res["errors"]
+    assert any(r == "M1.b" for r, _ in res["markers"])
+
+
+def test_drc_by_cell_attributes_to_damaged_copy(tmp_path):
+    # inverter bbox is (-0.24,-0.22)..(1.68,4.17); the damaged copy sits 5 um to the right
+    places = [("clean", (-0.3, -0.3, 1.7, 4.2)), ("bad", (4.7, -0.3, 6.7, 4.2))]
+    res = drc_by_cell(_gds(tmp_path, "batch"), places, tmp_path / "drc")
+    assert res["clean"] == {}
+    assert res["bad"].get("M1.b", 0) >= 1, res
+    assert "<unplaced>" not in res
+
+
+def test_lvs_inverter(tmp_path):
+    gds = _gds(tmp_path, "clean")
+    good = _cdl(tmp_path, "good.cdl")
+    bad = _cdl(tmp_path, "bad.cdl", lambda s: s.replace("w=740.00n", "w=800.00n"))
+    assert "w=800.00n" in bad.read_text()
+    t = time.time()
+    ok = run_lvs(gds, good, CELL, tmp_path / "lvs_one")
+    print(f"LVS one cell: {time.time() - t:.1f} s")
+    assert ok["match"], ok["summary"]
+    res = run_lvs_many([(gds, good, CELL, tmp_path / "lvs_good"),
+                        (gds, bad, CELL, tmp_path / "lvs_bad")], max_workers=2)
+    assert [r["match"] for r in res] == [True, False], [r["summary"] for r in res]

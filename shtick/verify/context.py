@@ -13,8 +13,41 @@ TAP_CDL = """.SUBCKT shtick_ctx_tap VDD VSS
 """
 
 
+PROBE_CDL = """.SUBCKT shtick_ctx_probe{k} Y{k} A{k} VDD VSS
+*.PININFO A{k}:I Y{k}:O VDD:P VSS:G
+MN{k} Y{k} A{k} VSS VSS sg13_hv_nmos w={wn}u l={l}u
+MP{k} Y{k} A{k} VDD VDD sg13_hv_pmos w={wp}u l={l}u
+.ENDS
+"""
+
+
 def context_tap():
     return parse_cdl_text(TAP_CDL, path="<built-in tap>")[0]
+
+
+def probes(template):
+    """Two probe inverters (pins A1/Y1 and A2/Y2) for the LVS of device-free cells."""
+    v, l = template["verify"], template["devices"]["l"]
+    return [parse_cdl_text(PROBE_CDL.format(k=k, wn=v["probe_wn"], wp=v["probe_wp"], l=l),
+                           path="<built-in probe>")[0] for k in (1, 2)]
+
+
+def row_of(name, plans, height):
+    """Plans side by side in one row."""
+    insts, x = [], 0
+    for p in plans:
+        insts.append((p["cell"], x, 0, False))
+        x += p["width_nm"]
+    return container(name, insts, x, height)
+
+
+def probe_cdl(cell, name, probe_cells):
+    """The device-free cell's pins plus the probes' devices, flat, as the context holds them."""
+    pins = list(cell.pins) + [p for pc in probe_cells for p in pc.pins if p not in cell.pins]
+    lines = [f".SUBCKT {name} " + " ".join(pins)]
+    for pc in probe_cells:
+        lines += [l for l in pc.text.splitlines() if l[:1].upper() == "M"]
+    return "\n".join(lines + [".ENDS"]) + "\n"
 
 
 def between_taps(name, cell_plan, tap_plan):

@@ -1,0 +1,168 @@
+"""One pipeline, end to end: CDL -> plan -> GDS -> kit DRC and LVS -> per-cell report.
+
+Nothing is written until every cell of the netlist has parsed and planned, so a bad input
+leaves no half-written output. Verification batches the kit's DRC (one GDS, one run) and
+runs LVS per cell in parallel.
+"""
+import json
+import os
+import shutil
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from shtick.draw.gds import draw
+from shtick.errors import ShtickError
+from shtick.netlist.cdl import parse_cdl
+from shtick.plan.plan import plan_cell
+from shtick.tech.frame import load_frame
+from shtick.verify import context
+from shtick.verify.kit_drc import drc_by_cell
+from shtick.verify.kit_lvs import run_lvs_many
+
+BATCH = "SHTICK_DRC_BATCH"
+ARRAY = "SHTICK_ROW_ARRAY"
+
+
+def read_cells(netlist, frame):
+    r = frame.rules
+    cells = parse_cdl(netlist, min_l={"n": r["Gat_a3"], "p": r["Gat_a4"]})
+    for c in cells:
+        for d in c.devices:
+            if round(d.l * 1000) != frame.l:
+                raise ShtickError(f"{d.name}: l={d.l}u differs from the row's drawn gate length "
+                                  f"{frame.l / 1000}u (template devices.l)", cell=c.name,
+                                  line=d.line, path=c.path)
+        if c.name.endswith("__ctx") or c.name in (BATCH, ARRAY) \
+                or c.name.startswith("shtick_ctx_"):
+            raise ShtickError("cell name is reserved by shtick", cell=c.name, line=c.line, path=c.path)
+    return cells
+
+
+def plan_all(cells, frame):
+    plans, times = {}, {}
+    for c in cells:
+        t = time.monotonic()
+        plans[c.name] = plan_cell(c, frame)
+        times[c.name] = time.monotonic() - t
+    return plans, times
+
+
+def write_json(path, data):
+    Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
+    """Build every subckt of `netlist` into `out`. Returns {cell: report}."""
+    start = time.monotonic()
+    frame = frame or load_frame()
+    cells = read_cells(netlist, frame)
+    plans, times = plan_all(cells, frame)
+    out = Path(out)
+    work = out / "work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    jobs = jobs or os.cpu_count() or 2
+
+    plan_paths = {}
+    for name, p in plans.items():
+        plan_paths[name] = work / f"{name}.plan.json"
+        write_json(plan_paths[name], p)
+
+    def draw_one(name):
+        t = time.monotonic()
+        draw([plan_paths[name]], work / f"{name}.gds", frame.rules, work)
+        return time.monotonic() - t
+
+    with ThreadPoolExecutor(jobs) as ex:
+        for name, dt in zip(plans, ex.map(draw_one, list(plans))):
+            times[name] += dt
+
+    reports = {}
+    for c in cells:
+        p = plans[c.name]
+        reports[c.name] = {
+            "cell": c.name, "role": p["role"],
+            "width_um": p["width_nm"] / 1000, "height_um": p["height_nm"] / 1000,
+            "area_um2": round(p["width_nm"] * p["height_nm"] / 1e6, 4),
+            "sites": p["width_nm"] // frame.site,
+            "drc_errors": None, "lvs_match": None,
+            "build_time_s": round(times[c.name], 3),
+        }
+    if verify:
+        verify_cells(cells, plans, work, frame, reports, jobs, array)
+    for c in cells:
+        shutil.copyfile(work / f"{c.name}.gds", out / f"{c.name}.gds")
+        shutil.copyfile(plan_paths[c.name], out / f"{c.name}.plan.json")
+        write_json(out / f"{c.name}.report.json", reports[c.name])
+    array_errors = reports.pop("__array__", None)
+    summary = {"netlist": str(netlist), "cells": len(cells),
+               "wall_time_s": round(time.monotonic() - start, 1),
+               "clean": all(r["drc_errors"] == {} and r["lvs_match"] for r in reports.values())
+               if verify else None}
+    if array_errors is not None:
+        summary["array_drc_errors"] = array_errors
+    write_json(out / "build.json", {"summary": summary, "cells": reports})
+    return reports, summary
+
+
+def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
+    tap = plan_cell(context.context_tap(), frame)
+    probe_cells = context.probes(frame.template)
+    probes = [plan_cell(pc, frame) for pc in probe_cells]
+    ctx_plans = [tap] + probes
+    placements = []
+    y = 0
+    pitch = 3 * frame.height
+    tops = []
+    for c in cells:
+        if c.devices:
+            ctx = context.between_taps(c.name + "__ctx", plans[c.name], tap)
+        else:   # nothing for LVS alone: between probe inverters (the tap is their only tie)
+            row = [probes[0], plans[c.name], probes[1]]
+            if plans[c.name]["role"] != "tap":
+                row = [tap] + row + [tap]
+            ctx = context.row_of(c.name + "__ctx", row, frame.height)
+        ctx_plans.append(ctx)
+        tops.append((ctx["cell"], 0, y, False))
+        placements.append((c.name, (-1.0, y / 1000 - 0.5, ctx["width_nm"] / 1000 + 1.0,
+                                    (y + frame.height) / 1000 + 0.5)))
+        y += pitch
+    if array:
+        logic = [plans[c.name] for c in cells]
+        arr = context.abutment_array(ARRAY, logic, tap)
+        ctx_plans.append(arr)
+        y += frame.height
+        tops.append((ARRAY, 0, y, False))
+        placements.append(("__array__", (-1.0, (y - frame.height) / 1000 - 0.5,
+                                         arr["width_nm"] / 1000 + 1.0, (y + frame.height) / 1000 + 0.5)))
+        y += pitch
+    batch = context.container(BATCH, tops, 0, y)
+    paths = []
+    for p in [plans[c.name] for c in cells] + ctx_plans + [batch]:
+        path = work / "ctx" / f"{p['cell']}.plan.json"
+        path.parent.mkdir(exist_ok=True)
+        write_json(path, p)
+        paths.append(path)
+    gds = work / "ctx" / "verify.gds"
+    draw(paths, gds, frame.rules, work / "ctx")
+
+    lvs_jobs = []
+    for c in cells:
+        cdl = work / "ctx" / f"{c.name}__ctx.cdl"
+        cdl.write_text(context.lvs_cdl(c, c.name + "__ctx") if c.devices
+                       else context.probe_cdl(c, c.name + "__ctx", probe_cells))
+        lvs_jobs.append((str(gds), str(cdl), c.name + "__ctx", str(work / "lvs" / c.name)))
+    with ThreadPoolExecutor(2) as ex:
+        drc_f = ex.submit(drc_by_cell, str(gds), placements, str(work / "drc"), BATCH)
+        lvs_f = ex.submit(run_lvs_many, lvs_jobs, max(1, jobs - 1))
+        drc, lvs = drc_f.result(), lvs_f.result()
+    for c, res in zip(cells, lvs):
+        reports[c.name]["drc_errors"] = drc.get(c.name, {})
+        reports[c.name]["lvs_match"] = bool(res["match"])
+        reports[c.name]["lvs_summary"] = res["summary"]
+    if array:
+        reports["__array__"] = drc.get("__array__", {})
+    if drc.get("<unplaced>"):
+        raise ShtickError(f"DRC markers outside every placed cell: {drc['<unplaced>']}")

@@ -1,0 +1,41 @@
+"""shtick command line: `shtick build NETLIST.cdl [--out DIR]`."""
+import argparse
+import sys
+
+from shtick.errors import ShtickError
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="shtick", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    b = sub.add_parser("build", help="build every subckt of a CDL file into GDS, plan and report")
+    b.add_argument("netlist")
+    b.add_argument("--out", default="build/cells")
+    b.add_argument("--jobs", type=int, default=None)
+    b.add_argument("--no-verify", action="store_true", help="skip the kit DRC and LVS")
+    b.add_argument("--no-array", action="store_true", help="skip the abutment array DRC")
+    args = ap.parse_args(argv)
+    try:
+        from shtick.build import build
+        reports, summary = build(args.netlist, args.out, jobs=args.jobs,
+                                 verify=not args.no_verify, array=not args.no_array)
+    except ShtickError as e:
+        print(f"shtick: error: {e}", file=sys.stderr)
+        return 2
+    for name, r in reports.items():
+        drc = r["drc_errors"]
+        status = ("DRC " + ("clean" if drc == {} else str(drc)) + ", LVS " +
+                  ("match" if r["lvs_match"] else "MISMATCH")) if not args.no_verify else "unverified"
+        print(f"{name:16s} {r['width_um']:6.2f} x {r['height_um']:.2f} um  {status}")
+    if "array_drc_errors" in summary:
+        a = summary["array_drc_errors"]
+        print(f"{'(abutment array)':16s} DRC " + ("clean" if a == {} else str(a)))
+    print(f"{summary['cells']} cells in {summary['wall_time_s']} s")
+    if args.no_verify:
+        return 0
+    ok = summary["clean"] and summary.get("array_drc_errors", {}) == {}
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,6 +14,13 @@ $plans.split(",").each do |path|
     ln, dt = layers[layer]
     cell.shapes(ly.layer(ln, dt)).insert(RBA::Box.new(x1, y1, x2, y2))
   end
+  # one merged polygon per touching group, as a designer draws it (rules such as Act.c
+  # measure polygon edges, and abutting rectangles would show false inner edges)
+  ly.layer_indexes.each do |li|
+    merged = RBA::Region.new(cell.shapes(li)).merged
+    cell.shapes(li).clear
+    cell.shapes(li).insert(merged)
+  end
   plan["pins"].each do |p|
     ln, dt = layers[p["layer"]]
     b = p["box"]

@@ -100,14 +100,14 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
     right = gx[-1] + L + e_end + frame.edge if K else frame.edge * 2
     width = -(-right // frame.site) * frame.site + extra * frame.site
     lay = Layout(width=width, gate_x=gx)
-    nets_used = _net_uses(cols)
+    nets_used = _net_uses(cols, (pst, nst))
 
     def slot_x(s):
         if s == 0:
             return gx[0] - r["Cnt_f"] - r["Cnt_a"] // 2
         if s == K:
             return gx[-1] + L + r["Cnt_f"] + r["Cnt_a"] // 2
-        return (gx[s - 1] + L + gx[s]) // 2
+        return frame.snap_down((gx[s - 1] + L + gx[s]) // 2)
 
     for row, states, through, breaks in (("p", pst, pthrough, pbreaks), ("n", nst, nthrough, nbreaks)):
         edge_y = frame.p_bot if row == "p" else frame.n_top
@@ -121,21 +121,40 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
             pl = getattr(c, row)
             if pl is not None:
                 widths[i] = pl.finger.w
+
+        def through_w(c):
+            lo = max(k for k in widths if k < c)
+            hi = min(k for k in widths if k > c)
+            return min(widths[lo], widths[hi])
         for i, c in enumerate(cols):
             pl = getattr(c, row)
             if pl is None:
                 continue
-            # Activ of the finger: from its left slot to its right slot
+            # Activ of the finger: from its left slot to its right slot. Where the
+            # neighbour is narrower, the step keeps Act.c from this gate and Gat.d from
+            # the neighbour's poly.
             lk = [k for k, _ in states[i]]
             rk = [k for k, _ in states[i + 1]]
-            x1 = gx[i] - e_end if ("start" in lk or "break" in lk) else slot_x(i)
-            x2 = gx[i] + L + e_end if ("end" in rk or "break" in rk) else slot_x(i + 1)
-            lay.shapes.append(Shape("Activ", (x1, *yr(pl.finger.w)[:1], x2, yr(pl.finger.w)[1])))
+            w = pl.finger.w
+
+            def reach(s, side):
+                nb = i + side
+                wn = widths[nb] if nb in widths else through_w(nb)
+                # distance from this gate's edge to the slot's (on-grid) middle
+                half = slot_x(s) - (gx[i] + L) if side > 0 else gx[i] - slot_x(s)
+                if wn >= w:
+                    return half
+                ext = max(half, r["Act_c"])
+                if slot_w[s] - frame.snap_up(ext) < r["Gat_d"]:
+                    raise ShtickError("an Activ step between fingers of unequal width has no room",
+                                      cell=cell.name, rule="Act.c/Gat.d")
+                return frame.snap_up(ext)
+
+            x1 = gx[i] - e_end if ("start" in lk or "break" in lk) else gx[i] - reach(i, -1)
+            x2 = gx[i] + L + e_end if ("end" in rk or "break" in rk) else gx[i] + L + reach(i + 1, 1)
+            lay.shapes.append(Shape("Activ", (x1, *yr(w)[:1], x2, yr(w)[1])))
         for c, net in through.items():
-            lo = max(k for k in widths if k < c)
-            hi = min(k for k in widths if k > c)
-            w = min(widths[lo], widths[hi])
-            y1, y2 = yr(w)
+            y1, y2 = yr(through_w(c))
             lay.shapes.append(Shape("Activ", (slot_x(c), y1, slot_x(c + 1), y2)))
         # diffusion contacts
         done = set()
@@ -201,25 +220,33 @@ def _run_start(states, s, net):
     return s
 
 
-def _net_uses(cols):
+def _net_uses(cols, states_by_row):
+    """Per net: gate count and the number of separate diffusion runs holding it."""
     uses = {}
     for c in cols:
         for pl in (c.p, c.n):
-            if pl is None:
-                continue
-            f = pl.finger
-            uses.setdefault(f.gate, set()).add("gate")
-            for n in (f.a, f.b):
-                uses.setdefault(n, set()).add(("diff", f.kind))
+            if pl is not None:
+                u = uses.setdefault(pl.finger.gate, {})
+                u["gate"] = u.get("gate", 0) + 1
+    for states in states_by_row:
+        for s, entries in enumerate(states):
+            for kind, net in entries:
+                nets = net if kind == "break" else (net,)
+                if kind == "diff" and s > 0 and ("diff", net) in states[s - 1]:
+                    continue        # the same run as the slot before
+                for n in nets:
+                    u = uses.setdefault(n, {})
+                    u["runs"] = u.get("runs", 0) + 1
     return uses
 
 
 def _needs_contact(net, uses, cell, row):
-    """A shared diffusion needs a contact unless it is a pure series node of this row."""
+    """A shared diffusion needs a contact unless it is a pure series node: used by no gate,
+    no pin, and held by this one diffusion run alone."""
     if net in cell.pins:
         return True
-    u = uses.get(net, set())
-    return "gate" in u or len(u) > 1
+    u = uses.get(net, {})
+    return u.get("gate", 0) > 0 or u.get("runs", 0) > 1
 
 
 def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell):

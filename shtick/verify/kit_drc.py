@@ -67,7 +67,9 @@ def parse_lyrdb(path):
     for c in root.iter("cell"):
         rl = [(r.findtext("parent"), r.findtext("trans")) for r in c.findall("references/ref")]
         if rl:
-            refs[c.findtext("name")] = rl
+            # items name a cell variant as "name:variant" (e.g. "inv:r0", "inv:1")
+            var = (c.findtext("variant") or "").strip()
+            refs[c.findtext("name") + (":" + var if var else "")] = rl
     errors, markers = {}, []
     items = root.find("items")
     for it in (items if items is not None else []):

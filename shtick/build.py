@@ -26,7 +26,7 @@ ARRAY = "SHTICK_ROW_ARRAY"
 
 def read_cells(netlist, frame):
     r = frame.rules
-    cells = parse_cdl(netlist, min_l={"n": r["Gat_a3"], "p": r["Gat_a4"]})
+    cells = parse_cdl(netlist, min_l={"n": r["Gat_a3"], "p": r["Gat_a4"]}, grid=frame.grid / 1000)
     for c in cells:
         for d in c.devices:
             if round(d.l * 1000) != frame.l:
@@ -97,7 +97,7 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
         shutil.copyfile(plan_paths[c.name], out / f"{c.name}.plan.json")
         write_json(out / f"{c.name}.report.json", reports[c.name])
     array_errors = reports.pop("__array__", None)
-    summary = {"netlist": str(netlist), "cells": len(cells),
+    summary = {"netlist": str(netlist), "cells": len(cells), "cores": os.cpu_count(),
                "wall_time_s": round(time.monotonic() - start, 1),
                "clean": all(r["drc_errors"] == {} and r["lvs_match"] for r in reports.values())
                if verify else None}
@@ -108,9 +108,11 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
 
 
 def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
-    tap = plan_cell(context.context_tap(), frame)
+    # The context's own cells carry no rail labels: the only VDD/VSS names are the cell's
+    # own, so a rail the cell fails to carry splits a supply net and LVS sees it.
+    tap = context.unlabelled_rails(plan_cell(context.context_tap(), frame))
     probe_cells = context.probes(frame.template)
-    probes = [plan_cell(pc, frame) for pc in probe_cells]
+    probes = [context.unlabelled_rails(plan_cell(pc, frame)) for pc in probe_cells]
     ctx_plans = [tap] + probes
     placements = []
     y = 0

@@ -9,6 +9,7 @@ from shtick.netlist.cdl import parse_cdl, parse_cdl_text
 CASES = Path(__file__).parent / "cases" / "netlist"
 # Test values only; at run time the caller reads these from the kit's rules.
 MIN_L = {"n": 0.45, "p": 0.40}
+GRID = 0.005
 
 
 def _cells():
@@ -112,7 +113,7 @@ BAD = [
 def test_bad_file(name, cell, line, words):
     path = CASES / f"bad_{name}.cdl"
     with pytest.raises(ShtickError) as info:
-        parse_cdl(path, min_l=MIN_L)
+        parse_cdl(path, min_l=MIN_L, grid=GRID)
     e = info.value
     assert (e.cell, e.line, e.path) == (cell, line, str(path))
     msg = str(e)

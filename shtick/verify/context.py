@@ -32,6 +32,13 @@ def probes(template):
                            path="<built-in probe>")[0] for k in (1, 2)]
 
 
+def unlabelled_rails(plan):
+    rails = {p["net"] for p in plan["pins"] if p.get("use")}
+    plan["labels"] = [l for l in plan["labels"] if l["text"] not in rails]
+    plan["pins"] = [p for p in plan["pins"] if p["net"] not in rails]
+    return plan
+
+
 def row_of(name, plans, height):
     """Plans side by side in one row."""
     insts, x = [], 0

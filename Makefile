@@ -1,0 +1,35 @@
+# shtick: `make` sets up the Python environment and builds the library; `make test` tests.
+PY      ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+JOBS    ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CELLS := cells/row.cdl
+
+.PHONY: all venv library test reports clean
+
+all: library
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e .
+	touch $@
+
+# Every cell of the row, with the kit's DRC and LVS (exit 1 if any cell is not clean).
+library: venv
+	$(BIN)/shtick build $(CELLS) --out build/lib --jobs $(JOBS)
+
+test: venv
+	$(BIN)/python -m pytest -q tests
+
+# Figures are regenerated, never typed: reports/cells.md from a fresh library build.
+reports: library
+	$(BIN)/python -m shtick.reports.cells build/lib reports/cells.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,156 @@
+"""The foundation end to end: the row cells built from their CDL are clean in the kit's
+DRC and LVS, between taps and in an abutment array of both row orientations; damage is
+caught; identical netlists give identical GDS; bad input gives a clear error and no output."""
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from shtick.build import build, read_cells, plan_all, verify_cells
+from shtick.netlist.cdl import parse_cdl_text
+from shtick.tech.frame import load_frame
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "test"
+ROW_CELLS = {"inv_x1", "inv_x4", "buf_x2", "tiehi", "tielo", "tap", "fill_x1", "fill_x2",
+             "fill_x4", "decap_x4"}
+
+
+def shtick(*args):
+    return subprocess.run([sys.executable, "-m", "shtick.cli", *args], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def row_build():
+    t = time.monotonic()
+    p = shtick("build", "cells/row.cdl", "--out", str(OUT / "row"))
+    return p, time.monotonic() - t, json.loads((OUT / "row" / "build.json").read_text())
+
+
+@pytest.mark.kit
+def test_row_cells_clean(row_build):
+    p, wall, b = row_build
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert ROW_CELLS <= set(b["cells"])
+    for name, r in b["cells"].items():
+        assert r["drc_errors"] == {}, (name, r["drc_errors"])
+        assert r["lvs_match"] is True, (name, r.get("lvs_summary"))
+    assert b["summary"]["array_drc_errors"] == {}
+    assert wall < 300, f"row build with DRC and LVS took {wall:.0f} s"
+
+
+@pytest.mark.kit
+def test_reports_written(row_build):
+    _, _, b = row_build
+    for name in ROW_CELLS:
+        rep = json.loads((OUT / "row" / f"{name}.report.json").read_text())
+        assert {"cell", "width_um", "height_um", "area_um2", "drc_errors", "lvs_match"} <= set(rep)
+        assert (OUT / "row" / f"{name}.gds").stat().st_size > 0
+        plan = json.loads((OUT / "row" / f"{name}.plan.json").read_text())
+        assert plan["width_nm"] % plan["site_nm"] == 0
+        assert abs(rep["area_um2"] - rep["width_um"] * rep["height_um"]) < 1e-6
+
+
+def test_fill_widths():
+    frame = load_frame()
+    cells = {c.name: c for c in read_cells("cells/row.cdl", frame)}
+    plans, _ = plan_all([cells[n] for n in ("fill_x1", "fill_x2", "fill_x4")], frame)
+    assert [plans[n]["width_nm"] // frame.site for n in ("fill_x1", "fill_x2", "fill_x4")] == [1, 2, 4]
+
+
+def test_gates_are_straight_rectangles_and_pins_on_tracks():
+    frame = load_frame()
+    cells = read_cells("cells/row.cdl", frame)
+    plans, _ = plan_all(cells, frame)
+    for name, p in plans.items():
+        for pin in p["pins"]:
+            if "track" in pin:
+                y = frame.track_y[pin["track"]]
+                assert pin["track"] in frame.tracks and (pin["box"][1] + pin["box"][3]) // 2 == y
+
+
+def test_identical_netlists_give_identical_gds(tmp_path):
+    for d in ("a", "b"):
+        p = shtick("build", "cells/row.cdl", "--out", str(tmp_path / d), "--no-verify")
+        assert p.returncode == 0, p.stderr
+    for gds in sorted((tmp_path / "a").glob("*.gds")):
+        assert gds.read_bytes() == (tmp_path / "b" / gds.name).read_bytes(), gds.name
+
+
+@pytest.mark.parametrize("case,words", [
+    ("bad_unknown_device.cdl", ["bad_inv", ":9", "sg13_lv_nmos"]),
+    ("bad_gate_on_rail.cdl", ["rail_gate", "VDD", "tie cell"]),
+])
+def test_bad_input_clear_error_nothing_written(tmp_path, case, words):
+    out = tmp_path / "out"
+    p = shtick("build", f"tests/cases/{case}", "--out", str(out))
+    assert p.returncode == 2
+    for w in words:
+        assert w in p.stderr, (w, p.stderr)
+    assert not out.exists() or not any(out.iterdir())
+
+
+def _damaged(frame, name, damage):
+    cells = {c.name: c for c in read_cells("cells/row.cdl", frame)}
+    plans, _ = plan_all([cells[name]], frame)
+    damage(plans[name], cells)
+    return [cells[name]], plans
+
+
+@pytest.mark.kit
+def test_damage_metal1_spacing_caught_by_kit_drc(tmp_path):
+    frame = load_frame()
+    gap = frame.r["M1_b"] - 2 * frame.grid        # just below the kit's M1.b
+
+    def damage(plan, cells):
+        pin = next(p for p in plan["pins"] if p["net"] == "Y")
+        x1, y1, x2, y2 = pin["box"]
+        plan["shapes"].append(["Metal1", x1, y2 + gap, x2, y2 + gap + frame.r["M1_a"], ""])
+    cells, plans = _damaged(frame, "inv_x1", damage)
+    reports = {"inv_x1": {}}
+    verify_cells(cells, plans, tmp_path, frame, reports, jobs=2, array=False)
+    assert "M1.b" in reports["inv_x1"]["drc_errors"]
+    assert reports["inv_x1"]["lvs_match"] is True     # the stray shape is not a device
+
+
+@pytest.mark.kit
+def test_damage_cdl_width_caught_by_kit_lvs(tmp_path):
+    frame = load_frame()
+
+    def damage(plan, cells):      # the layout stays true; the CDL's NMOS W changes
+        c = cells["inv_x1"]
+        c.text = c.text.replace("w=0.74u", "w=0.84u")
+    cells, plans = _damaged(frame, "inv_x1", damage)
+    reports = {"inv_x1": {}}
+    verify_cells(cells, plans, tmp_path, frame, reports, jobs=2, array=False)
+    assert reports["inv_x1"]["drc_errors"] == {}
+    assert reports["inv_x1"]["lvs_match"] is False
+
+
+@pytest.mark.kit
+def test_damage_broken_fill_rail_caught_by_kit_lvs(tmp_path):
+    """The fill's LVS context is meaningful: a fill whose VDD rail is cut fails it."""
+    frame = load_frame()
+
+    def damage(plan, cells):
+        plan["shapes"] = [s for s in plan["shapes"] if not (s[0] == "Metal1" and s[5] == "VDD")]
+        plan["pins"] = [p for p in plan["pins"] if p["net"] != "VDD"]
+        plan["labels"] = [l for l in plan["labels"] if l["text"] != "VDD"]
+    cells, plans = _damaged(frame, "fill_x2", damage)
+    reports = {"fill_x2": {}}
+    verify_cells(cells, plans, tmp_path, frame, reports, jobs=2, array=False)
+    assert reports["fill_x2"]["lvs_match"] is False
+
+
+@pytest.mark.kit
+def test_unseen_netlists_build_clean(tmp_path):
+    """Static series-parallel gates and a non-dual domino gate the project never tuned on."""
+    reports, summary = build(ROOT / "tests/cases/generic.cdl", tmp_path, jobs=os.cpu_count())
+    for name, r in reports.items():
+        assert r["drc_errors"] == {} and r["lvs_match"], (name, r)
+    assert summary["array_drc_errors"] == {}

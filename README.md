@@ -1,0 +1,44 @@
+# shtick
+
+A layout synthesiser for clocked dynamic cells on IHP SG13G2 thick-oxide rows
+(`sg13_hv_nmos` / `sg13_hv_pmos`, 3.3 V, L = 0.45 um). Hand it a hand-written CDL netlist of
+a cell and it returns a kit-clean cell: GDS (built, never committed), a JSON channel plan and a
+report with the kit's DRC and LVS verdicts.
+
+## Set-up on a fresh machine
+
+    make        # creates .venv (ortools, networkx, pytest from PyPI), builds the library
+    make test   # runs every test (the kit's DRC and LVS included)
+
+`.ci/run` runs `make test`. The tools (klayout, the kit under `$PDK_ROOT`, `/opt/eda/bin/python`
+for the kit's run_drc.py / run_lvs.py) are those of the machine; see `../shared/kit-notes.md`.
+
+## Use
+
+    .venv/bin/shtick build NETLIST.cdl --out DIR
+
+builds every `.SUBCKT` of the file into `DIR/CELL.gds`, `DIR/CELL.plan.json` and
+`DIR/CELL.report.json` (`cell`, `width_um`, `height_um`, `area_um2`, `drc_errors` per kit rule,
+`lvs_match`), plus `DIR/build.json`. It exits 0 only when every cell is DRC clean and
+LVS-matched, 1 when one is not, and 2 on bad input (the message names the file, line, cell and
+rule, and nothing is written). `--no-verify` skips DRC and LVS.
+
+CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
+`MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..`; `*.DYNAMIC net ...` names dynamic nodes;
+`*.ROLE tap|fill` and `*.SITES n` describe cells without logic.
+
+`make reports` rebuilds the library and regenerates `reports/cells.md`.
+
+## The pipeline (one folder per stage)
+
+| stage | folder | what it does |
+|---|---|---|
+| netlist | `shtick/netlist` | strict CDL reader with errors naming cell and line |
+| tech | `shtick/tech`, `tech/sg13g2_hv.toml` | kit rules read at run time (JSON + maximal deck + .lyp + tech LEF); our template; the row frame |
+| topology | `shtick/topology` | fingers and diffusion-sharing Euler trails (networkx) |
+| placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly |
+| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows |
+| draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
+| verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps |
+
+See `docs/template.md` for the row and the choices behind it.

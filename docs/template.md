@@ -1,0 +1,31 @@
+# The shtick_hv row template (`tech/sg13g2_hv.toml`)
+
+Every number in the template is a choice of ours. Every rule value (spacings, enclosures,
+widths) is read at run time from the kit: `sg13g2_tech_default.json`, the values written in
+`sg13g2_maximal.drc` (e.g. the DigiBnd NWell relaxations `NW.c1.dig`), `sg13g2.lyp` for layer
+numbers and the tech LEF for routing pitches and the 0.005 um grid. `shtick/tech/frame.py`
+derives the row from both and refuses, naming the rule, a template the rules cannot meet.
+
+| choice | value | why |
+|---|---|---|
+| row height | 14 Metal1 tracks = 5.88 um | lowest height that keeps four channel tracks and useful hv widths (NMOS fingers up to 1.465 um, PMOS up to 1.855 um); below the 6.8 and 7.14 um thick-oxide rows that exist for this kit |
+| site | 1 Metal2 pitch = 0.48 x 5.88 um (`shtick_hv_site`) | cell widths on the vertical Metal2 tracks, which OpenROAD routes through site centres |
+| Metal1 rails | 1 track (0.42 um) wide, centred on the row edges | shared by abutting (and flipped) rows |
+| channel tracks | Metal1 tracks 5, 6, 7, 8 | all in-cell horizontal routing and every signal pin; each line is wide enough to hold a Via1 (V1.a + 2 V1.c) |
+| pins | horizontal Metal1 on a channel track, >= 2 Metal2 access points | the line spans two Metal2 track crossings with Via1 endcap room (V1.c1) |
+| NWell edge | midway between the NMOS and PMOS Activ | keeps NW.c1.dig / NW.d1.dig; the PMOS Activ stays NW.c1 from the row's top edge |
+| pSD edge | midway between NMOS and PMOS gates | pSD.i1 (0.40 around PFET gates) and pSD.j1 (0.40 from NFET gates) |
+| ThickGateOx | the whole cell box | every device is 3.3 V; abutting cells merge (TGO.e) |
+| DigiBnd | the whole cell box (used) | the kit's layout rules say DigiBnd encloses digital library layout; inside it the hv NWell rules relax (NW.c1.dig 0.31 instead of 0.62), which the 5.88 um row needs |
+| cell edges | self-contained | every Activ keeps max(TGO.a, pSD.c, NW.c1.dig, Act.b/2) from the cell's left/right edge, so any neighbour and any row end is clean |
+| taps | separate tap cell (2 sites), cells are tapless | tap holds a P+ substrate tie under VSS and an N+ NWell tie under VDD; place taps so that no Activ is farther than LU.a / LU.b (20 um) from one: at most 2 x LU.a between taps |
+| gate length | 0.45 um for every device | the NFET minimum (Gat.a3); one length keeps P and N gates in one straight poly rectangle |
+| supply | 3.3 V | thick-oxide devices |
+| fill | 1, 2, 4 sites | row filler |
+
+Why tapless cells: ties in every cell would widen every cell by a tie's Activ and its NWell
+enclosures; a row needs a tie only every 2 x LU.a. The kit's DRC and LVS judge each cell
+between two tap cells, as a row holds it.
+
+Why no gate on a rail: a gate tied straight to VDD or VSS is refused (a tie cell provides the
+level); the tie cells and the decap use a diode-connected or cross-coupled device instead.

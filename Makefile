@@ -33,3 +33,6 @@ reports: library
 
 clean:
 	rm -rf build
+
+# views and checks, one fragment per stage
+include mk/views-a.mk

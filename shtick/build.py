@@ -19,6 +19,7 @@ from shtick.tech.frame import load_frame
 from shtick.verify import context
 from shtick.verify.kit_drc import drc_by_cell
 from shtick.verify.kit_lvs import run_lvs_many
+from shtick.verify.deck import run_deck
 
 BATCH = "SHTICK_DRC_BATCH"
 ARRAY = "SHTICK_ROW_ARRAY"
@@ -99,7 +100,8 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     array_errors = reports.pop("__array__", None)
     summary = {"netlist": str(netlist), "cells": len(cells), "cores": os.cpu_count(),
                "wall_time_s": round(time.monotonic() - start, 1),
-               "clean": all(r["drc_errors"] == {} and r["lvs_match"] for r in reports.values())
+               "clean": all(r["drc_errors"] == {} and r["lvs_match"] and r["deck_errors"] == {}
+                        for r in reports.values())
                if verify else None}
     if array_errors is not None:
         summary["array_drc_errors"] = array_errors
@@ -160,6 +162,10 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
         drc_f = ex.submit(drc_by_cell, str(gds), placements, str(work / "drc"), BATCH)
         lvs_f = ex.submit(run_lvs_many, lvs_jobs, max(1, jobs - 1))
         drc, lvs = drc_f.result(), lvs_f.result()
+    with ThreadPoolExecutor(jobs) as ex:
+        decks = list(ex.map(lambda c: run_deck(gds, c, frame, work / "deck"), cells))
+    for c, d in zip(cells, decks):
+        reports[c.name]["deck_errors"] = {k: len(v) for k, v in d.items() if v}
     for c, res in zip(cells, lvs):
         reports[c.name]["drc_errors"] = drc.get(c.name, {})
         reports[c.name]["lvs_match"] = bool(res["match"])

@@ -25,7 +25,9 @@ def main(argv=None):
     for name, r in reports.items():
         drc = r["drc_errors"]
         status = ("DRC " + ("clean" if drc == {} else str(drc)) + ", LVS " +
-                  ("match" if r["lvs_match"] else "MISMATCH")) if not args.no_verify else "unverified"
+                  ("match" if r["lvs_match"] else "MISMATCH") + ", deck " +
+                  ("clean" if not r["deck_errors"] else str(r["deck_errors"]))) \
+            if not args.no_verify else "unverified"
         print(f"{name:16s} {r['width_um']:6.2f} x {r['height_um']:.2f} um  {status}")
     if "array_drc_errors" in summary:
         a = summary["array_drc_errors"]

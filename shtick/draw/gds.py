@@ -7,7 +7,7 @@ from shtick.errors import ShtickError
 
 MACRO = Path(__file__).with_name("draw_cells.rb")
 LAYERS = ["Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Metal1.text", "pSD", "NWell",
-          "ThickGateOx", "DigiBnd", "prBoundary", "Metal2", "Metal2.pin", "Via1"]
+          "ThickGateOx", "DigiBnd", "prBoundary", "Metal2", "Metal2.pin", "Via1", "TEXT"]
 
 
 def draw(plan_paths, out_gds, rules, workdir):

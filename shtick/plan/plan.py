@@ -117,6 +117,14 @@ def _plan_dict(cell, frame, width, shapes, routes, role, cols=None):
             rh = frame.rail_half
             pins.append({"net": name, "layer": "Metal1.pin", "box": [0, y - rh, width, y + rh],
                          "use": "POWER" if net == "VDD" else "GROUND"})
+    # Dynamic nodes are named on TEXT (63/0), which the kit's LVS ignores, so our own deck
+    # can find them in the GDS without turning them into LVS ports.
+    for net in cell.dynamic:
+        m1 = sorted(s.box for s in shapes if s.layer == "Metal1" and s.net == net)
+        if m1:
+            b = m1[0]
+            labels.append({"layer": "TEXT", "text": net, "x": (b[0] + b[2]) // 2,
+                           "y": (b[1] + b[3]) // 2})
     shapes_out = sorted(([s.layer, *s.box, s.net or ""] for s in shapes),
                         key=lambda s: (s[0], s[1:5], s[5]))
     return {

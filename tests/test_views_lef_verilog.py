@@ -1,0 +1,135 @@
+"""LEF and Verilog views: written from the plan / transistors, checked against GDS / Logic."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from shtick.build import build, read_cells
+from shtick.tech.frame import load_frame
+from shtick.views.lef import load_plans, write_lef
+from shtick.views.lef_check import check_lef, parse_lef
+from shtick.views.logic import Logic, arcs
+from shtick.views.verilog import write_verilog
+
+ROOT = Path(__file__).resolve().parents[1]
+ROW = ROOT / "cells" / "row.cdl"
+
+
+@pytest.fixture(scope="module")
+def row(tmp_path_factory):
+    """The row cells built without the kit's DRC/LVS (fast): GDS + plans in a tmp dir."""
+    out = tmp_path_factory.mktemp("row")
+    build(ROW, out, verify=False)
+    frame = load_frame()
+    cells = read_cells(ROW, frame)
+    lef = out / "shtick_hv.lef"
+    lef.write_text(write_lef(load_plans(out, cells), cells, frame))
+    return out, cells, frame, lef
+
+
+def test_lef_has_site_and_every_macro_and_pin(row):
+    out, cells, frame, lef = row
+    text = lef.read_text()
+    site = frame.template["row"]["site"]
+    assert re.search(rf"SITE {site}\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE "
+                     rf"{frame.site / 1000:.3f} BY {frame.height / 1000:.3f} ;", text)
+    macros = parse_lef(text)
+    assert set(macros) == {c.name for c in cells}
+    for c in cells:
+        assert set(macros[c.name]["pins"]) == set(c.pins), c.name
+        assert all(macros[c.name]["pins"].values()), c.name
+
+
+def test_lef_classes(row):
+    text = row[3].read_text()
+    cls = dict(re.findall(r"MACRO (\S+)\n  CLASS ([^;]+) ;", text))
+    assert cls["tap"] == "CORE WELLTAP"
+    assert cls["fill_x1"] == "CORE SPACER"
+    assert cls["tiehi"] == "CORE TIEHIGH" and cls["tielo"] == "CORE TIELOW"
+    assert cls["inv_x1"] == "CORE" and cls["decap_x4"] == "CORE"
+
+
+def test_check_lef_clean(row):
+    out, cells, _, lef = row
+    assert check_lef(lef, out, cells) == []
+
+
+def test_check_lef_catches_pin_moved_one_m2_pitch(row, tmp_path):
+    out, cells, frame, lef = row
+    text = lef.read_text()
+    m = re.search(r"(PIN A\n(?:.*\n)*?\s+RECT )(\S+) (\S+) (\S+) (\S+) ;", text)
+    assert m, "no input pin A in the LEF"
+    dx = frame.m2_pitch / 1000
+    moved = f"{float(m[2]) + dx:.3f} {m[3]} {float(m[4]) + dx:.3f} {m[5]}"
+    bad = tmp_path / "bad.lef"
+    bad.write_text(text[:m.start(2)] + moved + text[m.end(5):])
+    problems = check_lef(bad, out, cells)
+    assert problems and all("PIN A " in p for p in problems), problems
+
+
+def test_check_lef_catches_missing_pin(row, tmp_path):
+    out, cells, _, lef = row
+    bad = tmp_path / "bad.lef"
+    bad.write_text(lef.read_text().replace("PIN A\n", "PIN AX\n", 1))
+    assert any("label 'A'" in p for p in check_lef(bad, out, cells))
+
+
+def test_committed_lef_is_fresh(row):
+    committed = ROOT / "lib" / "shtick_hv.lef"
+    assert committed.exists(), "run `make lef`"
+    assert committed.read_text() == row[3].read_text(), "lib/shtick_hv.lef is stale: make lef"
+
+
+def test_committed_verilog_is_fresh(row):
+    committed = ROOT / "lib" / "shtick_hv.v"
+    assert committed.exists(), "run `make verilog`"
+    assert committed.read_text() == write_verilog(row[1]), "lib/shtick_hv.v is stale: make verilog"
+
+
+def test_specify_arcs_equal_liberty_arcs(row):
+    text = write_verilog(row[1])
+    for c in row[1]:
+        body = re.search(rf"module {c.name} \((?:.|\n)*?endmodule", text)[0]
+        got = re.findall(r"\((\w+) => (\w+)\) = \(0, 0\);", body)
+        want = [(i, o) for i, o, _ in arcs(c)] if c.devices else []
+        assert got == want, c.name
+
+
+def _testbench(cell):
+    """Icarus testbench printing 'bits outs' per vector in Logic.truth_table() order."""
+    lg = Logic(cell)
+    regs = "".join(f"  reg {i};\n" for i in lg.inputs)
+    wires = "".join(f"  wire {o};\n" for o in lg.outputs)
+    conns = ", ".join(f".{p}({p})" for p in lg.inputs + lg.outputs)
+    n = len(lg.inputs)
+    assign = "".join(f"      {i} = v[{n - 1 - k}];\n" for k, i in enumerate(lg.inputs))
+    fmt = "%b" * n + " " + "%b" * len(lg.outputs)
+    return (f"module tb;\n{regs}{wires}  integer v;\n  {cell.name} dut({conns});\n"
+            f"  initial begin\n    for (v = 0; v < {2 ** n}; v = v + 1) begin\n{assign}"
+            f"      #1 $display(\"{fmt}\", {', '.join(lg.inputs + lg.outputs)});\n"
+            f"    end\n  end\nendmodule\n")
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_verilog_simulates_truth_tables(row, tmp_path):
+    cells = row[1]
+    lib = tmp_path / "lib.v"
+    lib.write_text(write_verilog(cells))
+    subprocess.run(["iverilog", "-o", str(tmp_path / "lib.vvp"), str(lib)], check=True)
+    tested = 0
+    for c in cells:
+        lg = Logic(c)
+        if not (c.devices and lg.inputs and lg.outputs):
+            continue
+        tb = tmp_path / f"tb_{c.name}.v"
+        tb.write_text(_testbench(c))
+        vvp = tmp_path / f"tb_{c.name}.vvp"
+        subprocess.run(["iverilog", "-s", "tb", "-o", str(vvp), str(lib), str(tb)], check=True)
+        run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
+        got = [ln for ln in run.stdout.splitlines() if re.fullmatch(r"[01xz]+ [01xz]+", ln)]
+        want = ["".join(map(str, b)) + " " + "".join(map(str, o)) for b, o in lg.truth_table()]
+        assert got == want, c.name
+        tested += 1
+    assert tested >= 3

@@ -27,8 +27,9 @@ library: venv
 test: venv
 	$(BIN)/python -m pytest -q tests
 
-# Figures are regenerated, never typed: reports/cells.md from a fresh library build.
-reports: library
+# Figures are regenerated, never typed: reports/*.md from a fresh library build and
+# characterisation; the committed views (LEF, Verilog, Liberty, datasheets) with them.
+reports: library liberty-reports lef verilog datasheets
 	$(BIN)/python -m shtick.reports.cells build/lib reports/cells.md
 
 clean:
@@ -36,3 +37,6 @@ clean:
 
 # views and checks, one fragment per stage
 include mk/views-a.mk
+include mk/extract.mk
+include mk/kit-copy.mk
+include mk/liberty.mk

@@ -23,11 +23,12 @@ MP1 X n1 VDD VDD sg13_hv_pmos m=1 w=2.96u l=0.45u ng=2
 .ENDS
 
 * Tie-high: a diode-connected NMOS holds n1 low, so the PMOS drives H to VDD;
-* no gate sits on a rail.
+* no gate sits on a rail. The PMOS is two fingers wide so that H stays within the stated
+* margin of VDD at the slow corner (lib/shtick_hv_datasheet.json).
 .SUBCKT tiehi H VDD VSS
 *.PININFO H:O VDD:P VSS:G
 MN0 n1 n1 VSS VSS sg13_hv_nmos m=1 w=0.74u l=0.45u ng=1
-MP0 H n1 VDD VDD sg13_hv_pmos m=1 w=1.48u l=0.45u ng=1
+MP0 H n1 VDD VDD sg13_hv_pmos m=1 w=2.96u l=0.45u ng=2
 .ENDS
 
 .SUBCKT tielo L VDD VSS

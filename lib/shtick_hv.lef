@@ -328,7 +328,7 @@ MACRO tiehi
   CLASS CORE TIEHIGH ;
   ORIGIN 0 0 ;
   FOREIGN tiehi 0 0 ;
-  SIZE 1.920 BY 5.880 ;
+  SIZE 2.880 BY 5.880 ;
   SYMMETRY X Y ;
   SITE shtick_hv_site ;
   PIN H
@@ -336,7 +336,7 @@ MACRO tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 2.415 1.825 2.625 ;
+        RECT 0.380 2.415 2.265 2.625 ;
     END
   END H
   PIN VDD
@@ -345,7 +345,7 @@ MACRO tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 5.670 1.920 6.090 ;
+        RECT 0.000 5.670 2.880 6.090 ;
     END
   END VDD
   PIN VSS
@@ -354,16 +354,17 @@ MACRO tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.210 1.920 0.210 ;
+        RECT 0.000 -0.210 2.880 0.210 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 0.380 0.000 0.540 1.765 ;
-      RECT 0.380 3.725 0.540 5.880 ;
+      RECT 0.380 2.625 0.540 5.005 ;
       RECT 0.745 1.995 1.370 2.205 ;
       RECT 1.210 1.165 1.370 1.995 ;
-      RECT 1.210 2.625 1.370 5.005 ;
+      RECT 1.240 3.725 1.400 5.880 ;
+      RECT 2.105 2.625 2.265 5.005 ;
   END
 END tiehi
 

@@ -218,7 +218,9 @@ class _Reader:
                           f"{'ground' if ground else 'power'} pin", dev.line)
         if cell.devices:  # fill cells have no devices and their pins connect to nothing
             for pin in cell.pins:
-                if pin not in used:
+                # a row cell carries both rails even when no device uses one (e.g. an
+                # all-NMOS switch), so only signal pins must be used
+                if pin not in used and cell.directions.get(pin) not in ("P", "G"):
                     raise err(f"header pin {pin} is not used by any device", cell.line)
         for net in cell.dynamic:
             if net not in used:

@@ -1,0 +1,19 @@
+# Liberty views and characterisation reports (included by the Makefile; uses its venv
+# target and $(BIN)). `make liberty` characterises every row cell at tt and ss with ngspice
+# and writes lib/*.lib and lib/shtick_hv_datasheet.json; `make liberty-reports` also
+# regenerates reports/delay.md and reports/compare.md (never edited by hand).
+BIN       ?= .venv/bin
+CELLS     ?= cells/row.cdl
+LIB_BUILD := build/lib
+
+.PHONY: liberty liberty-build liberty-reports
+
+# Characterisation simulates the Magic-extracted cells (NETLIST_SOURCE = "pex"), which
+# reads the verified build's context GDS: build/lib comes from `make library`.
+liberty-build: library
+
+liberty: liberty-build
+	PDK=ihp-sg13g2 $(BIN)/python -m shtick.views.liberty $(LIB_BUILD) $(CELLS) lib/
+
+liberty-reports: liberty
+	PDK=ihp-sg13g2 $(BIN)/python -m shtick.characterise.reports $(LIB_BUILD) $(CELLS) lib/ reports/

@@ -1,0 +1,79 @@
+"""Checks of a written Liberty against fresh simulation: tables read with liberty-parser,
+bilinear interpolation, and the re-simulation of one arc at an off-grid point."""
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from shtick.characterise import corners as C
+from shtick.characterise.bench import Bench, Point
+from shtick.characterise.characterise import edge_values
+
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def read_liberty(path):
+    return parse_liberty(Path(path).read_text())
+
+
+def _template_index(lib, name):
+    t = lib.get_group("lu_table_template", name)
+    return [float(x) for x in t["index_1"][0].value.split(",")], \
+        [float(x) for x in t["index_2"][0].value.split(",")]
+
+
+def timing_table(lib, cell, inp, out, name):
+    """(index_1, index_2, values) of one NLDM table of the arc inp -> out."""
+    pin = lib.get_group("cell", cell).get_group("pin", out)
+    timing = next(t for t in pin.get_groups("timing")
+                  if str(t["related_pin"]).strip('"') == inp)
+    table = timing.get_group(name)
+    values = table.get_array("values")
+    if "index_1" in table:
+        i1, i2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
+    else:
+        i1, i2 = _template_index(lib, table.args[0])
+    return list(map(float, i1)), list(map(float, i2)), values.tolist()
+
+
+def bilinear(i1, i2, values, x, y):
+    """Bilinear interpolation inside the table (extrapolates linearly from the edge cells)."""
+    def cell(idx, v):
+        k = max(0, min(len(idx) - 2, next((n - 1 for n, a in enumerate(idx) if a > v),
+                                          len(idx) - 2)))
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    a, u = cell(i1, x)
+    b, w = cell(i2, y)
+    return ((1 - u) * (1 - w) * values[a][b] + u * (1 - w) * values[a + 1][b]
+            + (1 - u) * w * values[a][b + 1] + u * w * values[a + 1][b + 1])
+
+
+def simulate_arc(cell, corner, arc_index, slew_ns, load_pf, build_dir=None):
+    """Timing of one arc at one (slew, load) point: {cell_rise: ns, ...}."""
+    b = Bench(cell, corner, build_dir)
+    b.add_timing(Point(f"{arc_index} 0 0", arc_index, slew_ns, load_pf))
+    (tag, vals), = b.run()
+    return edge_values(corner.vdd, tag[4], load_pf, vals)
+
+
+def off_grid_point():
+    """A (slew, load) point between grid points: geometric midpoints of the 3rd/4th slew
+    and 4th/5th load indices, the middle of a table cell where interpolation errs most."""
+    s, c = C.INDEX_SLEW_NS, C.INDEX_LOAD_PF
+    return (s[2] * s[3]) ** 0.5, (c[3] * c[4]) ** 0.5
+
+
+def resim_check(lib_path, cell, corner, tol=0.10, build_dir=None, lib=None):
+    """Re-simulate the cell's first arc off-grid; returns rows (table, simulated,
+    interpolated, relative error, ok). All rows ok = the Liberty holds within tol."""
+    from shtick.views.logic import arcs
+    lib = lib or read_liberty(lib_path)
+    inp, out, _ = arcs(cell)[0]
+    slew, load = off_grid_point()
+    sim = simulate_arc(cell, corner, 0, slew, load, build_dir)
+    rows = []
+    for name in TIMING:
+        i1, i2, vals = timing_table(lib, cell.name, inp, out, name)
+        interp = bilinear(i1, i2, vals, slew, load)
+        err = abs(interp - sim[name]) / abs(sim[name])
+        rows.append((name, sim[name], interp, err, err <= tol))
+    return rows

@@ -1,0 +1,46 @@
+"""Corners, thresholds and table indices: the choices behind every characterisation run."""
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = "ihp-sg13g2"          # set for ngspice: .spiceinit loads the OSDI models from $PDK
+NGSPICE_DIR = PDK_ROOT / PDK / "libs.tech" / "ngspice"
+MODEL_LIB = NGSPICE_DIR / "models" / "cornerMOShv.lib"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str        # short name used in file names: tt, ss
+    section: str     # section of cornerMOShv.lib
+    vdd: float       # V
+    temp: float      # C
+    process: float   # Liberty nom_process
+
+    @property
+    def library(self):
+        v = f"{self.vdd:.2f}".replace(".", "p")
+        return f"shtick_hv_{self.name}_{v}V_{self.temp:g}C"
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 3.3, 25.0, 1.0),
+    "ss": Corner("ss", "mos_ss", 3.0, 125.0, 1.0),
+}
+
+# Delay at 50 %, slew 20-80 % of the supply: the kit's own Liberty uses the same, so our
+# tables and sg13g2_stdcell can be compared at the same (slew, load) point.
+DELAY_PCT = 50.0
+SLEW_LO_PCT, SLEW_HI_PCT = 20.0, 80.0
+
+# Table indices, 7 x 7, roughly geometric (x2.5) so bilinear interpolation stays within a
+# few per cent between points. Slew (ns, 20-80 %): 0.02 ns is a sharp edge from an x4
+# driver; 3.5 ns is a weak x1 driving ~0.3 pF at ss (slower inputs are a design error at
+# 3.3 V). Load (pF): 1 fF is less than one hv x1 input (~5 fF); 0.3 pF is ~15 x4 inputs or
+# a long route, the most an x1 hv cell should drive.
+INDEX_SLEW_NS = (0.02, 0.05, 0.12, 0.3, 0.75, 1.8, 3.5)
+INDEX_LOAD_PF = (0.001, 0.003, 0.008, 0.02, 0.05, 0.12, 0.3)
+
+# Where pin capacitance is measured (indices into the tables): a mid slew and a load of
+# about four x1 inputs, the context the cells mostly see.
+CAP_POINT = (3, 3)

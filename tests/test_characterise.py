@@ -1,0 +1,191 @@
+"""Liberty views (shtick.characterise + shtick.views.liberty): OpenSTA reads them clean,
+liberty-parser finds every cell and arc with full tables, the committed files equal a fresh
+characterisation, one arc per cell re-simulated off-grid agrees with the tables within 10 %
+(and a damaged table is caught by the same check), and the DC figures of the tie, decap,
+tap and fill cells meet the stated specs."""
+import json
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from shtick.characterise import corners as C
+from shtick.characterise import specs
+from shtick.characterise.checks import read_liberty, resim_check
+from shtick.netlist.cdl import parse_cdl
+from shtick.views.logic import Logic, arcs
+
+ROOT = Path(__file__).resolve().parents[1]
+CDL = ROOT / "cells" / "row.cdl"
+LIB_DIR = ROOT / "lib"
+OUT = ROOT / "build" / "test" / "characterise"
+CELLS = parse_cdl(CDL)
+CORNERS = ("tt", "ss")
+COMMITTED = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
+
+# Stated here and in lib/shtick_hv_datasheet.json (from shtick.characterise.specs).
+TIE_CURRENT_A = 10e-6      # sourced by tiehi, sunk by tielo
+TIE_MARGIN_V = 0.05        # output within this of its rail at that current, tt and ss
+DECAP_MIN_CAP_PF = 0.008
+DECAP_MAX_LEAKAGE_PW = 1000.0
+TWO_CORE_BUDGET_S = 600    # whole row at two corners on 2 cores
+
+
+def run(*args):
+    return subprocess.run([sys.executable, "-m", *args], cwd=ROOT, capture_output=True,
+                          text=True)
+
+
+@pytest.fixture(scope="session")
+def fresh():
+    """A fresh plan build and a fresh characterisation on 2 worker processes."""
+    shutil.rmtree(OUT, ignore_errors=True)
+    p = run("shtick.cli", "build", str(CDL), "--out", str(OUT / "build"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    t = time.monotonic()
+    p = run("shtick.views.liberty", str(OUT / "build"), str(CDL), str(OUT / "lib"),
+            "--jobs", "2")
+    assert p.returncode == 0, p.stdout + p.stderr
+    record = json.loads((OUT / "build" / "characterise.json").read_text())
+    return {"wall": time.monotonic() - t, "record": record, "lib": OUT / "lib",
+            "build": OUT / "build"}
+
+
+@pytest.fixture(scope="session")
+def libs():
+    return {k: read_liberty(COMMITTED[k]) for k in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_reads_clean(corner, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {COMMITTED[corner]}\n"
+                      f"puts \"cells [llength [get_lib_cells {C.CORNERS[corner].library}/*]]\"\n"
+                      "exit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                       capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0, out
+    assert "Warning" not in out and "Error" not in out, out
+    assert f"cells {len(CELLS)}" in out, out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_arc_and_table(corner, libs):
+    lib = libs[corner]
+    assert lib.args[0] == C.CORNERS[corner].library
+    assert float(lib["nom_voltage"]) == C.CORNERS[corner].vdd
+    assert float(lib["nom_temperature"]) == C.CORNERS[corner].temp
+    for cell in CELLS:
+        g = lib.get_group("cell", cell.name)
+        assert g is not None, cell.name
+        assert float(g["area"]) > 0
+        assert {p.args[0] for p in g.get_groups("pg_pin")} == {"VDD", "VSS"}
+        lg = Logic(cell)
+        for p in lg.inputs:
+            assert float(g.get_group("pin", p)["capacitance"]) > 0, (cell.name, p)
+        assert len(g.get_groups("leakage_power")) == (2 ** len(lg.inputs) if lg.inputs else 0)
+        want = {(i, o): s for i, o, s in arcs(cell)}
+        got = {}
+        for o in lg.outputs:
+            pin = g.get_group("pin", o)
+            assert str(pin["function"]).strip('"') == lg.function(o)
+            for t in pin.get_groups("timing"):
+                got[(str(t["related_pin"]).strip('"'), o)] = str(t["timing_sense"])
+                for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    shape = t.get_group(name).get_array("values").shape
+                    assert shape[0] >= 5 and shape[1] >= 5, (cell.name, name, shape)
+            powers = {str(x["related_pin"]).strip('"') for x in pin.get_groups("internal_power")}
+            assert powers == {i for i, oo in want if oo == o}, cell.name
+        assert got == want, cell.name
+        if not lg.inputs and lg.outputs:     # tie: a constant, no arcs
+            assert {str(g.get_group("pin", o)["function"]).strip('"')
+                    for o in lg.outputs} <= {"1", "0"}
+
+
+def test_committed_equal_fresh(fresh):
+    for k in CORNERS:
+        name = COMMITTED[k].name
+        assert (fresh["lib"] / name).read_text() == COMMITTED[k].read_text(), \
+            f"lib/{name} differs from a fresh characterisation: run `make liberty`"
+    sheet = "shtick_hv_datasheet.json"
+    assert (fresh["lib"] / sheet).read_text() == (LIB_DIR / sheet).read_text()
+
+
+def test_two_core_budget(fresh):
+    assert fresh["record"]["workers"] == 2
+    assert fresh["wall"] < TWO_CORE_BUDGET_S, f"characterisation took {fresh['wall']:.0f} s"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resimulation_within_10_percent(corner, libs, fresh):
+    for cell in CELLS:
+        if not arcs(cell):
+            continue
+        rows = resim_check(COMMITTED[corner], cell, C.CORNERS[corner], lib=libs[corner],
+                           build_dir=fresh["build"])
+        bad = [r for r in rows if not r[-1]]
+        assert not bad, (cell.name, bad)
+
+
+def test_halved_table_is_caught(tmp_path, fresh):
+    lib = read_liberty(COMMITTED["tt"])
+    timing = lib.get_group("cell", "inv_x1").get_group("pin", "Y").get_groups("timing")[0]
+    table = timing.get_group("cell_rise")
+    table.set_array("values", table.get_array("values") / 2)
+    damaged = tmp_path / "halved.lib"
+    damaged.write_text(str(lib))
+    cell = next(c for c in CELLS if c.name == "inv_x1")
+    rows = resim_check(damaged, cell, C.CORNERS["tt"], build_dir=fresh["build"])
+    failed = {r[0] for r in rows if not r[-1]}
+    assert failed == {"cell_rise"}, rows
+
+
+def _sheet():
+    return json.loads((LIB_DIR / "shtick_hv_datasheet.json").read_text())
+
+
+def test_specs_stated_in_datasheet():
+    stated = {"TIE_CURRENT_A": TIE_CURRENT_A, "TIE_MARGIN_V": TIE_MARGIN_V,
+              "DECAP_MIN_CAP_PF": DECAP_MIN_CAP_PF,
+              "DECAP_MAX_LEAKAGE_PW": DECAP_MAX_LEAKAGE_PW}
+    for k, v in stated.items():
+        assert getattr(specs, k) == v
+        assert _sheet()["specs"][k] == v
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tie_cells_hold_their_rail(corner, fresh):
+    res = fresh["record"]["results"][corner]
+    vdd = C.CORNERS[corner].vdd
+    for cell in CELLS:
+        lg = Logic(cell)
+        if lg.inputs or not lg.outputs or not cell.devices:
+            continue
+        for o in lg.outputs:
+            rail = vdd if lg.function(o) == "1" else 0.0
+            loaded = [d for d in res[cell.name]["tie_dc"]
+                      if d["pin"] == o and abs(d["current_a"]) == TIE_CURRENT_A]
+            assert loaded, cell.name
+            for d in loaded:
+                assert abs(d["v"] - rail) <= TIE_MARGIN_V, \
+                    f"{cell.name}.{o} at {corner}: {d['v']} V with {TIE_CURRENT_A} A"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_decap_capacitance_and_leakage(corner, fresh):
+    r = fresh["record"]["results"][corner]["decap_x4"]
+    assert r["supply_cap_pf"] >= DECAP_MIN_CAP_PF, r
+    assert max(r["leakage"].values()) <= DECAP_MAX_LEAKAGE_PW, r
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tap_and_fill_do_not_leak(corner, fresh):
+    res = fresh["record"]["results"][corner]
+    empty = [c.name for c in CELLS if not c.devices]
+    assert {"tap", "fill_x1", "fill_x2", "fill_x4"} <= set(empty)
+    for name in empty:
+        assert res[name]["leakage"] == {"-": 0.0}, (name, res[name]["leakage"])

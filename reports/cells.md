@@ -8,20 +8,20 @@ inverters).
 
 | cell | role | width um | height um | area um2 | DRC (kit) | LVS (kit) | build s |
 |---|---|---:|---:|---:|---|---|---:|
-| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 1.92 |
-| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 1.61 |
-| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 1.70 |
-| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 1.73 |
-| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 1.68 |
-| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 1.99 |
-| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 1.91 |
-| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 1.94 |
-| tiehi | logic | 1.92 | 5.88 | 11.29 | clean | match | 1.69 |
-| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 1.69 |
+| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 2.34 |
+| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.29 |
+| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 2.15 |
+| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 2.10 |
+| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 1.82 |
+| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.71 |
+| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.33 |
+| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 1.85 |
+| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.59 |
+| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.37 |
 
 Abutment array (every cell side by side, a flipped row below sharing VSS, taps at the ends): DRC clean.
 
-Wall time of the whole build including DRC and LVS: **24.9 s** on this machine (8 cores).
+Wall time of the whole build including DRC and LVS: **31.4 s** on this machine (8 cores).
 
 ## Beside the kit's own cells
 
@@ -33,5 +33,5 @@ cells, so a larger area is expected. The figures show what the thick oxide costs
 | inv_x1 | 11.29 | sg13g2_inv_1 | 5.44 | 2.07 |
 | inv_x4 | 25.40 | sg13g2_inv_4 | 10.89 | 2.33 |
 | buf_x2 | 22.58 | sg13g2_buf_2 | 9.07 | 2.49 |
-| tiehi | 11.29 | sg13g2_tiehi | 7.26 | 1.56 |
+| tiehi | 16.93 | sg13g2_tiehi | 7.26 | 2.33 |
 | tielo | 11.29 | sg13g2_tielo | 7.26 | 1.56 |

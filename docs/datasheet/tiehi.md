@@ -1,6 +1,6 @@
 # tiehi
 
-Role: logic. Size 1.92 x 5.88 um (4 sites), area 11.29 um2.
+Role: logic. Size 2.88 x 5.88 um (6 sites), area 16.93 um2.
 
 ![tiehi layout](tiehi.png)
 

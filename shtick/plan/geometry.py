@@ -26,6 +26,9 @@ class Terminal:
     x: int
     y: int          # diff: channel-side end of the contact strip; gate: channel-side poly end
     column: int = -1
+    full: list = None     # diff: the full contact strip (Cont + Metal1 shapes)
+    cmin: int = 0         # diff: lowest and highest centre of a single contact on this Activ
+    cmax: int = 0
 
 
 @dataclass
@@ -264,8 +267,7 @@ def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell):
         a = far + sign * k * (r["Cnt_a"] + r["Cnt_b"])
         ys.append((a, a + sign * r["Cnt_a"]))
     half = r["Cnt_a"] // 2
-    for a, b in ys:
-        lay.shapes.append(Shape("Cont", (x - half, min(a, b), x + half, max(a, b)), net))
+    strip = [Shape("Cont", (x - half, min(a, b), x + half, max(a, b)), net) for a, b in ys]
     lo = min(min(a, b) for a, b in ys) - r["M1_c1"]
     hi = max(max(a, b) for a, b in ys) + r["M1_c1"]
     sw = frame.stub_w // 2
@@ -274,6 +276,15 @@ def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell):
         hi = frame.height
     elif rail == "VSS":
         lo = 0
-    lay.shapes.append(Shape("Metal1", (x - sw, lo, x + sw, hi), net))
-    if not rail:
-        lay.terminals.append(Terminal(net, "diff", row, x, hi if row == "n" else lo))
+    strip.append(Shape("Metal1", (x - sw, lo, x + sw, hi), net))
+    if rail:
+        lay.shapes += strip
+        return
+    # A signal's contacts are the router's choice: the full strip, or a single contact
+    # that leaves the rest of the diffusion free for other nets' Metal1 to cross.
+    a_lo, a_hi = (edge_y - w, edge_y) if row == "n" else (edge_y, edge_y + w)
+    c_lo = a_lo + r["Cnt_c"] + half
+    c_hi = a_hi - r["Cnt_c"] - half
+    lay.terminals.append(Terminal(net, "diff", row, x, hi if row == "n" else lo, full=strip,
+                                  cmin=-(-c_lo // frame.grid) * frame.grid,
+                                  cmax=c_hi // frame.grid * frame.grid))

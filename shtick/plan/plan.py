@@ -8,7 +8,7 @@ import re
 from shtick.errors import ShtickError
 from shtick.placement.columns import candidates
 from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout
-from shtick.plan.route import route
+from shtick.plan.route import BASE, route
 from shtick.topology.euler import fingers
 
 _ROLE = re.compile(r"^\*\.ROLE\s+(\w+)", re.M | re.I)
@@ -92,7 +92,8 @@ def plan_cell(cell, frame):
                 if routes is not None:
                     shapes = frame_shapes(frame, lay.width) + lay.shapes
                     for o in routes.values():
-                        shapes += o["shapes"]
+                        shapes += [Shape(BASE.get(sh.layer, sh.layer), sh.box, sh.net)
+                                   for sh in o["shapes"]]
                     return _plan_dict(cell, frame, lay.width, shapes, routes, role, cols)
     raise ShtickError(f"no column order and track assignment routes this cell in channel tracks "
                       f"{frame.tracks} with {k} Metal2 access points per pin ({tried} tried)",

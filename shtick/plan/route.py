@@ -13,7 +13,13 @@ from ortools.sat.python import cp_model
 
 from shtick.plan.geometry import Shape, rail_of
 
+DEBUG = False
 SPACING = {"Metal1": "M1_b", "GatPoly": "Gat_b", "Cont": "Cnt_b"}
+# different layers that still keep a distance: poly from Activ it does not gate (Gat.d),
+# a contact on poly from Activ (Cnt.e)
+CROSS = {("GatPoly", "Activ"): "Gat_d", ("ContPoly", "Activ"): "Cnt_e"}
+# a contact on poly is drawn on Cont; the router keeps it apart to apply Cnt.e
+BASE = {"ContPoly": "Cont"}
 
 
 def gap(a, b):
@@ -24,12 +30,27 @@ def gap(a, b):
     return max(dx, dy)
 
 
-def clash(shapes_a, shapes_b, r):
+def _rule(la, lb, r):
+    ba, bb = BASE.get(la, la), BASE.get(lb, lb)
+    if ba == bb:
+        return r[SPACING[ba]] if ba in SPACING else None
+    key = CROSS.get((la, lb)) or CROSS.get((lb, la))
+    return r[key] if key else None
+
+
+def bbox(shapes):
+    return (min(s.box[0] for s in shapes), min(s.box[1] for s in shapes),
+            max(s.box[2] for s in shapes), max(s.box[3] for s in shapes))
+
+
+def clash(shapes_a, shapes_b, r, reach=0):
+    if reach and gap(bbox(shapes_a), bbox(shapes_b)) >= reach:
+        return False
     for sa in shapes_a:
         for sb in shapes_b:
-            if sa.layer == sb.layer and sa.layer in SPACING:
-                if _overlap(sa.box, sb.box) or gap(sa.box, sb.box) < r[SPACING[sa.layer]]:
-                    return True
+            d = _rule(sa.layer, sb.layer, r)
+            if d is not None and (_overlap(sa.box, sb.box) or gap(sa.box, sb.box) < d):
+                return True
     return False
 
 
@@ -79,13 +100,14 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access):
                    if m2[j] - via_ext >= (r["M1_b"] + 1) // 2
                    and m2[j + k_access - 1] + via_ext <= lay.width - (r["M1_b"] + 1) // 2]
     opts = []
-    for t in frame.tracks:
-        y = frame.track_y[t]
+    for t, contacts in itertools.product(_tracks_for(frame, gates, is_pin), ("full", "single")):
+        if contacts == "single" and not diffs:
+            continue        # gate-only nets: the contact choice does not apply
+        y = t * frame.m1_pitch
         for combo in combos:
             shapes, xs = [], []
             for d in diffs:
-                y1, y2 = sorted((d.y, y + (lw if d.row == "p" else -lw)))
-                shapes.append(Shape("Metal1", (d.x - sw, y1, d.x + sw, y2), net))
+                shapes += _diff_access(frame, d, y, contacts, net)
                 xs += [d.x - sw, d.x + sw]
             for run, cc in zip(runs, combo):
                 for c in run:
@@ -99,7 +121,7 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access):
                     shapes.append(Shape("GatPoly", (lay.gate_x[run[0]], y - poly_half,
                                                     lay.gate_x[run[-1]] + L, y + poly_half), net))
                 xc = lay.gate_x[cc] + L // 2
-                shapes.append(Shape("Cont", (xc - cont_half, y - cont_half, xc + cont_half,
+                shapes.append(Shape("ContPoly", (xc - cont_half, y - cont_half, xc + cont_half,
                                              y + cont_half), net))
                 xs += [xc - pad, xc + pad]
             for win in windows:
@@ -115,9 +137,57 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access):
                     line = Shape("Metal1", (x1 - grow, y - lw, x2 + grow, y + lw), net)
                 if line.box[0] < (r["M1_b"] + 1) // 2 or line.box[2] > lay.width - (r["M1_b"] + 1) // 2:
                     continue
+                off_channel = 0 if t in frame.tracks else frame.height
+                fewer = frame.height // 2 if contacts == "single" and diffs else 0
                 opts.append({"net": net, "track": t, "window": win, "shapes": shapes + [line],
-                             "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10})
+                             "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
+                             + fewer})
     return opts
+
+
+def _diff_access(frame, d, y, contacts, net):
+    """Contacts on a diffusion terminal and the Metal1 stub from them to the line at y."""
+    r = frame.r
+    sw, lw = frame.stub_w // 2, frame.line_w // 2
+    if contacts == "full":
+        strip = list(d.full)
+        end = d.y
+    else:
+        # one contact, as near the line as the Activ allows
+        yc = min(max(y, d.cmin), d.cmax)
+        h = r["Cnt_a"] // 2
+        strip = [Shape("Cont", (d.x - h, yc - h, d.x + h, yc + h), net),
+                 Shape("Metal1", (d.x - sw, yc - h - r["M1_c1"], d.x + sw, yc + h + r["M1_c1"]), net)]
+        end = yc
+    y1, y2 = min(end, y - lw), max(end, y + lw)
+    return strip + [Shape("Metal1", (d.x - sw, y1, d.x + sw, y2), net)]
+
+
+def _tracks_for(frame, gates, is_pin):
+    """Pins stay on the declared channel tracks. Other nets may also run over the rows,
+    where no Activ or contact is in the way (the clash check decides): a gate reaches such
+    a track only on its own side, since poly crossing the other row's Activ is a device."""
+    if is_pin:
+        return list(frame.tracks)
+    inner = range(1, frame.height // frame.m1_pitch)
+    kinds = {g.row for g in gates}
+    out = []
+    for t in inner:
+        y = t * frame.m1_pitch
+        if "pn" in kinds and not (frame.n_top < y < frame.p_bot):
+            continue
+        if "p" in kinds and y >= frame.p_bot:
+            continue
+        if "n" in kinds and y <= frame.n_top:
+            continue
+        out.append(t)
+    return out
+
+
+def rail_shapes(frame, width):
+    rh = frame.rail_half
+    return [Shape("Metal1", (0, -rh, width, rh), "VSS"),
+            Shape("Metal1", (0, frame.height - rh, width, frame.height + rh), "VDD")]
 
 
 def route(frame, lay, cell, k_access, time_limit=10.0):
@@ -132,15 +202,26 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
         if p not in terms:
             return None
     fixed = {}
-    for sh in lay.shapes:
+    for sh in lay.shapes + rail_shapes(frame, lay.width):
         fixed.setdefault(sh.net, []).append(sh)
+    reach = max(r[k] for k in list(SPACING.values()) + list(CROSS.values()))
+    fbb = {n: bbox(fx) for n, fx in fixed.items()}
+    lone = [n for n in nets if len(terms[n]) < 2 and n not in signal_pins
+            and terms[n][0].kind == "diff"]
+    for net in lone:                        # nothing to join: its contacts stay as drawn
+        fixed.setdefault(net, []).extend(terms[net][0].full)
+    fbb = {n: bbox(fx) for n, fx in fixed.items()}
     options = {}
     for net in nets:
         ts = terms[net]
-        if len(ts) < 2 and net not in signal_pins and ts[0].kind == "diff":
+        if net in lone:
             continue
-        opts = [o for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access)
-                if not any(clash(o["shapes"], fx, r) for n2, fx in fixed.items() if n2 != net)]
+        opts = []
+        for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access):
+            o["bb"] = bbox(o["shapes"])
+            if not any(gap(o["bb"], fbb[n2]) < reach and clash(o["shapes"], fx, r)
+                       for n2, fx in fixed.items() if n2 != net):
+                opts.append(o)
         if not opts:
             return None
         options[net] = opts
@@ -155,7 +236,7 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
     for a, b in itertools.combinations(names, 2):
         for i, oa in enumerate(options[a]):
             for j, ob in enumerate(options[b]):
-                if clash(oa["shapes"], ob["shapes"], r):
+                if gap(oa["bb"], ob["bb"]) < reach and clash(oa["shapes"], ob["shapes"], r):
                     model.AddBoolOr([var[a, i].Not(), var[b, j].Not()])
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
                        for i, o in enumerate(opts)))
@@ -164,7 +245,11 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
     solver.parameters.num_workers = 1          # deterministic
     solver.parameters.random_seed = 0
     status = solver.Solve(model)
+    if DEBUG:
+        print("route:", solver.StatusName(status), {n: len(o) for n, o in options.items()})
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         return None
+    for net in lone:
+        lay.shapes += terms[net][0].full
     return {net: opts[next(i for i in range(len(opts)) if solver.Value(var[net, i]))]
             for net, opts in options.items()}

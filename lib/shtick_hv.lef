@@ -57,13 +57,11 @@ MACRO buf_x2
     LAYER Metal1 ;
       RECT 0.480 0.000 0.640 1.765 ;
       RECT 0.480 3.725 0.640 5.880 ;
-      RECT 1.310 1.165 1.470 1.995 ;
-      RECT 1.310 2.205 1.470 5.005 ;
+      RECT 1.310 1.165 1.470 5.005 ;
       RECT 1.675 2.415 3.130 2.625 ;
       RECT 2.140 0.000 2.300 1.765 ;
       RECT 2.140 3.725 2.300 5.880 ;
-      RECT 2.970 1.165 3.130 2.415 ;
-      RECT 2.970 2.625 3.130 5.005 ;
+      RECT 2.970 1.165 3.130 5.005 ;
   END
 END buf_x2
 
@@ -95,12 +93,12 @@ MACRO decap_x4
   OBS
     LAYER Metal1 ;
       RECT 0.380 3.715 0.540 5.880 ;
+      RECT 1.210 1.995 1.370 5.335 ;
       RECT 1.210 1.995 2.730 2.205 ;
-      RECT 1.210 2.205 1.370 5.335 ;
       RECT 1.575 2.415 3.095 2.625 ;
       RECT 2.040 3.715 2.200 5.880 ;
       RECT 2.105 0.000 2.265 1.775 ;
-      RECT 2.935 0.495 3.095 2.415 ;
+      RECT 2.935 0.495 3.095 2.625 ;
       RECT 3.765 0.000 3.925 1.775 ;
   END
 END decap_x4
@@ -231,8 +229,7 @@ MACRO inv_x1
     LAYER Metal1 ;
       RECT 0.380 0.000 0.540 1.765 ;
       RECT 0.380 3.725 0.540 5.880 ;
-      RECT 1.210 1.165 1.370 2.415 ;
-      RECT 1.210 2.625 1.370 5.005 ;
+      RECT 1.210 1.165 1.370 5.005 ;
   END
 END inv_x1
 
@@ -281,12 +278,10 @@ MACRO inv_x4
     LAYER Metal1 ;
       RECT 0.380 0.000 0.540 1.765 ;
       RECT 0.380 3.725 0.540 5.880 ;
-      RECT 1.210 1.165 1.370 1.995 ;
-      RECT 1.210 2.205 1.370 5.005 ;
+      RECT 1.210 1.165 1.370 5.005 ;
       RECT 2.040 0.000 2.200 1.765 ;
       RECT 2.040 3.725 2.200 5.880 ;
-      RECT 2.870 1.165 3.030 1.995 ;
-      RECT 2.870 2.205 3.030 5.005 ;
+      RECT 2.870 1.165 3.030 5.005 ;
       RECT 3.700 0.000 3.860 1.765 ;
       RECT 3.700 3.725 3.860 5.880 ;
   END
@@ -360,11 +355,11 @@ MACRO tiehi
   OBS
     LAYER Metal1 ;
       RECT 0.380 0.000 0.540 1.765 ;
-      RECT 0.380 2.625 0.540 5.005 ;
+      RECT 0.380 2.415 0.540 5.005 ;
       RECT 0.745 1.995 1.370 2.205 ;
-      RECT 1.210 1.165 1.370 1.995 ;
+      RECT 1.210 1.165 1.370 2.205 ;
       RECT 1.240 3.725 1.400 5.880 ;
-      RECT 2.105 2.625 2.265 5.005 ;
+      RECT 2.105 2.415 2.265 5.005 ;
   END
 END tiehi
 
@@ -406,8 +401,8 @@ MACRO tielo
       RECT 0.380 0.000 0.540 1.765 ;
       RECT 0.380 3.725 0.540 5.880 ;
       RECT 0.745 2.415 1.370 2.625 ;
-      RECT 1.210 1.165 1.370 1.995 ;
-      RECT 1.210 2.625 1.370 5.005 ;
+      RECT 1.210 1.165 1.370 2.205 ;
+      RECT 1.210 2.415 1.370 5.005 ;
   END
 END tielo
 

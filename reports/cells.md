@@ -8,20 +8,20 @@ inverters).
 
 | cell | role | width um | height um | area um2 | DRC (kit) | LVS (kit) | build s |
 |---|---|---:|---:|---:|---|---|---:|
-| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 2.34 |
-| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.29 |
-| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 2.15 |
-| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 2.10 |
-| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 1.82 |
-| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.71 |
-| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.33 |
-| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 1.85 |
-| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.59 |
-| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.37 |
+| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 2.75 |
+| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.36 |
+| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 1.86 |
+| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 2.21 |
+| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 1.86 |
+| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.26 |
+| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.57 |
+| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 2.26 |
+| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.27 |
+| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 1.83 |
 
 Abutment array (every cell side by side, a flipped row below sharing VSS, taps at the ends): DRC clean.
 
-Wall time of the whole build including DRC and LVS: **31.4 s** on this machine (8 cores).
+Wall time of the whole build including DRC and LVS: **32.8 s** on this machine (8 cores).
 
 ## Beside the kit's own cells
 

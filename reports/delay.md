@@ -28,5 +28,5 @@ FO4 input slew (20-80 %): 268.3 ps
 
 ## Characterisation wall time
 
-Whole row library (10 cells) at 2 corners (tt, ss): 21.1 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole row library (10 cells) at 2 corners (tt, ss): 22.1 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

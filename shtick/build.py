@@ -109,6 +109,14 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     return reports, summary
 
 
+def tap_pitch(frame):
+    """Largest run of cells between two taps (nm): every Activ stays within LU.a (P+ in
+    NWell to a well tie) and LU.b (N+ to a substrate tie) of a tap, with the template's
+    margin; a tap serves both of its sides."""
+    lu = min(frame.r["LU_a"], frame.r["LU_b"]) * frame.template["taps"]["lu_fraction"]
+    return int(2 * lu) // frame.site * frame.site
+
+
 def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
     # The context's own cells carry no rail labels: the only VDD/VSS names are the cell's
     # own, so a rail the cell fails to carry splits a supply net and LVS sees it.
@@ -135,7 +143,7 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
         y += pitch
     if array:
         logic = [plans[c.name] for c in cells]
-        arr = context.abutment_array(ARRAY, logic, tap)
+        arr = context.abutment_array(ARRAY, logic, tap, tap_pitch(frame))
         ctx_plans.append(arr)
         y += frame.height
         tops.append((ARRAY, 0, y, False))

@@ -184,6 +184,33 @@ def _tracks_for(frame, gates, is_pin):
     return out
 
 
+def coupling_bound(frame):
+    """The template's bound on a dynamic node running beside a foreign net (our deck checks
+    the same bound on the drawn cell)."""
+    d = frame.template["dynamic"]
+    return d["coupling_gap_tracks"] * frame.m1_pitch, round(d["coupling_max_run_um"] * 1000)
+
+
+def coupled(shapes_a, shapes_b, max_gap):
+    """Parallel run (nm) of Metal1 of two nets closer than max_gap: overlap of their
+    projections, summed over shape pairs."""
+    run = 0
+    for sa in shapes_a:
+        if sa.layer != "Metal1":
+            continue
+        for sb in shapes_b:
+            if sb.layer != "Metal1":
+                continue
+            a, b = sa.box, sb.box
+            ox = min(a[2], b[2]) - max(a[0], b[0])
+            oy = min(a[3], b[3]) - max(a[1], b[1])
+            if ox > 0 and 0 <= -oy < max_gap:
+                run += ox
+            elif oy > 0 and 0 <= -ox < max_gap:
+                run += oy
+    return run
+
+
 def rail_shapes(frame, width):
     rh = frame.rail_half
     return [Shape("Metal1", (0, -rh, width, rh), "VSS"),
@@ -233,10 +260,15 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
         for i, v in enumerate(vs):
             var[net, i] = v
     names = sorted(options)
+    dyn = set(cell.dynamic)
+    c_gap, c_max = coupling_bound(frame)
     for a, b in itertools.combinations(names, 2):
+        watch = (a in dyn) != (b in dyn) or (a in dyn and b in dyn)
         for i, oa in enumerate(options[a]):
             for j, ob in enumerate(options[b]):
-                if gap(oa["bb"], ob["bb"]) < reach and clash(oa["shapes"], ob["shapes"], r):
+                near = gap(oa["bb"], ob["bb"])
+                if (near < reach and clash(oa["shapes"], ob["shapes"], r)) or \
+                        (watch and near < c_gap and coupled(oa["shapes"], ob["shapes"], c_gap) > c_max):
                     model.AddBoolOr([var[a, i].Not(), var[b, j].Not()])
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
                        for i, o in enumerate(opts)))

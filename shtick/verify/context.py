@@ -64,10 +64,18 @@ def between_taps(name, cell_plan, tap_plan):
                             (tap_plan["cell"], tw + cw, 0, False)], tw + cw + tw, cell_plan["height_nm"])
 
 
-def abutment_array(name, plans, tap_plan):
+def abutment_array(name, plans, tap_plan, tap_pitch):
     """A normal row above a flipped row (sharing the VSS rail), every cell side by side,
-    taps at both ends, as a library designer's row would hold them."""
-    order = [tap_plan] + list(plans) + [tap_plan]
+    taps at both ends and wherever the next cell would end farther than tap_pitch (nm) from
+    the last tap, as the tap policy places them."""
+    order, since = [tap_plan], 0
+    for p in plans:
+        if since + p["width_nm"] > tap_pitch:
+            order.append(tap_plan)
+            since = 0
+        order.append(p)
+        since += p["width_nm"]
+    order.append(tap_plan)
     insts, x = [], 0
     for p in order:
         insts.append((p["cell"], x, 0, False))

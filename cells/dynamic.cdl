@@ -1,0 +1,181 @@
+* shtick_hv dynamic datapath cells: n-type and p-type domino gates, the zipper full-adder
+* Sum and Carry cells, and the FCR charge-recycling switch of Huang et al., "PNS-FCR"
+* (../shared/reference, sections III-IV). Written by hand from the circuits.
+*
+* Sizing (3.3 V thick oxide, L 0.45 um everywhere):
+* - evaluate network by logical effort: a k-high NMOS stack gets k x 0.48 um per device
+*   (the drive of a 0.48 um NMOS); the footer is as wide as the evaluate devices (paper);
+* - keeper ratio K = mu_p (W/L)keeper / mu_n (W/L)PDN = 0.5 (paper eq. 18), with
+*   mu_n/mu_p = 2.6 for the hv devices (kit-notes inverter delays): n-type keeper PMOS
+*   W = 0.5 x 2.6 x (stack width / stack height);
+* - p-type cells use the same network widths as their n-type duals so that each pair has
+*   a similar area (the paper's goal); their NMOS keeper would be narrower than a contacted
+*   Activ allows, so it is a stack of minimum devices of the same strength;
+* - every gate carries its static output inverter (x1) and exposes its dynamic node as a
+*   pin (DN / DP) on Metal1 for the FCR switch.
+* p-type cells evaluate while CLKB is low; their inputs are active-low (as an n-type stage's
+* dynamic node delivers them), so p_and2's DP rises when AN and BN are both low.
+
+.SUBCKT n_and2 Y DN A B CLK VDD VSS
+*.PININFO A:I B:I CLK:I Y:O DN:B VDD:P VSS:G
+*.DYNAMIC DN
+MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
+MP1 DN Y VDD VDD sg13_hv_pmos w=0.62u l=0.45u
+MN0 DN A n1 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN1 n1 B nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN2 nf CLK VSS VSS sg13_hv_nmos w=1.44u l=0.45u
+MN3 Y DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP2 Y DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+.SUBCKT n_or2 Y DN A B CLK VDD VSS
+*.PININFO A:I B:I CLK:I Y:O DN:B VDD:P VSS:G
+*.DYNAMIC DN
+MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
+MP1 DN Y VDD VDD sg13_hv_pmos w=0.62u l=0.45u
+MN0 DN A nf VSS sg13_hv_nmos w=0.96u l=0.45u
+MN1 DN B nf VSS sg13_hv_nmos w=0.96u l=0.45u
+MN2 nf CLK VSS VSS sg13_hv_nmos w=0.96u l=0.45u
+MN3 Y DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP2 Y DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+* dual-rail XOR: both polarities of each input arrive monotonic (domino rule)
+.SUBCKT n_xor2 Y DN A AN B BN CLK VDD VSS
+*.PININFO A:I AN:I B:I BN:I CLK:I Y:O DN:B VDD:P VSS:G
+*.DYNAMIC DN
+MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
+MP1 DN Y VDD VDD sg13_hv_pmos w=0.62u l=0.45u
+MN0 DN A n1 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN1 n1 BN nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN2 DN AN n2 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN3 n2 B nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN4 nf CLK VSS VSS sg13_hv_nmos w=1.44u l=0.45u
+MN5 Y DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP2 Y DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+.SUBCKT p_and2 Y DP AN BN CLKB VDD VSS
+*.PININFO AN:I BN:I CLKB:I Y:O DP:B VDD:P VSS:G
+*.DYNAMIC DP
+MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+MN1 DP Y k1 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN2 k1 Y k2 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN3 k2 Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MP0 DP AN p1 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP1 p1 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP2 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
+MN4 Y DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP3 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+.SUBCKT p_or2 Y DP AN BN CLKB VDD VSS
+*.PININFO AN:I BN:I CLKB:I Y:O DP:B VDD:P VSS:G
+*.DYNAMIC DP
+MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+MN1 DP Y k1 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN2 k1 Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MP0 DP AN pf VDD sg13_hv_pmos w=0.96u l=0.45u
+MP1 DP BN pf VDD sg13_hv_pmos w=0.96u l=0.45u
+MP2 pf CLKB VDD VDD sg13_hv_pmos w=0.96u l=0.45u
+MN4 Y DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP3 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+.SUBCKT p_xor2 Y DP A AN B BN CLKB VDD VSS
+*.PININFO A:I AN:I B:I BN:I CLKB:I Y:O DP:B VDD:P VSS:G
+*.DYNAMIC DP
+MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+MN1 DP Y k1 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN2 k1 Y k2 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN3 k2 Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MP0 DP A p1 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP1 p1 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP2 DP AN p2 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP3 p2 B pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP4 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
+MN4 Y DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP5 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+* Full-adder carry, mirror form: DN falls when maj(A, B, C)
+.SUBCKT n_carry CO DN A B C CLK VDD VSS
+*.PININFO A:I B:I C:I CLK:I CO:O DN:B VDD:P VSS:G
+*.DYNAMIC DN
+MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
+MP1 DN CO VDD VDD sg13_hv_pmos w=0.62u l=0.45u
+MN0 DN A n1 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN1 n1 B nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN2 DN C n2 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN3 n2 A nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN4 n2 B nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN5 nf CLK VSS VSS sg13_hv_nmos w=1.44u l=0.45u
+MN6 CO DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP2 CO DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+* Full-adder sum, dual rail: DN falls when A xor B xor C
+.SUBCKT n_sum S DN A AN B BN C CN CLK VDD VSS
+*.PININFO A:I AN:I B:I BN:I C:I CN:I CLK:I S:O DN:B VDD:P VSS:G
+*.DYNAMIC DN
+MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
+MP1 DN S VDD VDD sg13_hv_pmos w=0.46u l=0.45u
+MN0 DN A a1 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN1 DN AN a0 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN2 a1 B b11 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN3 a1 BN b10 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN4 a0 B b10 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN5 a0 BN b11 VSS sg13_hv_nmos w=1.44u l=0.45u
+MN6 b11 C nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN7 b10 CN nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN8 nf CLK VSS VSS sg13_hv_nmos w=1.44u l=0.45u
+MN9 S DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP2 S DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+* p-type carry: DP rises when maj(!AN, !BN, !CN)
+.SUBCKT p_carry CO DP AN BN CN CLKB VDD VSS
+*.PININFO AN:I BN:I CN:I CLKB:I CO:O DP:B VDD:P VSS:G
+*.DYNAMIC DP
+MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+MN1 DP CO k1 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN2 k1 CO k2 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN3 k2 CO VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MP0 DP AN p1 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP1 p1 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP2 DP CN p2 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP3 p2 AN pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP4 p2 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP5 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
+MN4 CO DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP6 CO DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+* p-type sum, dual rail (active-low pairs): DP rises when !AN xor !BN xor !CN
+.SUBCKT p_sum S DP A AN B BN C CN CLKB VDD VSS
+*.PININFO A:I AN:I B:I BN:I C:I CN:I CLKB:I S:O DP:B VDD:P VSS:G
+*.DYNAMIC DP
+MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+MN1 DP S k1 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN2 k1 S k2 VSS sg13_hv_nmos w=0.3u l=0.45u
+MN3 k2 S VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MP0 DP AN a1 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP1 DP A a0 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP2 a1 BN b11 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP3 a1 B b10 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP4 a0 BN b10 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP5 a0 B b11 VDD sg13_hv_pmos w=1.44u l=0.45u
+MP6 b11 CN pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP7 b10 C pf VDD sg13_hv_pmos w=1.44u l=0.45u
+MP8 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
+MN4 S DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP9 S DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+.ENDS
+
+* The FCR switch (paper Fig. 3, M5 and M6): two NMOS gated by CLKB join the n-type gate's
+* dynamic node NN to the p-type gate's NP during precharge, so NP's charge helps precharge NN.
+.SUBCKT fcr NN NP CLKB VDD VSS
+*.PININFO NN:B NP:B CLKB:I VDD:P VSS:G
+MN0 NN CLKB NP VSS sg13_hv_nmos w=1.0u l=0.45u
+MN1 NN CLKB NP VSS sg13_hv_nmos w=1.0u l=0.45u
+.ENDS

@@ -7,7 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-CELLS := cells/row.cdl
+# The views (LEF, Liberty, Verilog, datasheets) cover CELLS; `make library` builds and
+# verifies every cell of LIBRARY with the kit's DRC and LVS.
+CELLS   := cells/row.cdl
+LIBRARY := cells/library.list
 
 .PHONY: all venv library test reports clean
 
@@ -22,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 
 # Every cell of the row, with the kit's DRC and LVS (exit 1 if any cell is not clean).
 library: venv
-	$(BIN)/shtick build $(CELLS) --out build/lib --jobs $(JOBS)
+	$(BIN)/shtick build $(LIBRARY) --out build/lib --jobs $(JOBS)
 
 test: venv
 	$(BIN)/python -m pytest -q tests
@@ -40,3 +43,5 @@ include mk/views-a.mk
 include mk/extract.mk
 include mk/kit-copy.mk
 include mk/liberty.mk
+include mk/fcr.mk
+include demo/demo.mk

@@ -114,23 +114,25 @@ MN6 CO DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
 MP2 CO DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 .ENDS
 
-* Full-adder sum, dual rail: DN falls when A xor B xor C
-.SUBCKT n_sum S DN A AN B BN C CN CLK VDD VSS
-*.PININFO A:I AN:I B:I BN:I C:I CN:I CLK:I S:O DN:B VDD:P VSS:G
+* Full-adder sum, dual rail. As in the paper's zipper adder (Fig. 3), the n-type Sum
+* node Nn discharges for the vectors (1,1,0), (1,0,1), (0,1,1): the evaluate network is
+* the XNOR of A, B, C, so DN carries the sum itself and the output inverter gives SN.
+.SUBCKT n_sum SN DN A AN B BN C CN CLK VDD VSS
+*.PININFO A:I AN:I B:I BN:I C:I CN:I CLK:I SN:O DN:B VDD:P VSS:G
 *.DYNAMIC DN
 MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
-MP1 DN S VDD VDD sg13_hv_pmos w=0.46u l=0.45u
+MP1 DN SN VDD VDD sg13_hv_pmos w=0.46u l=0.45u
 MN0 DN A a1 VSS sg13_hv_nmos w=1.44u l=0.45u
 MN1 DN AN a0 VSS sg13_hv_nmos w=1.44u l=0.45u
 MN2 a1 B b11 VSS sg13_hv_nmos w=1.44u l=0.45u
 MN3 a1 BN b10 VSS sg13_hv_nmos w=1.44u l=0.45u
 MN4 a0 B b10 VSS sg13_hv_nmos w=1.44u l=0.45u
 MN5 a0 BN b11 VSS sg13_hv_nmos w=1.44u l=0.45u
-MN6 b11 C nf VSS sg13_hv_nmos w=1.44u l=0.45u
-MN7 b10 CN nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN6 b11 CN nf VSS sg13_hv_nmos w=1.44u l=0.45u
+MN7 b10 C nf VSS sg13_hv_nmos w=1.44u l=0.45u
 MN8 nf CLK VSS VSS sg13_hv_nmos w=1.44u l=0.45u
-MN9 S DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
-MP2 S DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
+MN9 SN DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
+MP2 SN DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 .ENDS
 
 * p-type carry: DP rises when maj(!AN, !BN, !CN)
@@ -172,10 +174,15 @@ MN4 S DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
 MP9 S DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 .ENDS
 
-* The FCR switch (paper Fig. 3, M5 and M6): two NMOS gated by CLKB join the n-type gate's
-* dynamic node NN to the p-type gate's NP during precharge, so NP's charge helps precharge NN.
+* The FCR switch (paper Fig. 3, M5 and M6), joining the n-type gate's dynamic node NN to
+* the p-type gate's NP during precharge. M5 is gated by CLKB as in the paper. M6 is
+* diode-connected from NP: with two plain CLKB switches, NN's precharge PMOS and NP's
+* precharge NMOS would fight through the path for the whole precharge phase (simulated:
+* NN stalls near 0.9 V and the cycle energy quadruples). The diode lets charge flow only
+* from NP to NN, and only while NP is a threshold above NN, which is the recycling the
+* paper describes (its eq. 8: the path closes at Vp = Vn + Vth).
 .SUBCKT fcr NN NP CLKB VDD VSS
 *.PININFO NN:B NP:B CLKB:I VDD:P VSS:G
-MN0 NN CLKB NP VSS sg13_hv_nmos w=1.0u l=0.45u
-MN1 NN CLKB NP VSS sg13_hv_nmos w=1.0u l=0.45u
+MN0 NN CLKB m VSS sg13_hv_nmos w=1.0u l=0.45u
+MN1 m NP NP VSS sg13_hv_nmos w=1.0u l=0.45u
 .ENDS

@@ -154,3 +154,15 @@ def test_unseen_netlists_build_clean(tmp_path):
     for name, r in reports.items():
         assert r["drc_errors"] == {} and r["lvs_match"], (name, r)
     assert summary["array_drc_errors"] == {}
+
+
+@pytest.mark.kit
+def test_dynamic_cells_clean():
+    """The FCR paper's datapath cells: kit DRC (between taps and in the abutment array),
+    kit LVS and our deck (no dynamic node on Metal2, pins on tracks, straight gates)."""
+    p = shtick("build", "cells/dynamic.cdl", "--out", str(OUT / "dynamic"))
+    b = json.loads((OUT / "dynamic" / "build.json").read_text())
+    for name, r in b["cells"].items():
+        assert r["drc_errors"] == {} and r["lvs_match"] and r["deck_errors"] == {}, (name, r)
+    assert b["summary"]["array_drc_errors"] == {}
+    assert p.returncode == 0, p.stdout + p.stderr

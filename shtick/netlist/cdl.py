@@ -4,6 +4,7 @@ The reader is strict on purpose: every problem that would later surface as a wro
 layout or an LVS mismatch is reported here, with file, line and cell. Pure function,
 nothing is written.
 """
+import os
 import re
 
 from shtick.errors import ShtickError
@@ -22,8 +23,30 @@ _ELEMENT = {"r": "resistor", "c": "capacitor", "d": "diode", "l": "inductor",
 
 
 def parse_cdl(path, min_l=None, grid=GRID_UM):
+    """One CDL file, or a library list (*.list: one CDL path per line, relative to the
+    list, '#' comments) whose files are read in order as one library."""
+    if str(path).endswith(".list"):
+        return _parse_list(path, min_l, grid)
     with open(path, encoding="utf-8") as f:
         return parse_cdl_text(f.read(), path=str(path), min_l=min_l, grid=grid)
+
+
+def _parse_list(path, min_l, grid):
+    base = os.path.dirname(str(path))
+    cells, seen = [], {}
+    with open(path, encoding="utf-8") as f:
+        lines = f.read().splitlines()
+    for n, line in enumerate(lines, 1):
+        entry = line.split("#", 1)[0].strip()
+        if not entry:
+            continue
+        for c in parse_cdl(os.path.join(base, entry), min_l, grid):
+            if c.name in seen:
+                raise ShtickError(f"cell {c.name} is defined twice (also in {seen[c.name]})",
+                                  cell=c.name, line=c.line, path=c.path)
+            seen[c.name] = c.path
+            cells.append(c)
+    return cells
 
 
 def parse_cdl_text(text, path="<text>", min_l=None, grid=GRID_UM):

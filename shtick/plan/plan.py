@@ -121,6 +121,8 @@ def _plan_dict(cell, frame, width, shapes, routes, role, cols=None):
     # Dynamic nodes are named on TEXT (63/0), which the kit's LVS ignores, so our own deck
     # can find them in the GDS without turning them into LVS ports.
     for net in cell.dynamic:
+        if net in routes and routes[net]["window"] is not None:
+            continue        # a dynamic node that is also a pin is named by its pin label
         m1 = sorted(s.box for s in shapes if s.layer == "Metal1" and s.net == net)
         if m1:
             b = m1[0]

@@ -1,0 +1,98 @@
+"""OpenROAD demonstrator (issue 7) on the row cells: `make -f demo/demo.mk demo` routes each
+block with 0 DRVs, and the merged GDS is kit-DRC clean and kit-LVS matched; STA at tt/ss.
+Everything is rebuilt by make when its inputs change; the results stay in build/demo."""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from shtick.build import tap_pitch
+from shtick.tech.frame import load_frame
+from shtick.verify.kit_drc import parse_lyrdb
+from shtick.verify.kit_lvs import MATCH, run_lvs
+
+pytestmark = pytest.mark.kit
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "demo"
+BLOCKS = ["row_block", "row_all"]
+
+
+@pytest.fixture(scope="module")
+def demo():
+    for tool in ("openroad", "sta", "klayout"):
+        if not shutil.which(tool):
+            pytest.skip(f"{tool} not on PATH")
+    # -k: a block that fails one check still leaves its other results to be asserted
+    proc = subprocess.run(["make", "-k", "-j2", "-f", "demo/demo.mk", "demo"], cwd=ROOT,
+                          capture_output=True, text=True)
+    return proc
+
+
+def result(block, kind):
+    path = OUT / f"{block}.{kind}.json"
+    assert path.exists(), f"{path} missing (demo flow failed before it)"
+    return json.loads(path.read_text())
+
+
+def test_make_demo_succeeds(demo):
+    assert demo.returncode == 0, demo.stdout[-3000:] + demo.stderr[-3000:]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_detailed_route_zero_drvs(demo, block):
+    flow = result(block, "flow")
+    assert flow["drvs"] == 0
+    log = (OUT / f"{block}.log").read_text()
+    assert re.search(r"^DEMO detailed_route_num_drvs 0$", log, re.M)
+    assert (OUT / f"{block}.route.rpt").read_text().strip() == ""
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_tap_policy(demo, block):
+    flow = result(block, "flow")
+    limit = tap_pitch(load_frame()) / 1000
+    assert flow["tap_pitch_um"] == pytest.approx(limit)
+    assert 0 < flow["tap_worst_um"] <= limit
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_kit_drc_zero(demo, block):
+    check = result(block, "check")
+    # read the kit's own report again rather than trusting the summary
+    reports = list((OUT / f"drc_{block}").glob("*_full.lyrdb"))
+    assert len(reports) == 1
+    errors, _ = parse_lyrdb(reports[0])
+    assert errors == {} and check["drc_errors"] == {} and check["drc_ok"]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_kit_lvs_match(demo, block):
+    check = result(block, "check")
+    assert check["lvs_match"]
+    assert MATCH in Path(check["lvs_log"]).read_text(errors="replace")
+
+
+def test_lvs_sees_a_wrong_netlist(demo, tmp_path):
+    """The LVS input (cell texts removed, merge_gds.py) still catches a miswired block: the
+    output inverter of row_all fed from n1 instead of n2 must not match."""
+    cdl = (OUT / "row_all.lvs.cdl").read_text()
+    bad, n = re.subn(r"^(Xc_inv_y \S+) n2 ", r"\1 n1 ", cdl, flags=re.M)
+    assert n == 1, "row_all CDL changed shape; update this damage case"
+    (tmp_path / "bad.cdl").write_text(bad)
+    res = run_lvs(OUT / "lvs_gds" / "row_all.gds", tmp_path / "bad.cdl", "row_all", tmp_path / "lvs")
+    assert not res["match"]
+
+
+def test_every_row_cell_in_row_all(demo):
+    cells = re.findall(r"^\.SUBCKT (\S+)", (ROOT / "cells" / "row.cdl").read_text(), re.M)
+    used = set(re.findall(r"^X\S+ .* (\S+)$", (OUT / "row_all.cdl").read_text(), re.M))
+    assert set(cells) <= used
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_sta_tt_faster_than_ss(demo, block):
+    tt, ss = result(block, "sta_tt"), result(block, "sta_ss")
+    assert 0 < tt["longest_path_ns"] < ss["longest_path_ns"] < tt["period_ns"]

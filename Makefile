@@ -45,3 +45,9 @@ include mk/kit-copy.mk
 include mk/liberty.mk
 include mk/fcr.mk
 include demo/demo.mk
+
+# Issue 6's damage suite: every damaged input must be caught by its check.
+damage-report: venv
+	rm -f build/damage.jsonl; mkdir -p build
+	SHTICK_DAMAGE_RECORD=build/damage.jsonl $(BIN)/python -m pytest -q -m damage tests
+	$(BIN)/python -m shtick.reports.damage build/damage.jsonl reports/damage.md

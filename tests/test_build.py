@@ -103,6 +103,7 @@ def _damaged(frame, name, damage):
 
 
 @pytest.mark.kit
+@pytest.mark.damage(1, 'Metal1 spacing cut below M1.b', 'kit DRC (M1.b)')
 def test_damage_metal1_spacing_caught_by_kit_drc(tmp_path):
     frame = load_frame()
     gap = frame.r["M1_b"] - 2 * frame.grid        # just below the kit's M1.b
@@ -119,6 +120,7 @@ def test_damage_metal1_spacing_caught_by_kit_drc(tmp_path):
 
 
 @pytest.mark.kit
+@pytest.mark.damage('2a', "one device's W changed in the CDL", 'kit LVS')
 def test_damage_cdl_width_caught_by_kit_lvs(tmp_path):
     frame = load_frame()
 
@@ -133,6 +135,7 @@ def test_damage_cdl_width_caught_by_kit_lvs(tmp_path):
 
 
 @pytest.mark.kit
+@pytest.mark.damage('4a', 'fill cell with its VDD rail cut', 'kit LVS')
 def test_damage_broken_fill_rail_caught_by_kit_lvs(tmp_path):
     """The fill's LVS context is meaningful: a fill whose VDD rail is cut fails it."""
     frame = load_frame()

@@ -131,6 +131,7 @@ def test_resimulation_within_10_percent(corner, libs, fresh):
         assert not bad, (cell.name, bad)
 
 
+@pytest.mark.damage(6, 'Liberty delay table halved', 're-simulation check')
 def test_halved_table_is_caught(tmp_path, fresh):
     lib = read_liberty(COMMITTED["tt"])
     timing = lib.get_group("cell", "inv_x1").get_group("pin", "Y").get_groups("timing")[0]

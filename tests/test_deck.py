@@ -38,6 +38,7 @@ def test_clean(tmp_path, domino):
     assert all(v == [] for v in deck_of(tmp_path, frame, cell, plan, "clean").values())
 
 
+@pytest.mark.damage(9, 'pin pushed half a track off grid', 'our deck (off_track)')
 def test_pin_half_track_off_grid(tmp_path, domino):
     frame, cell, plan = domino
     p = copy.deepcopy(plan)
@@ -53,6 +54,7 @@ def test_pin_half_track_off_grid(tmp_path, domino):
     assert any(v["pin"] == "A" for v in res["off_track"])
 
 
+@pytest.mark.damage(10, 'dynamic node routed on Metal2', 'our deck (dynamic_on_metal2)')
 def test_dynamic_node_on_metal2(tmp_path, domino):
     frame, cell, plan = domino
     p = copy.deepcopy(plan)
@@ -66,6 +68,7 @@ def test_dynamic_node_on_metal2(tmp_path, domino):
     assert {v["layer"] for v in res["dynamic_on_metal2"]} == {"Metal2", "Via1"}
 
 
+@pytest.mark.damage(11, 'pin with fewer Metal2 access points than the template', 'our deck (under_accessed)')
 def test_pin_with_too_few_access_points(tmp_path, domino):
     frame, cell, plan = domino
     p = copy.deepcopy(plan)
@@ -82,6 +85,7 @@ def test_pin_with_too_few_access_points(tmp_path, domino):
     assert any(v["pin"] == "Y" and v["access_points"] < v["required"] for v in res["under_accessed"])
 
 
+@pytest.mark.damage('11a', 'L-shaped gate', 'our deck (bent_gates)')
 def test_bent_gate(tmp_path, domino):
     frame, cell, plan = domino
     p = copy.deepcopy(plan)
@@ -93,6 +97,7 @@ def test_bent_gate(tmp_path, domino):
     assert res["bent_gates"]
 
 
+@pytest.mark.damage('11b', 'dynamic node beside a foreign wire too long', 'our deck (dynamic_coupling)')
 def test_dynamic_coupling(tmp_path, domino):
     frame, cell, plan = domino
     p = copy.deepcopy(plan)

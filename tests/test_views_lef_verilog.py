@@ -56,6 +56,7 @@ def test_check_lef_clean(row):
     assert check_lef(lef, out, cells) == []
 
 
+@pytest.mark.damage(5, 'LEF pin moved off its drawn shape', 'LEF-vs-layout check')
 def test_check_lef_catches_pin_moved_one_m2_pitch(row, tmp_path):
     out, cells, frame, lef = row
     text = lef.read_text()

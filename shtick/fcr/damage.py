@@ -1,0 +1,101 @@
+"""Damage: the contact(s) of a precharge device's drain on the dynamic node removed.
+
+From a built cell's plan (shapes in nm: [layer, x1, y1, x2, y2, net]) the precharge device
+is the one gated by the clock (CLK: n-type cells' PMOS; CLKB: p-type cells' NMOS) with the
+dynamic node on one side. Its column in the plan says on which side of its gate that node
+lies; the diffusion strip there runs from the clock gate to the next gate poly crossing the
+same Activ band. Every Cont of the dynamic net inside that strip is removed (in our cells
+it is one contact, the only one of that node in that band). The damaged plan is redrawn
+and checked by shtick.build.verify_cells (kit DRC, kit LVS, our deck), as tests/test_build
+does for its damage.
+"""
+import copy
+import json
+from pathlib import Path
+
+from shtick.build import read_cells, verify_cells
+from shtick.fcr.build import NETLIST
+from shtick.tech.frame import load_frame
+
+CLOCKS = ("CLK", "CLKB")
+
+
+def precharge_device(cell):
+    dyn = set(cell.dynamic)
+    for d in cell.devices:
+        if d.gate in CLOCKS and (d.drain in dyn or d.source in dyn) \
+                and {"p": "CLK", "n": "CLKB"}[d.kind] == d.gate:
+            return d
+    raise ValueError(f"{cell.name}: no precharge device (clock-gated device on a dynamic node)")
+
+
+def _overlap(a1, a2, b1, b2):
+    return a1 < b2 and b1 < a2
+
+
+def precharge_contacts(plan, cell):
+    """(device, dynamic net, [Cont shapes on its drain strip], number of the net's diffusion
+    contacts in that band)."""
+    dev = precharge_device(cell)
+    dyn = dev.drain if dev.drain in cell.dynamic else dev.source
+    kind = dev.kind
+    col = next(c[kind] for c in plan["columns"] if c[kind] and c[kind][0] == dev.name)
+    side = "left" if col[2] == dyn else "right" if col[3] == dyn else None
+    if side is None:
+        raise ValueError(f"{cell.name}: {dev.name}'s column does not name {dyn}")
+    mid = plan["height_nm"] / 2
+    in_band = (lambda y: y < mid) if kind == "n" else (lambda y: y > mid)
+    activ = [s for s in plan["shapes"] if s[0] == "Activ" and in_band((s[2] + s[4]) / 2)]
+    by1, by2 = min(s[2] for s in activ), max(s[4] for s in activ)
+    polys = [s for s in plan["shapes"] if s[0] == "GatPoly" and _overlap(s[2], s[4], by1, by2)]
+    gate = [s for s in polys if s[5] == dev.gate]
+    gx1, gx2 = min(s[1] for s in gate), max(s[3] for s in gate)
+    if side == "left":
+        lo = max([s[3] for s in polys if s[3] <= gx1] + [min(s[1] for s in activ)])
+        hi = gx1
+    else:
+        lo = gx2
+        hi = min([s[1] for s in polys if s[1] >= gx2] + [max(s[3] for s in activ)])
+
+    def on_diffusion(s):
+        cx, cy = (s[1] + s[3]) / 2, (s[2] + s[4]) / 2
+        return any(a[1] <= cx <= a[3] and a[2] <= cy <= a[4] for a in activ)
+    diff = [s for s in plan["shapes"] if s[0] == "Cont" and s[5] == dyn and on_diffusion(s)]
+    strip = [s for s in diff if lo <= (s[1] + s[3]) / 2 <= hi]
+    return dev, dyn, strip, len(diff)
+
+
+def damage_plan(plan, cell):
+    """A copy of `plan` without the precharge device's dynamic-node contact(s), and what
+    was removed."""
+    dev, dyn, strip, n_band = precharge_contacts(plan, cell)
+    if not strip:
+        raise ValueError(f"{cell.name}: no contact on {dev.name}'s {dyn} diffusion")
+    bad = copy.deepcopy(plan)
+    gone = {tuple(s) for s in strip}
+    bad["shapes"] = [s for s in bad["shapes"] if tuple(s) not in gone]
+    return bad, {"cell": cell.name, "device": dev.name, "net": dyn, "removed": strip,
+                 "contacts_of_net_in_band": n_band,
+                 "only_contact": len(strip) == 1 and n_band == 1}
+
+
+def run(build_dir, names, work, jobs=2):
+    """Damage each cell of `names` (built in build_dir) and verify them in one batch.
+    Returns {cell: {damage info, drc_errors, lvs_match, deck_errors, caught_by: [...]}}."""
+    frame = load_frame()
+    cells = {c.name: c for c in read_cells(NETLIST, frame)}
+    plans, info = {}, {}
+    for n in names:
+        plan = json.loads((Path(build_dir) / f"{n}.plan.json").read_text())
+        plans[n], info[n] = damage_plan(plan, cells[n])
+    reports = {n: {} for n in names}
+    Path(work).mkdir(parents=True, exist_ok=True)
+    verify_cells([cells[n] for n in names], plans, Path(work), frame, reports, jobs, array=False)
+    for n in names:
+        r = reports[n]
+        caught = [k for k, bad in (("DRC", r["drc_errors"] != {}),
+                                   ("LVS", r["lvs_match"] is not True),
+                                   ("deck", r["deck_errors"] != {})) if bad]
+        info[n].update({k: r.get(k) for k in ("drc_errors", "lvs_match", "lvs_summary",
+                                               "deck_errors")}, caught_by=caught)
+    return info

@@ -1,0 +1,127 @@
+"""Issue 4's FCR proof on the extracted dynamic cells: the zipper full adder (n_sum +
+p_carry + fcr) check, with the paper's vectors (1,1,0), (1,0,1), (0,1,1) as the recycling
+cases and all eight vectors for the outputs (S = NOT SN, CO), passes on the true circuit
+at tt and ss and fails on the copy whose switch is gated by CLK; a precharge device's only drain contact removed is caught; the
+reports/fcr.md and reports/np_area.md generators run.
+
+The build of cells/dynamic.cdl (build/fcr, kit DRC and LVS) is shared with `make
+fcr-report` / `make np-area`: made once, reused while it is newer than the netlist."""
+import pytest
+
+from shtick.fcr import area, caps, damage, report, zipper
+from shtick.fcr.build import DEFAULT_BUILD, ensure_build, pex
+
+CORNERS = ("tt", "ss")
+
+
+@pytest.fixture(scope="session")
+def fcr_build():
+    b = ensure_build(DEFAULT_BUILD)
+    assert b["summary"]["clean"], {n: (r["drc_errors"], r["lvs_match"])
+                                   for n, r in b["cells"].items()}
+    return DEFAULT_BUILD
+
+
+@pytest.fixture(scope="session")
+def fcr_data(fcr_build, tmp_path_factory):
+    return report.collect(fcr_build, tmp_path_factory.mktemp("fcr"), CORNERS)
+
+
+def test_eq15_forms_agree_and_match_the_papers_example():
+    # the general form at Cp = Cn is the paper's 0.25 (1 - Vth/Vdd + 2t + 2w)
+    e = report.eq15(10e-15, 10e-15, 0.61, 3.3, 0.1, 0.05)
+    assert e["printed"] == pytest.approx(e["cp_eq_cn"])
+    # the paper's 45 nm example: Cp = Cn, Vdd 1 V, Vth 0.22 V -> 19.5 % + 0.5 (t + w)
+    eq = report.eq15(1.0, 1.0, 0.22, 1.0, 0.0, 0.0)
+    assert eq["printed"] == pytest.approx(0.195)
+
+
+def _metrics(vec, nn_e1, np_e1, vdd=3.3, q_sw=20e-15, q_n=80e-15, t=(1e-10, 2e-10)):
+    e = zipper.expected(vec)
+    return {"SN1": vdd * (1 - e["S"]), "SN2": vdd * (1 - e["S"]),
+            "CO1": vdd * e["CO"], "CO2": vdd * e["CO"], "NN_e1": nn_e1, "NP_e1": np_e1,
+            "q_sw_pre": q_sw, "q_vddn_pre": q_n, "t50": t[0], "t90": t[1]}
+
+
+def test_zipper_check_logic():
+    vdd = 3.3
+    dut, base = {}, {}
+    for vec in zipper.all_vectors():
+        rec = vec in zipper.PAPER_VECTORS
+        s = zipper.expected(vec)["S"]
+        dut[vec] = _metrics(vec, 0.0 if s == 0 else vdd, vdd if sum(vec) >= 2 else 0.0)
+        base[vec] = _metrics(vec, dut[vec]["NN_e1"], dut[vec]["NP_e1"], t=(2e-10, 4e-10))
+        assert zipper.recycling(dut[vec], vdd) == rec, vec
+    assert zipper.zipper_check(dut, base, vdd).ok
+    # a wrong sum (SN read as S) is caught
+    bad = dict(dut)
+    bad[(1, 1, 1)] = dict(dut[(1, 1, 1)], SN1=vdd)
+    assert not zipper.zipper_check(bad, base, vdd).ok
+    # a switch that carries no charge into Nn is caught
+    bad = dict(dut)
+    bad[(1, 1, 0)] = dict(dut[(1, 1, 0)], q_sw_pre=0.0)
+    assert not zipper.zipper_check(bad, base, vdd).ok
+    # one that conducts below MIN_SHARE passes the issue's test but misses our target
+    low = dict(dut)
+    low[(1, 1, 0)] = dict(dut[(1, 1, 0)], q_sw_pre=0.05 * 80e-15)
+    v = zipper.zipper_check(low, base, vdd)
+    assert v.ok and not v.effective and v.shortfalls
+    # the paper's vectors must be simulated
+    bad = {k: v for k, v in dut.items() if k != (0, 1, 1)}
+    assert not zipper.zipper_check(bad, base, vdd).ok
+    # Nn no sooner than without the switch is caught
+    bad = dict(dut)
+    bad[(1, 0, 1)] = dict(dut[(1, 0, 1)], t90=5e-10)
+    assert not zipper.zipper_check(bad, base, vdd).ok
+
+
+@pytest.mark.kit
+def test_extraction_has_dynamic_pins(fcr_build, tmp_path):
+    # no TEXT-label workaround: the dynamic nodes that are pins come out of Magic by name
+    ext = pex(fcr_build, ("n_sum", "p_carry", "fcr"), tmp_path)
+    assert "DN" in ext["n_sum"][1] and "DP" in ext["p_carry"][1]
+    assert {"NN", "NP", "CLKB"} <= set(ext["fcr"][1])
+    m5, m6, m, w = caps.switch_devices(ext["fcr"][0])
+    assert m5[2] == "CLKB" and m6[2] == "NP" and m not in ("NN", "NP")
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("corner", CORNERS)
+def test_zipper_check_passes_on_true_circuit(fcr_data, corner):
+    v = fcr_data["verdicts"][corner]["fcr"]
+    assert v.ok, "\n".join(v.failures)
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.damage(7, 'FCR switch gated by CLK instead of CLKB', 'zipper simulation check')
+def test_zipper_check_fails_with_switch_on_clk(fcr_data, corner):
+    assert not fcr_data["verdicts"][corner]["clkgated"].ok
+
+
+@pytest.mark.kit
+@pytest.mark.damage(2, 'only contact of a precharge device removed (n_and2, p_and2)', 'kit LVS')
+def test_precharge_contact_removed_is_caught(fcr_build, tmp_path):
+    res = damage.run(fcr_build, ["n_and2", "p_and2"], tmp_path, jobs=4)
+    for name, r in res.items():
+        assert r["removed"], name
+        assert r["only_contact"], (name, r)      # the node's only contact in that band
+        assert r["caught_by"], (name, r)
+        assert "LVS" in r["caught_by"], (name, r)
+
+
+@pytest.mark.kit
+def test_report_generators_run(fcr_build, fcr_data, tmp_path):
+    text = report.render(fcr_data)
+    for corner in CORNERS:
+        m = fcr_data["caps"][corner]
+        assert m["Cr"] == pytest.approx(m["Cr5"] + m["Cr6"])
+        assert 0 < m["Cr5"] and 0 < m["Cr6"] and 0 < m["Cpr"] < m["Cp"]
+    for word in ("| tt |", "| ss |", "eq. 15 re-derived", "E_pre with pJ", "Zipper check"):
+        assert word in text, word
+    out = tmp_path / "np_area.md"
+    a = area.main(fcr_build, out)
+    body = out.read_text()
+    for n, p in area.PAIRS:
+        assert f"| {n} |" in body and f"| {p} |" in body
+        assert a[n]["clean"] and a[p]["clean"]

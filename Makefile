@@ -51,3 +51,9 @@ damage-report: venv
 	rm -f build/damage.jsonl; mkdir -p build
 	SHTICK_DAMAGE_RECORD=build/damage.jsonl $(BIN)/python -m pytest -q -m damage tests
 	$(BIN)/python -m shtick.reports.damage build/damage.jsonl reports/damage.md
+
+# reports/ci.md: the measured wall time of the test suite and of each of its files.
+ci-report: venv
+	mkdir -p build
+	start=$$(date +%s); $(BIN)/python -m pytest -q tests --junitxml=build/junit.xml; \
+	  end=$$(date +%s); $(BIN)/python -m shtick.reports.ci build/junit.xml $$((end-start)) $$(nproc) reports/ci.md

@@ -27,7 +27,23 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 `MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..`; `*.DYNAMIC net ...` names dynamic nodes;
 `*.ROLE tap|fill` and `*.SITES n` describe cells without logic.
 
-`make reports` rebuilds the library and regenerates `reports/cells.md`.
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make` / `make library` | builds every cell of `cells/library.list` with the kit's DRC and LVS and our deck into `build/lib` |
+| `make test` | the whole test suite (pytest), as CI runs it |
+| `make reports` | rebuilds the library, characterises it, regenerates `reports/*.md` and the committed views (`lib/*.lef`, `lib/*.lib`, `lib/*.v`, `docs/datasheet/`) |
+| `make lef verilog liberty datasheets` | one view each |
+| `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
+| `make kit-copy` | XOR of every cell against every kit standard cell (no copy) |
+| `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
+| `make damage-report` | runs the damage suite and writes `reports/damage.md` |
+| `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
+| `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA |
+
+Packages: `ortools`, `networkx`, `klayout`, `liberty-parser` and `pytest` come from PyPI; every
+EDA tool is the machine's own (see `../shared/kit-notes.md`).
 
 ## The pipeline (one folder per stage)
 
@@ -39,6 +55,9 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly |
 | plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
-| verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps |
+| verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy XOR |
+| extract | `shtick/extract` | Magic extraction and netgen LVS |
+| characterise | `shtick/characterise` | ngspice benches (cornerMOShv tt/ss) on the extracted cells |
+| views | `shtick/views` | LEF, Liberty, Verilog, datasheets, logic from the transistors |
 
 See `docs/template.md` for the row and the choices behind it.

@@ -92,9 +92,8 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
             w = max(w, need[kind])
         slot_w.append(frame.snap_up(w))
     # end slots: from the cell edge
-    left = frame.edge + max([e_end] + [0]) + offset
     gx = []
-    x = left - slot_w[0] + (slot_w[0] - 0)   # first gate's left edge sits e_end past the edge clearance
+    # the first gate's left edge sits a contacted diffusion end past the edge clearance
     x = frame.snap_up(frame.edge + e_end) + offset
     for s in range(K):
         if s:

@@ -81,11 +81,11 @@ def plan_cell(cell, frame):
     tried = 0
     for extra in range(3):
         for cols, pb, nb in candidates(pf, nf):
-            slack_done = False
+            width = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra).width
+            # slide the columns within the cell's slack: it moves pins against the Metal2 grid
             for offset in range(0, frame.site, 4 * frame.grid):
                 lay = layout_columns(frame, cols, pb, nb, cell, offset=offset, extra=extra)
-                base = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra)
-                if lay.width != base.width:
+                if lay.width != width:
                     break
                 tried += 1
                 routes = route(frame, lay, cell, k)
@@ -111,13 +111,12 @@ def _plan_dict(cell, frame, width, shapes, routes, role, cols=None):
         labels.append({"layer": "Metal1.text", "text": net, "x": x, "y": frame.track_y[o["track"]]})
         pins.append({"net": net, "layer": "Metal1.pin", "box": list(line.box), "track": o["track"],
                      "window": list(o["window"])})
-    for net, y in (("VSS", 0), ("VDD", frame.height)):
-        if net in cell.pins or role in ("fill", "tap") or True:
-            name = next((p for p in cell.pins if rail_of(frame, p, cell) == net), net)
-            labels.append({"layer": "Metal1.text", "text": name, "x": width // 2, "y": y})
-            rh = frame.rail_half
-            pins.append({"net": name, "layer": "Metal1.pin", "box": [0, y - rh, width, y + rh],
-                         "use": "POWER" if net == "VDD" else "GROUND"})
+    for net, y in (("VSS", 0), ("VDD", frame.height)):     # every cell carries both rails
+        name = next((p for p in cell.pins if rail_of(frame, p, cell) == net), net)
+        labels.append({"layer": "Metal1.text", "text": name, "x": width // 2, "y": y})
+        rh = frame.rail_half
+        pins.append({"net": name, "layer": "Metal1.pin", "box": [0, y - rh, width, y + rh],
+                     "use": "POWER" if net == "VDD" else "GROUND"})
     # Dynamic nodes are named on TEXT (63/0), which the kit's LVS ignores, so our own deck
     # can find them in the GDS without turning them into LVS ports.
     for net in cell.dynamic:

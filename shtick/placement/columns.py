@@ -9,6 +9,8 @@ breaks; the plan stage's CP-SAT router takes the first it can route.
 import itertools
 from dataclasses import dataclass
 
+import networkx as nx
+
 from shtick.topology.euler import candidate_rows
 
 BREAK = None
@@ -87,3 +89,50 @@ def candidates(p_fingers, n_fingers, limit=40):
                     found.append((len(cols) * 4 + len(pb) + len(nb), len(found), cols, pb, nb))
     found.sort(key=lambda t: (t[0], t[1]))
     return [(c, pb, nb) for _, _, c, pb, nb in found[:limit]]
+
+
+def stages(fingers, rails):
+    """Channel-connected groups of fingers (joined by a non-rail diffusion net), in signal
+    order: a stage comes before the stages its outputs drive."""
+    g = nx.Graph()
+    g.add_nodes_from(range(len(fingers)))
+    for i, f in enumerate(fingers):
+        for j in range(i + 1, len(fingers)):
+            if ({f.a, f.b} & {fingers[j].a, fingers[j].b}) - rails:
+                g.add_edge(i, j)
+    groups = [sorted(c) for c in nx.connected_components(g)]
+    groups.sort()
+    nets = [{n for i in grp for n in (fingers[i].a, fingers[i].b)} - rails for grp in groups]
+    drives = nx.DiGraph()
+    drives.add_nodes_from(range(len(groups)))
+    for a in range(len(groups)):
+        for b in range(len(groups)):
+            if a != b and nets[a] & {fingers[i].gate for i in groups[b]}:
+                drives.add_edge(a, b)
+    cond = nx.condensation(drives)      # feedback (a divider's loop) keeps its stages together
+    order = [m for c in nx.lexicographical_topological_sort(cond, key=lambda c: min(cond.nodes[c]["members"]))
+             for m in sorted(cond.nodes[c]["members"])]
+    return [[fingers[i] for i in groups[k]] for k in order]
+
+
+def stage_candidates(p_fingers, n_fingers, rails, per_stage=4, limit=40):
+    """Candidates that place one stage after another, each stage aligned on its own. Cells
+    of many stages (a TSPC flip-flop) route this way: each stage's output sits beside the
+    stage it drives instead of interleaving with every other stage's diffusion."""
+    groups = stages(list(p_fingers) + list(n_fingers), rails)
+    per = [candidates([f for f in grp if f.kind == "p"], [f for f in grp if f.kind == "n"],
+                      limit=per_stage) for grp in groups]
+    out = []
+    for combo in itertools.islice(itertools.product(*per), limit):
+        cols, pb, nb = [], set(), set()
+        for c, p_b, n_b in combo:
+            for row, brk in (("p", pb), ("n", nb)):
+                last = next((getattr(x, row) for x in reversed(cols) if getattr(x, row)), None)
+                first = next((getattr(x, row) for x in c if getattr(x, row)), None)
+                if last is not None and not (first is not None and last.right == first.left):
+                    brk.add(id(last))       # no shared diffusion: break the Activ
+            cols += c
+            pb |= p_b
+            nb |= n_b
+        out.append((cols, pb, nb))
+    return out

@@ -6,7 +6,7 @@ the GDS as CELL.plan.json so a designer can see which track and window each net 
 import re
 
 from shtick.errors import ShtickError
-from shtick.placement.columns import candidates
+from shtick.placement.columns import candidates, stage_candidates, stages
 from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout
 from shtick.plan.route import BASE, route
 from shtick.topology.euler import fingers
@@ -79,25 +79,44 @@ def plan_cell(cell, frame):
     pf = [f for f in fs if f.kind == "p"]
     nf = [f for f in fs if f.kind == "n"]
     tried = 0
-    for extra in range(3):
-        for cols, pb, nb in candidates(pf, nf):
-            width = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra).width
-            # slide the columns within the cell's slack: it moves pins against the Metal2 grid
-            for offset in range(0, frame.site, 4 * frame.grid):
-                lay = layout_columns(frame, cols, pb, nb, cell, offset=offset, extra=extra)
-                if lay.width != width:
-                    break
-                tried += 1
-                routes = route(frame, lay, cell, k)
-                if routes is not None:
-                    shapes = frame_shapes(frame, lay.width) + lay.shapes
-                    for o in routes.values():
-                        shapes += [Shape(BASE.get(sh.layer, sh.layer), sh.box, sh.net)
-                                   for sh in o["shapes"]]
-                    return _plan_dict(cell, frame, lay.width, shapes, routes, role, cols)
+    rails = {p for p in cell.pins if rail_of(frame, p, cell)} | {"VDD", "VSS"}
+    staged = []
+    if len(stages(fs, rails)) >= frame.template["placement"]["stage_first"]:
+        staged = stage_candidates(pf, nf, rails)
+    for lay, cols in _layouts(frame, cell, staged, candidates(pf, nf)):
+        tried += 1
+        routes = route(frame, lay, cell, k)
+        if routes is not None:
+            shapes = frame_shapes(frame, lay.width) + lay.shapes
+            for o in routes.values():
+                shapes += [Shape(BASE.get(sh.layer, sh.layer), sh.box, sh.net)
+                           for sh in o["shapes"]]
+            return _plan_dict(cell, frame, lay.width, shapes, routes, role, cols)
     raise ShtickError(f"no column order and track assignment routes this cell in channel tracks "
                       f"{frame.tracks} with {k} Metal2 access points per pin ({tried} tried)",
                       cell=cell.name, line=cell.line, path=cell.path, rule="channel capacity")
+
+
+def _layouts(frame, cell, staged, ranked):
+    """Layouts to try, in order. Sliding the columns within the cell's slack moves pins
+    against the Metal2 grid. Stage-first candidates are tried narrowest first, all those of
+    one width at one slide before the next slide; the others one candidate at a time."""
+    slides = range(0, frame.site, 4 * frame.grid)
+    for extra in range(3):
+        widths = [layout_columns(frame, *c, cell, offset=0, extra=extra).width for c in staged]
+        for w in sorted(set(widths)):
+            for offset in slides:
+                for i in (i for i in range(len(staged)) if widths[i] == w):
+                    lay = layout_columns(frame, *staged[i], cell, offset=offset, extra=extra)
+                    if lay.width == w:
+                        yield lay, staged[i][0]
+        for cols, pb, nb in ranked:
+            width = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra).width
+            for offset in slides:
+                lay = layout_columns(frame, cols, pb, nb, cell, offset=offset, extra=extra)
+                if lay.width != width:
+                    break
+                yield lay, cols
 
 
 def _plan_dict(cell, frame, width, shapes, routes, role, cols=None):

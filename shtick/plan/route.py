@@ -46,12 +46,42 @@ def bbox(shapes):
 def clash(shapes_a, shapes_b, r, reach=0):
     if reach and gap(bbox(shapes_a), bbox(shapes_b)) >= reach:
         return False
+    table = _table(r)
     for sa in shapes_a:
+        ax1, ay1, ax2, ay2 = sa.box
+        row = table.get(sa.layer)
+        if not row:
+            continue
         for sb in shapes_b:
-            d = _rule(sa.layer, sb.layer, r)
-            if d is not None and (_overlap(sa.box, sb.box) or gap(sa.box, sb.box) < d):
+            d = row.get(sb.layer)
+            if d is None:
+                continue
+            bx1, by1, bx2, by2 = sb.box
+            dx = bx1 - ax2 if bx1 > ax2 else (ax1 - bx2 if ax1 > bx2 else 0)
+            if dx >= d:
+                continue
+            dy = by1 - ay2 if by1 > ay2 else (ay1 - by2 if ay1 > by2 else 0)
+            if dy >= d:
+                continue
+            if not dx or not dy:
+                return True         # overlapping, touching, or side by side closer than d
+            if (math.hypot(dx, dy) if dx and dy else max(dx, dy)) < d:
                 return True
     return False
+
+
+_LAST = [None, None]
+
+
+def _table(r):
+    """Spacing (nm) for every pair of layers the router draws, from the kit's rules
+    (kept for the last rule set seen: the router asks this for every pair of options)."""
+    if _LAST[0] is not r:
+        layers = ("Metal1", "GatPoly", "Cont", "ContPoly", "Activ")
+        _LAST[1] = {la: {lb: d for lb in layers if (d := _rule(la, lb, r)) is not None}
+                    for la in layers}
+        _LAST[0] = r
+    return _LAST[1]
 
 
 def _overlap(a, b):
@@ -74,7 +104,7 @@ def _runs(cols):
     return runs
 
 
-def route_options(frame, lay, cell, net, terms, is_pin, k_access):
+def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False):
     r = frame.r
     L = frame.l
     lw = frame.line_w // 2
@@ -92,7 +122,18 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access):
     # contact column choices: one per run (bar) or every column (no bar)
     choices = [[run[len(run) // 2]] if len(run) == 1 else [run[0], run[-1], run[len(run) // 2]]
                for run in runs]
-    combos = list(itertools.islice(itertools.product(*choices), 12)) if runs else [()]
+    # (runs, contact column per run, bar y): bar y None puts each run's bar on the line
+    groupings = [(runs, combo, None)
+                 for combo in (itertools.islice(itertools.product(*choices), 12) if runs else [()])]
+    if bars and len(runs) > 1:
+        # One thin poly bar joins every gate column of the net at a y of its own, anywhere
+        # in the channel: it passes beneath the Metal1 of nets whose P and N diffusions wall
+        # the channel off, and between the poly of gates it crosses.
+        cs = sorted(by_col)
+        y_lo, y_hi = frame.track_y[frame.tracks[0]], frame.track_y[frame.tracks[-1]]
+        step = frame.m1_pitch // 2
+        groupings += [([cs], (c,), by) for by in range(y_lo, y_hi + 1, step) for c in cs]
+    bar_half = -(-r["Gat_a"] // 2 // frame.grid) * frame.grid
     m2 = [frame.site // 2 + j * frame.m2_pitch for j in range(lay.width // frame.m2_pitch)]
     windows = [None]
     if is_pin:
@@ -104,22 +145,31 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access):
         if contacts == "single" and not diffs:
             continue        # gate-only nets: the contact choice does not apply
         y = t * frame.m1_pitch
-        for combo in combos:
+        for groups, combo, by in groupings:
             shapes, xs = [], []
+            bar_len = 0
             for d in diffs:
                 shapes += _diff_access(frame, d, y, contacts, net)
                 xs += [d.x - sw, d.x + sw]
-            for run, cc in zip(runs, combo):
+            for run, cc in zip(groups, combo):
+                bh = poly_half if by is None else bar_half
+                yb = y if by is None else by
+                if len(run) > 1:
+                    bar_len += lay.gate_x[run[-1]] - lay.gate_x[run[0]]
                 for c in run:
                     x1 = lay.gate_x[c]
+                    lo, hi = (min(yb - bh, y - poly_half), max(yb + bh, y + poly_half)) \
+                        if c == cc else (yb - bh, yb + bh)
+                    if len(run) == 1:
+                        lo, hi = y - poly_half, y + poly_half
                     for g in by_col[c]:
                         if g.row == "p":
-                            shapes.append(Shape("GatPoly", (x1, y - poly_half, x1 + L, g.y), net))
+                            shapes.append(Shape("GatPoly", (x1, lo, x1 + L, g.y), net))
                         elif g.row == "n":
-                            shapes.append(Shape("GatPoly", (x1, g.y, x1 + L, y + poly_half), net))
+                            shapes.append(Shape("GatPoly", (x1, g.y, x1 + L, hi), net))
                 if len(run) > 1:
-                    shapes.append(Shape("GatPoly", (lay.gate_x[run[0]], y - poly_half,
-                                                    lay.gate_x[run[-1]] + L, y + poly_half), net))
+                    shapes.append(Shape("GatPoly", (lay.gate_x[run[0]], yb - bh,
+                                                    lay.gate_x[run[-1]] + L, yb + bh), net))
                 xc = lay.gate_x[cc] + L // 2
                 shapes.append(Shape("ContPoly", (xc - cont_half, y - cont_half, xc + cont_half,
                                              y + cont_half), net))
@@ -141,7 +191,7 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access):
                 fewer = frame.height // 2 if contacts == "single" and diffs else 0
                 opts.append({"net": net, "track": t, "window": win, "shapes": shapes + [line],
                              "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
-                             + fewer})
+                             + fewer + bar_len})
     return opts
 
 
@@ -218,7 +268,22 @@ def rail_shapes(frame, width):
 
 
 def route(frame, lay, cell, k_access, time_limit=10.0):
-    """Pick one route per net; None if the channel cannot hold them."""
+    """Pick one route per net; None if the channel cannot hold them. Poly bars that pass
+    under walls of Metal1 are offered only when the cell cannot be routed without them."""
+    first = _route(frame, lay, cell, k_access, time_limit, False)
+    if first is not None:
+        return first
+    gate_nets = {}
+    for t in lay.terminals:
+        if t.kind == "gate":
+            gate_nets.setdefault(t.net, set()).add(t.column)
+    if not any(len(_runs([t for t in lay.terminals if t.kind == "gate" and t.net == n])[n]) > 1
+               for n in gate_nets):
+        return None         # no net has two gate runs: a bar would change nothing
+    return _route(frame, lay, cell, k_access, time_limit, True)
+
+
+def _route(frame, lay, cell, k_access, time_limit, bars):
     r = frame.r
     terms = {}
     for t in lay.terminals:
@@ -244,7 +309,7 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
         if net in lone:
             continue
         opts = []
-        for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access):
+        for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars):
             o["bb"] = bbox(o["shapes"])
             if not any(gap(o["bb"], fbb[n2]) < reach and clash(o["shapes"], fx, r)
                        for n2, fx in fixed.items() if n2 != net):

@@ -12,6 +12,8 @@ derives the row from both and refuses, naming the rule, a template the rules can
 | site | 1 Metal2 pitch = 0.48 x 5.88 um (`shtick_hv_site`) | cell widths on the vertical Metal2 tracks, which OpenROAD routes through site centres |
 | Metal1 rails | 1 track (0.42 um) wide, centred on the row edges | shared by abutting (and flipped) rows |
 | channel tracks | Metal1 tracks 5, 6, 7, 8 | all in-cell horizontal routing and every signal pin; each line is wide enough to hold a Via1 (V1.a + 2 V1.c) |
+| stage-first placement | cells of >= 3 stages | a stage is a group of devices joined by a non-rail diffusion; a TSPC flip-flop's four stages, placed one after another in signal order, route in four tracks where the fewest-break Euler orders interleave their outputs and wall the channel off. Fewer-stage cells keep the fewest-break orders (shared diffusion between stages) |
+| poly bars | only when Metal1 alone cannot route a cell | a gate net's columns may be joined by one thin (Gat.a) poly bar at its own height in the channel, passing under other nets' Metal1 |
 | pins | horizontal Metal1 on a channel track, >= 2 Metal2 access points | the line spans two Metal2 track crossings with Via1 endcap room (V1.c1) |
 | NWell edge | midway between the NMOS and PMOS Activ | keeps NW.c1.dig / NW.d1.dig; the PMOS Activ stays NW.c1 from the row's top edge |
 | pSD edge | midway between NMOS and PMOS gates | pSD.i1 (0.40 around PFET gates) and pSD.j1 (0.40 from NFET gates) |

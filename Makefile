@@ -9,7 +9,7 @@ export TMPDIR := /tmp
 
 # The views (LEF, Liberty, Verilog, datasheets) cover CELLS; `make library` builds and
 # verifies every cell of LIBRARY with the kit's DRC and LVS.
-CELLS   := cells/row.cdl
+CELLS   := cells/library.list
 LIBRARY := cells/library.list
 
 .PHONY: all venv library test reports clean

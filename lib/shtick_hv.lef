@@ -103,6 +103,62 @@ MACRO decap_x4
   END
 END decap_x4
 
+MACRO fcr
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fcr 0 0 ;
+  SIZE 2.880 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN NN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 1.995 2.785 2.205 ;
+    END
+  END NN
+  PIN NP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.995 1.005 2.205 ;
+    END
+  END NP
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.535 2.415 2.305 2.625 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 2.880 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 2.880 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 0.865 0.540 2.205 ;
+      RECT 2.040 0.865 2.200 2.205 ;
+  END
+END fcr
+
 MACRO fill_x1
   CLASS CORE SPACER ;
   ORIGIN 0 0 ;
@@ -286,6 +342,932 @@ MACRO inv_x4
       RECT 3.700 3.725 3.860 5.880 ;
   END
 END inv_x4
+
+MACRO n_and2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN n_and2 0 0 ;
+  SIZE 5.280 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END Y
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 4.755 2.625 ;
+    END
+  END DN
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 1.995 3.745 2.205 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 1.995 2.785 2.205 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 5.280 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 5.280 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.765 ;
+      RECT 1.210 3.805 1.370 5.880 ;
+      RECT 2.040 2.415 2.200 4.065 ;
+      RECT 2.870 3.655 3.030 5.880 ;
+      RECT 4.595 0.475 4.755 2.625 ;
+  END
+END n_and2
+
+MACRO n_carry
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN n_carry 0 0 ;
+  SIZE 7.680 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END CO
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.835 6.415 3.045 ;
+    END
+  END DN
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.130 3.255 6.050 3.465 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.300 2.415 5.220 2.625 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.335 3.255 7.105 3.465 ;
+    END
+  END C
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 2.415 2.785 2.625 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 7.680 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 7.680 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.765 ;
+      RECT 1.210 3.805 1.370 5.880 ;
+      RECT 2.040 2.835 2.200 3.905 ;
+      RECT 2.870 3.655 3.030 5.880 ;
+      RECT 2.900 1.555 3.060 2.205 ;
+      RECT 2.900 1.995 4.755 2.205 ;
+      RECT 3.765 0.475 3.925 1.755 ;
+      RECT 3.765 1.155 7.245 1.365 ;
+      RECT 4.595 1.555 4.755 2.205 ;
+      RECT 6.255 1.555 6.415 3.045 ;
+      RECT 7.085 0.475 7.245 1.755 ;
+  END
+END n_carry
+
+MACRO n_or2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN n_or2 0 0 ;
+  SIZE 5.280 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END Y
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 3.925 2.625 ;
+    END
+  END DN
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 2.835 3.745 3.045 ;
+    END
+  END B
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 1.995 2.785 2.205 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 5.280 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 5.280 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.765 ;
+      RECT 1.210 3.805 1.370 5.880 ;
+      RECT 2.040 2.415 2.200 3.905 ;
+      RECT 2.870 3.655 3.030 5.880 ;
+      RECT 2.900 1.055 3.060 1.655 ;
+      RECT 2.900 1.155 4.755 1.365 ;
+      RECT 3.765 1.555 3.925 2.625 ;
+      RECT 4.595 1.055 4.755 1.655 ;
+  END
+END n_or2
+
+MACRO n_sum
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN n_sum 0 0 ;
+  SIZE 11.520 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN SN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END SN
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.835 9.860 3.045 ;
+    END
+  END DN
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.695 3.255 10.465 3.465 ;
+    END
+  END A
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.735 2.415 9.505 2.625 ;
+    END
+  END AN
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.745 3.255 8.665 3.465 ;
+    END
+  END B
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.915 2.415 7.835 2.625 ;
+    END
+  END BN
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.455 2.415 4.225 2.625 ;
+    END
+  END C
+  PIN CN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.415 2.415 5.185 2.625 ;
+    END
+  END CN
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 2.415 2.785 2.625 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 11.520 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 11.520 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.765 ;
+      RECT 1.210 3.725 1.370 5.880 ;
+      RECT 2.040 2.835 2.200 3.905 ;
+      RECT 2.870 1.555 3.030 2.205 ;
+      RECT 2.870 1.995 4.370 2.205 ;
+      RECT 2.870 3.655 3.030 5.880 ;
+      RECT 3.380 0.710 3.540 0.970 ;
+      RECT 3.380 0.735 8.200 0.945 ;
+      RECT 4.210 1.555 4.370 2.205 ;
+      RECT 5.040 1.130 5.200 1.390 ;
+      RECT 5.040 1.155 6.540 1.365 ;
+      RECT 5.550 1.555 5.710 2.205 ;
+      RECT 5.550 1.995 9.030 2.205 ;
+      RECT 6.380 1.130 6.540 1.390 ;
+      RECT 7.210 1.130 7.370 1.390 ;
+      RECT 7.210 1.155 10.690 1.365 ;
+      RECT 8.040 0.710 8.200 0.970 ;
+      RECT 8.870 1.555 9.030 2.205 ;
+      RECT 9.700 1.555 9.860 3.045 ;
+      RECT 10.530 1.130 10.690 1.390 ;
+  END
+END n_sum
+
+MACRO n_xor2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN n_xor2 0 0 ;
+  SIZE 7.200 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END Y
+  PIN DN
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 4.755 2.625 ;
+    END
+  END DN
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 2.835 5.665 3.045 ;
+    END
+  END A
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END AN
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 1.995 3.745 2.205 ;
+    END
+  END B
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.375 1.995 6.145 2.205 ;
+    END
+  END BN
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.015 1.995 2.785 2.205 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 7.200 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 7.200 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.765 ;
+      RECT 1.210 3.805 1.370 5.880 ;
+      RECT 2.040 2.415 2.200 3.905 ;
+      RECT 2.870 3.655 3.030 5.880 ;
+      RECT 2.900 0.475 3.060 1.755 ;
+      RECT 2.900 1.155 6.415 1.365 ;
+      RECT 4.595 1.555 4.755 2.625 ;
+      RECT 6.255 0.475 6.415 1.755 ;
+  END
+END n_xor2
+
+MACRO p_and2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_and2 0 0 ;
+  SIZE 7.200 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END Y
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 6.415 2.625 ;
+    END
+  END DP
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.375 1.995 6.145 2.205 ;
+    END
+  END AN
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 2.835 5.665 3.045 ;
+    END
+  END BN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 7.200 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 7.200 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.815 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 3.700 1.555 3.860 2.625 ;
+      RECT 4.530 0.000 4.690 1.715 ;
+      RECT 6.255 2.415 6.415 4.985 ;
+  END
+END p_and2
+
+MACRO p_carry
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_carry 0 0 ;
+  SIZE 9.600 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END CO
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 8.075 2.625 ;
+    END
+  END DP
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.790 2.835 7.710 3.045 ;
+    END
+  END AN
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.960 1.995 6.880 2.205 ;
+    END
+  END BN
+  PIN CN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.255 1.995 9.025 2.205 ;
+    END
+  END CN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 9.600 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 9.600 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.815 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 3.700 1.555 3.860 2.625 ;
+      RECT 4.530 0.000 4.690 1.715 ;
+      RECT 4.560 3.255 4.720 3.905 ;
+      RECT 4.560 3.255 6.415 3.465 ;
+      RECT 5.425 3.705 5.585 4.985 ;
+      RECT 5.425 4.095 8.905 4.305 ;
+      RECT 6.255 3.255 6.415 3.905 ;
+      RECT 7.915 2.415 8.075 3.905 ;
+      RECT 8.745 3.705 8.905 4.985 ;
+  END
+END p_carry
+
+MACRO p_or2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_or2 0 0 ;
+  SIZE 6.240 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END Y
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 4.755 2.625 ;
+    END
+  END DP
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 1.995 5.665 2.205 ;
+    END
+  END AN
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 1.995 4.705 2.205 ;
+    END
+  END BN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 2.835 3.745 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 6.240 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 6.240 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.815 ;
+      RECT 1.210 3.805 1.370 5.880 ;
+      RECT 2.870 1.555 3.030 2.625 ;
+      RECT 3.700 0.000 3.860 1.715 ;
+      RECT 3.730 3.805 3.890 5.145 ;
+      RECT 3.730 4.935 5.585 5.145 ;
+      RECT 4.595 2.415 4.755 4.405 ;
+      RECT 5.425 3.805 5.585 5.145 ;
+  END
+END p_or2
+
+MACRO p_sum
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_sum 0 0 ;
+  SIZE 12.960 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END S
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 11.520 2.625 ;
+    END
+  END DP
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.655 1.995 11.425 2.205 ;
+    END
+  END A
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 11.615 1.995 12.385 2.205 ;
+    END
+  END AN
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.575 1.995 9.495 2.205 ;
+    END
+  END B
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.405 2.835 10.325 3.045 ;
+    END
+  END BN
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 1.995 5.665 2.205 ;
+    END
+  END C
+  PIN CN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.855 1.995 6.625 2.205 ;
+    END
+  END CN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 12.960 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 12.960 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.815 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 3.700 1.555 3.860 2.625 ;
+      RECT 4.530 0.000 4.690 1.715 ;
+      RECT 4.530 3.255 4.690 3.905 ;
+      RECT 4.530 3.255 6.030 3.465 ;
+      RECT 5.040 4.490 5.200 4.750 ;
+      RECT 5.040 4.515 9.860 4.725 ;
+      RECT 5.870 3.255 6.030 3.905 ;
+      RECT 6.700 4.070 6.860 4.330 ;
+      RECT 6.700 4.095 8.200 4.305 ;
+      RECT 7.210 3.255 7.370 3.905 ;
+      RECT 7.210 3.255 10.690 3.465 ;
+      RECT 8.040 4.070 8.200 4.330 ;
+      RECT 8.870 4.070 9.030 4.330 ;
+      RECT 8.870 4.095 12.350 4.305 ;
+      RECT 9.700 4.490 9.860 4.750 ;
+      RECT 10.530 3.255 10.690 3.905 ;
+      RECT 11.360 2.415 11.520 3.905 ;
+      RECT 12.190 4.070 12.350 4.330 ;
+  END
+END p_sum
+
+MACRO p_xor2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_xor2 0 0 ;
+  SIZE 8.640 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 1.995 1.835 2.205 ;
+    END
+  END Y
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 2.415 6.415 2.625 ;
+    END
+  END DP
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.335 1.995 7.105 2.205 ;
+    END
+  END A
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.375 1.995 6.145 2.205 ;
+    END
+  END AN
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.895 2.835 5.665 3.045 ;
+    END
+  END B
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.295 1.995 8.065 2.205 ;
+    END
+  END BN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 2.835 4.705 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 8.640 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 8.640 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.815 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 3.700 1.555 3.860 2.625 ;
+      RECT 4.530 0.000 4.690 1.715 ;
+      RECT 4.560 3.705 4.720 4.985 ;
+      RECT 4.560 4.095 8.075 4.305 ;
+      RECT 6.255 2.415 6.415 3.905 ;
+      RECT 7.915 3.705 8.075 4.985 ;
+  END
+END p_xor2
 
 MACRO tap
   CLASS CORE WELLTAP ;

@@ -1,6 +1,7 @@
 # Liberty views and characterisation reports (included by the Makefile; uses its venv
-# target and $(BIN)). `make liberty` characterises every row cell at tt and ss with ngspice
-# and writes lib/*.lib and lib/shtick_hv_datasheet.json; `make liberty-reports` also
+# target and $(BIN)). `make liberty` characterises every cell of CELLS at tt and ss with
+# ngspice (row cells, clocked domino gates and the FCR switch: docs/dynamic-views.md) and
+# writes lib/*.lib and lib/shtick_hv_datasheet.json; `make liberty-reports` also
 # regenerates reports/delay.md and reports/compare.md (never edited by hand).
 BIN       ?= .venv/bin
 CELLS     ?= cells/row.cdl

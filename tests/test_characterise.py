@@ -16,10 +16,11 @@ from shtick.characterise import corners as C
 from shtick.characterise import specs
 from shtick.characterise.checks import read_liberty, resim_check
 from shtick.netlist.cdl import parse_cdl
+from shtick.views.domino import classify
 from shtick.views.logic import Logic, arcs
 
 ROOT = Path(__file__).resolve().parents[1]
-CDL = ROOT / "cells" / "row.cdl"
+CDL = ROOT / "cells" / "library.list"
 LIB_DIR = ROOT / "lib"
 OUT = ROOT / "build" / "test" / "characterise"
 CELLS = parse_cdl(CDL)
@@ -83,6 +84,8 @@ def test_every_cell_arc_and_table(corner, libs):
         g = lib.get_group("cell", cell.name)
         assert g is not None, cell.name
         assert float(g["area"]) > 0
+        if classify(cell):      # domino gates, FCR switch: tests/test_dynamic_function.py
+            continue
         assert {p.args[0] for p in g.get_groups("pg_pin")} == {"VDD", "VSS"}
         lg = Logic(cell)
         for p in lg.inputs:
@@ -123,7 +126,7 @@ def test_two_core_budget(fresh):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_resimulation_within_10_percent(corner, libs, fresh):
     for cell in CELLS:
-        if not arcs(cell):
+        if classify(cell) or not arcs(cell):    # dynamic: test_dynamic_function.py
             continue
         rows = resim_check(COMMITTED[corner], cell, C.CORNERS[corner], lib=libs[corner],
                            build_dir=fresh["build"])

@@ -10,11 +10,12 @@ from shtick.build import build, read_cells
 from shtick.tech.frame import load_frame
 from shtick.views.lef import load_plans, write_lef
 from shtick.views.lef_check import check_lef, parse_lef
+from shtick.views.domino import classify
 from shtick.views.logic import Logic, arcs
 from shtick.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-ROW = ROOT / "cells" / "row.cdl"
+ROW = ROOT / "cells" / "library.list"
 
 
 @pytest.fixture(scope="module")
@@ -92,6 +93,8 @@ def test_committed_verilog_is_fresh(row):
 def test_specify_arcs_equal_liberty_arcs(row):
     text = write_verilog(row[1])
     for c in row[1]:
+        if classify(c):         # edge-sensitive paths: tests/test_dynamic_function.py
+            continue
         body = re.search(rf"module {c.name} \((?:.|\n)*?endmodule", text)[0]
         got = re.findall(r"\((\w+) => (\w+)\) = \(0, 0\);", body)
         want = [(i, o) for i, o, _ in arcs(c)] if c.devices else []
@@ -122,8 +125,8 @@ def test_verilog_simulates_truth_tables(row, tmp_path):
     tested = 0
     for c in cells:
         lg = Logic(c)
-        if not (c.devices and lg.inputs and lg.outputs):
-            continue
+        if classify(c) or not (c.devices and lg.inputs and lg.outputs):
+            continue            # clocked cells: tests/test_dynamic_function.py
         tb = tmp_path / f"tb_{c.name}.v"
         tb.write_text(_testbench(c))
         vvp = tmp_path / f"tb_{c.name}.vvp"

@@ -172,6 +172,14 @@ class Bench:
                          + self.lines + ["quit", ".endc", ".end"]) + "\n"
 
     # -- run -------------------------------------------------------------------------
+    def netlist(self, work):
+        """Write the cell's netlist into `work`; returns its path."""
+        return netlist_file(self.build_dir, self.cell, work / "cell.sp")
+
+    def parse(self, text):
+        """Result lines -> [(tag fields, [floats])]; benches with other tags override."""
+        return parse_results(text, self.cell.name)
+
     def run(self, keep_dir=None):
         """Run the deck in a scratch directory (or keep_dir); returns parsed result lines."""
         work = Path(keep_dir) if keep_dir else Path(tempfile.mkdtemp(prefix="shtick_char_"))
@@ -183,7 +191,7 @@ class Bench:
             # model evaluation ignores OMP_NUM_THREADS and would oversubscribe the cores)
             with open(work / ".spiceinit", "a") as f:
                 f.write("\nset num_threads=1\n")
-            netlist = netlist_file(self.build_dir, self.cell, work / "cell.sp")
+            netlist = self.netlist(work)
             (work / "bench.sp").write_text(self.deck(Path(netlist).name))
             (work / "results.txt").unlink(missing_ok=True)
             env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
@@ -194,19 +202,22 @@ class Bench:
             if p.returncode != 0 or not text:
                 raise RuntimeError(f"ngspice failed on {self.cell.name} "
                                    f"({self.corner.name}):\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
-            return parse_results(text, self.cell.name)
+            return self.parse(text)
         finally:
             if not keep_dir:
                 shutil.rmtree(work, ignore_errors=True)
 
 
-def parse_results(text, cell):
+HEADS = {"T": 6, "L": 2, "C": 1, "D": 3}     # tag fields before the numbers, per tag
+
+
+def parse_results(text, cell, heads=HEADS):
     """Tagged lines -> list of (tag fields, [floats]); a missing measurement (a '$&' left
     in the line or a non-number) is an error naming the cell and the line."""
     rows = []
     for line in text.splitlines():
         f = line.split()
-        head = {"T": 6, "L": 2, "C": 1, "D": 3}[f[0]]
+        head = heads[f[0]]
         try:
             vals = [float(x) for x in f[head:]]
         except ValueError:

@@ -10,6 +10,7 @@ from shtick.characterise import corners as C
 from shtick.characterise import specs
 from shtick.characterise.bench import Bench, Point
 from shtick.netlist.cdl import parse_cdl
+from shtick.views.domino import classify
 from shtick.views.logic import Logic
 
 _EDGE = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -59,6 +60,9 @@ def edge_values(vdd, first, load_pf, vals):
 
 
 def characterise_cell(cell, corner, build_dir=None):
+    if classify(cell):      # clocked dynamic cells and the FCR switch: their own benches
+        from shtick.characterise.dynamic import characterise
+        return characterise(cell, corner, build_dir)
     t0 = time.monotonic()
     b = Bench(cell, corner, build_dir)
     k = kind(cell)

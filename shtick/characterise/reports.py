@@ -10,6 +10,7 @@ from pathlib import Path
 from shtick.characterise import corners as C
 from shtick.characterise.checks import bilinear, read_liberty, simulate_arc, timing_table
 from shtick.netlist.cdl import parse_cdl
+from shtick.views.domino import Domino, classify
 from shtick.views.logic import arcs
 
 KIT_LIB = (C.PDK_ROOT / C.PDK / "libs.ref" / "sg13g2_stdcell" / "lib"
@@ -71,6 +72,8 @@ def delay_md(cells, libs, record, build_dir):
                   "**max sim (ps)** | max lib (ps) |",
                   "|---|---|---|---|---|---|---|---|"]
         for cell in cells:
+            if classify(cell):
+                continue            # clocked cells: their own table below
             a = arcs(cell)
             if not a:
                 continue
@@ -85,13 +88,49 @@ def delay_md(cells, libs, record, build_dir):
                          f"**{max(sim['cell_rise'], sim['cell_fall']) * 1e3:.1f}** | "
                          f"{lib_max * 1e3:.1f} |")
         lines.append("")
+        lines += _domino_rows(cells, lib, corner, slew, build_dir)
     lines += _wall(record)
     return "\n".join(lines) + "\n"
 
 
+def _domino_rows(cells, lib, corner, slew, build_dir):
+    """Domino gates: D0-1 and D1-0 are the clock's evaluate and precharge arcs (which of
+    them rises depends on n- or p-type), at the same FO4 slew and 4 x the cell's first
+    data input capacitance."""
+    from shtick.characterise.dynamic import clock_arc_values
+    dom = [c for c in cells if classify(c) == "domino"]
+    if not dom:
+        return []
+    out = ["Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and "
+           "precharge edges), load 4 x the first data input's capacitance.", "",
+           "| cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | "
+           "**max sim (ps)** | max lib (ps) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for cell in dom:
+        d = Domino(cell)
+        cin = _pin_cap(lib, cell.name, d.inputs[0])
+        load = 4 * cin
+        sim = clock_arc_values(cell, corner, slew, load, build_dir)
+        pin = lib.get_group("cell", cell.name).get_group("pin", d.output)
+        lib_d = []
+        for t in pin.get_groups("timing"):
+            if str(t["related_pin"]).strip('"') == d.clock:
+                for name in ("cell_rise", "cell_fall"):
+                    if t.get_groups(name):
+                        tab = t.get_group(name)
+                        lib_d.append(bilinear(list(C.INDEX_SLEW_NS), list(C.INDEX_LOAD_PF),
+                                              tab.get_array("values").tolist(), slew, load))
+        out.append(f"| {cell.name} | {d.clock}->{d.output} | {cin * 1e3:.2f} | "
+                   f"{load * 1e3:.2f} | {sim['cell_rise'] * 1e3:.1f} | "
+                   f"{sim['cell_fall'] * 1e3:.1f} | "
+                   f"**{max(sim['cell_rise'], sim['cell_fall']) * 1e3:.1f}** | "
+                   f"{max(lib_d) * 1e3:.1f} |")
+    return out + [""]
+
+
 def _wall(record):
     return ["## Characterisation wall time", "",
-            f"Whole row library ({record['cells']} cells) at {len(record['corners'])} corners "
+            f"Whole library ({record['cells']} cells) at {len(record['corners'])} corners "
             f"({', '.join(record['corners'])}): {record['wall_s']:.1f} s on "
             f"{record['workers']} worker processes (one single-threaded ngspice each), "
             "as last run by `make liberty`.", ""]

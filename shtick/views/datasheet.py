@@ -13,6 +13,7 @@ import tempfile
 from pathlib import Path
 
 from shtick.tech.rules import kit_dir
+from shtick.views.domino import Domino, Switch, classify
 from shtick.views.logic import Logic, arcs
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -103,7 +104,80 @@ def delays_section(cell, lib_dir):
     return rows
 
 
+def _mid(table):
+    a = table.get_array("values")
+    return float(a[a.shape[0] // 2][a.shape[1] // 2])
+
+
+def dynamic_delays_section(cell, lib_dir):
+    """Domino gates: every clock and data arc (the edge it has) at the middle of its table,
+    the setup/hold checks at the middle of theirs, and the clock's minimum pulse widths."""
+    from liberty.parser import parse_liberty
+    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
+    if not found:
+        return ["not characterised yet"]
+    d = Domino(cell)
+    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
+    if any(g is None for g in libs):
+        return ["not characterised yet"]
+    unit = "ns"
+    rows = ["| arc | timing_type | edge |" + "".join(f" {lb} ({unit}) |" for lb, _ in found),
+            "|" + "---|" * (3 + len(found))]
+    per = []
+    for g in libs:
+        vals = []
+        for t in g.get_group("pin", d.output).get_groups("timing"):
+            e = "rise" if t.get_groups("cell_rise") else "fall"
+            vals.append((_unquote(t["related_pin"]), _unquote(t["timing_type"]), e,
+                         _mid(t.get_group(f"cell_{e}"))))
+        for p in d.inputs:
+            for t in g.get_group("pin", p).get_groups("timing"):
+                e = "rise" if t.get_groups("rise_constraint") else "fall"
+                vals.append((f"{p} (to {_unquote(t['related_pin'])})",
+                             _unquote(t["timing_type"]), e,
+                             _mid(t.get_group(f"{e}_constraint"))))
+        clk = g.get_group("pin", d.clock)
+        for lvl in ("high", "low"):
+            vals.append((d.clock, f"min_pulse_width_{lvl}", "-",
+                         float(clk[f"min_pulse_width_{lvl}"])))
+        per.append(vals)
+    for n, (rel, tt, e, _) in enumerate(per[0]):
+        head = f"{rel} -> {d.output}" if not rel.endswith(")") and "pulse" not in tt else rel
+        rows.append(f"| {head} | {tt} | {e} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
+    from shtick.characterise.dynamic import CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I
+    from shtick.characterise.corners import INDEX_SLEW_NS
+    ds = INDEX_SLEW_NS[CONSTRAINT_DATA_I[len(CONSTRAINT_DATA_I) // 2]]
+    cs = INDEX_SLEW_NS[CONSTRAINT_CLOCK_I[len(CONSTRAINT_CLOCK_I) // 2]]
+    rows += ["", "Delays at the middle index of each table (mid slew, mid load); setup and "
+             f"hold at the middle index of theirs ({ds:g} ns data and {cs:g} ns clock slew). "
+             "rising_edge/falling_edge is the evaluate edge, clear the precharge edge "
+             "(docs/dynamic-views.md)."]
+    return rows
+
+
+def dynamic_function(cell):
+    d = Domino(cell)
+    kind = "n-type" if d.ntype else "p-type"
+    out = [f"{kind} domino gate. Precharge while {d.clock} = {d.clk_pre}: {d.node} = "
+           f"{d.node_pre}, {d.output} = {d.out_pre}. Evaluate while {d.clock} = {d.clk_eval}: "
+           f"{d.node} flips (and {d.output} becomes {d.out_fired}) when "
+           f"{d.fire_function()}; the inputs must be monotonic during evaluate "
+           f"(at rest = {d.inactive}, active = {d.active})"
+           + (f", dual-rail pairs {', '.join(f'{a}/{b}' for a, b in d.pairs.items())} "
+              "complementary once they arrive" if d.pairs else "") + ".",
+           f"{d.node} is the dynamic node, a pin only for the FCR switch.",
+           "", "## Truth table (end of evaluate)", "",
+           "| " + " | ".join(d.inputs + [d.output]) + " |",
+           "|" + "---|" * (len(d.inputs) + 1)]
+    out += ["| " + " | ".join(str(v[p]) for p in d.inputs) + f" | {d.evaluate_output(v)} |"
+            for v in d.legal_vectors()]
+    return out
+
+
 def page(cell, plan, lib_dir):
+    kind = classify(cell)
+    if kind:
+        return dynamic_page(cell, plan, lib_dir, kind)
     lg = Logic(cell)
     w, h = plan["width_nm"] / 1000, plan["height_nm"] / 1000
     out = [f"# {cell.name}", "",
@@ -121,6 +195,29 @@ def page(cell, plan, lib_dir):
                 "|" + "---|" * (len(lg.inputs) + len(lg.outputs))]
         out += ["| " + " | ".join(map(str, bits + outs)) + " |" for bits, outs in lg.truth_table()]
     out += ["", "## Delays", ""] + delays_section(cell, lib_dir) + [""]
+    return "\n".join(out)
+
+
+def dynamic_page(cell, plan, lib_dir, kind):
+    w, h = plan["width_nm"] / 1000, plan["height_nm"] / 1000
+    out = [f"# {cell.name}", "",
+           f"Role: {'dynamic logic' if kind == 'domino' else 'charge-recycling switch'}. "
+           f"Size {w:.2f} x {h:.2f} um ({plan['width_nm'] // plan['site_nm']} sites), "
+           f"area {w * h:.2f} um2.", "",
+           f"![{cell.name} layout]({cell.name}.png)", "",
+           "## Pins", "", "| pin | direction |", "|---|---|"]
+    out += [f"| {p} | {DIRECTION.get(cell.directions.get(p), '?')} |" for p in cell.pins]
+    out += ["", "## Function", ""]
+    if kind == "domino":
+        out += dynamic_function(cell)
+        out += ["", "## Delays", ""] + dynamic_delays_section(cell, Path(lib_dir)) + [""]
+    else:
+        sw = Switch(cell)
+        a, b = sw.ends
+        out += [f"FCR switch: while {sw.gate} = 1 it joins {a} and {b}, the dynamic nodes of "
+                "an n-type and a p-type gate, so that charge flows between them in precharge. "
+                "It decides no logic value.", "", "## Delays", "",
+                "No timing arcs (pins, capacitance and leakage only).", ""]
     return "\n".join(out)
 
 

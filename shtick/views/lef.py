@@ -10,6 +10,7 @@ import json
 import sys
 from pathlib import Path
 
+from shtick.views.domino import Domino, Switch, classify
 from shtick.views.logic import Logic
 
 LIBRARY = "shtick_hv"
@@ -65,6 +66,17 @@ def merge_rects(rects):
     return rects
 
 
+def clock_pins(cell):
+    """Pins a clock drives: a domino gate's CLK/CLKB and the FCR switch's gate (USE CLOCK, so
+    that a flow treats their nets as clock nets)."""
+    kind = classify(cell)
+    if kind == "domino":
+        return {Domino(cell).clock}
+    if kind == "switch":
+        return {Switch(cell).gate}
+    return set()
+
+
 def write_macro(cell, plan, frame):
     name = cell.name
     out = [f"MACRO {name}",
@@ -78,9 +90,11 @@ def write_macro(cell, plan, frame):
     for p in plan["pins"]:
         pin_boxes.setdefault(p["net"], []).append(p)
     # pins in the .SUBCKT header order, so the file reads like the netlist
+    clocks = clock_pins(cell)
     for net in [n for n in cell.pins if n in pin_boxes]:
         ps = pin_boxes[net]
-        use = next((p["use"] for p in ps if "use" in p), "SIGNAL")
+        use = next((p["use"] for p in ps if "use" in p),
+                   "CLOCK" if net in clocks else "SIGNAL")
         out += [f"  PIN {net}",
                 f"    DIRECTION {DIRECTION[cell.directions.get(net, 'B')]} ;",
                 f"    USE {use} ;"]

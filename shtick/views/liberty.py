@@ -10,6 +10,17 @@ for the reports). Cell areas come from BUILD_DIR/CELL.plan.json (width x height)
 Units: ns, pF, V, uA, kohm, pW; internal energy in pJ (pF x V^2). Timing thresholds 50 %,
 slew 20-80 % (the kit's own). A non-unate arc is characterised at its first sensitising
 side-input vector.
+
+Clocked dynamic (domino) cells are written as level-sensitive latches that their clock
+clears, the form OpenSTA times correctly (docs/dynamic-views.md): `latch (IQ, IQN)` with
+`enable` the evaluate level of the clock, `data_in` the evaluate condition read from the
+transistors and `clear` the precharge level; the output follows IQ (or IQN when firing pulls
+it low). Arcs: clock -> output `rising_edge`/`falling_edge` (the evaluate edge) and `clear`
+(the precharge edge), data -> output `combinational` (the transparent D -> Q arc, the fired
+edge only: inputs are monotonic in evaluate), setup/hold of each data input to the closing
+clock edge, min_pulse_width of both clock phases. The dynamic-node pin (DN / DP) is an
+inout with its capacitance and no timing: it exists only for the FCR switch. The FCR switch
+has pins, capacitance and leakage, no function and no timing.
 """
 import argparse
 import json
@@ -23,9 +34,12 @@ from shtick.characterise import specs
 from shtick.characterise.netlist import NETLIST_SOURCE
 from shtick.characterise.characterise import characterise_library, save, workers
 from shtick.netlist.cdl import parse_cdl
+from shtick.views.domino import Domino, Switch
 from shtick.views.logic import Logic
 
 DELAY_T, POWER_T = "delay_7x7", "power_7x7"
+CLOCK_POWER_T = "power_slew_7"
+_ING = {"rise": "rising", "fall": "falling"}
 _TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
@@ -68,7 +82,14 @@ def _when(inputs, state):
     return "&".join(("" if b == "1" else "!") + p for p, b in zip(inputs, state))
 
 
-def _header(o, corner):
+def _constraint_template(res):
+    c = res["constraints"][0]
+    return f"constraint_{len(c['index_data_slew_ns'])}x{len(c['index_clock_slew_ns'])}"
+
+
+def _header(o, corner, dynamic=()):
+    """Library header; `dynamic` holds the results of the domino cells, whose constraint
+    and clock-power templates are added (only then, so a row-only library is unchanged)."""
     lib = corner.library
     o.open(f"library ({lib})")
     for line in (
@@ -108,9 +129,149 @@ def _header(o, corner):
         o(f"index_1 ({_list(C.INDEX_SLEW_NS)});")
         o(f"index_2 ({_list(C.INDEX_LOAD_PF)});")
         o.close()
+    if dynamic:
+        c = dynamic[0]["constraints"][0]
+        o.open(f"lu_table_template ({_constraint_template(dynamic[0])})")
+        o("variable_1 : constrained_pin_transition;")
+        o("variable_2 : related_pin_transition;")
+        o(f"index_1 ({_list(c['index_data_slew_ns'])});")
+        o(f"index_2 ({_list(c['index_clock_slew_ns'])});")
+        o.close()
+        o.open(f"power_lut_template ({CLOCK_POWER_T})")
+        o("variable_1 : input_transition_time;")
+        o(f"index_1 ({_list(C.INDEX_SLEW_NS)});")
+        o.close()
+
+
+def _leakage(o, inputs, leak):
+    o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
+    for state, value in leak.items():
+        o.open("leakage_power ()")
+        o(f"value : {_num(value)};")
+        o(f'when : "{_when(inputs, state)}";')
+        o("related_pg_pin : VDD;")
+        o.close()
+
+
+def _pg_pins(o, lg):
+    for pg, kind in ((lg.vdd, "primary_power"), (lg.vss, "primary_ground")):
+        o.open(f"pg_pin ({pg})")
+        o(f"pg_type : {kind};")
+        o(f"voltage_name : {'VDD' if kind == 'primary_power' else 'VSS'};")
+        o.close()
+
+
+def _pin_head(o, lg, name, direction, cap=None):
+    o.open(f"pin ({name})")
+    o(f"direction : {direction};")
+    o(f"related_power_pin : {lg.vdd};")
+    o(f"related_ground_pin : {lg.vss};")
+    for k, v in sorted((cap or {}).items()):
+        o(f"{k} : {_num(v)};")
+
+
+def _domino_cell(o, cell, res, area):
+    """A domino gate as a latch its clock clears (see the module docstring)."""
+    d = Domino(cell)
+    lg = d.logic
+    o.open(f"cell ({cell.name})")
+    o(f"area : {_num(area)};")
+    _leakage(o, lg.inputs, res["leakage"])
+    _pg_pins(o, lg)
+    enable = d.clock if d.clk_eval else "!" + d.clock
+    clear = d.clock if d.clk_pre else "!" + d.clock
+    o.open("latch (IQ, IQN)")
+    o(f'enable : "{enable}";')
+    o(f'data_in : "{res["data_in"]}";')
+    o(f'clear : "{clear}";')
+    o.close()
+    # the clock: both phases' minimum widths, its own internal energy when the gate does
+    # not fire (when it fires, the output's clock arcs carry the energy)
+    _pin_head(o, lg, d.clock, "input", res["pins"][d.clock])
+    o("clock : true;")
+    w = res["min_pulse_width"]
+    hi, lo = (w["evaluate"], w["precharge"]) if d.clk_eval else (w["precharge"], w["evaluate"])
+    o(f"min_pulse_width_high : {_num(hi)};")
+    o(f"min_pulse_width_low : {_num(lo)};")
+    o.open("internal_power ()")
+    o(f'when : "!({res["data_in"]})";')
+    o("related_pg_pin : VDD;")
+    for t in ("rise_power", "fall_power"):
+        o.open(f"{t} ({CLOCK_POWER_T})")
+        o(f"values ({_list(res['clock_power'][t])});")
+        o.close()
+    o.close()
+    o.close()
+    # the dynamic node: only for the FCR switch, no timing
+    _pin_head(o, lg, d.node, "inout", {"capacitance": res["node_cap_pf"]})
+    o.close()
+    template = _constraint_template(res)
+    for p in d.inputs:
+        _pin_head(o, lg, p, "input", res["pins"][p])
+        for c in (c for c in res["constraints"] if c["input"] == p):
+            o.open("timing ()")
+            o(f'related_pin : "{c["related"]}";')
+            o(f"timing_type : {c['check']}_{_ING[c['clock_edge']]};")
+            o.lines += _table(f"{c['data_edge']}_constraint", template, c["values"],
+                              "  " * o.depth)
+            o.close()
+        o.close()
+    o.open(f"pin ({d.output})")
+    o("direction : output;")
+    o(f'function : "{res["function"]}";')
+    o(f"related_power_pin : {lg.vdd};")
+    o(f"related_ground_pin : {lg.vss};")
+    o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
+    o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+    for a in res["arcs"]:
+        e = a["edge"]
+        o.open("timing ()")
+        o(f'related_pin : "{a["input"]}";')
+        if a["kind"] == "evaluate":
+            o("timing_sense : non_unate;")
+            o(f"timing_type : {_ING[d.eval_edge()]}_edge;")
+        elif a["kind"] == "precharge":
+            o("timing_sense : positive_unate;")
+            o("timing_type : clear;")
+        else:
+            o("timing_sense : positive_unate;")
+            o("timing_type : combinational;")
+        for t in (f"cell_{e}", f"{e}_transition"):
+            o.lines += _table(t, DELAY_T, a[t], "  " * o.depth)
+        o.close()
+    for inp in dict.fromkeys(a["input"] for a in res["arcs"]):
+        o.open("internal_power ()")
+        o(f'related_pin : "{inp}";')
+        o("related_pg_pin : VDD;")
+        for a in (a for a in res["arcs"] if a["input"] == inp):
+            o.lines += _table(f"{a['edge']}_power", POWER_T, a[f"{a['edge']}_power"],
+                              "  " * o.depth)
+        o.close()
+    o.close()
+    o.close()
+
+
+def _switch_cell(o, cell, res, area):
+    """The FCR switch: pins, capacitance and leakage; no function, no timing."""
+    sw = Switch(cell)
+    lg = Logic(cell)
+    o.open(f"cell ({cell.name})")
+    o(f"area : {_num(area)};")
+    _leakage(o, sw.inputs, res["leakage"])
+    _pg_pins(o, lg)
+    _pin_head(o, lg, sw.gate, "input", res["pins"][sw.gate])
+    o.close()
+    for p in sw.ends:
+        _pin_head(o, lg, p, "inout", res["pins"][p])
+        o.close()
+    o.close()
 
 
 def _cell(o, cell, res, area):
+    if res["kind"] == "domino":
+        return _domino_cell(o, cell, res, area)
+    if res["kind"] == "switch":
+        return _switch_cell(o, cell, res, area)
     lg = Logic(cell)
     o.open(f"cell ({cell.name})")
     o(f"area : {_num(area)};")
@@ -178,7 +339,7 @@ def _role(cell):
 
 def liberty_text(cells, results, build_dir, corner):
     o = _Out()
-    _header(o, corner)
+    _header(o, corner, [results[c.name] for c in cells if results[c.name]["kind"] == "domino"])
     for cell in cells:
         _cell(o, cell, results[cell.name], cell_area(build_dir, cell.name))
     o.close()
@@ -194,7 +355,8 @@ def datasheet(cells, results, build_dir):
         corner = C.CORNERS[k]
         sheet["corners"][corner.library] = {
             name: {key: r[key] for key in ("kind", "pins", "leakage", "supply_cap_pf",
-                                             "tie_dc") if key in r}
+                                             "tie_dc", "min_pulse_width", "node_cap_pf",
+                                             "end_cap_pf") if key in r}
             | {"area_um2": round(cell_area(build_dir, name), 6)}
             for name, r in res.items()}
     return sheet

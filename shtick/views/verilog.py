@@ -5,11 +5,21 @@ drift from the layout's netlist. Like the kit's sg13g2_stdcell.v the supplies ar
 ports: power is implicit in a logic simulation. Arcs are those of the Liberty view
 (logic.arcs), so an SDF annotated from the Liberty finds every path it names.
 
+Clocked dynamic (domino) cells get a behavioural model derived from the same transistors
+(shtick.views.domino): the dynamic node is a reg that the clock's precharge level sets to
+its precharge value and that the evaluate condition flips, once, while the clock is at its
+evaluate level; it holds otherwise (as the keeper does), the output is its complement (the
+cell's static inverter), and the node drives the DN / DP pin. The specify block names the
+Liberty arcs: the evaluate and precharge clock edges, the fired edge of every data input,
+$setuphold to the closing clock edge and $width of both clock phases. The FCR switch has no
+logic: see its module.
+
     python -m shtick.views.verilog cells/row.cdl OUT.v
 """
 import sys
 from pathlib import Path
 
+from shtick.views.domino import Domino, Switch, classify
 from shtick.views.logic import Logic, arcs
 
 DECL = {"I": "input", "O": "output", "B": "inout"}
@@ -22,7 +32,70 @@ def to_verilog(function):
     return function.replace("!", "~").replace("&", " & ").replace("|", " | ")
 
 
+def _edge(e):
+    return "posedge" if e == "rise" else "negedge"
+
+
+def write_domino(cell):
+    d = Domino(cell)
+    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
+    node, clk, y = d.node.lower(), d.clock, d.output
+    pre, ev = d.clk_pre, d.clk_eval
+    fire = to_verilog(d.fire_function())
+    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out += [f"  // {'n' if d.ntype else 'p'}-type domino gate: precharge while {clk} = {pre} "
+            f"({d.node} = {d.node_pre}, {y} = {d.out_pre});",
+            f"  // evaluate while {clk} = {ev}: {d.node} flips, and holds, once {fire}.",
+            "  // Inputs must be monotonic during evaluate (rest -> active only).",
+            f"  reg {node};",
+            f"  wire fire = {fire};",
+            f"  always @({clk} or fire)",
+            f"    if ({clk} === 1'b{pre}) {node} = 1'b{d.node_pre};",
+            f"    else if ({clk} === 1'b{ev}) begin",
+            f"      if (fire === 1'b1) {node} = 1'b{1 - d.node_pre};",
+            f"      else if (fire !== 1'b0 && {node} === 1'b{d.node_pre}) {node} = 1'bx;",
+            "    end",
+            f"    else {node} = 1'bx;",
+            f"  assign {d.node} = {node};",
+            f"  not ({y}, {node});",
+            "  specify"]
+    for a in d.arcs():
+        src = f"1'b{1 if a.edge == 'rise' else 0}" if a.kind != "data" else a.related
+        if a.kind == "data":
+            e = "rise" if d.active else "fall"
+        else:
+            e = d.eval_edge() if a.kind == "evaluate" else d.close_edge()
+        out.append(f"    ({_edge(e)} {a.related} => ({a.pin} : {src})) = (0, 0);")
+    data_edge = _edge("rise" if d.active else "fall")
+    out += [f"    $setuphold ({_edge(d.close_edge())} {clk}, {data_edge} {p}, 0, 0);"
+            for p in d.inputs]
+    out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
+            "  endspecify", "endmodule", "`endcelldefine", ""]
+    return out
+
+
+def write_switch(cell):
+    sw = Switch(cell)
+    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
+    a, b = sw.ends
+    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out += [f"  // FCR charge-recycling switch: while {sw.gate} = 1 it lets charge flow between "
+            f"{a} and {b}",
+            "  // (the dynamic nodes of an n-type and a p-type gate, both then precharging).",
+            "  // It shortens the precharge and saves energy but never decides a logic value,",
+            "  // so the model drives nothing; it has no timing arcs (see the Liberty view).",
+            "endmodule", "`endcelldefine", ""]
+    return out
+
+
 def write_module(cell):
+    kind = classify(cell)
+    if kind == "domino":
+        return write_domino(cell)
+    if kind == "switch":
+        return write_switch(cell)
     ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
     out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]

@@ -1,0 +1,653 @@
+"""Characterisation of the clocked dynamic cells (n/p domino gates) and the FCR switch.
+
+What is measured, on the Magic-extracted netlist (parasitic C), per corner:
+
+  clock arcs   CLK -> Y evaluate edge and precharge edge, over clock slew x load (7 x 7):
+               the clock goes precharge -> evaluate -> precharge with the data inputs held
+               at a firing vector; delay, transition, supply energy (internal power) and
+               clock charge (pin capacitance), as the static benches do;
+  data arcs    X -> Y while the clock is in evaluate (the latch's transparent D -> Q arc),
+               over data slew x load (7 x 7): the data input goes from rest to active with
+               the other inputs at a sensitising vector; at the reference point it returns
+               to rest afterwards (its other edge's charge) and the output must hold;
+  constraints  per data input, setup and hold to the closing clock edge (the end of
+               evaluate), over data slew x clock slew, by bisection inside ngspice:
+               setup = the least (closing edge 50 % - data 50 %) for which the output still
+               completes its evaluate edge (reaches 90 % of its swing at the reference
+               load) before the precharge takes it back; hold = the least (data 50 % -
+               closing edge 50 %) for which next-cycle data, arriving after the close,
+               leaves no glitch above 10 % of the swing on the output. Both are reported
+               at the passing end of the final bracket (pessimistic by < the bracket),
+               a value that was simulated and passed; a bisection that never passed or
+               never failed is run again from a bracket whose ends are certain;
+  pulse widths min_pulse_width of the evaluate phase (clock edge 50 % -> output at 90 %
+               of its evaluate edge) and of the precharge phase (clock edge 50 % -> output
+               back within 10 % and the dynamic node within 10 % of its precharge level), at
+               the reference slew and load;
+  clock power  internal energy per clock edge when the gate does not fire (inputs at rest);
+  leakage      operating point per clock x data state (every vector);
+  node cap     small-signal capacitance of the dynamic-node pin (DN / DP) in precharge,
+               which is what the FCR switch sees.
+
+The FCR switch: pin capacitance of its gate (charge), of each end (small signal, switch off
+and on) and leakage per gate state. It has no timing.
+
+Two ngspice processes per cell and corner (a third only for re-run bisections): the first
+measures arcs, power, capacitance and leakage; the second the constraints, whose bisection
+brackets start from the data-arc delays of the first. Sources are rewritten with `alter`
+between runs (no re-parse). Everything is echoed to results.txt with ngspice's 6
+significant digits, so the numbers are the same on every run.
+"""
+import itertools
+import math
+import time
+from pathlib import Path
+
+from shtick.characterise import corners as C
+from shtick.characterise.bench import Bench, parse_results
+from shtick.characterise.characterise import edge_values, sig
+from shtick.views.domino import Domino, Switch, classify
+
+# The reference point (slew index, load index) where pin capacitance, pulse widths and the
+# constraint criteria are read: the library's CAP_POINT (mid slew, about four x1 inputs).
+REF_SLEW_I, REF_LOAD_I = C.CAP_POINT
+# Clock edges that are not the swept variable (the evaluate edge before a data arc, the
+# opening edge of a constraint run): the library's mid-low slew.
+FIXED_CLOCK_SLEW_NS = C.INDEX_SLEW_NS[2]
+# Constraint tables: data slew (index_1) x clock slew (index_2), indices into INDEX_SLEW_NS:
+# the ends of the slews a placed design should see (0.05 and 1.8 ns), 2 x 2 so that the
+# bisections of every input fit the library's 2-core time budget.
+CONSTRAINT_DATA_I = (1, 5)
+CONSTRAINT_CLOCK_I = (1, 5)
+# Constraint criteria, as fractions of the supply (see the module docstring).
+SETUP_DONE = 0.9
+HOLD_GLITCH = 0.1
+# Bisection: stop when the bracket is below BISECT_RES_S or 1/BISECT_MAX_DIV of its start.
+BISECT_RES_S = 2e-12
+BISECT_MAX_DIV = 64
+# Time steps: every input ramp is written as RAMP_SEGMENTS straight pieces, whose corners
+# are breakpoints ngspice must step on (at most ramp / RAMP_SEGMENTS during an input edge),
+# and the step is capped at a rough output edge (50 ps + 10 kohm x load) / TMAX_DIV
+# elsewhere. Measured on n_and2 (98 arcs, tt) against a cap of ramp / 20 over the whole run
+# (the row benches' rule, itself within 0.3 % of a reltol 1e-4 run): no delay or transition
+# moved by more than 1 % (median 0.12 %), in 30 % of the run time.
+RAMP_SEGMENTS = 5
+TMAX_DIV = 10
+# Settling after an output edge: R_SETTLE x load (+ 2 ns). The outputs are x1 inverters,
+# about 6 kohm at tt (1.8 ns time constant into 0.3 pF): 40 kohm leaves them settled to
+# well under the 1 % the parser demands, at ss too (the parser raises otherwise).
+R_SETTLE = 4e4
+T0 = 0.1e-9                  # s, first event of a run
+DATA_SETTLE_S = 0.3e-9       # s, after the evaluate edge before the data edge of a data arc
+AFTER_S = 1.5e-9             # s, observed after the last event of a constraint run
+AC_F = 1e6                   # Hz, small-signal capacitance
+
+HEADS = {"K": 3, "A": 4, "P": 3, "L": 2, "N": 3, "S": 4, "H": 4, "Q": 2}
+
+
+def ramp_s(slew_ns):
+    """0-100 % ramp (s) of a 20-80 % slew (ns)."""
+    return slew_ns * 1e-9 * 100.0 / (C.SLEW_HI_PCT - C.SLEW_LO_PCT)
+
+
+def _tmax(*ramps, load=0.0):
+    """Step cap of a run (the ramps are bounded by their own breakpoints)."""
+    return min(max((5e-11 + 1e4 * load) / TMAX_DIV, 1e-12), 1e-10)
+
+
+class DynBench(Bench):
+    """One deck of a dynamic cell: every input a PWL source that each run rewrites with
+    `alter` (no re-parse between runs), the output loaded by a capacitor each run sets, and
+    a zero-DC current source on the dynamic-node pin for the small-signal capacitance."""
+
+    def __init__(self, cell, corner, build_dir=None):
+        super().__init__(cell, corner, build_dir)
+        self.kind = classify(cell)
+        self.dom = Domino(cell) if self.kind == "domino" else None
+        self.sw = Switch(cell) if self.kind == "switch" else None
+        self.pins_in = list(self.logic.inputs)
+
+    # -- deck ------------------------------------------------------------------------
+    def header(self, netlist_name):
+        lg, v = self.logic, self.vdd
+        pins = {lg.vdd: "VDD", lg.vss: "VSS"}
+        nodes = " ".join(pins.get(p, p) for p in self.cell.pins)
+        out = [f"* shtick dynamic characterisation: {self.cell.name} at {self.corner.library}",
+               f".lib {C.MODEL_LIB} {self.corner.section}",
+               f".temp {self.corner.temp}",
+               f".include {netlist_name}",
+               f".param vdd={v}",
+               f"XDUT {nodes} {self.cell.name}",
+               "VVDD VDD 0 DC {vdd}",
+               "VVSS VSS 0 DC 0"]
+        # inputs: PWL sources whose points every run sets with `alter` (no re-parse)
+        out += [f"V_{p} {p} 0 PWL(0 0 1 0)" for p in self.pins_in]
+        if self.dom:
+            d = self.dom
+            out.append(f"CL_{d.output} {d.output} 0 1e-15")
+            out.append(f"I_NODE 0 {d.node} DC 0 AC 1")
+            # operating points start from the switch-level state: a dynamic node that only
+            # the keeper holds has a second, false DC solution (node floating mid-rail with
+            # the output inverter conducting), which Newton can otherwise land on
+            out.insert(4, f".param ns_node={v * d.node_pre} ns_out={v * d.out_pre}")
+            out.append(f".nodeset v({d.node})={{ns_node}} v({d.output})={{ns_out}}")
+        if self.sw:
+            # the switch's ends are driven (DC levels, AC probe) by sources
+            params_sw = []
+            for p in self.sw.ends:
+                params_sw += [f"dc_{p}=0", f"ac_{p}=0"]
+                out.append(f"V_{p} {p} 0 DC {{dc_{p}}} AC {{ac_{p}}}")
+            out.insert(4, ".param " + " ".join(params_sw))
+        return out
+
+    def _pwl(self, level, edges):
+        """PWL points of one input: start at `level`, then each (t50 s, ramp s, new 0/1)
+        edge as RAMP_SEGMENTS straight pieces (their corners are breakpoints)."""
+        v = self.vdd
+        pts, lvl = [(0.0, v * level)], level
+        for t50, r, new in edges:
+            t = t50 - r / 2
+            pts += [(t + r * m / RAMP_SEGMENTS, v * (lvl + (new - lvl) * m / RAMP_SEGMENTS))
+                    for m in range(RAMP_SEGMENTS + 1)]
+            lvl = new
+        return pts
+
+    def apply(self, levels, edges=None, cl=None):
+        """Set every input's waveform (`levels` {pin: initial 0/1}, `edges` {pin: [(t50 s,
+        ramp s, new 0/1)]}) and the output load (F) for the next analysis."""
+        edges = edges or {}
+        for p in self.pins_in:
+            pts = self._pwl(levels[p], edges.get(p, []))
+            self.lines.append(f"alter @V_{p}[pwl] = [ "
+                              + " ".join(f"{t:.6g} {x:.6g}" for t, x in pts) + " ]")
+        if cl is not None:
+            self.lines.append(f"alter CL_{self.dom.output} = {cl:.6g}")
+
+    def _meas_edge(self, name, trig, tedge, targ, oedge, frac, tfrac=0.5, targ_k=1):
+        v = self.vdd
+        return (f"meas tran {name} trig v({trig}) val={v * tfrac:.6g} {tedge}=1 "
+                f"targ v({targ}) val={v * frac:.6g} {oedge}={targ_k}")
+
+    def _slew(self, name, out, oedge):
+        lo, hi = self.vdd * C.SLEW_LO_PCT / 100, self.vdd * C.SLEW_HI_PCT / 100
+        s0, s1 = (lo, hi) if oedge == "rise" else (hi, lo)
+        return (f"meas tran {name} trig v({out}) val={s0:.6g} {oedge}=1 "
+                f"targ v({out}) val={s1:.6g} {oedge}=1")
+
+    # -- domino measurements -----------------------------------------------------------
+    def add_clock_arc(self, i, j, inputs, tag="K", widths=False, at=None):
+        """Clock precharge -> evaluate (T1) -> precharge (T2), data held at `inputs`:
+        two output edges (firing inputs) or none (inputs at rest, tag P). The point is
+        table index (i, j), or `at` = (slew ns, load pF) off the grid."""
+        d = self.dom
+        slew, load = at or (C.INDEX_SLEW_NS[i], C.INDEX_LOAD_PF[j])
+        ramp, cl = ramp_s(slew), load * 1e-12
+        half = ramp + 2e-9 + R_SETTLE * cl
+        t1 = 0.2e-9
+        t2 = t1 + half
+        stop = t2 + half
+        clk = d.clock
+        levels = {clk: d.clk_pre, **inputs}
+        edges = {clk: [(t1 + ramp / 2, ramp, d.clk_eval), (t2 + ramp / 2, ramp, d.clk_pre)]}
+        self.apply(levels, edges, cl)
+        k = len(self.lines)
+        m = [f"tran {_tmax(ramp, load=cl) / 4:.4g} {stop:.6g} 0 {_tmax(ramp, load=cl):.4g}"]
+        names = []
+        fe = d.fired_edge()
+        for n, (iedge, oedge, a, b) in enumerate(((d.eval_edge(), fe, 0, t2),
+                                                  (d.close_edge(), _other(fe), t2, stop)), 1):
+            if tag == "K":
+                m += [self._meas_edge(f"d{n}_{k}", clk, iedge, d.output, oedge, 0.5),
+                      self._slew(f"s{n}_{k}", d.output, oedge)]
+            m += [f"meas tran e{n}_{k} integ i(VVDD) from={a:.6g} to={b:.6g}",
+                  f"meas tran q{n}_{k} integ i(V_{clk}) from={a:.6g} to={b:.6g}",
+                  f"meas tran v{n}_{k} find v({d.output}) at={b - 1e-12:.6g}"]
+            names += [f"{x}{n}_{k}" for x in ("dseqv" if tag == "K" else "eqv")]
+        if widths:
+            # evaluate: clock 50 % -> output at 90 % of its swing; precharge: clock 50 % ->
+            # output within 10 % of its precharge level and node within 10 % of its own
+            pre_y = d.out_pre
+            m += [self._meas_edge(f"we_{k}", clk, d.eval_edge(), d.output, fe,
+                                  0.9 if fe == "rise" else 0.1),
+                  self._meas_edge(f"wy_{k}", clk, d.close_edge(), d.output, _other(fe),
+                                  0.9 if pre_y else 0.1),
+                  self._meas_edge(f"wn_{k}", clk, d.close_edge(), d.node,
+                                  "rise" if d.node_pre else "fall",
+                                  0.9 if d.node_pre else 0.1)]
+            names += [f"we_{k}", f"wy_{k}", f"wn_{k}"]
+        self.lines += m
+        self._echo(f"{tag} {i} {j if tag == 'K' else 0}", names)
+
+    def add_data_arc(self, inp, i, j):
+        """Evaluate edge first (fixed slew), then `inp` rest -> active, the others at the
+        sensitising vector: the output fires. At the reference point only, `inp` then
+        returns to rest (its other edge's charge; the output must hold)."""
+        d = self.dom
+        slew, load = C.INDEX_SLEW_NS[i], C.INDEX_LOAD_PF[j]
+        ramp, cl = ramp_s(slew), load * 1e-12
+        rclk = ramp_s(FIXED_CLOCK_SLEW_NS)
+        t1 = T0 + rclk + DATA_SETTLE_S
+        half = ramp + 2e-9 + R_SETTLE * cl
+        t2 = t1 + half
+        back = (i, j) == (REF_SLEW_I, REF_LOAD_I)
+        stop = t2 + ramp + 0.5e-9 if back else t2 + 1e-12
+        levels = {d.clock: d.clk_pre, inp: d.inactive, **d.side_vector(inp)}
+        edges = {d.clock: [(T0 + rclk / 2, rclk, d.clk_eval)],
+                 inp: [(t1 + ramp / 2, ramp, d.active)]
+                 + ([(t2 + ramp / 2, ramp, d.inactive)] if back else [])}
+        self.apply(levels, edges, cl)
+        k = len(self.lines)
+        fe = d.fired_edge()
+        iedge = "rise" if d.active else "fall"
+        tm = _tmax(ramp, rclk, load=cl)
+        self.lines += [
+            f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
+            self._meas_edge(f"d_{k}", inp, iedge, d.output, fe, 0.5),
+            self._slew(f"s_{k}", d.output, fe),
+            f"meas tran e_{k} integ i(VVDD) from={t1:.6g} to={t2:.6g}",
+            f"meas tran q_{k} integ i(V_{inp}) from={t1:.6g} to={t2:.6g}",
+            f"meas tran v_{k} find v({d.output}) at={t2 - 1e-12:.6g}"]
+        names = ["d", "s", "e", "q", "v"]
+        if back:
+            self.lines += [
+                f"meas tran q2_{k} integ i(V_{inp}) from={t2:.6g} to={stop:.6g}",
+                f"meas tran v2_{k} find v({d.output}) at={stop - 1e-12:.6g}"]
+            names += ["q2", "v2"]
+        self._echo(f"A {inp} {i} {j}", [f"{x}_{k}" for x in names])
+
+    def add_node_cap(self):
+        """Small-signal capacitance of the dynamic-node pin in precharge (inputs at rest)."""
+        d = self.dom
+        self.apply({d.clock: d.clk_pre, **d.rest_vector()})
+        k = len(self.lines)
+        self.lines += [f"ac lin 1 {AC_F:g} {AC_F:g}",
+                       f"let cn_{k} = imag(1/v({d.node}))/(2*pi*{AC_F:g})"]
+        self._echo(f"N {d.node} pre", [f"cn_{k}"])
+
+    def add_leakage_states(self):
+        """Operating point per (clock, data) vector, like the static benches' leakage."""
+        ins = self.pins_in
+        d = self.dom
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            vec = dict(zip(ins, bits))
+            net = d._settle(vec[d.clock], {p: vec[p] for p in d.inputs}) if d else {}
+            seed = {f"ns_{k}": self.vdd * net[n] for k, n in
+                    (("node", d.node), ("out", d.output))} if d else {}
+            if seed:
+                self._set(**seed)           # alterparam + reset: sources back to the deck's
+            self.apply(vec)
+            k = len(self.lines)
+            self.lines.append("op")
+            terms = [f"i(VVDD)*{self.vdd}"] + [f"i(V_{p})*{self.vdd * b}"
+                                                for p, b in zip(ins, bits)]
+            self.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
+            self._echo("L " + "".join(map(str, bits)), [f"lk_{k}"])
+
+    # -- constraints (bisection inside ngspice) ----------------------------------------
+    def add_constraint(self, check, inp, i, j, est_s, wide=False):
+        """Setup ('S') or hold ('H') of `inp` to the closing clock edge at data slew index
+        i and clock slew index j; est_s is the data arc's 50 % delay + transition at this
+        data slew and the reference load (it only sizes the starting bracket).
+
+        The starting bracket is tight (half the ramps) unless `wide`, where its ends are
+        certain by construction: for setup, data starting after the clock has closed
+        fails and data done est_s before the clock starts to close passes; for hold the
+        mirror. A tight bracket that did not hold the boundary shows in the pass/fail
+        counts and is run again wide."""
+        d = self.dom
+        rd, rc = ramp_s(C.INDEX_SLEW_NS[i]), ramp_s(C.INDEX_SLEW_NS[j])
+        rclk = ramp_s(FIXED_CLOCK_SLEW_NS)
+        cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
+        edge = rc / 2 + rd / 2 + 0.05e-9
+        if check == "S":      # x = close - data: small x fails (too late to evaluate)
+            fail, good = (-(rc / 2 + rd / 2) if wide else 0.0), est_s + edge
+            earliest = good                  # data 50 % at tc - x
+        else:                 # x = data - close: small x fails (new data evaluates)
+            fail, good = -(est_s + edge) if wide else -est_s, \
+                edge if wide else rc / 2 + 0.05e-9
+            earliest = -fail                 # data 50 % at tc + x
+        tc = T0 + rclk + 0.1e-9 + rd / 2 + earliest
+        # setup: the output peaks before the precharge has pulled it back; hold: a glitch
+        # shows within the data arc's own time (est_s) after the latest data edge
+        stop = tc + rc / 2 + rd / 2 + AFTER_S + ((good + est_s) if check == "H" else 0)
+        levels = {d.clock: d.clk_pre, inp: d.inactive, **d.side_vector(inp)}
+        edges = {d.clock: [(T0 + rclk / 2, rclk, d.clk_eval), (tc, rc, d.clk_pre)]}
+        self.apply(levels, edges, cl)           # the data edge is set per trial
+        k = len(self.lines)
+        v = self.vdd
+        fe = d.fired_edge()
+        # pass tests on the output's extreme over the run
+        if check == "S":
+            meas, ok = ("max", f"> {SETUP_DONE * v:.6g}") if fe == "rise" else \
+                ("min", f"< {(1 - SETUP_DONE) * v:.6g}")
+        else:
+            meas, ok = ("max", f"< {HOLD_GLITCH * v:.6g}") if fe == "rise" else \
+                ("min", f"> {(1 - HOLD_GLITCH) * v:.6g}")
+        sign = "-" if check == "S" else "+"
+        base = tc - rd / 2
+        width = good - fail
+        steps = max(1, math.ceil(math.log2(width / max(BISECT_RES_S,
+                                                        width / BISECT_MAX_DIV))))
+        tm = _tmax(rd, rc, rclk, load=cl)
+        lo, hi, x, m = (f"{n}_{k}" for n in ("lo", "hi", "x", "m"))
+
+        # the data source: at rest until ta (the ramp's start), then RAMP_SEGMENTS pieces
+        v0, v1 = v * d.inactive, v * d.active
+        corners = [(f"tb{n}_{k}", rd * n / RAMP_SEGMENTS, v0 + (v1 - v0) * n / RAMP_SEGMENTS)
+                   for n in range(RAMP_SEGMENTS + 1)]
+        source = (f"alter @V_{inp}[pwl] = [ 0 {v0:.6g} "
+                  + " ".join(f"$&{name} {lvl:.6g}" for name, _, lvl in corners) + " ]")
+
+        def trial(value_expr, on_pass, on_fail):
+            return [f"let {x} = {value_expr}",
+                    f"let ta_{k} = {base:.6g} {sign} {x}",
+                    *[f"let {name} = ta_{k} + {dt:.6g}" for name, dt, _ in corners],
+                    source,
+                    f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
+                    f"meas tran {m} {meas} v({d.output}) from={T0:.6g} to={stop:.6g}",
+                    # (ngspice skips a branch that is followed by an empty one)
+                    f"if {m} {ok}", *(on_pass or [f"let nop_{k} = 0"]), "else",
+                    *(on_fail or [f"let nop_{k} = 0"]), "end",
+                    "destroy all", "setplot const"]
+        # the ends are not simulated: the passing end reported must be one that passed
+        # (okg counts passes, okf failures; both must be > 0, or the bracket was wrong)
+        self.lines += ["setplot const", f"let {lo} = {fail:.6g}", f"let {hi} = {good:.6g}",
+                       f"let okg_{k} = 0", f"let okf_{k} = 0"]
+        self.lines.append(f"repeat {steps}")
+        self.lines += trial(f"({lo} + {hi}) / 2", [f"let {hi} = {x}", f"let okg_{k} = okg_{k} + 1"],
+                            [f"let {lo} = {x}", f"let okf_{k} = okf_{k} + 1"])
+        self.lines.append("end")
+        self.lines.append(f'echo "{check} {inp} {i} {j} $&{lo} $&{hi} $&okg_{k} $&okf_{k}"'
+                          " >> results.txt")
+
+    # -- the switch ----------------------------------------------------------------------
+    def add_switch(self):
+        sw, v = self.sw, self.vdd
+        g = sw.gate
+        a, b = sw.ends
+        # gate charge at the reference slew, ends held at the n-type and p-type precharge
+        # levels (VDD, 0)
+        i = REF_SLEW_I
+        ramp = ramp_s(C.INDEX_SLEW_NS[i])
+        t1, half = 0.2e-9, ramp + 2e-9
+        t2, stop = t1 + half, t1 + 2 * half
+        self._set(**{f"dc_{a}": v, f"dc_{b}": 0.0})
+        self.apply({g: 0}, {g: [(t1 + ramp / 2, ramp, 1), (t2 + ramp / 2, ramp, 0)]})
+        k = len(self.lines)
+        self.lines += [f"tran {_tmax(ramp) / 4:.4g} {stop:.6g} 0 {_tmax(ramp):.4g}",
+                       f"meas tran q1_{k} integ i(V_{g}) from=0 to={t2:.6g}",
+                       f"meas tran q2_{k} integ i(V_{g}) from={t2:.6g} to={stop:.6g}"]
+        self._echo(f"Q {g}", [f"q1_{k}", f"q2_{k}"])
+        # end capacitances, switch off (gate 0) and on (gate 1), ends at VDD/2
+        for gl in (0, 1):
+            for p in (a, b):
+                self._set(**{f"dc_{a}": v / 2, f"dc_{b}": v / 2, f"ac_{a}": 0.0,
+                             f"ac_{b}": 0.0, f"ac_{p}": 1.0})
+                self.apply({g: gl})
+                k = len(self.lines)
+                self.lines += [f"ac lin 1 {AC_F:g} {AC_F:g}",
+                               f"let cn_{k} = -imag(i(V_{p}))/(2*pi*{AC_F:g})"]
+                self._echo(f"N {p} {'on' if gl else 'off'}", [f"cn_{k}"])
+        # leakage: gate low with the ends at (VDD, 0), gate high with both at VDD/2
+        for gl, (va, vb) in ((0, (v, 0.0)), (1, (v / 2, v / 2))):
+            self._set(**{f"dc_{a}": va, f"dc_{b}": vb, f"ac_{a}": 0.0, f"ac_{b}": 0.0})
+            self.apply({g: gl})
+            k = len(self.lines)
+            terms = [f"i(VVDD)*{v}", f"i(V_{g})*{v * gl}", f"i(V_{a})*{va}",
+                     f"i(V_{b})*{vb}"]
+            self.lines += ["op", f"let lk_{k} = -({' + '.join(terms)})"]
+            self._echo(f"L {gl}", [f"lk_{k}"])
+
+    def netlist(self, work):
+        """The extracted netlist in a canonical form (canonical_netlist): Magic's order of
+        cards and terminals changes from one extraction of the same GDS to the next, and
+        ngspice's sums then differ in the last digits, so the Liberty would not be the same
+        on every run."""
+        path = super().netlist(work)
+        return canonical_netlist(path)
+
+    def parse(self, text):
+        return parse_results(text, self.cell.name, HEADS)
+
+
+def _canonical_card(kind, f):
+    """A capacitor's two nets in sorted order; a MOSFET's drain and source in sorted order
+    (with their ad/as, pd/ps: the hv models are symmetric)."""
+    if kind == "C":
+        return sorted(f[:2]) + f[2:]
+    params = f[5:]
+    if f[0] > f[2]:
+        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+        params = []
+        for x in f[5:]:
+            k, eq, val = x.partition("=")
+            params.append(f"{swap.get(k, k)}={val}" if eq else x)
+        f = [f[2], f[1], f[0]] + f[3:5]
+    return f[:5] + sorted(params)
+
+
+def canonical_netlist(path):
+    """Rewrite a `.subckt` netlist in a canonical form: X and C cards sorted and renumbered,
+    the terminals of each in a canonical order. Magic writes the same devices and
+    capacitors in a different order, and with their terminals swapped, from one extraction
+    to the next."""
+    path = Path(path)
+    head, body, tail = [], {"X": [], "C": []}, []
+    for line in path.read_text().splitlines():
+        kind = line[:1].upper()
+        if kind in body and not tail:
+            body[kind].append(_canonical_card(kind, line.split()[1:]))
+        elif body["X"] or body["C"]:
+            tail.append(line)
+        else:
+            head.append(line)
+    cards = []
+    for kind in ("X", "C"):
+        for n, f in enumerate(sorted(body[kind])):
+            cards.append(" ".join([f"{kind}{n}"] + f))
+    path.write_text("\n".join(head + cards + tail) + "\n")
+    return path
+
+
+def _other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+# -- one cell --------------------------------------------------------------------------
+def _grid():
+    return len(C.INDEX_SLEW_NS), len(C.INDEX_LOAD_PF)
+
+
+def characterise_domino(cell, corner, build_dir):
+    t0 = time.monotonic()
+    b = DynBench(cell, corner, build_dir)
+    d = b.dom
+    ns, nl = _grid()
+    res = {"cell": cell.name, "corner": corner.name, "library": corner.library,
+           "vdd": corner.vdd, "temp": corner.temp, "kind": "domino",
+           "index_slew_ns": list(C.INDEX_SLEW_NS), "index_load_pf": list(C.INDEX_LOAD_PF),
+           "clock": d.clock, "node": d.node, "output": d.output,
+           "ntype": d.ntype, "data_in": d.fire_function(), "function": d.output_function(),
+           "arcs": [], "pins": {}, "leakage": {}, "constraints": []}
+    fire = d.fire_vectors()[0]
+    for i in range(ns):
+        for j in range(nl):
+            b.add_clock_arc(i, j, fire, widths=(i, j) == (REF_SLEW_I, REF_LOAD_I))
+    for i in range(ns):
+        b.add_clock_arc(i, REF_LOAD_I, d.rest_vector(), tag="P")
+    for p in d.inputs:
+        for i in range(ns):
+            for j in range(nl):
+                b.add_data_arc(p, i, j)
+    b.add_node_cap()
+    b.add_leakage_states()
+    rows = b.run()
+
+    fe = d.fired_edge()
+    pe = _other(fe)
+    vdd = corner.vdd
+    clock_t = {k: [[None] * nl for _ in range(ns)] for k in
+               ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                "rise_power", "fall_power", "q_rise", "q_fall")}
+    data_t = {p: {k: [[None] * nl for _ in range(ns)] for k in ("delay", "transition",
+                                                                  "power", "q1", "q2")}
+              for p in d.inputs}
+    clock_power = {"rise_power": [None] * ns, "fall_power": [None] * ns}
+    for tag, vals in rows:
+        if tag[0] == "K":
+            i, j = int(tag[1]), int(tag[2])
+            load = C.INDEX_LOAD_PF[j]
+            try:
+                ev = edge_values(vdd, fe, load, vals[:10])
+            except RuntimeError as e:
+                raise RuntimeError(f"{cell.name} {corner.name} clock arc ({i},{j}): {e}") \
+                    from None
+            for key, val in ev.items():
+                clock_t[key][i][j] = sig(val)
+            if len(vals) > 10:
+                we, wy, wn = vals[10:13]
+                res["min_pulse_width"] = {"evaluate": sig(we * 1e9),
+                                          "precharge": sig(max(wy, wn) * 1e9)}
+        elif tag[0] == "P":
+            i = int(tag[1])
+            e1, _q1, v1, e2, _q2, v2 = vals
+            if abs(v1 - vdd * d.out_pre) > 0.1 * vdd or abs(v2 - vdd * d.out_pre) > 0.1 * vdd:
+                raise RuntimeError(f"{cell.name} {corner.name}: the output moved without "
+                                   f"firing ({v1:.3g} V, {v2:.3g} V)")
+            # clock edge -> energy (pJ): half 1 is the evaluate edge, half 2 the close
+            by_edge = {d.eval_edge(): -e1 * vdd, d.close_edge(): -e2 * vdd}
+            clock_power["rise_power"][i] = sig(by_edge["rise"] * 1e12)
+            clock_power["fall_power"][i] = sig(by_edge["fall"] * 1e12)
+        elif tag[0] == "A":
+            p, i, j = tag[1], int(tag[2]), int(tag[3])
+            dl, sl, e, q, v1 = vals[:5]
+            q2, v2 = vals[5:] or (None, v1)
+            load = C.INDEX_LOAD_PF[j]
+            want = vdd * d.out_fired
+            for lvl, when in ((v1, "after firing"), (v2, "after its input returned")):
+                if abs(lvl - want) > 0.01 * vdd:
+                    raise RuntimeError(f"{cell.name} {corner.name} data arc {p} ({i},{j}): "
+                                       f"output {lvl:.4g} V {when}")
+            energy = -e * vdd - (load * 1e-12 * vdd ** 2 if fe == "rise" else 0.0)
+            t = data_t[p]
+            t["delay"][i][j] = sig(dl * 1e9)
+            t["transition"][i][j] = sig(sl * 1e9)
+            t["power"][i][j] = sig(energy * 1e12)
+            t["q1"][i][j] = sig(abs(q) * 1e12)
+            if q2 is not None:
+                t["q2"][i][j] = sig(abs(q2) * 1e12)
+        elif tag[0] == "N":
+            res["node_cap_pf"] = sig(vals[0] * 1e12)
+        elif tag[0] == "L":
+            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+    ri, rj = REF_SLEW_I, REF_LOAD_I
+    # the clock arcs: evaluate (fired edge) and precharge (other edge)
+    for kind, edge in (("evaluate", fe), ("precharge", pe)):
+        res["arcs"].append({"input": d.clock, "output": d.output, "kind": kind, "edge": edge,
+                            f"cell_{edge}": clock_t[f"cell_{edge}"],
+                            f"{edge}_transition": clock_t[f"{edge}_transition"],
+                            f"{edge}_power": clock_t[f"{edge}_power"]})
+    rc, fc = clock_t["q_rise"][ri][rj] / vdd, clock_t["q_fall"][ri][rj] / vdd
+    res["pins"][d.clock] = {"rise_capacitance": sig(rc), "fall_capacitance": sig(fc),
+                            "capacitance": sig((rc + fc) / 2)}
+    res["clock_power"] = clock_power
+    for p in d.inputs:
+        t = data_t[p]
+        res["arcs"].append({"input": p, "output": d.output, "kind": "data", "edge": fe,
+                            f"cell_{fe}": t["delay"], f"{fe}_transition": t["transition"],
+                            f"{fe}_power": t["power"]})
+        # charge of the data pin's active edge and of its return to rest
+        act, back = ("rise", "fall") if d.active else ("fall", "rise")
+        c_act, c_back = t["q1"][ri][rj] / vdd, t["q2"][ri][rj] / vdd
+        res["pins"][p] = {f"{act}_capacitance": sig(c_act),
+                          f"{back}_capacitance": sig(c_back),
+                          "capacitance": sig((c_act + c_back) / 2)}
+        res["pins"][p] = dict(sorted(res["pins"][p].items()))
+    res["first_wall_s"] = round(time.monotonic() - t0, 2)
+
+    # second process: the constraints, brackets sized by the data arcs; a third, with wide
+    # brackets, for any point whose tight bracket missed the boundary
+    def est(p, i):
+        t = data_t[p]
+        return (t["delay"][i][rj] + t["transition"][i][rj]) * 1e-9
+    todo = [(check, p, i, j) for p in d.inputs for i in CONSTRAINT_DATA_I
+            for j in CONSTRAINT_CLOCK_I for check in ("S", "H")]
+    tables = {}
+    for wide in (False, True):
+        b2 = DynBench(cell, corner, build_dir)
+        for check, p, i, j in todo:
+            b2.add_constraint(check, p, i, j, est(p, i), wide=wide)
+        missed = []
+        for tag, vals in b2.run() if todo else []:
+            check, p, i, j = tag[0], tag[1], int(tag[2]), int(tag[3])
+            lo, hi, okg, okf = vals
+            if okg < 1 or okf < 1:
+                if wide:
+                    raise RuntimeError(
+                        f"{cell.name} {corner.name} {'setup' if check == 'S' else 'hold'} "
+                        f"{p} ({i},{j}): the bisection never "
+                        f"{'passed' if okg < 1 else 'failed'} from a wide bracket")
+                missed.append((check, p, i, j))
+                continue
+            tab = tables.setdefault((check, p), [[None] * len(CONSTRAINT_CLOCK_I)
+                                                 for _ in CONSTRAINT_DATA_I])
+            tab[CONSTRAINT_DATA_I.index(i)][CONSTRAINT_CLOCK_I.index(j)] = sig(hi * 1e9)
+        if not wide:
+            res["constraint_reruns"] = len(missed)     # points run again wide
+        todo = missed
+    for p in d.inputs:
+        for check, name in (("S", "setup"), ("H", "hold")):
+            res["constraints"].append({
+                "input": p, "related": d.clock, "check": name,
+                "clock_edge": d.close_edge(), "data_edge": "rise" if d.active else "fall",
+                "index_data_slew_ns": [C.INDEX_SLEW_NS[i] for i in CONSTRAINT_DATA_I],
+                "index_clock_slew_ns": [C.INDEX_SLEW_NS[j] for j in CONSTRAINT_CLOCK_I],
+                "values": tables[(check, p)]})
+    res["wall_s"] = round(time.monotonic() - t0, 2)
+    return res
+
+
+def characterise_switch(cell, corner, build_dir):
+    t0 = time.monotonic()
+    b = DynBench(cell, corner, build_dir)
+    sw = b.sw
+    b.add_switch()
+    rows = b.run()
+    vdd = corner.vdd
+    res = {"cell": cell.name, "corner": corner.name, "library": corner.library,
+           "vdd": corner.vdd, "temp": corner.temp, "kind": "switch", "gate": sw.gate,
+           "ends": list(sw.ends), "arcs": [], "pins": {}, "leakage": {}, "end_cap_pf": {}}
+    for tag, vals in rows:
+        if tag[0] == "Q":
+            rc, fc = abs(vals[0]) / vdd * 1e12, abs(vals[1]) / vdd * 1e12
+            res["pins"][sw.gate] = {"capacitance": sig((rc + fc) / 2),
+                                    "fall_capacitance": sig(fc), "rise_capacitance": sig(rc)}
+        elif tag[0] == "N":
+            res["end_cap_pf"].setdefault(tag[1], {})[tag[2]] = sig(vals[0] * 1e12)
+        elif tag[0] == "L":
+            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+    for p in sw.ends:
+        c = res["end_cap_pf"][p]
+        res["pins"][p] = {"capacitance": c["off"]}
+    res["wall_s"] = round(time.monotonic() - t0, 2)
+    return res
+
+
+def characterise(cell, corner, build_dir):
+    """The result dict of a dynamic cell or the switch (see the module docstring)."""
+    kind = classify(cell)
+    if kind == "domino":
+        return characterise_domino(cell, corner, build_dir)
+    if kind == "switch":
+        return characterise_switch(cell, corner, build_dir)
+    raise ValueError(f"{cell.name} is not a dynamic cell or a switch")
+
+
+# -- fresh runs off the grid (checks and reports) ----------------------------------------
+def clock_arc_values(cell, corner, slew_ns, load_pf, build_dir):
+    """Evaluate and precharge clock arcs of a domino cell at one (slew, load) point:
+    {cell_rise: ns, cell_fall: ns, rise_transition: ns, fall_transition: ns, ...}."""
+    b = DynBench(cell, corner, build_dir)
+    b.add_clock_arc(0, 0, b.dom.fire_vectors()[0], at=(slew_ns, load_pf))
+    (_tag, vals), = b.run()
+    return edge_values(corner.vdd, b.dom.fired_edge(), load_pf, vals[:10])

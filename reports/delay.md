@@ -16,6 +16,21 @@ FO4 input slew (20-80 %): 184.6 ps
 | inv_x4 | A->Y | 23.28 | 93.10 | 209.3 | 168.0 | **209.3** | 208.7 |
 | buf_x2 | A->X | 6.34 | 25.34 | 228.8 | 252.2 | **252.2** | 250.3 |
 
+Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
+
+| cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
+|---|---|---|---|---|---|---|---|
+| n_and2 | CLK->Y | 4.19 | 16.77 | 296.0 | 365.0 | **365.0** | 365.1 |
+| n_or2 | CLK->Y | 2.84 | 11.37 | 271.3 | 290.6 | **290.6** | 289.9 |
+| n_xor2 | CLK->Y | 4.03 | 16.13 | 302.0 | 378.2 | **378.2** | 378.3 |
+| p_and2 | CLKB->Y | 3.69 | 14.75 | 305.3 | 626.1 | **626.1** | 625.4 |
+| p_or2 | CLKB->Y | 2.52 | 10.08 | 261.8 | 500.0 | **500.0** | 501.6 |
+| p_xor2 | CLKB->Y | 3.57 | 14.30 | 308.8 | 641.8 | **641.8** | 640.0 |
+| n_carry | CLK->CO | 8.63 | 34.54 | 447.7 | 512.6 | **512.6** | 512.5 |
+| n_sum | CLK->SN | 4.08 | 16.31 | 362.2 | 435.8 | **435.8** | 435.7 |
+| p_carry | CLKB->CO | 7.23 | 28.94 | 472.7 | 598.2 | **598.2** | 595.1 |
+| p_sum | CLKB->S | 3.75 | 14.99 | 340.2 | 1148.6 | **1148.6** | 1144.8 |
+
 ## shtick_hv_ss_3p00V_125C (mos_ss, 3 V, 125 C)
 
 FO4 input slew (20-80 %): 268.3 ps
@@ -26,7 +41,22 @@ FO4 input slew (20-80 %): 268.3 ps
 | inv_x4 | A->Y | 22.33 | 89.34 | 309.6 | 246.0 | **309.6** | 309.6 |
 | buf_x2 | A->X | 6.10 | 24.40 | 343.5 | 373.3 | **373.3** | 372.0 |
 
+Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
+
+| cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
+|---|---|---|---|---|---|---|---|
+| n_and2 | CLK->Y | 4.02 | 16.07 | 457.1 | 544.0 | **544.0** | 543.2 |
+| n_or2 | CLK->Y | 2.72 | 10.89 | 410.7 | 434.0 | **434.0** | 433.1 |
+| n_xor2 | CLK->Y | 3.86 | 15.43 | 466.2 | 565.7 | **565.7** | 564.7 |
+| p_and2 | CLKB->Y | 3.55 | 14.19 | 454.6 | 975.1 | **975.1** | 971.6 |
+| p_or2 | CLKB->Y | 2.43 | 9.72 | 390.6 | 802.8 | **802.8** | 802.2 |
+| p_xor2 | CLKB->Y | 3.43 | 13.74 | 459.1 | 1000.1 | **1000.1** | 996.0 |
+| n_carry | CLK->CO | 8.27 | 33.08 | 683.3 | 761.2 | **761.2** | 759.5 |
+| n_sum | CLK->SN | 3.90 | 15.60 | 564.7 | 656.6 | **656.6** | 655.0 |
+| p_carry | CLKB->CO | 6.97 | 27.89 | 696.8 | 905.6 | **905.6** | 900.7 |
+| p_sum | CLKB->S | 3.58 | 14.32 | 497.5 | 1844.6 | **1844.6** | 1838.6 |
+
 ## Characterisation wall time
 
-Whole row library (10 cells) at 2 corners (tt, ss): 22.1 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (21 cells) at 2 corners (tt, ss): 351.3 s on 2 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -1,0 +1,56 @@
+# n_carry
+
+Role: dynamic logic. Size 7.68 x 5.88 um (16 sites), area 45.16 um2.
+
+![n_carry layout](n_carry.png)
+
+## Pins
+
+| pin | direction |
+|---|---|
+| CO | output |
+| DN | inout |
+| A | input |
+| B | input |
+| C | input |
+| CLK | input |
+| VDD | power |
+| VSS | ground |
+
+## Function
+
+n-type domino gate. Precharge while CLK = 0: DN = 1, CO = 0. Evaluate while CLK = 1: DN flips (and CO becomes 1) when (B&C)|(A&C)|(A&B); the inputs must be monotonic during evaluate (at rest = 0, active = 1).
+DN is the dynamic node, a pin only for the FCR switch.
+
+## Truth table (end of evaluate)
+
+| A | B | C | CO |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+| 1 | 0 | 0 | 0 |
+| 1 | 0 | 1 | 1 |
+| 1 | 1 | 0 | 1 |
+| 1 | 1 | 1 | 1 |
+
+## Delays
+
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
+|---|---|---|---|---|
+| CLK -> CO | rising_edge | rise | 0.3644 | 0.5548 |
+| CLK -> CO | clear | fall | 0.489 | 0.6828 |
+| A -> CO | combinational | rise | 0.37 | 0.5569 |
+| B -> CO | combinational | rise | 0.3542 | 0.5351 |
+| C -> CO | combinational | rise | 0.3414 | 0.5043 |
+| A (to CLK) | setup_falling | rise | 0.5197 | 0.8355 |
+| A (to CLK) | hold_falling | rise | -0.4054 | -0.614 |
+| B (to CLK) | setup_falling | rise | 0.5177 | 0.8308 |
+| B (to CLK) | hold_falling | rise | -0.3928 | -0.5947 |
+| C (to CLK) | setup_falling | rise | 0.586 | 0.8422 |
+| C (to CLK) | hold_falling | rise | -0.4892 | -0.6829 |
+| CLK | min_pulse_width_high | - | 0.5406 | 0.8335 |
+| CLK | min_pulse_width_low | - | 0.6116 | 0.8694 |
+
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -1,0 +1,68 @@
+# n_sum
+
+Role: dynamic logic. Size 11.52 x 5.88 um (24 sites), area 67.74 um2.
+
+![n_sum layout](n_sum.png)
+
+## Pins
+
+| pin | direction |
+|---|---|
+| SN | output |
+| DN | inout |
+| A | input |
+| AN | input |
+| B | input |
+| BN | input |
+| C | input |
+| CN | input |
+| CLK | input |
+| VDD | power |
+| VSS | ground |
+
+## Function
+
+n-type domino gate. Precharge while CLK = 0: DN = 1, SN = 0. Evaluate while CLK = 1: DN flips (and SN becomes 1) when (AN&BN&CN)|(AN&B&C)|(A&BN&C)|(A&B&CN); the inputs must be monotonic during evaluate (at rest = 0, active = 1), dual-rail pairs A/AN, B/BN, C/CN complementary once they arrive.
+DN is the dynamic node, a pin only for the FCR switch.
+
+## Truth table (end of evaluate)
+
+| A | AN | B | BN | C | CN | SN |
+|---|---|---|---|---|---|---|
+| 0 | 1 | 0 | 1 | 0 | 1 | 1 |
+| 0 | 1 | 0 | 1 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 0 | 0 | 1 | 0 |
+| 0 | 1 | 1 | 0 | 1 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 0 | 1 | 0 |
+| 1 | 0 | 0 | 1 | 1 | 0 | 1 |
+| 1 | 0 | 1 | 0 | 0 | 1 | 1 |
+| 1 | 0 | 1 | 0 | 1 | 0 | 0 |
+
+## Delays
+
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
+|---|---|---|---|---|
+| CLK -> SN | rising_edge | rise | 0.3935 | 0.6158 |
+| CLK -> SN | clear | fall | 0.4981 | 0.7005 |
+| A -> SN | combinational | rise | 0.3655 | 0.5442 |
+| AN -> SN | combinational | rise | 0.3668 | 0.546 |
+| B -> SN | combinational | rise | 0.389 | 0.5899 |
+| BN -> SN | combinational | rise | 0.3915 | 0.5939 |
+| C -> SN | combinational | rise | 0.3936 | 0.6106 |
+| CN -> SN | combinational | rise | 0.3886 | 0.6032 |
+| A (to CLK) | setup_falling | rise | 0.5868 | 0.8476 |
+| A (to CLK) | hold_falling | rise | -0.4588 | -0.6217 |
+| AN (to CLK) | setup_falling | rise | 0.5869 | 0.8479 |
+| AN (to CLK) | hold_falling | rise | -0.4595 | -0.6229 |
+| B (to CLK) | setup_falling | rise | 0.5244 | 0.8456 |
+| B (to CLK) | hold_falling | rise | -0.3657 | -0.5721 |
+| BN (to CLK) | setup_falling | rise | 0.5246 | 0.8463 |
+| BN (to CLK) | hold_falling | rise | -0.3671 | -0.5746 |
+| C (to CLK) | setup_falling | rise | 0.4573 | 0.769 |
+| C (to CLK) | hold_falling | rise | -0.2711 | -0.5228 |
+| CN (to CLK) | setup_falling | rise | 0.4565 | 0.7671 |
+| CN (to CLK) | hold_falling | rise | -0.2654 | -0.5149 |
+| CLK | min_pulse_width_high | - | 0.5728 | 0.8985 |
+| CLK | min_pulse_width_low | - | 0.6209 | 0.886 |
+
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -1,0 +1,48 @@
+# p_or2
+
+Role: dynamic logic. Size 6.24 x 5.88 um (13 sites), area 36.69 um2.
+
+![p_or2 layout](p_or2.png)
+
+## Pins
+
+| pin | direction |
+|---|---|
+| Y | output |
+| DP | inout |
+| AN | input |
+| BN | input |
+| CLKB | input |
+| VDD | power |
+| VSS | ground |
+
+## Function
+
+p-type domino gate. Precharge while CLKB = 1: DP = 0, Y = 1. Evaluate while CLKB = 0: DP flips (and Y becomes 0) when (!BN)|(!AN); the inputs must be monotonic during evaluate (at rest = 1, active = 0).
+DP is the dynamic node, a pin only for the FCR switch.
+
+## Truth table (end of evaluate)
+
+| AN | BN | Y |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | 0 |
+| 1 | 0 | 0 |
+| 1 | 1 | 1 |
+
+## Delays
+
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
+|---|---|---|---|---|
+| CLKB -> Y | falling_edge | fall | 0.6288 | 0.9472 |
+| CLKB -> Y | clear | rise | 0.3437 | 0.4906 |
+| AN -> Y | combinational | fall | 0.9327 | 1.554 |
+| BN -> Y | combinational | fall | 0.9361 | 1.56 |
+| AN (to CLKB) | setup_rising | fall | 2.698 | 3.17 |
+| AN (to CLKB) | hold_rising | fall | -2.386 | -2.777 |
+| BN (to CLKB) | setup_rising | fall | 2.7 | 3.172 |
+| BN (to CLKB) | hold_rising | fall | -2.388 | -2.782 |
+| CLKB | min_pulse_width_high | - | 0.5201 | 0.7703 |
+| CLKB | min_pulse_width_low | - | 0.7711 | 1.164 |
+
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -1,0 +1,104 @@
+# Views of the clocked dynamic cells
+
+The domino gates of `cells/dynamic.cdl` (n-type: precharge PMOS on CLK, NMOS evaluate
+network; p-type: precharge NMOS on CLKB, PMOS evaluate network, active-low inputs) and the
+FCR switch get the same views as the row cells (LEF, Liberty at tt and ss, Verilog,
+datasheets), written by the same generators. What a cell is (which pin is its clock, which
+level precharges, which inputs form dual-rail pairs, when it fires) is read from its
+transistors by `shtick/views/domino.py`, never typed per cell.
+
+## Liberty: a latch that its clock clears
+
+Each domino gate is written as
+
+    latch (IQ, IQN) { enable : "CLK"; data_in : "<fire>"; clear : "!CLK"; }   /* n-type */
+    latch (IQ, IQN) { enable : "!CLKB"; data_in : "<fire>"; clear : "CLKB"; } /* p-type */
+
+with the output `function : "IQ"` (n-type: firing raises Y) or `"IQN"` (p-type: firing
+lowers Y), `<fire>` the evaluate condition of the transistors (e.g. `(A&B)`,
+`(AN&B)|(A&BN)`, `(!AN&!BN)`). The timing groups are:
+
+| group | from | Liberty | meaning |
+|---|---|---|---|
+| evaluate | CLK / CLKB | `rising_edge` (n) / `falling_edge` (p), fired edge only | output after the clock opens evaluate with the inputs already there |
+| precharge | CLK / CLKB | `clear`, positive unate, the other edge | output back to its precharge level |
+| data | each data input | `combinational`, positive unate, fired edge only | the transparent D -> Q arc: an input arriving during evaluate |
+| setup / hold | each data input to the clock | `setup_falling`/`hold_falling` (n), `setup_rising`/`hold_rising` (p), the input's active edge | the closing edge of evaluate |
+| pulse widths | clock pin | `min_pulse_width_high` / `_low` | evaluate and precharge must each complete |
+
+Why this form:
+
+- It is the form OpenSTA times correctly (`../shared/kit-notes.md`, checked again by
+  `tests/test_dynamic_function.py::test_opensta_times_a_domino_chain_as_latches`): a chain
+  of domino gates becomes latch-to-latch paths with time borrowing through the evaluate
+  phase, and the clock does not propagate through the outputs (`is_clock` is 0 on every
+  Y), so CTS builds no trees on them. Written as combinational logic with CLK in the
+  function, the clock would propagate through every output.
+- The precharge edge is a `clear` arc, not a `falling_edge` arc: OpenSTA takes a
+  `falling_edge` arc from the enable of a positive latch as a second enable edge and warns
+  (`latch enable falling_edge is inconsistent with ... setup_falling check`, measured). A
+  clear is also what the circuit does: while CLK is low the output is forced to its
+  precharge level whatever the data. OpenSTA does not propagate timing through clear arcs
+  unless `sta_preset_clr_arcs_enabled` is set, so by default the precharge edge is not
+  timed; its delay and `min_pulse_width_low` (n-type) bound it.
+- Only the fired edge exists on the evaluate and data arcs: a domino output moves once per
+  evaluate phase, from its precharge level, and inputs only move from rest to active
+  (monotonic). The data arcs are positive unate (an n-type input rising raises Y; a p-type
+  input falling lowers Y).
+- "Inputs stable before the evaluate edge": for these footed gates an input may arrive at
+  any time during evaluate (that is the data arc and the latch's borrowing), but it must
+  arrive early enough that the evaluation completes before the closing edge (setup) and the
+  next cycle's data must not arrive before the close (hold). An input returning to rest
+  must do so during precharge: it is driven by the previous domino stage, whose own
+  precharge arc and `min_pulse_width` of the precharge phase bound that. A check of an
+  input against the opening edge cannot be written: OpenSTA rejects a setup check on the
+  enable edge of a latch (same warning as above).
+
+What the numbers mean (`shtick/characterise/dynamic.py`, Magic-extracted netlists with
+parasitic C, ngspice at tt 3.3 V 25 C and ss 3.0 V 125 C):
+
+- clock and data arcs: 7 x 7 tables over slew and load, as the row cells;
+- setup: the least (closing clock edge 50 % - data 50 %) for which the output still
+  reaches 90 % of its evaluate swing (at a 20 fF load) before the precharge takes it back;
+  hold: the least (data 50 % - closing clock edge 50 %) for which next-cycle data leaves no
+  glitch above 10 % of the swing on the output. Both by bisection inside ngspice, reported
+  at the passing end of the final bracket; 2 x 2 tables over data slew x clock slew (0.05
+  and 1.8 ns), small so that every input of the library fits the 10-minute 2-core budget.
+  Negative hold values are normal for footed gates (the footer turns off with the clock);
+- min_pulse_width: evaluate = clock edge 50 % to the output at 90 % of its evaluate swing;
+  precharge = clock edge 50 % to the output back within 10 % and the dynamic node within 10 %
+  of its precharge level (0.12 ns clock slew, 20 fF load);
+- pin capacitance: charge drawn by the pin's edges at the reference point (mid slew, 20 fF);
+  the dynamic-node pin: small-signal capacitance at 1 MHz in precharge (what the FCR switch
+  sees);
+- internal power: the arcs' supply energy minus the load's C V^2; the clock pin carries its
+  own energy for the cycles in which the gate does not fire (`when : "!(<fire>)"`). That
+  energy is negative on one clock edge and positive on the other (the edge couples charge
+  into nodes tied to VDD and takes it back); their sum per cycle is what a power tool adds;
+- leakage: an operating point per (clock, data) state, started from the switch-level state
+  (a node held only by its keeper has a false mid-rail DC solution otherwise).
+
+The dynamic-node pin (DN / DP) is `direction : inout` with a capacitance and no timing: it
+exists only so that the FCR switch can reach the node.
+
+## The FCR switch
+
+No function and no timing arcs: its gate (CLKB) is an input with its capacitance, its ends
+(NN, NP) are inouts with their small-signal capacitance (switch off), and its leakage is
+given for CLKB low (ends at VDD and 0) and high (ends at VDD/2). It decides no logic value;
+it only shortens the precharge of the node it feeds and saves energy (reports/fcr.md).
+
+## Verilog
+
+The domino modules model the dynamic node as a reg: set to its precharge level while the
+clock is at its precharge level, flipped (once) while the clock is at its evaluate level and
+the evaluate condition holds, held otherwise (the keeper); the output is its complement and
+the node drives the DN / DP pin. Specify blocks name the Liberty arcs with their edges
+(`(posedge CLK => (Y : 1'b1))` evaluate, `(negedge CLK => (Y : 1'b0))` precharge,
+`(posedge A => (Y : A))` data), `$setuphold` to the closing edge and `$width` of both phases.
+The FCR module has its ports and no drivers (documented in the module).
+
+## LEF
+
+The same writer as the row cells. Clock pins (CLK, CLKB, and the FCR switch's gate) are
+`USE CLOCK`; the DN / DP pins are `DIRECTION INOUT`, on Metal1 like every pin.

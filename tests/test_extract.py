@@ -44,6 +44,20 @@ def test_every_row_cell_matches_uniquely(lib):
 
 
 @pytest.mark.kit
+def test_every_dynamic_cell_matches_uniquely():
+    """Issue 4: Magic/netgen match for the domino, zipper and FCR cells too (the build is
+    the one test_fcr.py uses)."""
+    from shtick.fcr.build import DEFAULT_BUILD, NETLIST, ensure_build
+    b = ensure_build(DEFAULT_BUILD)
+    cells = [c.name for c in parse_cdl(NETLIST)]
+    assert set(cells) <= set(b["cells"])
+    res = magic_lvs_many(DEFAULT_BUILD, cells, jobs=2)
+    bad = {c: r for c, r in res.items() if not r["match"] or r["property_errors"]}
+    assert not bad, bad
+    assert len(res) == len(cells) >= 11
+
+
+@pytest.mark.kit
 def test_wrong_width_gives_property_errors(lib, tmp_path):
     from shtick.extract.magic import extract
     gds, top, cdl = context_paths(lib, "inv_x1")

@@ -123,7 +123,8 @@ def stage_candidates(p_fingers, n_fingers, rails, per_stage=4, limit=40):
     per = [candidates([f for f in grp if f.kind == "p"], [f for f in grp if f.kind == "n"],
                       limit=per_stage) for grp in groups]
     out = []
-    for combo in itertools.islice(itertools.product(*per), limit):
+    for pick in itertools.islice(_spread([len(c) for c in per]), limit):
+        combo = [c[i] for c, i in zip(per, pick)]
         cols, pb, nb = [], set(), set()
         for c, p_b, n_b in combo:
             for row, brk in (("p", pb), ("n", nb)):
@@ -136,3 +137,18 @@ def stage_candidates(p_fingers, n_fingers, rails, per_stage=4, limit=40):
             nb |= n_b
         out.append((cols, pb, nb))
     return out
+
+
+def _spread(sizes):
+    """Index tuples (one per stage) in order of their sum: every stage gets varied early,
+    not only the last one as in a plain product."""
+    def walk(k, left):
+        if k == len(sizes):
+            if left == 0:
+                yield ()
+            return
+        for i in range(min(left, sizes[k] - 1) + 1):
+            for rest in walk(k + 1, left - i):
+                yield (i,) + rest
+    for total in range(sum(n - 1 for n in sizes) + 1):
+        yield from walk(0, total)

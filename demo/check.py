@@ -1,12 +1,12 @@
 """Kit DRC and kit LVS of a merged block GDS; writes BLOCK.check.json and exits 1 unless clean.
 
-    python demo/check.py build/demo/row_block
+    python demo/check.py build/demo/row_block build/demo/cells.cdl
         (expects STEM.gds, STEM.cdl and lvs_gds/TOP.gds beside them; see merge_gds.py)
 
 DRC runs on the merged GDS, LVS on its copy without the cells' own texts (merge_gds.py says
 why).
 LVS compares against the block CDL from OpenROAD's write_cdl, preceded by the cells' own
-hand-written CDL (cells/row.cdl), since write_cdl -masters only names the masters.
+hand-written CDL (the library's CDL files, concatenated by demo.mk), since write_cdl -masters only names the masters.
 """
 import json
 import sys

@@ -2,16 +2,21 @@
 #     make -f demo/demo.mk demo        (or `include demo/demo.mk` in the Makefile)
 # Everything it writes stays in build/demo (DEF, ODB, GDS, CDL, reports: never committed).
 # Per block: OpenROAD flow (0 DRVs) -> merged GDS -> kit DRC + kit LVS -> OpenSTA tt/ss.
-DEMO_BLOCKS ?= row_block row_all
+DEMO_BLOCKS ?= row_block row_all zipper_adder4
 DEMO_DIR    := build/demo
 DEMO_PYTHON ?= .venv/bin/python
 DEMO_SHTICK ?= .venv/bin/shtick
-DEMO_CDL    := cells/row.cdl
-DEMO_V      := demo/row_block.v
+# the clock port of each clocked block (sta.tcl)
+DEMO_CLOCK_zipper_adder4 := mclk
+DEMO_CLOCK_row_all := clk
+DEMO_LIST   ?= cells/library.list
+DEMO_CDLS   := $(addprefix cells/,$(shell sed -n '/^[^\#]/p' $(DEMO_LIST)))
+DEMO_CDL    := $(DEMO_DIR)/cells.cdl
+DEMO_V      := demo/row_block.v demo/zipper_adder.v
 DEMO_KIT    := $(PDK_ROOT)/ihp-sg13g2
 DEMO_CELLS  := $(addprefix $(DEMO_DIR)/lib/,$(addsuffix .gds,$(shell \
-                 sed -n 's/^\.SUBCKT \([^ ]*\).*/\1/p' $(DEMO_CDL))))
-DEMO_FLOW   := demo/flow.tcl demo/params.py lib/shtick_hv.lef lib/shtick_hv_tt_3p30V_25C.lib $(DEMO_V)
+                 sed -n 's/^\.SUBCKT \([^ ]*\).*/\1/p' $(DEMO_CDLS))))
+DEMO_FLOW   := $(DEMO_CDL) demo/flow.tcl demo/params.py lib/shtick_hv.lef lib/shtick_hv_tt_3p30V_25C.lib $(DEMO_V)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -19,17 +24,22 @@ export PDK := ihp-sg13g2
 demo: $(foreach b,$(DEMO_BLOCKS),$(DEMO_DIR)/$(b).check.json $(DEMO_DIR)/$(b).sta_tt.json $(DEMO_DIR)/$(b).sta_ss.json)
 	@$(DEMO_PYTHON) demo/summary.py $(DEMO_DIR) $(DEMO_BLOCKS)
 
-# the cells' GDS, drawn from the CDL (verified by the block's DRC and LVS below)
-$(DEMO_DIR)/lib/.built: $(DEMO_CDL)
+# the cells' hand-written CDL, one file (write_cdl -masters and the block LVS read it)
+$(DEMO_CDL): $(DEMO_LIST) $(DEMO_CDLS)
 	@mkdir -p $(DEMO_DIR)
-	$(DEMO_SHTICK) build $(DEMO_CDL) --out $(DEMO_DIR)/lib --no-verify > $(DEMO_DIR)/lib.log 2>&1 \
+	cat $(DEMO_CDLS) > $@
+
+# the cells' GDS, drawn from the CDL (verified by the block's DRC and LVS below)
+$(DEMO_DIR)/lib/.built: $(DEMO_LIST) $(DEMO_CDLS)
+	@mkdir -p $(DEMO_DIR)
+	$(DEMO_SHTICK) build $(DEMO_LIST) --out $(DEMO_DIR)/lib --no-verify > $(DEMO_DIR)/lib.log 2>&1 \
 	  || (tail $(DEMO_DIR)/lib.log; false)
 	touch $@
 $(DEMO_CELLS): $(DEMO_DIR)/lib/.built
 
 $(DEMO_DIR)/%.def: $(DEMO_FLOW)
 	@mkdir -p $(DEMO_DIR)
-	DEMO_TOP=$* DEMO_VERILOG=$(DEMO_V) DEMO_OUT=$(DEMO_DIR) DEMO_PY=$(DEMO_PYTHON) \
+	DEMO_TOP=$* DEMO_VERILOG="$(DEMO_V)" DEMO_CDL=$(DEMO_CDL) DEMO_OUT=$(DEMO_DIR) DEMO_PY=$(DEMO_PYTHON) \
 	  openroad -exit -no_init -threads 2 demo/flow.tcl > $(DEMO_DIR)/$*.log 2>&1 \
 	  || (grep -E 'ERROR|Error' $(DEMO_DIR)/$*.log; false)
 	@grep '^DEMO' $(DEMO_DIR)/$*.log
@@ -40,16 +50,16 @@ $(DEMO_DIR)/%.gds: $(DEMO_DIR)/%.def $(DEMO_DIR)/lib/.built demo/merge_gds.py
 	  -rd lefs="$(DEMO_KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(CURDIR)/lib/shtick_hv.lef"
 
 $(DEMO_DIR)/%.check.json: $(DEMO_DIR)/%.gds demo/check.py
-	$(DEMO_PYTHON) demo/check.py $(DEMO_DIR)/$* > $(DEMO_DIR)/$*.check.log 2>&1 \
+	$(DEMO_PYTHON) demo/check.py $(DEMO_DIR)/$* $(DEMO_CDL) > $(DEMO_DIR)/$*.check.log 2>&1 \
 	  || (cat $(DEMO_DIR)/$*.check.log; false)
 
 $(DEMO_DIR)/%.sta_tt.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_tt_3p30V_25C.lib
-	DEMO_LIB=lib/shtick_hv_tt_3p30V_25C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* \
+	DEMO_LIB=lib/shtick_hv_tt_3p30V_25C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) \
 	  DEMO_CORNER=tt DEMO_OUT=$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $(DEMO_DIR)/$*.sta_tt.log 2>&1 \
 	  || (cat $(DEMO_DIR)/$*.sta_tt.log; false)
 
 $(DEMO_DIR)/%.sta_ss.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_ss_3p00V_125C.lib
-	DEMO_LIB=lib/shtick_hv_ss_3p00V_125C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* \
+	DEMO_LIB=lib/shtick_hv_ss_3p00V_125C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) \
 	  DEMO_CORNER=ss DEMO_OUT=$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $(DEMO_DIR)/$*.sta_ss.log 2>&1 \
 	  || (cat $(DEMO_DIR)/$*.sta_ss.log; false)
 
@@ -57,3 +67,13 @@ $(DEMO_DIR)/%.sta_ss.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_ss_3p00V
 
 demo-clean:
 	rm -rf $(DEMO_DIR)
+
+# reports/demo.md and the PNGs of the routed blocks (regenerated, never typed)
+DEMO_PNG_BLOCKS ?= zipper_adder4
+.PHONY: demo-report
+demo-report: demo
+	iverilog -o $(DEMO_DIR)/tb_adder lib/shtick_hv.v $(DEMO_DIR)/zipper_adder4.routed.v tests/cases/tb_zipper_adder4.v
+	vvp -n $(DEMO_DIR)/tb_adder > $(DEMO_DIR)/zipper_adder4.sim.txt
+	$(foreach b,$(DEMO_PNG_BLOCKS),klayout -zz -r demo/render_png.py -rd gds=$(DEMO_DIR)/$(b).gds \
+	  -rd lyp=$(DEMO_KIT)/libs.tech/klayout/tech/sg13g2.lyp -rd out=reports/demo_$(b).png -rd width=520 &&) true
+	$(DEMO_PYTHON) demo/report.py $(DEMO_DIR) reports/demo.md $(DEMO_BLOCKS)

@@ -17,7 +17,7 @@ eval [exec $::env(DEMO_PY) $here/params.py]
 read_lef $pdk/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $root/lib/shtick_hv.lef
 read_liberty $root/lib/shtick_hv_tt_3p30V_25C.lib
-read_verilog $::env(DEMO_VERILOG)
+foreach v $::env(DEMO_VERILOG) { read_verilog $v }
 link_design $top
 
 # --- floorplan: margins of whole sites (x) and whole rows (y) keep the track origin on the
@@ -141,7 +141,7 @@ puts "DEMO detailed_route_num_drvs $drvs"
 write_def $out/$top.def
 write_db $out/$top.odb
 write_verilog $out/$top.routed.v
-write_cdl -masters $root/cells/row.cdl -include_fillers $out/$top.cdl
+write_cdl -masters $::env(DEMO_CDL) -include_fillers $out/$top.cdl
 
 set block [ord::get_db_block]
 set die [$block getDieArea]

@@ -66,16 +66,21 @@ module row_block (a, y, yn, fo, hi, lo);
   tielo t_lo (.L(lo));
 endmodule
 
-// row_all: every cell of the row at least once, ties, fill, decap and tap included.
-// y = ~a, x = a, hi = 1, lo = 0.
-module row_all (a, y, x, hi, lo);
-  input  a;
+// row_all: every cell of the library at least once: the row cells (ties, fill, decap and
+// tap included), the domino and zipper gates and the FCR switch (clocked by clk, clkb),
+// y = ~a, x = a, hi = 1, lo = 0; d[*] are the domino outputs.
+module row_all (a, b, c, clk, y, x, hi, lo, d);
+  input  a, b, c, clk;
   output y, x, hi, lo;
-  wire n1, n2;
+  output [9:0] d;
+  wire n1, n2, bn, cn, clkb, dn_s, dp_c;
   inv_x1   c_inv_x1 (.Y(n1), .A(a));
   inv_x4   c_inv_x4 (.Y(n2), .A(n1));
   buf_x2   c_buf_x2 (.X(x), .A(n2));
   inv_x1   c_inv_y  (.Y(y), .A(n2));
+  inv_x1   c_bn (.Y(bn), .A(b));
+  inv_x1   c_cn (.Y(cn), .A(c));
+  inv_x4   c_clkb (.Y(clkb), .A(clk));
   tiehi    c_tiehi  (.H(hi));
   tielo    c_tielo  (.L(lo));
   decap_x4 c_decap_x4 ();
@@ -83,4 +88,15 @@ module row_all (a, y, x, hi, lo);
   fill_x1  c_fill_x1 ();
   fill_x2  c_fill_x2 ();
   fill_x4  c_fill_x4 ();
+  n_and2   c_n_and2 (.Y(d[0]), .DN(), .A(a), .B(b), .CLK(clk));
+  n_or2    c_n_or2 (.Y(d[1]), .DN(), .A(a), .B(b), .CLK(clk));
+  n_xor2   c_n_xor2 (.Y(d[2]), .DN(), .A(a), .AN(n1), .B(b), .BN(bn), .CLK(clk));
+  p_and2   c_p_and2 (.Y(d[3]), .DP(), .AN(n1), .BN(bn), .CLKB(clkb));
+  p_or2    c_p_or2 (.Y(d[4]), .DP(), .AN(n1), .BN(bn), .CLKB(clkb));
+  p_xor2   c_p_xor2 (.Y(d[5]), .DP(), .A(a), .AN(n1), .B(b), .BN(bn), .CLKB(clkb));
+  n_carry  c_n_carry (.CO(d[6]), .DN(), .A(a), .B(b), .C(c), .CLK(clk));
+  n_sum    c_n_sum (.SN(d[7]), .DN(dn_s), .A(a), .AN(n1), .B(b), .BN(bn), .C(c), .CN(cn), .CLK(clk));
+  p_carry  c_p_carry (.CO(d[8]), .DP(dp_c), .AN(n1), .BN(bn), .CN(cn), .CLKB(clkb));
+  p_sum    c_p_sum (.S(d[9]), .DP(), .A(a), .AN(n1), .B(b), .BN(bn), .C(c), .CN(cn), .CLKB(clkb));
+  fcr      c_fcr (.NN(dn_s), .NP(dp_c), .CLKB(clkb));
 endmodule

@@ -17,7 +17,8 @@ from shtick.verify.kit_lvs import MATCH, run_lvs
 pytestmark = pytest.mark.kit
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "demo"
-BLOCKS = ["row_block", "row_all"]
+BLOCKS = ["row_block", "row_all", "zipper_adder4"]
+CLOCKED = {"row_all", "zipper_adder4"}
 
 
 @pytest.fixture(scope="module")
@@ -86,13 +87,54 @@ def test_lvs_sees_a_wrong_netlist(demo, tmp_path):
     assert not res["match"]
 
 
-def test_every_row_cell_in_row_all(demo):
-    cells = re.findall(r"^\.SUBCKT (\S+)", (ROOT / "cells" / "row.cdl").read_text(), re.M)
+def library_cells():
+    files = [l.strip() for l in (ROOT / "cells" / "library.list").read_text().splitlines()
+             if l.strip() and not l.startswith("#")]
+    return {c for f in files
+            for c in re.findall(r"^\.SUBCKT (\S+)", (ROOT / "cells" / f).read_text(), re.M)}
+
+
+def test_every_library_cell_in_row_all(demo):
     used = set(re.findall(r"^X\S+ .* (\S+)$", (OUT / "row_all.cdl").read_text(), re.M))
-    assert set(cells) <= used
+    missing = library_cells() - used
+    assert not missing, missing
+
+
+def simulate(netlist, tmp_path):
+    exe = tmp_path / "sim"
+    subprocess.run(["iverilog", "-o", str(exe), str(ROOT / "lib" / "shtick_hv.v"), str(netlist),
+                    str(ROOT / "tests" / "cases" / "tb_zipper_adder4.v")], check=True)
+    out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
+    m = re.search(r"^errors (\d+)$", out, re.M)
+    assert m, out
+    return int(m.group(1)), out
+
+
+def test_routed_adder_adds(demo, tmp_path):
+    """Icarus with our Verilog models on OpenROAD's routed netlist: all 512 (a, b, cin)."""
+    errors, out = simulate(OUT / "zipper_adder4.routed.v", tmp_path)
+    assert errors == 0, out
+    assert out.count("bad") == 0
+
+
+def test_adder_simulation_sees_a_miswired_carry(demo, tmp_path):
+    """The same bench fails on a routed netlist whose bit-1 complement carry takes the
+    carry rail's input (a miswiring LVS of the block alone would not know is wrong)."""
+    text = (OUT / "zipper_adder4.routed.v").read_text()
+    bad, n = re.subn(r"(p_carry kb1 \([^;]*?\.CN\()cobk0\)", r"\1cok0)", text, flags=re.S)
+    assert n == 1, "routed netlist changed shape; update this damage case"
+    (tmp_path / "bad.v").write_text(bad)
+    errors, _ = simulate(tmp_path / "bad.v", tmp_path)
+    assert errors > 0
 
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_sta_tt_faster_than_ss(demo, block):
     tt, ss = result(block, "sta_tt"), result(block, "sta_ss")
-    assert 0 < tt["longest_path_ns"] < ss["longest_path_ns"] < tt["period_ns"]
+    if block in CLOCKED:
+        # the shortest period meeting setup, found by bisection in demo/sta.tcl
+        assert 0 < tt["period_ns"] < ss["period_ns"]
+        assert abs(tt["worst_slack_ns"]) < 0.01 and tt["worst_hold_slack_ns"] >= 0
+        assert ss["worst_hold_slack_ns"] >= 0
+    else:
+        assert 0 < tt["longest_path_ns"] < ss["longest_path_ns"] < tt["period_ns"]

@@ -1,0 +1,66 @@
+// zipper_adder4 (issue 7): a 4-bit ripple-carry adder of zipper full adders, as in the
+// paper's Fig. 3: per bit an n-type Sum (n_sum), a p-type Carry (p_carry) and the FCR switch
+// joining Sum's dynamic node DN to Carry's DP during precharge. The carry is dual-rail
+// (domino gates need monotonic inputs): rail k carries the carry, rail kb its complement,
+// each a p_carry whose active-low output CO feeds the next bit's p_carry directly and,
+// through an inverter (rising = active), the next bit's n_sum.
+// Clocking: the master clock MCLK is buffered twice into the domino clock CLK and inverted
+// into CLKB (p-type gates evaluate while CLKB is low, in the same phase as the n-type).
+// Inputs a, b, cin change while MCLK is low (precharge). While MCLK is high (evaluate)
+// sn[i] = ~sum[i] and cout_n = ~carry out; both sit at their precharge level (sn = 0,
+// cout_n = 1) while MCLK is low.
+module zipper_adder4 (mclk, a, b, cin, sn, cout_n);
+  input  mclk;
+  input  [3:0] a;
+  input  [3:0] b;
+  input  cin;
+  output [3:0] sn;
+  output cout_n;
+  wire ck1, clk, clkb, cinn;
+  buf_x2 u_ck1 (.X(ck1), .A(mclk));
+  buf_x2 u_ck2 (.X(clk), .A(ck1));
+  inv_x4 u_ckb (.Y(clkb), .A(clk));
+  inv_x1 u_cinn (.Y(cinn), .A(cin));
+  // bit 0
+  wire an0, bn0, dn0, dpk0, dpkb0, cok0, cobk0;
+  inv_x1 u_an0 (.Y(an0), .A(a[0]));
+  inv_x1 u_bn0 (.Y(bn0), .A(b[0]));
+  n_sum s0 (.SN(sn[0]), .DN(dn0), .A(a[0]), .AN(an0), .B(b[0]), .BN(bn0), .C(cin), .CN(cinn), .CLK(clk));
+  p_carry k0 (.CO(cok0), .DP(dpk0), .AN(an0), .BN(bn0), .CN(cinn), .CLKB(clkb));
+  p_carry kb0 (.CO(cobk0), .DP(dpkb0), .AN(a[0]), .BN(b[0]), .CN(cin), .CLKB(clkb));
+  fcr f0 (.NN(dn0), .NP(dpk0), .CLKB(clkb));
+  // bit 1
+  wire an1, bn1, dn1, dpk1, dpkb1, cok1, cobk1;
+  inv_x1 u_an1 (.Y(an1), .A(a[1]));
+  inv_x1 u_bn1 (.Y(bn1), .A(b[1]));
+  wire c1, cb1;
+  inv_x1 u_c1 (.Y(c1), .A(cok0));
+  inv_x1 u_cb1 (.Y(cb1), .A(cobk0));
+  n_sum s1 (.SN(sn[1]), .DN(dn1), .A(a[1]), .AN(an1), .B(b[1]), .BN(bn1), .C(c1), .CN(cb1), .CLK(clk));
+  p_carry k1 (.CO(cok1), .DP(dpk1), .AN(an1), .BN(bn1), .CN(cok0), .CLKB(clkb));
+  p_carry kb1 (.CO(cobk1), .DP(dpkb1), .AN(a[1]), .BN(b[1]), .CN(cobk0), .CLKB(clkb));
+  fcr f1 (.NN(dn1), .NP(dpk1), .CLKB(clkb));
+  // bit 2
+  wire an2, bn2, dn2, dpk2, dpkb2, cok2, cobk2;
+  inv_x1 u_an2 (.Y(an2), .A(a[2]));
+  inv_x1 u_bn2 (.Y(bn2), .A(b[2]));
+  wire c2, cb2;
+  inv_x1 u_c2 (.Y(c2), .A(cok1));
+  inv_x1 u_cb2 (.Y(cb2), .A(cobk1));
+  n_sum s2 (.SN(sn[2]), .DN(dn2), .A(a[2]), .AN(an2), .B(b[2]), .BN(bn2), .C(c2), .CN(cb2), .CLK(clk));
+  p_carry k2 (.CO(cok2), .DP(dpk2), .AN(an2), .BN(bn2), .CN(cok1), .CLKB(clkb));
+  p_carry kb2 (.CO(cobk2), .DP(dpkb2), .AN(a[2]), .BN(b[2]), .CN(cobk1), .CLKB(clkb));
+  fcr f2 (.NN(dn2), .NP(dpk2), .CLKB(clkb));
+  // bit 3
+  wire an3, bn3, dn3, dpk3, dpkb3, cok3, cobk3;
+  inv_x1 u_an3 (.Y(an3), .A(a[3]));
+  inv_x1 u_bn3 (.Y(bn3), .A(b[3]));
+  wire c3, cb3;
+  inv_x1 u_c3 (.Y(c3), .A(cok2));
+  inv_x1 u_cb3 (.Y(cb3), .A(cobk2));
+  n_sum s3 (.SN(sn[3]), .DN(dn3), .A(a[3]), .AN(an3), .B(b[3]), .BN(bn3), .C(c3), .CN(cb3), .CLK(clk));
+  p_carry k3 (.CO(cok3), .DP(dpk3), .AN(an3), .BN(bn3), .CN(cok2), .CLKB(clkb));
+  p_carry kb3 (.CO(cobk3), .DP(dpkb3), .AN(a[3]), .BN(b[3]), .CN(cobk2), .CLKB(clkb));
+  fcr f3 (.NN(dn3), .NP(dpk3), .CLKB(clkb));
+  assign cout_n = cok3;
+endmodule

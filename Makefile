@@ -44,6 +44,7 @@ include mk/extract.mk
 include mk/kit-copy.mk
 include mk/liberty.mk
 include mk/fcr.mk
+include mk/dividers.mk
 include demo/demo.mk
 
 # Issue 6's damage suite: every damaged input must be caught by its check.

@@ -1,0 +1,9 @@
+# Issue 5's divider sweeps: cells/divider.cdl built (kit DRC + LVS) into DIV_BUILD, then
+# Magic extraction and ngspice at tt and ss -> reports/dividers.md (regenerated, never typed).
+DIV_BUILD ?= build/dividers
+.PHONY: dividers-report
+
+dividers-report: venv
+	rm -rf $(DIV_BUILD)
+	$(BIN)/shtick build cells/divider.cdl --out $(DIV_BUILD)
+	$(BIN)/python -m shtick.characterise.divider_report $(DIV_BUILD) reports/dividers.md --jobs $(JOBS)

@@ -40,7 +40,9 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and writes `reports/damage.md` |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
-| `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA |
+| `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder) |
+| `make demo-report` | `reports/demo.md` and the routed block's PNG, with the adder's gate-level simulation |
+| `make dividers-report` | builds `cells/divider.cdl`, sweeps the TSPC dividers' input clock at tt and ss on the extracted cells, `reports/dividers.md` |
 
 Packages: `ortools`, `networkx`, `klayout`, `liberty-parser` and `pytest` come from PyPI; every
 EDA tool is the machine's own (see `../shared/kit-notes.md`).
@@ -52,7 +54,7 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 | netlist | `shtick/netlist` | strict CDL reader with errors naming cell and line |
 | tech | `shtick/tech`, `tech/sg13g2_hv.toml` | kit rules read at run time (JSON + maximal deck + .lyp + tech LEF); our template; the row frame |
 | topology | `shtick/topology` | fingers and diffusion-sharing Euler trails (networkx) |
-| placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly |
+| placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly; cells of many stages (TSPC) placed stage after stage |
 | plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
 | verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy XOR |

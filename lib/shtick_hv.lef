@@ -1388,4 +1388,156 @@ MACRO tielo
   END
 END tielo
 
+MACRO tspc_dff
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_dff 0 0 ;
+  SIZE 8.640 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.775 2.415 8.545 2.625 ;
+    END
+  END Q
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.055 1.995 1.900 2.205 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 3.255 4.070 3.465 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 8.640 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 8.640 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 2.835 0.540 4.985 ;
+      RECT 0.380 2.835 3.240 3.045 ;
+      RECT 1.275 0.000 1.435 1.765 ;
+      RECT 2.105 1.165 2.265 3.045 ;
+      RECT 2.360 3.655 2.520 5.880 ;
+      RECT 2.615 0.475 2.775 2.625 ;
+      RECT 2.615 2.415 6.305 2.625 ;
+      RECT 4.275 0.000 4.435 1.755 ;
+      RECT 4.275 2.415 4.435 4.595 ;
+      RECT 4.785 1.165 4.945 2.205 ;
+      RECT 4.785 1.995 7.645 2.205 ;
+      RECT 5.680 3.705 5.840 5.880 ;
+      RECT 6.510 1.995 6.670 4.985 ;
+      RECT 6.765 0.000 6.925 1.765 ;
+      RECT 7.020 3.725 7.180 5.880 ;
+      RECT 7.850 1.165 8.010 5.005 ;
+  END
+END tspc_dff
+
+MACRO tspc_dffr
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_dffr 0 0 ;
+  SIZE 9.120 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.255 2.415 9.025 2.625 ;
+    END
+  END Q
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.995 1.825 2.205 ;
+    END
+  END D
+  PIN RN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.535 2.415 2.305 2.625 ;
+    END
+  END RN
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.935 1.995 4.705 2.205 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 9.120 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 9.120 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 0.475 0.540 3.045 ;
+      RECT 0.380 2.835 3.625 3.045 ;
+      RECT 0.380 3.255 0.540 4.985 ;
+      RECT 0.380 3.255 2.230 3.465 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 2.040 0.000 2.200 1.755 ;
+      RECT 2.070 3.255 2.230 4.985 ;
+      RECT 2.935 2.835 3.095 4.985 ;
+      RECT 3.000 0.475 3.160 2.625 ;
+      RECT 3.000 2.415 6.755 2.625 ;
+      RECT 3.895 3.655 4.055 5.880 ;
+      RECT 4.725 0.000 4.885 1.755 ;
+      RECT 4.725 2.415 4.885 4.595 ;
+      RECT 5.235 1.165 5.395 2.205 ;
+      RECT 5.235 1.995 8.095 2.205 ;
+      RECT 6.130 3.705 6.290 5.880 ;
+      RECT 6.960 1.995 7.120 4.985 ;
+      RECT 7.215 0.000 7.375 1.765 ;
+      RECT 7.470 3.725 7.630 5.880 ;
+      RECT 8.300 1.165 8.460 5.005 ;
+  END
+END tspc_dffr
+
 END LIBRARY

@@ -467,3 +467,44 @@ module tielo (L);
   assign L = 1'b0;
 endmodule
 `endcelldefine
+
+`celldefine
+module tspc_dff (Q, D, CLK);
+  output Q;
+  input D;
+  input CLK;
+  // edge-triggered flip-flop: at every posedge CLK, Q <= (D).
+  reg iq;
+  always @(posedge CLK) iq <= (D);
+  buf (Q, iq);
+  specify
+    (posedge CLK => (Q : (D))) = (0, 0);
+    $setup (D, posedge CLK, 0);
+    $hold (posedge CLK, D, 0);
+    $width (posedge CLK, 0);
+    $width (negedge CLK, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module tspc_dffr (Q, D, RN, CLK);
+  output Q;
+  input D;
+  input RN;
+  input CLK;
+  // edge-triggered flip-flop: at every posedge CLK, Q <= (D & RN).
+  reg iq;
+  always @(posedge CLK) iq <= (D & RN);
+  buf (Q, iq);
+  specify
+    (posedge CLK => (Q : (D & RN))) = (0, 0);
+    $setup (D, posedge CLK, 0);
+    $hold (posedge CLK, D, 0);
+    $setup (RN, posedge CLK, 0);
+    $hold (posedge CLK, RN, 0);
+    $width (posedge CLK, 0);
+    $width (negedge CLK, 0);
+  endspecify
+endmodule
+`endcelldefine

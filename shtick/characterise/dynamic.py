@@ -636,6 +636,9 @@ def characterise_switch(cell, corner, build_dir):
 def characterise(cell, corner, build_dir):
     """The result dict of a dynamic cell or the switch (see the module docstring)."""
     kind = classify(cell)
+    if kind == "flop":
+        from shtick.characterise.flop import characterise_flop
+        return characterise_flop(cell, corner, build_dir)
     if kind == "domino":
         return characterise_domino(cell, corner, build_dir)
     if kind == "switch":

@@ -174,6 +174,45 @@ def dynamic_function(cell):
     return out
 
 
+def flop_section(cell, lib_dir):
+    """Flip-flops: function, CLK -> Q at the middle of its tables, setup/hold at the middle
+    of theirs, pulse widths, per corner, read from the committed Liberty."""
+    from liberty.parser import parse_liberty
+    from shtick.views.tspc import Flop
+    ff = Flop(cell)
+    out = [f"Edge-triggered flip-flop (TSPC): at every {ff.edge}ing edge of {ff.clock}, "
+           f"{ff.output} <= {ff.next_state()}. Its inner nodes are dynamic: the clock must "
+           "keep running.", "", "## Delays", ""]
+    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
+    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
+    if not found or any(g is None for g in libs):
+        return out + ["not characterised yet"]
+    out += ["| arc | timing_type | edge |" + "".join(f" {lb} (ns) |" for lb, _ in found),
+            "|" + "---|" * (3 + len(found))]
+    per = []
+    for g in libs:
+        vals = []
+        for t in g.get_group("pin", ff.output).get_groups("timing"):
+            for e in ("rise", "fall"):
+                vals.append((f"{ff.clock} -> {ff.output}", _unquote(t["timing_type"]), e,
+                             _mid(t.get_group(f"cell_{e}"))))
+        for p in ff.inputs:
+            for t in g.get_group("pin", p).get_groups("timing"):
+                for e in ("rise", "fall"):
+                    vals.append((f"{p} (to {ff.clock})", _unquote(t["timing_type"]), e,
+                                 _mid(t.get_group(f"{e}_constraint"))))
+        clk = g.get_group("pin", ff.clock)
+        for lvl in ("high", "low"):
+            vals.append((ff.clock, f"min_pulse_width_{lvl}", "-",
+                         float(clk[f"min_pulse_width_{lvl}"])))
+        per.append(vals)
+    for n, (rel, tt, e, _) in enumerate(per[0]):
+        out.append(f"| {rel} | {tt} | {e} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
+    out += ["", "CLK -> Q at the middle index of its tables (mid slew, mid load); setup and "
+            "hold at the middle index of theirs. Criteria: docs/dynamic-views.md."]
+    return out
+
+
 def page(cell, plan, lib_dir):
     kind = classify(cell)
     if kind:
@@ -201,14 +240,16 @@ def page(cell, plan, lib_dir):
 def dynamic_page(cell, plan, lib_dir, kind):
     w, h = plan["width_nm"] / 1000, plan["height_nm"] / 1000
     out = [f"# {cell.name}", "",
-           f"Role: {'dynamic logic' if kind == 'domino' else 'charge-recycling switch'}. "
+           f"Role: {dict(domino='dynamic logic', flop='flip-flop').get(kind, 'charge-recycling switch')}. "
            f"Size {w:.2f} x {h:.2f} um ({plan['width_nm'] // plan['site_nm']} sites), "
            f"area {w * h:.2f} um2.", "",
            f"![{cell.name} layout]({cell.name}.png)", "",
            "## Pins", "", "| pin | direction |", "|---|---|"]
     out += [f"| {p} | {DIRECTION.get(cell.directions.get(p), '?')} |" for p in cell.pins]
     out += ["", "## Function", ""]
-    if kind == "domino":
+    if kind == "flop":
+        out += flop_section(cell, Path(lib_dir)) + [""]
+    elif kind == "domino":
         out += dynamic_function(cell)
         out += ["", "## Delays", ""] + dynamic_delays_section(cell, Path(lib_dir)) + [""]
     else:

@@ -184,10 +184,16 @@ class Switch:
 
 
 def classify(cell):
-    """'domino', 'switch' or None (a static cell, a tie, tap, fill or decap)."""
+    """'flop', 'domino', 'switch' or None (a static cell, a tie, tap, fill or decap)."""
     if not cell.devices:
         return None
     if cell.dynamic:
+        from shtick.views.tspc import Flop
+        try:
+            Flop(cell)      # an edge-triggered register (shtick.views.tspc)
+            return "flop"
+        except ValueError:
+            pass
         Domino(cell)       # raises on a dynamic cell we cannot describe
         return "domino"
     try:

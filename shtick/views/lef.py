@@ -70,6 +70,9 @@ def clock_pins(cell):
     """Pins a clock drives: a domino gate's CLK/CLKB and the FCR switch's gate (USE CLOCK, so
     that a flow treats their nets as clock nets)."""
     kind = classify(cell)
+    if kind == "flop":
+        from shtick.views.tspc import Flop
+        return {Flop(cell).clock}
     if kind == "domino":
         return {Domino(cell).clock}
     if kind == "switch":

@@ -251,6 +251,80 @@ def _domino_cell(o, cell, res, area):
     o.close()
 
 
+def _flop_cell(o, cell, res, area):
+    """An edge-triggered flip-flop (shtick.views.tspc): `ff (IQ, IQN)` clocked on its
+    active edge with the next_state read from the transistors; CLK -> Q `rising_edge` (or
+    falling_edge) arcs, setup/hold of every data input to that edge, both pulse widths."""
+    from shtick.views.tspc import Flop
+    ff = Flop(cell)
+    lg = ff.logic
+    ing = _ING[ff.edge]
+    o.open(f"cell ({cell.name})")
+    o(f"area : {_num(area)};")
+    _leakage(o, lg.inputs, res["leakage"])
+    _pg_pins(o, lg)
+    o.open("ff (IQ, IQN)")
+    o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
+    o(f'next_state : "{res["next_state"]}";')
+    o.close()
+    _pin_head(o, lg, ff.clock, "input", res["pins"][ff.clock])
+    o("clock : true;")
+    w = res["min_pulse_width"]
+    o(f"min_pulse_width_high : {_num(w['high'])};")
+    o(f"min_pulse_width_low : {_num(w['low'])};")
+    for stored in ("1", "0"):
+        o.open("internal_power ()")
+        o(f'when : "{"" if stored == "1" else "!"}{ff.output}&{"" if stored == "1" else "!"}({res["next_state"]})";')
+        o("related_pg_pin : VDD;")
+        for t in ("rise_power", "fall_power"):
+            o.open(f"{t} ({CLOCK_POWER_T})")
+            o(f"values ({_list(res['clock_power'][stored][t])});")
+            o.close()
+        o.close()
+    o.close()
+    template = _constraint_template(res)
+    for p in ff.inputs:
+        _pin_head(o, lg, p, "input", res["pins"][p])
+        for c in (c for c in res["constraints"] if c["input"] == p):
+            o.open("timing ()")
+            o(f'related_pin : "{c["related"]}";')
+            o(f"timing_type : {c['check']}_{ing};")
+            for e in ("rise", "fall"):
+                o.lines += _table(f"{e}_constraint", template, c[e], "  " * o.depth)
+            o.close()
+        o.open("internal_power ()")
+        o("related_pg_pin : VDD;")
+        for t in ("rise_power", "fall_power"):
+            o.open(f"{t} ({CLOCK_POWER_T})")
+            o(f"values ({_list(res['data_power'][p][t])});")
+            o.close()
+        o.close()
+        o.close()
+    o.open(f"pin ({ff.output})")
+    o("direction : output;")
+    o('function : "IQ";')
+    o(f"related_power_pin : {lg.vdd};")
+    o(f"related_ground_pin : {lg.vss};")
+    o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
+    o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+    a = res["arcs"][0]
+    o.open("timing ()")
+    o(f'related_pin : "{ff.clock}";')
+    o("timing_sense : non_unate;")
+    o(f"timing_type : {ing}_edge;")
+    for t in _TIMING:
+        o.lines += _table(t, DELAY_T, a[t], "  " * o.depth)
+    o.close()
+    o.open("internal_power ()")
+    o(f'related_pin : "{ff.clock}";')
+    o("related_pg_pin : VDD;")
+    for t in ("rise_power", "fall_power"):
+        o.lines += _table(t, POWER_T, a[t], "  " * o.depth)
+    o.close()
+    o.close()
+    o.close()
+
+
 def _switch_cell(o, cell, res, area):
     """The FCR switch: pins, capacitance and leakage; no function, no timing."""
     sw = Switch(cell)
@@ -268,6 +342,8 @@ def _switch_cell(o, cell, res, area):
 
 
 def _cell(o, cell, res, area):
+    if res["kind"] == "flop":
+        return _flop_cell(o, cell, res, area)
     if res["kind"] == "domino":
         return _domino_cell(o, cell, res, area)
     if res["kind"] == "switch":
@@ -339,7 +415,8 @@ def _role(cell):
 
 def liberty_text(cells, results, build_dir, corner):
     o = _Out()
-    _header(o, corner, [results[c.name] for c in cells if results[c.name]["kind"] == "domino"])
+    _header(o, corner, [results[c.name] for c in cells
+                        if results[c.name]["kind"] in ("domino", "flop")])
     for cell in cells:
         _cell(o, cell, results[cell.name], cell_area(build_dir, cell.name))
     o.close()

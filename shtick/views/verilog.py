@@ -75,6 +75,32 @@ def write_domino(cell):
     return out
 
 
+def write_flop(cell):
+    """An edge-triggered flip-flop (shtick.views.tspc): a reg loaded with the next-state
+    function at the active clock edge (x until the first edge, as the dynamic nodes are),
+    the output its buffer; specify: the CLK -> Q path, $setup/$hold of every data input
+    and $width of both clock levels, the Liberty view's arcs."""
+    from shtick.views.tspc import Flop
+    ff = Flop(cell)
+    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
+    clk, q = ff.clock, ff.output
+    nxt = to_verilog(ff.next_state())
+    e = _edge(ff.edge)
+    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out += [f"  // edge-triggered flip-flop: at every {e} {clk}, {q} <= {nxt}.",
+            "  reg iq;",
+            f"  always @({e} {clk}) iq <= {nxt};",
+            f"  buf ({q}, iq);",
+            "  specify",
+            f"    ({e} {clk} => ({q} : {nxt})) = (0, 0);"]
+    for p in ff.inputs:
+        out += [f"    $setup ({p}, {e} {clk}, 0);", f"    $hold ({e} {clk}, {p}, 0);"]
+    out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
+            "  endspecify", "endmodule", "`endcelldefine", ""]
+    return out
+
+
 def write_switch(cell):
     sw = Switch(cell)
     ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
@@ -92,6 +118,8 @@ def write_switch(cell):
 
 def write_module(cell):
     kind = classify(cell)
+    if kind == "flop":
+        return write_flop(cell)
     if kind == "domino":
         return write_domino(cell)
     if kind == "switch":

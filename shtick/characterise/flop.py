@@ -1,0 +1,574 @@
+"""Characterisation of the edge-triggered TSPC flip-flops (shtick.views.tspc.Flop).
+
+Everything on the Magic-extracted netlist (parasitic C), per corner, with the data inputs at
+a vector that makes the first data input decide the next state (tspc_dffr: RN = 1 for D,
+D = 1 for RN):
+
+  clock arcs   CLK -> Q at the active edge, both output edges, over clock slew x load
+               (7 x 7): a first edge (fixed slew) stores the old value, the data changes
+               while the clock is at its idle level, then the measured edge; delay,
+               transition and the supply energy of the edge (internal power: minus C V^2
+               on a rising Q), as the other benches;
+  clock power  the clock's own energy per edge with the stored value unchanged (data held
+               at the stored value), per clock slew, for a stored 0 and a stored 1 (Liberty
+               `when` on the next-state function); the clock pin's capacitance is the charge
+               of its edges at the reference slew;
+  data pins    charge and supply energy of each data edge with the clock at its idle level
+               (the first stage follows the data then), per slew;
+  constraints  setup and hold of every data input to the active clock edge, for the data
+               rising and falling, over data slew x clock slew (2 x 2, the dynamic cells'
+               points), by bisection inside ngspice. A trial passes when Q has crossed 50 %
+               towards the value it must capture by (clock 50 % + 1.1 x the nominal CLK -> Q
+               delay of that clock slew at the reference load) and is within 10 % of that
+               rail at the end of the run: a CLK -> Q pushout of more than 10 %, or a wrong
+               capture, fails. Setup = the least (clock 50 % - data 50 %) that passes with
+               the data arriving before the edge; hold = the least (data 50 % - clock 50 %)
+               for which data leaving after the edge still lets the old value be captured.
+               Both are reported at the passing end of the final bracket (a simulated,
+               passing value), from brackets whose ends are certain (data a whole CLK -> Q
+               after the edge for setup fails; data changed 2 ns before the edge fails
+               hold); both ends must have been seen to pass and fail;
+  pulse widths min_pulse_width_high / _low: the least clock high (low) time for which a
+               capture still completes (Q within 10 % of the new value at the end), by
+               bisection at the reference clock slew and load, for both values, the larger
+               kept. A bisection whose every trial passed reports its smallest trial (the
+               ramps of a narrower pulse would overlap);
+  leakage      an operating point per (clock, data) state, Q set to the stored value.
+
+Criteria and points are the module constants below; docs/dynamic-views.md states them.
+"""
+import itertools
+import math
+import time
+
+from shtick.characterise import corners as C
+from shtick.characterise.characterise import edge_values, sig
+from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
+                                         FIXED_CLOCK_SLEW_NS, R_SETTLE, RAMP_SEGMENTS,
+                                         REF_LOAD_I, REF_SLEW_I, T0, DynBench, _tmax,
+                                         parse_results, ramp_s)
+from shtick.views.tspc import Flop
+
+PUSHOUT = 1.1            # CLK -> Q may grow by 10 % before a constraint fails
+SETTLED = 0.1            # Q within 10 % of its rail at the end of a trial
+BISECT_RES_S = 2e-12
+BISECT_MAX_DIV = 128
+SETUP_GOOD_S = 2.0e-9    # data this long before the clock edge (beyond the ramps) passes
+IDLE_S = 1.2e-9          # a clock phase that is not measured (fixed slew), s
+AFTER_S = 1.0e-9
+LEAK_HOLD_S = 20e-9      # a state held this long after its last edge ...
+LEAK_AVG_S = 10e-9       # ... and its supply power averaged over the last part
+
+HEADS = {"K": 3, "P": 3, "Q": 3, "L": 2, "S": 5, "H": 5, "W": 3}
+
+
+def _allowed(nominal_s, ramp):
+    """Time after the clock's 50 % by which Q must have crossed 50 %: the nominal CLK -> Q
+    plus PUSHOUT - 1 of it counted from the start of the clock ramp (the 50 % delay itself
+    can be negative for a slow clock edge)."""
+    return nominal_s + (PUSHOUT - 1) * (nominal_s + ramp / 2)
+
+
+def _other(e):
+    return "fall" if e == "rise" else "rise"
+
+
+class FlopBench(DynBench):
+    """One deck of a flip-flop (DynBench's PWL sources and `alter`, its own load on Q)."""
+
+    def __init__(self, cell, corner, build_dir=None, schematic=False):
+        super().__init__(cell, corner, build_dir)
+        self.ff = Flop(cell)
+        self.schematic = schematic
+
+    def header(self, netlist_name):
+        out = super().header(netlist_name)
+        q = self.ff.output
+        out.insert(4, ".param ns_q=0")
+        out += [f"CL_{q} {q} 0 1e-15", f".nodeset v({q})={{ns_q}}"]
+        if self.schematic:
+            # every internal net is brought out (the leakage states hold the dynamic ones
+            # at their stored level through RF_n; free nets see 1e15 ohm)
+            nets = self._internal()
+            out = [x for x in out if not x.startswith("XDUT ")]
+            lg = self.ff.logic
+            pins = {lg.vdd: "VDD", lg.vss: "VSS"}
+            out.insert(4, ".param " + " ".join(f"vf_{n}=0 rf_{n}=1e15" for n in nets))
+            out.append("XDUT " + " ".join(pins.get(p, p) for p in self.cell.pins)
+                       + " " + " ".join(f"f_{n}" for n in nets) + f" {self.cell.name}_x")
+            for n in nets:
+                out += [f"RF_{n} f_{n} g_{n} {{rf_{n}}}", f"VF_{n} g_{n} 0 DC {{vf_{n}}}"]
+        return out
+
+    def _internal(self):
+        return [n for n in self.ff.nets if n not in self.cell.pins]
+
+    def netlist(self, work):
+        if self.schematic:
+            from shtick.characterise.netlist import schematic_netlist
+            text = schematic_netlist(self.cell).replace(
+                f".subckt {self.cell.name} {' '.join(self.cell.pins)}",
+                f".subckt {self.cell.name}_x {' '.join(self.cell.pins + self._internal())}")
+            path = work / "cell.sp"
+            path.write_text(text.replace(f".ends {self.cell.name}", f".ends {self.cell.name}_x"))
+            return path
+        return super().netlist(work)
+
+    def apply(self, levels, edges=None, cl=None):
+        super().apply(levels, edges)
+        if cl is not None:
+            self.lines.append(f"alter CL_{self.ff.output} = {cl:.6g}")
+
+    # -- helpers -----------------------------------------------------------------------
+    def _act(self):
+        return 1 if self.ff.edge == "rise" else 0
+
+    def vec_for(self, inp, value):
+        """Data vector with `inp` at `value`, the others at its sensitising levels, and the
+        value it stores."""
+        side, pos = self.ff.side_vector(inp)
+        vec = dict(side, **{inp: value})
+        return vec, self.ff.next_q(vec)
+
+    def _meas_at(self, name, trig, tedge, t_after, targ, oedge, frac):
+        v = self.vdd
+        return (f"meas tran {name} trig v({trig}) val={v / 2:.6g} td={t_after:.6g} "
+                f"{tedge}=1 targ v({targ}) val={v * frac:.6g} td={t_after:.6g} {oedge}=1")
+
+    def _slew_at(self, name, out, oedge, t_after):
+        lo, hi = self.vdd * C.SLEW_LO_PCT / 100, self.vdd * C.SLEW_HI_PCT / 100
+        s0, s1 = (lo, hi) if oedge == "rise" else (hi, lo)
+        return (f"meas tran {name} trig v({out}) val={s0:.6g} td={t_after:.6g} {oedge}=1 "
+                f"targ v({out}) val={s1:.6g} td={t_after:.6g} {oedge}=1")
+
+    # -- CLK -> Q --------------------------------------------------------------------------
+    def add_clock_arc(self, i, j, at=None):
+        """Store 0 (fixed edge), then Q rises at edge 1 and falls at edge 2 (swept)."""
+        ff, clk, q = self.ff, self.ff.clock, self.ff.output
+        act = self._act()
+        slew, load = at or (C.INDEX_SLEW_NS[i], C.INDEX_LOAD_PF[j])
+        ramp, cl = ramp_s(slew), load * 1e-12
+        rf = ramp_s(FIXED_CLOCK_SLEW_NS)
+        v0, _ = self.vec_for(ff.inputs[0], 0)
+        v1, _ = self.vec_for(ff.inputs[0], 1)
+        if ff.next_q(v0) == 1:
+            v0, v1 = v1, v0
+        half = ramp + 2e-9 + R_SETTLE * cl
+        ta = T0 + rf / 2
+        tfa = ta + rf + IDLE_S
+        t1 = tfa + rf / 2 + IDLE_S + ramp / 2
+        t1f = t1 + half
+        t2 = t1f + half + ramp / 2 + rf + 0.5e-9
+        t2f = t2 + half
+        stop = t2f
+        ck = [(ta, rf, act), (tfa, rf, 1 - act), (t1, ramp, act), (t1f, ramp, 1 - act),
+              (t2, ramp, act), (t2f - 1e-12 - ramp / 2, ramp, 1 - act)]
+        edges = {clk: ck[:5]}
+        for p in ff.inputs:
+            e = []
+            if v0[p] != v1[p]:
+                e = [(tfa + rf / 2 + 0.15e-9, rf, v1[p]), (t1f + ramp / 2 + 0.15e-9, rf, v0[p])]
+            edges[p] = e
+        self.apply({clk: 1 - act, **v0}, edges, cl)
+        k = len(self.lines)
+        tm = _tmax(ramp, load=cl)
+        ing = "rise" if act else "fall"
+        m = [f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}"]
+        names = []
+        for n, (oedge, a, b) in enumerate((("rise", t1 - ramp, t1f - ramp / 2),
+                                           ("fall", t2 - ramp, stop)), 1):
+            m += [self._meas_at(f"d{n}_{k}", clk, ing, a, q, oedge, 0.5),
+                  self._slew_at(f"s{n}_{k}", q, oedge, a),
+                  f"meas tran e{n}_{k} integ i(VVDD) from={a:.6g} to={b:.6g}",
+                  f"let q{n}_{k} = 0",
+                  f"meas tran v{n}_{k} find v({q}) at={b - 1e-12:.6g}"]
+            names += [f"{x}{n}_{k}" for x in "dseqv"]
+        self.lines += m
+        self._echo(f"K {i} {j}", names)
+
+    # -- clock and data pin power ---------------------------------------------------------
+    def add_clock_power(self, i, stored, slew_ns=None):
+        """Clock edge pair at slew i (or `slew_ns`) with the stored value `stored` kept
+        (data held)."""
+        ff, clk = self.ff, self.ff.clock
+        act = self._act()
+        vec, _ = self.vec_for(ff.inputs[0], 0)
+        if ff.next_q(vec) != stored:
+            vec, _ = self.vec_for(ff.inputs[0], 1)
+        ramp = ramp_s(slew_ns or C.INDEX_SLEW_NS[i])
+        rf = ramp_s(FIXED_CLOCK_SLEW_NS)
+        cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
+        half = ramp + 2e-9
+        ta = T0 + rf / 2
+        tfa = ta + rf + IDLE_S
+        t1 = tfa + rf / 2 + 1.0e-9 + ramp / 2
+        t2 = t1 + half
+        stop = t2 + half
+        self._set(ns_q=self.vdd * stored)
+        self.apply({clk: 1 - act, **vec},
+                   {clk: [(ta, rf, act), (tfa, rf, 1 - act), (t1, ramp, act), (t2, ramp, 1 - act)]},
+                   cl)
+        k = len(self.lines)
+        tm = _tmax(ramp, load=cl)
+        a = t1 - ramp / 2 - 0.05e-9
+        self.lines += [f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}"]
+        names = []
+        for n, (x, y) in enumerate(((a, t2 - ramp / 2 - 0.05e-9),
+                                    (t2 - ramp / 2 - 0.05e-9, stop)), 1):
+            self.lines += [f"meas tran e{n}_{k} integ i(VVDD) from={x:.6g} to={y:.6g}",
+                           f"meas tran q{n}_{k} integ i(V_{clk}) from={x:.6g} to={y:.6g}",
+                           f"meas tran v{n}_{k} find v({ff.output}) at={y - 1e-12:.6g}"]
+            names += [f"e{n}_{k}", f"q{n}_{k}", f"v{n}_{k}"]
+        self._echo(f"P {i} {stored}", names)
+
+    def add_data_power(self, inp, i):
+        """`inp` rises then falls with the clock at its idle level (Q must hold)."""
+        ff, clk = self.ff, self.ff.clock
+        act = self._act()
+        vec, _ = self.vec_for(inp, 0)
+        ramp = ramp_s(C.INDEX_SLEW_NS[i])
+        rf = ramp_s(FIXED_CLOCK_SLEW_NS)
+        cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
+        half = ramp + 2e-9
+        ta = T0 + rf / 2
+        tfa = ta + rf + IDLE_S
+        t1 = tfa + rf / 2 + 0.3e-9 + ramp / 2
+        t2 = t1 + half
+        stop = t2 + half
+        self._set(ns_q=self.vdd * ff.next_q(vec))
+        self.apply({clk: 1 - act, **vec},
+                   {clk: [(ta, rf, act), (tfa, rf, 1 - act)],
+                    inp: [(t1, ramp, 1), (t2, ramp, 0)]}, cl)
+        k = len(self.lines)
+        tm = _tmax(ramp, load=cl)
+        a = t1 - ramp / 2 - 0.05e-9
+        self.lines += [f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}"]
+        names = []
+        for n, (x, y) in enumerate(((a, t2 - ramp / 2 - 0.05e-9),
+                                    (t2 - ramp / 2 - 0.05e-9, stop)), 1):
+            self.lines += [f"meas tran e{n}_{k} integ i(VVDD) from={x:.6g} to={y:.6g}",
+                           f"meas tran q{n}_{k} integ i(V_{inp}) from={x:.6g} to={y:.6g}",
+                           f"meas tran v{n}_{k} find v({ff.output}) at={y - 1e-12:.6g}"]
+            names += [f"e{n}_{k}", f"q{n}_{k}", f"v{n}_{k}"]
+        self._echo(f"Q {inp} {i}", names)
+
+    def add_leakage_states(self):
+        """Operating point per (clock, data) state, on the schematic netlist (the
+        extracted one differs by capacitors only, which carry no DC current). Every node
+        that holds charge in the state (its switch-level value depends on history) is held
+        at its stored level through 1 mohm, as the clock's refresh holds it in operation;
+        left floating, DC would put it where its leakages balance (mid-rail: a crowbar
+        current that no clocked flop ever sees). The holding sources' power is counted."""
+        ff, clk = self.ff, self.ff.clock
+        act = self._act()
+        ins = self.pins_in
+        if not self.schematic:
+            raise ValueError("leakage states need the schematic bench (node names)")
+        nets = self._internal()
+        for bits in itertools.product((0, 1), repeat=len(ins)):
+            vec = dict(zip(ins, bits))
+            data = {p: vec[p] for p in ff.inputs}
+            s = {n: 0 for n in ff.nets}
+            s = ff._cycle(clk, act, data, s)
+            s = ff._cycle(clk, act, data, s)
+            s = ff.logic.evaluate(vec, s)
+            floating = ff.floating(s)
+            params = {}
+            for n in nets:
+                held = n in floating
+                if held and s.get(n) not in (0, 1):
+                    raise ValueError(f"{self.cell.name}: {n} undefined in state {bits}")
+                params[f"vf_{n}"] = self.vdd * s[n] if held else 0.0
+                params[f"rf_{n}"] = 1e-3 if held else 1e15
+            self._set(**params)
+            self.apply(vec)
+            k = len(self.lines)
+            self.lines.append("op")
+            terms = [f"i(VVDD)*{self.vdd}"] + [f"i(V_{p})*{self.vdd * b}"
+                                                for p, b in zip(ins, bits)]
+            terms += [f"i(VF_{n})*{params[f'vf_{n}']:.6g}" for n in nets]
+            self.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
+            self._echo("L " + "".join(map(str, bits)), [f"lk_{k}"])
+
+    # -- bisections ----------------------------------------------------------------------
+    def _bisect(self, tag, fixed, var_pin, var_edges, lo0, hi0, make_times, stop,
+                q_want, t_check, ramp_tmax, allow_all_pass=False):
+        """Bisection of x in [lo0 (fails), hi0 (passes)]. `fixed` {pin: (level, edges)}
+        for every source but var_pin; var_pin's edges are [(t50 expression of x, ramp,
+        new)]; a trial passes when Q is past 50 % towards q_want at t_check (an expression
+        of x) and within SETTLED of its rail at `stop`."""
+        k = len(self.lines)
+        v = self.vdd
+        for p, (lvl, e) in fixed.items():
+            pts = self._pwl(lvl, e)
+            self.lines.append(f"alter @V_{p}[pwl] = [ "
+                              + " ".join(f"{t:.6g} {y:.6g}" for t, y in pts) + " ]")
+        lvl0, _ = var_edges
+        # the variable source: PWL corners as ngspice vectors
+        corners, vals = [], []
+        lvl = lvl0
+        for n, (texpr, r, new) in enumerate(make_times):
+            for m in range(RAMP_SEGMENTS + 1):
+                name = f"tv{n}_{m}_{k}"
+                corners.append((name, f"({texpr}) - {r / 2:.6g} + {r * m / RAMP_SEGMENTS:.6g}"))
+                vals.append(v * (lvl + (new - lvl) * m / RAMP_SEGMENTS))
+            lvl = new
+        source = (f"alter @V_{var_pin}[pwl] = [ 0 {v * lvl0:.6g} "
+                  + " ".join(f"$&{nm} {y:.6g}" for (nm, _), y in zip(corners, vals)) + " ]")
+        lo, hi, x = f"lo_{k}", f"hi_{k}", f"x_{k}"
+        width = hi0 - lo0
+        steps = max(1, math.ceil(math.log2(width / max(BISECT_RES_S, width / BISECT_MAX_DIV))))
+        if q_want:
+            c1, c2 = f"ma_{k} gt {v / 2:.6g}", f"mb_{k} gt {(1 - SETTLED) * v:.6g}"
+        else:
+            c1, c2 = f"ma_{k} lt {v / 2:.6g}", f"mb_{k} lt {SETTLED * v:.6g}"
+        tm = ramp_tmax
+        self.lines += ["setplot const", f"let {lo} = {lo0:.6g}", f"let {hi} = {hi0:.6g}",
+                       f"let okg_{k} = 0", f"let okf_{k} = 0", f"repeat {steps}",
+                       f"let {x} = ({lo} + {hi}) / 2",
+                       *[f"let {nm} = {expr.replace('X', x)}" for nm, expr in corners],
+                       source,
+                       f"let tc_{k} = {t_check.replace('X', x)}",
+                       f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
+                       f"meas tran ma_{k} find v({self.ff.output}) at=$&tc_{k}",
+                       f"meas tran mb_{k} find v({self.ff.output}) at={stop - 1e-12:.6g}",
+                       f"let ok_{k} = ({c1}) * ({c2})",
+                       f"if ok_{k} > 0.5", f"let {hi} = {x}", f"let okg_{k} = okg_{k} + 1",
+                       "else", f"let {lo} = {x}", f"let okf_{k} = okf_{k} + 1", "end",
+                       "destroy all", "setplot const", "end",
+                       f'echo "{tag} $&{lo} $&{hi} $&okg_{k} $&okf_{k}" >> results.txt']
+
+    def add_constraint(self, check, inp, data_edge, i, j, nominal_s):
+        """Setup ('S') / hold ('H') of `inp` for a data edge `data_edge` at data slew i,
+        clock slew j; nominal_s = CLK -> Q at clock slew j, reference load, for the output
+        edge this capture makes."""
+        ff, clk = self.ff, self.ff.clock
+        act = self._act()
+        rd, rc = ramp_s(C.INDEX_SLEW_NS[i]), ramp_s(C.INDEX_SLEW_NS[j])
+        rf = ramp_s(FIXED_CLOCK_SLEW_NS)
+        cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
+        new = 1 if data_edge == "rise" else 0
+        if check == "S":          # the data moves to `new` before the edge: capture new
+            before, captured = 1 - new, new
+        else:                     # the data leaves `captured` after the edge
+            before, captured = 1 - new, 1 - new
+        vb, qb = self.vec_for(inp, before)
+        vc, qc = self.vec_for(inp, captured)
+        q_old = 1 - qc            # the first edge stores the other value
+        v_old = next(v for v in (self.vec_for(inp, 0)[0], self.vec_for(inp, 1)[0])
+                     if ff.next_q(v) == q_old)
+        ta = T0 + rf / 2
+        tfa = ta + rf + IDLE_S
+        margin = rc / 2 + rd / 2
+        if check == "S":
+            lo0, hi0 = -(margin + abs(nominal_s)), margin + SETUP_GOOD_S
+            tc = tfa + rf / 2 + 0.2e-9 + rd / 2 + hi0
+            # x = tc - data 50 %
+            times = [(f"{tc:.6g} - X", rd, new)]
+            init = v_old[inp]
+            if init != before:
+                raise ValueError("setup vector")
+        else:
+            lo0, hi0 = -(margin + SETUP_GOOD_S), margin + abs(nominal_s)
+            t_first = tfa + rf / 2 + 0.2e-9 + rd / 2
+            tc = t_first + rd / 2 + 0.2e-9 + rd / 2 - lo0
+            # first data edge (fixed) to `captured`, then x = data 50 % - tc leaves it
+            times = [(f"{t_first:.6g}", rd, captured), (f"{tc:.6g} + X", rd, new)]
+            init = v_old[inp]
+        stop = tc + rc / 2 + max(hi0, 0) + rd + _allowed(nominal_s, rc) + AFTER_S
+        fixed = {clk: (1 - act, [(ta, rf, act), (tfa, rf, 1 - act), (tc, rc, act)])}
+        for p in ff.inputs:
+            if p != inp:
+                fixed[p] = (vc[p], [])
+        self._set(ns_q=0.0)
+        if cl is not None:
+            self.lines.append(f"alter CL_{ff.output} = {cl:.6g}")
+        self._bisect(f"{check} {inp} {data_edge} {i} {j}", fixed, inp, (init, None),
+                     lo0, hi0, times, stop, qc, f"{tc + _allowed(nominal_s, rc):.6g}",
+                     _tmax(rd, rc, rf, load=cl))
+
+    def add_pulse_width(self, level, stored, nominal_s):
+        """min_pulse_width of the clock's active level ('high' for a rising-edge flop) or
+        idle level: capture `stored` (Q starts at the other value)."""
+        ff, clk = self.ff, self.ff.clock
+        act = self._act()
+        r = rf = ramp_s(FIXED_CLOCK_SLEW_NS)
+        cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
+        v_new = next(v for v in (self.vec_for(ff.inputs[0], 0)[0],
+                                 self.vec_for(ff.inputs[0], 1)[0]) if ff.next_q(v) == stored)
+        v_old = next(v for v in (self.vec_for(ff.inputs[0], 0)[0],
+                                 self.vec_for(ff.inputs[0], 1)[0]) if ff.next_q(v) != stored)
+        ta = T0 + rf / 2
+        active_level = (level == "high") == bool(act)   # the measured phase is the active one
+        lo0, hi0 = r, r + 3e-9 + 2 * abs(nominal_s)
+        if active_level:
+            # idle long with the new data, then an active pulse of width x
+            tfa = ta + rf + IDLE_S
+            tc = tfa + rf / 2 + IDLE_S + r / 2
+            times = [(f"{ta:.6g}", rf, act), (f"{tfa:.6g}", rf, 1 - act),
+                     (f"{tc:.6g}", r, act), (f"{tc:.6g} + X", r, 1 - act)]
+            t_check = f"{tc:.6g} + X + {r / 2 + 0.5e-9 + _allowed(nominal_s, r):.6g}"
+            stop = tc + hi0 + r + 1.0e-9 + _allowed(nominal_s, r) + AFTER_S
+            data_edges = [(tfa + rf / 2 + 0.15e-9, rf, None)]
+        else:
+            # the old value stored and the clock held active, data changed, then the
+            # idle phase of width x and the capturing edge
+            tfa = ta + rf + IDLE_S
+            tc = tfa
+            times = [(f"{ta:.6g}", rf, act), (f"{tc:.6g}", r, 1 - act),
+                     (f"{tc:.6g} + X", r, act)]
+            t_check = f"{tc:.6g} + X + {_allowed(nominal_s, r) + r / 2:.6g}"
+            stop = tc + hi0 + r + _allowed(nominal_s, r) + AFTER_S
+            data_edges = [(ta + rf / 2 + 0.5e-9, rf, None)]
+        fixed = {}
+        for p in ff.inputs:
+            e = [(t, rr, v_new[p]) for t, rr, _ in data_edges] if v_new[p] != v_old[p] else []
+            fixed[p] = (v_old[p], e)
+        self._set(ns_q=self.vdd * (1 - stored))
+        self.lines.append(f"alter CL_{ff.output} = {cl:.6g}")
+        self._bisect(f"W {level} {stored}", fixed, clk, (1 - act, None), lo0, hi0,
+                     times, stop, stored, t_check,
+                     _tmax(r, rf, load=cl))
+
+    def parse(self, text):
+        return parse_results(text, self.cell.name, HEADS)
+
+
+def _grid():
+    return len(C.INDEX_SLEW_NS), len(C.INDEX_LOAD_PF)
+
+
+def characterise_flop(cell, corner, build_dir):
+    t0 = time.monotonic()
+    b = FlopBench(cell, corner, build_dir)
+    ff = b.ff
+    vdd = corner.vdd
+    ns, nl = _grid()
+    res = {"cell": cell.name, "corner": corner.name, "library": corner.library,
+           "vdd": vdd, "temp": corner.temp, "kind": "flop",
+           "index_slew_ns": list(C.INDEX_SLEW_NS), "index_load_pf": list(C.INDEX_LOAD_PF),
+           "clock": ff.clock, "edge": ff.edge, "output": ff.output,
+           "next_state": ff.next_state(), "arcs": [], "pins": {}, "leakage": {},
+           "constraints": []}
+    for i in range(ns):
+        for j in range(nl):
+            b.add_clock_arc(i, j)
+    for i in range(ns):
+        for stored in (0, 1):
+            b.add_clock_power(i, stored)
+    for p in ff.inputs:
+        for i in range(ns):
+            b.add_data_power(p, i)
+    rows = b.run()
+    bl = FlopBench(cell, corner, build_dir, schematic=True)
+    bl.add_leakage_states()
+    rows += bl.run()
+    tab = {k: [[None] * nl for _ in range(ns)] for k in
+           ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+            "rise_power", "fall_power")}
+    cpow = {s: {"rise_power": [None] * ns, "fall_power": [None] * ns} for s in (0, 1)}
+    dpow = {p: {"rise_power": [None] * ns, "fall_power": [None] * ns} for p in ff.inputs}
+    act_edge = ff.edge
+    for tag, vals in rows:
+        if tag[0] == "K":
+            i, j = int(tag[1]), int(tag[2])
+            try:
+                ev = edge_values(vdd, "rise", C.INDEX_LOAD_PF[j], vals)
+            except RuntimeError as e:
+                raise RuntimeError(f"{cell.name} {corner.name} CLK->Q ({i},{j}): {e}") from None
+            for key in tab:
+                tab[key][i][j] = sig(ev[key])
+        elif tag[0] in "PQ":
+            i = int(tag[2])
+            e1, q1, v1, e2, q2, v2 = vals
+            if tag[0] == "P":
+                stored = int(tag[2])
+                i = int(tag[1])
+                for lvl in (v1, v2):
+                    if abs(lvl - vdd * stored) > SETTLED * vdd:
+                        raise RuntimeError(f"{cell.name} {corner.name}: Q moved without a "
+                                           f"capture ({lvl:.3g} V)")
+                by = {act_edge: -e1 * vdd, _other(act_edge): -e2 * vdd}
+                cpow[stored]["rise_power"][i] = sig(by["rise"] * 1e12)
+                cpow[stored]["fall_power"][i] = sig(by["fall"] * 1e12)
+                if i == REF_SLEW_I and stored == 0:
+                    qr, qf = (q1, q2) if act_edge == "rise" else (q2, q1)
+                    rc, fc = abs(qr) / vdd * 1e12, abs(qf) / vdd * 1e12
+                    res["pins"][ff.clock] = {"capacitance": sig((rc + fc) / 2),
+                                             "fall_capacitance": sig(fc),
+                                             "rise_capacitance": sig(rc)}
+            else:
+                p = tag[1]
+                for lvl in (v1, v2):
+                    if min(abs(lvl), abs(lvl - vdd)) > SETTLED * vdd:
+                        raise RuntimeError(f"{cell.name} {corner.name}: Q not held while "
+                                           f"{p} moved ({lvl:.3g} V)")
+                dpow[p]["rise_power"][i] = sig(-e1 * vdd * 1e12)
+                dpow[p]["fall_power"][i] = sig(-e2 * vdd * 1e12)
+                if i == REF_SLEW_I:
+                    rc, fc = abs(q1) / vdd * 1e12, abs(q2) / vdd * 1e12
+                    res["pins"][p] = {"capacitance": sig((rc + fc) / 2),
+                                      "fall_capacitance": sig(fc), "rise_capacitance": sig(rc)}
+        elif tag[0] == "L":
+            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+    res["arcs"].append({"input": ff.clock, "output": ff.output, "kind": "clock",
+                        "edge": act_edge, **tab})
+    res["clock_power"] = {str(s): cpow[s] for s in (0, 1)}
+    res["data_power"] = dpow
+    res["first_wall_s"] = round(time.monotonic() - t0, 2)
+
+    # second process: constraints and pulse widths, from the nominal CLK -> Q
+    rl = REF_LOAD_I
+
+    def nominal(j, q_new):
+        return tab["cell_rise" if q_new else "cell_fall"][j][rl] * 1e-9
+
+    b2 = FlopBench(cell, corner, build_dir)
+    for p in ff.inputs:
+        side, pos = ff.side_vector(p)
+        for check in ("S", "H"):
+            for de in ("rise", "fall"):
+                new = 1 if de == "rise" else 0
+                captured = new if check == "S" else 1 - new
+                qn = ff.next_q(dict(side, **{p: captured}))
+                for i in CONSTRAINT_DATA_I:
+                    for j in CONSTRAINT_CLOCK_I:
+                        b2.add_constraint(check, p, de, i, j, nominal(j, qn))
+    for level in ("high", "low"):
+        for stored in (0, 1):
+            b2.add_pulse_width(level, stored, nominal(REF_SLEW_I, stored))
+    tables, widths = {}, {"high": 0.0, "low": 0.0}
+    for tag, vals in b2.run():
+        lo, hi, okg, okf = vals
+        if tag[0] == "W":
+            if okg < 1:
+                raise RuntimeError(f"{cell.name} {corner.name} pulse width {tag[1]}: "
+                                   "no trial passed")
+            widths[tag[1]] = max(widths[tag[1]], hi)
+            continue
+        check, p, de, i, j = tag[0], tag[1], tag[2], int(tag[3]), int(tag[4])
+        if okg < 1 or okf < 1:
+            raise RuntimeError(f"{cell.name} {corner.name} {check} {p} {de} ({i},{j}): the "
+                               f"bisection never {'passed' if okg < 1 else 'failed'}")
+        t = tables.setdefault((check, p, de), [[None] * len(CONSTRAINT_CLOCK_I)
+                                              for _ in CONSTRAINT_DATA_I])
+        t[CONSTRAINT_DATA_I.index(i)][CONSTRAINT_CLOCK_I.index(j)] = sig(hi * 1e9)
+    res["min_pulse_width"] = {k: sig(v * 1e9) for k, v in widths.items()}
+    for p in ff.inputs:
+        for check, name in (("S", "setup"), ("H", "hold")):
+            res["constraints"].append({
+                "input": p, "related": ff.clock, "check": name, "clock_edge": ff.edge,
+                "index_data_slew_ns": [C.INDEX_SLEW_NS[i] for i in CONSTRAINT_DATA_I],
+                "index_clock_slew_ns": [C.INDEX_SLEW_NS[j] for j in CONSTRAINT_CLOCK_I],
+                "rise": tables[(check, p, "rise")], "fall": tables[(check, p, "fall")]})
+    res["wall_s"] = round(time.monotonic() - t0, 2)
+    return res
+
+
+def clock_energy(cell, corner, slew_ns, build_dir):
+    """Supply energy (J) of one clock cycle (both edges) at `slew_ns`, the stored value
+    unchanged (data held at it), for a stored 0 and 1: {0: J, 1: J}."""
+    b = FlopBench(cell, corner, build_dir)
+    for stored in (0, 1):
+        b.add_clock_power(0, stored, slew_ns=slew_ns)
+    return {int(tag[2]): -(vals[0] + vals[3]) * corner.vdd for tag, vals in b.run()}

@@ -102,3 +102,41 @@ The FCR module has its ports and no drivers (documented in the module).
 
 The same writer as the row cells. Clock pins (CLK, CLKB, and the FCR switch's gate) are
 `USE CLOCK`; the DN / DP pins are `DIRECTION INOUT`, on Metal1 like every pin.
+
+## The TSPC flip-flops (cells/tspc.cdl)
+
+What a flip-flop is comes from its transistors too (`shtick/views/tspc.py`): a cell with
+`*.DYNAMIC` nodes and one output is a flip-flop when exactly one input, with one of its
+edges, makes the switch-level model an edge-triggered register (after two cycles the
+output is a 0/1 function of the data at the last edge only, whatever came before, and no
+data change moves it while the clock sits at either level). The next-state function is
+read the same way (`D`, `(D&RN)`). No cell name is used.
+
+Liberty: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "<from the transistors>"; }`,
+`Q` with `function : "IQ"`, one `rising_edge` CLK -> Q arc (cell_rise/fall, transitions,
+7 x 7 clock slew x load), `setup_rising` / `hold_rising` on every data input (rise and
+fall constraints, 2 x 2 data slew x clock slew), `min_pulse_width_high/_low` on CLK, the
+clock pin's own energy per edge when the stored value does not change (`when` Q and the
+next state agree), the data pins' energy with the clock low, and leakage per state.
+Verilog: a reg loaded at `posedge CLK`, `(posedge CLK => (Q : <next>))`, `$setup`/`$hold`
+of each data input and `$width` of both levels.
+
+How the numbers are measured (`shtick/characterise/flop.py`, Magic-extracted netlist,
+ngspice, tt and ss):
+
+- CLK -> Q: a first edge stores the old value, the data changes 1.2 ns into the low phase,
+  then the measured edge; delay 50 % -> 50 %, slew 20-80 %; internal energy of the edge
+  minus C V^2 on a rising Q.
+- setup / hold: bisection of the data edge against the clock edge inside ngspice. A trial
+  passes when Q has crossed 50 % towards the value it must capture by the nominal CLK -> Q
+  plus 10 % of it (counted from the start of the clock ramp: the 50 % delay is negative for
+  a 1.8 ns clock edge at tt) and ends within 10 % of that rail: a pushout above 10 % or a
+  wrong capture fails. Both ends of every bracket must have been seen to pass and fail.
+- min_pulse_width: bisection of the clock's high (low) time at the library's mid-low
+  clock slew; a capture must still complete. With these cells every drawable pulse (ramps
+  touching) already captures, so the figure is that smallest pulse.
+- leakage: an operating point per (CLK, data) state on the schematic netlist (the
+  extracted one adds only capacitors), with every node that holds charge in that state
+  held at its stored level through 1 mohm (the holding sources' power counted): left
+  floating, DC puts such a node mid-rail and reports a crowbar current no running flop
+  draws.

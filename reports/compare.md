@@ -18,5 +18,5 @@ Ours runs at 2.75 x the kit's supply with thick oxide: larger gates, slower edge
 
 ## Characterisation wall time
 
-Whole library (21 cells) at 2 corners (tt, ss): 351.3 s on 2 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (23 cells) at 2 corners (tt, ss): 361.1 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -58,5 +58,5 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 
 ## Characterisation wall time
 
-Whole library (21 cells) at 2 corners (tt, ss): 351.3 s on 2 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (23 cells) at 2 corners (tt, ss): 361.1 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

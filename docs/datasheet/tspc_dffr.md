@@ -1,0 +1,39 @@
+# tspc_dffr
+
+Role: flip-flop. Size 9.12 x 5.88 um (19 sites), area 53.63 um2.
+
+![tspc_dffr layout](tspc_dffr.png)
+
+## Pins
+
+| pin | direction |
+|---|---|
+| Q | output |
+| D | input |
+| RN | input |
+| CLK | input |
+| VDD | power |
+| VSS | ground |
+
+## Function
+
+Edge-triggered flip-flop (TSPC): at every riseing edge of CLK, Q <= (D&RN). Its inner nodes are dynamic: the clock must keep running.
+
+## Delays
+
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
+|---|---|---|---|---|
+| CLK -> Q | rising_edge | rise | 0.2645 | 0.4155 |
+| CLK -> Q | rising_edge | fall | 0.2718 | 0.4285 |
+| D (to CLK) | setup_rising | rise | -0.01192 | -0.05453 |
+| D (to CLK) | setup_rising | fall | 0.8975 | 0.8338 |
+| D (to CLK) | hold_rising | rise | 0.3648 | 0.2728 |
+| D (to CLK) | hold_rising | fall | -0.364 | -0.3343 |
+| RN (to CLK) | setup_rising | rise | -0.07457 | -0.05453 |
+| RN (to CLK) | setup_rising | fall | 1.024 | 1.029 |
+| RN (to CLK) | hold_rising | rise | 0.3648 | 0.2728 |
+| RN (to CLK) | hold_rising | fall | -0.4266 | -0.4639 |
+| CLK | min_pulse_width_high | - | 0.2277 | 0.2301 |
+| CLK | min_pulse_width_low | - | 0.2277 | 0.2301 |
+
+CLK -> Q at the middle index of its tables (mid slew, mid load); setup and hold at the middle index of theirs. Criteria: docs/dynamic-views.md.

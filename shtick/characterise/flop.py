@@ -572,3 +572,102 @@ def clock_energy(cell, corner, slew_ns, build_dir):
     for stored in (0, 1):
         b.add_clock_power(0, stored, slew_ns=slew_ns)
     return {int(tag[2]): -(vals[0] + vals[3]) * corner.vdd for tag, vals in b.run()}
+
+
+# -- energy per clock cycle (reports/compare.md: our flops beside the kit's) -------------
+CYCLE_PERIOD_S = 5e-9    # 200 MHz: far below either flop's f_max, far above the leakage limit
+CYCLE_WARMUP = 2         # cycles before the measured window
+CYCLE_COUNT = 8          # measured cycles (even: D toggling returns to its start)
+CYCLE_MODES = ("toggle", "held0", "held1")
+
+
+def cycle_energy(netlist, subckt, pins, supply, ground, model_lib, section, temp, vdd,
+                 clock, data, output, ties, slew_ns, load_pf, work):
+    """Energy per clock cycle of a positive-edge flop in one ngspice run, three copies of
+    it side by side: D toggling every cycle (Q toggles every cycle), D held at 0, D held
+    at 1. Each copy has its own supply and clock sources; the clock is a `slew_ns` (20-80
+    %) trapezoid of period CYCLE_PERIOD_S, D changes a quarter period before each rising
+    edge, Q drives `load_pf`, other inputs are tied (`ties` {pin: 0/1}). Measured over
+    CYCLE_COUNT cycles after CYCLE_WARMUP, windows starting with the clock low:
+      supply  energy drawn from the supply pin per cycle (includes charging the load),
+      clock   charge drawn from the clock source into the CLK pin per cycle x VDD: what a
+              CMOS clock driver draws from its own supply to drive the pin,
+    and, in the toggling copy, CLK -> Q (50 % to 50 %) for Q rising and Q falling.
+    `netlist` is the text of a file holding `.subckt subckt pins...`; `model_lib`,
+    `section` the ngspice corner library. Returns {mode: {supply, clock} J,
+    'cell_rise', 'cell_fall' s}."""
+    import os
+    import shutil
+    import subprocess
+    from pathlib import Path
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
+    with open(work / ".spiceinit", "a") as f:
+        f.write("\nset num_threads=1\n")
+    (work / "dut.sp").write_text(netlist)
+    per, tr = CYCLE_PERIOD_S, ramp_s(slew_ns)
+    a = (CYCLE_WARMUP + 0.4) * per            # clock low, D settled, before an edge
+    b = a + CYCLE_COUNT * per
+    lines = [f"* cycle energy of {subckt}", f".lib {model_lib} {section}", f".temp {temp}",
+             ".include dut.sp"]
+    for m, mode in enumerate(CYCLE_MODES):
+        nodes = []
+        for p in pins:
+            if p == supply:
+                nodes.append(f"vdd{m}")
+            elif p == ground:
+                nodes.append("0")
+            elif p in (clock, data, output):
+                nodes.append(f"{p}{m}")
+            elif p in ties:
+                nodes.append("vdd{m}".format(m=m) if ties[p] else "0")
+            else:
+                nodes.append(f"nc_{p}{m}")      # an output left open (Q_N)
+        lines += [f"X{m} {' '.join(nodes)} {subckt}", f"VS{m} vdd{m} 0 DC {vdd}",
+                  f"VC{m} {clock}{m} 0 PULSE(0 {vdd} {per / 2 - tr / 2:.6g} {tr:.6g} "
+                  f"{tr:.6g} {per / 2 - tr:.6g} {per:.6g})",
+                  f"CL{m} {output}{m} 0 {load_pf * 1e-12:.6g}"]
+        if mode == "toggle":
+            lines.append(f"VD{m} {data}{m} 0 PULSE(0 {vdd} {per / 4 - tr / 2:.6g} {tr:.6g} "
+                         f"{tr:.6g} {per - tr:.6g} {2 * per:.6g})")
+        else:
+            lines.append(f"VD{m} {data}{m} 0 DC {vdd if mode == 'held1' else 0}")
+    tm = min(tr / 10, 10e-12)
+    h = vdd / 2
+    lines += [".control", "set noaskquit", f"tran {tm / 4:.4g} {b + 1e-12:.6g} 0 {tm:.4g}"]
+    names = []
+    for m, _ in enumerate(CYCLE_MODES):
+        lines += [f"let pwc{m} = (abs(i(VC{m})) - i(VC{m})) / 2",
+                  f"meas tran ens{m} integ i(VS{m}) from={a:.6g} to={b:.6g}",
+                  f"meas tran enc{m} integ pwc{m} from={a:.6g} to={b:.6g}"]
+        names += [f"ens{m}", f"enc{m}"]
+    for n in (0, 1):     # two consecutive edges of the toggling copy: one rise, one fall
+        t = a + n * per
+        lines += [f"meas tran lvq{n} find v({output}0) at={t:.6g}",
+                  f"meas tran dlq{n} trig v({clock}0) val={h:.6g} td={t:.6g} rise=1 "
+                  f"targ v({output}0) val={h:.6g} td={t:.6g} cross=1"]
+        names += [f"lvq{n}", f"dlq{n}"]
+    lines += ['echo "' + " ".join(f"$&{x}" for x in names) + '" > results.txt',
+              "quit", ".endc", ".end"]
+    (work / "cycle.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
+    p = subprocess.run(["ngspice", "-b", "cycle.sp"], cwd=work, env=env,
+                       capture_output=True, text=True)
+    res = work / "results.txt"
+    text = res.read_text().split() if res.exists() else []
+    try:
+        vals = [float(x) for x in text]
+    except ValueError:
+        vals = []
+    if p.returncode != 0 or len(vals) != len(names):
+        raise RuntimeError(f"cycle energy of {subckt} ({section}) failed:\n"
+                           f"{' '.join(text)}\n{p.stdout[-2000:]}{p.stderr[-1000:]}")
+    v = dict(zip(names, vals))
+    out = {mode: {"supply": -v[f"ens{m}"] * vdd / CYCLE_COUNT,
+                  "clock": v[f"enc{m}"] * vdd / CYCLE_COUNT} for m, mode in enumerate(CYCLE_MODES)}
+    q0, q1 = v["lvq0"] > h, v["lvq1"] > h
+    if q0 == q1:
+        raise RuntimeError(f"{subckt} ({section}): Q did not toggle with D")
+    out["cell_rise"], out["cell_fall"] = (v["dlq1"], v["dlq0"]) if q0 else (v["dlq0"], v["dlq1"])
+    return out

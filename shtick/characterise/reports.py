@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 from shtick.characterise import corners as C
-from shtick.characterise.checks import bilinear, read_liberty, simulate_arc, timing_table
+from shtick.characterise.checks import (_template_index, bilinear, read_liberty, simulate_arc,
+                                        timing_table)
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, classify
 from shtick.views.logic import arcs
@@ -20,6 +21,20 @@ PAIRS = (("inv_x1", "sg13g2_inv_1"), ("inv_x4", "sg13g2_inv_4"), ("buf_x2", "sg1
 # The comparison point, inside both libraries' tables (ns 20-80 % slew, pF).
 COMPARE_SLEW_NS, COMPARE_LOAD_PF = 0.1, 0.02
 FO4_INVERTER = "inv_x1"
+
+# The flip-flops beside the kit's sg13g2_dfrbp_1 (D flop, active-low async reset, Q, Q_N).
+KIT_DFF = "sg13g2_dfrbp_1"
+OUR_DFFS = ("tspc_dff", "tspc_dffr")
+KIT_SPICE = C.PDK_ROOT / C.PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+KIT_LV_MODELS = C.NGSPICE_DIR / "models" / "cornerMOSlv.lib"
+# per our corner: the kit's Liberty at the matching process/temperature, its model section,
+# supply and temperature (read from that Liberty)
+KIT_DFF_CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt"),
+                   "ss": ("sg13g2_stdcell_slow_1p08V_125C.lib", "mos_ss")}
+DFF_TIES = {"RN": 1, "RESET_B": 1}
+# our Liberty CLK -> Q and the fresh ngspice one (the cycle run) must agree this closely
+DFF_SIM_TOL = 0.10
+DFF_HEADING = "## D flip-flops against the kit's sg13g2_dfrbp_1"
 
 
 def _interp(lib, cell, inp, out, name, slew, load):
@@ -136,7 +151,160 @@ def _wall(record):
             "as last run by `make liberty`.", ""]
 
 
-def compare_md(libs, record):
+def _constraint(lib, cell, pin, related, ttype, name, data_slew, clock_slew):
+    """Bilinear value of one constraint table (index_1 constrained pin = data slew,
+    index_2 related pin = clock slew, as both libraries' templates declare)."""
+    p = lib.get_group("cell", cell).get_group("pin", pin)
+    t = next(t for t in p.get_groups("timing")
+             if str(t["related_pin"]).strip('"') == related
+             and str(t["timing_type"]).strip('"') == ttype)
+    tab = t.get_group(name)
+    if "index_1" in tab:
+        i1, i2 = tab.get_array("index_1")[0], tab.get_array("index_2")[0]
+    else:
+        i1, i2 = _template_index(lib, tab.args[0])
+    tpl = lib.get_group("lu_table_template", tab.args[0])
+    if str(tpl["variable_1"]) != "constrained_pin_transition":
+        raise ValueError(f"{cell}: {tab.args[0]} index_1 is {tpl['variable_1']}")
+    return bilinear(list(map(float, i1)), list(map(float, i2)), tab.get_array("values").tolist(),
+                    data_slew, clock_slew)
+
+
+def _kit_dff_netlist():
+    """The kit's own sg13g2_dfrbp_1 subckt, read from its spice netlist at run time."""
+    import re
+    text = KIT_SPICE.read_text()
+    m = re.search(rf"^\.subckt {KIT_DFF} .*?^\.ends", text, re.M | re.S | re.I)
+    return m.group(0) + "\n", m.group(0).split("\n")[0].split()[2:]
+
+
+def dff_energies(cells, build_dir, work, kit_libs, corners=("tt", "ss")):
+    """ngspice cycle runs (shtick.characterise.flop.cycle_energy) at COMPARE_SLEW_NS and
+    COMPARE_LOAD_PF: ours on the extracted netlist (build_dir), the kit's own schematic
+    netlist with its lv models at its supply. {(corner, cell): result}."""
+    from shtick.characterise.flop import cycle_energy
+    from shtick.characterise.netlist import netlist_file
+    work = Path(work)
+    out = {}
+    kit_text, kit_pins = _kit_dff_netlist()
+    by_name = {c.name: c for c in cells}
+    for k in corners:
+        corner = C.CORNERS[k]
+        for name in OUR_DFFS:
+            cell = by_name[name]
+            d = work / f"{name}_{k}"
+            d.mkdir(parents=True, exist_ok=True)
+            net = netlist_file(build_dir, cell, d / "cell.sp")
+            out[(k, name)] = cycle_energy(
+                Path(net).read_text(), name, cell.pins, "VDD", "VSS", C.MODEL_LIB,
+                corner.section, corner.temp, corner.vdd, "CLK", "D", "Q", DFF_TIES,
+                COMPARE_SLEW_NS, COMPARE_LOAD_PF, d)
+        kl = kit_libs[k]
+        out[(k, KIT_DFF)] = cycle_energy(
+            kit_text, KIT_DFF, kit_pins, "VDD", "VSS", KIT_LV_MODELS, KIT_DFF_CORNERS[k][1],
+            float(kl["nom_temperature"]), float(kl["nom_voltage"]), "CLK", "D", "Q",
+            DFF_TIES, COMPARE_SLEW_NS, COMPARE_LOAD_PF, work / f"kit_{k}")
+    return out
+
+
+def kit_dff_libs(corners=("tt", "ss")):
+    return {k: read_liberty(KIT_LIB.parent / KIT_DFF_CORNERS[k][0]) for k in corners}
+
+
+def dff_section(libs, kit_libs, energies):
+    """The DFF section of compare.md from our Liberty (`libs` {corner: lib}), the kit's
+    (`kit_libs`) and the cycle runs (`energies`, dff_energies). Raises when our Liberty's
+    CLK -> Q and the fresh simulation disagree by more than DFF_SIM_TOL."""
+    s, c = COMPARE_SLEW_NS, COMPARE_LOAD_PF
+    lines = [DFF_HEADING, "",
+             f"- CLK->Q: bilinear interpolation of each Liberty's cell_rise/cell_fall of "
+             f"CLK->Q at clock slew {s:g} ns and load {c * 1e3:g} fF (`sim`: the same "
+             "delay in a fresh ngspice run, below; ours must agree with its Liberty within "
+             f"{DFF_SIM_TOL:.0%} or this report is not written).",
+             f"- setup: setup_rising of D, data and clock slew {s:g} ns, D rising / D falling.",
+             "- area: Liberty `area` (ours equals our LEF SIZE, the kit's its LEF).",
+             "- energy per clock: ngspice, clock period "
+             f"{_cycle_period_ns():g} ns, slew {s:g} ns, Q loaded by {c * 1e3:g} fF (Q_N "
+             "open), reset inactive, averaged over "
+             f"{_cycle_count()} cycles: `supply` is the energy drawn from the cell's own "
+             "supply (D toggling every cycle, so Q toggles and its load is charged every "
+             "other cycle; or D held at 0 / at 1), `CLK pin` the charge the clock input "
+             "takes per cycle x VDD (what a CMOS clock driver draws for it). Ours on the "
+             "Magic-extracted netlist (parasitic C); the kit's on its own schematic netlist "
+             "(libs.ref/sg13g2_stdcell/spice, no parasitics, so its figures are low "
+             "bounds) with its lv models (cornerMOSlv). Data-driver energy not included.",
+             "",
+             "| corner | cell | supply, temp | area (um2) | CLK->Q rise / fall lib (ps) | "
+             "CLK->Q rise / fall sim (ps) | setup D rise / fall (ps) | "
+             "E/clock supply, D toggling (fJ) | E/clock supply, D held 0 / 1 (fJ) | "
+             "E/clock CLK pin, D toggling (fJ) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for k in libs:
+        corner = C.CORNERS[k]
+        rows = [(n, libs[k], f"{corner.vdd:g} V, {corner.temp:g} C ({corner.section}, hv)")
+                for n in OUR_DFFS]
+        kl = kit_libs[k]
+        rows.append((KIT_DFF, kl, f"{float(kl['nom_voltage']):g} V, "
+                     f"{float(kl['nom_temperature']):g} C ({KIT_DFF_CORNERS[k][1]}, lv)"))
+        for name, lib, sup in rows:
+            area = float(lib.get_group("cell", name)["area"])
+            lib_d = [_interp(lib, name, "CLK", "Q", t, s, c) for t in ("cell_rise", "cell_fall")]
+            e = energies[(k, name)]
+            sim_d = [e["cell_rise"] * 1e9, e["cell_fall"] * 1e9]
+            if name != KIT_DFF:
+                for t, a, b in zip(("rise", "fall"), lib_d, sim_d):
+                    if abs(a - b) > DFF_SIM_TOL * b:
+                        raise ValueError(f"{name} {k}: Liberty CLK->Q {t} {a * 1e3:.1f} ps "
+                                         f"but ngspice {b * 1e3:.1f} ps")
+            setup = [_constraint(lib, name, "D", "CLK", "setup_rising", t, s, s)
+                     for t in ("rise_constraint", "fall_constraint")]
+            f = lambda x: f"{x * 1e15:.1f}"
+            lines.append(
+                f"| {k} | {name} | {sup} | {area:.2f} | "
+                + " / ".join(f"{x * 1e3:.0f}" for x in lib_d) + " | "
+                + " / ".join(f"{x * 1e3:.0f}" for x in sim_d) + " | "
+                + " / ".join(f"{x * 1e3:.0f}" for x in setup) + " | "
+                + f"{f(e['toggle']['supply'])} | {f(e['held0']['supply'])} / "
+                  f"{f(e['held1']['supply'])} | {f(e['toggle']['clock'])} |")
+    tt = energies[("tt", OUR_DFFS[0])]
+    kt = energies[("tt", KIT_DFF)]
+    ours_e = tt["toggle"]["supply"] + tt["toggle"]["clock"]
+    kit_e = kt["toggle"]["supply"] + kt["toggle"]["clock"]
+    vr = C.CORNERS["tt"].vdd / float(kit_libs["tt"]["nom_voltage"])
+    cr = ours_e / kit_e / (vr * vr)
+    lines += ["",
+              f"At tt with D toggling, {OUR_DFFS[0]} takes {ours_e / kit_e:.1f} x the kit "
+              f"flop's energy per clock (supply + CLK pin) for a similar CLK->Q and area. "
+              f"The supply explains it: {vr:.2f} x the kit's VDD is {vr * vr:.1f} x the "
+              "energy per unit of switched capacitance, and the switched capacitance per "
+              f"clock (E / VDD^2) is {cr:.2f} x the kit's, in thick-oxide devices "
+              "(L 0.45 um) and with the kit's parasitics left out. The TSPC flop pays at its "
+              "clock pin (four gates on CLK, no local clock inverters) and in its dynamic "
+              "node s2, precharged and discharged every cycle while D is 0 (the 'held 0' "
+              "supply energy) but not while D is 1; the kit's static master-slave cell "
+              "draws the same with D held either way.", ""]
+    return lines
+
+
+def _cycle_period_ns():
+    from shtick.characterise.flop import CYCLE_PERIOD_S
+    return CYCLE_PERIOD_S * 1e9
+
+
+def _cycle_count():
+    from shtick.characterise.flop import CYCLE_COUNT
+    return CYCLE_COUNT
+
+
+def dff_section_of(md):
+    """The DFF section's lines as written in a compare.md text."""
+    lines = md.splitlines()
+    i = lines.index(DFF_HEADING)
+    j = next((n for n in range(i + 1, len(lines)) if lines[n].startswith("## ")), len(lines))
+    return lines[i:j]
+
+
+def compare_md(libs, record, dff=None):
     ours, kit = libs["tt"], read_liberty(KIT_LIB)
     corner = C.CORNERS["tt"]
     s, c = COMPARE_SLEW_NS, COMPARE_LOAD_PF
@@ -172,6 +340,7 @@ def compare_md(libs, record):
     ratio = corner.vdd / float(kit["nom_voltage"])
     lines += ["", f"Ours runs at {ratio:.2f} x the kit's supply with thick oxide: larger "
               "gates, slower edges and lower leakage are expected, not errors.", ""]
+    lines += dff or []
     lines += _wall(record)
     return "\n".join(lines) + "\n"
 
@@ -187,7 +356,10 @@ def main(argv=None):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     (out / "delay.md").write_text(delay_md(cells, libs, record, build_dir))
-    (out / "compare.md").write_text(compare_md(libs, record))
+    kit = kit_dff_libs(record["corners"])
+    energies = dff_energies(cells, build_dir, Path(build_dir) / "work" / "dff_compare", kit,
+                            record["corners"])
+    (out / "compare.md").write_text(compare_md(libs, record, dff_section(libs, kit, energies)))
     print(out / "delay.md", out / "compare.md")
     return 0
 

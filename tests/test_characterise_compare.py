@@ -1,0 +1,95 @@
+"""reports/compare.md's D flip-flop section (issue 5): regenerated from the committed Liberty,
+the kit's Liberty and spice netlist (read at run time) and fresh ngspice cycle runs on the
+extracted TSPC flops, it must equal the committed section; a Liberty whose CLK->Q was
+halved must be refused.
+
+The TSPC cells are built (kit DRC and LVS) into build/test/tspc, the build test_tspc.py
+uses; a build that is newer than cells/tspc.cdl is reused. Six ngspice runs, ~30 s.
+"""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from shtick.characterise import corners as C
+from shtick.characterise import reports as R
+from shtick.characterise.checks import read_liberty
+from shtick.netlist.cdl import parse_cdl
+
+pytestmark = pytest.mark.kit
+
+ROOT = Path(__file__).resolve().parents[1]
+TSPC = ROOT / "cells" / "tspc.cdl"
+BUILD = ROOT / "build" / "test" / "tspc"
+CORNERS = ("tt", "ss")
+
+
+def _build():
+    from shtick.build import build
+    stamp = BUILD / "build.json"
+    if not (stamp.exists() and stamp.stat().st_mtime >= TSPC.stat().st_mtime
+            and (BUILD / "work" / "ctx" / "verify.gds").exists()):
+        shutil.rmtree(BUILD, ignore_errors=True)
+        build(TSPC, BUILD)
+    report = json.loads(stamp.read_text())
+    bad = [n for n, r in report["cells"].items() if r["drc_errors"] or not r["lvs_match"]]
+    assert not bad, bad
+    return BUILD
+
+
+def _libs(lib_dir=ROOT / "lib"):
+    return {k: read_liberty(Path(lib_dir) / f"{C.CORNERS[k].library}.lib") for k in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def dff(tmp_path_factory):
+    build_dir = _build()
+    kit = R.kit_dff_libs(CORNERS)
+    energies = R.dff_energies(parse_cdl(TSPC), build_dir, tmp_path_factory.mktemp("dff"),
+                              kit, CORNERS)
+    return kit, energies
+
+
+def test_dff_section_equals_committed(dff):
+    kit, energies = dff
+    fresh = R.dff_section(_libs(), kit, energies)
+    committed = R.dff_section_of((ROOT / "reports" / "compare.md").read_text())
+    assert [l.rstrip() for l in fresh if l.strip()] == \
+        [l.rstrip() for l in committed if l.strip()]
+
+
+def _halve_clk_to_q(text, cell):
+    """The cell's cell_rise and cell_fall tables (its CLK->Q arc) with every value halved."""
+    start = text.index(f"cell ({cell})")
+    end = text.index("\n  cell (", start + 1) if "\n  cell (" in text[start + 1:] else len(text)
+    block = text[start:end]
+
+    def halve_table(m):
+        return m.group(1) + re.sub(r"-?\d+\.?\d*(?:e-?\d+)?",
+                                   lambda n: f"{float(n.group(0)) / 2:g}", m.group(2))
+    new, n = re.subn(r"(cell_(?:rise|fall) \([^)]*\) \{\s*values \()([^;]*\);)",
+                     halve_table, block)
+    assert n == 2, n
+    return text[:start] + new + text[end:]
+
+
+def test_halved_clk_to_q_is_flagged(dff, tmp_path, monkeypatch):
+    """Damage: our tt Liberty with tspc_dff's CLK->Q halved. The section is refused (its
+    CLK->Q disagrees with the fresh simulation); built anyway without that check, it
+    differs from the committed one."""
+    kit, energies = dff
+    for k in CORNERS:
+        name = f"{C.CORNERS[k].library}.lib"
+        text = (ROOT / "lib" / name).read_text()
+        if k == "tt":
+            text = _halve_clk_to_q(text, "tspc_dff")
+        (tmp_path / name).write_text(text)
+    bad = _libs(tmp_path)
+    with pytest.raises(ValueError, match="tspc_dff tt: Liberty CLK->Q"):
+        R.dff_section(bad, kit, energies)
+    monkeypatch.setattr(R, "DFF_SIM_TOL", float("inf"))
+    section = R.dff_section(bad, kit, energies)
+    committed = R.dff_section_of((ROOT / "reports" / "compare.md").read_text())
+    assert section != committed

@@ -94,6 +94,15 @@ def candidates(p_fingers, n_fingers, limit=40):
 def stages(fingers, rails):
     """Channel-connected groups of fingers (joined by a non-rail diffusion net), in signal
     order: a stage comes before the stages its outputs drive."""
+    return _stages(fingers, rails)[0]
+
+
+def has_loop(fingers, rails):
+    """True if some stages drive each other in a loop (a divider's feedback)."""
+    return _stages(fingers, rails)[1]
+
+
+def _stages(fingers, rails):
     g = nx.Graph()
     g.add_nodes_from(range(len(fingers)))
     for i, f in enumerate(fingers):
@@ -112,7 +121,8 @@ def stages(fingers, rails):
     cond = nx.condensation(drives)      # feedback (a divider's loop) keeps its stages together
     order = [m for c in nx.lexicographical_topological_sort(cond, key=lambda c: min(cond.nodes[c]["members"]))
              for m in sorted(cond.nodes[c]["members"])]
-    return [[fingers[i] for i in groups[k]] for k in order]
+    loop = any(len(cond.nodes[c]["members"]) > 1 for c in cond)
+    return [[fingers[i] for i in groups[k]] for k in order], loop
 
 
 def stage_candidates(p_fingers, n_fingers, rails, per_stage=4, limit=40):
@@ -122,17 +132,59 @@ def stage_candidates(p_fingers, n_fingers, rails, per_stage=4, limit=40):
     groups = stages(list(p_fingers) + list(n_fingers), rails)
     per = [candidates([f for f in grp if f.kind == "p"], [f for f in grp if f.kind == "n"],
                       limit=per_stage) for grp in groups]
-    out = []
-    for combo in itertools.islice(itertools.product(*per), limit):
-        cols, pb, nb = [], set(), set()
-        for c, p_b, n_b in combo:
-            for row, brk in (("p", pb), ("n", nb)):
-                last = next((getattr(x, row) for x in reversed(cols) if getattr(x, row)), None)
-                first = next((getattr(x, row) for x in c if getattr(x, row)), None)
-                if last is not None and not (first is not None and last.right == first.left):
-                    brk.add(id(last))       # no shared diffusion: break the Activ
-            cols += c
-            pb |= p_b
-            nb |= n_b
-        out.append((cols, pb, nb))
-    return out
+    return [_join(combo) for combo in itertools.islice(itertools.product(*per), limit)]
+
+
+def loop_candidates(p_fingers, n_fingers, rails, per_stage=4, limit=40, beam=256):
+    """Stage-first candidates for cells whose stages drive each other in a loop, ranked by
+    how well each stage faces its neighbours (a beam search over the stages' orientations):
+    +1 per row where a stage ends (right) on a diffusion net that gates a later stage, +1 per
+    row where it starts (left) on one that gates an earlier stage (the loop's way back), +2
+    where two neighbouring stages' facing columns share a gate net (one poly run joins them)."""
+    groups = stages(list(p_fingers) + list(n_fingers), rails)
+    per = [candidates([f for f in grp if f.kind == "p"], [f for f in grp if f.kind == "n"],
+                      limit=per_stage) for grp in groups]
+    gates = [{f.gate for f in grp} for grp in groups]
+    fwd = [set().union(*gates[k + 1:]) for k in range(len(groups))]
+    back = [set().union(*gates[:k]) for k in range(len(groups))]
+
+    def own(k, cols):
+        sc = 0
+        for row in ("p", "n"):
+            placed = [getattr(c, row) for c in cols if getattr(c, row)]
+            if placed and placed[-1].right in fwd[k] - rails:
+                sc += 1
+            if placed and placed[0].left in back[k] - rails:
+                sc += 1
+        return sc
+
+    def gate_nets(col):
+        return {x.finger.gate for x in (col.p, col.n) if x}
+
+    states = [(0, ())]
+    for k, opts in enumerate(per):
+        nxt = []
+        for sc, combo in states:
+            for j, (c, _, _) in enumerate(opts):
+                add = own(k, c)
+                if combo and gate_nets(per[k - 1][combo[-1]][0][-1]) & gate_nets(c[0]):
+                    add += 2
+                nxt.append((sc + add, combo + (j,)))
+        nxt.sort(key=lambda t: (-t[0], t[1]))
+        states = nxt[:beam]
+    return [_join([per[k][j] for k, j in enumerate(combo)]) for _, combo in states[:limit]]
+
+
+def _join(combo):
+    """One candidate from a candidate per stage, stages left to right."""
+    cols, pb, nb = [], set(), set()
+    for c, p_b, n_b in combo:
+        for row, brk in (("p", pb), ("n", nb)):
+            last = next((getattr(x, row) for x in reversed(cols) if getattr(x, row)), None)
+            first = next((getattr(x, row) for x in c if getattr(x, row)), None)
+            if last is not None and not (first is not None and last.right == first.left):
+                brk.add(id(last))       # no shared diffusion: break the Activ
+        cols += c
+        pb |= p_b
+        nb |= n_b
+    return cols, pb, nb

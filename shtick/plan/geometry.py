@@ -38,6 +38,7 @@ class Layout:
     terminals: list = field(default_factory=list)
     gate_x: list = field(default_factory=list)      # left edge of each poly column
     gate_nets: list = field(default_factory=list)   # (p gate net, n gate net) per column
+    bypass: bool = False    # rail contacts kept to the rail side: a bypass track over each row
 
 
 def rail_of(frame, net, cell):
@@ -76,7 +77,19 @@ def row_states(cols, row, breaks):
     return states, through
 
 
-def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
+def bypass_tracks(frame):
+    """Per row, the Metal1 track over the Activ nearest the channel whose line keeps M1.b from
+    a signal's single contact at the channel side of the Activ: a feedback net may run there
+    beside the rail-side contacts of a bypass layout."""
+    r = frame.r
+    half = frame.line_w // 2
+    reach = r["Cnt_c"] + r["Cnt_a"] + r["M1_c1"] + r["M1_b"] + half
+    n = (frame.n_top - reach) // frame.m1_pitch
+    p = -(-(frame.p_bot + reach) // frame.m1_pitch)
+    return {"n": n, "p": p}
+
+
+def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypass=False):
     r, L = frame.r, frame.l
     e_end = r["Cnt_f"] + r["Cnt_a"] + r["Cnt_c"]            # gate edge to Activ end
     w_contact = 2 * r["Cnt_f"] + r["Cnt_a"]
@@ -101,7 +114,7 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
         gx.append(x)
     right = gx[-1] + L + e_end + frame.edge if K else frame.edge * 2
     width = -(-right // frame.site) * frame.site + extra * frame.site
-    lay = Layout(width=width, gate_x=gx)
+    lay = Layout(width=width, gate_x=gx, bypass=bypass)
     nets_used = _net_uses(cols, (pst, nst))
 
     def slot_x(s):
@@ -183,7 +196,7 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
                         w = min(widths[lo], widths[hi])
                     spots = [(net, slot_x(s), w)]
                 for net_, x, w in spots:
-                    _contact_strip(frame, lay, row, net_, x, w, edge_y, sign, cell)
+                    _contact_strip(frame, lay, row, net_, x, w, edge_y, sign, cell, bypass)
     # gates
     for i, c in enumerate(cols):
         pn = c.p.finger.gate if c.p else None
@@ -251,7 +264,24 @@ def _needs_contact(net, uses, cell, row):
     return u.get("gate", 0) > 0 or u.get("runs", 0) > 1
 
 
-def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell):
+def _rail_side(frame, row, w, edge_y, sign):
+    """Bypass layouts: the contacts of a rail diffusion that fit between the rail side of its
+    Activ and the row's bypass line (their Metal1 keeps M1.b from it); None if not one fits."""
+    r = frame.r
+    yb = bypass_tracks(frame)[row] * frame.m1_pitch
+    half = frame.line_w // 2
+    if row == "n":
+        room = (yb - half - r["M1_b"] - r["M1_c1"]) - (edge_y - w + r["Cnt_c"])
+    else:
+        room = (edge_y + w - r["Cnt_c"]) - (yb + half + r["M1_b"] + r["M1_c1"])
+    if room < r["Cnt_a"]:
+        return None
+    n = (room + r["Cnt_b"]) // (r["Cnt_a"] + r["Cnt_b"])
+    # the first contact sits Cnt.c inside the rail-side end of the Activ
+    return n, edge_y + sign * (w - r["Cnt_c"])
+
+
+def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell, bypass=False):
     r = frame.r
     h = w - 2 * r["Cnt_c"]
     if h < r["Cnt_a"]:
@@ -261,6 +291,12 @@ def _contact_strip(frame, lay, row, net, x, w, edge_y, sign, cell):
     used = n * r["Cnt_a"] + (n - 1) * r["Cnt_b"]
     # contacts packed against the channel side, so the strip meets its channel stub
     far = edge_y + sign * (r["Cnt_c"] + (h - used) // 2 // frame.grid * frame.grid)
+    short = bypass and rail_of(frame, net, cell) and _rail_side(frame, row, w, edge_y, sign)
+    if short:
+        # contacts packed against the rail side, clear of the row's bypass track
+        n, top = short
+        used = n * r["Cnt_a"] + (n - 1) * r["Cnt_b"]
+        far = top - sign * used
     ys = []
     for k in range(n):
         a = far + sign * k * (r["Cnt_a"] + r["Cnt_b"])

@@ -3,10 +3,11 @@
 The plan is what the draw stage (a KLayout Ruby macro) turns into GDS; it is written beside
 the GDS as CELL.plan.json so a designer can see which track and window each net took.
 """
+import itertools
 import re
 
 from shtick.errors import ShtickError
-from shtick.placement.columns import candidates, stage_candidates, stages
+from shtick.placement.columns import candidates, has_loop, loop_candidates, stage_candidates, stages
 from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout
 from shtick.plan.route import BASE, route
 from shtick.topology.euler import fingers
@@ -80,10 +81,16 @@ def plan_cell(cell, frame):
     nf = [f for f in fs if f.kind == "n"]
     tried = 0
     rails = {p for p in cell.pins if rail_of(frame, p, cell)} | {"VDD", "VSS"}
-    staged = []
+    staged, looped = [], False
     if len(stages(fs, rails)) >= frame.template["placement"]["stage_first"]:
         staged = stage_candidates(pf, nf, rails)
-    for lay, cols in _layouts(frame, cell, staged, candidates(pf, nf)):
+        looped = has_loop(fs, rails)
+    # A stage-first cell whose stages drive each other in a loop (a divider's feedback) has a
+    # net that runs back across a stage's Metal1 walls: it is laid out with bypass tracks
+    # over the rows first. No other cell ever sees a bypass layout.
+    tries = _layouts(frame, cell, loop_candidates(pf, nf, rails), [], bypass=True) \
+        if looped else iter(())
+    for lay, cols in itertools.chain(tries, _layouts(frame, cell, staged, candidates(pf, nf))):
         tried += 1
         routes = route(frame, lay, cell, k)
         if routes is not None:
@@ -97,17 +104,19 @@ def plan_cell(cell, frame):
                       cell=cell.name, line=cell.line, path=cell.path, rule="channel capacity")
 
 
-def _layouts(frame, cell, staged, ranked):
+def _layouts(frame, cell, staged, ranked, bypass=False):
     """Layouts to try, in order. Sliding the columns within the cell's slack moves pins
     against the Metal2 grid. Stage-first candidates are tried narrowest first, all those of
     one width at one slide before the next slide; the others one candidate at a time."""
     slides = range(0, frame.site, 4 * frame.grid)
     for extra in range(3):
-        widths = [layout_columns(frame, *c, cell, offset=0, extra=extra).width for c in staged]
+        widths = [layout_columns(frame, *c, cell, offset=0, extra=extra, bypass=bypass).width
+                  for c in staged]
         for w in sorted(set(widths)):
             for offset in slides:
                 for i in (i for i in range(len(staged)) if widths[i] == w):
-                    lay = layout_columns(frame, *staged[i], cell, offset=offset, extra=extra)
+                    lay = layout_columns(frame, *staged[i], cell, offset=offset, extra=extra,
+                                         bypass=bypass)
                     if lay.width == w:
                         yield lay, staged[i][0]
         for cols, pb, nb in ranked:

@@ -11,9 +11,9 @@ import math
 
 from ortools.sat.python import cp_model
 
-from shtick.plan.geometry import Shape, rail_of
+from shtick.plan.geometry import Shape, bypass_tracks, rail_of
 
-DEBUG = False
+DEBUG = bool(__import__("os").environ.get("SHTICK_ROUTE_DEBUG"))
 SPACING = {"Metal1": "M1_b", "GatPoly": "Gat_b", "Cont": "Cnt_b"}
 # different layers that still keep a distance: poly from Activ it does not gate (Gat.d),
 # a contact on poly from Activ (Cnt.e)
@@ -141,10 +141,14 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False):
                    if m2[j] - via_ext >= (r["M1_b"] + 1) // 2
                    and m2[j + k_access - 1] + via_ext <= lay.width - (r["M1_b"] + 1) // 2]
     opts = []
-    for t, contacts in itertools.product(_tracks_for(frame, gates, is_pin), ("full", "single")):
+    bypass = getattr(lay, "bypass", False)
+    for t, contacts in itertools.product(_tracks_for(frame, gates, is_pin, bypass), ("full", "single")):
         if contacts == "single" and not diffs:
             continue        # gate-only nets: the contact choice does not apply
         y = t * frame.m1_pitch
+        # a line over a row reaches its gates by a Metal1 drop to a poly contact at the
+        # channel's edge on that side (bypass layouts only; poly never enters a row)
+        yc = _contact_y(frame, y) if bypass else y
         for groups, combo, by in groupings:
             shapes, xs = [], []
             bar_len = 0
@@ -152,51 +156,150 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False):
                 shapes += _diff_access(frame, d, y, contacts, net)
                 xs += [d.x - sw, d.x + sw]
             for run, cc in zip(groups, combo):
-                bh = poly_half if by is None else bar_half
-                yb = y if by is None else by
-                if len(run) > 1:
-                    bar_len += lay.gate_x[run[-1]] - lay.gate_x[run[0]]
-                for c in run:
-                    x1 = lay.gate_x[c]
-                    lo, hi = (min(yb - bh, y - poly_half), max(yb + bh, y + poly_half)) \
-                        if c == cc else (yb - bh, yb + bh)
-                    if len(run) == 1:
-                        lo, hi = y - poly_half, y + poly_half
-                    for g in by_col[c]:
-                        if g.row == "p":
-                            shapes.append(Shape("GatPoly", (x1, lo, x1 + L, g.y), net))
-                        elif g.row == "n":
-                            shapes.append(Shape("GatPoly", (x1, g.y, x1 + L, hi), net))
-                if len(run) > 1:
-                    shapes.append(Shape("GatPoly", (lay.gate_x[run[0]], yb - bh,
-                                                    lay.gate_x[run[-1]] + L, yb + bh), net))
-                xc = lay.gate_x[cc] + L // 2
-                shapes.append(Shape("ContPoly", (xc - cont_half, y - cont_half, xc + cont_half,
-                                             y + cont_half), net))
-                xs += [xc - pad, xc + pad]
+                s_, x_, bl = _gate_run(frame, lay, net, by_col, run, cc, y, yc, by, bar_half)
+                shapes += s_
+                xs += x_
+                bar_len += bl
             for win in windows:
                 xw = list(xs)
                 if win:
                     xw += [win[0] - via_ext, win[1] + via_ext]
-                x1, x2 = min(xw), max(xw)
-                line = Shape("Metal1", (x1, y - lw, x2, y + lw), net)
-                # Metal1 min area: lengthen a short line symmetrically
-                if (x2 - x1) * 2 * lw < r["M1_d"] * 1000:
-                    need = -(-r["M1_d"] * 1000 // (2 * lw))
-                    grow = -(-(need - (x2 - x1)) // 2 // frame.grid) * frame.grid + frame.grid
-                    line = Shape("Metal1", (x1 - grow, y - lw, x2 + grow, y + lw), net)
-                if line.box[0] < (r["M1_b"] + 1) // 2 or line.box[2] > lay.width - (r["M1_b"] + 1) // 2:
+                line = _line(frame, lay, net, xw, y)
+                if line is None:
                     continue
+                x1, x2 = min(xw), max(xw)
                 off_channel = 0 if t in frame.tracks else frame.height
                 fewer = frame.height // 2 if contacts == "single" and diffs else 0
                 opts.append({"net": net, "track": t, "window": win, "shapes": shapes + [line],
                              "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
                              + fewer + bar_len})
+    if bypass and not is_pin:
+        opts += _doglegs(frame, lay, net, diffs, gates, bar_half)
     return opts
 
 
-def _diff_access(frame, d, y, contacts, net):
-    """Contacts on a diffusion terminal and the Metal1 stub from them to the line at y."""
+def _contact_y(frame, y):
+    """Where a gate's poly contact sits for a line at y: on the line in the channel, else at
+    the channel's edge track on the line's side."""
+    lo, hi = frame.track_y[frame.tracks[0]], frame.track_y[frame.tracks[-1]]
+    return min(max(y, lo), hi)
+
+
+def _gate_run(frame, lay, net, by_col, run, cc, y, yc, by, bar_half):
+    """Poly, poly contact (at yc) and, off the channel, the Metal1 drop to the line at y for
+    one run of adjacent gate columns of a net. Returns (shapes, line x extents, bar length)."""
+    r, L = frame.r, frame.l
+    poly_half = r["Cnt_a"] // 2 + r["Cnt_d"]
+    cont_half = r["Cnt_a"] // 2
+    pad = cont_half + r["M1_c1"]
+    sw = frame.stub_w // 2
+    shapes = []
+    bar_len = 0
+    bh = poly_half if by is None else bar_half
+    yb = yc if by is None else by
+    if len(run) > 1:
+        bar_len += lay.gate_x[run[-1]] - lay.gate_x[run[0]]
+    for c in run:
+        x1 = lay.gate_x[c]
+        lo, hi = (min(yb - bh, yc - poly_half), max(yb + bh, yc + poly_half)) \
+            if c == cc else (yb - bh, yb + bh)
+        if len(run) == 1:
+            lo, hi = yc - poly_half, yc + poly_half
+        for g in by_col[c]:
+            if g.row == "p":
+                shapes.append(Shape("GatPoly", (x1, lo, x1 + L, g.y), net))
+            elif g.row == "n":
+                shapes.append(Shape("GatPoly", (x1, g.y, x1 + L, hi), net))
+    if len(run) > 1:
+        shapes.append(Shape("GatPoly", (lay.gate_x[run[0]], yb - bh,
+                                        lay.gate_x[run[-1]] + L, yb + bh), net))
+    xc = lay.gate_x[cc] + L // 2
+    shapes.append(Shape("ContPoly", (xc - cont_half, yc - cont_half, xc + cont_half,
+                                     yc + cont_half), net))
+    if yc == y:
+        return shapes, [xc - pad, xc + pad], bar_len
+    shapes.append(Shape("Metal1", (xc - sw, min(y, yc - pad), xc + sw, max(y, yc + pad)), net))
+    return shapes, [xc - sw, xc + sw], bar_len
+
+
+def _line(frame, lay, net, xw, y):
+    """The horizontal Metal1 line at y over the x extents xw (lengthened to M1.d), or None
+    if it would come too near the cell's edge."""
+    r = frame.r
+    lw = frame.line_w // 2
+    x1, x2 = min(xw), max(xw)
+    line = Shape("Metal1", (x1, y - lw, x2, y + lw), net)
+    # Metal1 min area: lengthen a short line symmetrically
+    if (x2 - x1) * 2 * lw < r["M1_d"] * 1000:
+        need = -(-r["M1_d"] * 1000 // (2 * lw))
+        grow = -(-(need - (x2 - x1)) // 2 // frame.grid) * frame.grid + frame.grid
+        line = Shape("Metal1", (x1 - grow, y - lw, x2 + grow, y + lw), net)
+    if line.box[0] < (r["M1_b"] + 1) // 2 or line.box[2] > lay.width - (r["M1_b"] + 1) // 2:
+        return None
+    return line
+
+
+def _doglegs(frame, lay, net, diffs, gates, bar_half):
+    """Bypass layouts: a non-pin net split at one of its diffusion terminals into two lines,
+    one on a row's bypass track and one on a channel track; the split terminal's stub joins
+    both. Each side's gate columns take the side's line (a run of adjacent columns shares
+    one contact)."""
+    r = frame.r
+    sw = frame.stub_w // 2
+    terms = diffs + gates
+    if len(terms) < 3 or not diffs:
+        return []
+    by = bypass_tracks(frame)
+    outer = sorted(set(by.values()))
+    opts = []
+    for s in diffs:
+        left = [t for t in terms if t.x <= s.x]
+        right = [t for t in terms if t.x >= s.x]
+        if len(left) < 2 or len(right) < 2:
+            continue
+        for t1, t2 in [(a, b) for a in outer for b in frame.tracks] + \
+                [(a, b) for a in frame.tracks for b in outer]:
+            shapes, ok, length = [], True, 0
+            ys = (t1 * frame.m1_pitch, t2 * frame.m1_pitch)
+            # the split terminal: one contact nearest the row-side line, a stub to both
+            near = min(ys, key=lambda y: abs(min(max(y, s.cmin), s.cmax) - y))
+            shapes += _diff_access(frame, s, near, "single", net,
+                                   also=ys[1] if near == ys[0] else ys[0])
+            lines = []
+            for side, y in ((left, ys[0]), (right, ys[1])):
+                xs = [s.x - sw, s.x + sw]
+                yc = _contact_y(frame, y)
+                for d in side:
+                    if d is not s and d.kind == "diff":
+                        shapes += _diff_access(frame, d, y, "single", net)
+                        xs += [d.x - sw, d.x + sw]
+                sg = [g for g in side if g.kind == "gate"]
+                if sg:
+                    cols = {}
+                    for g in sg:
+                        cols.setdefault(g.column, []).append(g)
+                    for run in _runs(sg)[net]:
+                        s_, x_, _ = _gate_run(frame, lay, net, cols, run, run[len(run) // 2],
+                                              y, yc, None, bar_half)
+                        shapes += s_
+                        xs += x_
+                line = _line(frame, lay, net, xs, y)
+                if line is None:
+                    ok = False
+                    break
+                lines.append(line)
+                length += line.box[2] - line.box[0]
+            if not ok:
+                continue
+            opts.append({"net": net, "track": t2 if t2 in frame.tracks else t1, "window": None,
+                         "dogleg": [t1, t2], "shapes": shapes + lines,
+                         "cost": length + 2 * frame.height})
+    return opts
+
+
+def _diff_access(frame, d, y, contacts, net, also=None):
+    """Contacts on a diffusion terminal and the Metal1 stub from them to the line at y (and
+    on to a second line at `also`, for a dogleg's split terminal)."""
     r = frame.r
     sw, lw = frame.stub_w // 2, frame.line_w // 2
     if contacts == "full":
@@ -210,15 +313,22 @@ def _diff_access(frame, d, y, contacts, net):
                  Shape("Metal1", (d.x - sw, yc - h - r["M1_c1"], d.x + sw, yc + h + r["M1_c1"]), net)]
         end = yc
     y1, y2 = min(end, y - lw), max(end, y + lw)
+    if also is not None:
+        y1, y2 = min(y1, also - lw), max(y2, also + lw)
     return strip + [Shape("Metal1", (d.x - sw, y1, d.x + sw, y2), net)]
 
 
-def _tracks_for(frame, gates, is_pin):
+def _tracks_for(frame, gates, is_pin, bypass=False):
     """Pins stay on the declared channel tracks. Other nets may also run over the rows,
     where no Activ or contact is in the way (the clash check decides): a gate reaches such
-    a track only on its own side, since poly crossing the other row's Activ is a device."""
+    a track only on its own side, since poly crossing the other row's Activ is a device.
+    In a bypass layout the other nets take the channel tracks and each row's bypass track,
+    which their gates reach by a Metal1 drop."""
     if is_pin:
         return list(frame.tracks)
+    if bypass:
+        by = bypass_tracks(frame)
+        return sorted(set(frame.tracks) | {by["n"], by["p"]})
     inner = range(1, frame.height // frame.m1_pitch)
     kinds = {g.row for g in gates}
     out = []

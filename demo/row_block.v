@@ -68,11 +68,13 @@ endmodule
 
 // row_all: every cell of the library at least once: the row cells (ties, fill, decap and
 // tap included), the domino and zipper gates and the FCR switch (clocked by clk, clkb),
+// the TSPC flip-flops (q),
 // y = ~a, x = a, hi = 1, lo = 0; d[*] are the domino outputs.
-module row_all (a, b, c, clk, y, x, hi, lo, d);
+module row_all (a, b, c, clk, y, x, hi, lo, d, q);
   input  a, b, c, clk;
   output y, x, hi, lo;
   output [9:0] d;
+  output [1:0] q;
   wire n1, n2, bn, cn, clkb, dn_s, dp_c;
   inv_x1   c_inv_x1 (.Y(n1), .A(a));
   inv_x4   c_inv_x4 (.Y(n2), .A(n1));
@@ -99,4 +101,6 @@ module row_all (a, b, c, clk, y, x, hi, lo, d);
   p_carry  c_p_carry (.CO(d[8]), .DP(dp_c), .AN(n1), .BN(bn), .CN(cn), .CLKB(clkb));
   p_sum    c_p_sum (.S(d[9]), .DP(), .A(a), .AN(n1), .B(b), .BN(bn), .C(c), .CN(cn), .CLKB(clkb));
   fcr      c_fcr (.NN(dn_s), .NP(dp_c), .CLKB(clkb));
+  tspc_dff  c_tspc_dff (.Q(q[0]), .D(a), .CLK(clk));
+  tspc_dffr c_tspc_dffr (.Q(q[1]), .D(b), .RN(c), .CLK(clk));
 endmodule

@@ -25,6 +25,7 @@ from shtick.extract import cdl_to_spice
 HALF = 0.5
 TOL = 0.1               # allowed deviation of an output interval, in input periods
 SETTLE = 6              # input periods ignored at the start (start-up state)
+SHUNTED = []            # runs that needed the shunt fallback (see simulate)
 
 
 def netlist_for(cell, source, build_dir, run_dir):
@@ -40,11 +41,16 @@ def netlist_for(cell, source, build_dir, run_dir):
                               run_dir=run_dir / "magic" / cell)
     else:
         path = cdl_to_spice(source, run_dir / f"{cell}.spice")
-    text = Path(path).read_text()
+    path = Path(path).resolve()        # ngspice runs in its own folder
+    text = path.read_text()
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not m:
         raise RuntimeError(f"{path}: no .subckt {cell}")
-    return Path(path), m.group(1).split()
+    return path, m.group(1).split()
+
+
+class Stalled(RuntimeError):
+    """ngspice could not finish a run (timestep too small, with every fallback)."""
 
 
 def _run(deck, work):
@@ -82,10 +88,13 @@ def simulate(corner, f_hz, periods, instances, includes, probes, work):
     per = 1.0 / f_hz
     step = per / 100
     stop = periods * per
-    for method in ([], [".options method=gear"]):
+    for method in ([], [".options method=gear"], [".options method=gear rshunt=1e15"]):
         # ngspice's default trapezoidal method can stall ("timestep too small") on a node
-        # that floats between two off devices; such a run is repeated with Gear, and a run
-        # that still stops early is an error, never a "does not divide"
+        # that floats between two off devices; such a run is repeated with Gear, then with
+        # Gear and a 1e15 ohm shunt on every node (3 fA at 3.3 V: against ~1 pA of a TSPC
+        # flop's whole leakage at tt and ~70 pA at ss, it may move the tt leakage limit by a
+        # few per cent; the report counts such runs); a run that still stops early is an
+        # error, never "does not divide"
         lines = _header(corner, includes) + [_clock(f_hz, corner.vdd)] + instances + method
         lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                   ".control", "set wr_singlescale", "run",
@@ -95,9 +104,11 @@ def simulate(corner, f_hz, periods, instances, includes, probes, work):
         text = wave.read_text().split("\n")
         last = next((float(l.split()[0]) for l in reversed(text) if l.split()), 0.0)
         if last >= stop * 0.999:
+            if len(method) and "rshunt" in method[0]:
+                SHUNTED.append(str(work))
             break
     else:
-        raise RuntimeError(f"ngspice stopped at {last:.4g} s of {stop:.4g} s in {work}")
+        raise Stalled(f"ngspice stopped at {last:.4g} s of {stop:.4g} s in {work}")
     # wr_singlescale: one time column, then one column per probe
     out = {p: [] for p in probes}
     vth = HALF * corner.vdd
@@ -190,21 +201,30 @@ def f_max(check, lo, hi, steps=5):
 
 
 def f_min(check, start, lowest, steps=3):
-    """Step down by decades from a working `start`; (f, limited) where limited says the
-    cell failed below f (leakage) rather than still working at `lowest`."""
+    """Step down by decades from a working `start`; (f, why): why is "leakage" when the
+    cell fails below f, "lowest tried" when it still divides at `lowest`, "ngspice" when
+    ngspice cannot finish a run below f (then f is only the lowest frequency simulated)."""
     f = start
     while f / 10 >= lowest:
-        if not check(f / 10):
+        try:
+            ok = check(f / 10)
+        except Stalled:
+            return f, "ngspice"
+        if not ok:
             lo, hi = f / 10, f       # fails at lo, works at hi
             for _ in range(steps):
                 mid = math.sqrt(lo * hi)
-                if check(mid):
+                try:
+                    works = check(mid)
+                except Stalled:
+                    return hi, "ngspice"
+                if works:
                     hi = mid
                 else:
                     lo = mid
-            return hi, True
+            return hi, "leakage"
         f /= 10
-    return f, False
+    return f, "lowest tried"
 
 
 def scratch(prefix):

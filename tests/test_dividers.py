@@ -1,0 +1,88 @@
+"""Issue 5: the TSPC dividers built by shtick (kit DRC + LVS, Magic/netgen) divide over a
+swept input clock at tt and ss on their extracted netlists, and three 2/3 cells in a chain
+divide by every modulus 8..15 (the numbers of reports/dividers.md, from the same code).
+The 2/3 cell (cells/div23.cdl) has no layout yet: its sweeps run on its schematic, and the
+report says so."""
+import re
+from pathlib import Path
+
+import pytest
+
+from shtick.build import build
+from shtick.characterise import divider as D
+from shtick.characterise import divider_report as R
+from shtick.characterise.corners import CORNERS
+from shtick.extract import magic_lvs_many
+from shtick.netlist.cdl import parse_cdl
+
+pytestmark = pytest.mark.kit
+ROOT = Path(__file__).resolve().parent.parent
+CDL = ROOT / "cells" / "divider.cdl"
+DIV23 = ROOT / "cells" / "div23.cdl"
+CELLS = [c.name for c in parse_cdl(CDL)]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("dividers")
+    reports, summary = build(CDL, out)
+    return out, reports, summary
+
+
+@pytest.fixture(scope="module")
+def sweeps(built):
+    out, _, summary = built
+    assert summary["clean"]
+    res = R.run(out, out / "work" / "dividers", jobs=2)
+    return {(r["kind"], r["corner"]): r for r in res}
+
+
+def test_built_cells_use_their_extracted_netlists(sweeps):
+    for (kind, corner), r in sweeps.items():
+        want = "extracted" if R.KINDS[kind] in CELLS else "schematic"
+        assert r["netlist"] == want, (kind, corner, r["netlist"])
+
+
+def test_dividers_clean_in_kit_drc_and_lvs(built):
+    _, reports, summary = built
+    assert summary["clean"], reports
+    for c in CELLS:
+        assert reports[c]["drc_errors"] == {} and reports[c]["lvs_match"], reports[c]
+
+
+def test_dividers_match_in_netgen(built):
+    out, _, _ = built
+    res = magic_lvs_many(out, CELLS, jobs=2)
+    assert all(r["match"] and not r["property_errors"] for r in res.values()), res
+
+
+@pytest.mark.parametrize("kind", ["div2", "div23_p0", "div23_p1"])
+def test_divides_over_a_range_and_fails_above_it(sweeps, kind):
+    tt, ss = sweeps[(kind, "tt")], sweeps[(kind, "ss")]
+    for r in (tt, ss):
+        assert r["f_max_hz"] is not None, r          # divides at the bracket's low end
+        assert r["fails_above"], r                   # and stops dividing above f_max
+        assert r["f_min_hz"] < r["f_max_hz"]
+    assert tt["f_max_hz"] > ss["f_max_hz"]           # the slow corner is slower
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_chain_divides_by_every_modulus(sweeps, corner):
+    got = sweeps[("chain", corner)]["moduli"]
+    assert {int(m): (x["ok"], x["ratio"]) for m, x in got.items()} == \
+        {m: (True, float(m)) for m in range(8, 16)}
+
+
+def test_chain_check_sees_a_cell_that_ignores_p(tmp_path):
+    """Damage: a 2/3 cell whose swallow stage reads MODIN where it should read P divides
+    by the wrong modulus, and the chain check says so (schematic netlist, tt)."""
+    text = DIV23.read_text()
+    bad, n = re.subn(r"^(MPB1 xb )P ", r"\1MODIN ", text, flags=re.M)
+    bad, m = re.subn(r"^(MNB1 s1b )P ", r"\1MODIN ", bad, flags=re.M)
+    assert n == m == 1, "divider.cdl changed shape; update this damage case"
+    (tmp_path / "bad.cdl").write_text(bad)
+    net = D.netlist_for("tspc_div23", str(tmp_path / "bad.cdl"), None, tmp_path / "net")
+    ok, ratio = D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, net, tmp_path / "sim", 8)
+    assert not ok and ratio != 8.0
+    good = D.netlist_for("tspc_div23", str(DIV23), None, tmp_path / "net_good")
+    assert D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, good, tmp_path / "sim_good", 8) == (True, 8.0)

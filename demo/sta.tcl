@@ -8,6 +8,9 @@
 # flip-flops) give the rest. The shortest period with no negative setup slack is found by
 # bisection; its inverse is the achieved clock frequency. Input and output delays 0, a
 # 10 fF load on every output, 0.1 ns input transitions, no wire parasitics.
+# time the precharge (clear) arcs of the domino cells too, so a flip-flop that captures a
+# domino output sees its return to the precharge level in the hold check
+set sta_preset_clr_arcs_enabled 1
 read_liberty $::env(DEMO_LIB)
 read_verilog $::env(DEMO_VERILOG)
 link_design $::env(DEMO_TOP)

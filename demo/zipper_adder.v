@@ -8,19 +8,26 @@
 // into CLKB (p-type gates evaluate while CLKB is low, in the same phase as the n-type).
 // Inputs a, b, cin change while MCLK is low (precharge). While MCLK is high (evaluate)
 // sn[i] = ~sum[i] and cout_n = ~carry out; both sit at their precharge level (sn = 0,
-// cout_n = 1) while MCLK is low.
-module zipper_adder4 (mclk, a, b, cin, sn, cout_n);
+// cout_n = 1) while MCLK is low. TSPC flip-flops clocked by ~MCLK hold the result of each
+// evaluate (q = ~sum, qc = ~carry) through the next cycle: MCLK falls at the end of
+// evaluate and reaches the flip-flops through one inverter, the domino gates (which then
+// precharge) through two buffers.
+module zipper_adder4 (mclk, a, b, cin, sn, cout_n, q, qc);
   input  mclk;
   input  [3:0] a;
   input  [3:0] b;
   input  cin;
   output [3:0] sn;
   output cout_n;
+  output [3:0] q;
+  output qc;
   wire ck1, clk, clkb, cinn;
   buf_x2 u_ck1 (.X(ck1), .A(mclk));
   buf_x2 u_ck2 (.X(clk), .A(ck1));
   inv_x4 u_ckb (.Y(clkb), .A(clk));
   inv_x1 u_cinn (.Y(cinn), .A(cin));
+  wire cap;
+  inv_x1 u_cap (.Y(cap), .A(mclk));
   // bit 0
   wire an0, bn0, dn0, dpk0, dpkb0, cok0, cobk0;
   inv_x1 u_an0 (.Y(an0), .A(a[0]));
@@ -63,4 +70,9 @@ module zipper_adder4 (mclk, a, b, cin, sn, cout_n);
   p_carry kb3 (.CO(cobk3), .DP(dpkb3), .AN(a[3]), .BN(b[3]), .CN(cobk2), .CLKB(clkb));
   fcr f3 (.NN(dn3), .NP(dpk3), .CLKB(clkb));
   assign cout_n = cok3;
+  tspc_dff r0 (.Q(q[0]), .D(sn[0]), .CLK(cap));
+  tspc_dff r1 (.Q(q[1]), .D(sn[1]), .CLK(cap));
+  tspc_dff r2 (.Q(q[2]), .D(sn[2]), .CLK(cap));
+  tspc_dff r3 (.Q(q[3]), .D(sn[3]), .CLK(cap));
+  tspc_dff rc (.Q(qc), .D(cok3), .CLK(cap));
 endmodule

@@ -44,3 +44,16 @@ INDEX_LOAD_PF = (0.001, 0.003, 0.008, 0.02, 0.05, 0.12, 0.3)
 # Where pin capacitance is measured (indices into the tables): a mid slew and a load of
 # about four x1 inputs, the context the cells mostly see.
 CAP_POINT = (3, 3)
+
+
+def ngspice_dir(work):
+    """Make `work` a folder ngspice can run in: the kit's .spiceinit (OSDI model loading,
+    copied at run time, never committed) with one thread per ngspice (the callers run one
+    process per core). Returns (work, environment for the ngspice subprocess)."""
+    import shutil
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
+    with open(work / ".spiceinit", "a") as f:
+        f.write("\nset num_threads=1\n")
+    return work, dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK)

@@ -12,9 +12,7 @@ cell still divides there. Netlists: Magic-extracted with parasitic C (shtick.ext
 or, for a quick look, the hand-written CDL (source="cdl").
 """
 import math
-import os
 import re
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -54,14 +52,9 @@ class Stalled(RuntimeError):
 
 
 def _run(deck, work):
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
-    with open(work / ".spiceinit", "a") as f:
-        f.write("\nset num_threads=1\n")
+    work, env = C.ngspice_dir(work)
     (work / "bench.sp").write_text(deck)
     (work / "wave.txt").unlink(missing_ok=True)       # never read a previous run's wave
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
     p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=env, capture_output=True,
                        text=True)
     out = work / "wave.txt"

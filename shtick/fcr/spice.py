@@ -4,7 +4,6 @@ shtick.characterise.corners. Results come back as `echo "KEY value ..."` lines i
 results.txt (6 significant digits, the same on every run)."""
 import math
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,15 +24,10 @@ def echo(key, names):
 
 def run(deck, work):
     """Run `deck` (full text) in directory `work`; returns {key: [floats]}."""
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
-    with open(work / ".spiceinit", "a") as f:
-        f.write("\nset num_threads=1\n")
+    work, env = C.ngspice_dir(work)
     (work / "deck.sp").write_text(deck)
     res = work / "results.txt"
     res.unlink(missing_ok=True)
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env,
                        capture_output=True, text=True)
     (work / "ngspice.log").write_text(p.stdout + p.stderr)

@@ -1,6 +1,11 @@
 """Markers, and the record of the damage suite (reports/damage.md is written from it)."""
 import json
 import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
 
 import pytest
 
@@ -24,3 +29,39 @@ def pytest_runtest_makereport(item, call):
     with open(DAMAGE_RECORD, "a") as f:
         f.write(json.dumps({"number": number, "damage": what, "check": check,
                             "test": item.nodeid, "caught": rep.passed}) + "\n")
+
+
+# -- the one library build of a test session ----------------------------------------------
+# Every test that needs verified cells (kit DRC + LVS + our deck, the abutment array) reads
+# this one build of cells/library.list, made fresh by the `shtick build` command line at the
+# start of the session (nothing is reused from an earlier run), instead of each test file
+# building its own copy of the same cells.
+ROOT = Path(__file__).resolve().parents[1]
+LIBRARY_LIST = ROOT / "cells" / "library.list"
+LIBRARY_BUILD = ROOT / "build" / "test" / "library"
+
+
+@pytest.fixture(scope="session")
+def library():
+    """{'dir', 'proc' (the CLI run), 'wall' (s), 'report' (build.json)} of a fresh verified
+    build of every library cell."""
+    shutil.rmtree(LIBRARY_BUILD, ignore_errors=True)
+    t = time.monotonic()
+    proc = subprocess.run([sys.executable, "-m", "shtick.cli", "build", str(LIBRARY_LIST),
+                           "--out", str(LIBRARY_BUILD)], cwd=ROOT, capture_output=True,
+                          text=True)
+    wall = time.monotonic() - t
+    bj = LIBRARY_BUILD / "build.json"
+    assert bj.exists(), proc.stdout + proc.stderr
+    return {"dir": LIBRARY_BUILD, "proc": proc, "wall": wall,
+            "report": json.loads(bj.read_text())}
+
+
+@pytest.fixture(scope="session")
+def clean_library(library):
+    """The library build, required clean (every cell DRC 0, LVS match, deck clean)."""
+    bad = {n: (r["drc_errors"], r["lvs_match"], r.get("deck_errors"))
+           for n, r in library["report"]["cells"].items()
+           if r["drc_errors"] or not r["lvs_match"] or r.get("deck_errors")}
+    assert not bad, f"library cells not clean: {bad}"
+    return library["dir"]

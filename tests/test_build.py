@@ -5,13 +5,12 @@ import json
 import os
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
 from shtick.build import build, read_cells, plan_all, verify_cells
-from shtick.netlist.cdl import parse_cdl_text
+from shtick.netlist.cdl import parse_cdl
 from shtick.tech.frame import load_frame
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,33 +24,28 @@ def shtick(*args):
                           capture_output=True, text=True)
 
 
-@pytest.fixture(scope="session")
-def row_build():
-    t = time.monotonic()
-    p = shtick("build", "cells/row.cdl", "--out", str(OUT / "row"))
-    return p, time.monotonic() - t, json.loads((OUT / "row" / "build.json").read_text())
-
-
 @pytest.mark.kit
-def test_row_cells_clean(row_build):
-    p, wall, b = row_build
+def test_library_cells_clean(library):
+    """`shtick build cells/library.list` (the session's one build, conftest.py): every
+    cell, the row cells among them, DRC and LVS clean between taps and in the array."""
+    p, b = library["proc"], library["report"]
     assert p.returncode == 0, p.stdout + p.stderr
     assert ROW_CELLS <= set(b["cells"])
     for name, r in b["cells"].items():
         assert r["drc_errors"] == {}, (name, r["drc_errors"])
         assert r["lvs_match"] is True, (name, r.get("lvs_summary"))
     assert b["summary"]["array_drc_errors"] == {}
-    assert wall < 300, f"row build with DRC and LVS took {wall:.0f} s"
+    assert library["wall"] < 600, f"library build with DRC and LVS took {library['wall']:.0f} s"
 
 
 @pytest.mark.kit
-def test_reports_written(row_build):
-    _, _, b = row_build
-    for name in ROW_CELLS:
-        rep = json.loads((OUT / "row" / f"{name}.report.json").read_text())
+def test_reports_written(library):
+    out = library["dir"]
+    for name in library["report"]["cells"]:
+        rep = json.loads((out / f"{name}.report.json").read_text())
         assert {"cell", "width_um", "height_um", "area_um2", "drc_errors", "lvs_match"} <= set(rep)
-        assert (OUT / "row" / f"{name}.gds").stat().st_size > 0
-        plan = json.loads((OUT / "row" / f"{name}.plan.json").read_text())
+        assert (out / f"{name}.gds").stat().st_size > 0
+        plan = json.loads((out / f"{name}.plan.json").read_text())
         assert plan["width_nm"] % plan["site_nm"] == 0
         assert abs(rep["area_um2"] - rep["width_um"] * rep["height_um"]) < 1e-6
 
@@ -160,12 +154,14 @@ def test_unseen_netlists_build_clean(tmp_path):
 
 
 @pytest.mark.kit
-def test_dynamic_cells_clean():
-    """The FCR paper's datapath cells: kit DRC (between taps and in the abutment array),
-    kit LVS and our deck (no dynamic node on Metal2, pins on tracks, straight gates)."""
-    p = shtick("build", "cells/dynamic.cdl", "--out", str(OUT / "dynamic"))
-    b = json.loads((OUT / "dynamic" / "build.json").read_text())
-    for name, r in b["cells"].items():
+def test_dynamic_cells_clean(library):
+    """The FCR paper's datapath cells (every cell of cells/dynamic.cdl is in the library
+    build): kit DRC (between taps and in the abutment array), kit LVS and our deck (no
+    dynamic node on Metal2, pins on tracks, straight gates)."""
+    cells = library["report"]["cells"]
+    names = [c.name for c in parse_cdl(ROOT / "cells" / "dynamic.cdl")]
+    assert len(names) >= 11 and set(names) <= set(cells)
+    for name in names:
+        r = cells[name]
         assert r["drc_errors"] == {} and r["lvs_match"] and r["deck_errors"] == {}, (name, r)
-    assert b["summary"]["array_drc_errors"] == {}
-    assert p.returncode == 0, p.stdout + p.stderr
+    assert library["report"]["summary"]["array_drc_errors"] == {}

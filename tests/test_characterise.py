@@ -41,18 +41,17 @@ def run(*args):
 
 
 @pytest.fixture(scope="session")
-def fresh():
-    """A fresh plan build and a fresh characterisation on 2 worker processes."""
+def fresh(clean_library):
+    """A fresh characterisation on 2 worker processes of the session's verified library
+    build (conftest.py)."""
     shutil.rmtree(OUT, ignore_errors=True)
-    p = run("shtick.cli", "build", str(CDL), "--out", str(OUT / "build"))
-    assert p.returncode == 0, p.stdout + p.stderr
     t = time.monotonic()
-    p = run("shtick.views.liberty", str(OUT / "build"), str(CDL), str(OUT / "lib"),
+    p = run("shtick.views.liberty", str(clean_library), str(CDL), str(OUT / "lib"),
             "--jobs", "2")
     assert p.returncode == 0, p.stdout + p.stderr
-    record = json.loads((OUT / "build" / "characterise.json").read_text())
+    record = json.loads((clean_library / "characterise.json").read_text())
     return {"wall": time.monotonic() - t, "record": record, "lib": OUT / "lib",
-            "build": OUT / "build"}
+            "build": clean_library}
 
 
 @pytest.fixture(scope="session")

@@ -20,7 +20,6 @@
 * Tables (kit, slow): each domino cell's evaluate clock arc re-simulated off the grid lies
   within 10 % of the Liberty tables' interpolation, at tt and ss.
 """
-import json
 import os
 import re
 import shutil
@@ -40,7 +39,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DYNAMIC = ROOT / "cells" / "dynamic.cdl"
 LIBRARY = ROOT / "cells" / "library.list"
 LIB_DIR = ROOT / "lib"
-BUILD = ROOT / "build" / "test" / "dynamic_function"
 CELLS = parse_cdl(DYNAMIC)
 DOMINO = [c for c in CELLS if classify(c) == "domino"]
 SWITCHES = [c for c in CELLS if classify(c) == "switch"]
@@ -143,19 +141,10 @@ def _initial(d):
 
 # -- ngspice on the extracted netlist ----------------------------------------------------------
 @pytest.fixture(scope="session")
-def built():
-    """cells/dynamic.cdl built and verified (kit DRC + LVS) into BUILD, reused while it is
-    newer than the netlist."""
-    from shtick.build import build
-    stamp = BUILD / "build.json"
-    if not (stamp.exists() and stamp.stat().st_mtime >= DYNAMIC.stat().st_mtime
-            and (BUILD / "work" / "ctx" / "verify.gds").exists()):
-        shutil.rmtree(BUILD, ignore_errors=True)
-        build(DYNAMIC, BUILD)
-    report = json.loads(stamp.read_text())
-    bad = [n for n, r in report["cells"].items() if r["drc_errors"] or not r["lvs_match"]]
-    assert not bad, f"cells not clean: {bad}"
-    return BUILD
+def built(library, clean_library):
+    """The session's verified library build (conftest.py), which holds cells/dynamic.cdl."""
+    assert {c.name for c in parse_cdl(DYNAMIC)} <= set(library["report"]["cells"])
+    return clean_library
 
 
 def _pwl(v0, changes, vdd):

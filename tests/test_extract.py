@@ -6,7 +6,6 @@ import subprocess
 
 import pytest
 
-from shtick.build import build
 from shtick.extract import cdl_to_spice, magic_lvs_many, netgen_lvs, pex_netlist
 from shtick.extract.lvs import context_paths
 from shtick.netlist.cdl import parse_cdl
@@ -26,11 +25,9 @@ def test_cdl_to_spice_makes_mos_cards_subcircuit_calls(tmp_path):
 
 
 @pytest.fixture(scope="session")
-def lib(tmp_path_factory):
-    out = tmp_path_factory.mktemp("extract_lib")
-    reports, summary = build(ROW, out, verify=True)
-    assert summary["clean"], reports
-    return out
+def lib(clean_library):
+    """The session's verified library build (conftest.py); the row cells are in it."""
+    return clean_library
 
 
 CELLS = [c.name for c in parse_cdl(ROW)]
@@ -44,14 +41,12 @@ def test_every_row_cell_matches_uniquely(lib):
 
 
 @pytest.mark.kit
-def test_every_dynamic_cell_matches_uniquely():
-    """Issue 4: Magic/netgen match for the domino, zipper and FCR cells too (the build is
-    the one test_fcr.py uses)."""
-    from shtick.fcr.build import DEFAULT_BUILD, NETLIST, ensure_build
-    b = ensure_build(DEFAULT_BUILD)
+def test_every_dynamic_cell_matches_uniquely(library, lib):
+    """Issue 4: Magic/netgen match for the domino, zipper and FCR cells too."""
+    from shtick.fcr.build import NETLIST
     cells = [c.name for c in parse_cdl(NETLIST)]
-    assert set(cells) <= set(b["cells"])
-    res = magic_lvs_many(DEFAULT_BUILD, cells, jobs=2)
+    assert set(cells) <= set(library["report"]["cells"])
+    res = magic_lvs_many(lib, cells, jobs=2)
     bad = {c: r for c, r in res.items() if not r["match"] or r["property_errors"]}
     assert not bad, bad
     assert len(res) == len(cells) >= 11

@@ -9,17 +9,15 @@ fcr-report` / `make np-area`: made once, reused while it is newer than the netli
 import pytest
 
 from shtick.fcr import area, caps, damage, report, zipper
-from shtick.fcr.build import DEFAULT_BUILD, ensure_build, pex
+from shtick.fcr.build import pex
 
 CORNERS = ("tt", "ss")
 
 
 @pytest.fixture(scope="session")
-def fcr_build():
-    b = ensure_build(DEFAULT_BUILD)
-    assert b["summary"]["clean"], {n: (r["drc_errors"], r["lvs_match"])
-                                   for n, r in b["cells"].items()}
-    return DEFAULT_BUILD
+def fcr_build(clean_library):
+    """The session's verified library build (conftest.py), which holds cells/dynamic.cdl."""
+    return clean_library
 
 
 @pytest.fixture(scope="session")

@@ -8,7 +8,6 @@ from pathlib import Path
 
 import pytest
 
-from shtick.build import build
 from shtick.characterise import corners as C
 from shtick.characterise.netlist import netlist_file
 from shtick.netlist.cdl import parse_cdl
@@ -21,9 +20,10 @@ LEVEL = 0.1
 
 
 @pytest.fixture(scope="module")
-def row(tmp_path_factory):
+def row(tmp_path_factory, clean_library):
+    """(work dir, static row cells with inputs); the cells come from the session's verified
+    library build (conftest.py)."""
     out = tmp_path_factory.mktemp("static")
-    build(ROW, out / "build", verify=True, array=False)
     cells = [c for c in parse_cdl(ROW) if c.devices and Logic(c).inputs and Logic(c).outputs]
     return out, cells
 
@@ -75,11 +75,11 @@ def ngspice(cell, build_dir, corner, work):
 
 @pytest.mark.kit
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_extracted_cells_agree_with_verilog(row, corner):
+def test_extracted_cells_agree_with_verilog(row, corner, clean_library):
     out, cells = row
     lib = out / "lib.v"
     lib.write_text(write_verilog(parse_cdl(ROW)))
     for c in cells:
         want = icarus(c, lib, out)
-        got = ngspice(c, out / "build", C.CORNERS[corner], out / f"{c.name}_{corner}")
+        got = ngspice(c, clean_library, C.CORNERS[corner], out / f"{c.name}_{corner}")
         assert got == want, (c.name, corner, got, want)

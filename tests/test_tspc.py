@@ -26,7 +26,6 @@ from shtick.views.tspc import Flop
 ROOT = Path(__file__).resolve().parents[1]
 TSPC = ROOT / "cells" / "tspc.cdl"
 LIB_DIR = ROOT / "lib"
-BUILD = ROOT / "build" / "test" / "tspc"
 CELLS = parse_cdl(TSPC)
 CORNERS = ("tt", "ss")
 LIBS = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
@@ -131,21 +130,18 @@ def digital(v, vdd):
 
 
 def _build(cdl, out):
+    """A fresh verified build of `cdl` into `out` (nothing kept from an earlier run)."""
     from shtick.build import build
-    stamp = out / "build.json"
-    if not (stamp.exists() and stamp.stat().st_mtime >= Path(cdl).stat().st_mtime
-            and (out / "work" / "ctx" / "verify.gds").exists()):
-        shutil.rmtree(out, ignore_errors=True)
-        build(cdl, out)
-    return json.loads(stamp.read_text())
+    shutil.rmtree(out, ignore_errors=True)
+    build(cdl, out)
+    return json.loads((out / "build.json").read_text())
 
 
 @pytest.fixture(scope="session")
-def built():
-    report = _build(TSPC, BUILD)
-    bad = [n for n, r in report["cells"].items() if r["drc_errors"] or not r["lvs_match"]]
-    assert not bad, bad
-    return BUILD
+def built(library, clean_library):
+    """The session's verified library build (conftest.py), which holds the TSPC cells."""
+    assert {c.name for c in CELLS} <= set(library["report"]["cells"])
+    return clean_library
 
 
 def _mismatches(cell, corner, build_dir, work):

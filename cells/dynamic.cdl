@@ -2,7 +2,7 @@
 * Sum and Carry cells, and the FCR charge-recycling switch of Huang et al., "PNS-FCR"
 * (../shared/reference, sections III-IV). Written by hand from the circuits.
 *
-* Sizing (3.3 V thick oxide, L 0.45 um everywhere):
+* Sizing (3.3 V thick oxide, L 0.45 um everywhere but the p-type keepers):
 * - evaluate network by logical effort: a k-high NMOS stack gets k x 0.48 um per device
 *   (the drive of a 0.48 um NMOS); the footer is as wide as the evaluate devices (paper);
 * - keeper ratio K = mu_p (W/L)keeper / mu_n (W/L)PDN = 0.5 (paper eq. 18), with
@@ -10,7 +10,11 @@
 *   W = 0.5 x 2.6 x (stack width / stack height);
 * - p-type cells use the same network widths as their n-type duals so that each pair has
 *   a similar area (the paper's goal); their NMOS keeper would be narrower than a contacted
-*   Activ allows, so it is a stack of minimum devices of the same strength;
+*   Activ allows, so it is one NMOS of the minimum contacted width 0.30 um (Cnt.a + 2 Cnt.c)
+*   with a longer gate: (W/L)keeper = K x (mu_p/mu_n) x (stack width / stack height) / 0.45,
+*   i.e. L = 0.30 x 2.6 x 0.45 / (0.5 x stack width / stack height):
+*   3-high stacks of 1.44 um (and2, xor2, carry) and the 2-high 0.96 um or2: 0.48 um -> L 1.46 um;
+*   the 4-high 1.44 um sum: 0.36 um -> L 1.95 um (on the 0.005 um grid; template devices.l_max);
 * - every gate carries its static output inverter (x1) and exposes its dynamic node as a
 *   pin (DN / DP) on Metal1 for the FCR switch.
 * p-type cells evaluate while CLKB is low; their inputs are active-low (as an n-type stage's
@@ -59,9 +63,7 @@ MP2 Y DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 *.PININFO AN:I BN:I CLKB:I Y:O DP:B VDD:P VSS:G
 *.DYNAMIC DP
 MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP Y k1 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN2 k1 Y k2 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN3 k2 Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MN1 DP Y VSS VSS sg13_hv_nmos w=0.3u l=1.46u
 MP0 DP AN p1 VDD sg13_hv_pmos w=1.44u l=0.45u
 MP1 p1 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
 MP2 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
@@ -73,8 +75,7 @@ MP3 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 *.PININFO AN:I BN:I CLKB:I Y:O DP:B VDD:P VSS:G
 *.DYNAMIC DP
 MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP Y k1 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN2 k1 Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MN1 DP Y VSS VSS sg13_hv_nmos w=0.3u l=1.46u
 MP0 DP AN pf VDD sg13_hv_pmos w=0.96u l=0.45u
 MP1 DP BN pf VDD sg13_hv_pmos w=0.96u l=0.45u
 MP2 pf CLKB VDD VDD sg13_hv_pmos w=0.96u l=0.45u
@@ -86,9 +87,7 @@ MP3 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 *.PININFO A:I AN:I B:I BN:I CLKB:I Y:O DP:B VDD:P VSS:G
 *.DYNAMIC DP
 MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP Y k1 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN2 k1 Y k2 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN3 k2 Y VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MN1 DP Y VSS VSS sg13_hv_nmos w=0.3u l=1.46u
 MP0 DP A p1 VDD sg13_hv_pmos w=1.44u l=0.45u
 MP1 p1 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
 MP2 DP AN p2 VDD sg13_hv_pmos w=1.44u l=0.45u
@@ -140,9 +139,7 @@ MP2 SN DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 *.PININFO AN:I BN:I CN:I CLKB:I CO:O DP:B VDD:P VSS:G
 *.DYNAMIC DP
 MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP CO k1 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN2 k1 CO k2 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN3 k2 CO VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MN1 DP CO VSS VSS sg13_hv_nmos w=0.3u l=1.46u
 MP0 DP AN p1 VDD sg13_hv_pmos w=1.44u l=0.45u
 MP1 p1 BN pf VDD sg13_hv_pmos w=1.44u l=0.45u
 MP2 DP CN p2 VDD sg13_hv_pmos w=1.44u l=0.45u
@@ -158,9 +155,7 @@ MP6 CO DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 *.PININFO A:I AN:I B:I BN:I C:I CN:I CLKB:I S:O DP:B VDD:P VSS:G
 *.DYNAMIC DP
 MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP S k1 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN2 k1 S k2 VSS sg13_hv_nmos w=0.3u l=0.45u
-MN3 k2 S VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+MN1 DP S VSS VSS sg13_hv_nmos w=0.3u l=1.95u
 MP0 DP AN a1 VDD sg13_hv_pmos w=1.44u l=0.45u
 MP1 DP A a0 VDD sg13_hv_pmos w=1.44u l=0.45u
 MP2 a1 BN b11 VDD sg13_hv_pmos w=1.44u l=0.45u

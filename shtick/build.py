@@ -30,14 +30,28 @@ def read_cells(netlist, frame):
     cells = parse_cdl(netlist, min_l={"n": r["Gat_a3"], "p": r["Gat_a4"]}, grid=frame.grid / 1000)
     for c in cells:
         for d in c.devices:
-            if round(d.l * 1000) != frame.l:
-                raise ShtickError(f"{d.name}: l={d.l}u differs from the row's drawn gate length "
-                                  f"{frame.l / 1000}u (template devices.l)", cell=c.name,
-                                  line=d.line, path=c.path)
+            check_length(d, c, frame)
         if c.name.endswith("__ctx") or c.name in (BATCH, ARRAY) \
                 or c.name.startswith("shtick_ctx_"):
             raise ShtickError("cell name is reserved by shtick", cell=c.name, line=c.line, path=c.path)
     return cells
+
+
+def check_length(d, c, frame):
+    """A device's drawn gate length: the row's (template devices.l) or a longer one up to the
+    template's devices.l_max (a weak keeper of minimum width), on the manufacturing grid.
+    The kit's minimum (Gat.a3 / Gat.a4) is checked by the CDL reader."""
+    l = d.l * 1000
+    where = dict(cell=c.name, line=d.line, path=c.path)
+    if abs(l - round(l)) > 1e-6 or round(l) % frame.grid:
+        raise ShtickError(f"{d.name}: l={d.l}u is off the {frame.grid / 1000}u manufacturing grid",
+                          rule="grid", **where)
+    if round(l) < frame.l:
+        raise ShtickError(f"{d.name}: l={d.l}u is shorter than the row's drawn gate length "
+                          f"{frame.l / 1000}u", rule="devices.l (template)", **where)
+    if round(l) > frame.l_max:
+        raise ShtickError(f"{d.name}: l={d.l}u is longer than the longest gate the template "
+                          f"allows, {frame.l_max / 1000}u", rule="devices.l_max (template)", **where)
 
 
 def plan_all(cells, frame):

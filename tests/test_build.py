@@ -95,6 +95,39 @@ def test_bad_input_clear_error_nothing_written(tmp_path, case, words):
     assert not out.exists() or not any(out.iterdir())
 
 
+LEN_CDL = """* one gate length shtick refuses
+.SUBCKT len_inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
+MN0 Y A VSS VSS sg13_hv_nmos w=0.74u l={ln}
+MP0 Y A VDD VDD sg13_hv_pmos w=1.48u l={lp}
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("ln,lp,words", [
+    ("1.463u", "0.45u", ["len_inv", ":4", "MN0", "rule grid", "0.005u"]),
+    ("2.5u", "0.45u", ["len_inv", ":4", "MN0", "rule devices.l_max", "2.0u"]),
+    ("0.45u", "0.4u", ["len_inv", ":5", "MP0", "rule devices.l (template)", "0.45u"]),
+    ("0.4u", "0.45u", ["len_inv", ":4", "MN0", "Gat.a3", "kit minimum 0.45u"]),
+])
+def test_bad_gate_length_refused(tmp_path, ln, lp, words):
+    """A device's gate is the row's length or a longer one up to the template's l_max, on
+    the grid; anything else is refused naming cell, line and rule, and nothing is written.
+    The good lengths around each bad one build."""
+    cdl = tmp_path / "len.cdl"
+    cdl.write_text(LEN_CDL.format(ln=ln, lp=lp))
+    out = tmp_path / "out"
+    p = shtick("build", str(cdl), "--out", str(out), "--no-verify")
+    assert p.returncode == 2, p.stdout + p.stderr
+    for w in words:
+        assert w in p.stderr, (w, p.stderr)
+    assert not out.exists() or not any(out.iterdir())
+    frame = load_frame()
+    good = tmp_path / "good.cdl"
+    good.write_text(LEN_CDL.format(ln=f"{frame.l_max / 1000}u", lp=f"{frame.l_max / 1000}u"))
+    assert shtick("build", str(good), "--out", str(tmp_path / "g"), "--no-verify").returncode == 0
+
+
 def _damaged(frame, name, damage):
     cells = {c.name: c for c in read_cells("cells/row.cdl", frame)}
     plans, _ = plan_all([cells[name]], frame)

@@ -219,7 +219,9 @@ class _Reader:
             raise err(f"l={values['l']} of {name} must be > 0")
         dev = Device(name, d, g, s, b, model, w, l, m, ng, lineno)
         if self.min_l is not None and dev.l < self.min_l[dev.kind] - 1e-9:
-            raise err(f"l={dev.l}u of {name} is below the kit minimum {self.min_l[dev.kind]}u for {model}")
+            rule = "Gat.a3" if dev.kind == "n" else "Gat.a4"
+            raise err(f"l={dev.l}u of {name} is below the kit minimum {self.min_l[dev.kind]}u "
+                      f"for {model} (rule {rule})")
         steps = w / ng / self.grid if self.grid else 0
         if abs(steps - round(steps)) > 1e-6:
             raise err(f"ng={ng} does not divide w={w}u of {name} onto the {self.grid}u grid")

@@ -89,8 +89,35 @@ def bypass_tracks(frame):
     return {"n": n, "p": p}
 
 
+def device_lengths(frame, cell):
+    """Drawn gate length (nm) per device name; the row's length unless the CDL gives a
+    longer one (shtick/build.py has checked it against the kit and the template)."""
+    return {d.name: int(round(d.l * 1000)) for d in cell.devices}
+
+
+def column_lengths(frame, cols, cell):
+    """Per column, the length of its longest gate: a column is as long as its longest
+    finger. Fingers of one gate net sharing a column's poly must be equally long."""
+    dl = device_lengths(frame, cell)
+    out = []
+    for c in cols:
+        ls = {pl.finger.device: dl.get(pl.finger.device, frame.l) for pl in (c.p, c.n) if pl}
+        if c.p and c.n and c.p.finger.gate == c.n.finger.gate and len(set(ls.values())) > 1:
+            raise ShtickError(f"devices {' and '.join(sorted(ls))} share the poly of gate net "
+                              f"{c.p.finger.gate} but have different lengths", cell=cell.name,
+                              line=cell.line, path=cell.path, rule="straight gate")
+        out.append(max(ls.values(), default=frame.l))
+    return out
+
+
 def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypass=False):
     r, L = frame.r, frame.l
+    dl = device_lengths(frame, cell)
+    CL = column_lengths(frame, cols, cell)
+
+    def f_off(i, pl):
+        """x offset of a finger's gate inside its column (a shorter gate sits centred)."""
+        return frame.snap_down((CL[i] - dl.get(pl.finger.device, L)) // 2)
     e_end = r["Cnt_f"] + r["Cnt_a"] + r["Cnt_c"]            # gate edge to Activ end
     w_contact = 2 * r["Cnt_f"] + r["Cnt_a"]
     need = {"diff": w_contact, "end": e_end + (r["Act_b"] + 1) // 2,
@@ -110,19 +137,22 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypas
     x = frame.snap_up(frame.edge + e_end) + offset
     for s in range(K):
         if s:
-            x += L + slot_w[s]
+            x += CL[s - 1] + slot_w[s]
         gx.append(x)
-    right = gx[-1] + L + e_end + frame.edge if K else frame.edge * 2
+    right = gx[-1] + CL[-1] + e_end + frame.edge if K else frame.edge * 2
     width = -(-right // frame.site) * frame.site + extra * frame.site
-    lay = Layout(width=width, gate_x=gx, bypass=bypass)
+    # the router draws a gate's poly from the channel at gate_x with the row's length: in a
+    # longer column that is the centred strip a row-length gate would take
+    lay = Layout(width=width, gate_x=[x + frame.snap_down((c - L) // 2) for x, c in zip(gx, CL)],
+                 bypass=bypass)
     nets_used = _net_uses(cols, (pst, nst))
 
     def slot_x(s):
         if s == 0:
             return gx[0] - r["Cnt_f"] - r["Cnt_a"] // 2
         if s == K:
-            return gx[-1] + L + r["Cnt_f"] + r["Cnt_a"] // 2
-        return frame.snap_down((gx[s - 1] + L + gx[s]) // 2)
+            return gx[-1] + CL[-1] + r["Cnt_f"] + r["Cnt_a"] // 2
+        return frame.snap_down((gx[s - 1] + CL[s - 1] + gx[s]) // 2)
 
     for row, states, through, breaks in (("p", pst, pthrough, pbreaks), ("n", nst, nthrough, nbreaks)):
         edge_y = frame.p_bot if row == "p" else frame.n_top
@@ -156,7 +186,7 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypas
                 nb = i + side
                 wn = widths[nb] if nb in widths else through_w(nb)
                 # distance from this gate's edge to the slot's (on-grid) middle
-                half = slot_x(s) - (gx[i] + L) if side > 0 else gx[i] - slot_x(s)
+                half = slot_x(s) - (gx[i] + CL[i]) if side > 0 else gx[i] - slot_x(s)
                 if wn >= w:
                     return half
                 ext = max(half, r["Act_c"])
@@ -166,7 +196,8 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypas
                 return frame.snap_up(ext)
 
             x1 = gx[i] - e_end if ("start" in lk or "break" in lk) else gx[i] - reach(i, -1)
-            x2 = gx[i] + L + e_end if ("end" in rk or "break" in rk) else gx[i] + L + reach(i + 1, 1)
+            x2 = gx[i] + CL[i] + e_end if ("end" in rk or "break" in rk) \
+                else gx[i] + CL[i] + reach(i + 1, 1)
             lay.shapes.append(Shape("Activ", (x1, *yr(w)[:1], x2, yr(w)[1])))
         for c, net in through.items():
             y1, y2 = yr(through_w(c))
@@ -177,10 +208,10 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypas
             for kind, net in states[s]:
                 spots = []
                 if kind == "break":
-                    spots = [(net[0], gx[s - 1] + L + r["Cnt_f"] + r["Cnt_a"] // 2, widths[s - 1]),
+                    spots = [(net[0], gx[s - 1] + CL[s - 1] + r["Cnt_f"] + r["Cnt_a"] // 2, widths[s - 1]),
                              (net[1], gx[s] - r["Cnt_f"] - r["Cnt_a"] // 2, widths[s])]
                 elif kind == "end":
-                    spots = [(net, gx[s - 1] + L + r["Cnt_f"] + r["Cnt_a"] // 2, widths[s - 1])]
+                    spots = [(net, gx[s - 1] + CL[s - 1] + r["Cnt_f"] + r["Cnt_a"] // 2, widths[s - 1])]
                 elif kind == "start":
                     spots = [(net, gx[s] - r["Cnt_f"] - r["Cnt_a"] // 2, widths[s])]
                 elif kind == "diff":
@@ -206,23 +237,26 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypas
             if rail_of(frame, net, cell):
                 raise ShtickError(f"gate of a device is tied to the rail {net}: use a tie cell",
                                   cell=cell.name, line=cell.line, path=cell.path, rule="gate on rail")
-        x1, x2 = gx[i], gx[i] + L
         if c.p:
+            px1 = gx[i] + f_off(i, c.p)
+            px2 = px1 + dl.get(c.p.finger.device, L)
             top = frame.p_bot + c.p.finger.w + r["Gat_c"]
             bot = frame.p_bot - r["Gat_c"]
         if c.n:
+            nx1 = gx[i] + f_off(i, c.n)
+            nx2 = nx1 + dl.get(c.n.finger.device, L)
             bot_n = frame.n_top - c.n.finger.w - r["Gat_c"]
             top_n = frame.n_top + r["Gat_c"]
         if c.p and c.n and pn == nn:
-            lay.shapes.append(Shape("GatPoly", (x1, bot_n, x2, top), pn))
-            lay.terminals.append(Terminal(pn, "gate", "pn", (x1 + x2) // 2, 0, i))
+            lay.shapes.append(Shape("GatPoly", (px1, bot_n, px2, top), pn))
+            lay.terminals.append(Terminal(pn, "gate", "pn", (px1 + px2) // 2, 0, i))
         else:
             if c.p:
-                lay.shapes.append(Shape("GatPoly", (x1, bot, x2, top), pn))
-                lay.terminals.append(Terminal(pn, "gate", "p", (x1 + x2) // 2, bot, i))
+                lay.shapes.append(Shape("GatPoly", (px1, bot, px2, top), pn))
+                lay.terminals.append(Terminal(pn, "gate", "p", (px1 + px2) // 2, bot, i))
             if c.n:
-                lay.shapes.append(Shape("GatPoly", (x1, bot_n, x2, top_n), nn))
-                lay.terminals.append(Terminal(nn, "gate", "n", (x1 + x2) // 2, top_n, i))
+                lay.shapes.append(Shape("GatPoly", (nx1, bot_n, nx2, top_n), nn))
+                lay.terminals.append(Terminal(nn, "gate", "n", (nx1 + nx2) // 2, top_n, i))
     for sh in lay.shapes:
         if sh.box[2] > width - frame.edge + (0 if sh.layer == "Activ" else frame.edge):
             raise ShtickError("internal: shape beyond the cell edge", cell=cell.name)

@@ -8,8 +8,10 @@ import re
 
 from shtick.errors import ShtickError
 from shtick.placement.columns import candidates, has_loop, loop_candidates, stage_candidates, stages
-from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout
-from shtick.plan.route import BASE, route
+from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout, column_lengths, device_lengths
+from shtick.placement.columns import BREAK, Column, align, breaks_after
+from shtick.topology.euler import Placed
+from shtick.plan.route import BASE, _route, route
 from shtick.topology.euler import fingers
 
 _ROLE = re.compile(r"^\*\.ROLE\s+(\w+)", re.M | re.I)
@@ -90,9 +92,18 @@ def plan_cell(cell, frame):
     # over the rows first. No other cell ever sees a bypass layout.
     tries = _layouts(frame, cell, loop_candidates(pf, nf, rails), [], bypass=True) \
         if looped else iter(())
-    for lay, cols in itertools.chain(tries, _layouts(frame, cell, staged, candidates(pf, nf))):
+    ranked = candidates(pf, nf)
+    quick = iter(())
+    if any(round(d.l * 1000) > frame.l for d in cell.devices):
+        ranked = long_gate_candidates(frame, cell, ranked)
+        # Long-gate cells have many more candidates (every pairing of a long column): each is
+        # first tried once, unslid and without poly bars (a fast CP-SAT refusal), narrowest
+        # first; only if none routes so are they searched in full, as every other cell is.
+        quick = ((layout_columns(frame, *c, cell), c[0], False) for c in ranked)
+    full = ((lay, cols, True) for lay, cols in _layouts(frame, cell, staged, ranked))
+    for lay, cols, bars in itertools.chain(((a, b, True) for a, b in tries), quick, full):
         tried += 1
-        routes = route(frame, lay, cell, k)
+        routes = route(frame, lay, cell, k) if bars else _route(frame, lay, cell, k, 10.0, False)
         if routes is not None:
             shapes = frame_shapes(frame, lay.width) + lay.shapes
             for o in routes.values():
@@ -102,6 +113,104 @@ def plan_cell(cell, frame):
     raise ShtickError(f"no column order and track assignment routes this cell in channel tracks "
                       f"{frame.tracks} with {k} Metal2 access points per pin ({tried} tried)",
                       cell=cell.name, line=cell.line, path=cell.path, rule="channel capacity")
+
+
+def long_gate_candidates(frame, cell, ranked):
+    """Cells with a longer gate (a keeper, template devices.l_max): a column is as long as
+    its longest gate, so a long finger alone in its column would leave the other row's
+    length unused. Each long finger alone in its column may move to a column that holds
+    only a finger of the other row, past columns holding nothing of its own row (its row's
+    order and diffusion sharing stay as they were). The two fingers keep their own straight
+    poly rectangles. Candidates are tried narrowest first; the unpaired ones stay behind as
+    fall-backs. Cells without a longer gate never come here."""
+    dl = device_lengths(frame, cell)
+    out = []
+
+    def long_alone(cols):
+        for i, c in enumerate(cols):
+            for row, other in (("n", "p"), ("p", "n")):
+                pl = getattr(c, row)
+                if pl and getattr(c, other) is None and dl.get(pl.finger.device, frame.l) > frame.l:
+                    yield i, row, other
+
+    def variants(cols):
+        for i, row, other in long_alone(cols):
+            for step in (1, -1):
+                j = i + step
+                while 0 <= j < len(cols) and getattr(cols[j], row) is None:
+                    if getattr(cols[j], other) is not None:
+                        new = list(cols)
+                        new[j] = Column(**{row: getattr(cols[i], row), other: getattr(cols[j], other)})
+                        del new[i]
+                        yield from variants(new)
+                    j += step
+        yield cols
+
+    def row_seq(cols, row, brk):
+        seq = []
+        for c in cols:
+            pl = getattr(c, row)
+            if pl:
+                seq.append(pl)
+                if id(pl) in brk:
+                    seq.append(BREAK)
+        return seq
+
+    def swaps(seq):
+        """The row as placed, and with each long finger traded for a finger between the
+        same two nets (the trail is the same; only which device sits where changes)."""
+        yield seq
+        for i, a in enumerate(seq):
+            if a is BREAK or dl.get(a.finger.device, frame.l) <= frame.l:
+                continue
+            for j, b in enumerate(seq):
+                if b is BREAK or j == i or {b.left, b.right} != {a.left, a.right} \
+                        or dl.get(b.finger.device, frame.l) > frame.l:
+                    continue
+                new = list(seq)
+                new[j] = Placed(a.finger, b.left, b.right)
+                new[i] = Placed(b.finger, a.left, a.right)
+                yield new
+
+    def realigned(cols, pb, nb):
+        yield cols, pb, nb
+        pseq, nseq = row_seq(cols, "p", pb), row_seq(cols, "n", nb)
+        for ps in swaps(pseq):
+            for ns in swaps(nseq):
+                if ps is pseq and ns is nseq:
+                    continue
+                yield align(ps, ns), breaks_after(ps), breaks_after(ns)
+
+    seen, first = set(), None
+    every = ((k, v, pb, nb) for k, cand in enumerate(ranked)
+             for cols, pb, nb in realigned(*cand) for v in variants(cols))
+    for k, v, pb, nb in every:
+        key = tuple((c.p and c.p.finger, c.n and c.n.finger) for c in v)
+        if key in seen or key[::-1] in seen:
+            continue        # the same columns, or their mirror image
+        seen.add(key)
+        try:
+            column_lengths(frame, v, cell)      # same-gate fingers of unequal length: skip
+            w = layout_columns(frame, v, pb, nb, cell).width
+        except ShtickError as e:
+            first = first or e
+            continue
+        out.append((w, _through(v), len(v), k, len(out), (v, pb, nb)))
+    if not out and first:
+        raise first
+    out.sort(key=lambda t: t[:5])
+    return [t[-1] for t in out]
+
+
+def _through(cols):
+    """Columns a row's diffusion crosses without a gate of its own (a finger moved away from
+    its neighbours leaves such a run): fewer first among equally wide candidates."""
+    n = 0
+    for row in ("p", "n"):
+        at = [i for i, c in enumerate(cols) if getattr(c, row)]
+        if at:
+            n += (at[-1] - at[0] + 1) - len(at)
+    return n
 
 
 def _layouts(frame, cell, staged, ranked, bypass=False):

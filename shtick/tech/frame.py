@@ -37,7 +37,8 @@ class Frame:
     nwell_y: int
     psd_y: int
     edge: int           # Activ clearance to the cell's left/right edge
-    l: int              # drawn gate length
+    l: int              # drawn gate length of every device (a column's shortest)
+    l_max: int          # longest drawn gate a device may take (a weak keeper)
     r: dict             # rule values in nm
 
     def snap_up(self, v):
@@ -119,6 +120,9 @@ def load_frame(rules=None, template=None, tech_lef=None):
     edge = snap_up(max(r["TGO_a"], r["pSD_c"], nw_c, (r["Act_b"] + 1) // 2))
     l = nm(t["devices"]["l"])
     _need(l >= max(r["Gat_a3"], r["Gat_a4"]), f"device length {l} nm", "Gat.a3/Gat.a4")
+    l_max = nm(t["devices"].get("l_max", t["devices"]["l"]))
+    _need(l_max >= l and l_max % grid == 0, f"longest device length {l_max} nm (devices.l_max) "
+          f"below devices.l or off the grid", "template")
     _need(n_top - n_bot >= r["Act_a"] and p_top - p_bot >= r["Act_a"], "no room for Activ", "Act.a")
     return Frame(rules, t, grid, p1, p2, height, site, rail_half, tracks, track_y, line_w,
-                 stub_w, n_bot, n_top, p_bot, p_top, nwell_y, psd_y, edge, l, r)
+                 stub_w, n_bot, n_top, p_bot, p_top, nwell_y, psd_y, edge, l, l_max, r)

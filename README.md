@@ -24,7 +24,8 @@ LVS-matched, 1 when one is not, and 2 on bad input (the message names the file, 
 rule, and nothing is written). `--no-verify` skips DRC and LVS.
 
 CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
-`MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..`; `*.DYNAMIC net ...` names dynamic nodes;
+`MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..` (a longer `l`, up to the template's
+`devices.l_max`, for a weak keeper); `*.DYNAMIC net ...` names dynamic nodes;
 `*.ROLE tap|fill` and `*.SITES n` describe cells without logic.
 
 ## Make targets

@@ -15,8 +15,8 @@ The switch is M5 (NN to m, gate CLKB) in series with M6 (m to NP, gate and drain
 
 | corner | VDD V | Vth V | Vth at Vsb V | Cn fF | Cp fF | Cr5 fF | Cr6 fF | Cr fF | Cpr fF | t = Cr/Cp | w = Cpr/Cp | wiring DN / DP / CLKB(fcr) / NP(fcr) fF |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| tt | 3.3 | 0.612 | 0.860 at 1.34 | 41.6 | 36.5 | 2.72 | 1.32 | 4.04 | 2.04 | 0.111 | 0.056 | 2.92 / 2.50 / 0.37 / 0.36 |
-| ss | 3 | 0.612 | 0.863 at 1.19 | 40.6 | 35.9 | 2.61 | 1.23 | 3.84 | 2.13 | 0.107 | 0.059 | 2.92 / 2.50 / 0.37 / 0.36 |
+| tt | 3.3 | 0.612 | 0.860 at 1.34 | 41.6 | 34.7 | 2.72 | 1.32 | 4.04 | 2.04 | 0.116 | 0.059 | 2.92 / 2.22 / 0.37 / 0.36 |
+| ss | 3 | 0.612 | 0.863 at 1.19 | 40.6 | 33.9 | 2.61 | 1.23 | 3.84 | 2.13 | 0.113 | 0.063 | 2.92 / 2.22 / 0.37 / 0.36 |
 
 ## The reduction factor
 
@@ -26,8 +26,8 @@ The switch is M5 (NN to m, gate CLKB) in series with M6 (m to NP, gate and drain
 
 | corner | eq. 15 printed | 0.25(1 - Vth/Vdd + 2t + 2w) | eq. 15 re-derived |
 |---|---:|---:|---:|
-| tt | 28.1% | 28.7% | 12.5% |
-| ss | 27.6% | 28.2% | 12.0% |
+| tt | 28.2% | 29.1% | 12.2% |
+| ss | 27.8% | 28.7% | 11.7% |
 
 ## Simulated energy: the zipper full adder with and without the FCR cell
 
@@ -37,43 +37,43 @@ Bench: extracted n_sum (DN = Nn, output SN = NOT sum) + p_carry (DP = Np, output
 
 | vector | Nn, Np after evaluate, without switch V | E_pre without pJ | E_pre with pJ | difference pJ | E_cycle without pJ | E_cycle with pJ | measured reduction | charge into Nn through switch fC | share of Nn's / of Np's charge | Nn end V with / without |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
-| (0, 0, 0) | 0.00, -0.00 | 0.239 | 0.250 | +0.011 | 0.587 | 0.629 | -7.1% | -1.1 | -1.3% / - | 3.30 / 3.30 |
-| (0, 0, 1) | 3.30, -0.00 | -0.006 | -0.011 | -0.005 | 0.118 | 0.133 | -12.4% | 1.4 | 17.8% / - | 3.30 / 3.30 |
-| (0, 1, 0) | 3.30, -0.00 | -0.003 | -0.008 | -0.005 | 0.118 | 0.132 | -12.5% | 1.4 | 17.8% / - | 3.30 / 3.30 |
-| (0, 1, 1) (paper) (recycling) | 0.00, 3.30 | 0.465 | 0.454 | -0.011 | 1.089 | 1.127 | -3.6% | 6.7 | 7.8% / 5.6% | 3.30 / 3.30 |
-| (1, 0, 0) | 3.30, -0.00 | -0.004 | -0.009 | -0.005 | 0.118 | 0.132 | -12.5% | 1.4 | 17.8% / - | 3.30 / 3.30 |
-| (1, 0, 1) (paper) (recycling) | 0.00, 3.30 | 0.461 | 0.447 | -0.014 | 1.100 | 1.135 | -3.1% | 7.8 | 9.2% / 6.5% | 3.30 / 3.30 |
-| (1, 1, 0) (paper) (recycling) | 0.00, 3.30 | 0.465 | 0.454 | -0.010 | 1.105 | 1.144 | -3.5% | 6.6 | 7.8% / 5.5% | 3.30 / 3.30 |
-| (1, 1, 1) | 3.30, 3.30 | 0.229 | 0.226 | -0.004 | 0.615 | 0.649 | -5.7% | 1.3 | 16.2% / - | 3.30 / 3.30 |
+| (0, 0, 0) | 0.00, -0.00 | 0.237 | 0.249 | +0.011 | 0.587 | 0.629 | -7.2% | -1.1 | -1.3% / - | 3.30 / 3.30 |
+| (0, 0, 1) | 3.30, -0.00 | -0.008 | -0.013 | -0.005 | 0.118 | 0.133 | -12.5% | 1.4 | 17.8% / - | 3.30 / 3.30 |
+| (0, 1, 0) | 3.30, -0.00 | -0.005 | -0.010 | -0.005 | 0.118 | 0.133 | -12.5% | 1.4 | 17.8% / - | 3.30 / 3.30 |
+| (0, 1, 1) (paper) (recycling) | 0.00, 3.30 | 0.473 | 0.462 | -0.010 | 1.068 | 1.107 | -3.7% | 6.6 | 7.7% / 5.8% | 3.30 / 3.30 |
+| (1, 0, 0) | 3.30, -0.00 | -0.006 | -0.011 | -0.005 | 0.118 | 0.132 | -12.5% | 1.4 | 17.8% / - | 3.30 / 3.30 |
+| (1, 0, 1) (paper) (recycling) | 0.00, 3.30 | 0.470 | 0.455 | -0.014 | 1.078 | 1.112 | -3.2% | 7.8 | 9.1% / 6.8% | 3.30 / 3.30 |
+| (1, 1, 0) (paper) (recycling) | 0.00, 3.30 | 0.472 | 0.463 | -0.010 | 1.084 | 1.123 | -3.7% | 6.5 | 7.6% / 5.7% | 3.30 / 3.30 |
+| (1, 1, 1) | 3.30, 3.30 | 0.238 | 0.234 | -0.004 | 0.610 | 0.644 | -5.6% | 1.3 | 16.2% / - | 3.30 / 3.30 |
 
 Nn's rise after the precharge edge (CLK at 50 %), recycling vectors: time to 50 % / 90 % of VDD, ps (n/a: not reached within the phase)
 
 | vector | with FCR | without |
 |---|---|---|
 | (0, 1, 1) | 224 / 419 | 257 / 439 |
-| (1, 0, 1) | 215 / 409 | 254 / 435 |
-| (1, 1, 0) | 220 / 413 | 253 / 433 |
+| (1, 0, 1) | 216 / 409 | 254 / 435 |
+| (1, 1, 0) | 221 / 414 | 253 / 433 |
 
 ### ss (shtick_hv_ss_3p00V_125C)
 
 | vector | Nn, Np after evaluate, without switch V | E_pre without pJ | E_pre with pJ | difference pJ | E_cycle without pJ | E_cycle with pJ | measured reduction | charge into Nn through switch fC | share of Nn's / of Np's charge | Nn end V with / without |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---|---|
-| (0, 0, 0) | 0.00, -0.00 | 0.188 | 0.195 | +0.007 | 0.466 | 0.498 | -6.8% | -1.1 | -1.5% / - | 3.00 / 3.00 |
-| (0, 0, 1) | 3.00, -0.00 | -0.005 | -0.009 | -0.004 | 0.094 | 0.106 | -13.1% | 1.3 | 18.4% / - | 3.00 / 3.00 |
-| (0, 1, 0) | 3.00, -0.00 | -0.002 | -0.006 | -0.004 | 0.093 | 0.105 | -13.2% | 1.3 | 18.4% / - | 3.00 / 3.00 |
-| (0, 1, 1) (paper) (recycling) | 0.00, 2.97 | 0.373 | 0.366 | -0.007 | 0.867 | 0.901 | -3.8% | 4.0 | 5.4% / 3.8% | 3.00 / 3.00 |
-| (1, 0, 0) | 3.00, -0.00 | -0.003 | -0.007 | -0.004 | 0.093 | 0.105 | -13.2% | 1.3 | 18.4% / - | 3.00 / 3.00 |
-| (1, 0, 1) (paper) (recycling) | 0.00, 2.92 | 0.370 | 0.361 | -0.009 | 0.875 | 0.904 | -3.4% | 4.7 | 6.4% / 4.5% | 3.00 / 3.00 |
-| (1, 1, 0) (paper) (recycling) | 0.00, 2.97 | 0.373 | 0.366 | -0.007 | 0.879 | 0.912 | -3.8% | 3.9 | 5.3% / 3.7% | 3.00 / 3.00 |
-| (1, 1, 1) | 3.00, 2.99 | 0.188 | 0.185 | -0.003 | 0.490 | 0.520 | -6.0% | 1.1 | 16.7% / - | 3.00 / 3.00 |
+| (0, 0, 0) | 0.00, -0.00 | 0.187 | 0.193 | +0.007 | 0.466 | 0.498 | -6.8% | -1.1 | -1.5% / - | 3.00 / 3.00 |
+| (0, 0, 1) | 3.00, -0.00 | -0.006 | -0.010 | -0.004 | 0.093 | 0.106 | -13.1% | 1.3 | 18.4% / - | 3.00 / 3.00 |
+| (0, 1, 0) | 3.00, -0.00 | -0.004 | -0.008 | -0.004 | 0.093 | 0.106 | -13.2% | 1.3 | 18.4% / - | 3.00 / 3.00 |
+| (0, 1, 1) (paper) (recycling) | 0.00, 2.98 | 0.380 | 0.373 | -0.007 | 0.848 | 0.881 | -4.0% | 3.9 | 5.3% / 3.9% | 3.00 / 3.00 |
+| (1, 0, 0) | 3.00, -0.00 | -0.005 | -0.009 | -0.004 | 0.093 | 0.105 | -13.2% | 1.3 | 18.4% / - | 3.00 / 3.00 |
+| (1, 0, 1) (paper) (recycling) | 0.00, 2.95 | 0.378 | 0.368 | -0.009 | 0.854 | 0.884 | -3.5% | 4.7 | 6.4% / 4.7% | 3.00 / 3.00 |
+| (1, 1, 0) (paper) (recycling) | 0.00, 2.98 | 0.380 | 0.373 | -0.006 | 0.858 | 0.892 | -3.9% | 3.8 | 5.2% / 3.8% | 3.00 / 3.00 |
+| (1, 1, 1) | 3.00, 2.99 | 0.196 | 0.192 | -0.003 | 0.486 | 0.515 | -5.9% | 1.1 | 16.7% / - | 3.00 / 3.00 |
 
 Nn's rise after the precharge edge (CLK at 50 %), recycling vectors: time to 50 % / 90 % of VDD, ps (n/a: not reached within the phase)
 
 | vector | with FCR | without |
 |---|---|---|
-| (0, 1, 1) | 330 / 632 | 372 / 654 |
+| (0, 1, 1) | 331 / 632 | 372 / 654 |
 | (1, 0, 1) | 319 / 619 | 367 / 647 |
-| (1, 1, 0) | 325 / 623 | 366 / 645 |
+| (1, 1, 0) | 325 / 624 | 366 / 645 |
 
 ## Zipper check (shtick.fcr.zipper.zipper_check)
 
@@ -81,22 +81,22 @@ Passes when S = NOT SN and CO are right at the end of both evaluate phases for a
 
 | corner | circuit | verdict | vectors in the recycling state | failures | 10% share target |
 |---|---|---|---|---|---|
-| tt | true (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 7.8% of Nn's precharge charge (6.74 fC), below 10%; (1, 0, 1): the switch carries 9.2% of Nn's precharge charge (7.83 fC), below 10%; (1, 1, 0): the switch carries 7.8% of Nn's precharge charge (6.64 fC), below 10% |
-| tt | copy, switch on CLK | FAIL | none | (0, 1, 1): Nn = 0.352 V, Np = 1.96 V after evaluate: not the recycling state (Nn low, Np high); (1, 0, 1): Nn = 0.339 V, Np = 1.93 V after evaluate: not the recycling state (Nn low, Np high); (1, 1, 0): Nn = 0.34 V, Np = 1.94 V after evaluate: not the recycling state (Nn low, Np high) | - |
-| ss | true (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 5.4% of Nn's precharge charge (3.99 fC), below 10%; (1, 0, 1): the switch carries 6.4% of Nn's precharge charge (4.68 fC), below 10%; (1, 1, 0): the switch carries 5.3% of Nn's precharge charge (3.88 fC), below 10% |
-| ss | copy, switch on CLK | FAIL | none | (0, 1, 1): CO = 1.78 V at the end of evaluate 1, expected 0; (0, 1, 1): CO = 1.69 V at the end of evaluate 2, expected 0; (1, 0, 1): CO = 1.85 V at the end of evaluate 1, expected 0; (1, 0, 1): CO = 1.76 V at the end of evaluate 2, expected 0; (1, 1, 0): CO = 1.97 V at the end of evaluate 1, expected 0; (1, 1, 0): CO = 1.87 V at the end of evaluate 2, expected 0; ... (9 in all) | - |
+| tt | true (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 7.7% of Nn's precharge charge (6.64 fC), below 10%; (1, 0, 1): the switch carries 9.1% of Nn's precharge charge (7.76 fC), below 10%; (1, 1, 0): the switch carries 7.6% of Nn's precharge charge (6.49 fC), below 10% |
+| tt | copy, switch on CLK | FAIL | none | (0, 1, 1): Nn = 0.376 V, Np = 2.01 V after evaluate: not the recycling state (Nn low, Np high); (1, 0, 1): Nn = 0.374 V, Np = 2.01 V after evaluate: not the recycling state (Nn low, Np high); (1, 1, 0): Nn = 0.375 V, Np = 2.01 V after evaluate: not the recycling state (Nn low, Np high) | - |
+| ss | true (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 5.3% of Nn's precharge charge (3.92 fC), below 10%; (1, 0, 1): the switch carries 6.4% of Nn's precharge charge (4.7 fC), below 10%; (1, 1, 0): the switch carries 5.2% of Nn's precharge charge (3.79 fC), below 10% |
+| ss | copy, switch on CLK | FAIL | none | (0, 1, 1): Nn = 0.296 V, Np = 1.82 V after evaluate: not the recycling state (Nn low, Np high); (1, 0, 1): Nn = 0.287 V, Np = 1.79 V after evaluate: not the recycling state (Nn low, Np high); (1, 1, 0): Nn = 0.288 V, Np = 1.8 V after evaluate: not the recycling state (Nn low, Np high) | - |
 
 ## Difference and its likely reason
 
-- tt (0, 1, 1): eq. 15 predicts 28.1% (printed), 28.7% (Cp = Cn form), 12.5% (re-derived); simulation gives -3.6% on the cycle energy and +2.3% on the precharge energy. The switch carries 6.7 fC net: 7.8% of what Nn receives, 5.6% of what Np held; 13.8 fC flowed into Nn and 7.1 fC back out of it.
-- tt (1, 0, 1): eq. 15 predicts 28.1% (printed), 28.7% (Cp = Cn form), 12.5% (re-derived); simulation gives -3.1% on the cycle energy and +3.1% on the precharge energy. The switch carries 7.8 fC net: 9.2% of what Nn receives, 6.5% of what Np held; 14.7 fC flowed into Nn and 6.8 fC back out of it.
-- tt (1, 1, 0): eq. 15 predicts 28.1% (printed), 28.7% (Cp = Cn form), 12.5% (re-derived); simulation gives -3.5% on the cycle energy and +2.2% on the precharge energy. The switch carries 6.6 fC net: 7.8% of what Nn receives, 5.5% of what Np held; 13.7 fC flowed into Nn and 7.1 fC back out of it.
-- tt: likely reasons for the gap. Eq. 15 assumes Np's charge is shared with Nn until Vp = Vn + Vth (eq. 8), which with Cp = Cn would bring Nn to 41% of VDD from Np alone. Here the switch carries 5.5% to 6.5% of Np's charge, because (i) p_carry's precharge NMOS starts discharging Np to VSS on the same CLKB edge that turns M5 on, and n_sum's precharge PMOS charges Nn from VDD at the same time, so the recycling path races both precharge devices; (ii) M6 is a diode whose source rises with Nn: its threshold is 0.86 V at Vsb 1.34 V against 0.61 V at Vsb 0, so the path closes earlier than eq. 8's Vth suggests; (iii) once Nn has risen past Np, current flows back out of Nn through M5 (still on): most likely Nn charging the switch's own diffusion (Cpr) and M5's channel, since the diode M6 blocks a DC path to Np.
-- tt: the switch's own cost. The clock sources give 0.019 to 0.020 pJ more per cycle with the switch (Cr5 x VDD^2 = 0.030 pJ, M5's gate on CLKB; M6's gate charge comes from Np), which exceeds the precharge saving of 0.010 to 0.014 pJ. By the paper's own accounting (E_r + E_pr = (t + w) Cp Vdd^2 against a saving of Vdd x the recycled charge), the switch pays for itself only when it carries more than t + w = 16.6% of Np's charge; it carries 5.5% to 6.5%.
-- ss (0, 1, 1): eq. 15 predicts 27.6% (printed), 28.2% (Cp = Cn form), 12.0% (re-derived); simulation gives -3.8% on the cycle energy and +1.9% on the precharge energy. The switch carries 4.0 fC net: 5.4% of what Nn receives, 3.8% of what Np held; 10.5 fC flowed into Nn and 6.5 fC back out of it.
-- ss (1, 0, 1): eq. 15 predicts 27.6% (printed), 28.2% (Cp = Cn form), 12.0% (re-derived); simulation gives -3.4% on the cycle energy and +2.5% on the precharge energy. The switch carries 4.7 fC net: 6.4% of what Nn receives, 4.5% of what Np held; 10.9 fC flowed into Nn and 6.2 fC back out of it.
-- ss (1, 1, 0): eq. 15 predicts 27.6% (printed), 28.2% (Cp = Cn form), 12.0% (re-derived); simulation gives -3.8% on the cycle energy and +1.8% on the precharge energy. The switch carries 3.9 fC net: 5.3% of what Nn receives, 3.7% of what Np held; 10.3 fC flowed into Nn and 6.5 fC back out of it.
-- ss: likely reasons for the gap. Eq. 15 assumes Np's charge is shared with Nn until Vp = Vn + Vth (eq. 8), which with Cp = Cn would bring Nn to 40% of VDD from Np alone. Here the switch carries 3.7% to 4.5% of Np's charge, because (i) p_carry's precharge NMOS starts discharging Np to VSS on the same CLKB edge that turns M5 on, and n_sum's precharge PMOS charges Nn from VDD at the same time, so the recycling path races both precharge devices; (ii) M6 is a diode whose source rises with Nn: its threshold is 0.86 V at Vsb 1.19 V against 0.61 V at Vsb 0, so the path closes earlier than eq. 8's Vth suggests; (iii) once Nn has risen past Np, current flows back out of Nn through M5 (still on): most likely Nn charging the switch's own diffusion (Cpr) and M5's channel, since the diode M6 blocks a DC path to Np.
-- ss: the switch's own cost. The clock sources give 0.015 to 0.016 pJ more per cycle with the switch (Cr5 x VDD^2 = 0.023 pJ, M5's gate on CLKB; M6's gate charge comes from Np), which exceeds the precharge saving of 0.007 to 0.009 pJ. By the paper's own accounting (E_r + E_pr = (t + w) Cp Vdd^2 against a saving of Vdd x the recycled charge), the switch pays for itself only when it carries more than t + w = 16.7% of Np's charge; it carries 3.7% to 4.5%.
+- tt (0, 1, 1): eq. 15 predicts 28.2% (printed), 29.1% (Cp = Cn form), 12.2% (re-derived); simulation gives -3.7% on the cycle energy and +2.2% on the precharge energy. The switch carries 6.6 fC net: 7.7% of what Nn receives, 5.8% of what Np held; 13.7 fC flowed into Nn and 7.1 fC back out of it.
+- tt (1, 0, 1): eq. 15 predicts 28.2% (printed), 29.1% (Cp = Cn form), 12.2% (re-derived); simulation gives -3.2% on the cycle energy and +3.0% on the precharge energy. The switch carries 7.8 fC net: 9.1% of what Nn receives, 6.8% of what Np held; 14.6 fC flowed into Nn and 6.8 fC back out of it.
+- tt (1, 1, 0): eq. 15 predicts 28.2% (printed), 29.1% (Cp = Cn form), 12.2% (re-derived); simulation gives -3.7% on the cycle energy and +2.1% on the precharge energy. The switch carries 6.5 fC net: 7.6% of what Nn receives, 5.7% of what Np held; 13.6 fC flowed into Nn and 7.1 fC back out of it.
+- tt: likely reasons for the gap. Eq. 15 assumes Np's charge is shared with Nn until Vp = Vn + Vth (eq. 8), which with Cp = Cn would bring Nn to 41% of VDD from Np alone. Here the switch carries 5.7% to 6.8% of Np's charge, because (i) p_carry's precharge NMOS starts discharging Np to VSS on the same CLKB edge that turns M5 on, and n_sum's precharge PMOS charges Nn from VDD at the same time, so the recycling path races both precharge devices; (ii) M6 is a diode whose source rises with Nn: its threshold is 0.86 V at Vsb 1.34 V against 0.61 V at Vsb 0, so the path closes earlier than eq. 8's Vth suggests; (iii) once Nn has risen past Np, current flows back out of Nn through M5 (still on): most likely Nn charging the switch's own diffusion (Cpr) and M5's channel, since the diode M6 blocks a DC path to Np.
+- tt: the switch's own cost. The clock sources give 0.021 to 0.022 pJ more per cycle with the switch (Cr5 x VDD^2 = 0.030 pJ, M5's gate on CLKB; M6's gate charge comes from Np), which exceeds the precharge saving of 0.010 to 0.014 pJ. By the paper's own accounting (E_r + E_pr = (t + w) Cp Vdd^2 against a saving of Vdd x the recycled charge), the switch pays for itself only when it carries more than t + w = 17.5% of Np's charge; it carries 5.7% to 6.8%.
+- ss (0, 1, 1): eq. 15 predicts 27.8% (printed), 28.7% (Cp = Cn form), 11.7% (re-derived); simulation gives -4.0% on the cycle energy and +1.8% on the precharge energy. The switch carries 3.9 fC net: 5.3% of what Nn receives, 3.9% of what Np held; 10.4 fC flowed into Nn and 6.5 fC back out of it.
+- ss (1, 0, 1): eq. 15 predicts 27.8% (printed), 28.7% (Cp = Cn form), 11.7% (re-derived); simulation gives -3.5% on the cycle energy and +2.4% on the precharge energy. The switch carries 4.7 fC net: 6.4% of what Nn receives, 4.7% of what Np held; 10.9 fC flowed into Nn and 6.2 fC back out of it.
+- ss (1, 1, 0): eq. 15 predicts 27.8% (printed), 28.7% (Cp = Cn form), 11.7% (re-derived); simulation gives -3.9% on the cycle energy and +1.7% on the precharge energy. The switch carries 3.8 fC net: 5.2% of what Nn receives, 3.8% of what Np held; 10.3 fC flowed into Nn and 6.5 fC back out of it.
+- ss: likely reasons for the gap. Eq. 15 assumes Np's charge is shared with Nn until Vp = Vn + Vth (eq. 8), which with Cp = Cn would bring Nn to 40% of VDD from Np alone. Here the switch carries 3.8% to 4.7% of Np's charge, because (i) p_carry's precharge NMOS starts discharging Np to VSS on the same CLKB edge that turns M5 on, and n_sum's precharge PMOS charges Nn from VDD at the same time, so the recycling path races both precharge devices; (ii) M6 is a diode whose source rises with Nn: its threshold is 0.86 V at Vsb 1.19 V against 0.61 V at Vsb 0, so the path closes earlier than eq. 8's Vth suggests; (iii) once Nn has risen past Np, current flows back out of Nn through M5 (still on): most likely Nn charging the switch's own diffusion (Cpr) and M5's channel, since the diode M6 blocks a DC path to Np.
+- ss: the switch's own cost. The clock sources give 0.017 to 0.018 pJ more per cycle with the switch (Cr5 x VDD^2 = 0.023 pJ, M5's gate on CLKB; M6's gate charge comes from Np), which exceeds the precharge saving of 0.006 to 0.009 pJ. By the paper's own accounting (E_r + E_pr = (t + w) Cp Vdd^2 against a saving of Vdd x the recycled charge), the switch pays for itself only when it carries more than t + w = 17.6% of Np's charge; it carries 3.8% to 4.7%.
 
-Runtime: extraction 1 s, zipper benches 5 s (48 ngspice runs), capacitance and Vth 1 s.
+Runtime: extraction 2 s, zipper benches 26 s (48 ngspice runs), capacitance and Vth 6 s.

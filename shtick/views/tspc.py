@@ -1,45 +1,58 @@
 """What an edge-triggered flip-flop (the TSPC cells) is, read from its transistors.
 
-A cell is a flip-flop when it has `*.DYNAMIC` nodes, one output, and one input pin (its
-clock) for which the switch-level model (shtick.views.logic, floating nets keep their
-charge) behaves as an edge-triggered register:
+A cell is a flip-flop when it has `*.DYNAMIC` nodes, at least one input and one output, and
+exactly one input pin (its clock), with one of its edges, for which the switch-level model
+(shtick.views.logic, floating nets keep their charge) behaves as a one-bit edge-triggered
+register:
 
-  * after two clock cycles (clock low with data u, edge, clock back, data v, edge) the
-    output is a 0/1 function of v alone, whatever u and the initial charge were: the
-    next_state function, written as a sum of products over the data inputs;
-  * with the clock held at either level after that edge, no other data vector moves the
-    output (it does not follow its inputs: not a latch, not a gate).
+  * the states it reaches (from every net seeded 0 and seeded 1, after two clock cycles
+    with any data, closed under further cycles) each have every output at 0 or 1;
+  * its state is one output, the first in pin order whose value decides every other
+    output: each other output equals it (Liberty function "IQ") or its complement
+    ("IQN");
+  * an active edge with data v, from any reached state whose state output is q, leaves
+    the state output at one 0/1 value next(v, q), the same whatever the history, for
+    every v and both q: the next_state function over the data inputs and IQ (a D
+    flip-flop's does not depend on IQ: "(D)"; a divide-by-2, whose only input is its
+    clock, gives "(!IQ)", a toggle), and next is not a constant;
+  * with the clock held at either level after an edge, no data vector moves any output
+    (it does not follow its inputs: not a latch, not a gate).
 
 The clock's active edge is the one that captures (rising for the Yuan-Svensson TSPC cells
-of cells/tspc.cdl). Nothing is read from cell names. The Liberty writer (ff group), the
-Verilog writer, the datasheets and the characterisation read the same answers.
+of cells/tspc.cdl and cells/divider.cdl). Nothing is read from cell names. The Liberty
+writer (ff group), the Verilog writer, the datasheets and the characterisation read the
+same answers.
 """
 import itertools
 
 from shtick.views.domino import _sop
 from shtick.views.logic import Logic
 
+STATE = "IQ"            # the state variable's name in next_state (Liberty ff (IQ, IQN))
+MAX_STATES = 4096       # switch-level states explored per clock candidate
+
 
 class Flop:
     def __init__(self, cell):
         self.cell = cell
         self.logic = lg = Logic(cell)
-        if not cell.dynamic or len(lg.outputs) != 1 or len(lg.inputs) < 2:
-            raise ValueError(f"{cell.name}: not a flip-flop (needs *.DYNAMIC, one output)")
-        self.output = lg.outputs[0]
+        if not cell.dynamic or not lg.outputs or not lg.inputs:
+            raise ValueError(f"{cell.name}: not a flip-flop (needs *.DYNAMIC, an input "
+                             "and an output)")
         self.nets = sorted({n for d in cell.devices for n in (d.drain, d.source, d.gate)})
         found = []
         for clk in lg.inputs:
             for active in (1, 0):
-                table = self._capture_table(clk, active)
-                if table is not None:
-                    found.append((clk, active, table))
+                reg = self._register(clk, active)
+                if reg is not None:
+                    found.append((clk, active, reg))
         if len(found) != 1:
             raise ValueError(f"{cell.name}: not an edge-triggered flip-flop "
                              f"({len(found)} clock candidates)")
-        self.clock, clk_active, self.table = found[0]
+        self.clock, clk_active, (self.output, self.functions, self.table) = found[0]
         self.edge = "rise" if clk_active else "fall"
         self.inputs = [p for p in lg.inputs if p != self.clock]
+        self.outputs = list(lg.outputs)
 
     # -- switch level ------------------------------------------------------------------
     def _cycle(self, clk, active, vec, state):
@@ -47,33 +60,86 @@ class Flop:
         s = self.logic.evaluate({clk: 1 - active, **vec}, state)
         return self.logic.evaluate({clk: active, **vec}, s)
 
-    def _capture_table(self, clk, active):
-        data = [p for p in self.logic.inputs if p != clk]
-        vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
-        table = {}
-        for v in vecs:
-            got = set()
-            for u in vecs:
-                for seed in (0, 1):
-                    s = {n: seed for n in self.nets}
-                    s = self._cycle(clk, active, u, s)
-                    s = self._cycle(clk, active, v, s)
-                    q = s.get(self.output)
-                    if q not in (0, 1):
-                        return None
-                    # hold: every other vector, clock at the active then the idle level
-                    for w in vecs:
-                        h = self.logic.evaluate({clk: active, **w}, s)
-                        h2 = self.logic.evaluate({clk: 1 - active, **w}, h)
-                        if h.get(self.output) != q or h2.get(self.output) != q:
-                            return None
-                    got.add(q)
-            if len(got) != 1:
+    @staticmethod
+    def _key(s):
+        return tuple(sorted((k, str(v)) for k, v in s.items()))
+
+    def _reached(self, clk, active, vecs):
+        """Every state after two or more cycles from the all-0 and all-1 seeds, each one
+        checked as it is found (outputs at 0/1, held against every data vector with the
+        clock at either level); None as soon as one fails or when the exploration does not
+        close within MAX_STATES."""
+        def second():          # lazily: a wrong candidate fails on its first states
+            for seed in (0, 1):
+                for u in vecs:
+                    s = self._cycle(clk, active, u, {n: seed for n in self.nets})
+                    for v in vecs:
+                        yield self._cycle(clk, active, v, s)
+        starts = second()
+        todo, seen = [], {}
+        while True:
+            if not todo:
+                s = next(starts, None)
+                if s is None:
+                    break
+            else:
+                s = todo.pop()
+            k = self._key(s)
+            if k in seen:
+                continue
+            if not self._holds(clk, active, vecs, s):
                 return None
-            table[tuple(v[p] for p in data)] = got.pop()
-        if len(set(table.values())) < 2:
-            return None          # a constant: the clock does not capture anything
-        return table
+            seen[k] = s
+            if len(seen) > MAX_STATES:
+                return None
+            todo += [self._cycle(clk, active, v, s) for v in vecs]
+        return list(seen.values())
+
+    def _holds(self, clk, active, vecs, s):
+        lg = self.logic
+        if any(s.get(o) not in (0, 1) for o in lg.outputs):
+            return False
+        # hold: every other vector, clock at the active then the idle level
+        for w in vecs:
+            h = lg.evaluate({clk: active, **w}, s)
+            h2 = lg.evaluate({clk: 1 - active, **w}, h)
+            if any(h.get(o) != s[o] or h2.get(o) != s[o] for o in lg.outputs):
+                return False
+        return True
+
+    def _register(self, clk, active):
+        """(state output, {output: IQ/IQN}, {(data..., q): next q}) or None."""
+        lg = self.logic
+        data = [p for p in lg.inputs if p != clk]
+        vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
+        states = self._reached(clk, active, vecs)
+        if not states:
+            return None
+        for q in lg.outputs:
+            funcs = {}
+            for o in lg.outputs:
+                if all(s[o] == s[q] for s in states):
+                    funcs[o] = STATE
+                elif all(s[o] != s[q] for s in states):
+                    funcs[o] = STATE + "N"
+            if len(funcs) != len(lg.outputs):
+                continue
+            table = {}
+            for s in states:
+                for v in vecs:
+                    key = tuple(v[p] for p in data) + (s[q],)
+                    nxt = self._cycle(clk, active, v, s)[q]
+                    if table.setdefault(key, nxt) != nxt:
+                        table = None
+                        break
+                if table is None:
+                    break
+            if table is None or len(table) != 2 * len(vecs):
+                continue         # a history decides it, or a state is never reached
+            if len(set(table.values())) < 2:
+                continue         # a constant: the clock does not capture anything
+            return q, funcs, table
+        return None
 
     def floating(self, values):
         """Nets that no conducting path joins to a rail, with every gate at `values`
@@ -94,14 +160,32 @@ class Flop:
         rails = {find(lg.vdd), find(lg.vss)}
         return {n for n in self.nets if find(n) not in rails and n not in lg.inputs}
 
-    def next_q(self, vec):
-        """Output after an active edge with data `vec` {pin: 0/1}."""
-        return self.table[tuple(vec[p] for p in self.inputs)]
+    # -- the register's function ---------------------------------------------------------
+    def uses_state(self):
+        """True when the next state depends on the stored one (a toggle, for instance)."""
+        return any(self.table[k[:-1] + (0,)] != self.table[k[:-1] + (1,)]
+                   for k in self.table)
+
+    def next_q(self, vec, q=None):
+        """State output after an active edge with data `vec` {pin: 0/1}, from the stored
+        value `q` (needed only when the next state depends on it)."""
+        key = tuple(vec[p] for p in self.inputs)
+        a, b = self.table[key + (0,)], self.table[key + (1,)]
+        if q is None:
+            if a != b:
+                raise ValueError(f"{self.cell.name}: the next state depends on the stored "
+                                 "value")
+            return a
+        return b if q else a
 
     def next_state(self):
-        """Liberty next_state: sum of products over the data inputs."""
+        """Liberty next_state: sum of products over the data inputs and IQ."""
         ones = [k for k, q in self.table.items() if q == 1]
-        return _sop(self.inputs, ones)
+        return _sop(self.inputs + [STATE], ones)
+
+    def function(self, output):
+        """Liberty function of an output pin: IQ or IQN."""
+        return self.functions[output]
 
     def vectors(self):
         return [dict(zip(self.inputs, b))

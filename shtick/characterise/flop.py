@@ -439,9 +439,15 @@ def _grid():
 
 
 def characterise_flop(cell, corner, build_dir):
+    ff = Flop(cell)
+    if ff.uses_state():
+        if ff.inputs:
+            raise NotImplementedError(f"{cell.name}: a flip-flop whose next state depends on "
+                                      "both data inputs and the stored value has no bench")
+        from shtick.characterise.toggle import characterise_toggle
+        return characterise_toggle(cell, corner, build_dir)
     t0 = time.monotonic()
     b = FlopBench(cell, corner, build_dir)
-    ff = b.ff
     vdd = corner.vdd
     ns, nl = _grid()
     res = {"cell": cell.name, "corner": corner.name, "library": corner.library,

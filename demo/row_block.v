@@ -70,11 +70,12 @@ endmodule
 // tap included), the domino and zipper gates and the FCR switch (clocked by clk, clkb),
 // the TSPC flip-flops (q),
 // y = ~a, x = a, hi = 1, lo = 0; d[*] are the domino outputs.
-module row_all (a, b, c, clk, y, x, hi, lo, d, q);
+module row_all (a, b, c, clk, y, x, hi, lo, d, q, qn);
   input  a, b, c, clk;
   output y, x, hi, lo;
   output [9:0] d;
-  output [1:0] q;
+  output [2:0] q;
+  output qn;
   wire n1, n2, bn, cn, clkb, dn_s, dp_c;
   inv_x1   c_inv_x1 (.Y(n1), .A(a));
   inv_x4   c_inv_x4 (.Y(n2), .A(n1));
@@ -103,4 +104,5 @@ module row_all (a, b, c, clk, y, x, hi, lo, d, q);
   fcr      c_fcr (.NN(dn_s), .NP(dp_c), .CLKB(clkb));
   tspc_dff  c_tspc_dff (.Q(q[0]), .D(a), .CLK(clk));
   tspc_dffr c_tspc_dffr (.Q(q[1]), .D(b), .RN(c), .CLK(clk));
+  tspc_div2 c_tspc_div2 (.Q(q[2]), .QN(qn), .CLK(clk));
 endmodule

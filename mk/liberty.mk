@@ -14,7 +14,7 @@ LIB_BUILD := build/lib
 liberty-build: library
 
 liberty: liberty-build
-	PDK=ihp-sg13g2 $(BIN)/python -m shtick.views.liberty $(LIB_BUILD) $(CELLS) lib/
+	PDK=ihp-sg13g2 $(BIN)/python -m shtick.views.liberty $(LIB_BUILD) $(CELLS) lib/ --jobs $(JOBS)
 
 liberty-reports: liberty
 	PDK=ihp-sg13g2 $(BIN)/python -m shtick.characterise.reports $(LIB_BUILD) $(CELLS) lib/ reports/

@@ -43,8 +43,9 @@ LOGIC_HI, LOGIC_LO = 0.8, 0.2
 
 def test_every_flop_is_classified_and_has_a_spec():
     assert {c.name for c in CELLS if classify(c) == "flop"} == set(SPEC)
+    # the D flip-flops of the library (the divide-by-2 toggles: tests/test_div2_views.py)
     others = [c.name for c in parse_cdl(ROOT / "cells" / "library.list")
-              if classify(c) == "flop"]
+              if classify(c) == "flop" and not Flop(c).uses_state()]
     assert sorted(others) == sorted(SPEC)
 
 

@@ -396,3 +396,46 @@ def toggle_arc_values(cell, corner, out, slew_ns, load_pf, build_dir):
         per["rise" if vb < vdd / 2 else "fall"] = (d, abs(s), e, q, va)
     flat = [x for e in ("rise", "fall") for x in per[e]]
     return edge_values(vdd, "rise", load_pf, flat)
+
+
+# -- checks of a written Liberty against fresh simulation (tests/test_div2_views.py) ---------
+def claimed_slew_limit(lib, cell_name, clock):
+    """max_transition of the clock pin in a parsed Liberty (ns)."""
+    return float(lib.get_group("cell", cell_name).get_group("pin", clock)["max_transition"])
+
+
+def slew_limit_check(lib_path, cell, corner, build_dir):
+    """Re-simulate the toggle at the clock slew the Liberty claims (its CLK max_transition):
+    (claimed ns, toggles at the grid's smallest and largest load)."""
+    from shtick.characterise.checks import read_liberty
+    from shtick.views.tspc import Flop
+    ff = Flop(cell)
+    s = claimed_slew_limit(read_liberty(lib_path), cell.name, ff.clock)
+    return s, toggle_slews(cell, corner, build_dir, [s])[s]
+
+
+def off_grid_point(limit_ns):
+    """Geometric midpoints of the two largest grid slews up to `limit_ns` and of the 4th/5th
+    grid loads: inside a table cell, where interpolation errs most."""
+    s = [x for x in C.INDEX_SLEW_NS if x <= limit_ns]
+    c = C.INDEX_LOAD_PF
+    return (s[-2] * s[-1]) ** 0.5, (c[3] * c[4]) ** 0.5
+
+
+def toggle_resim_check(lib_path, cell, corner, build_dir, tol=0.10):
+    """Re-simulate CLK -> every output off-grid; rows (output, table, simulated,
+    interpolated, relative error, ok)."""
+    from shtick.characterise.checks import TIMING, bilinear, read_liberty, timing_table
+    from shtick.views.tspc import Flop
+    ff = Flop(cell)
+    lib = read_liberty(lib_path)
+    slew, load = off_grid_point(claimed_slew_limit(lib, cell.name, ff.clock))
+    rows = []
+    for o in ff.outputs:
+        sim = toggle_arc_values(cell, corner, o, slew, load, build_dir)
+        for name in TIMING:
+            i1, i2, vals = timing_table(lib, cell.name, ff.clock, o, name)
+            interp = bilinear(i1, i2, vals, slew, load)
+            err = abs(interp - sim[name]) / abs(sim[name])
+            rows.append((o, name, sim[name], interp, err, err <= tol))
+    return rows

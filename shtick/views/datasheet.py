@@ -180,9 +180,19 @@ def flop_section(cell, lib_dir):
     from liberty.parser import parse_liberty
     from shtick.views.tspc import Flop
     ff = Flop(cell)
-    out = [f"Edge-triggered flip-flop (TSPC): at every {ff.edge}ing edge of {ff.clock}, "
-           f"{ff.output} <= {ff.next_state()}. Its inner nodes are dynamic: the clock must "
-           "keep running.", "", "## Delays", ""]
+    if ff.uses_state():
+        outs = ", ".join(f"{o} = {ff.function(o)}" for o in ff.outputs)
+        out = [f"Toggle flip-flop (TSPC divide-by-2): its only input is its clock, and at "
+               f"every {ff.edge}ing edge of {ff.clock} the state IQ becomes "
+               f"{ff.next_state()} (Liberty next_state, read from the transistors); {outs}"
+               f" ({', '.join(ff.outputs)} run at half the clock frequency). Its inner nodes "
+               "are dynamic: the clock must keep running (reports/dividers.md gives the "
+               "working frequency range). The first state after power-up is unknown.", ""]
+    else:
+        out = [f"Edge-triggered flip-flop (TSPC): at every {ff.edge}ing edge of {ff.clock}, "
+               f"{ff.output} <= {ff.next_state()}. Its inner nodes are dynamic: the clock "
+               "must keep running.", ""]
+    out += ["## Delays", ""]
     found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
     libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
     if not found or any(g is None for g in libs):
@@ -192,10 +202,11 @@ def flop_section(cell, lib_dir):
     per = []
     for g in libs:
         vals = []
-        for t in g.get_group("pin", ff.output).get_groups("timing"):
-            for e in ("rise", "fall"):
-                vals.append((f"{ff.clock} -> {ff.output}", _unquote(t["timing_type"]), e,
-                             _mid(t.get_group(f"cell_{e}"))))
+        for o in ff.outputs:
+            for t in g.get_group("pin", o).get_groups("timing"):
+                for e in ("rise", "fall"):
+                    vals.append((f"{ff.clock} -> {o}", _unquote(t["timing_type"]), e,
+                                 _mid(t.get_group(f"cell_{e}"))))
         for p in ff.inputs:
             for t in g.get_group("pin", p).get_groups("timing"):
                 for e in ("rise", "fall"):
@@ -208,8 +219,50 @@ def flop_section(cell, lib_dir):
         per.append(vals)
     for n, (rel, tt, e, _) in enumerate(per[0]):
         out.append(f"| {rel} | {tt} | {e} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
-    out += ["", "CLK -> Q at the middle index of its tables (mid slew, mid load); setup and "
-            "hold at the middle index of theirs. Criteria: docs/dynamic-views.md."]
+    if not ff.uses_state():
+        out += ["", "CLK -> Q at the middle index of its tables (mid slew, mid load); setup "
+                "and hold at the middle index of theirs. Criteria: docs/dynamic-views.md."]
+        return out
+    t = libs[0].get_group("pin", ff.output).get_groups("timing")[0].get_group("cell_rise")
+    slews = [float(x) for x in t.get_array("index_1")[0]]
+    a = t.get_array("values")
+    out += ["", f"Delays at the middle index of each table ({slews[a.shape[0] // 2]:g} ns "
+            f"clock slew, {_load_mid():g} pF). The state's energy per edge is on the "
+            f"{ff.output} arc; the other outputs' arcs were characterised with "
+            f"{ff.output} at the grid's smallest load (they are driven from it).", ""]
+    out += clock_slew_section(cell, ff, libs, found, lib_dir)
+    return out
+
+
+def _load_mid():
+    from shtick.characterise.corners import INDEX_LOAD_PF
+    return INDEX_LOAD_PF[len(INDEX_LOAD_PF) // 2]
+
+
+def clock_slew_section(cell, ff, libs, found, lib_dir):
+    """The measured clock-slew limit: max_transition of the clock pin in each Liberty, and
+    the slews at which the cell toggled or not (lib/shtick_hv_datasheet.json)."""
+    out = ["## Clock slew limit", ""]
+    limits = [float(g.get_group("pin", ff.clock)["max_transition"]) for g in libs]
+    out += [f"The cell toggles only when its {ff.clock} edges are fast enough: "
+            f"max_transition on {ff.clock} is "
+            + ", ".join(f"{v:g} ns ({lb})" for v, (lb, _) in zip(limits, found))
+            + ", and its tables stop there. It was found by simulation, not chosen: at "
+            "each slew of the library grid the extracted cell is clocked for a few cycles "
+            "at the grid's smallest and largest load, and the limit is the largest slew up "
+            "to which it toggles cleanly at every corner.", ""]
+    sheet = Path(lib_dir) / "shtick_hv_datasheet.json"
+    if sheet.exists():
+        corners = json.loads(sheet.read_text())["corners"]
+        rows = [(lib, r[cell.name]["toggles_at"]) for lib, r in sorted(corners.items())
+                if cell.name in r and "toggles_at" in r[cell.name]]
+        if rows:
+            slews = list(rows[0][1])
+            out += [f"| corner |" + "".join(f" {s} ns |" for s in slews),
+                    "|" + "---|" * (1 + len(slews))]
+            out += [f"| {lib} |" + "".join(f" {'toggles' if v[s] else 'fails'} |"
+                                            for s in slews) for lib, v in rows]
+            out.append("")
     return out
 
 

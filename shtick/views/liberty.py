@@ -56,10 +56,14 @@ def _list(xs):
     return '"' + ", ".join(_num(x) for x in xs) + '"'
 
 
-def _table(name, template, rows, ind):
+def _table(name, template, rows, ind, index_1=None):
+    """A table group; `index_1` overrides the template's first index (a cell whose clock
+    works only up to a measured slew has fewer rows than the library grid)."""
     vals = f",\\\n{ind}    ".join(_list(r) for r in rows)
-    return [f"{ind}{name} ({template}) {{", f"{ind}  values ( \\", f"{ind}    {vals} \\",
-            f"{ind}  );", f"{ind}}}"]
+    head = [f"{ind}{name} ({template}) {{"]
+    if index_1 is not None:
+        head.append(f"{ind}  index_1 ({_list(index_1)});")
+    return head + [f"{ind}  values ( \\", f"{ind}    {vals} \\", f"{ind}  );", f"{ind}}}"]
 
 
 class _Out:
@@ -129,14 +133,16 @@ def _header(o, corner, dynamic=()):
         o(f"index_1 ({_list(C.INDEX_SLEW_NS)});")
         o(f"index_2 ({_list(C.INDEX_LOAD_PF)});")
         o.close()
-    if dynamic:
-        c = dynamic[0]["constraints"][0]
-        o.open(f"lu_table_template ({_constraint_template(dynamic[0])})")
+    checked = [r for r in dynamic if r.get("constraints")]
+    if checked:
+        c = checked[0]["constraints"][0]
+        o.open(f"lu_table_template ({_constraint_template(checked[0])})")
         o("variable_1 : constrained_pin_transition;")
         o("variable_2 : related_pin_transition;")
         o(f"index_1 ({_list(c['index_data_slew_ns'])});")
         o(f"index_2 ({_list(c['index_clock_slew_ns'])});")
         o.close()
+    if dynamic:
         o.open(f"power_lut_template ({CLOCK_POWER_T})")
         o("variable_1 : input_transition_time;")
         o(f"index_1 ({_list(C.INDEX_SLEW_NS)});")
@@ -325,6 +331,75 @@ def _flop_cell(o, cell, res, area):
     o.close()
 
 
+def _toggle_cell(o, cell, res, area, limit_i):
+    """A toggle flip-flop (a divide-by-2: next_state "(!IQ)", no data input): `ff (IQ, IQN)`
+    clocked on its active edge, every output a function of IQ with its CLK -> output edge
+    arc; the clock pin carries the measured slew limit (max_transition: the largest grid
+    slew at which the cell toggles at every corner characterised, `limit_i` into
+    INDEX_SLEW_NS), and every table runs only over the slews up to it."""
+    from shtick.views.tspc import Flop
+    ff = Flop(cell)
+    lg = ff.logic
+    ing = _ING[ff.edge]
+    slews = C.INDEX_SLEW_NS[:limit_i + 1]
+    n = len(slews)
+    o.open(f"cell ({cell.name})")
+    o(f"area : {_num(area)};")
+    leak = res["leakage"]
+    o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
+    for state, value in leak.items():         # (clock level, stored value)
+        o.open("leakage_power ()")
+        o(f"value : {_num(value)};")
+        o(f'when : "{_when([ff.clock, ff.output], state)}";')
+        o("related_pg_pin : VDD;")
+        o.close()
+    _pg_pins(o, lg)
+    o.open("ff (IQ, IQN)")
+    o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
+    o(f'next_state : "{res["next_state"]}";')
+    o.close()
+    _pin_head(o, lg, ff.clock, "input", res["pins"][ff.clock])
+    o("clock : true;")
+    o(f"max_transition : {_num(slews[-1])};")
+    w = res["min_pulse_width"]
+    o(f"min_pulse_width_high : {_num(w['high'])};")
+    o(f"min_pulse_width_low : {_num(w['low'])};")
+    o.open("internal_power ()")
+    o("related_pg_pin : VDD;")
+    for t, vals in res["clock_power"].items():     # the idle edge's own energy
+        o.open(f"{t} ({CLOCK_POWER_T})")
+        o(f"index_1 ({_list(slews)});")
+        o(f"values ({_list(vals[:n])});")
+        o.close()
+    o.close()
+    o.close()
+    for out in ff.outputs:
+        o.open(f"pin ({out})")
+        o("direction : output;")
+        o(f'function : "{ff.function(out)}";')
+        o(f"related_power_pin : {lg.vdd};")
+        o(f"related_ground_pin : {lg.vss};")
+        o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
+        o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+        a = next(a for a in res["arcs"] if a["output"] == out)
+        o.open("timing ()")
+        o(f'related_pin : "{ff.clock}";')
+        o("timing_sense : non_unate;")
+        o(f"timing_type : {ing}_edge;")
+        for t in _TIMING:
+            o.lines += _table(t, DELAY_T, a[t][:n], "  " * o.depth, slews)
+        o.close()
+        if "rise_power" in a:
+            o.open("internal_power ()")
+            o(f'related_pin : "{ff.clock}";')
+            o("related_pg_pin : VDD;")
+            for t in ("rise_power", "fall_power"):
+                o.lines += _table(t, POWER_T, a[t][:n], "  " * o.depth, slews)
+            o.close()
+        o.close()
+    o.close()
+
+
 def _switch_cell(o, cell, res, area):
     """The FCR switch: pins, capacitance and leakage; no function, no timing."""
     sw = Switch(cell)
@@ -341,7 +416,21 @@ def _switch_cell(o, cell, res, area):
     o.close()
 
 
-def _cell(o, cell, res, area):
+def slew_limits(results):
+    """{cell: index into INDEX_SLEW_NS} of every cell with a measured clock-slew limit: the
+    least over the corners characterised together."""
+    out = {}
+    for res in results.values():
+        for name, r in res.items():
+            if "slew_limit_i" in r:
+                out[name] = min(out.get(name, r["slew_limit_i"]), r["slew_limit_i"])
+    return out
+
+
+def _cell(o, cell, res, area, limit_i=None):
+    if res.get("toggle"):
+        return _toggle_cell(o, cell, res, area,
+                            res["slew_limit_i"] if limit_i is None else limit_i)
     if res["kind"] == "flop":
         return _flop_cell(o, cell, res, area)
     if res["kind"] == "domino":
@@ -413,12 +502,15 @@ def _role(cell):
     return m.group(1).lower() if m else None
 
 
-def liberty_text(cells, results, build_dir, corner):
+def liberty_text(cells, results, build_dir, corner, limits=None):
+    """`limits` {cell: slew index}: the clock-slew limits over every corner (slew_limits);
+    without it, each cell's own at this corner."""
     o = _Out()
     _header(o, corner, [results[c.name] for c in cells
                         if results[c.name]["kind"] in ("domino", "flop")])
     for cell in cells:
-        _cell(o, cell, results[cell.name], cell_area(build_dir, cell.name))
+        _cell(o, cell, results[cell.name], cell_area(build_dir, cell.name),
+              (limits or {}).get(cell.name))
     o.close()
     return "\n".join(o.lines) + "\n"
 
@@ -433,7 +525,7 @@ def datasheet(cells, results, build_dir):
         sheet["corners"][corner.library] = {
             name: {key: r[key] for key in ("kind", "pins", "leakage", "supply_cap_pf",
                                              "tie_dc", "min_pulse_width", "node_cap_pf",
-                                             "end_cap_pf") if key in r}
+                                             "end_cap_pf", "toggles_at") if key in r}
             | {"area_um2": round(cell_area(build_dir, name), 6)}
             for name, r in res.items()}
     return sheet
@@ -443,10 +535,11 @@ def write(cells, results, build_dir, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
+    limits = slew_limits(results)
     for k, res in results.items():
         corner = C.CORNERS[k]
         p = out_dir / f"{corner.library}.lib"
-        p.write_text(liberty_text(cells, res, build_dir, corner))
+        p.write_text(liberty_text(cells, res, build_dir, corner, limits))
         paths.append(p)
     (out_dir / "shtick_hv_datasheet.json").write_text(
         json.dumps(datasheet(cells, results, build_dir), indent=1, sort_keys=True) + "\n")

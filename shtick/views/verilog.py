@@ -80,20 +80,31 @@ def write_flop(cell):
     function at the active clock edge (x until the first edge, as the dynamic nodes are),
     the output its buffer; specify: the CLK -> Q path, $setup/$hold of every data input
     and $width of both clock levels, the Liberty view's arcs."""
-    from shtick.views.tspc import Flop
+    from shtick.views.tspc import STATE, Flop
     ff = Flop(cell)
     ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
     clk, q = ff.clock, ff.output
-    nxt = to_verilog(ff.next_state())
+    nxt = to_verilog(ff.next_state()).replace(STATE, "iq")
     e = _edge(ff.edge)
     out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
     out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
-    out += [f"  // edge-triggered flip-flop: at every {e} {clk}, {q} <= {nxt}.",
-            "  reg iq;",
-            f"  always @({e} {clk}) iq <= {nxt};",
-            f"  buf ({q}, iq);",
-            "  specify",
-            f"    ({e} {clk} => ({q} : {nxt})) = (0, 0);"]
+    if ff.uses_state():
+        # a toggle: no input decides the first state, which is x as the dynamic nodes'
+        # charge is; a testbench that knows the real state may deposit it into iq
+        out += [f"  // edge-triggered flip-flop: at every {e} {clk}, the state iq <= {nxt}.",
+                "  // iq starts unknown (x), as the charge on the dynamic nodes does.",
+                "  reg iq;",
+                f"  always @({e} {clk}) iq <= {nxt};"]
+    else:
+        out += [f"  // edge-triggered flip-flop: at every {e} {clk}, {q} <= {nxt}.",
+                "  reg iq;",
+                f"  always @({e} {clk}) iq <= {nxt};"]
+    for o in ff.outputs:
+        out.append(f"  {'buf' if ff.function(o) == STATE else 'not'} ({o}, iq);")
+    out.append("  specify")
+    for o in ff.outputs:
+        src = nxt if ff.function(o) == STATE else f"~({nxt})"
+        out.append(f"    ({e} {clk} => ({o} : {src})) = (0, 0);")
     for p in ff.inputs:
         out += [f"    $setup ({p}, {e} {clk}, 0);", f"    $hold ({e} {clk}, {p}, 0);"]
     out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",

@@ -1,0 +1,167 @@
+"""A clocked cell with several bits of state (the 2/3 divider cell), read from its transistors.
+
+shtick.views.tspc.Flop describes one-bit registers (a D flip-flop, a divide-by-2). A cell
+like tspc_div23 holds three bits in three TSPC stages and has two outputs that are two of
+them. This module finds, at switch level (shtick.views.logic, floating nets keep their
+charge), for a cell with `*.DYNAMIC` nodes:
+
+  * the clock and its active edge: the one input for which every state the cell reaches
+    (from every net seeded 0 and seeded 1, after two cycles with any data, closed under
+    further cycles) holds every output against every data vector with the clock at either
+    level, and with which the state bits below exist;
+  * the state bits: the smallest set of `*.DYNAMIC` nodes that keep their value from one
+    active edge to the next whatever the data does (not a node that follows the data or
+    is precharged in the idle phase) and whose values, in the reached states, decide
+    every output (each output equals one of them or its complement) and
+    decide their own values after the next active edge for every data vector, the same
+    whatever the history. Their names are the nodes' own (no cell name is used);
+  * per state bit its next-state function, a sum of products over the data inputs and the
+    state variables `IQ_<node>` (the node's value after an edge), and per output its
+    function `IQ_<node>` or `IQN_<node>`.
+
+Nothing is typed per cell. The next-state functions are what the Liberty ff groups and the
+Verilog model would say; tests/test_div23_fsm.py holds them against the divider's
+description.
+"""
+import itertools
+
+from shtick.views.domino import _sop
+from shtick.views.logic import Logic
+
+MAX_STATES = 4096
+
+
+class StateMachine:
+    def __init__(self, cell):
+        self.cell = cell
+        self.logic = lg = Logic(cell)
+        if not cell.dynamic or not lg.outputs or not lg.inputs:
+            raise ValueError(f"{cell.name}: not a clocked state machine")
+        self.nets = sorted({n for d in cell.devices for n in (d.drain, d.source, d.gate)})
+        found = []
+        for clk in lg.inputs:
+            for active in (1, 0):
+                r = self._machine(clk, active)
+                if r is not None:
+                    found.append((clk, active, r))
+        if len(found) != 1:
+            raise ValueError(f"{cell.name}: not a clocked state machine "
+                             f"({len(found)} clock candidates)")
+        self.clock, act, (self.bits, self.functions, self.table, self.states) = found[0]
+        self.edge = "rise" if act else "fall"
+        self.inputs = [p for p in lg.inputs if p != self.clock]
+        self.outputs = list(lg.outputs)
+
+    def _cycle(self, clk, active, vec, s):
+        s = self.logic.evaluate({clk: 1 - active, **vec}, s)
+        return self.logic.evaluate({clk: active, **vec}, s)
+
+    def _holds(self, clk, active, vecs, s):
+        lg = self.logic
+        if any(s.get(o) not in (0, 1) for o in lg.outputs):
+            return False
+        for w in vecs:
+            h = lg.evaluate({clk: active, **w}, s)
+            h2 = lg.evaluate({clk: 1 - active, **w}, h)
+            if any(h.get(o) != s[o] or h2.get(o) != s[o] for o in lg.outputs):
+                return False
+        return True
+
+    def _reached(self, clk, active, vecs):
+        def second():
+            for seed in (0, 1):
+                for u in vecs:
+                    s = self._cycle(clk, active, u, {n: seed for n in self.nets})
+                    for v in vecs:
+                        yield self._cycle(clk, active, v, s)
+        starts, todo, seen = second(), [], {}
+        while True:
+            if todo:
+                s = todo.pop()
+            else:
+                s = next(starts, None)
+                if s is None:
+                    break
+            k = tuple(sorted((n, str(x)) for n, x in s.items()))
+            if k in seen:
+                continue
+            if not self._holds(clk, active, vecs, s):
+                return None
+            seen[k] = s
+            if len(seen) > MAX_STATES:
+                return None
+            todo += [self._cycle(clk, active, v, s) for v in vecs]
+        return list(seen.values())
+
+    def _machine(self, clk, active):
+        lg = self.logic
+        data = [p for p in lg.inputs if p != clk]
+        vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
+        states = self._reached(clk, active, vecs)
+        if not states:
+            return None
+        succ = [[self._cycle(clk, active, v, s) for v in vecs] for s in states]
+        # a state bit keeps its value from one active edge to the next, whatever the data
+        # does in between (a node that follows the data or is precharged is not one)
+        def kept(n):
+            for s in states:
+                if s.get(n) not in (0, 1):
+                    return False
+                for w in vecs:
+                    h = lg.evaluate({clk: active, **w}, s)
+                    h2 = lg.evaluate({clk: 1 - active, **w}, h)
+                    if h.get(n) != s[n] or h2.get(n) != s[n]:
+                        return False
+            return True
+        nodes = [n for n in self.cell.dynamic if kept(n)]
+        for size in range(1, len(nodes) + 1):
+            for bits in itertools.combinations(nodes, size):
+                funcs = {}
+                for o in lg.outputs:
+                    for b in bits:
+                        if all(s[o] == s[b] for s in states):
+                            funcs[o] = f"IQ_{b}"
+                            break
+                        if all(s[o] != s[b] for s in states):
+                            funcs[o] = f"IQN_{b}"
+                            break
+                if len(funcs) != len(lg.outputs):
+                    continue
+                table, ok = {}, True
+                for s, nxt in zip(states, succ):
+                    here = tuple(s[b] for b in bits)
+                    for v, t in zip(vecs, nxt):
+                        key = tuple(v[p] for p in data) + here
+                        val = tuple(t.get(b) for b in bits)
+                        if any(x not in (0, 1) for x in val) or \
+                                table.setdefault(key, val) != val:
+                            ok = False
+                            break
+                    if not ok:
+                        break
+                if ok:
+                    reached = sorted({tuple(s[b] for b in bits) for s in states})
+                    return list(bits), funcs, table, reached
+        return None
+
+    # -- functions -----------------------------------------------------------------------
+    def variables(self):
+        return self.inputs + [f"IQ_{b}" for b in self.bits]
+
+    def next_state(self, bit):
+        """Sum of products of `bit`'s next value over the data inputs and the state
+        variables; unreached state codes are don't-cares, written as 0 (minimised over
+        the reached ones only would need a don't-care cover: kept simple and exact)."""
+        k = self.bits.index(bit)
+        ones = [key for key, val in self.table.items() if val[k] == 1]
+        return _sop(self.variables(), ones)
+
+    def step(self, vec, state):
+        """Next state code (tuple over self.bits) after an active edge with data `vec`."""
+        return self.table[tuple(vec[p] for p in self.inputs) + tuple(state)]
+
+    def output(self, o, state):
+        f = self.functions[o]
+        b = f.split("_", 1)[1]
+        v = state[self.bits.index(b)]
+        return v if f.startswith("IQ_") else 1 - v

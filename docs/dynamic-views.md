@@ -140,3 +140,52 @@ ngspice, tt and ss):
   held at its stored level through 1 mohm (the holding sources' power counted): left
   floating, DC puts such a node mid-rail and reports a crowbar current no running flop
   draws.
+
+## The divide-by-2 (cells/divider.cdl): a toggle flip-flop with a clock-slew limit
+
+`tspc_div2` has one input (its clock) and two outputs (Q and QN = !Q), so the D flip-flop's
+reading ("the output after two cycles is a function of the data alone") does not fit it.
+`shtick/views/tspc.py` reads a flip-flop as a one-bit register instead: every state the
+switch-level model reaches holds its outputs against the data with the clock at either
+level; one output (the first in pin order that decides the others) is the state IQ and each
+other output is IQ or IQN; and the state after an active edge is a 0/1 function of the data
+and IQ, the same whatever the history. The D flip-flops read as before (`(D)`,
+`(D&RN)`: IQ drops out); `tspc_div2` reads as `next_state : "(!IQ)"`, Q = IQ, QN = IQN.
+`tests/test_div2_views.py` checks at switch level that it toggles (from every seed, Q
+flips at each rising edge, holds otherwise, QN = !Q) and that a copy whose first stage
+reads Q instead of qb does not.
+
+Liberty: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "(!IQ)"; }`, Q and QN each with a
+`rising_edge` CLK arc (non_unate), no setup/hold (no data input), `min_pulse_width_high/_low`
+on CLK, leakage per (CLK, Q) state, the idle (falling) CLK edge's own energy on the CLK pin,
+the active edge's energy on the Q arc only (one edge switches both outputs).
+
+The TSPC toggle stops toggling when its clock edges are slow (both clock phases then
+overlap in the stages). `shtick/characterise/toggle.py` measures where: at every slew of the
+library grid, on the extracted cell at the grid's smallest and largest load, two warm-up
+cycles and four cycles at that slew must flip Q at every rising edge and hold it at every
+falling one, every output settled within 10 % of a rail at each sample. The cell's limit is
+the largest grid slew up to which it toggles at every corner characterised together (tt and
+ss); the Liberty writes it as `max_transition` on CLK and its tables over the slews up to it
+only (a table `index_1` overrides the template's), so OpenSTA reports a slower clock as a
+max_slew violation on that pin instead of extrapolating. Nothing about it is typed: the
+grid is the library's, the verdicts are in `lib/shtick_hv_datasheet.json` (`toggles_at`),
+and `tests/test_div2_views.py` re-simulates the claimed slew (and catches a copy of the
+Liberty claiming the next one).
+
+How its arcs are measured: its state at the start of a run is unknown (no input sets it), so
+each run clocks it twice after the warm-up and reads, per active edge, the output's level
+before the edge (which says whether it rose or fell there), the delay 50 % -> 50 % and the
+20-80 % transition. CLK -> QN is characterised with Q at the grid's smallest load (QN is
+driven from Q). Pulse widths: bisection of the clock's high (low) time with two pulses per
+trial, both output edges must complete.
+
+## The 2/3 divider cell (cells/div23.cdl): three bits of state
+
+`shtick/views/fsm.py` reads a clocked cell with several state bits: the clock is the input
+with which every reached state holds its outputs; the state bits are the smallest set of
+`*.DYNAMIC` nodes that keep their value from one active edge to the next whatever the data
+does, decide every output (CLKOUT = IQN_qbA, MODOUT = IQN_qbC) and decide their own next
+values (qbA, qbB, qbC for tspc_div23). `tests/test_div23_fsm.py` holds its next-state
+functions against the cell's description. Its Liberty, Verilog and characterisation are not
+written yet (see the open items of issue 5).

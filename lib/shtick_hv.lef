@@ -1540,4 +1540,80 @@ MACRO tspc_dffr
   END
 END tspc_dffr
 
+MACRO tspc_div2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_div2 0 0 ;
+  SIZE 9.600 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.405 1.995 8.545 2.205 ;
+    END
+  END Q
+  PIN QN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.735 1.995 9.505 2.205 ;
+    END
+  END QN
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.975 1.995 3.745 2.205 ;
+    END
+  END CLK
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 9.600 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 9.600 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 0.000 0.540 1.765 ;
+      RECT 0.380 4.785 0.540 5.880 ;
+      RECT 0.795 1.155 5.010 1.365 ;
+      RECT 0.795 1.260 0.955 2.230 ;
+      RECT 1.210 1.555 1.370 2.625 ;
+      RECT 1.210 2.415 4.135 2.625 ;
+      RECT 2.105 2.415 2.265 3.905 ;
+      RECT 2.615 0.000 2.775 0.675 ;
+      RECT 2.615 3.655 2.775 5.880 ;
+      RECT 3.445 4.070 3.605 4.330 ;
+      RECT 3.445 4.095 6.320 4.305 ;
+      RECT 4.340 1.555 4.500 4.305 ;
+      RECT 4.850 1.130 5.010 2.625 ;
+      RECT 4.850 2.415 7.200 2.625 ;
+      RECT 5.745 2.415 5.905 3.905 ;
+      RECT 6.160 3.230 6.320 4.200 ;
+      RECT 6.575 0.000 6.735 1.765 ;
+      RECT 6.575 4.785 6.735 5.880 ;
+      RECT 7.405 1.165 7.565 5.005 ;
+      RECT 7.915 0.000 8.075 1.765 ;
+      RECT 7.915 4.485 8.075 5.880 ;
+      RECT 8.745 1.165 8.905 5.005 ;
+  END
+END tspc_div2
+
 END LIBRARY

@@ -508,3 +508,23 @@ module tspc_dffr (Q, D, RN, CLK);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module tspc_div2 (Q, QN, CLK);
+  output Q;
+  output QN;
+  input CLK;
+  // edge-triggered flip-flop: at every posedge CLK, the state iq <= (~iq).
+  // iq starts unknown (x), as the charge on the dynamic nodes does.
+  reg iq;
+  always @(posedge CLK) iq <= (~iq);
+  buf (Q, iq);
+  not (QN, iq);
+  specify
+    (posedge CLK => (Q : (~iq))) = (0, 0);
+    (posedge CLK => (QN : ~((~iq)))) = (0, 0);
+    $width (posedge CLK, 0);
+    $width (negedge CLK, 0);
+  endspecify
+endmodule
+`endcelldefine

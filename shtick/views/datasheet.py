@@ -19,6 +19,7 @@ from shtick.views.logic import Logic, arcs
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = [("tt 3.30 V 25 C", "shtick_hv_tt_3p30V_25C.lib"),
            ("ss 3.00 V 125 C", "shtick_hv_ss_3p00V_125C.lib")]
+_ING = {"rise": "rising", "fall": "falling"}
 DIRECTION = {"I": "input", "O": "output", "B": "inout", "P": "power", "G": "ground"}
 PICTURE_H = 600     # px; the width follows the cell's aspect ratio
 
@@ -183,13 +184,13 @@ def flop_section(cell, lib_dir):
     if ff.uses_state():
         outs = ", ".join(f"{o} = {ff.function(o)}" for o in ff.outputs)
         out = [f"Toggle flip-flop (TSPC divide-by-2): its only input is its clock, and at "
-               f"every {ff.edge}ing edge of {ff.clock} the state IQ becomes "
+               f"every {_ING[ff.edge]} edge of {ff.clock} the state IQ becomes "
                f"{ff.next_state()} (Liberty next_state, read from the transistors); {outs}"
                f" ({', '.join(ff.outputs)} run at half the clock frequency). Its inner nodes "
                "are dynamic: the clock must keep running (reports/dividers.md gives the "
                "working frequency range). The first state after power-up is unknown.", ""]
     else:
-        out = [f"Edge-triggered flip-flop (TSPC): at every {ff.edge}ing edge of {ff.clock}, "
+        out = [f"Edge-triggered flip-flop (TSPC): at every {_ING[ff.edge]} edge of {ff.clock}, "
                f"{ff.output} <= {ff.next_state()}. Its inner nodes are dynamic: the clock "
                "must keep running.", ""]
     out += ["## Delays", ""]

@@ -16,7 +16,7 @@ Role: flip-flop. Size 8.64 x 5.88 um (18 sites), area 50.80 um2.
 
 ## Function
 
-Edge-triggered flip-flop (TSPC): at every riseing edge of CLK, Q <= (D). Its inner nodes are dynamic: the clock must keep running.
+Edge-triggered flip-flop (TSPC): at every rising edge of CLK, Q <= (D). Its inner nodes are dynamic: the clock must keep running.
 
 ## Delays
 

@@ -17,7 +17,7 @@ Role: flip-flop. Size 9.12 x 5.88 um (19 sites), area 53.63 um2.
 
 ## Function
 
-Edge-triggered flip-flop (TSPC): at every riseing edge of CLK, Q <= (D&RN). Its inner nodes are dynamic: the clock must keep running.
+Edge-triggered flip-flop (TSPC): at every rising edge of CLK, Q <= (D&RN). Its inner nodes are dynamic: the clock must keep running.
 
 ## Delays
 

@@ -136,7 +136,8 @@ def test_opensta_times_the_divider_arcs(corner, tmp_path):
     ok_slew = C.INDEX_SLEW_NS[0]
     bad_slew = min(s for s in C.INDEX_SLEW_NS if s > lim)
     common = (f"read_liberty {LIBS[corner]}\nread_verilog {tmp_path / 'top.v'}\n"
-              "link_design top\ncreate_clock -name clk -period 10 [get_ports clk]\n")
+              "link_design top\ncreate_clock -name clk -period 10 [get_ports clk]\n"
+              "set_propagated_clock [get_clocks clk]\n")
     rc, out = _sta(common + f"set_input_transition {ok_slew} [get_ports clk]\n"
                    "report_checks -through [get_pins u0/QN] -to [get_pins u1/D] "
                    "-format full -digits 4\n"
@@ -145,7 +146,6 @@ def test_opensta_times_the_divider_arcs(corner, tmp_path):
     assert rc == 0 and "Warning" not in out and "Error" not in out, out
     assert re.search(r"u0/QN \(tspc_div2\)", out), out
     assert "u0/Q (tspc_div2)" in out, out
-    assert "u0/CLK" not in out.split("report_check_types")[-1] or "VIOLATED" not in out, out
     assert "VIOLATED" not in out, out
     rc, out = _sta(common + f"set_input_transition {bad_slew} [get_ports clk]\n"
                    "report_check_types -max_slew -violators\n", tmp_path)
@@ -258,19 +258,22 @@ def test_halved_clk_to_q_is_caught(built, tmp_path):
 
 
 # -- ngspice (extracted) against Icarus (lib/shtick_hv.v) ------------------------------------
-# (high ns, low ns) per cycle: irregular, long and short phases
-CYCLES = [(2.0, 3.0), (1.0, 1.5), (4.0, 2.0), (0.8, 0.8), (3.0, 5.0), (1.2, 2.5),
-          (0.9, 1.1), (6.0, 1.0), (1.5, 4.0), (1.0, 1.0)]
+# (high ns, low ns) per cycle, irregular: every phase long enough for QN (driven from Q)
+# to reach a logic level at ss before the next sample, as the comparison is of logic values
+CYCLES = [(2.0, 3.0), (1.5, 1.6), (4.0, 2.0), (1.5, 1.5), (3.0, 5.0), (1.7, 2.5),
+          (1.6, 1.5), (6.0, 1.5), (1.5, 4.0), (1.5, 1.5)]
 FIRST_LOW_NS = 3.0
 
 
 def schedule(slew_ns):
     """CLK edges [(t50 ns, level)], samples [(t ns, label)]: just before every rising edge
-    and just before every falling edge (the ramps' start minus 50 ps)."""
+    and just before every falling edge (the ramps' start minus 50 ps). Every phase is its
+    CYCLES time plus the whole ramp, so that the clock reaches its level at any slew."""
     ramp = slew_ns * 100.0 / (C.SLEW_HI_PCT - C.SLEW_LO_PCT)
-    t = FIRST_LOW_NS
+    t = FIRST_LOW_NS + ramp
     edges, samples = [], []
     for k, (hi, lo) in enumerate(CYCLES):
+        hi, lo = hi + ramp, lo + ramp
         samples.append((t - ramp / 2 - 0.05, f"before rise {k}"))
         edges.append((t, 1))
         t += hi
@@ -393,5 +396,6 @@ def test_datasheet_states_the_limit():
     page = (ROOT / "docs" / "datasheet" / "tspc_div2.md").read_text()
     for k in CORNERS:
         lim = _limit(read_liberty(LIBS[k]))
-        assert re.search(rf"max_transition on CLK is [^.]*\b{lim:g} ns \({k}", page), page
+        assert re.search(rf"max_transition on CLK is (\S+ ns \(.*?\), )*{lim:g} ns \({k}",
+                         page), page
     assert "(!IQ)" in page and "QN = IQN" in page

@@ -28,10 +28,10 @@ def timing_table(lib, cell, inp, out, name):
                   if str(t["related_pin"]).strip('"') == inp)
     table = timing.get_group(name)
     values = table.get_array("values")
-    if "index_1" in table:
-        i1, i2 = table.get_array("index_1")[0], table.get_array("index_2")[0]
-    else:
-        i1, i2 = _template_index(lib, table.args[0])
+    i1, i2 = (table.get_array(k)[0] if k in table else None for k in ("index_1", "index_2"))
+    if i1 is None or i2 is None:      # an index the table does not override: its template's
+        t1, t2 = _template_index(lib, table.args[0])
+        i1, i2 = (t1 if i1 is None else i1), (t2 if i2 is None else i2)
     return list(map(float, i1)), list(map(float, i2)), values.tolist()
 
 

@@ -643,6 +643,9 @@ def characterise(cell, corner, build_dir):
         return characterise_domino(cell, corner, build_dir)
     if kind == "switch":
         return characterise_switch(cell, corner, build_dir)
+    if kind == "fsm":
+        from shtick.characterise import fsm
+        return fsm.characterise_fsm(cell, corner, build_dir, fsm.JOBS)
     raise ValueError(f"{cell.name} is not a dynamic cell or a switch")
 
 

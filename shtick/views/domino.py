@@ -184,7 +184,7 @@ class Switch:
 
 
 def classify(cell):
-    """'flop', 'domino', 'switch' or None (a static cell, a tie, tap, fill or decap)."""
+    """'flop', 'domino', 'fsm' (shtick.views.fsm), 'switch' or None (a static cell, a tie, tap, fill or decap)."""
     if not cell.devices:
         return None
     if cell.dynamic:
@@ -194,8 +194,16 @@ def classify(cell):
             return "flop"
         except ValueError:
             pass
-        Domino(cell)       # raises on a dynamic cell we cannot describe
-        return "domino"
+        try:
+            Domino(cell)   # raises on a dynamic cell we cannot describe
+            return "domino"
+        except ValueError as e:
+            from shtick.views.fsm import StateMachine
+            try:
+                StateMachine(cell)  # several bits of state (the 2/3 divider cell)
+                return "fsm"
+            except ValueError:
+                raise e from None
     try:
         Switch(cell)
         return "switch"

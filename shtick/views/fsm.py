@@ -47,7 +47,8 @@ class StateMachine:
         if len(found) != 1:
             raise ValueError(f"{cell.name}: not a clocked state machine "
                              f"({len(found)} clock candidates)")
-        self.clock, act, (self.bits, self.functions, self.table, self.states) = found[0]
+        self.clock, act, (self.bits, self.functions, self.table, self.states,
+                          self.full) = found[0]
         self.edge = "rise" if act else "fall"
         self.inputs = [p for p in lg.inputs if p != self.clock]
         self.outputs = list(lg.outputs)
@@ -140,8 +141,11 @@ class StateMachine:
                     if not ok:
                         break
                 if ok:
-                    reached = sorted({tuple(s[b] for b in bits) for s in states})
-                    return list(bits), funcs, table, reached
+                    full = {}
+                    for s in states:
+                        full.setdefault(tuple(s[b] for b in bits), s)
+                    reached = sorted(full)
+                    return list(bits), funcs, table, reached, full
         return None
 
     # -- functions -----------------------------------------------------------------------
@@ -165,3 +169,41 @@ class StateMachine:
         b = f.split("_", 1)[1]
         v = state[self.bits.index(b)]
         return v if f.startswith("IQ_") else 1 - v
+
+    # -- sequences (benches, tests) ------------------------------------------------------
+    def vectors(self):
+        return [dict(zip(self.inputs, b))
+                for b in itertools.product((0, 1), repeat=len(self.inputs))]
+
+    def observe(self, state):
+        """Output values (in self.outputs order) of a state code."""
+        return tuple(self.output(o, state) for o in self.outputs)
+
+    def run(self, state, vecs):
+        """State codes after each active edge of the vector sequence `vecs`."""
+        out = []
+        for v in vecs:
+            state = self.step(v, state)
+            out.append(state)
+        return out
+
+    def synchronising_word(self, max_len=8):
+        """Shortest vector sequence that takes every reached state to one state (breadth
+        first over the sets of states it can still be in); None when there is none within
+        max_len. A divider has no reset: this is how a bench (or a testbench) knows its
+        state without one."""
+        vecs = self.vectors()
+        start = frozenset(self.states)
+        seen, layer = {start: []}, [start]
+        for _ in range(max_len):
+            nxt = []
+            for s in layer:
+                for k, v in enumerate(vecs):
+                    t = frozenset(self.step(v, c) for c in s)
+                    if t not in seen:
+                        seen[t] = seen[s] + [k]
+                        if len(t) == 1:
+                            return [vecs[i] for i in seen[t]], next(iter(t))
+                        nxt.append(t)
+            layer = nxt
+        return None

@@ -77,6 +77,9 @@ def clock_pins(cell):
         return {Domino(cell).clock}
     if kind == "switch":
         return {Switch(cell).gate}
+    if kind == "fsm":
+        from shtick.views.fsm import StateMachine
+        return {StateMachine(cell).clock}
     return set()
 
 

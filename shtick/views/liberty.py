@@ -56,13 +56,16 @@ def _list(xs):
     return '"' + ", ".join(_num(x) for x in xs) + '"'
 
 
-def _table(name, template, rows, ind, index_1=None):
-    """A table group; `index_1` overrides the template's first index (a cell whose clock
-    works only up to a measured slew has fewer rows than the library grid)."""
+def _table(name, template, rows, ind, index_1=None, index_2=None):
+    """A table group; `index_1` (`index_2`) overrides the template's first (second) index
+    (a cell whose clock works only up to a measured slew has fewer rows than the library
+    grid)."""
     vals = f",\\\n{ind}    ".join(_list(r) for r in rows)
     head = [f"{ind}{name} ({template}) {{"]
     if index_1 is not None:
         head.append(f"{ind}  index_1 ({_list(index_1)});")
+    if index_2 is not None:
+        head.append(f"{ind}  index_2 ({_list(index_2)});")
     return head + [f"{ind}  values ( \\", f"{ind}    {vals} \\", f"{ind}  );", f"{ind}}}"]
 
 
@@ -91,10 +94,11 @@ def _constraint_template(res):
     return f"constraint_{len(c['index_data_slew_ns'])}x{len(c['index_clock_slew_ns'])}"
 
 
-def _header(o, corner, dynamic=()):
+def _header(o, corner, dynamic=(), library=None):
     """Library header; `dynamic` holds the results of the domino cells, whose constraint
-    and clock-power templates are added (only then, so a row-only library is unchanged)."""
-    lib = corner.library
+    and clock-power templates are added (only then, so a row-only library is unchanged).
+    `library`: the library's name (default the corner's)."""
+    lib = library or corner.library
     o.open(f"library ({lib})")
     for line in (
         f'comment : "shtick_hv row, sg13_hv devices, {corner.section} {corner.vdd:g} V '
@@ -400,6 +404,87 @@ def _toggle_cell(o, cell, res, area, limit_i):
     o.close()
 
 
+def _fsm_cell(o, cell, res, area, limit_i):
+    """A clocked cell with several state bits (shtick.views.fsm, the 2/3 divider cell): a
+    `statetable` over the clock and the data inputs whose internal nodes are the state bits
+    (named as the cell's own nets), its rows the next-state table read from the transistors
+    (reached states only); every output a `state_function` of one node; CLK -> output
+    `rising_edge` (or falling_edge) arcs over the slews up to the measured clock-slew limit
+    (`max_transition` on the clock pin, as the toggle flip-flop), setup/hold of every data
+    input to the active edge, both pulse widths, pin capacitances and leakage per pin
+    condition. No internal power (docs/dynamic-views.md)."""
+    from shtick.views.fsm import StateMachine
+    m = StateMachine(cell)
+    lg = m.logic
+    ing = _ING[m.edge]
+    slews = C.INDEX_SLEW_NS[:limit_i + 1]
+    n = len(slews)
+    o.open(f"cell ({cell.name})")
+    o(f"area : {_num(area)};")
+    leak = res["leakage"]
+    o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
+    for when, value in leak.items():
+        o.open("leakage_power ()")
+        o(f"value : {_num(value)};")
+        o(f'when : "{when}";')
+        o("related_pg_pin : VDD;")
+        o.close()
+    _pg_pins(o, lg)
+    o.open(f'statetable ("{" ".join([m.clock] + m.inputs)}", "{" ".join(m.bits)}")')
+    lh = "LH"
+    edge = "R" if m.edge == "rise" else "F"
+    rows = []
+    for code in m.states:
+        for v in m.vectors():
+            nxt = m.step(v, code)
+            rows.append(f"{edge} {' '.join(lh[v[p]] for p in m.inputs)} : "
+                        f"{' '.join(lh[b] for b in code)} : {' '.join(lh[b] for b in nxt)}")
+    rows.append(f"~{edge} {' '.join('-' for _ in m.inputs)} : "
+                f"{' '.join('-' for _ in m.bits)} : {' '.join('N' for _ in m.bits)}")
+    ind = "  " * o.depth
+    o.lines.append(f'{ind}table : "' + f", \\\n{ind}         ".join(rows) + '";')
+    o.close()
+    _pin_head(o, lg, m.clock, "input", res["pins"][m.clock])
+    o("clock : true;")
+    o(f"max_transition : {_num(slews[-1])};")
+    w = res["min_pulse_width"]
+    o(f"min_pulse_width_high : {_num(w['high'])};")
+    o(f"min_pulse_width_low : {_num(w['low'])};")
+    o.close()
+    for p in m.inputs:
+        _pin_head(o, lg, p, "input", res["pins"][p])
+        for c in (c for c in res["constraints"] if c["input"] == p):
+            o.open("timing ()")
+            o(f'related_pin : "{c["related"]}";')
+            o(f"timing_type : {c['check']}_{ing};")
+            tpl = f"constraint_{len(c['index_data_slew_ns'])}x{len(c['index_clock_slew_ns'])}"
+            for e in ("rise", "fall"):
+                o.lines += _table(f"{e}_constraint", tpl, c[e], "  " * o.depth,
+                                  c["index_data_slew_ns"], c["index_clock_slew_ns"])
+            o.close()
+        o.close()
+    for out in m.outputs:
+        f = m.functions[out]
+        node = f.split("_", 1)[1]
+        o.open(f"pin ({out})")
+        o("direction : output;")
+        o(f'state_function : "{"" if f.startswith("IQ_") else "!"}{node}";')
+        o(f"related_power_pin : {lg.vdd};")
+        o(f"related_ground_pin : {lg.vss};")
+        o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
+        o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+        a = next(a for a in res["arcs"] if a["output"] == out)
+        o.open("timing ()")
+        o(f'related_pin : "{m.clock}";')
+        o("timing_sense : non_unate;")
+        o(f"timing_type : {ing}_edge;")
+        for t in _TIMING:
+            o.lines += _table(t, DELAY_T, a[t][:n], "  " * o.depth, slews)
+        o.close()
+        o.close()
+    o.close()
+
+
 def _switch_cell(o, cell, res, area):
     """The FCR switch: pins, capacitance and leakage; no function, no timing."""
     sw = Switch(cell)
@@ -428,6 +513,9 @@ def slew_limits(results):
 
 
 def _cell(o, cell, res, area, limit_i=None):
+    if res["kind"] == "fsm":
+        return _fsm_cell(o, cell, res, area,
+                         res["slew_limit_i"] if limit_i is None else limit_i)
     if res.get("toggle"):
         return _toggle_cell(o, cell, res, area,
                             res["slew_limit_i"] if limit_i is None else limit_i)
@@ -502,14 +590,24 @@ def _role(cell):
     return m.group(1).lower() if m else None
 
 
-def liberty_text(cells, results, build_dir, corner, limits=None):
+def _area(build_dir, name):
+    """The cell's area from its plan; 0 for a cell without a layout yet (the datasheet
+    says so)."""
+    if not (Path(build_dir) / f"{name}.plan.json").exists():
+        return 0.0
+    return cell_area(build_dir, name)
+
+
+def liberty_text(cells, results, build_dir, corner, limits=None, library=None):
     """`limits` {cell: slew index}: the clock-slew limits over every corner (slew_limits);
-    without it, each cell's own at this corner."""
+    without it, each cell's own at this corner. `library`: the name prefix instead of
+    "shtick_hv" (a separate library of cells not yet in the main one)."""
     o = _Out()
+    name = corner.library.replace("shtick_hv", library, 1) if library else None
     _header(o, corner, [results[c.name] for c in cells
-                        if results[c.name]["kind"] in ("domino", "flop")])
+                        if results[c.name]["kind"] in ("domino", "flop", "fsm")], name)
     for cell in cells:
-        _cell(o, cell, results[cell.name], cell_area(build_dir, cell.name),
+        _cell(o, cell, results[cell.name], _area(build_dir, cell.name),
               (limits or {}).get(cell.name))
     o.close()
     return "\n".join(o.lines) + "\n"
@@ -525,13 +623,13 @@ def datasheet(cells, results, build_dir):
         sheet["corners"][corner.library] = {
             name: {key: r[key] for key in ("kind", "pins", "leakage", "supply_cap_pf",
                                              "tie_dc", "min_pulse_width", "node_cap_pf",
-                                             "end_cap_pf", "toggles_at") if key in r}
-            | {"area_um2": round(cell_area(build_dir, name), 6)}
+                                             "end_cap_pf", "toggles_at", "netlist") if key in r}
+            | {"area_um2": round(_area(build_dir, name), 6)}
             for name, r in res.items()}
     return sheet
 
 
-def write(cells, results, build_dir, out_dir):
+def write(cells, results, build_dir, out_dir, library=None):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
@@ -539,7 +637,7 @@ def write(cells, results, build_dir, out_dir):
     for k, res in results.items():
         corner = C.CORNERS[k]
         p = out_dir / f"{corner.library}.lib"
-        p.write_text(liberty_text(cells, res, build_dir, corner, limits))
+        p.write_text(liberty_text(cells, res, build_dir, corner, limits, library))
         paths.append(p)
     (out_dir / "shtick_hv_datasheet.json").write_text(
         json.dumps(datasheet(cells, results, build_dir), indent=1, sort_keys=True) + "\n")
@@ -553,7 +651,13 @@ def main(argv=None):
     ap.add_argument("out_dir")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (cores)")
     ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--library", default=None,
+                    help="library name prefix instead of shtick_hv (cells not yet in the "
+                    "main library, e.g. shtick_hv_extra)")
     args = ap.parse_args(argv)
+    if args.jobs:
+        from shtick.characterise import fsm
+        fsm.JOBS = args.jobs       # runs inside a state machine cell's characterisation
     cells = parse_cdl(args.cdl)
     t0 = time.monotonic()
     results = characterise_library(args.cdl, args.build_dir, args.corners.split(","),
@@ -563,7 +667,7 @@ def main(argv=None):
           "netlist": NETLIST_SOURCE,
           "results": results},
          Path(args.build_dir) / "characterise.json")
-    for p in write(cells, results, args.build_dir, args.out_dir):
+    for p in write(cells, results, args.build_dir, args.out_dir, args.library):
         print(p)
     print(f"characterised {len(cells)} cells x {len(results)} corners in {wall:.1f} s "
           f"on {args.jobs or workers()} workers")

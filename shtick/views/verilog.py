@@ -112,6 +112,51 @@ def write_flop(cell):
     return out
 
 
+def write_fsm(cell):
+    """A clocked cell with several state bits (shtick.views.fsm, the 2/3 divider cell):
+    one reg per state bit (named iq_<the cell's net>), all loaded at the active clock edge
+    with their next-state functions read from the transistors (x until known: no input
+    sets them, as the charge on the dynamic nodes; a testbench may deposit a state, or
+    apply the state machine's synchronising word); each output the reg or its complement.
+    Specify: CLK -> every output, $setup/$hold of every data input, $width of both clock
+    levels, the Liberty view's arcs."""
+    from shtick.views.fsm import StateMachine
+    m = StateMachine(cell)
+    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
+    clk, e = m.clock, _edge(m.edge)
+
+    def expr(bit):
+        x = to_verilog(m.next_state(bit))
+        for b in sorted(m.bits, key=len, reverse=True):
+            x = x.replace(f"IQ_{b}", f"iq_{b}")
+        return x
+    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out += [f"  // clocked state machine read from the transistors: state bits "
+            f"{', '.join(m.bits)} (the cell's nets),",
+            f"  // loaded together at every {e} {clk}. They start unknown (x), as the charge",
+            "  // on the dynamic nodes does: no input sets them.",
+            "  reg " + ", ".join(f"iq_{b}" for b in m.bits) + ";",
+            f"  always @({e} {clk}) begin"]
+    out += [f"    iq_{b} <= {expr(b)};" for b in m.bits]
+    out.append("  end")
+    for o in m.outputs:
+        f = m.functions[o]
+        node = f.split("_", 1)[1]
+        out.append(f"  {'buf' if f.startswith('IQ_') else 'not'} ({o}, iq_{node});")
+    out.append("  specify")
+    for o in m.outputs:
+        f = m.functions[o]
+        node = f.split("_", 1)[1]
+        src = expr(node) if f.startswith("IQ_") else f"~({expr(node)})"
+        out.append(f"    ({e} {clk} => ({o} : {src})) = (0, 0);")
+    for p in m.inputs:
+        out += [f"    $setup ({p}, {e} {clk}, 0);", f"    $hold ({e} {clk}, {p}, 0);"]
+    out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
+            "  endspecify", "endmodule", "`endcelldefine", ""]
+    return out
+
+
 def write_switch(cell):
     sw = Switch(cell)
     ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
@@ -133,6 +178,8 @@ def write_module(cell):
         return write_flop(cell)
     if kind == "domino":
         return write_domino(cell)
+    if kind == "fsm":
+        return write_fsm(cell)
     if kind == "switch":
         return write_switch(cell)
     ports = [p for p in cell.pins if cell.directions.get(p) in DECL]

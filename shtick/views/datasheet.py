@@ -267,6 +267,95 @@ def clock_slew_section(cell, ff, libs, found, lib_dir):
     return out
 
 
+def fsm_section(cell, lib_dir):
+    """A clocked cell with several state bits (the 2/3 divider cell): its state machine as
+    read from the transistors, its arcs, constraints and pulse widths, the measured clock
+    slew limit, and the netlist it was characterised on."""
+    from liberty.parser import parse_liberty
+    from shtick.views.fsm import StateMachine
+    m = StateMachine(cell)
+    e = _ING[m.edge]
+    outs = ", ".join(f"{o} = {'!' if m.functions[o].startswith('IQN_') else ''}"
+                     f"{m.functions[o].split('_', 1)[1]}" for o in m.outputs)
+    hidden = [b for b in m.bits if all(m.functions[o].split("_", 1)[1] != b
+                                       for o in m.outputs)]
+    out = [f"Clocked state machine (read from the transistors, shtick.views.fsm): state bits "
+           f"{', '.join(m.bits)} (the cell's own nets), all loaded at every {e} edge of "
+           f"{m.clock}; {outs}" + (f"; {', '.join(hidden)} is internal" if hidden else "")
+           + ". Its inner nodes are dynamic: the clock must keep running "
+           "(reports/dividers.md gives the working frequency range). It has no reset: the "
+           "first state after power-up is unknown.", "",
+           "Next state (Liberty statetable rows, Verilog model; unreached states as 0):", ""]
+    out += [f"- {b}' = {m.next_state(b)}" for b in m.bits]
+    out += ["", "| " + " | ".join(m.bits) + " | " + " | ".join(m.outputs) + " |",
+            "|" + "---|" * (len(m.bits) + len(m.outputs))]
+    out += ["| " + " | ".join(map(str, s)) + " | "
+            + " | ".join(str(m.output(o, s)) for o in m.outputs) + " |" for s in m.states]
+    out += ["", "(the states the cell reaches)", "", "## Delays", ""]
+    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
+    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
+    if not found or any(g is None for g in libs):
+        return out + ["not characterised yet"]
+    sheet = Path(lib_dir) / "shtick_hv_datasheet.json"
+    corners = json.loads(sheet.read_text())["corners"] if sheet.exists() else {}
+    nets = sorted({r[cell.name].get("netlist", "extracted") for r in corners.values()
+                   if cell.name in r})
+    if nets:
+        out += [f"This cell was characterised on its {' and '.join(nets)} netlist"
+                + (" (no layout yet: the figures are the transistors' alone, without "
+                   "wiring capacitance; they will be regenerated on the extracted cell once "
+                   "its layout lands)" if "schematic" in nets else "") + ".", ""]
+    out += ["| arc | timing_type | edge |" + "".join(f" {lb} (ns) |" for lb, _ in found),
+            "|" + "---|" * (3 + len(found))]
+    per = []
+    for g in libs:
+        vals = []
+        for o in m.outputs:
+            for t in g.get_group("pin", o).get_groups("timing"):
+                for ed in ("rise", "fall"):
+                    vals.append((f"{m.clock} -> {o}", _unquote(t["timing_type"]), ed,
+                                 _mid(t.get_group(f"cell_{ed}"))))
+        for p in m.inputs:
+            for t in g.get_group("pin", p).get_groups("timing"):
+                for ed in ("rise", "fall"):
+                    a = t.get_group(f"{ed}_constraint").get_array("values")
+                    vals.append((f"{p} (to {m.clock})", _unquote(t["timing_type"]), ed,
+                                 float(a[0][0])))
+        clk = g.get_group("pin", m.clock)
+        for lvl in ("high", "low"):
+            vals.append((m.clock, f"min_pulse_width_{lvl}", "-",
+                         float(clk[f"min_pulse_width_{lvl}"])))
+        per.append(vals)
+    for n, (rel, tt, ed, _) in enumerate(per[0]):
+        out.append(f"| {rel} | {tt} | {ed} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
+    t = libs[0].get_group("pin", m.outputs[0]).get_groups("timing")[0].get_group("cell_rise")
+    slews = [float(x) for x in t.get_array("index_1")[0]]
+    a = t.get_array("values")
+    out += ["", f"Delays at the middle index of each table ({slews[a.shape[0] // 2]:g} ns "
+            f"clock slew, {_load_mid():g} pF); setup and hold at the fastest data and clock "
+            "slews of their tables. No internal power is given for this cell. Criteria: "
+            "docs/dynamic-views.md.", ""]
+    limits = [float(g.get_group("pin", m.clock)["max_transition"]) for g in libs]
+    out += ["## Clock slew limit", "",
+            f"The cell follows its state machine only when its {m.clock} edges are fast "
+            f"enough: max_transition on {m.clock} is "
+            + ", ".join(f"{v:g} ns ({lb})" for v, (lb, _) in zip(limits, found))
+            + ", and its tables stop there. It was found by simulation, not chosen: at each "
+            "slew of the library grid the cell is clocked through every (P, MODIN) vector "
+            "at the grid's smallest and largest load, and the limit is the largest slew up "
+            "to which every sample agrees with the state machine at every corner.", ""]
+    rows = [(lib, r[cell.name]["toggles_at"]) for lib, r in sorted(corners.items())
+            if cell.name in r and "toggles_at" in r[cell.name]]
+    if rows:
+        sl = list(rows[0][1])
+        out += ["| corner |" + "".join(f" {s} ns |" for s in sl),
+                "|" + "---|" * (1 + len(sl))]
+        out += [f"| {lib} |" + "".join(f" {'works' if v[s] else 'fails'} |" for s in sl)
+                for lib, v in rows]
+        out.append("")
+    return out
+
+
 def page(cell, plan, lib_dir):
     kind = classify(cell)
     if kind:
@@ -292,17 +381,26 @@ def page(cell, plan, lib_dir):
 
 
 def dynamic_page(cell, plan, lib_dir, kind):
-    w, h = plan["width_nm"] / 1000, plan["height_nm"] / 1000
-    out = [f"# {cell.name}", "",
-           f"Role: {dict(domino='dynamic logic', flop='flip-flop').get(kind, 'charge-recycling switch')}. "
-           f"Size {w:.2f} x {h:.2f} um ({plan['width_nm'] // plan['site_nm']} sites), "
-           f"area {w * h:.2f} um2.", "",
-           f"![{cell.name} layout]({cell.name}.png)", "",
-           "## Pins", "", "| pin | direction |", "|---|---|"]
+    role = dict(domino='dynamic logic', flop='flip-flop',
+                fsm='clocked state machine (2/3 divider cell)').get(kind,
+                                                                  'charge-recycling switch')
+    if plan is None:
+        out = [f"# {cell.name}", "", f"Role: {role}. No layout yet (its size, picture and LEF "
+               "come with it).", "", "## Pins", "", "| pin | direction |", "|---|---|"]
+    else:
+        w, h = plan["width_nm"] / 1000, plan["height_nm"] / 1000
+        out = [f"# {cell.name}", "",
+               f"Role: {role}. "
+               f"Size {w:.2f} x {h:.2f} um ({plan['width_nm'] // plan['site_nm']} sites), "
+               f"area {w * h:.2f} um2.", "",
+               f"![{cell.name} layout]({cell.name}.png)", "",
+               "## Pins", "", "| pin | direction |", "|---|---|"]
     out += [f"| {p} | {DIRECTION.get(cell.directions.get(p), '?')} |" for p in cell.pins]
     out += ["", "## Function", ""]
     if kind == "flop":
         out += flop_section(cell, Path(lib_dir)) + [""]
+    elif kind == "fsm":
+        out += fsm_section(cell, Path(lib_dir)) + [""]
     elif kind == "domino":
         out += dynamic_function(cell)
         out += ["", "## Delays", ""] + dynamic_delays_section(cell, Path(lib_dir)) + [""]
@@ -321,21 +419,31 @@ def write_datasheets(build_dir, cells, out_dir, lib_dir=ROOT / "lib"):
     out_dir.mkdir(parents=True, exist_ok=True)
     jobs = []
     for c in cells:
-        plan = json.loads((build_dir / f"{c.name}.plan.json").read_text())
+        pj = build_dir / f"{c.name}.plan.json"
+        if not pj.exists() and classify(c) == "fsm":
+            # a cell without a layout yet (the 2/3 divider cell): no size, no picture
+            (out_dir / f"{c.name}.md").write_text(dynamic_page(c, None, Path(lib_dir), "fsm"))
+            continue
+        plan = json.loads(pj.read_text())
         (out_dir / f"{c.name}.md").write_text(page(c, plan, Path(lib_dir)))
         width = max(120, round(PICTURE_H * plan["width_nm"] / plan["height_nm"]))
         jobs.append((build_dir / f"{c.name}.gds", out_dir / f"{c.name}.png", width))
-    draw_pictures(jobs)
+    if jobs:
+        draw_pictures(jobs)
 
 
 def main(argv=None):
     from shtick.netlist.cdl import parse_cdl
     args = sys.argv[1:] if argv is None else argv
+    lib_dir = ROOT / "lib"
+    if len(args) == 5 and args[3] == "--lib-dir":
+        lib_dir = Path(args[4])
+        args = args[:3]
     if len(args) != 3:
-        print("usage: python -m shtick.views.datasheet BUILD_DIR NETLIST.cdl OUT_DIR",
-              file=sys.stderr)
+        print("usage: python -m shtick.views.datasheet BUILD_DIR NETLIST.cdl OUT_DIR "
+              "[--lib-dir DIR]", file=sys.stderr)
         return 2
-    write_datasheets(args[0], parse_cdl(args[1]), args[2])
+    write_datasheets(args[0], parse_cdl(args[1]), args[2], lib_dir)
     return 0
 
 

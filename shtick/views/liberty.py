@@ -657,7 +657,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     if args.jobs:
         from shtick.characterise import fsm
-        fsm.JOBS = args.jobs       # runs inside a state machine cell's characterisation
+        fsm.JOBS = max(1, args.jobs // len(args.corners.split(",")))   # inside one cell
     cells = parse_cdl(args.cdl)
     t0 = time.monotonic()
     results = characterise_library(args.cdl, args.build_dir, args.corners.split(","),

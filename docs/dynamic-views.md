@@ -187,5 +187,43 @@ with which every reached state holds its outputs; the state bits are the smalles
 `*.DYNAMIC` nodes that keep their value from one active edge to the next whatever the data
 does, decide every output (CLKOUT = IQN_qbA, MODOUT = IQN_qbC) and decide their own next
 values (qbA, qbB, qbC for tspc_div23). `tests/test_div23_fsm.py` holds its next-state
-functions against the cell's description. Its Liberty, Verilog and characterisation are not
-written yet (see the open items of issue 5).
+functions against the cell's description.
+
+Its views (classified `fsm` by `shtick.views.domino.classify`, after the flip-flop and domino
+readings fail) are written from the same state machine; nothing names the cell:
+
+- Liberty: `statetable ("CLK P MODIN", "qbA qbB qbC")` whose internal nodes are the state
+  bits (the cell's own nets) and whose rows are the next-state table of the reached states
+  (`R` rows) plus `~R ... : N N N`; each output a `state_function` of one node
+  (`CLKOUT "!qbA"`, `MODOUT "!qbC"`); `rising_edge` CLK -> CLKOUT and CLK -> MODOUT arcs
+  (non_unate, delay and transition over clock slew x load up to the measured clock-slew
+  limit, `max_transition` on CLK as for the divide-by-2); `setup_rising`/`hold_rising` of P
+  and MODIN (rise and fall, 2 x 2 data slew x clock slew, explicit indices); both pulse
+  widths; pin capacitances; leakage per pin condition (CLK, P, MODIN, CLKOUT, MODOUT: the
+  mean of the reached states that share it). No internal power. OpenSTA 3.1 reads it
+  without a warning (several `ff` groups that name each other's state do not: it warns
+  `next_state references unknown port` for a state defined later), and times a chain with
+  `create_generated_clock` on CLKOUT: the CLK -> CLKOUT arc is in the next cell's clock
+  path, MODOUT -> MODIN is a setup/hold path between the two clocks
+  (`tests/test_div23_views.py`).
+- Verilog: one reg per state bit (`iq_qbA`...), all loaded at `posedge CLK` with the
+  next-state functions, outputs `not`/`buf` of them, specify with the CLK -> output paths,
+  `$setup`/`$hold` of P and MODIN and `$width` of both levels. The regs start at x (no reset).
+- The bench (`shtick/characterise/fsm.py`): the cell has no reset, so every run starts with
+  two cycles and the state machine's shortest synchronising word (a data-vector sequence
+  that takes every reached state to one state; for tspc_div23: MODIN=0, P=MODIN=1, MODIN=0),
+  after which every sample is predicted. The clock-slew limit is the largest grid slew up
+  to which every (P, MODIN) vector, three cycles each, follows the prediction at the
+  smallest and largest load; arcs use the shortest vector sequence in which the output
+  rises and then falls; setup/hold bisect the input's edge against the first edge at which
+  it decides the state observably (the outputs differ within three edges); a trial passes
+  when every later sample agrees and the output edges at the capturing and the next edge
+  are within the flip-flops' 10 % pushout. Pulse widths bisect the clock's high (low) time
+  over a constant vector. The netlist is the Magic-extracted cell when the build dir holds
+  it, else the schematic; the datasheet says which.
+
+While its layout is open the cell is not in `cells/library.list`: `make extra-views` writes
+its views into `lib/extra/` (library `shtick_hv_extra_*`, `shtick_hv_extra.v`, the DC
+datasheet JSON) and `docs/datasheet/tspc_div23.md`, on the schematic (or on the extracted
+cell if `EXTRA_BUILD` holds it built). Once `div23.cdl` is listed, `make liberty verilog
+lef datasheets` include it like every other cell.

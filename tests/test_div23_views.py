@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DIV23 = ROOT / "cells" / "div23.cdl"
 CELL = next(c for c in parse_cdl(DIV23) if c.name == "tspc_div23")
 NAME = CELL.name
-BUILD = ROOT / "build" / "lib"          # `make library`: the cell once it is listed
+BUILD = ROOT / "build" / "test" / "library"   # the session build (conftest.py) once it lists the cell
 CORNERS = ("tt", "ss")
 LOGIC_HI, LOGIC_LO = 0.8, 0.2
 MODULI = range(8, 16)
@@ -62,8 +62,20 @@ MODEL = next(p for p in sorted(VIEWS.glob("*.v")) if f"module {NAME} " in p.read
 M = StateMachine(CELL)
 
 
+def _listed():
+    return NAME in {c.name for c in parse_cdl(ROOT / "cells" / "library.list")}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _session_build(request):
+    """Once the library lists the cell, this session's fresh build (conftest.py) is made
+    before any simulation, so build_dir() never reads a build of an earlier run."""
+    if _listed():
+        request.getfixturevalue("clean_library")
+
+
 def build_dir():
-    return BUILD if F.netlist_source(BUILD, NAME) == "pex" else None
+    return BUILD if _listed() and F.netlist_source(BUILD, NAME) == "pex" else None
 
 
 # -- the description (cells/div23.cdl's comment), not the classifier ----------------------

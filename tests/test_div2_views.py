@@ -19,7 +19,6 @@ transistors do, and its Liberty holds against fresh simulation.
   the first edge: no input sets it); a model that does not toggle is caught.
 * The datasheet states the limit the Liberty holds.
 """
-import json
 import re
 import shutil
 import subprocess
@@ -39,7 +38,6 @@ CELL = next(c for c in parse_cdl(CDL) if c.name == "tspc_div2")
 LIB_DIR = ROOT / "lib"
 CORNERS = ("tt", "ss")
 LIBS = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
-BUILD = ROOT / "build" / "test" / "div2"
 LOGIC_HI, LOGIC_LO = 0.8, 0.2
 
 
@@ -180,21 +178,11 @@ def test_liberty_ff_group_and_tables_stop_at_the_limit(corner):
     assert len(g.get_groups("leakage_power")) == 4
 
 
-def _built():
-    from shtick.build import build
-    stamp = BUILD / "build.json"
-    if not (stamp.exists() and stamp.stat().st_mtime >= CDL.stat().st_mtime):
-        shutil.rmtree(BUILD, ignore_errors=True)
-        build(CDL, BUILD)
-    report = json.loads(stamp.read_text())
-    r = report["cells"]["tspc_div2"]
-    assert not r["drc_errors"] and r["lvs_match"], r
-    return BUILD
-
-
 @pytest.fixture(scope="module")
-def built():
-    return _built()
+def built(library, clean_library):
+    """The session's verified library build (conftest.py), which holds tspc_div2."""
+    assert "tspc_div2" in library["report"]["cells"]
+    return clean_library
 
 
 # -- the slew limit --------------------------------------------------------------------------

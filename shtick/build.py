@@ -8,7 +8,7 @@ import json
 import os
 import shutil
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from shtick.draw.gds import draw
@@ -54,12 +54,24 @@ def check_length(d, c, frame):
                           f"allows, {frame.l_max / 1000}u", rule="devices.l_max (template)", **where)
 
 
-def plan_all(cells, frame):
+def _plan_timed(cell, frame):
+    t = time.monotonic()
+    return plan_cell(cell, frame), time.monotonic() - t
+
+
+def plan_all(cells, frame, jobs=1):
+    """{cell: plan}, {cell: seconds}. With jobs > 1 the cells are planned in parallel worker
+    processes (each cell's plan depends on that cell alone, so the result is the same); the
+    first bad cell in netlist order raises its ShtickError."""
     plans, times = {}, {}
-    for c in cells:
-        t = time.monotonic()
-        plans[c.name] = plan_cell(c, frame)
-        times[c.name] = time.monotonic() - t
+    if jobs > 1 and len(cells) > 1:
+        with ProcessPoolExecutor(min(jobs, len(cells))) as ex:
+            futures = [ex.submit(_plan_timed, c, frame) for c in cells]
+            results = [f.result() for f in futures]
+    else:
+        results = [_plan_timed(c, frame) for c in cells]
+    for c, (plan, dt) in zip(cells, results):
+        plans[c.name], times[c.name] = plan, dt
     return plans, times
 
 
@@ -72,13 +84,13 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     start = time.monotonic()
     frame = frame or load_frame()
     cells = read_cells(netlist, frame)
-    plans, times = plan_all(cells, frame)
+    jobs = jobs or len(os.sched_getaffinity(0)) or 2
+    plans, times = plan_all(cells, frame, jobs)
     out = Path(out)
     work = out / "work"
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    jobs = jobs or os.cpu_count() or 2
 
     plan_paths = {}
     for name, p in plans.items():

@@ -14,6 +14,10 @@ class ShtickError(Exception):
         self.rule = rule
         super().__init__(self.__str__())
 
+    def __reduce__(self):
+        # keep every field across a worker process (cells are planned in parallel)
+        return (ShtickError, (self.problem, self.cell, self.line, self.path, self.rule))
+
     def __str__(self):
         where = []
         if self.path:

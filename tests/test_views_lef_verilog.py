@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from shtick.build import build, read_cells
+from shtick.build import read_cells
 from shtick.tech.frame import load_frame
 from shtick.views.lef import load_plans, write_lef
 from shtick.views.lef_check import check_lef, parse_lef
@@ -19,13 +19,12 @@ ROW = ROOT / "cells" / "library.list"
 
 
 @pytest.fixture(scope="module")
-def row(tmp_path_factory):
-    """The row cells built without the kit's DRC/LVS (fast): GDS + plans in a tmp dir."""
-    out = tmp_path_factory.mktemp("row")
-    build(ROW, out, verify=False)
+def row(library, tmp_path_factory):
+    """The library cells' GDS and plans: the session's build (conftest.py)."""
+    out = library["dir"]
     frame = load_frame()
     cells = read_cells(ROW, frame)
-    lef = out / "shtick_hv.lef"
+    lef = tmp_path_factory.mktemp("lef") / "shtick_hv.lef"
     lef.write_text(write_lef(load_plans(out, cells), cells, frame))
     return out, cells, frame, lef
 

@@ -810,6 +810,374 @@ MACRO p_and2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN p_and2 0 0 ;
+  SIZE 5.760 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 2.415 3.170 2.625 ;
+    END
+  END Y
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.995 4.935 2.205 ;
+    END
+  END DP
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.455 2.415 4.570 2.625 ;
+    END
+  END AN
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.495 3.255 3.265 3.465 ;
+    END
+  END BN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.535 2.835 2.305 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 5.760 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 5.760 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.715 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 2.040 1.555 2.200 2.205 ;
+      RECT 3.880 0.000 4.040 1.815 ;
+      RECT 4.775 1.995 4.935 4.985 ;
+  END
+END p_and2
+
+MACRO p_carry
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_carry 0 0 ;
+  SIZE 8.160 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 2.415 3.170 2.625 ;
+    END
+  END CO
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.995 6.595 2.205 ;
+    END
+  END DP
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.310 2.415 6.230 2.625 ;
+    END
+  END AN
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.910 3.255 5.400 3.465 ;
+    END
+  END BN
+  PIN CN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.800 1.995 7.585 2.205 ;
+    END
+  END CN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.535 2.835 2.305 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 8.160 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 8.160 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.715 ;
+      RECT 1.210 3.705 1.370 5.880 ;
+      RECT 2.040 1.555 2.200 2.205 ;
+      RECT 2.040 3.650 2.200 3.910 ;
+      RECT 2.040 3.675 4.935 3.885 ;
+      RECT 3.880 0.000 4.040 1.815 ;
+      RECT 3.910 4.070 4.070 4.330 ;
+      RECT 3.910 4.095 7.425 4.305 ;
+      RECT 4.775 3.650 4.935 3.910 ;
+      RECT 6.435 1.995 6.595 3.905 ;
+      RECT 7.265 4.070 7.425 4.330 ;
+  END
+END p_carry
+
+MACRO p_or2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_or2 0 0 ;
+  SIZE 5.760 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.380 2.415 3.170 2.625 ;
+    END
+  END Y
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.995 4.070 2.205 ;
+    END
+  END DP
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.310 1.995 5.185 2.205 ;
+    END
+  END AN
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.495 3.255 3.265 3.465 ;
+    END
+  END BN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.535 2.835 2.305 3.045 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 5.760 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 5.760 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.165 0.540 5.005 ;
+      RECT 1.210 0.000 1.370 1.715 ;
+      RECT 1.210 3.805 1.370 5.880 ;
+      RECT 2.040 1.555 2.200 2.205 ;
+      RECT 2.040 3.805 2.200 5.145 ;
+      RECT 2.040 4.935 4.935 5.145 ;
+      RECT 3.880 0.000 4.040 1.815 ;
+      RECT 3.910 1.995 4.070 4.405 ;
+      RECT 4.775 3.805 4.935 5.145 ;
+  END
+END p_or2
+
+MACRO p_sum
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_sum 0 0 ;
+  SIZE 12.480 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.710 2.835 11.810 3.045 ;
+    END
+  END S
+  PIN DP
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.210 1.995 11.445 2.205 ;
+    END
+  END DP
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.575 2.415 2.785 2.625 ;
+    END
+  END A
+  PIN AN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 1.995 1.005 2.205 ;
+    END
+  END AN
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.235 2.415 5.155 2.625 ;
+    END
+  END B
+  PIN BN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.405 3.255 4.325 3.465 ;
+    END
+  END BN
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.815 2.415 7.585 2.625 ;
+    END
+  END C
+  PIN CN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.855 2.415 6.625 2.625 ;
+    END
+  END CN
+  PIN CLKB
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.175 2.415 10.945 2.625 ;
+    END
+  END CLKB
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 12.480 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 12.480 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 4.070 0.540 4.330 ;
+      RECT 0.380 4.095 3.860 4.305 ;
+      RECT 1.210 1.995 1.370 3.905 ;
+      RECT 2.040 2.835 2.200 3.905 ;
+      RECT 2.040 2.835 5.520 3.045 ;
+      RECT 2.870 4.490 3.030 4.750 ;
+      RECT 2.870 4.515 7.690 4.725 ;
+      RECT 3.700 4.070 3.860 4.330 ;
+      RECT 4.530 4.070 4.690 4.330 ;
+      RECT 4.530 4.095 6.030 4.305 ;
+      RECT 5.360 2.835 5.520 3.905 ;
+      RECT 5.870 4.070 6.030 4.330 ;
+      RECT 6.700 3.255 6.860 3.905 ;
+      RECT 6.700 3.255 10.150 3.465 ;
+      RECT 7.530 4.490 7.690 4.750 ;
+      RECT 7.595 0.000 7.755 1.815 ;
+      RECT 9.955 1.555 10.115 2.205 ;
+      RECT 9.990 3.255 10.150 3.905 ;
+      RECT 10.820 0.000 10.980 1.715 ;
+      RECT 10.820 3.705 10.980 5.880 ;
+      RECT 11.650 1.165 11.810 5.005 ;
+  END
+END p_sum
+
+MACRO p_xor2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN p_xor2 0 0 ;
   SIZE 7.200 BY 5.880 ;
   SYMMETRY X Y ;
   SITE shtick_hv_site ;
@@ -818,7 +1186,7 @@ MACRO p_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
+        RECT 0.380 2.415 3.170 2.625 ;
     END
   END Y
   PIN DP
@@ -826,23 +1194,39 @@ MACRO p_and2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.745 2.415 6.415 2.625 ;
+        RECT 0.745 1.995 4.935 2.205 ;
     END
   END DP
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.140 1.995 6.145 2.205 ;
+    END
+  END A
   PIN AN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.375 1.995 6.145 2.205 ;
+        RECT 3.455 2.415 4.570 2.625 ;
     END
   END AN
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.495 3.255 3.265 3.465 ;
+    END
+  END B
   PIN BN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.895 2.835 5.665 3.045 ;
+        RECT 5.855 2.415 6.625 2.625 ;
     END
   END BN
   PIN CLKB
@@ -850,7 +1234,7 @@ MACRO p_and2
     USE CLOCK ;
     PORT
       LAYER Metal1 ;
-        RECT 3.935 2.835 4.705 3.045 ;
+        RECT 1.535 2.835 2.305 3.045 ;
     END
   END CLKB
   PIN VDD
@@ -874,398 +1258,14 @@ MACRO p_and2
   OBS
     LAYER Metal1 ;
       RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.815 ;
+      RECT 1.210 0.000 1.370 1.715 ;
       RECT 1.210 3.705 1.370 5.880 ;
-      RECT 3.700 1.555 3.860 2.625 ;
-      RECT 4.530 0.000 4.690 1.715 ;
-      RECT 6.255 2.415 6.415 4.985 ;
-  END
-END p_and2
-
-MACRO p_carry
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN p_carry 0 0 ;
-  SIZE 9.600 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN CO
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
-    END
-  END CO
-  PIN DP
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 8.075 2.625 ;
-    END
-  END DP
-  PIN AN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.790 2.835 7.710 3.045 ;
-    END
-  END AN
-  PIN BN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.960 1.995 6.880 2.205 ;
-    END
-  END BN
-  PIN CN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 8.255 1.995 9.025 2.205 ;
-    END
-  END CN
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.935 2.835 4.705 3.045 ;
-    END
-  END CLKB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 9.600 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 9.600 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.815 ;
-      RECT 1.210 3.705 1.370 5.880 ;
-      RECT 3.700 1.555 3.860 2.625 ;
-      RECT 4.530 0.000 4.690 1.715 ;
-      RECT 4.560 3.255 4.720 3.905 ;
-      RECT 4.560 3.255 6.415 3.465 ;
-      RECT 5.425 3.705 5.585 4.985 ;
-      RECT 5.425 4.095 8.905 4.305 ;
-      RECT 6.255 3.255 6.415 3.905 ;
-      RECT 7.915 2.415 8.075 3.905 ;
-      RECT 8.745 3.705 8.905 4.985 ;
-  END
-END p_carry
-
-MACRO p_or2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN p_or2 0 0 ;
-  SIZE 6.240 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
-    END
-  END Y
-  PIN DP
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 4.755 2.625 ;
-    END
-  END DP
-  PIN AN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.895 1.995 5.665 2.205 ;
-    END
-  END AN
-  PIN BN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.935 1.995 4.705 2.205 ;
-    END
-  END BN
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.975 2.835 3.745 3.045 ;
-    END
-  END CLKB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 6.240 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 6.240 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.815 ;
-      RECT 1.210 3.805 1.370 5.880 ;
-      RECT 2.870 1.555 3.030 2.625 ;
-      RECT 3.700 0.000 3.860 1.715 ;
-      RECT 3.730 3.805 3.890 5.145 ;
-      RECT 3.730 4.935 5.585 5.145 ;
-      RECT 4.595 2.415 4.755 4.405 ;
-      RECT 5.425 3.805 5.585 5.145 ;
-  END
-END p_or2
-
-MACRO p_sum
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN p_sum 0 0 ;
-  SIZE 12.960 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN S
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
-    END
-  END S
-  PIN DP
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 11.520 2.625 ;
-    END
-  END DP
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 10.655 1.995 11.425 2.205 ;
-    END
-  END A
-  PIN AN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 11.615 1.995 12.385 2.205 ;
-    END
-  END AN
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 7.575 1.995 9.495 2.205 ;
-    END
-  END B
-  PIN BN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 8.405 2.835 10.325 3.045 ;
-    END
-  END BN
-  PIN C
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.895 1.995 5.665 2.205 ;
-    END
-  END C
-  PIN CN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.855 1.995 6.625 2.205 ;
-    END
-  END CN
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.935 2.835 4.705 3.045 ;
-    END
-  END CLKB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 12.960 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 12.960 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.815 ;
-      RECT 1.210 3.705 1.370 5.880 ;
-      RECT 3.700 1.555 3.860 2.625 ;
-      RECT 4.530 0.000 4.690 1.715 ;
-      RECT 4.530 3.255 4.690 3.905 ;
-      RECT 4.530 3.255 6.030 3.465 ;
-      RECT 5.040 4.490 5.200 4.750 ;
-      RECT 5.040 4.515 9.860 4.725 ;
-      RECT 5.870 3.255 6.030 3.905 ;
-      RECT 6.700 4.070 6.860 4.330 ;
-      RECT 6.700 4.095 8.200 4.305 ;
-      RECT 7.210 3.255 7.370 3.905 ;
-      RECT 7.210 3.255 10.690 3.465 ;
-      RECT 8.040 4.070 8.200 4.330 ;
-      RECT 8.870 4.070 9.030 4.330 ;
-      RECT 8.870 4.095 12.350 4.305 ;
-      RECT 9.700 4.490 9.860 4.750 ;
-      RECT 10.530 3.255 10.690 3.905 ;
-      RECT 11.360 2.415 11.520 3.905 ;
-      RECT 12.190 4.070 12.350 4.330 ;
-  END
-END p_sum
-
-MACRO p_xor2
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN p_xor2 0 0 ;
-  SIZE 8.640 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
-    END
-  END Y
-  PIN DP
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 6.415 2.625 ;
-    END
-  END DP
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 6.335 1.995 7.105 2.205 ;
-    END
-  END A
-  PIN AN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.375 1.995 6.145 2.205 ;
-    END
-  END AN
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.895 2.835 5.665 3.045 ;
-    END
-  END B
-  PIN BN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 7.295 1.995 8.065 2.205 ;
-    END
-  END BN
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.935 2.835 4.705 3.045 ;
-    END
-  END CLKB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 8.640 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 8.640 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.815 ;
-      RECT 1.210 3.705 1.370 5.880 ;
-      RECT 3.700 1.555 3.860 2.625 ;
-      RECT 4.530 0.000 4.690 1.715 ;
-      RECT 4.560 3.705 4.720 4.985 ;
-      RECT 4.560 4.095 8.075 4.305 ;
-      RECT 6.255 2.415 6.415 3.905 ;
-      RECT 7.915 3.705 8.075 4.985 ;
+      RECT 2.040 1.555 2.200 2.205 ;
+      RECT 2.040 3.705 2.200 4.985 ;
+      RECT 2.040 4.095 6.595 4.305 ;
+      RECT 3.880 0.000 4.040 1.815 ;
+      RECT 4.775 1.995 4.935 3.905 ;
+      RECT 6.435 3.705 6.595 4.985 ;
   END
 END p_xor2
 

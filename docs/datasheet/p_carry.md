@@ -1,6 +1,6 @@
 # p_carry
 
-Role: dynamic logic. Size 9.60 x 5.88 um (20 sites), area 56.45 um2.
+Role: dynamic logic. Size 8.16 x 5.88 um (17 sites), area 47.98 um2.
 
 ![p_carry layout](p_carry.png)
 
@@ -39,18 +39,18 @@ DP is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
 |---|---|---|---|---|
-| CLKB -> CO | falling_edge | fall | 0.5714 | 0.8381 |
-| CLKB -> CO | clear | rise | 0.4532 | 0.6357 |
-| AN -> CO | combinational | fall | 0.707 | 1.056 |
-| BN -> CO | combinational | fall | 0.7334 | 1.111 |
-| CN -> CO | combinational | fall | 0.7274 | 1.086 |
-| AN (to CLKB) | setup_rising | fall | 1.926 | 2.202 |
-| AN (to CLKB) | hold_rising | fall | -1.698 | -1.821 |
-| BN (to CLKB) | setup_rising | fall | 1.699 | 1.975 |
-| BN (to CLKB) | hold_rising | fall | -1.451 | -1.672 |
-| CN (to CLKB) | setup_rising | fall | 1.954 | 2.237 |
-| CN (to CLKB) | hold_rising | fall | -1.616 | -1.777 |
-| CLKB | min_pulse_width_high | - | 0.6412 | 0.9331 |
-| CLKB | min_pulse_width_low | - | 0.7157 | 1.06 |
+| CLKB -> CO | falling_edge | fall | 0.5563 | 0.8094 |
+| CLKB -> CO | clear | rise | 0.4581 | 0.6446 |
+| AN -> CO | combinational | fall | 0.632 | 0.9148 |
+| BN -> CO | combinational | fall | 0.6538 | 0.965 |
+| CN -> CO | combinational | fall | 0.6484 | 0.9378 |
+| AN (to CLKB) | setup_rising | fall | 1.702 | 1.938 |
+| AN (to CLKB) | hold_rising | fall | -1.455 | -1.532 |
+| BN (to CLKB) | setup_rising | fall | 1.49 | 1.716 |
+| BN (to CLKB) | hold_rising | fall | -1.219 | -1.367 |
+| CN (to CLKB) | setup_rising | fall | 1.728 | 1.969 |
+| CN (to CLKB) | hold_rising | fall | -1.462 | -1.548 |
+| CLKB | min_pulse_width_high | - | 0.6476 | 0.9437 |
+| CLKB | min_pulse_width_low | - | 0.7017 | 1.033 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

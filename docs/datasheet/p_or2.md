@@ -1,6 +1,6 @@
 # p_or2
 
-Role: dynamic logic. Size 6.24 x 5.88 um (13 sites), area 36.69 um2.
+Role: dynamic logic. Size 5.76 x 5.88 um (12 sites), area 33.87 um2.
 
 ![p_or2 layout](p_or2.png)
 
@@ -34,15 +34,15 @@ DP is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
 |---|---|---|---|---|
-| CLKB -> Y | falling_edge | fall | 0.6288 | 0.9472 |
-| CLKB -> Y | clear | rise | 0.3437 | 0.4906 |
-| AN -> Y | combinational | fall | 0.9327 | 1.554 |
-| BN -> Y | combinational | fall | 0.9361 | 1.56 |
-| AN (to CLKB) | setup_rising | fall | 2.698 | 3.17 |
-| AN (to CLKB) | hold_rising | fall | -2.386 | -2.777 |
-| BN (to CLKB) | setup_rising | fall | 2.7 | 3.172 |
-| BN (to CLKB) | hold_rising | fall | -2.388 | -2.782 |
-| CLKB | min_pulse_width_high | - | 0.5201 | 0.7703 |
-| CLKB | min_pulse_width_low | - | 0.7711 | 1.164 |
+| CLKB -> Y | falling_edge | fall | 0.5227 | 0.753 |
+| CLKB -> Y | clear | rise | 0.3572 | 0.5114 |
+| AN -> Y | combinational | fall | 0.6012 | 0.8691 |
+| BN -> Y | combinational | fall | 0.5999 | 0.8669 |
+| AN (to CLKB) | setup_rising | fall | 1.852 | 2.012 |
+| AN (to CLKB) | hold_rising | fall | -1.586 | -1.687 |
+| BN (to CLKB) | setup_rising | fall | 1.851 | 2.011 |
+| BN (to CLKB) | hold_rising | fall | -1.585 | -1.685 |
+| CLKB | min_pulse_width_high | - | 0.5428 | 0.8053 |
+| CLKB | min_pulse_width_low | - | 0.6636 | 0.9706 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -1,6 +1,6 @@
 # p_sum
 
-Role: dynamic logic. Size 12.96 x 5.88 um (27 sites), area 76.20 um2.
+Role: dynamic logic. Size 12.48 x 5.88 um (26 sites), area 73.38 um2.
 
 ![p_sum layout](p_sum.png)
 
@@ -42,27 +42,27 @@ DP is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
 |---|---|---|---|---|
-| CLKB -> S | falling_edge | fall | 1.225 | 1.96 |
-| CLKB -> S | clear | rise | 0.4009 | 0.5624 |
-| A -> S | combinational | fall | 1.045 | 1.642 |
-| AN -> S | combinational | fall | 1.044 | 1.64 |
-| B -> S | combinational | fall | 1.176 | 1.858 |
-| BN -> S | combinational | fall | 1.187 | 1.876 |
-| C -> S | combinational | fall | 1.238 | 1.94 |
-| CN -> S | combinational | fall | 1.227 | 1.925 |
-| A (to CLKB) | setup_rising | fall | 2.482 | 2.909 |
-| A (to CLKB) | hold_rising | fall | -2.127 | -2.323 |
-| AN (to CLKB) | setup_rising | fall | 2.482 | 2.908 |
-| AN (to CLKB) | hold_rising | fall | -2.125 | -2.321 |
-| B (to CLKB) | setup_rising | fall | 2.376 | 2.932 |
-| B (to CLKB) | hold_rising | fall | -2.077 | -2.362 |
-| BN (to CLKB) | setup_rising | fall | 2.381 | 2.941 |
-| BN (to CLKB) | hold_rising | fall | -2.087 | -2.379 |
-| C (to CLKB) | setup_rising | fall | 2.227 | 2.778 |
-| C (to CLKB) | hold_rising | fall | -1.928 | -2.255 |
-| CN (to CLKB) | setup_rising | fall | 2.224 | 2.773 |
-| CN (to CLKB) | hold_rising | fall | -1.922 | -2.244 |
-| CLKB | min_pulse_width_high | - | 0.5892 | 0.8607 |
-| CLKB | min_pulse_width_low | - | 1.408 | 2.241 |
+| CLKB -> S | falling_edge | fall | 0.8874 | 1.338 |
+| CLKB -> S | clear | rise | 0.4059 | 0.5733 |
+| A -> S | combinational | fall | 0.7068 | 1.035 |
+| AN -> S | combinational | fall | 0.7041 | 1.029 |
+| B -> S | combinational | fall | 0.844 | 1.245 |
+| BN -> S | combinational | fall | 0.8376 | 1.233 |
+| C -> S | combinational | fall | 0.8985 | 1.31 |
+| CN -> S | combinational | fall | 0.8874 | 1.296 |
+| A (to CLKB) | setup_rising | fall | 1.815 | 1.996 |
+| A (to CLKB) | hold_rising | fall | -1.498 | -1.552 |
+| AN (to CLKB) | setup_rising | fall | 1.814 | 1.993 |
+| AN (to CLKB) | hold_rising | fall | -1.494 | -1.546 |
+| B (to CLKB) | setup_rising | fall | 1.716 | 2.003 |
+| B (to CLKB) | hold_rising | fall | -1.431 | -1.567 |
+| BN (to CLKB) | setup_rising | fall | 1.712 | 1.995 |
+| BN (to CLKB) | hold_rising | fall | -1.42 | -1.551 |
+| C (to CLKB) | setup_rising | fall | 1.598 | 1.88 |
+| C (to CLKB) | hold_rising | fall | -1.303 | -1.47 |
+| CN (to CLKB) | setup_rising | fall | 1.594 | 1.874 |
+| CN (to CLKB) | hold_rising | fall | -1.293 | -1.455 |
+| CLKB | min_pulse_width_high | - | 0.6019 | 0.8829 |
+| CLKB | min_pulse_width_low | - | 1.062 | 1.608 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -1,5 +1,5 @@
 # Issue 5's divider sweeps: cells/divider.cdl built (kit DRC + LVS) into DIV_BUILD, then
-# Magic extraction (cells without a layout yet: their schematic) and ngspice at tt and ss -> reports/dividers.md (regenerated, never typed).
+# Magic extraction of tspc_div2 and tspc_div23 and ngspice at tt and ss -> reports/dividers.md (regenerated, never typed).
 DIV_BUILD ?= build/dividers
 .PHONY: dividers-report
 

@@ -1,8 +1,9 @@
 """Issue 5: the TSPC dividers built by shtick (kit DRC + LVS, Magic/netgen) divide over a
 swept input clock at tt and ss on their extracted netlists, and three 2/3 cells in a chain
 divide by every modulus 8..15 (the numbers of reports/dividers.md, from the same code).
-The 2/3 cell (cells/div23.cdl) has no layout yet: its sweeps run on its schematic, and the
-report says so."""
+Both cells (tspc_div2 and the 2/3 cell tspc_div23) are built from cells/divider.cdl: the
+kit DRC / LVS and netgen tests cover their real layouts, and the sweeps run on their
+Magic-extracted netlists."""
 import re
 from pathlib import Path
 
@@ -18,7 +19,6 @@ from shtick.netlist.cdl import parse_cdl
 pytestmark = pytest.mark.kit
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cells" / "divider.cdl"
-DIV23 = ROOT / "cells" / "div23.cdl"
 CELLS = [c.name for c in parse_cdl(CDL)]
 
 
@@ -38,9 +38,9 @@ def sweeps(built):
 
 
 def test_built_cells_use_their_extracted_netlists(sweeps):
+    assert {"tspc_div2", "tspc_div23"} <= set(CELLS)
     for (kind, corner), r in sweeps.items():
-        want = "extracted" if R.KINDS[kind] in CELLS else "schematic"
-        assert r["netlist"] == want, (kind, corner, r["netlist"])
+        assert r["netlist"] == "extracted", (kind, corner, r["netlist"])
 
 
 def test_dividers_clean_in_kit_drc_and_lvs(built):
@@ -74,15 +74,15 @@ def test_chain_divides_by_every_modulus(sweeps, corner):
 
 
 def test_chain_check_sees_a_cell_that_ignores_p(tmp_path):
-    """Damage: a 2/3 cell whose swallow stage reads MODIN where it should read P divides
-    by the wrong modulus, and the chain check says so (schematic netlist, tt)."""
-    text = DIV23.read_text()
-    bad, n = re.subn(r"^(MPB1 xb )P ", r"\1MODIN ", text, flags=re.M)
-    bad, m = re.subn(r"^(MNB1 s1b )P ", r"\1MODIN ", bad, flags=re.M)
+    """Damage: a 2/3 cell whose swallow gate (the AOI21) reads MODIN where it should read P
+    divides by the wrong modulus, and the chain check says so (schematic netlist, tt)."""
+    text = CDL.read_text()
+    bad, n = re.subn(r"^(MPG2 g )P ", r"\1MODIN ", text, flags=re.M)
+    bad, m = re.subn(r"^(MNG2 da )P ", r"\1MODIN ", bad, flags=re.M)
     assert n == m == 1, "divider.cdl changed shape; update this damage case"
     (tmp_path / "bad.cdl").write_text(bad)
     net = D.netlist_for("tspc_div23", str(tmp_path / "bad.cdl"), None, tmp_path / "net")
     ok, ratio = D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, net, tmp_path / "sim", 8)
     assert not ok and ratio != 8.0
-    good = D.netlist_for("tspc_div23", str(DIV23), None, tmp_path / "net_good")
+    good = D.netlist_for("tspc_div23", str(CDL), None, tmp_path / "net_good")
     assert D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, good, tmp_path / "sim_good", 8) == (True, 8.0)

@@ -51,7 +51,7 @@ def _job(args):
 
 
 ROOT = Path(__file__).resolve().parents[2]
-CELL_CDL = {"tspc_div2": ROOT / "cells" / "divider.cdl", "tspc_div23": ROOT / "cells" / "div23.cdl"}
+CELL_CDL = {"tspc_div2": ROOT / "cells" / "divider.cdl", "tspc_div23": ROOT / "cells" / "divider.cdl"}
 KINDS = {"chain": "tspc_div23", "div23_p1": "tspc_div23", "div23_p0": "tspc_div23",
          "div2": "tspc_div2"}
 

@@ -9,7 +9,7 @@ import re
 from shtick.errors import ShtickError
 from shtick.placement.columns import candidates, has_loop, loop_candidates, stage_candidates, stages
 from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout
-from shtick.plan.route import BASE, route
+from shtick.plan.route import BASE, channel_feasible, route
 from shtick.topology.euler import fingers
 
 _ROLE = re.compile(r"^\*\.ROLE\s+(\w+)", re.M | re.I)
@@ -107,14 +107,28 @@ def plan_cell(cell, frame):
 def _layouts(frame, cell, staged, ranked, bypass=False):
     """Layouts to try, in order. Sliding the columns within the cell's slack moves pins
     against the Metal2 grid. Stage-first candidates are tried narrowest first, all those of
-    one width at one slide before the next slide; the others one candidate at a time."""
+    one width at one slide before the next slide; the others one candidate at a time.
+    Bypass candidates are first checked once (at slide 0) with every option kind and no pin
+    windows (route.channel_feasible); one that fails it is not tried at any slide."""
     slides = range(0, frame.site, 4 * frame.grid)
+    feasible = {}
+
+    def worth(i, extra):
+        if not bypass:
+            return True
+        if (i, extra) not in feasible:
+            feasible[i, extra] = channel_feasible(
+                frame, layout_columns(frame, *staged[i], cell, offset=0, extra=extra,
+                                      bypass=True), cell)
+        return feasible[i, extra]
     for extra in range(3):
         widths = [layout_columns(frame, *c, cell, offset=0, extra=extra, bypass=bypass).width
                   for c in staged]
         for w in sorted(set(widths)):
             for offset in slides:
                 for i in (i for i in range(len(staged)) if widths[i] == w):
+                    if not worth(i, extra):
+                        continue
                     lay = layout_columns(frame, *staged[i], cell, offset=offset, extra=extra,
                                          bypass=bypass)
                     if lay.width == w:

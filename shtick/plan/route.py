@@ -104,7 +104,8 @@ def _runs(cols):
     return runs
 
 
-def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False):
+def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pin_bypass=False,
+                  relaxed=False):
     r = frame.r
     L = frame.l
     lw = frame.line_w // 2
@@ -136,7 +137,7 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False):
     bar_half = -(-r["Gat_a"] // 2 // frame.grid) * frame.grid
     m2 = [frame.site // 2 + j * frame.m2_pitch for j in range(lay.width // frame.m2_pitch)]
     windows = [None]
-    if is_pin:
+    if is_pin and not relaxed:
         windows = [(m2[j], m2[j + k_access - 1]) for j in range(len(m2) - k_access + 1)
                    if m2[j] - via_ext >= (r["M1_b"] + 1) // 2
                    and m2[j + k_access - 1] + via_ext <= lay.width - (r["M1_b"] + 1) // 2]
@@ -175,6 +176,61 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False):
                              + fewer + bar_len})
     if bypass and not is_pin:
         opts += _doglegs(frame, lay, net, diffs, gates, bar_half)
+    if bypass and is_pin and pin_bypass:
+        opts += _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half)
+    return opts
+
+
+def _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half):
+    """Bypass layouts, last resort: a pin net that gates columns all along the cell (a
+    divider's CLK) runs on a row's bypass track, where it crosses the stages' Metal1 walls
+    beside the rail-side contacts; its gates take poly contacts at the channel's edge track
+    on that side (a Metal1 drop each, as a bypass net's gates do). The pin is a short line
+    on that edge track through one of those contacts, spanning its window of Metal2 access
+    points, so the pin stays on a channel track."""
+    r = frame.r
+    sw = frame.stub_w // 2
+    pad = r["Cnt_a"] // 2 + r["M1_c1"]
+    via_ext = r["V1_a"] // 2 + r["V1_c1"]
+    if not gates:
+        return []
+    by_col = {}
+    for g in gates:
+        by_col.setdefault(g.column, []).append(g)
+    opts = []
+    for side in ("n", "p"):
+        y = bypass_tracks(frame)[side] * frame.m1_pitch
+        yc = _contact_y(frame, y)
+        edge = next(t for t in frame.tracks if frame.track_y[t] == yc)
+        shapes, xs, drops = [], [], []
+        for d in diffs:
+            shapes += _diff_access(frame, d, y, "single", net)
+            xs += [d.x - sw, d.x + sw]
+        for run in _runs(gates)[net]:
+            cc = run[len(run) // 2]
+            s_, x_, _ = _gate_run(frame, lay, net, by_col, run, cc, y, yc, None, bar_half)
+            shapes += s_
+            xs += x_
+            drops.append(lay.gate_x[cc] + frame.l // 2)
+        line = _line(frame, lay, net, xs, y)
+        if line is None:
+            continue
+        if windows == [None]:       # relaxed: no pin window asked for
+            opts.append({"net": net, "track": edge, "window": None, "shapes": shapes + [line],
+                         "cost": line.box[2] - line.box[0] + 2 * frame.height})
+            continue
+        for xc in drops:
+            for win in windows:
+                if win is None or abs((win[0] + win[1]) // 2 - xc) > frame.m2_pitch:
+                    continue
+                pin = _line(frame, lay, net, [win[0] - via_ext, win[1] + via_ext,
+                                              xc - pad, xc + pad], yc)
+                if pin is None:
+                    continue
+                opts.append({"net": net, "track": edge, "window": win,
+                             "shapes": shapes + [line, pin],
+                             "cost": (line.box[2] - line.box[0]) + (pin.box[2] - pin.box[0])
+                             + 2 * frame.height})
     return opts
 
 
@@ -387,13 +443,27 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
     for t in lay.terminals:
         if t.kind == "gate":
             gate_nets.setdefault(t.net, set()).add(t.column)
-    if not any(len(_runs([t for t in lay.terminals if t.kind == "gate" and t.net == n])[n]) > 1
-               for n in gate_nets):
-        return None         # no net has two gate runs: a bar would change nothing
-    return _route(frame, lay, cell, k_access, time_limit, True)
+    if any(len(_runs([t for t in lay.terminals if t.kind == "gate" and t.net == n])[n]) > 1
+           for n in gate_nets):     # else no net has two gate runs: a bar changes nothing
+        second = _route(frame, lay, cell, k_access, time_limit, True)
+        if second is not None:
+            return second
+    if not lay.bypass:
+        return None
+    # a bypass layout that still does not route: its pins may run on a bypass track too
+    return _route(frame, lay, cell, k_access, time_limit, False, pin_bypass=True)
 
 
-def _route(frame, lay, cell, k_access, time_limit, bars):
+def channel_feasible(frame, lay, cell, time_limit=10.0):
+    """Bypass layouts: can the channel and the bypass tracks hold the cell's nets at all,
+    every option kind offered (poly bars, pins on a bypass track) and no pin asked for its
+    window of Metal2 access points? A relaxation of every pass of route() on this layout
+    (a pin's window only lengthens its line); a candidate that fails it is not tried at its
+    other slides, which only move the pins against the Metal2 grid."""
+    return _route(frame, lay, cell, 0, time_limit, True, pin_bypass=True, relaxed=True) is not None
+
+
+def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relaxed=False):
     r = frame.r
     terms = {}
     for t in lay.terminals:
@@ -419,7 +489,8 @@ def _route(frame, lay, cell, k_access, time_limit, bars):
         if net in lone:
             continue
         opts = []
-        for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars):
+        for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars,
+                               pin_bypass, relaxed):
             o["bb"] = bbox(o["shapes"])
             if not any(gap(o["bb"], fbb[n2]) < reach and clash(o["shapes"], fx, r)
                        for n2, fx in fixed.items() if n2 != net):

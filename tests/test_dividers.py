@@ -50,6 +50,32 @@ def test_dividers_clean_in_kit_drc_and_lvs(built):
         assert reports[c]["drc_errors"] == {} and reports[c]["lvs_match"], reports[c]
 
 
+def _pins_off_channel(plan, frame):
+    """Signal pins whose Metal1 line is not centred on a channel track."""
+    return [p["net"] for p in plan["pins"] if "track" in p and not (
+        p["track"] in frame.tracks and (p["box"][1] + p["box"][3]) // 2 == frame.track_y[p["track"]])]
+
+
+def test_div23_pins_stay_on_channel_tracks(built):
+    """CLK and CLKOUT of the 2/3 cell run along the cell on the rows' bypass tracks; their
+    pins must still be lines on channel tracks (damage: a pin moved onto a bypass track)."""
+    import copy
+    import json
+    from shtick.plan.geometry import bypass_tracks
+    from shtick.tech.frame import load_frame
+    out, _, _ = built
+    frame = load_frame()
+    plan = json.loads((out / "tspc_div23.plan.json").read_text())
+    assert _pins_off_channel(plan, frame) == []
+    assert {p["net"] for p in plan["pins"] if "track" in p} == {"CLK", "P", "MODIN", "CLKOUT", "MODOUT"}
+    bad = copy.deepcopy(plan)
+    pin = next(p for p in bad["pins"] if p["net"] == "CLK")
+    y = bypass_tracks(frame)["p"] * frame.m1_pitch
+    half = (pin["box"][3] - pin["box"][1]) // 2
+    pin["box"][1], pin["box"][3] = y - half, y + half
+    assert _pins_off_channel(bad, frame) == ["CLK"]
+
+
 def test_dividers_match_in_netgen(built):
     out, _, _ = built
     res = magic_lvs_many(out, CELLS, jobs=2)

@@ -1,8 +1,9 @@
 """Issue 5: the TSPC dividers built by shtick (kit DRC + LVS, Magic/netgen) divide over a
 swept input clock at tt and ss on their extracted netlists, and three 2/3 cells in a chain
 divide by every modulus 8..15 (the numbers of reports/dividers.md, from the same code).
-The 2/3 cell (cells/div23.cdl) has no layout yet: its sweeps run on its schematic, and the
-report says so."""
+Both cells (tspc_div2 and the 2/3 cell tspc_div23) are built from cells/divider.cdl: the
+kit DRC / LVS and netgen tests cover their real layouts, and the sweeps run on their
+Magic-extracted netlists."""
 import re
 from pathlib import Path
 
@@ -18,7 +19,6 @@ from shtick.netlist.cdl import parse_cdl
 pytestmark = pytest.mark.kit
 ROOT = Path(__file__).resolve().parent.parent
 CDL = ROOT / "cells" / "divider.cdl"
-DIV23 = ROOT / "cells" / "div23.cdl"
 CELLS = [c.name for c in parse_cdl(CDL)]
 
 
@@ -38,9 +38,9 @@ def sweeps(built):
 
 
 def test_built_cells_use_their_extracted_netlists(sweeps):
+    assert {"tspc_div2", "tspc_div23"} <= set(CELLS)
     for (kind, corner), r in sweeps.items():
-        want = "extracted" if R.KINDS[kind] in CELLS else "schematic"
-        assert r["netlist"] == want, (kind, corner, r["netlist"])
+        assert r["netlist"] == "extracted", (kind, corner, r["netlist"])
 
 
 def test_dividers_clean_in_kit_drc_and_lvs(built):
@@ -48,6 +48,32 @@ def test_dividers_clean_in_kit_drc_and_lvs(built):
     assert summary["clean"], reports
     for c in CELLS:
         assert reports[c]["drc_errors"] == {} and reports[c]["lvs_match"], reports[c]
+
+
+def _pins_off_channel(plan, frame):
+    """Signal pins whose Metal1 line is not centred on a channel track."""
+    return [p["net"] for p in plan["pins"] if "track" in p and not (
+        p["track"] in frame.tracks and (p["box"][1] + p["box"][3]) // 2 == frame.track_y[p["track"]])]
+
+
+def test_div23_pins_stay_on_channel_tracks(built):
+    """CLK and CLKOUT of the 2/3 cell run along the cell on the rows' bypass tracks; their
+    pins must still be lines on channel tracks (damage: a pin moved onto a bypass track)."""
+    import copy
+    import json
+    from shtick.plan.geometry import bypass_tracks
+    from shtick.tech.frame import load_frame
+    out, _, _ = built
+    frame = load_frame()
+    plan = json.loads((out / "tspc_div23.plan.json").read_text())
+    assert _pins_off_channel(plan, frame) == []
+    assert {p["net"] for p in plan["pins"] if "track" in p} == {"CLK", "P", "MODIN", "CLKOUT", "MODOUT"}
+    bad = copy.deepcopy(plan)
+    pin = next(p for p in bad["pins"] if p["net"] == "CLK")
+    y = bypass_tracks(frame)["p"] * frame.m1_pitch
+    half = (pin["box"][3] - pin["box"][1]) // 2
+    pin["box"][1], pin["box"][3] = y - half, y + half
+    assert _pins_off_channel(bad, frame) == ["CLK"]
 
 
 def test_dividers_match_in_netgen(built):
@@ -74,15 +100,15 @@ def test_chain_divides_by_every_modulus(sweeps, corner):
 
 
 def test_chain_check_sees_a_cell_that_ignores_p(tmp_path):
-    """Damage: a 2/3 cell whose swallow stage reads MODIN where it should read P divides
-    by the wrong modulus, and the chain check says so (schematic netlist, tt)."""
-    text = DIV23.read_text()
-    bad, n = re.subn(r"^(MPB1 xb )P ", r"\1MODIN ", text, flags=re.M)
-    bad, m = re.subn(r"^(MNB1 s1b )P ", r"\1MODIN ", bad, flags=re.M)
+    """Damage: a 2/3 cell whose swallow gate (the AOI21) reads MODIN where it should read P
+    divides by the wrong modulus, and the chain check says so (schematic netlist, tt)."""
+    text = CDL.read_text()
+    bad, n = re.subn(r"^(MPG2 g )P ", r"\1MODIN ", text, flags=re.M)
+    bad, m = re.subn(r"^(MNG2 da )P ", r"\1MODIN ", bad, flags=re.M)
     assert n == m == 1, "divider.cdl changed shape; update this damage case"
     (tmp_path / "bad.cdl").write_text(bad)
     net = D.netlist_for("tspc_div23", str(tmp_path / "bad.cdl"), None, tmp_path / "net")
     ok, ratio = D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, net, tmp_path / "sim", 8)
     assert not ok and ratio != 8.0
-    good = D.netlist_for("tspc_div23", str(DIV23), None, tmp_path / "net_good")
+    good = D.netlist_for("tspc_div23", str(CDL), None, tmp_path / "net_good")
     assert D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, good, tmp_path / "sim_good", 8) == (True, 8.0)

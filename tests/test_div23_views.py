@@ -1,15 +1,14 @@
-"""The 2/3 divider cell (tspc_div23, cells/div23.cdl) and its views: Verilog model, Liberty
+"""The 2/3 divider cell (tspc_div23, cells/divider.cdl) and its views: Verilog model, Liberty
 (a statetable over the state bits read from the transistors) and datasheet, held against
 the cell's description, Icarus, OpenSTA and fresh ngspice runs.
 
-The cell has no layout yet: its views come from `make extra-views` (lib/extra/, the
-schematic netlist). Every simulation here uses the Magic-extracted netlist as soon as
-build/lib holds the built cell (shtick.characterise.fsm.netlist_source), and the views
-from lib/ as soon as the main library holds it.
+The cell is in the library: its views are lib/'s, characterised on its Magic-extracted
+netlist, and every simulation here uses the extracted netlist of the session's fresh build
+(conftest.py; shtick.characterise.fsm.netlist_source).
 
 * Verilog: three models in a chain (CLKOUT -> CLK of the next, MODOUT -> MODIN of the
   previous, P bits from the modulus) divide by every modulus 8..15 in Icarus; a model whose
-  swallow bit ignores P is caught.
+  next state ignores P is caught.
 * ngspice (the cell's netlist) and Icarus (the model) agree, sample by sample, on the
   same irregular CLK / P / MODIN sequence at tt and ss; the run starts with the state
   machine's synchronising word (no reset: both start unknown); the damaged model is
@@ -37,7 +36,7 @@ from shtick.netlist.cdl import parse_cdl
 from shtick.views.fsm import StateMachine
 
 ROOT = Path(__file__).resolve().parents[1]
-DIV23 = ROOT / "cells" / "div23.cdl"
+DIV23 = ROOT / "cells" / "divider.cdl"
 CELL = next(c for c in parse_cdl(DIV23) if c.name == "tspc_div23")
 NAME = CELL.name
 BUILD = ROOT / "build" / "test" / "library"   # the session build (conftest.py) once it lists the cell
@@ -48,15 +47,7 @@ needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None,
                                     reason="needs Icarus Verilog")
 
 
-def _views_dir():
-    """lib/ when the main library holds the cell, else lib/extra/."""
-    main = ROOT / "lib"
-    if f"cell ({NAME})" in (main / f"{C.CORNERS['tt'].library}.lib").read_text():
-        return main
-    return main / "extra"
-
-
-VIEWS = _views_dir()
+VIEWS = ROOT / "lib"
 LIBS = {k: VIEWS / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
 MODEL = next(p for p in sorted(VIEWS.glob("*.v")) if f"module {NAME} " in p.read_text())
 M = StateMachine(CELL)
@@ -78,9 +69,10 @@ def build_dir():
     return BUILD if _listed() and F.netlist_source(BUILD, NAME) == "pex" else None
 
 
-# -- the description (cells/div23.cdl's comment), not the classifier ----------------------
-def spec(a, b, c, p, modin):
-    return (int(not a and not b), int(p and modin and a), int(modin and a))
+# -- the description (the comment in cells/divider.cdl), not the classifier ---------------
+def spec(a, c, p, modin):
+    """(A', C'): A' = !A & !(P & C), C' = MODIN & A."""
+    return (int(not a and not (p and c)), int(modin and a))
 
 
 def test_statetable_agrees_with_the_description():
@@ -94,9 +86,10 @@ def test_statetable_agrees_with_the_description():
         for o in ("CLKOUT", "MODOUT"):
             f = str(pins[o]["state_function"]).strip('"')
             out_node[o] = (f.lstrip("!"), f.startswith("!"))
-        # A = CLKOUT's node, C = MODOUT's node, B the third (used inverted, as qbB)
-        (nb,) = [n for n in nodes if n not in {v[0] for v in out_node.values()}]
+        # A = CLKOUT's node, C = MODOUT's node (both held inverted, as qbA / qbC)
+        assert sorted(nodes) == sorted(v[0] for v in out_node.values())
         inv = out_node["CLKOUT"][1]
+        assert out_node["MODOUT"][1] == inv
         rows = [r.strip() for r in str(st["table"]).strip('"').replace("\\", "").split(",")]
         seen = 0
         for r in rows:
@@ -107,11 +100,10 @@ def test_statetable_agrees_with_the_description():
             lv = lambda x: int(x == "H")       # noqa: E731
             vals = dict(zip(nodes, map(lv, cur)))
             new = dict(zip(nodes, map(lv, nxt)))
-            val = lambda s, n, o=None: s[n] ^ inv    # noqa: E731 (all three alike)
-            a, b, c = (val(vals, out_node["CLKOUT"][0]), val(vals, nb),
-                       val(vals, out_node["MODOUT"][0]))
-            got = (val(new, out_node["CLKOUT"][0]), val(new, nb), val(new, out_node["MODOUT"][0]))
-            assert got == spec(a, b, c, lv(i[1]), lv(i[2])), r
+            val = lambda s, n: s[n] ^ inv    # noqa: E731 (both alike)
+            a, c = val(vals, out_node["CLKOUT"][0]), val(vals, out_node["MODOUT"][0])
+            got = (val(new, out_node["CLKOUT"][0]), val(new, out_node["MODOUT"][0]))
+            assert got == spec(a, c, lv(i[1]), lv(i[2])), r
             seen += 1
         assert seen == len(M.states) * 4
 
@@ -177,15 +169,14 @@ def test_verilog_chain_divides_by_every_modulus(tmp_path):
 
 
 def _model_ignoring_p(tmp_path):
-    """The model whose swallow bit (the state bit that is no output's) ignores P."""
+    """The model whose next state ignores P (P read as 0: never a divide by 3)."""
     text = MODEL.read_text()
     start = text.index(f"module {NAME} ")
     end = text.index("endmodule", start)
     body = text[start:end]
-    (nb,) = [b for b in M.bits if all(M.functions[o].split("_", 1)[1] != b
-                                      for o in M.outputs)]
-    line = next(ln for ln in body.splitlines() if ln.strip().startswith(f"iq_{nb} <="))
-    bad_line, n = re.subn(r"~P", "1'b0", line)
+    line = next(ln for ln in body.splitlines()
+                if ln.strip().startswith("iq_") and "<=" in ln and re.search(r"\bP\b", ln))
+    bad_line, n = re.subn(r"~?\bP\b", "1'b0", line)
     assert n >= 1, "model changed shape; update this damage case"
     bad = tmp_path / "bad.v"
     bad.write_text(text[:start] + body.replace(line, bad_line) + text[end:])
@@ -193,7 +184,7 @@ def _model_ignoring_p(tmp_path):
 
 
 @needs_iverilog
-@pytest.mark.damage(17, "Verilog model of tspc_div23 whose swallow bit ignores P",
+@pytest.mark.damage(17, "Verilog model of tspc_div23 whose next state ignores P",
                     "Icarus chain of three (moduli 8..15)")
 def test_a_model_ignoring_p_fails_the_chain(tmp_path):
     got = chain_ratios(_model_ignoring_p(tmp_path), tmp_path / "iv")
@@ -330,7 +321,7 @@ def test_netlist_and_verilog_model_agree(corner, spice, tmp_path):
 
 @pytest.mark.kit
 @needs_iverilog
-@pytest.mark.damage(18, "Verilog model of tspc_div23 whose swallow bit ignores P",
+@pytest.mark.damage(18, "Verilog model of tspc_div23 whose next state ignores P",
                     "ngspice against Icarus on the same CLK/P/MODIN sequence")
 def test_a_model_ignoring_p_disagrees_with_ngspice(spice, tmp_path):
     assert compare(spice["tt"], _model_ignoring_p(tmp_path), tmp_path / "iv")

@@ -9,7 +9,6 @@ from pathlib import Path
 
 import pytest
 
-from shtick.build import build
 from shtick.characterise import divider as D
 from shtick.characterise import divider_report as R
 from shtick.characterise.corners import CORNERS
@@ -23,10 +22,14 @@ CELLS = [c.name for c in parse_cdl(CDL)]
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("dividers")
-    reports, summary = build(CDL, out)
-    return out, reports, summary
+def built(library):
+    """(build dir, {cell: report}, {"clean": ...}) of the divider cells in the session's
+    fresh library build (conftest.py; cells/library.list lists cells/divider.cdl)."""
+    reports = library["report"]["cells"]
+    assert set(CELLS) <= set(reports)
+    clean = all(reports[c]["drc_errors"] == {} and reports[c]["lvs_match"]
+                and reports[c]["deck_errors"] == {} for c in CELLS)
+    return library["dir"], {c: reports[c] for c in CELLS}, {"clean": clean}
 
 
 @pytest.fixture(scope="module")

@@ -43,7 +43,6 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
 | `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder) |
 | `make demo-report` | `reports/demo.md` and the routed block's PNG, with the adder's gate-level simulation |
-| `make extra-views` | views (Liberty tt/ss, Verilog, datasheet) of cells not yet in the library (today `cells/div23.cdl`) into `lib/extra/` and `docs/datasheet/`, on their schematic until they are built |
 | `make dividers-report` | builds `cells/divider.cdl`, sweeps the TSPC dividers' input clock at tt and ss on the extracted cells, `reports/dividers.md` |
 
 Packages: `ortools`, `networkx`, `klayout`, `liberty-parser` and `pytest` come from PyPI; every

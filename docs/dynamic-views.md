@@ -180,21 +180,21 @@ before the edge (which says whether it rose or fell there), the delay 50 % -> 50
 driven from Q). Pulse widths: bisection of the clock's high (low) time with two pulses per
 trial, both output edges must complete.
 
-## The 2/3 divider cell (cells/div23.cdl): three bits of state
+## The 2/3 divider cell (tspc_div23 in cells/divider.cdl): state bits read from transistors
 
 `shtick/views/fsm.py` reads a clocked cell with several state bits: the clock is the input
 with which every reached state holds its outputs; the state bits are the smallest set of
 `*.DYNAMIC` nodes that keep their value from one active edge to the next whatever the data
 does, decide every output (CLKOUT = IQN_qbA, MODOUT = IQN_qbC) and decide their own next
-values (qbA, qbB, qbC for tspc_div23). `tests/test_div23_fsm.py` holds its next-state
+values (qbA and qbC for tspc_div23). `tests/test_div23_fsm.py` holds its next-state
 functions against the cell's description.
 
 Its views (classified `fsm` by `shtick.views.domino.classify`, after the flip-flop and domino
 readings fail) are written from the same state machine; nothing names the cell:
 
-- Liberty: `statetable ("CLK P MODIN", "qbA qbB qbC")` whose internal nodes are the state
+- Liberty: `statetable ("CLK P MODIN", "qbA qbC")` whose internal nodes are the state
   bits (the cell's own nets) and whose rows are the next-state table of the reached states
-  (`R` rows) plus `~R ... : N N N`; each output a `state_function` of one node
+  (`R` rows) plus `~R ... : N N`; each output a `state_function` of one node
   (`CLKOUT "!qbA"`, `MODOUT "!qbC"`); `rising_edge` CLK -> CLKOUT and CLK -> MODOUT arcs
   (non_unate, delay and transition over clock slew x load up to the measured clock-slew
   limit, `max_transition` on CLK as for the divide-by-2); `setup_rising`/`hold_rising` of P
@@ -211,7 +211,7 @@ readings fail) are written from the same state machine; nothing names the cell:
   `$setup`/`$hold` of P and MODIN and `$width` of both levels. The regs start at x (no reset).
 - The bench (`shtick/characterise/fsm.py`): the cell has no reset, so every run starts with
   two cycles and the state machine's shortest synchronising word (a data-vector sequence
-  that takes every reached state to one state; for tspc_div23: MODIN=0, P=MODIN=1, MODIN=0),
+  that takes every reached state to one state; e.g. P=0 MODIN=1, then P=1 MODIN=0 for tspc_div23),
   after which every sample is predicted. The clock-slew limit is the largest grid slew up
   to which every (P, MODIN) vector, three cycles each, follows the prediction at the
   smallest and largest load; arcs use the shortest vector sequence in which the output
@@ -222,8 +222,5 @@ readings fail) are written from the same state machine; nothing names the cell:
   over a constant vector. The netlist is the Magic-extracted cell when the build dir holds
   it, else the schematic; the datasheet says which.
 
-While its layout is open the cell is not in `cells/library.list`: `make extra-views` writes
-its views into `lib/extra/` (library `shtick_hv_extra_*`, `shtick_hv_extra.v`, the DC
-datasheet JSON) and `docs/datasheet/tspc_div23.md`, on the schematic (or on the extracted
-cell if `EXTRA_BUILD` holds it built). Once `div23.cdl` is listed, `make liberty verilog
-lef datasheets` include it like every other cell.
+The cell is in the library (cells/divider.cdl is listed), so `make liberty verilog lef
+datasheets` characterise it on its extracted netlist like every other cell.

@@ -106,7 +106,8 @@ proc check_taps {tap_pitch} {
   return [expr {$worst / 1000.0}]
 }
 
-# --- power: followpins on our Metal1 rails (their width from the template), a Metal4 strap grid ties the rows together and
+# --- power: followpins on our Metal1 rails (their width from the template), a Metal4 strap grid (straps two sites
+# wide, every 30 sites: our choice, in site units, no value typed) ties the rows together and
 # carries the block's VDD/VSS pins.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -114,7 +115,7 @@ global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins {Metal4}
 add_pdn_stripe -grid core -layer Metal1 -width $rail_w -followpins
-add_pdn_stripe -grid core -layer Metal4 -width 0.96 -pitch [expr {30 * $site_w}] \
+add_pdn_stripe -grid core -layer Metal4 -width [expr {2 * $site_w}] -pitch [expr {30 * $site_w}] \
     -offset [expr {4 * $site_w}] -extend_to_boundary
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen

@@ -9,6 +9,8 @@ DEMO_SHTICK ?= .venv/bin/shtick
 # the clock port of each clocked block (sta.tcl)
 DEMO_CLOCK_zipper_adder4 := mclk
 DEMO_CLOCK_row_all := clk
+# the 2/3 divider cell's divided clock, a generated clock of its CLK (sta.tcl)
+DEMO_GENCLK ?= tspc_div23 CLK CLKOUT
 DEMO_LIST   ?= cells/library.list
 DEMO_CDLS   := $(addprefix cells/,$(shell sed -n '/^[^\#]/p' $(DEMO_LIST)))
 DEMO_CDL    := $(DEMO_DIR)/cells.cdl
@@ -54,12 +56,12 @@ $(DEMO_DIR)/%.check.json: $(DEMO_DIR)/%.gds demo/check.py
 	  || (cat $(DEMO_DIR)/$*.check.log; false)
 
 $(DEMO_DIR)/%.sta_tt.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_tt_3p30V_25C.lib
-	DEMO_LIB=lib/shtick_hv_tt_3p30V_25C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) \
+	DEMO_LIB=lib/shtick_hv_tt_3p30V_25C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) DEMO_GENCLK="$(DEMO_GENCLK)" \
 	  DEMO_CORNER=tt DEMO_OUT=$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $(DEMO_DIR)/$*.sta_tt.log 2>&1 \
 	  || (cat $(DEMO_DIR)/$*.sta_tt.log; false)
 
 $(DEMO_DIR)/%.sta_ss.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_ss_3p00V_125C.lib
-	DEMO_LIB=lib/shtick_hv_ss_3p00V_125C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) \
+	DEMO_LIB=lib/shtick_hv_ss_3p00V_125C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) DEMO_GENCLK="$(DEMO_GENCLK)" \
 	  DEMO_CORNER=ss DEMO_OUT=$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $(DEMO_DIR)/$*.sta_ss.log 2>&1 \
 	  || (cat $(DEMO_DIR)/$*.sta_ss.log; false)
 

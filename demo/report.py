@@ -22,9 +22,15 @@ def main(d, out, *blocks):
              "STA: clocked blocks' inputs launch at the clock's falling edge (they change in "
              "precharge) and outputs are captured at the next falling edge; the period is the "
              "shortest with no negative setup slack (bisection in demo/sta.tcl), no wire "
-             "parasitics. Row blocks without a clock: longest input-to-output path.", "",
-             "| block | instances | die (um) | DRVs | kit DRC | kit LVS | tt | ss |",
-             "|---|---|---|---|---|---|---|---|"]
+             "parasitics. Row blocks without a clock: longest input-to-output path. "
+             "Every 2/3 divider cell's CLKOUT is a generated clock (its CLK divided by 2, "
+             "create_generated_clock), clocks are propagated, and a period also needs every "
+             "minimum pulse width met; the divider column counts only the checks at the "
+             "divider cells (setup of P and MODIN, CLK pulse widths): the chain's own shortest "
+             "input clock period.", "",
+             "| block | instances | die (um) | DRVs | kit DRC | kit LVS | tt | ss "
+             "| divider tt | divider ss |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for b in blocks:
         r = load(d, b)
         tt = json.loads((d / f"{b}.sta_tt.json").read_text())
@@ -34,14 +40,26 @@ def main(d, out, *blocks):
             if s.get("clock"):
                 return f"{s['period_ns']:.3f} ns = {s['fmax_mhz']:.0f} MHz"
             return f"{s['longest_path_ns']:.3f} ns path"
+
+        def div(s):
+            if s.get("dividers"):
+                return f"{s['div_period_ns']:.3f} ns = {s['div_fmax_mhz']:.0f} MHz"
+            return "-"
         lines.append(f"| {b} | {r['instances']} | {r['die_um'][0]:.1f} x {r['die_um'][1]:.1f} | "
                      f"{r['drvs']} | {sum(r['drc_errors'].values())} errors | "
-                     f"{'match' if r['lvs_match'] else 'MISMATCH'} | {fmt(tt)} | {fmt(ss)} |")
+                     f"{'match' if r['lvs_match'] else 'MISMATCH'} | {fmt(tt)} | {fmt(ss)} | "
+                     f"{div(tt)} | {div(ss)} |")
     sim = d / "zipper_adder4.sim.txt"
     if sim.exists():
+        text = sim.read_text().splitlines()
+        got = {k: next(l for l in text if l.startswith(k + " ")).split()[-1]
+               for k in ("adder errors", "divider errors", "moduli", "errors")}
         lines += ["", "Gate-level simulation (Icarus, lib/shtick_hv.v, OpenROAD's routed netlist "
-                  "of zipper_adder4, all 512 (a, b, cin)): "
-                  + next(l for l in sim.read_text().splitlines() if l.startswith("errors"))]
+                  "of zipper_adder4, tests/cases/tb_zipper_adder4.v): all 512 (a, b, cin), each "
+                  "held while the 2/3 divider chain (P = sum[2:0] from the TSPC registers) "
+                  "settles; adder errors " + got["adder errors"] + ", divider errors "
+                  + got["divider errors"] + " (fdiv's period must be 8 + sum[2:0] MCLK periods), "
+                  + got["moduli"] + " of the 8 moduli 8..15 checked; errors " + got["errors"] + "."]
     lines += [""]
     for b in blocks:
         png = out.parent / f"demo_{b}.png"

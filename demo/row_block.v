@@ -68,14 +68,15 @@ endmodule
 
 // row_all: every cell of the library at least once: the row cells (ties, fill, decap and
 // tap included), the domino and zipper gates and the FCR switch (clocked by clk, clkb),
-// the TSPC flip-flops (q),
+// the TSPC flip-flops and dividers (q, qn, m: the 2/3 divider cell with P = b, MODIN = c),
 // y = ~a, x = a, hi = 1, lo = 0; d[*] are the domino outputs.
-module row_all (a, b, c, clk, y, x, hi, lo, d, q, qn);
+module row_all (a, b, c, clk, y, x, hi, lo, d, q, qn, m);
   input  a, b, c, clk;
   output y, x, hi, lo;
   output [9:0] d;
   output [2:0] q;
   output qn;
+  output [1:0] m;
   wire n1, n2, bn, cn, clkb, dn_s, dp_c;
   inv_x1   c_inv_x1 (.Y(n1), .A(a));
   inv_x4   c_inv_x4 (.Y(n2), .A(n1));
@@ -105,4 +106,5 @@ module row_all (a, b, c, clk, y, x, hi, lo, d, q, qn);
   tspc_dff  c_tspc_dff (.Q(q[0]), .D(a), .CLK(clk));
   tspc_dffr c_tspc_dffr (.Q(q[1]), .D(b), .RN(c), .CLK(clk));
   tspc_div2 c_tspc_div2 (.Q(q[2]), .QN(qn), .CLK(clk));
+  tspc_div23 c_tspc_div23 (.CLKOUT(m[0]), .MODOUT(m[1]), .CLK(clk), .P(b), .MODIN(c));
 endmodule

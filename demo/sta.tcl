@@ -8,6 +8,14 @@
 # flip-flops) give the rest. The shortest period with no negative setup slack is found by
 # bisection; its inverse is the achieved clock frequency. Input and output delays 0, a
 # 10 fF load on every output, 0.1 ns input transitions, no wire parasitics.
+# 2/3 divider chains (DEMO_GENCLK: "cell clock-pin divided-clock-pin", tspc_div23 CLK CLKOUT):
+# the divided-clock pin of every such instance is a generated clock, its own CLK divided by
+# 2 (the cell's shortest output period: 3 while it swallows), so the next cell of the chain
+# is clocked through the CLK -> CLKOUT arc and MODOUT -> MODIN is a path between the two
+# clocks; clocks are propagated (clock-tree cell delays count, no wire parasitics). A period
+# meets when setup slack >= 0 and no clock pin's minimum pulse width is violated. The
+# divider's own shortest period (div_period_ns) counts only the checks at the divider
+# instances' pins (setup of P and MODIN, pulse widths of CLK).
 # time the precharge (clear) arcs of the domino cells too, so a flip-flop that captures a
 # domino output sees its return to the precharge level in the hold check
 set sta_preset_clr_arcs_enabled 1
@@ -15,6 +23,11 @@ read_liberty $::env(DEMO_LIB)
 read_verilog $::env(DEMO_VERILOG)
 link_design $::env(DEMO_TOP)
 set clk [expr {[info exists ::env(DEMO_CLOCK)] ? $::env(DEMO_CLOCK) : ""}]
+lassign [expr {[info exists ::env(DEMO_GENCLK)] ? $::env(DEMO_GENCLK) : ""}] gen_cell gen_src gen_out
+set gen_insts {}
+if {$gen_cell ne "" && $clk ne ""} {
+  set gen_insts [get_cells -quiet -filter "ref_name == $gen_cell" *]
+}
 
 proc constrain {period clk} {
   if {$clk eq ""} {
@@ -26,6 +39,12 @@ proc constrain {period clk} {
     set ins [lsearch -all -inline -not -exact [all_inputs] [get_ports $clk]]
     set_input_delay 0 -clock clk -clock_fall $ins
     set_output_delay 0 -clock clk -clock_fall [all_outputs]
+    foreach i $::gen_insts {
+      set n [get_full_name $i]
+      create_generated_clock -name "gen_$n" -source [get_pins $n/$::gen_src] -divide_by 2 \
+          [get_pins $n/$::gen_out]
+    }
+    set_propagated_clock [all_clocks]
   }
   set_input_transition 0.1 [all_inputs]
   set_load 0.01 [all_outputs]
@@ -33,23 +52,68 @@ proc constrain {period clk} {
 
 proc worst {} { return [sta::time_sta_ui [sta::worst_slack_cmd max]] }
 
+# minimum pulse width violations (on the given pins, or all)
+proc pulse_violations {{pins {}}} {
+  if {[llength $pins]} {
+    with_output_to_variable r { report_check_types -min_pulse_width -violators -verbose $pins }
+  } else {
+    with_output_to_variable r { report_check_types -min_pulse_width -violators -verbose }
+  }
+  return [regexp -all {VIOLATED} $r]
+}
+
+# worst setup slack of the paths ending at the divider instances' pins
+proc div_worst {} {
+  set pins {}
+  foreach i $::gen_insts { lappend pins {*}[get_pins -filter "direction == input" [get_full_name $i]/*] }
+  set ws 1e30
+  foreach pe [find_timing_paths -to $pins -path_delay max -group_path_count 1 -endpoint_path_count 1] {
+    set s [sta::time_sta_ui [get_property $pe slack]]
+    if {$s < $ws} { set ws $s }
+  }
+  return $ws
+}
+proc div_clock_pins {} {
+  set pins {}
+  foreach i $::gen_insts { lappend pins [get_pins [get_full_name $i]/$::gen_src] }
+  return $pins
+}
+proc meets {} { return [expr {[worst] >= 0 && [pulse_violations] == 0}] }
+proc div_meets {} { return [expr {[div_worst] >= 0 && [pulse_violations [div_clock_pins]] == 0}] }
+
+# bisection on the period with the test proc: it holds at hi, fails at lo
+proc bisect {clk test} {
+  set lo 0.05
+  set hi 100.0
+  constrain $hi $clk
+  if {![$test]} { puts "DEMO sta: no period up to $hi ns meets ($test)"; exit 1 }
+  while {$hi - $lo > 0.005} {
+    set mid [expr {($lo + $hi) / 2.0}]
+    constrain $mid $clk
+    if {[$test]} { set hi $mid } else { set lo $mid }
+  }
+  return $hi
+}
+
 if {$clk eq ""} {
   set period 10.0
   constrain $period $clk
   set ws [worst]
   set arrival [expr {$period - $ws}]
 } else {
-  # bisection on the period: setup slack >= 0 at hi, < 0 at lo
-  set lo 0.05
-  set hi 100.0
-  constrain $hi $clk
-  if {[worst] < 0} { puts "DEMO sta: no period up to $hi ns meets setup"; exit 1 }
-  while {$hi - $lo > 0.005} {
-    set mid [expr {($lo + $hi) / 2.0}]
-    constrain $mid $clk
-    if {[worst] >= 0} { set hi $mid } else { set lo $mid }
+  set div_period 0
+  if {[llength $gen_insts]} {
+    set div_period [bisect $clk div_meets]
+    constrain $div_period $clk
+    set rpt $::env(DEMO_OUT)/$::env(DEMO_TOP).sta_$::env(DEMO_CORNER).div.rpt
+    set pins {}
+    foreach i $gen_insts { lappend pins {*}[get_pins -filter "direction == input" [get_full_name $i]/*] }
+    report_checks -to $pins -path_delay max -group_path_count 4 -format full_clock_expanded -digits 3 > $rpt
+    report_checks -to $pins -path_delay min -group_path_count 4 -digits 3 >> $rpt
+    report_check_types -min_pulse_width -verbose [div_clock_pins] >> $rpt
+    report_clock_properties >> $rpt
   }
-  set period $hi
+  set period [bisect $clk meets]
   constrain $period $clk
   set ws [worst]
   set arrival $period
@@ -57,9 +121,13 @@ if {$clk eq ""} {
 set rpt $::env(DEMO_OUT)/$::env(DEMO_TOP).sta_$::env(DEMO_CORNER).rpt
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 3 > $rpt
 report_checks -path_delay min -digits 3 >> $rpt
+report_check_types -min_pulse_width -verbose >> $rpt
 set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
+set pulse [pulse_violations]
+set gens [llength [all_clocks]]
 set fh [open $::env(DEMO_OUT)/$::env(DEMO_TOP).sta_$::env(DEMO_CORNER).json w]
-puts $fh [format {{"corner": "%s", "clock": "%s", "period_ns": %.3f, "fmax_mhz": %.1f, "worst_slack_ns": %.4f, "worst_hold_slack_ns": %.4f, "longest_path_ns": %.4f }} \
-    $::env(DEMO_CORNER) $clk $period [expr {1000.0 / $period}] $ws $hold $arrival]
+puts $fh [format {{"corner": "%s", "clock": "%s", "period_ns": %.3f, "fmax_mhz": %.1f, "worst_slack_ns": %.4f, "worst_hold_slack_ns": %.4f, "longest_path_ns": %.4f, "pulse_width_violations": %d, "clocks": %d, "dividers": %d, "div_period_ns": %.3f, "div_fmax_mhz": %.1f }} \
+    $::env(DEMO_CORNER) $clk $period [expr {1000.0 / $period}] $ws $hold $arrival $pulse $gens \
+    [llength $gen_insts] $div_period [expr {$div_period > 0 ? 1000.0 / $div_period : 0}]]
 close $fh
 puts "DEMO sta $::env(DEMO_CORNER): period [format %.3f $period] ns, longest path [format %.3f $arrival] ns"

@@ -10,7 +10,9 @@ def load(d, block):
     r = json.loads((d / f"{block}.flow.json").read_text())
     r.update(json.loads((d / f"{block}.check.json").read_text()))
     for c in ("tt", "ss"):
-        r[f"sta_{c}_ns"] = json.loads((d / f"{block}.sta_{c}.json").read_text())["longest_path_ns"]
+        s = json.loads((d / f"{block}.sta_{c}.json").read_text())
+        r[f"sta_{c}_ns"] = s["longest_path_ns"]
+        r[f"div_{c}_ns"] = s.get("div_period_ns", 0)
     return r
 
 
@@ -25,7 +27,9 @@ def main(d, *blocks):
               f"DRVs {r['drvs']}  openroad {r['seconds']:.1f} s  kit DRC {drc} errors  "
               f"LVS {'match' if r['lvs_match'] else 'MISMATCH'}  "
               f"longest path tt {r['sta_tt_ns']:.3f} ns / ss {r['sta_ss_ns']:.3f} ns  "
-              f"{'ok' if good else 'FAIL'}")
+              + (f"divider period tt {r['div_tt_ns']:.3f} ns / ss {r['div_ss_ns']:.3f} ns  "
+                 if r["div_tt_ns"] else "")
+              + f"{'ok' if good else 'FAIL'}")
     return 0 if ok else 1
 
 

@@ -12,7 +12,14 @@
 // evaluate (q = ~sum, qc = ~carry) through the next cycle: MCLK falls at the end of
 // evaluate and reaches the flip-flops through one inverter, the domino gates (which then
 // precharge) through two buffers.
-module zipper_adder4 (mclk, a, b, cin, sn, cout_n, q, qc);
+// Divider: the registered sum programs a chain of three 2/3 divider cells (tspc_div23,
+// cells/divider.cdl): P[k] = sum[k] = ~q[k] (k = 0..2, through inverters), the chain
+// clocked by MCLK through its own buffer (CLKOUT -> CLK of the next cell, MODOUT -> MODIN
+// of the previous, the last cell's MODIN tied high by a tiehi), so that fdiv (MODOUT of the
+// first cell) rises once every 8 + sum[2:0] MCLK periods; cdiv is the last cell's CLKOUT
+// (the divided clock). The registers change at MCLK's falling edge, the first divider cell
+// samples P at its rising edge: half a period of setup.
+module zipper_adder4 (mclk, a, b, cin, sn, cout_n, q, qc, fdiv, cdiv);
   input  mclk;
   input  [3:0] a;
   input  [3:0] b;
@@ -21,6 +28,7 @@ module zipper_adder4 (mclk, a, b, cin, sn, cout_n, q, qc);
   output cout_n;
   output [3:0] q;
   output qc;
+  output fdiv, cdiv;
   wire ck1, clk, clkb, cinn;
   buf_x2 u_ck1 (.X(ck1), .A(mclk));
   buf_x2 u_ck2 (.X(clk), .A(ck1));
@@ -75,4 +83,14 @@ module zipper_adder4 (mclk, a, b, cin, sn, cout_n, q, qc);
   tspc_dff r2 (.Q(q[2]), .D(sn[2]), .CLK(cap));
   tspc_dff r3 (.Q(q[3]), .D(sn[3]), .CLK(cap));
   tspc_dff rc (.Q(qc), .D(cok3), .CLK(cap));
+  // the 2/3 divider chain, programmed by the registered sum
+  wire dck, p0, p1, p2, dc1, dc2, dm1, dm2, dmhi;
+  buf_x2 u_dck (.X(dck), .A(mclk));
+  inv_x1 u_p0 (.Y(p0), .A(q[0]));
+  inv_x1 u_p1 (.Y(p1), .A(q[1]));
+  inv_x1 u_p2 (.Y(p2), .A(q[2]));
+  tiehi u_dmhi (.H(dmhi));
+  tspc_div23 dv0 (.CLKOUT(dc1), .MODOUT(fdiv), .CLK(dck), .P(p0), .MODIN(dm1));
+  tspc_div23 dv1 (.CLKOUT(dc2), .MODOUT(dm1), .CLK(dc1), .P(p1), .MODIN(dm2));
+  tspc_div23 dv2 (.CLKOUT(cdiv), .MODOUT(dm2), .CLK(dc2), .P(p2), .MODIN(dmhi));
 endmodule

@@ -101,31 +101,61 @@ def test_every_library_cell_in_row_all(demo):
 
 
 def simulate(netlist, tmp_path):
+    """{'adder errors', 'divider errors', 'moduli', 'errors'} of tb_zipper_adder4.v, and its
+    output."""
     exe = tmp_path / "sim"
     subprocess.run(["iverilog", "-o", str(exe), str(ROOT / "lib" / "shtick_hv.v"), str(netlist),
                     str(ROOT / "tests" / "cases" / "tb_zipper_adder4.v")], check=True)
     out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
-    m = re.search(r"^errors (\d+)$", out, re.M)
-    assert m, out
-    return int(m.group(1)), out
+    got = {k: int(m.group(1)) for k in ("adder errors", "divider errors", "moduli", "errors")
+           for m in [re.search(rf"^{k} (\d+)$", out, re.M)] if m}
+    assert len(got) == 4, out
+    return got, out
 
 
-def test_routed_adder_adds(demo, tmp_path):
-    """Icarus with our Verilog models on OpenROAD's routed netlist: all 512 (a, b, cin)."""
-    errors, out = simulate(OUT / "zipper_adder4.routed.v", tmp_path)
-    assert errors == 0, out
+def test_routed_adder_adds_and_divides(demo, tmp_path):
+    """Icarus with our Verilog models on OpenROAD's routed netlist: all 512 (a, b, cin) add,
+    and the 2/3 divider chain programmed by the registered sum divides MCLK by 8 + sum[2:0],
+    every modulus 8..15 reached."""
+    got, out = simulate(OUT / "zipper_adder4.routed.v", tmp_path)
+    assert got == {"adder errors": 0, "divider errors": 0, "moduli": 8, "errors": 0}, out
     assert out.count("bad") == 0
+
+
+def damaged(tmp_path, pattern, repl):
+    text = (OUT / "zipper_adder4.routed.v").read_text()
+    bad, n = re.subn(pattern, repl, text, flags=re.S)
+    assert n == 1, "routed netlist changed shape; update this damage case"
+    (tmp_path / "bad.v").write_text(bad)
+    return tmp_path / "bad.v"
 
 
 def test_adder_simulation_sees_a_miswired_carry(demo, tmp_path):
     """The same bench fails on a routed netlist whose bit-1 complement carry takes the
     carry rail's input (a miswiring LVS of the block alone would not know is wrong)."""
-    text = (OUT / "zipper_adder4.routed.v").read_text()
-    bad, n = re.subn(r"(p_carry kb1 \([^;]*?\.CN\()cobk0\)", r"\1cok0)", text, flags=re.S)
-    assert n == 1, "routed netlist changed shape; update this damage case"
-    (tmp_path / "bad.v").write_text(bad)
-    errors, _ = simulate(tmp_path / "bad.v", tmp_path)
-    assert errors > 0
+    got, _ = simulate(damaged(tmp_path, r"(p_carry kb1 \([^;]*?\.CN\()cobk0\)", r"\1cok0)"),
+                      tmp_path)
+    assert got["adder errors"] > 0
+
+
+def instance(name):
+    """The routed netlist's instance NAME, as a regex over its connections (group 1)."""
+    return rf"(tspc_div23 {name} \([^;]*?)"
+
+
+def test_divider_simulation_sees_a_miswired_p_bit(demo, tmp_path):
+    """The first divider cell programmed by sum[1] instead of sum[0]: the adder still adds,
+    the divider does not divide by 8 + sum."""
+    got, _ = simulate(damaged(tmp_path, instance("dv0") + r"\.P\(p0\)", r"\1.P(p1)"), tmp_path)
+    assert got["adder errors"] == 0 and got["divider errors"] > 0 and got["errors"] > 0
+
+
+def test_divider_simulation_sees_a_miswired_modin(demo, tmp_path):
+    """The first divider cell's MODIN from the third cell's MODOUT (the second cell
+    skipped in the modulus chain)."""
+    got, _ = simulate(damaged(tmp_path, instance("dv0") + r"\.MODIN\(dm1\)", r"\1.MODIN(dm2)"),
+                      tmp_path)
+    assert got["adder errors"] == 0 and got["divider errors"] > 0 and got["errors"] > 0
 
 
 @pytest.mark.parametrize("block", BLOCKS)

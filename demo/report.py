@@ -24,7 +24,7 @@ def main(d, out, *blocks):
              "shortest with no negative setup slack (bisection in demo/sta.tcl), no wire "
              "parasitics. Row blocks without a clock: longest input-to-output path. "
              "Every 2/3 divider cell's CLKOUT is a generated clock (its CLK divided by 2, "
-             "create_generated_clock), clocks are propagated, and a period also needs every "
+             "create_generated_clock, propagated: the CLK -> CLKOUT delays are in the next cell's clock path), and a period also needs every "
              "minimum pulse width met; the divider column counts only the checks at the "
              "divider cells (setup of P and MODIN, CLK pulse widths): the chain's own shortest "
              "input clock period.", "",

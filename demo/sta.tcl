@@ -12,7 +12,9 @@
 # the divided-clock pin of every such instance is a generated clock, its own CLK divided by
 # 2 (the cell's shortest output period: 3 while it swallows), so the next cell of the chain
 # is clocked through the CLK -> CLKOUT arc and MODOUT -> MODIN is a path between the two
-# clocks; clocks are propagated (clock-tree cell delays count, no wire parasitics). A period
+# clocks; the generated clocks are propagated (the cell delays of their clock paths count, no
+# wire parasitics), the block's own clock stays ideal as its inputs' and outputs' delays are
+# given against its port edge. A period
 # meets when setup slack >= 0 and no clock pin's minimum pulse width is violated. The
 # divider's own shortest period (div_period_ns) counts only the checks at the divider
 # instances' pins (setup of P and MODIN, pulse widths of CLK).
@@ -44,7 +46,7 @@ proc constrain {period clk} {
       create_generated_clock -name "gen_$n" -source [get_pins $n/$::gen_src] -divide_by 2 \
           [get_pins $n/$::gen_out]
     }
-    set_propagated_clock [all_clocks]
+    if {[llength $::gen_insts]} { set_propagated_clock [get_clocks gen_*] }
   }
   set_input_transition 0.1 [all_inputs]
   set_load 0.01 [all_outputs]

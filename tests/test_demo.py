@@ -2,6 +2,7 @@
 block with 0 DRVs, and the merged GDS is kit-DRC clean and kit-LVS matched; STA at tt/ss.
 Everything is rebuilt by make when its inputs change; the results stay in build/demo."""
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -19,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "demo"
 BLOCKS = ["row_block", "row_all", "zipper_adder4"]
 CLOCKED = {"row_all", "zipper_adder4"}
+DIVIDERS = {"row_all": 1, "zipper_adder4": 3}      # tspc_div23 instances (generated clocks)
 
 
 @pytest.fixture(scope="module")
@@ -101,31 +103,61 @@ def test_every_library_cell_in_row_all(demo):
 
 
 def simulate(netlist, tmp_path):
+    """{'adder errors', 'divider errors', 'moduli', 'errors'} of tb_zipper_adder4.v, and its
+    output."""
     exe = tmp_path / "sim"
     subprocess.run(["iverilog", "-o", str(exe), str(ROOT / "lib" / "shtick_hv.v"), str(netlist),
                     str(ROOT / "tests" / "cases" / "tb_zipper_adder4.v")], check=True)
     out = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True).stdout
-    m = re.search(r"^errors (\d+)$", out, re.M)
-    assert m, out
-    return int(m.group(1)), out
+    got = {k: int(m.group(1)) for k in ("adder errors", "divider errors", "moduli", "errors")
+           for m in [re.search(rf"^{k} (\d+)$", out, re.M)] if m}
+    assert len(got) == 4, out
+    return got, out
 
 
-def test_routed_adder_adds(demo, tmp_path):
-    """Icarus with our Verilog models on OpenROAD's routed netlist: all 512 (a, b, cin)."""
-    errors, out = simulate(OUT / "zipper_adder4.routed.v", tmp_path)
-    assert errors == 0, out
+def test_routed_adder_adds_and_divides(demo, tmp_path):
+    """Icarus with our Verilog models on OpenROAD's routed netlist: all 512 (a, b, cin) add,
+    and the 2/3 divider chain programmed by the registered sum divides MCLK by 8 + sum[2:0],
+    every modulus 8..15 reached."""
+    got, out = simulate(OUT / "zipper_adder4.routed.v", tmp_path)
+    assert got == {"adder errors": 0, "divider errors": 0, "moduli": 8, "errors": 0}, out
     assert out.count("bad") == 0
+
+
+def damaged(tmp_path, pattern, repl):
+    text = (OUT / "zipper_adder4.routed.v").read_text()
+    bad, n = re.subn(pattern, repl, text, flags=re.S)
+    assert n == 1, "routed netlist changed shape; update this damage case"
+    (tmp_path / "bad.v").write_text(bad)
+    return tmp_path / "bad.v"
 
 
 def test_adder_simulation_sees_a_miswired_carry(demo, tmp_path):
     """The same bench fails on a routed netlist whose bit-1 complement carry takes the
     carry rail's input (a miswiring LVS of the block alone would not know is wrong)."""
-    text = (OUT / "zipper_adder4.routed.v").read_text()
-    bad, n = re.subn(r"(p_carry kb1 \([^;]*?\.CN\()cobk0\)", r"\1cok0)", text, flags=re.S)
-    assert n == 1, "routed netlist changed shape; update this damage case"
-    (tmp_path / "bad.v").write_text(bad)
-    errors, _ = simulate(tmp_path / "bad.v", tmp_path)
-    assert errors > 0
+    got, _ = simulate(damaged(tmp_path, r"(p_carry kb1 \([^;]*?\.CN\()cobk0\)", r"\1cok0)"),
+                      tmp_path)
+    assert got["adder errors"] > 0
+
+
+def instance(name):
+    """The routed netlist's instance NAME, as a regex over its connections (group 1)."""
+    return rf"(tspc_div23 {name} \([^;]*?)"
+
+
+def test_divider_simulation_sees_a_miswired_p_bit(demo, tmp_path):
+    """The first divider cell programmed by sum[1] instead of sum[0]: the adder still adds,
+    the divider does not divide by 8 + sum."""
+    got, _ = simulate(damaged(tmp_path, instance("dv0") + r"\.P\(p0\)", r"\1.P(p1)"), tmp_path)
+    assert got["adder errors"] == 0 and got["divider errors"] > 0 and got["errors"] > 0
+
+
+def test_divider_simulation_sees_a_miswired_modin(demo, tmp_path):
+    """The first divider cell's MODIN from the third cell's MODOUT (the second cell
+    skipped in the modulus chain)."""
+    got, _ = simulate(damaged(tmp_path, instance("dv0") + r"\.MODIN\(dm1\)", r"\1.MODIN(dm2)"),
+                      tmp_path)
+    assert got["adder errors"] == 0 and got["divider errors"] > 0 and got["errors"] > 0
 
 
 @pytest.mark.parametrize("block", BLOCKS)
@@ -138,3 +170,59 @@ def test_sta_tt_faster_than_ss(demo, block):
         assert ss["worst_hold_slack_ns"] >= 0
     else:
         assert 0 < tt["longest_path_ns"] < ss["longest_path_ns"] < tt["period_ns"]
+
+
+@pytest.mark.parametrize("block", sorted(CLOCKED))
+def test_sta_pulse_widths_and_generated_clocks(demo, block):
+    """Every tspc_div23's CLKOUT is a generated clock; at the reported period no minimum
+    pulse width is violated."""
+    for c in ("tt", "ss"):
+        s = result(block, f"sta_{c}")
+        assert s["dividers"] == DIVIDERS[block] and s["clocks"] == 1 + DIVIDERS[block]
+        assert s["pulse_width_violations"] == 0
+
+
+def sta_run(tmp_path, lib, corner="tt"):
+    env = dict(os.environ, DEMO_LIB=str(lib), DEMO_VERILOG=str(OUT / "zipper_adder4.routed.v"),
+               DEMO_TOP="zipper_adder4", DEMO_CLOCK="mclk", DEMO_GENCLK="tspc_div23 CLK CLKOUT",
+               DEMO_CORNER=corner, DEMO_OUT=str(tmp_path))
+    p = subprocess.run(["sta", "-exit", "-no_init", str(ROOT / "demo" / "sta.tcl")], cwd=ROOT,
+                       env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return json.loads((tmp_path / f"zipper_adder4.sta_{corner}.json").read_text())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_divider_chain_timed_through_generated_clocks(demo, corner):
+    """The chain's own period: its MODOUT -> MODIN paths are timed between generated clocks
+    whose clock paths run through the previous cell's CLK -> CLKOUT arc."""
+    s = result("zipper_adder4", f"sta_{corner}")
+    assert 0 < s["div_period_ns"] <= s["period_ns"]
+    rpt = (OUT / f"zipper_adder4.sta_{corner}.div.rpt").read_text()
+    for n in ("dv0", "dv1"):
+        assert re.search(rf"Endpoint: {n} \(rising edge-triggered", rpt) or f"{n}/MODIN" in rpt, rpt
+    # dv1's clock comes through dv0's CLK -> CLKOUT arc
+    assert re.search(r"\^ dv0/CLKOUT \(tspc_div23\)", rpt), rpt
+    assert "gen_dv0" in rpt and "gen_dv1" in rpt
+    assert "VIOLATED" not in rpt
+    tt, ss = result("zipper_adder4", "sta_tt"), result("zipper_adder4", "sta_ss")
+    assert tt["div_period_ns"] < ss["div_period_ns"]
+
+
+def test_divider_period_follows_the_divider_liberty(demo, tmp_path):
+    """Damage: a Liberty whose tspc_div23 MODIN setup is 5 ns longer; the divider's period
+    must grow by it (it is the divider's checks, not the adder's, that set it)."""
+    from shtick.characterise.checks import read_liberty
+    lib = read_liberty(ROOT / "lib" / "shtick_hv_tt_3p30V_25C.lib")
+    n = 0
+    for t in lib.get_group("cell", "tspc_div23").get_group("pin", "MODIN").get_groups("timing"):
+        if str(t["timing_type"]).strip('"') == "setup_rising":
+            for name in ("rise_constraint", "fall_constraint"):
+                tab = t.get_group(name)
+                tab.set_array("values", tab.get_array("values") + 5.0)
+                n += 1
+    assert n, "Liberty changed shape; update this damage case"
+    (tmp_path / "bad.lib").write_text(str(lib))
+    good = result("zipper_adder4", "sta_tt")
+    bad = sta_run(tmp_path, tmp_path / "bad.lib")
+    assert bad["div_period_ns"] > good["div_period_ns"] + 2.0

@@ -11,6 +11,8 @@ import math
 
 from ortools.sat.python import cp_model
 
+WALL_GUARD = 30      # x the deterministic limit: a wall-clock stop only for a hung solve
+
 from shtick.plan.geometry import Shape, bypass_tracks, rail_of
 
 DEBUG = bool(__import__("os").environ.get("SHTICK_ROUTE_DEBUG"))
@@ -519,7 +521,10 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
                        for i, o in enumerate(opts)))
     solver = cp_model.CpSolver()
-    solver.parameters.max_time_in_seconds = time_limit
+    # The limit is CP-SAT's deterministic time (work done, not seconds passed), so a plan
+    # never depends on how busy the machine is; the wall-clock limit only stops a hang.
+    solver.parameters.max_deterministic_time = time_limit
+    solver.parameters.max_time_in_seconds = WALL_GUARD * time_limit
     solver.parameters.num_workers = 1          # deterministic
     solver.parameters.random_seed = 0
     status = solver.Solve(model)

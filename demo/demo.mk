@@ -31,11 +31,18 @@ $(DEMO_CDL): $(DEMO_LIST) $(DEMO_CDLS)
 	@mkdir -p $(DEMO_DIR)
 	cat $(DEMO_CDLS) > $@
 
-# the cells' GDS, drawn from the CDL (verified by the block's DRC and LVS below)
+# the cells' GDS, drawn from the CDL (verified by the block's DRC and LVS below); with
+# DEMO_FROM=DIR they are taken from an existing `shtick build` of the same list (the test
+# session's own fresh build) instead of planning every cell a second time
+DEMO_FROM ?=
 $(DEMO_DIR)/lib/.built: $(DEMO_LIST) $(DEMO_CDLS)
-	@mkdir -p $(DEMO_DIR)
+	@mkdir -p $(DEMO_DIR)/lib
+ifeq ($(DEMO_FROM),)
 	$(DEMO_SHTICK) build $(DEMO_LIST) --out $(DEMO_DIR)/lib --no-verify > $(DEMO_DIR)/lib.log 2>&1 \
 	  || (tail $(DEMO_DIR)/lib.log; false)
+else
+	cp $(addprefix $(DEMO_FROM)/,$(notdir $(DEMO_CELLS))) $(DEMO_DIR)/lib/
+endif
 	touch $@
 $(DEMO_CELLS): $(DEMO_DIR)/lib/.built
 

@@ -7,7 +7,7 @@ BIN       ?= .venv/bin
 CELLS     ?= cells/row.cdl
 LIB_BUILD := build/lib
 
-.PHONY: liberty liberty-build liberty-reports
+.PHONY: liberty liberty-build liberty-reports liberty-check
 
 # Characterisation simulates the Magic-extracted cells (NETLIST_SOURCE = "pex"), which
 # reads the verified build's context GDS: build/lib comes from `make library`.
@@ -18,3 +18,11 @@ liberty: liberty-build
 
 liberty-reports: liberty
 	PDK=ihp-sg13g2 $(BIN)/python -m shtick.characterise.reports $(LIB_BUILD) $(CELLS) lib/ reports/
+
+# Every cell characterised afresh (the edge-triggered ones included, which CI holds by
+# re-simulation only: tests/test_characterise.py) and compared with the committed files.
+liberty-check: liberty-build
+	rm -rf build/liberty-check
+	PDK=ihp-sg13g2 $(BIN)/python -m shtick.views.liberty $(LIB_BUILD) $(CELLS) build/liberty-check/ --jobs $(JOBS)
+	for f in shtick_hv_tt_3p30V_25C.lib shtick_hv_ss_3p00V_125C.lib shtick_hv_datasheet.json; do \
+	  cmp build/liberty-check/$$f lib/$$f || { echo "lib/$$f differs from a fresh characterisation"; exit 1; }; done

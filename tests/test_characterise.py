@@ -4,6 +4,7 @@ characterisation, one arc per cell re-simulated off-grid agrees with the tables 
 (and a damaged table is caught by the same check), and the DC figures of the tie, decap,
 tap and fill cells meet the stated specs."""
 import json
+import re
 import shutil
 import subprocess
 import sys
@@ -32,7 +33,16 @@ TIE_CURRENT_A = 10e-6      # sourced by tiehi, sunk by tielo
 TIE_MARGIN_V = 0.05        # output within this of its rail at that current, tt and ss
 DECAP_MIN_CAP_PF = 0.008
 DECAP_MAX_LEAKAGE_PW = 1000.0
-TWO_CORE_BUDGET_S = 600    # whole row at two corners on 2 cores
+TWO_CORE_BUDGET_S = 600    # FRESH_CELLS at two corners on 2 cores
+# The CI characterises afresh every cell whose benches fit its time (static, domino, switch,
+# ties, decap, tap, fill) and requires their committed Liberty groups and datasheet entries
+# to be identical. The edge-triggered cells (TSPC flip-flops, dividers: classify() 'flop' or
+# 'fsm') take most of a full characterisation (tspc_div23 alone ~15 min on one core), so in
+# CI their committed tables are held by re-simulation instead (test_tspc.py and
+# test_characterise_compare.py, test_div2_views.py, test_div23_views.py: off-grid arcs
+# within 10 %, claimed slew limits, CLK->Q); `make liberty-check` compares every cell.
+SEQUENTIAL = {c.name for c in CELLS if classify(c) in ("flop", "fsm")}
+FRESH_CELLS = [c.name for c in CELLS if c.name not in SEQUENTIAL]
 
 
 def run(*args):
@@ -42,11 +52,14 @@ def run(*args):
 
 @pytest.fixture(scope="session")
 def fresh(clean_library):
-    """A fresh characterisation on 2 worker processes of the session's verified library
-    build (conftest.py)."""
+    """A fresh characterisation, on 2 worker processes, of the session's verified library
+    build (conftest.py): every cell but the edge-triggered ones (FRESH_CELLS)."""
     shutil.rmtree(OUT, ignore_errors=True)
+    OUT.mkdir(parents=True)
+    cdl = OUT / "fresh.cdl"
+    cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
     t = time.monotonic()
-    p = run("shtick.views.liberty", str(clean_library), str(CDL), str(OUT / "lib"),
+    p = run("shtick.views.liberty", str(clean_library), str(cdl), str(OUT / "lib"),
             "--jobs", "2")
     assert p.returncode == 0, p.stdout + p.stderr
     record = json.loads((clean_library / "characterise.json").read_text())
@@ -108,13 +121,47 @@ def test_every_cell_arc_and_table(corner, libs):
                     for o in lg.outputs} <= {"1", "0"}
 
 
+def cell_groups(text):
+    """{cell name: the text of its `cell (...) { ... }` group} of a Liberty file."""
+    out = {}
+    for m in re.finditer(r"^\s*cell \((\w+)\) \{", text, re.M):
+        depth, i = 0, m.end() - 1
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            if depth == 0:
+                break
+            i += 1
+        out[m.group(1)] = text[m.start():i + 1]
+    return out
+
+
 def test_committed_equal_fresh(fresh):
+    assert len(FRESH_CELLS) >= 21 and not SEQUENTIAL & set(FRESH_CELLS)
     for k in CORNERS:
         name = COMMITTED[k].name
-        assert (fresh["lib"] / name).read_text() == COMMITTED[k].read_text(), \
-            f"lib/{name} differs from a fresh characterisation: run `make liberty`"
+        new = cell_groups((fresh["lib"] / name).read_text())
+        old = cell_groups(COMMITTED[k].read_text())
+        assert list(new) == FRESH_CELLS
+        for cell in FRESH_CELLS:
+            assert new[cell] == old[cell], \
+                f"{cell} in lib/{name} differs from a fresh characterisation: run `make liberty`"
     sheet = "shtick_hv_datasheet.json"
-    assert (fresh["lib"] / sheet).read_text() == (LIB_DIR / sheet).read_text()
+    new = json.loads((fresh["lib"] / sheet).read_text())
+    old = json.loads((LIB_DIR / sheet).read_text())
+    assert new["specs"] == old["specs"]
+    for lib, cells in new["corners"].items():
+        assert cells == {c: old["corners"][lib][c] for c in cells}, lib
+
+
+def test_fresh_comparison_sees_a_changed_cell(fresh):
+    """The per-cell comparison fails when one number of one committed group changes."""
+    text = COMMITTED["tt"].read_text()
+    old = cell_groups(text)["inv_x1"]
+    m = re.search(r"\d\.\d+", old.split("cell_rise", 1)[1])
+    bad_group = old.replace(m.group(0), f"{float(m.group(0)) * 2:.6g}", 1)
+    bad = cell_groups(text.replace(old, bad_group))
+    new = cell_groups((fresh["lib"] / COMMITTED["tt"].name).read_text())
+    assert new["inv_x1"] == old and new["inv_x1"] != bad["inv_x1"]
 
 
 def test_two_core_budget(fresh):

@@ -1,6 +1,7 @@
 """OpenROAD demonstrator (issue 7) on the row cells: `make -f demo/demo.mk demo` routes each
 block with 0 DRVs, and the merged GDS is kit-DRC clean and kit-LVS matched; STA at tt/ss.
-Everything is rebuilt by make when its inputs change; the results stay in build/demo."""
+The flow runs fresh in every test session, on the session's library build; the results stay
+in build/demo."""
 import json
 import os
 import re
@@ -24,12 +25,16 @@ DIVIDERS = {"row_all": 1, "zipper_adder4": 3}      # tspc_div23 instances (gener
 
 
 @pytest.fixture(scope="module")
-def demo():
+def demo(library):
     for tool in ("openroad", "sta", "klayout"):
         if not shutil.which(tool):
             pytest.skip(f"{tool} not on PATH")
+    # a fresh flow (nothing kept from an earlier run), on the cells' GDS of the session's
+    # library build (conftest.py) rather than a second plan of every cell;
     # -k: a block that fails one check still leaves its other results to be asserted
-    proc = subprocess.run(["make", "-k", "-j2", "-f", "demo/demo.mk", "demo"], cwd=ROOT,
+    shutil.rmtree(OUT, ignore_errors=True)
+    proc = subprocess.run(["make", "-k", "-j2", "-f", "demo/demo.mk", "demo",
+                           f"DEMO_FROM={library['dir']}"], cwd=ROOT,
                           capture_output=True, text=True)
     return proc
 

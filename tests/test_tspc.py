@@ -131,10 +131,11 @@ def digital(v, vdd):
 
 
 def _build(cdl, out):
-    """A fresh verified build of `cdl` into `out` (nothing kept from an earlier run)."""
+    """A fresh verified build of `cdl` into `out` (nothing kept from an earlier run); no
+    abutment array: the damage is judged by simulation and LVS."""
     from shtick.build import build
     shutil.rmtree(out, ignore_errors=True)
-    build(cdl, out)
+    build(cdl, out, array=False)
     return json.loads((out / "build.json").read_text())
 
 

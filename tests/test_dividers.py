@@ -115,3 +115,87 @@ def test_chain_check_sees_a_cell_that_ignores_p(tmp_path):
     assert not ok and ratio != 8.0
     good = D.netlist_for("tspc_div23", str(CDL), None, tmp_path / "net_good")
     assert D.chain_ratio(CORNERS["tt"], R.CHAIN_HZ, good, tmp_path / "sim_good", 8) == (True, 8.0)
+
+
+@pytest.mark.parametrize("kind", ["div2", "div23_p0", "div23_p1"])
+def test_f_min_is_leakage(sweeps, kind):
+    """The lowest working frequency is set by leakage (or the cell still divides at the
+    lowest frequency tried): at the frequency the search found failing, a dynamic node held
+    for a half period lost its level (lost_levels, run by the report; a failure without one
+    is reported as 'no lost level' and fails here)."""
+    for corner in ("tt", "ss"):
+        r = sweeps[(kind, corner)]
+        assert r["f_min_limit"] in ("leakage", "lowest tried"), r
+        if r["f_min_limit"] == "leakage":
+            assert r["f_fail_hz"] < r["f_min_hz"] and r["lost_nodes"], r
+
+
+@pytest.fixture(scope="module")
+def div23_net(built):
+    from shtick.characterise.divider_report import CDL_CELLS
+    out, _, _ = built
+    work = out / "work" / "dividers_fmin"
+    net = D.netlist_for("tspc_div23", "pex", out, work / "net")
+    return net, D.map_dynamic_nets(CDL_CELLS["tspc_div23"], net[0]), work
+
+
+def test_time_resolution_after_clock_edges_decides_div23(div23_net):
+    """At 100 kHz (tt, extracted, P=0) the 2/3 cell divides by 2 when ngspice steps finely
+    after every CLK edge; the coarse bench (step capped at period/100 only, no breakpoints
+    after the edges) misses the race in the MODOUT flip-flop right after the edge and calls
+    it failing. Both runs share everything else: the resolution alone decides."""
+    net, _, work = div23_net
+    co, f = CORNERS["tt"], 1e5
+    assert D.div23_check(co, f, net, work / "fine", 0)
+    assert not D.div23_check(co, f, net, work / "coarse", 0, edge_step=None)
+
+
+def test_lost_levels_sees_a_decayed_node_and_only_then(div23_net, sweeps):
+    """lost_levels, the proof behind 'leakage': at div23's reported failing frequency (ss,
+    P=0; at tt it still divides at the lowest frequency tried) a dynamic node lost its
+    level; ten times above f_min, where the cell divides, no node did (the same check, a
+    working cell as its damaged input)."""
+    net, nodes, work = div23_net
+    r = sweeps[("div23_p0", "ss")]
+    assert r["f_min_limit"] == "leakage", r
+    bench = lambda c, pins: D.div23_bench(c, pins, 0)  # noqa: E731
+    co = CORNERS["ss"]
+    assert D.lost_levels(co, r["f_fail_hz"], net, work / "lost", bench, nodes, D.DIV23_PERIODS)
+    assert D.lost_levels(co, 10 * r["f_min_hz"], net, work / "kept", bench, nodes,
+                         D.DIV23_PERIODS) == []
+
+
+def test_dynamic_nets_map_onto_the_extracted_netlist(div23_net, tmp_path):
+    """map_dynamic_nets finds every *.DYNAMIC net among the extracted (Magic-named) nets, and
+    refuses a netlist that is not the cell (damage: one device's gate moved to another net)."""
+    net, nodes, _ = div23_net
+    assert set(nodes) == {"s1a", "s2a", "qbA", "s1c", "s2c", "qbC"}
+    assert len(set(nodes.values())) == len(nodes)
+    from shtick.characterise.divider_report import CDL_CELLS
+    text = Path(net[0]).read_text()
+    lines = text.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.split() and l.split()[0][0] in "Xx")
+    f = lines[i].split()
+    f[2] = "MODIN" if f[2] != "MODIN" else "P"
+    lines[i] = " ".join(f)
+    (tmp_path / "bad.spice").write_text("\n".join(lines) + "\n")
+    with pytest.raises(RuntimeError):
+        D.map_dynamic_nets(CDL_CELLS["tspc_div23"], tmp_path / "bad.spice")
+
+
+def _after_edges(points):
+    """Offset of the first clock point after the end of each edge (s)."""
+    ends = [t for (t, v), (t0, v0) in zip(points[1:], points) if v != v0]
+    times = [t for t, _ in points]
+    return [times[times.index(t) + 1] - t for t in ends if times.index(t) + 1 < len(times)]
+
+
+def test_clock_steps_finely_after_every_edge_at_any_frequency():
+    """Every CLK edge is followed by a breakpoint EDGE_STEP_FIRST after it, at 1 GHz as at
+    100 Hz (damage: the first offset tied to the period, as the old bench's step was)."""
+    for f in (1e9, 1e5, 1e2):
+        pts = D.clock_points(f, 3.3, 10)
+        gaps = _after_edges(pts)
+        assert len(gaps) >= 19 and max(gaps) <= D.EDGE_STEP_FIRST * 1.001, (f, max(gaps))
+    bad = D.clock_points(1e5, 3.3, 10, first=1 / 1e5 / D.STEPS_PER_PERIOD)
+    assert max(_after_edges(bad)) > D.EDGE_STEP_FIRST * 1.001

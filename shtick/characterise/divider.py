@@ -11,6 +11,7 @@ half period loses its level) and then bisecting, or reported as 'lowest tried' w
 cell still divides there. Netlists: Magic-extracted with parasitic C (shtick.extract.pex)
 or, for a quick look, the hand-written CDL (source="cdl").
 """
+import bisect
 import math
 import re
 import subprocess
@@ -23,6 +24,10 @@ from shtick.extract import cdl_to_spice
 HALF = 0.5
 TOL = 0.1               # allowed deviation of an output interval, in input periods
 SETTLE = 6              # input periods ignored at the start (start-up state)
+RAIL_FRAC = 0.1         # a node "at a rail": within this fraction of VDD of VSS or VDD
+LOST_FRAC = 0.25        # ... and "lost its level" when it then moved by more than this
+                        # fraction of VDD (0.82 V at tt: more than an hv device's threshold,
+                        # 0.61 / -0.66 V at tt, so the device it held off conducts)
 SHUNTED = []            # runs that needed the shunt fallback (see simulate)
 
 
@@ -70,16 +75,64 @@ def _header(corner, includes):
         [f"VVDD VDD 0 DC {corner.vdd}", "VVSS VSS 0 DC 0"]
 
 
-def _clock(f_hz, vdd, node="clk"):
-    per = 1.0 / f_hz
-    edge = min(50e-12, per / 10)
-    return f"VCLK {node} 0 PULSE(0 {vdd} {per / 4:.6g} {edge:.4g} {edge:.4g} {per / 2 - edge:.6g} {per:.6g})"
+EDGE = 50e-12            # CLK rise and fall time (s), period/10 when that is shorter
+# Time resolution after every CLK edge. The benches used to drive CLK with a PULSE and cap
+# ngspice's step at period/100 only; at low frequencies (75 ns at 133 kHz) ngspice then
+# stepped over the flip-flops' own events right after some edges (in the extracted 2/3 cell
+# at 100 kHz, tt: from an edge's start straight to 156 ps after it, through the race in the
+# MODOUT flip-flop, whose internal node settles ~50 ps after CLK while its input changes
+# ~260 ps after it) and called a working cell failing. The clock is a PWL with
+# breakpoints at EDGE_STEP_FIRST, x EDGE_STEP_GROWTH, ... after the end of each edge, up to
+# the next edge: ngspice cuts its step at a breakpoint to a tenth of the interval to the next
+# one, so near an edge the step follows the circuit's time scale (picoseconds), and far from
+# it grows geometrically up to the period/STEPS_PER_PERIOD cap (a few dozen breakpoints per
+# edge at any frequency, so the run time grows only as the log of 1/f).
+EDGE_STEP_FIRST = EDGE / 10
+EDGE_STEP_GROWTH = 2.0
+STEPS_PER_PERIOD = 100   # largest step: period / STEPS_PER_PERIOD (the leakage between edges)
 
 
-def simulate(corner, f_hz, periods, instances, includes, probes, work):
-    """Run `periods` input periods at f_hz; returns {probe: [rising edge times]}."""
+def clock_points(f_hz, vdd, periods, first=EDGE_STEP_FIRST, growth=EDGE_STEP_GROWTH):
+    """[(t, v)] of a square CLK: rises at period/4 of each period, edges of min(EDGE,
+    period/10), high for half a period; after each edge, flat points at first, first*growth,
+    ... (breakpoints for ngspice) until the next edge."""
     per = 1.0 / f_hz
-    step = per / 100
+    edge = min(EDGE, per / 10)
+    pts = [(0.0, 0.0)]
+    for k in range(periods + 1):
+        for t0, v0, v1 in ((k * per + per / 4, 0.0, vdd), (k * per + 3 * per / 4, vdd, 0.0)):
+            pts += [(t0, v0), (t0 + edge, v1)]
+            d = first
+            while d < per / 2 - edge:
+                pts.append((t0 + edge + d, v1))
+                d *= growth
+    stop = periods * per
+    keep = [p for p in pts if p[0] <= stop]
+    return keep + [(stop, keep[-1][1])] if keep[-1][0] < stop else keep
+
+
+def _clock(f_hz, vdd, periods, node="clk", first=EDGE_STEP_FIRST):
+    """The CLK source: a PWL with breakpoints after every edge; first=None gives the old
+    bench's PULSE source (same edges, no breakpoints after them: ngspice was seen stepping
+    from an edge's start straight to ~160 ps after it at 100 kHz), kept for the test that
+    shows the difference."""
+    if first is None:
+        per = 1.0 / f_hz
+        edge = min(EDGE, per / 10)
+        return (f"VCLK {node} 0 PULSE(0 {vdd} {per / 4:.6g} {edge:.4g} {edge:.4g} "
+                f"{per / 2 - edge:.6g} {per:.6g})")
+    pts = clock_points(f_hz, vdd, periods, first=first)
+    body = "\n".join(f"+ {t:.15g} {v:.6g}" for t, v in pts)
+    return f"VCLK {node} 0 PWL(\n{body}\n+ )"
+
+
+def simulate_rows(corner, f_hz, periods, instances, includes, probes, work,
+                  edge_step=EDGE_STEP_FIRST):
+    """Run `periods` input periods at f_hz; returns [[t, v(probe)...]] at ngspice's time
+    points. edge_step=None drops the breakpoints after the CLK edges (the coarse bench that
+    mis-judged the 2/3 cell at low frequencies; kept for the test that shows it)."""
+    per = 1.0 / f_hz
+    step = per / STEPS_PER_PERIOD
     stop = periods * per
     for method in ([], [".options method=gear"], [".options method=gear rshunt=1e15"]):
         # ngspice's default trapezoidal method can stall ("timestep too small") on a node
@@ -88,7 +141,8 @@ def simulate(corner, f_hz, periods, instances, includes, probes, work):
         # flop's whole leakage at tt and ~70 pA at ss, it may move the tt leakage limit by a
         # few per cent; the report counts such runs); a run that still stops early is an
         # error, never "does not divide"
-        lines = _header(corner, includes) + [_clock(f_hz, corner.vdd)] + instances + method
+        lines = _header(corner, includes) + [_clock(f_hz, corner.vdd, periods, first=edge_step)]
+        lines += instances + method
         lines += [f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                   ".control", "set wr_singlescale", "run",
                   "wrdata wave.txt " + " ".join(f"v({p})" for p in probes),
@@ -103,20 +157,21 @@ def simulate(corner, f_hz, periods, instances, includes, probes, work):
     else:
         raise Stalled(f"ngspice stopped at {last:.4g} s of {stop:.4g} s in {work}")
     # wr_singlescale: one time column, then one column per probe
+    return [[float(x) for x in f] for f in (line.split() for line in text)
+            if len(f) == len(probes) + 1]
+
+
+def simulate(corner, f_hz, periods, instances, includes, probes, work,
+             edge_step=EDGE_STEP_FIRST):
+    """Run `periods` input periods at f_hz; returns {probe: [rising edge times]}."""
+    rows = simulate_rows(corner, f_hz, periods, instances, includes, probes, work, edge_step)
     out = {p: [] for p in probes}
     vth = HALF * corner.vdd
-    prev = None
-    for line in text:
-        f = line.split()
-        if len(f) != len(probes) + 1:
-            continue
-        row = [float(x) for x in f]
-        if prev is not None:
-            for i, p in enumerate(probes):
-                v0, v1 = prev[i + 1], row[i + 1]
-                if v0 < vth <= v1:
-                    out[p].append(prev[0] + (vth - v0) * (row[0] - prev[0]) / (v1 - v0))
-        prev = row
+    for prev, row in zip(rows, rows[1:]):
+        for i, p in enumerate(probes):
+            v0, v1 = prev[i + 1], row[i + 1]
+            if v0 < vth <= v1:
+                out[p].append(prev[0] + (vth - v0) * (row[0] - prev[0]) / (v1 - v0))
     return out
 
 
@@ -140,22 +195,35 @@ def measured_ratio(edges, f_hz):
 
 
 # -- the benches ---------------------------------------------------------------------
-def div2_check(corner, f_hz, net, work, periods=24):
-    path, pins = net
+def div2_bench(corner, pins):
     conn = {"CLK": "clk", "Q": "q", "QN": "qn", "VDD": "VDD", "VSS": "VSS"}
-    inst = [f"XDUT {' '.join(conn[p] for p in pins)} tspc_div2", "CQ q 0 5f", "CQN qn 0 5f"]
+    return [f"XDUT {' '.join(conn[p] for p in pins)} tspc_div2", "CQ q 0 5f", "CQN qn 0 5f"]
+
+
+def div23_bench(corner, pins, p_bit):
+    """One 2/3 cell with MODIN tied high."""
+    conn = {"CLK": "clk", "CLKOUT": "co", "MODOUT": "mo", "P": "pp", "MODIN": "VDD",
+            "VDD": "VDD", "VSS": "VSS"}
+    return [f"XDUT {' '.join(conn[p] for p in pins)} tspc_div23", "CCO co 0 5f",
+            "CMO mo 0 5f", f"VP pp 0 DC {corner.vdd * p_bit}"]
+
+
+DIV2_PERIODS, DIV23_PERIODS = 24, 27
+
+
+def div2_check(corner, f_hz, net, work, periods=DIV2_PERIODS):
+    path, pins = net
+    inst = div2_bench(corner, pins)
     e = simulate(corner, f_hz, periods, inst, [path], ["q", "qn"], work)
     return divides_by(e["q"], f_hz, 2, periods) and divides_by(e["qn"], f_hz, 2, periods)
 
 
-def div23_check(corner, f_hz, net, work, p_bit, periods=27):
+def div23_check(corner, f_hz, net, work, p_bit, periods=DIV23_PERIODS,
+                edge_step=EDGE_STEP_FIRST):
     """One 2/3 cell with MODIN tied high: divides by 2 + P."""
     path, pins = net
-    conn = {"CLK": "clk", "CLKOUT": "co", "MODOUT": "mo", "P": "pp", "MODIN": "VDD",
-            "VDD": "VDD", "VSS": "VSS"}
-    inst = [f"XDUT {' '.join(conn[p] for p in pins)} tspc_div23", "CCO co 0 5f",
-            "CMO mo 0 5f", f"VP pp 0 DC {corner.vdd * p_bit}"]
-    e = simulate(corner, f_hz, periods, inst, [path], ["co", "mo"], work)
+    inst = div23_bench(corner, pins, p_bit)
+    e = simulate(corner, f_hz, periods, inst, [path], ["co", "mo"], work, edge_step)
     n = 2 + p_bit
     return divides_by(e["co"], f_hz, n, periods) and divides_by(e["mo"], f_hz, n, periods)
 
@@ -194,7 +262,8 @@ def f_max(check, lo, hi, steps=5):
 
 
 def f_min(check, start, lowest, steps=3):
-    """Step down by decades from a working `start`; (f, why): why is "leakage" when the
+    """Step down by decades from a working `start`; (f, why, f_fail): f_fail is the highest
+    frequency found failing below f (None unless why is "leakage"); why is "leakage" when the
     cell fails below f, "lowest tried" when it still divides at `lowest`, "ngspice" when
     ngspice cannot finish a run below f (then f is only the lowest frequency simulated)."""
     f = start
@@ -202,7 +271,7 @@ def f_min(check, start, lowest, steps=3):
         try:
             ok = check(f / 10)
         except Stalled:
-            return f, "ngspice"
+            return f, "ngspice", None
         if not ok:
             lo, hi = f / 10, f       # fails at lo, works at hi
             for _ in range(steps):
@@ -210,15 +279,107 @@ def f_min(check, start, lowest, steps=3):
                 try:
                     works = check(mid)
                 except Stalled:
-                    return hi, "ngspice"
+                    return hi, "ngspice", None
                 if works:
                     hi = mid
                 else:
                     lo = mid
-            return hi, "leakage"
+            return hi, "leakage", lo
         f /= 10
-    return f, "lowest tried"
+    return f, "lowest tried", None
 
 
 def scratch(prefix):
     return Path(tempfile.mkdtemp(prefix=prefix))
+
+
+# -- is a failure at low frequency leakage? -------------------------------------------------
+def _spice_devices(path, cell):
+    """[(model, d, g, s, w_um)] of `cell`'s X cards in a SPICE netlist (our pex or
+    cdl_to_spice output: 'Xn d g s b model w=.. l=..')."""
+    from shtick.netlist.cdl import _to_um
+    out, inside, cards = [], False, []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    for c in cards:
+        f = c.split()
+        if not f:
+            continue
+        if f[0].lower() == ".subckt":
+            inside = f[1] == cell
+        elif f[0].lower() == ".ends":
+            inside = False
+        elif inside and f[0][0] in "Xx":
+            params = dict(p.split("=", 1) for p in f[6:] if "=" in p)
+            w = _to_um(params["w"], "w", RuntimeError) * int(float(params.get("m", 1)))
+            out.append((f[5], f[1], f[2], f[3], w))
+    return out
+
+
+def _device_graph(devices, pins):
+    """Devices and nets as a bipartite graph; parallel devices (same model, gate and
+    channel nets) merged into one with their widths summed."""
+    import networkx as nx
+    merged = {}
+    for model, d, g, s, w in devices:
+        key = (model, g, frozenset((d, s)))
+        merged[key] = merged.get(key, 0.0) + w
+    G = nx.Graph()
+    for i, ((model, g, ch), w) in enumerate(merged.items()):
+        dev = ("dev", i)
+        G.add_node(dev, label=(model, round(w, 2)))
+        for n in {g} | ch:
+            G.add_node(("net", n), label=n if n in pins else "internal")
+        G.add_edge(dev, ("net", g), role="g" if g not in ch else "gsd")
+        for n in ch:
+            if n != g:
+                G.add_edge(dev, ("net", n), role="sd")
+    return G
+
+
+def map_dynamic_nets(cdl_cell, spice_path):
+    """{CDL *.DYNAMIC net: its name in the netlist at spice_path} (an extracted netlist
+    names internal nets after Magic's coordinates), found by matching the two device graphs
+    (pins fixed, device model and width on each device)."""
+    from networkx.algorithms.isomorphism import GraphMatcher
+    ref = [(d.model, d.drain, d.gate, d.source, d.w * d.m) for d in cdl_cell.devices]
+    pins = set(cdl_cell.pins)
+    a = _device_graph(ref, pins)
+    b = _device_graph(_spice_devices(spice_path, cdl_cell.name), pins)
+    gm = GraphMatcher(a, b, node_match=lambda x, y: x["label"] == y["label"],
+                      edge_match=lambda x, y: x["role"] == y["role"])
+    if not gm.is_isomorphic():
+        raise RuntimeError(f"{spice_path}: {cdl_cell.name} does not match its CDL")
+    return {n: gm.mapping[("net", n)][1] for n in cdl_cell.dynamic}
+
+
+def lost_levels(corner, f_hz, net, work, bench, nodes, periods, settle_frac=0.05):
+    """Run a divider bench (instances from bench(corner, pins)) at f_hz probing the internal `nodes` ({name: net in the
+    netlist}); returns [(name, t, v_start, v_end)] for every half period with CLK steady in
+    which a node that sat at a rail (within RAIL_FRAC of VDD of it) settle_frac of the half
+    period after the CLK edge had moved by more than LOST_FRAC of VDD by the end of that
+    half period: a node held by nothing but its capacitance that lost its level."""
+    path, pins = net
+    inst = bench(corner, pins)
+    probes = [f"xdut.{n}" for n in nodes.values()]
+    rows = simulate_rows(corner, f_hz, periods, inst, [path], probes, work)
+    times = [r[0] for r in rows]
+    per, vdd = 1.0 / f_hz, corner.vdd
+    edge = min(EDGE, per / 10)
+    out = []
+    for k in range(SETTLE, periods):
+        for t0 in (k * per + per / 4, k * per + 3 * per / 4):
+            a, b = t0 + edge + settle_frac * per / 2, t0 + per / 2 * 0.999
+            if b > periods * per:
+                continue
+            ra = rows[min(bisect.bisect_left(times, a), len(rows) - 1)]
+            rb = rows[min(bisect.bisect_left(times, b), len(rows) - 1)]
+            for i, name in enumerate(nodes):
+                va, vb = ra[i + 1], rb[i + 1]
+                held = min(va, vdd - va) < RAIL_FRAC * vdd      # at a rail when the phase began
+                if held and abs(vb - va) > LOST_FRAC * vdd:
+                    out.append((name, round(a, 12), round(va, 3), round(vb, 3)))
+    return out

@@ -15,6 +15,7 @@ from pathlib import Path
 
 from shtick.characterise import divider as D
 from shtick.characterise.corners import CORNERS
+from shtick.netlist.cdl import parse_cdl
 
 F_LO, F_HI = 3e8, 8e9       # bisection bracket for the highest frequency (Hz)
 F_START_LOW = 1e8          # the leakage search starts here and steps down by decades
@@ -38,13 +39,25 @@ def _job(args):
         net = D.netlist_for(cell, source, build_dir, work / "net")
         if kind == "div2":
             check = lambda f: D.div2_check(co, f, net, work / "sim")  # noqa: E731
+            bench, periods = D.div2_bench, D.DIV2_PERIODS
         else:
             p = int(kind[-1])
             check = lambda f: D.div23_check(co, f, net, work / "sim", p)  # noqa: E731
+            bench = lambda c, pins: D.div23_bench(c, pins, p)  # noqa: E731
+            periods = D.DIV23_PERIODS
         fmax = D.f_max(check, F_LO, F_HI)
-        fmin, why = D.f_min(check, F_START_LOW, F_LOWEST)
+        fmin, why, f_fail = D.f_min(check, F_START_LOW, F_LOWEST)
+        lost = []
+        if why == "leakage":
+            # leakage only when a dynamic node held for a half period actually lost its
+            # level at the failing frequency; else the failure has another cause, said so
+            nodes = D.map_dynamic_nets(CDL_CELLS[cell], net[0])
+            lost = D.lost_levels(co, f_fail, net, work / "lost", bench, nodes, periods)
+            if not lost:
+                why = "no lost level"
         out = {"f_max_hz": fmax, "fails_above": fmax is not None and not check(fmax * 1.25),
-               "f_min_hz": fmin, "f_min_limit": why}
+               "f_min_hz": fmin, "f_min_limit": why, "f_fail_hz": f_fail,
+               "lost_nodes": sorted({x[0] for x in lost}), "lost_levels": lost[:4]}
     out.update(kind=kind, corner=corner, seconds=round(time.monotonic() - t, 1),
                shunted_runs=len(D.SHUNTED))
     return out
@@ -52,6 +65,7 @@ def _job(args):
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL_CDL = {"tspc_div2": ROOT / "cells" / "divider.cdl", "tspc_div23": ROOT / "cells" / "divider.cdl"}
+CDL_CELLS = {c.name: c for c in parse_cdl(ROOT / "cells" / "divider.cdl")}
 KINDS = {"chain": "tspc_div23", "div23_p1": "tspc_div23", "div23_p0": "tspc_div23",
          "div2": "tspc_div2"}
 
@@ -89,12 +103,22 @@ def _mhz(f):
     return "-" if f is None else f"{f / 1e6:.0f} MHz" if f < 1e9 else f"{f / 1e9:.2f} GHz"
 
 
+def _hz(f):
+    return f"{f:.0f} Hz" if f < 1e3 else f"{f / 1e3:.1f} kHz" if f < 1e6 else _mhz(f)
+
+
 def _low(r):
-    f = r["f_min_hz"]
-    s = f"{f:.0f} Hz" if f < 1e3 else f"{f / 1e3:.1f} kHz" if f < 1e6 else _mhz(f)
-    return {"leakage": f"{s} (fails below: leakage)",
-            "lowest tried": f"<= {s} (lowest tried, still divides)",
-            "ngspice": f"<= {s} (ngspice cannot finish a run below it)"}[r["f_min_limit"]]
+    s, why = _hz(r["f_min_hz"]), r["f_min_limit"]
+    if why == "leakage":
+        nodes = r["lost_nodes"]
+        lost = ", ".join(nodes) + (" lost their level" if len(nodes) > 1 else " lost its level")
+        return (f"{s} (fails below: leakage; {lost} within a half period at "
+                f"{_hz(r['f_fail_hz'])})")
+    if why == "no lost level":
+        return (f"{s} (fails below, but no held node lost its level at "
+                f"{_hz(r['f_fail_hz'])}: not leakage)")
+    return {"lowest tried": f"<= {s} (lowest tried, still divides)",
+            "ngspice": f"<= {s} (ngspice cannot finish a run below it)"}[why]
 
 
 def markdown(results):
@@ -107,8 +131,15 @@ def markdown(results):
              "output. A cell divides when, after 6 input periods, its output's rising edges "
              f"come every N input periods (+-{int(D.TOL * 100)} %). Highest frequency: "
              f"bisection on log f between {_mhz(F_LO)} and {_mhz(F_HI)}; lowest: decades down "
-             f"from {_mhz(F_START_LOW)} to {F_LOWEST:g} Hz, then bisection where a cell fails (dynamic "
-             "nodes leak).", "",
+             f"from {_mhz(F_START_LOW)} to {F_LOWEST:g} Hz, then bisection where a cell fails; "
+             "the failure is called leakage only when, at the failing frequency, a dynamic node "
+             "(`*.DYNAMIC` in cells/divider.cdl) that sat within "
+             f"{int(D.RAIL_FRAC * 100)} % of VDD of a rail moved by more than "
+             f"{int(D.LOST_FRAC * 100)} % of VDD within a half period of steady CLK. "
+             "Time resolution: CLK is a PWL with breakpoints "
+             f"{D.EDGE_STEP_FIRST * 1e12:g} ps, x{D.EDGE_STEP_GROWTH:g}, ... after each edge "
+             f"(ngspice steps finely after every edge at any frequency), step at most "
+             f"period/{D.STEPS_PER_PERIOD}.", "",
              "| cell | netlist | divides by | corner | highest input f | output f there | lowest input f |",
              "|---|---|---|---|---|---|---|"]
     for kind, name, n in (("div2", "tspc_div2", 2), ("div23_p0", "tspc_div23, P=0", 2),

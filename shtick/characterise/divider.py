@@ -53,7 +53,12 @@ def netlist_for(cell, source, build_dir, run_dir):
 
 
 class Stalled(RuntimeError):
-    """ngspice could not finish a run (timestep too small, with every fallback)."""
+    """ngspice could not finish a run (timestep too small, with every fallback). rows: the
+    time points it did simulate (the longest of the attempts)."""
+
+    def __init__(self, msg, rows=()):
+        super().__init__(msg)
+        self.rows = rows
 
 
 def _run(deck, work):
@@ -134,6 +139,7 @@ def simulate_rows(corner, f_hz, periods, instances, includes, probes, work,
     per = 1.0 / f_hz
     step = per / STEPS_PER_PERIOD
     stop = periods * per
+    best = []
     for method in ([], [".options method=gear"], [".options method=gear rshunt=1e15"]):
         # ngspice's default trapezoidal method can stall ("timestep too small") on a node
         # that floats between two off devices; such a run is repeated with Gear, then with
@@ -150,21 +156,28 @@ def simulate_rows(corner, f_hz, periods, instances, includes, probes, work,
         wave = _run("\n".join(lines) + "\n", work)
         text = wave.read_text().split("\n")
         last = next((float(l.split()[0]) for l in reversed(text) if l.split()), 0.0)
+        rows = [[float(x) for x in f] for f in (line.split() for line in text)
+                if len(f) == len(probes) + 1]
+        if rows and (not best or rows[-1][0] > best[-1][0]):
+            best = rows
         if last >= stop * 0.999:
             if len(method) and "rshunt" in method[0]:
                 SHUNTED.append(str(work))
             break
     else:
-        raise Stalled(f"ngspice stopped at {last:.4g} s of {stop:.4g} s in {work}")
+        raise Stalled(f"ngspice stopped at {last:.4g} s of {stop:.4g} s in {work}", best)
     # wr_singlescale: one time column, then one column per probe
-    return [[float(x) for x in f] for f in (line.split() for line in text)
-            if len(f) == len(probes) + 1]
+    return rows
 
 
 def simulate(corner, f_hz, periods, instances, includes, probes, work,
              edge_step=EDGE_STEP_FIRST):
     """Run `periods` input periods at f_hz; returns {probe: [rising edge times]}."""
     rows = simulate_rows(corner, f_hz, periods, instances, includes, probes, work, edge_step)
+    return rising_edges(rows, probes, corner)
+
+
+def rising_edges(rows, probes, corner):
     out = {p: [] for p in probes}
     vth = HALF * corner.vdd
     for prev, row in zip(rows, rows[1:]):
@@ -185,6 +198,19 @@ def divides_by(edges, f_hz, n, periods):
         return False
     gaps = [(b - a) / per for a, b in zip(late, late[1:])]
     return all(abs(g - n) <= TOL * n for g in gaps)
+
+
+def wrong_before_stall(stalled, probes, corner, f_hz, n):
+    """True when the part of a stalled run that ngspice did simulate already shows an
+    output interval off N input periods by more than TOL (the same test as divides_by): the
+    cell does not divide, whatever the rest of the run would have shown."""
+    e = rising_edges(stalled.rows, probes, corner)
+    per = 1.0 / f_hz
+    for p in probes:
+        late = [t for t in e[p] if t > SETTLE * per]
+        if any(abs((b - a) / per - n) > TOL * n for a, b in zip(late, late[1:])):
+            return True
+    return False
 
 
 def measured_ratio(edges, f_hz):
@@ -214,7 +240,12 @@ DIV2_PERIODS, DIV23_PERIODS = 24, 27
 def div2_check(corner, f_hz, net, work, periods=DIV2_PERIODS):
     path, pins = net
     inst = div2_bench(corner, pins)
-    e = simulate(corner, f_hz, periods, inst, [path], ["q", "qn"], work)
+    try:
+        e = simulate(corner, f_hz, periods, inst, [path], ["q", "qn"], work)
+    except Stalled as s:
+        if wrong_before_stall(s, ["q", "qn"], corner, f_hz, 2):
+            return False
+        raise
     return divides_by(e["q"], f_hz, 2, periods) and divides_by(e["qn"], f_hz, 2, periods)
 
 
@@ -223,8 +254,13 @@ def div23_check(corner, f_hz, net, work, p_bit, periods=DIV23_PERIODS,
     """One 2/3 cell with MODIN tied high: divides by 2 + P."""
     path, pins = net
     inst = div23_bench(corner, pins, p_bit)
-    e = simulate(corner, f_hz, periods, inst, [path], ["co", "mo"], work, edge_step)
     n = 2 + p_bit
+    try:
+        e = simulate(corner, f_hz, periods, inst, [path], ["co", "mo"], work, edge_step)
+    except Stalled as s:
+        if wrong_before_stall(s, ["co", "mo"], corner, f_hz, n):
+            return False
+        raise
     return divides_by(e["co"], f_hz, n, periods) and divides_by(e["mo"], f_hz, n, periods)
 
 
@@ -365,7 +401,12 @@ def lost_levels(corner, f_hz, net, work, bench, nodes, periods, settle_frac=0.05
     path, pins = net
     inst = bench(corner, pins)
     probes = [f"xdut.{n}" for n in nodes.values()]
-    rows = simulate_rows(corner, f_hz, periods, inst, [path], probes, work)
+    try:
+        rows = simulate_rows(corner, f_hz, periods, inst, [path], probes, work)
+    except Stalled as s:      # the half periods ngspice did simulate still count
+        rows = s.rows
+    if not rows:
+        return []
     times = [r[0] for r in rows]
     per, vdd = 1.0 / f_hz, corner.vdd
     edge = min(EDGE, per / 10)
@@ -373,7 +414,7 @@ def lost_levels(corner, f_hz, net, work, bench, nodes, periods, settle_frac=0.05
     for k in range(SETTLE, periods):
         for t0 in (k * per + per / 4, k * per + 3 * per / 4):
             a, b = t0 + edge + settle_frac * per / 2, t0 + per / 2 * 0.999
-            if b > periods * per:
+            if b > min(periods * per, rows[-1][0]):
                 continue
             ra = rows[min(bisect.bisect_left(times, a), len(rows) - 1)]
             rb = rows[min(bisect.bisect_left(times, b), len(rows) - 1)]

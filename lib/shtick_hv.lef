@@ -1616,4 +1616,127 @@ MACRO tspc_div2
   END
 END tspc_div2
 
+MACRO tspc_div23
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tspc_div23 0 0 ;
+  SIZE 20.640 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN CLKOUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.055 3.255 1.835 3.465 ;
+    END
+  END CLKOUT
+  PIN MODOUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.680 2.415 10.645 2.625 ;
+    END
+  END MODOUT
+  PIN CLK
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.455 1.995 4.225 2.205 ;
+    END
+  END CLK
+  PIN P
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.215 2.835 9.985 3.045 ;
+    END
+  END P
+  PIN MODIN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.745 1.995 1.825 2.205 ;
+    END
+  END MODIN
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 20.640 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 20.640 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 1.555 0.540 2.625 ;
+      RECT 0.380 2.415 4.900 2.625 ;
+      RECT 0.380 2.835 0.540 3.905 ;
+      RECT 0.380 2.835 2.200 3.045 ;
+      RECT 1.210 4.785 1.370 5.880 ;
+      RECT 1.625 3.230 1.785 4.200 ;
+      RECT 1.625 4.095 19.885 4.305 ;
+      RECT 2.040 0.000 2.200 0.675 ;
+      RECT 2.040 2.835 2.200 3.905 ;
+      RECT 2.870 2.415 3.030 3.905 ;
+      RECT 3.380 4.545 3.540 5.880 ;
+      RECT 3.795 1.155 17.235 1.365 ;
+      RECT 3.795 1.260 3.955 2.230 ;
+      RECT 4.210 2.835 4.370 3.905 ;
+      RECT 4.210 2.835 7.135 3.045 ;
+      RECT 5.105 1.555 5.265 3.045 ;
+      RECT 5.615 0.000 5.775 0.915 ;
+      RECT 6.030 1.260 6.190 2.230 ;
+      RECT 6.510 4.785 6.670 5.880 ;
+      RECT 7.340 1.555 7.500 3.905 ;
+      RECT 7.340 1.995 8.475 2.205 ;
+      RECT 7.850 0.000 8.010 0.915 ;
+      RECT 7.850 4.485 8.010 5.880 ;
+      RECT 8.680 1.555 8.840 3.905 ;
+      RECT 9.190 1.555 9.350 2.205 ;
+      RECT 9.190 1.995 12.815 2.205 ;
+      RECT 9.190 3.255 9.350 3.905 ;
+      RECT 9.190 3.255 11.010 3.465 ;
+      RECT 10.020 4.805 10.180 5.880 ;
+      RECT 10.850 0.000 11.010 0.915 ;
+      RECT 10.850 3.255 11.010 3.905 ;
+      RECT 11.265 3.230 11.425 4.200 ;
+      RECT 11.680 1.555 11.840 3.905 ;
+      RECT 12.190 0.000 12.350 0.915 ;
+      RECT 12.190 4.785 12.350 5.880 ;
+      RECT 13.020 1.555 13.180 2.625 ;
+      RECT 13.020 2.415 15.945 2.625 ;
+      RECT 13.915 2.415 14.075 3.905 ;
+      RECT 14.425 0.000 14.585 0.675 ;
+      RECT 14.425 4.545 14.585 5.880 ;
+      RECT 14.840 1.260 15.000 2.230 ;
+      RECT 15.255 2.835 15.415 3.905 ;
+      RECT 15.255 2.835 18.180 3.045 ;
+      RECT 16.150 1.555 16.310 3.045 ;
+      RECT 16.660 0.000 16.820 0.915 ;
+      RECT 17.075 1.260 17.235 2.230 ;
+      RECT 17.555 4.785 17.715 5.880 ;
+      RECT 18.385 1.555 18.545 3.905 ;
+      RECT 18.385 1.995 19.520 2.205 ;
+      RECT 18.895 0.000 19.055 0.915 ;
+      RECT 18.895 4.070 19.055 4.330 ;
+      RECT 19.725 1.555 19.885 4.305 ;
+      RECT 19.725 4.485 19.885 5.880 ;
+  END
+END tspc_div23
+
 END LIBRARY

@@ -8,34 +8,35 @@ inverters).
 
 | cell | role | width um | height um | area um2 | DRC (kit) | LVS (kit) | build s |
 |---|---|---:|---:|---:|---|---|---:|
-| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 6.75 |
-| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.18 |
-| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.19 |
-| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 5.33 |
-| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 5.53 |
-| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 5.09 |
-| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 5.90 |
-| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.71 |
-| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.79 |
-| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 6.66 |
-| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 6.46 |
-| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 9.49 |
-| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 5.53 |
-| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 4.52 |
-| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 5.39 |
-| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 5.25 |
-| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 145.72 |
-| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 6.61 |
-| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 5.75 |
-| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 6.63 |
-| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 5.11 |
-| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 78.35 |
-| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 9.99 |
-| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 12.17 |
+| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 5.89 |
+| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.01 |
+| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.61 |
+| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 4.87 |
+| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 4.79 |
+| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 4.02 |
+| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 6.17 |
+| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.92 |
+| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.87 |
+| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 7.77 |
+| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.50 |
+| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 16.11 |
+| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 6.62 |
+| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 6.05 |
+| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 5.95 |
+| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 7.59 |
+| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 213.55 |
+| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 7.56 |
+| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 4.71 |
+| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 5.08 |
+| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 4.77 |
+| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 95.03 |
+| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 19.63 |
+| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 17.95 |
+| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 208.32 |
 
 Abutment array (every cell side by side, a flipped row below sharing VSS, taps at the ends): DRC clean.
 
-Wall time of the whole build including DRC and LVS: **365.7 s** on this machine (8 cores).
+Wall time of the whole build including DRC and LVS: **311.5 s** on this machine (8 cores).
 
 ## Beside the kit's own cells
 

@@ -36,5 +36,5 @@ At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (sup
 
 ## Characterisation wall time
 
-Whole library (24 cells) at 2 corners (tt, ss): 212.3 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (25 cells) at 2 corners (tt, ss): 586.6 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -58,5 +58,5 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 
 ## Characterisation wall time
 
-Whole library (24 cells) at 2 corners (tt, ss): 212.3 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (25 cells) at 2 corners (tt, ss): 586.6 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -36,12 +36,13 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make test` | the whole test suite (pytest), as CI runs it |
 | `make reports` | rebuilds the library, characterises it, regenerates `reports/*.md` and the committed views (`lib/*.lef`, `lib/*.lib`, `lib/*.v`, `docs/datasheet/`) |
 | `make lef verilog liberty datasheets` | one view each |
+| `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this per cell for all but the edge-triggered cells, which it holds by re-simulation) |
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
 | `make kit-copy` | XOR of every cell against every kit standard cell (no copy) |
 | `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and writes `reports/damage.md` |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
-| `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder) |
+| `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder whose registered sum programs a 3-cell 2/3 divider chain); `DEMO_FROM=DIR` takes the cells' GDS from an existing build |
 | `make demo-report` | `reports/demo.md` and the routed block's PNG, with the adder's gate-level simulation |
 | `make dividers-report` | builds `cells/divider.cdl`, sweeps the TSPC dividers' input clock at tt and ss on the extracted cells, `reports/dividers.md` |
 

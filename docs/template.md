@@ -33,3 +33,9 @@ between two tap cells, as a row holds it.
 
 Why no gate on a rail: a gate tied straight to VDD or VSS is refused (a tie cell provides the
 level); the tie cells and the decap use a diode-connected or cross-coupled device instead.
+
+Why plans are the same on every machine: the channel router's CP-SAT solves are limited by
+CP-SAT's deterministic time (a count of work done), with one worker and a fixed seed; a
+wall-clock limit (30 x longer) only stops a hung solve. A limit in seconds made the plan of a
+cell whose solves reach it (tspc_div23) depend on how busy the machine was.
+

@@ -97,13 +97,13 @@ proc bisect {clk test} {
   return $hi
 }
 
+set div_period 0
 if {$clk eq ""} {
   set period 10.0
   constrain $period $clk
   set ws [worst]
   set arrival [expr {$period - $ws}]
 } else {
-  set div_period 0
   if {[llength $gen_insts]} {
     set div_period [bisect $clk div_meets]
     constrain $div_period $clk

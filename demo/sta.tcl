@@ -31,6 +31,25 @@ if {$gen_cell ne "" && $clk ne ""} {
   set gen_insts [get_cells -quiet -filter "ref_name == $gen_cell" *]
 }
 
+# the clock reaching `pin`: gen_<divider> when a divider's divided-clock pin drives it
+# (through single-input cells), else the block's clock
+proc gen_master {pin} {
+  for {set hops 0} {$hops < 16} {incr hops} {
+    set net [get_nets -quiet -of_objects $pin]
+    if {$net eq ""} { return clk }
+    set drv [get_pins -quiet -of_objects $net -filter "direction == output"]
+    if {[llength $drv] != 1} { return clk }
+    set inst [get_cells -of_objects $drv]
+    if {[lsearch -exact [lmap x $::gen_insts {get_full_name $x}] [get_full_name $inst]] >= 0} {
+      return "gen_[get_full_name $inst]"
+    }
+    set ins [get_pins -quiet -of_objects $inst -filter "direction == input"]
+    if {[llength $ins] != 1} { return clk }
+    set pin $ins
+  }
+  return clk
+}
+
 proc constrain {period clk} {
   if {$clk eq ""} {
     create_clock -name vclk -period $period
@@ -41,10 +60,23 @@ proc constrain {period clk} {
     set ins [lsearch -all -inline -not -exact [all_inputs] [get_ports $clk]]
     set_input_delay 0 -clock clk -clock_fall $ins
     set_output_delay 0 -clock clk -clock_fall [all_outputs]
-    foreach i $::gen_insts {
-      set n [get_full_name $i]
-      create_generated_clock -name "gen_$n" -source [get_pins $n/$::gen_src] -divide_by 2 \
-          [get_pins $n/$::gen_out]
+    # each generated clock names its master (the clock at its source pin): the block's
+    # clock, or the generated clock of the divider whose CLKOUT drives it (through buffers);
+    # without -master_clock OpenSTA 3.1 did not finish a slack search through the cell
+    set todo $::gen_insts
+    while {[llength $todo]} {
+      set left {}
+      foreach i $todo {
+        set n [get_full_name $i]
+        set m [gen_master [get_pins $n/$::gen_src]]
+        if {$m ne "clk" && [llength [get_clocks -quiet $m]] == 0} { lappend left $i; continue }
+        # made once: it follows its master's period (redefining it with -master_clock fails)
+        if {[llength [get_clocks -quiet "gen_$n"]]} { continue }
+        create_generated_clock -name "gen_$n" -source [get_pins $n/$::gen_src] -master_clock $m \
+            -divide_by 2 [get_pins $n/$::gen_out]
+      }
+      if {[llength $left] == [llength $todo]} { error "generated clocks: no master for $left" }
+      set todo $left
     }
     if {[llength $::gen_insts]} { set_propagated_clock [get_clocks gen_*] }
   }
@@ -56,12 +88,17 @@ proc worst {} { return [sta::time_sta_ui [sta::worst_slack_cmd max]] }
 
 # minimum pulse width violations (on the given pins, or all)
 proc pulse_violations {{pins {}}} {
-  if {[llength $pins]} {
-    with_output_to_variable r { report_check_types -min_pulse_width -violators -verbose $pins }
-  } else {
-    with_output_to_variable r { report_check_types -min_pulse_width -violators -verbose }
+  # report_check_types takes no pin arguments: the whole report, lines of the given pins
+  with_output_to_variable r { report_check_types -min_pulse_width -violators -verbose }
+  if {![llength $pins]} { return [regexp -all {VIOLATED} $r] }
+  set n 0
+  foreach line [split $r "\n"] {
+    if {![string match *VIOLATED* $line]} { continue }
+    foreach p $pins {
+      if {[string first [get_full_name $p] $line] >= 0} { incr n; break }
+    }
   }
-  return [regexp -all {VIOLATED} $r]
+  return $n
 }
 
 # worst setup slack of the paths ending at the divider instances' pins

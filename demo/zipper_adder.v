@@ -84,13 +84,17 @@ module zipper_adder4 (mclk, a, b, cin, sn, cout_n, q, qc, fdiv, cdiv);
   tspc_dff r3 (.Q(q[3]), .D(sn[3]), .CLK(cap));
   tspc_dff rc (.Q(qc), .D(cok3), .CLK(cap));
   // the 2/3 divider chain, programmed by the registered sum
-  wire dck, p0, p1, p2, dc1, dc2, dm1, dm2, dmhi;
+  wire dck, p0, p1, p2, dc1, dc2, dk1, dk2, dm1, dm2, dmhi;
   buf_x2 u_dck (.X(dck), .A(mclk));
   inv_x1 u_p0 (.Y(p0), .A(q[0]));
   inv_x1 u_p1 (.Y(p1), .A(q[1]));
   inv_x1 u_p2 (.Y(p2), .A(q[2]));
   tiehi u_dmhi (.H(dmhi));
   tspc_div23 dv0 (.CLKOUT(dc1), .MODOUT(fdiv), .CLK(dck), .P(p0), .MODIN(dm1));
-  tspc_div23 dv1 (.CLKOUT(dc2), .MODOUT(dm1), .CLK(dc1), .P(p1), .MODIN(dm2));
-  tspc_div23 dv2 (.CLKOUT(cdiv), .MODOUT(dm2), .CLK(dc2), .P(p2), .MODIN(dmhi));
+  // each CLKOUT reaches the next CLK through a buf_x2: a bare CLKOUT edge is slower than
+  // the CLK slew the cell is characterised for (its Liberty max_transition)
+  buf_x2 u_dc1 (.X(dk1), .A(dc1));
+  buf_x2 u_dc2 (.X(dk2), .A(dc2));
+  tspc_div23 dv1 (.CLKOUT(dc2), .MODOUT(dm1), .CLK(dk1), .P(p1), .MODIN(dm2));
+  tspc_div23 dv2 (.CLKOUT(cdiv), .MODOUT(dm2), .CLK(dk2), .P(p2), .MODIN(dmhi));
 endmodule

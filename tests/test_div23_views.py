@@ -336,35 +336,58 @@ def _sta(script, tmp_path):
     return p.returncode, p.stdout + p.stderr
 
 
+# A chain as a library designer wires it: each CLKOUT reaches the next cell's CLK through a
+# buf_x2, since a bare CLKOUT edge (about 0.38 ns at tt) is slower than the CLK slew the
+# cell is characterised for (its max_transition); BARE_TOP is the chain without them.
 CHAIN_TOP = f"""module top (clk, p0, p1, p2, out);
   input clk, p0, p1, p2; output out;
-  wire c1, c2, c3, m1, m2;
+  wire c1, c2, c3, m1, m2, k1, k2;
   {NAME} u0 (.CLK(clk), .P(p0), .MODIN(m1), .CLKOUT(c1), .MODOUT(out));
-  {NAME} u1 (.CLK(c1), .P(p1), .MODIN(m2), .CLKOUT(c2), .MODOUT(m1));
-  {NAME} u2 (.CLK(c2), .P(p2), .MODIN(1'b1), .CLKOUT(c3), .MODOUT(m2));
+  buf_x2 b1 (.A(c1), .X(k1));
+  {NAME} u1 (.CLK(k1), .P(p1), .MODIN(m2), .CLKOUT(c2), .MODOUT(m1));
+  buf_x2 b2 (.A(c2), .X(k2));
+  {NAME} u2 (.CLK(k2), .P(p2), .MODIN(1'b1), .CLKOUT(c3), .MODOUT(m2));
 endmodule
 """
+BARE_TOP = (CHAIN_TOP.replace(".CLK(k1)", ".CLK(c1)").replace(".CLK(k2)", ".CLK(c2)")
+            .replace("  buf_x2 b1 (.A(c1), .X(k1));\n", "")
+            .replace("  buf_x2 b2 (.A(c2), .X(k2));\n", ""))
+
+
+def _chain_script(lib, top):
+    # -master_clock names the clock at the source pin (without it OpenSTA 3.1 did not
+    # finish a slack search through the statetable cell in minutes)
+    return (f"read_liberty {lib}\nread_verilog {top}\nlink_design top\n"
+            "create_clock -name clk -period 4 [get_ports clk]\n"
+            "create_generated_clock -name c1 -source [get_ports clk] -master_clock clk "
+            "-divide_by 2 [get_pins u0/CLKOUT]\n"
+            "create_generated_clock -name c2 -source [get_pins u0/CLKOUT] -master_clock c1 "
+            "-divide_by 2 [get_pins u1/CLKOUT]\n"
+            "set_propagated_clock [all_clocks]\n"
+            f"set_input_transition {C.INDEX_SLEW_NS[0]} [get_ports clk]\n"
+            "set_input_delay 0 -clock clk [get_ports {p0 p1 p2}]\n"
+            "report_checks -from [get_pins u1/CLK] -to [get_pins u0/MODIN] "
+            "-format full_clock_expanded -digits 4\n"
+            "report_checks -from [get_pins u2/CLK] -to [get_pins u1/MODIN] "
+            "-format full_clock_expanded -digits 4\n"
+            "report_check_types -max_slew -min_pulse_width -violators\n")
+
+
+@pytest.mark.damage(21, "2/3 divider chain without clock buffers (CLKOUT straight to CLK)",
+                    "OpenSTA max_slew against the cell's measured CLK slew limit")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_bare_chain_violates_the_clock_slew_limit(corner, tmp_path):
+    (tmp_path / "top.v").write_text(BARE_TOP)
+    rc, out = _sta(_chain_script(LIBS[corner], tmp_path / "top.v"), tmp_path)
+    assert rc == 0, out
+    assert re.search(r"^u[12]/CLK\s.*VIOLATED", out, re.M), out
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_a_chain_with_clkout_as_a_generated_clock(corner, tmp_path):
     (tmp_path / "top.v").write_text(CHAIN_TOP)
     lim = F.claimed_slew_limit(read_liberty(LIBS[corner]), NAME, "CLK")
-    rc, out = _sta(
-        f"read_liberty {LIBS[corner]}\nread_verilog {tmp_path / 'top.v'}\nlink_design top\n"
-        "create_clock -name clk -period 4 [get_ports clk]\n"
-        "create_generated_clock -name c1 -source [get_ports clk] -divide_by 2 "
-        "[get_pins u0/CLKOUT]\n"
-        "create_generated_clock -name c2 -source [get_pins u0/CLKOUT] -divide_by 2 "
-        "[get_pins u1/CLKOUT]\n"
-        "set_propagated_clock [all_clocks]\n"
-        f"set_input_transition {C.INDEX_SLEW_NS[0]} [get_ports clk]\n"
-        "set_input_delay 0 -clock clk [get_ports {p0 p1 p2}]\n"
-        "report_checks -from [get_pins u1/CLK] -to [get_pins u0/MODIN] "
-        "-format full_clock_expanded -digits 4\n"
-        "report_checks -from [get_pins u2/CLK] -to [get_pins u1/MODIN] "
-        "-format full_clock_expanded -digits 4\n"
-        "report_check_types -max_slew -min_pulse_width -violators\n", tmp_path)
+    rc, out = _sta(_chain_script(LIBS[corner], tmp_path / "top.v"), tmp_path)
     assert rc == 0 and "Warning" not in out and "Error" not in out, out
     # the clock of u1 comes through u0's CLK -> CLKOUT arc, with its delay
     clk_path = re.findall(r"^\s*([\d.]+)\s+[\d.]+ \^ u0/CLKOUT \(" + NAME, out, re.M)

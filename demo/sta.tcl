@@ -153,6 +153,10 @@ if {$clk eq ""} {
     report_clock_properties >> $rpt
   }
   set period [bisect $clk meets]
+  # what fails just below the period: setup slack or a clock pin's minimum pulse width
+  constrain [expr {$period - 0.005}] $clk
+  set below_setup [expr {[worst] < 0}]
+  set below_pulse [pulse_violations]
   constrain $period $clk
   set ws [worst]
   set arrival $period
@@ -164,9 +168,11 @@ report_check_types -min_pulse_width -verbose >> $rpt
 set hold [sta::time_sta_ui [sta::worst_slack_cmd min]]
 set pulse [pulse_violations]
 set gens [llength [all_clocks]]
+if {![info exists below_setup]} { set below_setup 0; set below_pulse 0 }
 set fh [open $::env(DEMO_OUT)/$::env(DEMO_TOP).sta_$::env(DEMO_CORNER).json w]
-puts $fh [format {{"corner": "%s", "clock": "%s", "period_ns": %.3f, "fmax_mhz": %.1f, "worst_slack_ns": %.4f, "worst_hold_slack_ns": %.4f, "longest_path_ns": %.4f, "pulse_width_violations": %d, "clocks": %d, "dividers": %d, "div_period_ns": %.3f, "div_fmax_mhz": %.1f }} \
+puts $fh [format {{"corner": "%s", "clock": "%s", "period_ns": %.3f, "fmax_mhz": %.1f, "worst_slack_ns": %.4f, "worst_hold_slack_ns": %.4f, "longest_path_ns": %.4f, "pulse_width_violations": %d, "clocks": %d, "dividers": %d, "div_period_ns": %.3f, "div_fmax_mhz": %.1f, "below_fails_setup": %d, "below_pulse_violations": %d }} \
     $::env(DEMO_CORNER) $clk $period [expr {1000.0 / $period}] $ws $hold $arrival $pulse $gens \
-    [llength $gen_insts] $div_period [expr {$div_period > 0 ? 1000.0 / $div_period : 0}]]
+    [llength $gen_insts] $div_period [expr {$div_period > 0 ? 1000.0 / $div_period : 0}] \
+    $below_setup $below_pulse]
 close $fh
 puts "DEMO sta $::env(DEMO_CORNER): period [format %.3f $period] ns, longest path [format %.3f $arrival] ns"

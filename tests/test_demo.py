@@ -170,8 +170,13 @@ def test_sta_tt_faster_than_ss(demo, block):
     if block in CLOCKED:
         # the shortest period meeting setup, found by bisection in demo/sta.tcl
         assert 0 < tt["period_ns"] < ss["period_ns"]
-        assert abs(tt["worst_slack_ns"]) < 0.01 and tt["worst_hold_slack_ns"] >= 0
-        assert ss["worst_hold_slack_ns"] >= 0
+        for r in (tt, ss):
+            # the shortest period: it meets setup and hold, and 5 ps less fails setup (then
+            # the slack is ~0) or a clock pin's minimum pulse width
+            assert r["worst_slack_ns"] >= 0 and r["worst_hold_slack_ns"] >= 0, r
+            assert r["below_fails_setup"] or r["below_pulse_violations"] > 0, r
+            if r["below_fails_setup"] and not r["below_pulse_violations"]:
+                assert abs(r["worst_slack_ns"]) < 0.01, r
     else:
         assert 0 < tt["longest_path_ns"] < ss["longest_path_ns"] < tt["period_ns"]
 

@@ -638,21 +638,8 @@ def add_pin_charges(b):
 
 def floating(m, values):
     """Nets no conducting path joins to a rail with every gate at `values`."""
-    lg = m.logic
-    parent = {}
-
-    def find(a):
-        while parent.get(a, a) != a:
-            a = parent[a]
-        return a
-    for d in m.cell.devices:
-        g = values.get(d.gate)
-        if (d.kind == "n" and g == 1) or (d.kind == "p" and g == 0):
-            ra, rb = find(d.drain), find(d.source)
-            if ra != rb:
-                parent[ra] = rb
-    rails = {find(lg.vdd), find(lg.vss)}
-    return {n for n in m.nets if find(n) not in rails and n not in lg.inputs}
+    from shtick.views.tspc import floating_nets
+    return floating_nets(m.cell, m.logic, m.nets, values)
 
 
 def leakage(cell, corner, build_dir):

@@ -32,6 +32,25 @@ STATE = "IQ"            # the state variable's name in next_state (Liberty ff (I
 MAX_STATES = 4096       # switch-level states explored per clock candidate
 
 
+def floating_nets(cell, logic, nets, values):
+    """Those of `nets` (not inputs) that no conducting device joins to a rail, with every
+    gate at `values`: the nets that hold charge in that state."""
+    parent = {}
+
+    def find(a):
+        while parent.get(a, a) != a:
+            a = parent[a]
+        return a
+    for d in cell.devices:
+        g = values.get(d.gate)
+        if (d.kind == "n" and g == 1) or (d.kind == "p" and g == 0):
+            ra, rb = find(d.drain), find(d.source)
+            if ra != rb:
+                parent[ra] = rb
+    rails = {find(logic.vdd), find(logic.vss)}
+    return {n for n in nets if find(n) not in rails and n not in logic.inputs}
+
+
 class Flop:
     def __init__(self, cell):
         self.cell = cell
@@ -144,21 +163,7 @@ class Flop:
     def floating(self, values):
         """Nets that no conducting path joins to a rail, with every gate at `values`
         (the nets that hold charge in that state)."""
-        lg = self.logic
-        parent = {}
-
-        def find(a):
-            while parent.get(a, a) != a:
-                a = parent[a]
-            return a
-        for d in self.cell.devices:
-            g = values.get(d.gate)
-            if (d.kind == "n" and g == 1) or (d.kind == "p" and g == 0):
-                ra, rb = find(d.drain), find(d.source)
-                if ra != rb:
-                    parent[ra] = rb
-        rails = {find(lg.vdd), find(lg.vss)}
-        return {n for n in self.nets if find(n) not in rails and n not in lg.inputs}
+        return floating_nets(self.cell, self.logic, self.nets, values)
 
     # -- the register's function ---------------------------------------------------------
     def uses_state(self):

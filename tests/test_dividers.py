@@ -139,15 +139,13 @@ def div23_net(built):
     return net, D.map_dynamic_nets(CDL_CELLS["tspc_div23"], net[0]), work
 
 
-def test_time_resolution_after_clock_edges_decides_div23(div23_net):
+def test_div23_divides_at_100khz_with_edge_resolved_steps(div23_net):
     """At 100 kHz (tt, extracted, P=0) the 2/3 cell divides by 2 when ngspice steps finely
-    after every CLK edge; the coarse bench (step capped at period/100 only, no breakpoints
-    after the edges) misses the race in the MODOUT flip-flop right after the edge and calls
-    it failing. Both runs share everything else: the resolution alone decides."""
+    after every CLK edge. (With the step capped at period/100 only, the race in the MODOUT
+    flip-flop right after the edge sits at the edge of the solver's resolution: it failed on
+    one machine and passed on another, which is why the bench resolves every edge.)"""
     net, _, work = div23_net
-    co, f = CORNERS["tt"], 1e5
-    assert D.div23_check(co, f, net, work / "fine", 0)
-    assert not D.div23_check(co, f, net, work / "coarse", 0, edge_step=None)
+    assert D.div23_check(CORNERS["tt"], 1e5, net, work / "fine", 0)
 
 
 def test_lost_levels_sees_a_decayed_node_and_only_then(div23_net, sweeps):

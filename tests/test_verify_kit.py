@@ -95,3 +95,21 @@ def test_lvs_inverter(tmp_path):
     res = run_lvs_many([(gds, good, CELL, tmp_path / "lvs_good"),
                         (gds, bad, CELL, tmp_path / "lvs_bad")], max_workers=2)
     assert [r["match"] for r in res] == [True, False], [r["summary"] for r in res]
+
+
+def test_runner_failure_of_one_table_is_caught():
+    """run_drc.py merges the tables that ran and only logs a table whose KLayout died; such a
+    log line must make the run incomplete, a normal log must not."""
+    from shtick.verify.kit_drc import kit_run_failures
+    bad = ("16-Dec-2026 12:24:41 | ERROR   | sg13g2_maximal generated an exception: "
+           "Command 'klayout -b -r ...' returned non-zero exit status 1.\n")
+    good = "16-Dec-2026 12:25:15 | INFO    | Completed running Sg13g2_maximal checks.\n"
+    assert kit_run_failures(bad) == ["sg13g2_maximal"]
+    assert kit_run_failures(good) == []
+
+
+def test_drc_of_unreadable_gds_is_an_error_naming_the_cell(tmp_path):
+    gds = tmp_path / "broken.gds"
+    gds.write_bytes(b"not a stream file")
+    with pytest.raises(RuntimeError, match=CELL + ".*(failed to run|no \\*_full.lyrdb)"):
+        run_drc(gds, CELL, tmp_path / "drc")

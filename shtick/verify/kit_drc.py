@@ -83,23 +83,58 @@ def parse_lyrdb(path):
     return errors, markers
 
 
+def _tail(path, n=25):
+    try:
+        with open(path, errors="replace") as fh:
+            return "".join(fh.readlines()[-n:])
+    except OSError:
+        return ""
+
+
+def kit_run_failures(log_text):
+    """Rule tables whose KLayout run failed inside run_drc.py. The runner logs such a table
+    ("<table> generated an exception") and merges the others into *_full.lyrdb as if the
+    table had been checked, so a clean report alone does not prove a complete run."""
+    return re.findall(r"\|\s*(\S+) generated an exception", log_text)
+
+
+def _run_once(cmd, run_dir, log):
+    for old in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(old)  # never read a stale report from an earlier run
+    with open(log, "w") as fh:
+        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit_env(), cwd=run_dir)
+    with open(log, errors="replace") as fh:
+        failed = kit_run_failures(fh.read())
+    reports = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
+    if failed:
+        return None, f"kit DRC tables failed to run: {', '.join(failed)} (exit {proc.returncode})"
+    if not reports:
+        # exit 1 also means "violations", so the report's absence is the real failure sign
+        return None, f"kit DRC wrote no *_full.lyrdb (exit {proc.returncode})"
+    return reports[0], None
+
+
 def run_drc(gds_path, topcell, run_dir):
-    """Run the kit DRC (table deck + sg13g2_maximal.drc; density off, it is a chip-level check)."""
+    """Run the kit DRC (table deck + sg13g2_maximal.drc; density off, it is a chip-level check).
+    A run in which the kit runner itself failed (a table's KLayout process died, no merged
+    report) says nothing about the layout; it is run once more, and a second such failure
+    is an error that quotes the runner's log. Violations are never a reason to re-run."""
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
-    for old in glob.glob(os.path.join(run_dir, "*_full.lyrdb")):
-        os.remove(old)  # never read a stale report from an earlier run
     log = os.path.join(run_dir, "shtick_drc.log")
     cmd = [KIT_PYTHON, RUN_DRC, f"--path={os.path.abspath(gds_path)}", f"--topcell={topcell}",
            f"--run_dir={run_dir}", "--no_density"]
-    with open(log, "w") as fh:
-        proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=kit_env(), cwd=run_dir)
-    reports = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
-    if not reports:
-        # exit 1 also means "violations", so the report's absence is the real failure sign
-        raise RuntimeError(f"kit DRC wrote no *_full.lyrdb (exit {proc.returncode}); see {log}")
-    errors, markers = parse_lyrdb(reports[0])
-    return {"errors": errors, "markers": markers, "ok": not errors, "log": log}
+    report, why = _run_once(cmd, run_dir, log)
+    retried = None
+    if report is None:
+        retried = why + "\n" + _tail(log)
+        os.replace(log, log + ".first")
+        report, why = _run_once(cmd, run_dir, log)
+    if report is None:
+        raise RuntimeError(f"{topcell}: {why}; see {log}\n{_tail(log)}")
+    errors, markers = parse_lyrdb(report)
+    return {"errors": errors, "markers": markers, "ok": not errors, "log": log,
+            "runner_retried": retried}
 
 
 def drc_by_cell(gds_path, placements, run_dir, top="SHTICK_DRC_BATCH"):

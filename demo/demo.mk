@@ -10,9 +10,7 @@ DEMO_SHTICK ?= .venv/bin/shtick
 DEMO_CLOCK_zipper_adder4 := mclk
 DEMO_CLOCK_row_all := clk
 # the 2/3 divider cell's divided clock, a generated clock of its CLK (sta.tcl)
-# the 2/3 divider as a generated-clock source ("cell clock-pin divided-clock-pin"): off, as
-# OpenSTA stops the period search with error 521 with it (open, see reports/demo.md)
-DEMO_GENCLK ?=
+DEMO_GENCLK ?= tspc_div23 CLK CLKOUT
 DEMO_LIST   ?= cells/library.list
 DEMO_CDLS   := $(addprefix cells/,$(shell sed -n '/^[^\#]/p' $(DEMO_LIST)))
 DEMO_CDL    := $(DEMO_DIR)/cells.cdl

@@ -27,7 +27,9 @@ def main(d, out, *blocks):
              "create_generated_clock, propagated: the CLK -> CLKOUT delays are in the next cell's clock path), and a period also needs every "
              "minimum pulse width met; the divider column counts only the checks at the "
              "divider cells (setup of P and MODIN, CLK pulse widths): the chain's own shortest "
-             "input clock period.", "",
+             "input clock period. STA knows the cell only through its Liberty (setup, hold, "
+             "pulse widths, CLK -> CLKOUT); the cell's own transistor-level limits, from "
+             "ngspice on the extracted layout, are in reports/dividers.md.", "",
              "| block | instances | die (um) | DRVs | kit DRC | kit LVS | tt | ss "
              "| divider tt | divider ss |",
              "|---|---|---|---|---|---|---|---|---|---|"]

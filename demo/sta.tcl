@@ -107,7 +107,8 @@ proc div_worst {} {
   foreach i $::gen_insts { lappend pins {*}[get_pins -filter "direction == input" [get_full_name $i]/*] }
   set ws 1e30
   foreach pe [find_timing_paths -to $pins -path_delay max -group_path_count 1 -endpoint_path_count 1] {
-    set s [sta::time_sta_ui [get_property $pe slack]]
+    # get_property gives the slack in user units (ns) already
+    set s [get_property $pe slack]
     if {$s < $ws} { set ws $s }
   }
   return $ws
@@ -125,7 +126,8 @@ proc bisect {clk test} {
   set lo 0.05
   set hi 100.0
   constrain $hi $clk
-  if {![$test]} { puts "DEMO sta: no period up to $hi ns meets ($test)"; exit 1 }
+  # (sta's exit takes no status: error ends the run with one)
+  if {![$test]} { error "DEMO sta: no period up to $hi ns meets ($test)" }
   while {$hi - $lo > 0.005} {
     set mid [expr {($lo + $hi) / 2.0}]
     constrain $mid $clk
@@ -149,7 +151,15 @@ if {$clk eq ""} {
     foreach i $gen_insts { lappend pins {*}[get_pins -filter "direction == input" [get_full_name $i]/*] }
     report_checks -to $pins -path_delay max -group_path_count 4 -format full_clock_expanded -digits 3 > $rpt
     report_checks -to $pins -path_delay min -group_path_count 4 -digits 3 >> $rpt
-    report_check_types -min_pulse_width -verbose [div_clock_pins] >> $rpt
+    # report_check_types takes no pins: the divider pins' lines of the whole report
+    with_output_to_variable r { report_check_types -min_pulse_width -verbose }
+    set fh [open $rpt a]
+    foreach line [split $r "\n"] {
+      foreach p [div_clock_pins] {
+        if {[string first [get_full_name $p] $line] >= 0} { puts $fh $line; break }
+      }
+    }
+    close $fh
     report_clock_properties >> $rpt
   }
   set period [bisect $clk meets]

@@ -3,6 +3,7 @@ block with 0 DRVs, and the merged GDS is kit-DRC clean and kit-LVS matched; STA 
 The flow runs fresh in every test session, on the session's library build; the results stay
 in build/demo."""
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -182,10 +183,58 @@ def test_sta_tt_faster_than_ss(demo, block):
 
 
 @pytest.mark.parametrize("block", sorted(CLOCKED))
-def test_sta_pulse_widths(demo, block):
-    """At the reported period no minimum pulse width is violated. (The 2/3 dividers' CLKOUT
-    as generated clocks is not in the demo's STA yet: OpenSTA stops the period search with
-    error 521 there; tests/test_div23_views.py times a buffered chain that way.)"""
+def test_sta_pulse_widths_and_generated_clocks(demo, block):
+    """Every tspc_div23's CLKOUT is a generated clock; at the reported period no minimum
+    pulse width is violated."""
     for c in ("tt", "ss"):
         s = result(block, f"sta_{c}")
+        assert s["dividers"] == DIVIDERS[block] and s["clocks"] == 1 + DIVIDERS[block]
         assert s["pulse_width_violations"] == 0
+
+
+def sta_run(tmp_path, lib, corner="tt"):
+    env = dict(os.environ, DEMO_LIB=str(lib), DEMO_VERILOG=str(OUT / "zipper_adder4.routed.v"),
+               DEMO_TOP="zipper_adder4", DEMO_CLOCK="mclk", DEMO_GENCLK="tspc_div23 CLK CLKOUT",
+               DEMO_CORNER=corner, DEMO_OUT=str(tmp_path))
+    p = subprocess.run(["sta", "-exit", "-no_init", str(ROOT / "demo" / "sta.tcl")], cwd=ROOT,
+                       env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return json.loads((tmp_path / f"zipper_adder4.sta_{corner}.json").read_text())
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_divider_chain_timed_through_generated_clocks(demo, corner):
+    """The chain's own period: its MODOUT -> MODIN paths are timed between generated clocks
+    whose clock paths run through the previous cell's CLK -> CLKOUT arc."""
+    s = result("zipper_adder4", f"sta_{corner}")
+    assert 0 < s["div_period_ns"] <= s["period_ns"]
+    rpt = (OUT / f"zipper_adder4.sta_{corner}.div.rpt").read_text()
+    for n in ("dv0", "dv1"):
+        assert re.search(rf"Endpoint: {n} \(rising edge-triggered", rpt) or f"{n}/MODIN" in rpt, rpt
+    # dv1's clock comes through dv0's CLK -> CLKOUT arc
+    assert re.search(r"\^ dv0/CLKOUT \(tspc_div23\)", rpt), rpt
+    assert "gen_dv0" in rpt and "gen_dv1" in rpt
+    assert "VIOLATED" not in rpt
+    tt, ss = result("zipper_adder4", "sta_tt"), result("zipper_adder4", "sta_ss")
+    assert tt["div_period_ns"] < ss["div_period_ns"]
+
+
+@pytest.mark.damage(22, "Liberty of tspc_div23 with MODIN setup 5 ns longer",
+                     "OpenSTA period of the demo's divider chain (generated clocks)")
+def test_divider_period_follows_the_divider_liberty(demo, tmp_path):
+    """Damage: a Liberty whose tspc_div23 MODIN setup is 5 ns longer; the divider's period
+    must grow by it (it is the divider's checks, not the adder's, that set it)."""
+    from shtick.characterise.checks import read_liberty
+    lib = read_liberty(ROOT / "lib" / "shtick_hv_tt_3p30V_25C.lib")
+    n = 0
+    for t in lib.get_group("cell", "tspc_div23").get_group("pin", "MODIN").get_groups("timing"):
+        if str(t["timing_type"]).strip('"') == "setup_rising":
+            for name in ("rise_constraint", "fall_constraint"):
+                tab = t.get_group(name)
+                tab.set_array("values", tab.get_array("values") + 5.0)
+                n += 1
+    assert n, "Liberty changed shape; update this damage case"
+    (tmp_path / "bad.lib").write_text(str(lib))
+    good = result("zipper_adder4", "sta_tt")
+    bad = sta_run(tmp_path, tmp_path / "bad.lib")
+    assert bad["div_period_ns"] > good["div_period_ns"] + 2.0

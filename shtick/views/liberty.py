@@ -153,12 +153,17 @@ def _header(o, corner, dynamic=(), library=None):
         o.close()
 
 
-def _leakage(o, inputs, leak):
+def _leakage(o, inputs, leak, when=None):
+    """cell_leakage_power (the mean) and a leakage_power group per state; its condition is
+    `when(state)` (default: the state read as levels of `inputs`); `inputs` empty: no
+    groups (a cell without inputs has one state and no condition to write)."""
     o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
+    if not inputs:
+        return
     for state, value in leak.items():
         o.open("leakage_power ()")
         o(f"value : {_num(value)};")
-        o(f'when : "{_when(inputs, state)}";')
+        o(f'when : "{when(state) if when else _when(inputs, state)}";')
         o("related_pg_pin : VDD;")
         o.close()
 
@@ -180,6 +185,85 @@ def _pin_head(o, lg, name, direction, cap=None):
         o(f"{k} : {_num(v)};")
 
 
+def _out_pin_head(o, lg, name, function, limits=True):
+    """An output pin's opening lines; `function` the whole attribute (function or
+    state_function); `limits`: the grid's largest load and slew as its max_* (an output
+    with timing arcs)."""
+    o.open(f"pin ({name})")
+    o("direction : output;")
+    o(function)
+    o(f"related_power_pin : {lg.vdd};")
+    o(f"related_ground_pin : {lg.vss};")
+    if limits:
+        o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
+        o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+
+
+def _clock_pin_head(o, lg, clock, res, high, low, max_transition=None):
+    """A clocked cell's clock pin up to its pulse widths; `max_transition` its measured
+    slew limit (toggle and state-machine cells)."""
+    _pin_head(o, lg, clock, "input", res["pins"][clock])
+    o("clock : true;")
+    if max_transition is not None:
+        o(f"max_transition : {_num(max_transition)};")
+    o(f"min_pulse_width_high : {_num(high)};")
+    o(f"min_pulse_width_low : {_num(low)};")
+
+
+def _slew_power(o, tables, when=None, index_1=None):
+    """internal_power over the clock-slew template only ({rise_power: values, ...}): a
+    clock or data pin's own energy; `index_1` overrides the slews (a measured limit)."""
+    o.open("internal_power ()")
+    if when is not None:
+        o(f'when : "{when}";')
+    o("related_pg_pin : VDD;")
+    for t, vals in tables.items():
+        o.open(f"{t} ({CLOCK_POWER_T})")
+        if index_1 is not None:
+            o(f"index_1 ({_list(index_1)});")
+        o(f"values ({_list(vals)});")
+        o.close()
+    o.close()
+
+
+def _edge_arc(o, clock, ing, a, n=None, slews=None):
+    """The clock's edge arc of an output: non_unate `ing`_edge timing with the four delay
+    tables of arc `a`, cut to the first `n` slews (`slews`, the index) when given."""
+    o.open("timing ()")
+    o(f'related_pin : "{clock}";')
+    o("timing_sense : non_unate;")
+    o(f"timing_type : {ing}_edge;")
+    for t in _TIMING:
+        o.lines += _table(t, DELAY_T, a[t] if n is None else a[t][:n], "  " * o.depth, slews)
+    o.close()
+
+
+def _edge_power(o, related, a, n=None, slews=None):
+    """The internal energy of arc `a` from `related` (power_7x7 tables), cut as _edge_arc."""
+    o.open("internal_power ()")
+    o(f'related_pin : "{related}";')
+    o("related_pg_pin : VDD;")
+    for t in ("rise_power", "fall_power"):
+        o.lines += _table(t, POWER_T, a[t] if n is None else a[t][:n], "  " * o.depth, slews)
+    o.close()
+
+
+def _setup_hold(o, res, pin, ing, template=None):
+    """setup/hold timing of `pin` to the clock's active edge, rise and fall constraint
+    tables; `template` None: each table's own size, its indices written out (the clock
+    slews of a cell with a measured limit are not the template's)."""
+    for c in (c for c in res["constraints"] if c["input"] == pin):
+        o.open("timing ()")
+        o(f'related_pin : "{c["related"]}";')
+        o(f"timing_type : {c['check']}_{ing};")
+        tpl = template or f"constraint_{len(c['index_data_slew_ns'])}x" \
+                          f"{len(c['index_clock_slew_ns'])}"
+        idx = () if template else (c["index_data_slew_ns"], c["index_clock_slew_ns"])
+        for e in ("rise", "fall"):
+            o.lines += _table(f"{e}_constraint", tpl, c[e], "  " * o.depth, *idx)
+        o.close()
+
+
 def _domino_cell(o, cell, res, area):
     """A domino gate as a latch its clock clears (see the module docstring)."""
     d = Domino(cell)
@@ -197,20 +281,11 @@ def _domino_cell(o, cell, res, area):
     o.close()
     # the clock: both phases' minimum widths, its own internal energy when the gate does
     # not fire (when it fires, the output's clock arcs carry the energy)
-    _pin_head(o, lg, d.clock, "input", res["pins"][d.clock])
-    o("clock : true;")
     w = res["min_pulse_width"]
     hi, lo = (w["evaluate"], w["precharge"]) if d.clk_eval else (w["precharge"], w["evaluate"])
-    o(f"min_pulse_width_high : {_num(hi)};")
-    o(f"min_pulse_width_low : {_num(lo)};")
-    o.open("internal_power ()")
-    o(f'when : "!({res["data_in"]})";')
-    o("related_pg_pin : VDD;")
-    for t in ("rise_power", "fall_power"):
-        o.open(f"{t} ({CLOCK_POWER_T})")
-        o(f"values ({_list(res['clock_power'][t])});")
-        o.close()
-    o.close()
+    _clock_pin_head(o, lg, d.clock, res, hi, lo)
+    _slew_power(o, {t: res["clock_power"][t] for t in ("rise_power", "fall_power")},
+                when=f"!({res['data_in']})")
     o.close()
     # the dynamic node: only for the FCR switch, no timing
     _pin_head(o, lg, d.node, "inout", {"capacitance": res["node_cap_pf"]})
@@ -226,13 +301,7 @@ def _domino_cell(o, cell, res, area):
                               "  " * o.depth)
             o.close()
         o.close()
-    o.open(f"pin ({d.output})")
-    o("direction : output;")
-    o(f'function : "{res["function"]}";')
-    o(f"related_power_pin : {lg.vdd};")
-    o(f"related_ground_pin : {lg.vss};")
-    o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
-    o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+    _out_pin_head(o, lg, d.output, f'function : "{res["function"]}";')
     for a in res["arcs"]:
         e = a["edge"]
         o.open("timing ()")
@@ -277,60 +346,23 @@ def _flop_cell(o, cell, res, area):
     o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
     o(f'next_state : "{res["next_state"]}";')
     o.close()
-    _pin_head(o, lg, ff.clock, "input", res["pins"][ff.clock])
-    o("clock : true;")
     w = res["min_pulse_width"]
-    o(f"min_pulse_width_high : {_num(w['high'])};")
-    o(f"min_pulse_width_low : {_num(w['low'])};")
+    _clock_pin_head(o, lg, ff.clock, res, w["high"], w["low"])
     for stored in ("1", "0"):
-        o.open("internal_power ()")
-        o(f'when : "{"" if stored == "1" else "!"}{ff.output}&{"" if stored == "1" else "!"}({res["next_state"]})";')
-        o("related_pg_pin : VDD;")
-        for t in ("rise_power", "fall_power"):
-            o.open(f"{t} ({CLOCK_POWER_T})")
-            o(f"values ({_list(res['clock_power'][stored][t])});")
-            o.close()
-        o.close()
+        neg = "" if stored == "1" else "!"
+        _slew_power(o, {t: res["clock_power"][stored][t] for t in ("rise_power", "fall_power")},
+                    when=f'{neg}{ff.output}&{neg}({res["next_state"]})')
     o.close()
     template = _constraint_template(res)
     for p in ff.inputs:
         _pin_head(o, lg, p, "input", res["pins"][p])
-        for c in (c for c in res["constraints"] if c["input"] == p):
-            o.open("timing ()")
-            o(f'related_pin : "{c["related"]}";')
-            o(f"timing_type : {c['check']}_{ing};")
-            for e in ("rise", "fall"):
-                o.lines += _table(f"{e}_constraint", template, c[e], "  " * o.depth)
-            o.close()
-        o.open("internal_power ()")
-        o("related_pg_pin : VDD;")
-        for t in ("rise_power", "fall_power"):
-            o.open(f"{t} ({CLOCK_POWER_T})")
-            o(f"values ({_list(res['data_power'][p][t])});")
-            o.close()
+        _setup_hold(o, res, p, ing, template)
+        _slew_power(o, {t: res["data_power"][p][t] for t in ("rise_power", "fall_power")})
         o.close()
-        o.close()
-    o.open(f"pin ({ff.output})")
-    o("direction : output;")
-    o('function : "IQ";')
-    o(f"related_power_pin : {lg.vdd};")
-    o(f"related_ground_pin : {lg.vss};")
-    o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
-    o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+    _out_pin_head(o, lg, ff.output, 'function : "IQ";')
     a = res["arcs"][0]
-    o.open("timing ()")
-    o(f'related_pin : "{ff.clock}";')
-    o("timing_sense : non_unate;")
-    o(f"timing_type : {ing}_edge;")
-    for t in _TIMING:
-        o.lines += _table(t, DELAY_T, a[t], "  " * o.depth)
-    o.close()
-    o.open("internal_power ()")
-    o(f'related_pin : "{ff.clock}";')
-    o("related_pg_pin : VDD;")
-    for t in ("rise_power", "fall_power"):
-        o.lines += _table(t, POWER_T, a[t], "  " * o.depth)
-    o.close()
+    _edge_arc(o, ff.clock, ing, a)
+    _edge_power(o, ff.clock, a)
     o.close()
     o.close()
 
@@ -349,57 +381,23 @@ def _toggle_cell(o, cell, res, area, limit_i):
     n = len(slews)
     o.open(f"cell ({cell.name})")
     o(f"area : {_num(area)};")
-    leak = res["leakage"]
-    o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
-    for state, value in leak.items():         # (clock level, stored value)
-        o.open("leakage_power ()")
-        o(f"value : {_num(value)};")
-        o(f'when : "{_when([ff.clock, ff.output], state)}";')
-        o("related_pg_pin : VDD;")
-        o.close()
+    _leakage(o, [ff.clock, ff.output], res["leakage"])    # (clock level, stored value)
     _pg_pins(o, lg)
     o.open("ff (IQ, IQN)")
     o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
     o(f'next_state : "{res["next_state"]}";')
     o.close()
-    _pin_head(o, lg, ff.clock, "input", res["pins"][ff.clock])
-    o("clock : true;")
-    o(f"max_transition : {_num(slews[-1])};")
     w = res["min_pulse_width"]
-    o(f"min_pulse_width_high : {_num(w['high'])};")
-    o(f"min_pulse_width_low : {_num(w['low'])};")
-    o.open("internal_power ()")
-    o("related_pg_pin : VDD;")
-    for t, vals in res["clock_power"].items():     # the idle edge's own energy
-        o.open(f"{t} ({CLOCK_POWER_T})")
-        o(f"index_1 ({_list(slews)});")
-        o(f"values ({_list(vals[:n])});")
-        o.close()
-    o.close()
+    _clock_pin_head(o, lg, ff.clock, res, w["high"], w["low"], slews[-1])
+    # the idle edge's own energy
+    _slew_power(o, {t: vals[:n] for t, vals in res["clock_power"].items()}, index_1=slews)
     o.close()
     for out in ff.outputs:
-        o.open(f"pin ({out})")
-        o("direction : output;")
-        o(f'function : "{ff.function(out)}";')
-        o(f"related_power_pin : {lg.vdd};")
-        o(f"related_ground_pin : {lg.vss};")
-        o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
-        o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+        _out_pin_head(o, lg, out, f'function : "{ff.function(out)}";')
         a = next(a for a in res["arcs"] if a["output"] == out)
-        o.open("timing ()")
-        o(f'related_pin : "{ff.clock}";')
-        o("timing_sense : non_unate;")
-        o(f"timing_type : {ing}_edge;")
-        for t in _TIMING:
-            o.lines += _table(t, DELAY_T, a[t][:n], "  " * o.depth, slews)
-        o.close()
+        _edge_arc(o, ff.clock, ing, a, n, slews)
         if "rise_power" in a:
-            o.open("internal_power ()")
-            o(f'related_pin : "{ff.clock}";')
-            o("related_pg_pin : VDD;")
-            for t in ("rise_power", "fall_power"):
-                o.lines += _table(t, POWER_T, a[t][:n], "  " * o.depth, slews)
-            o.close()
+            _edge_power(o, ff.clock, a, n, slews)
         o.close()
     o.close()
 
@@ -421,14 +419,8 @@ def _fsm_cell(o, cell, res, area, limit_i):
     n = len(slews)
     o.open(f"cell ({cell.name})")
     o(f"area : {_num(area)};")
-    leak = res["leakage"]
-    o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
-    for when, value in leak.items():
-        o.open("leakage_power ()")
-        o(f"value : {_num(value)};")
-        o(f'when : "{when}";')
-        o("related_pg_pin : VDD;")
-        o.close()
+    # the leakage states are keyed by their conditions already
+    _leakage(o, lg.inputs, res["leakage"], when=lambda w: w)
     _pg_pins(o, lg)
     o.open(f'statetable ("{" ".join([m.clock] + m.inputs)}", "{" ".join(m.bits)}")')
     lh = "LH"
@@ -444,43 +436,20 @@ def _fsm_cell(o, cell, res, area, limit_i):
     ind = "  " * o.depth
     o.lines.append(f'{ind}table : "' + f", \\\n{ind}         ".join(rows) + '";')
     o.close()
-    _pin_head(o, lg, m.clock, "input", res["pins"][m.clock])
-    o("clock : true;")
-    o(f"max_transition : {_num(slews[-1])};")
     w = res["min_pulse_width"]
-    o(f"min_pulse_width_high : {_num(w['high'])};")
-    o(f"min_pulse_width_low : {_num(w['low'])};")
+    _clock_pin_head(o, lg, m.clock, res, w["high"], w["low"], slews[-1])
     o.close()
     for p in m.inputs:
         _pin_head(o, lg, p, "input", res["pins"][p])
-        for c in (c for c in res["constraints"] if c["input"] == p):
-            o.open("timing ()")
-            o(f'related_pin : "{c["related"]}";')
-            o(f"timing_type : {c['check']}_{ing};")
-            tpl = f"constraint_{len(c['index_data_slew_ns'])}x{len(c['index_clock_slew_ns'])}"
-            for e in ("rise", "fall"):
-                o.lines += _table(f"{e}_constraint", tpl, c[e], "  " * o.depth,
-                                  c["index_data_slew_ns"], c["index_clock_slew_ns"])
-            o.close()
+        _setup_hold(o, res, p, ing)
         o.close()
     for out in m.outputs:
         f = m.functions[out]
         node = f.split("_", 1)[1]
-        o.open(f"pin ({out})")
-        o("direction : output;")
-        o(f'state_function : "{"" if f.startswith("IQ_") else "!"}{node}";')
-        o(f"related_power_pin : {lg.vdd};")
-        o(f"related_ground_pin : {lg.vss};")
-        o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
-        o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
-        a = next(a for a in res["arcs"] if a["output"] == out)
-        o.open("timing ()")
-        o(f'related_pin : "{m.clock}";')
-        o("timing_sense : non_unate;")
-        o(f"timing_type : {ing}_edge;")
-        for t in _TIMING:
-            o.lines += _table(t, DELAY_T, a[t][:n], "  " * o.depth, slews)
-        o.close()
+        _out_pin_head(o, lg, out,
+                      f'state_function : "{"" if f.startswith("IQ_") else "!"}{node}";')
+        _edge_arc(o, m.clock, ing, next(a for a in res["arcs"] if a["output"] == out),
+                  n, slews)
         o.close()
     o.close()
 
@@ -533,39 +502,18 @@ def _cell(o, cell, res, area, limit_i=None):
         o(f"{role.get(_role(cell), 'is_filler_cell')} : true;")
     if res["kind"] == "decap":
         o("is_decap_cell : true;")
-    leak = res["leakage"]
-    o(f"cell_leakage_power : {_num(sum(leak.values()) / len(leak))};")
-    if lg.inputs:
-        for state, value in leak.items():
-            o.open("leakage_power ()")
-            o(f"value : {_num(value)};")
-            o(f'when : "{_when(lg.inputs, state)}";')
-            o("related_pg_pin : VDD;")
-            o.close()
-    for pg, kind in ((lg.vdd, "primary_power"), (lg.vss, "primary_ground")):
-        o.open(f"pg_pin ({pg})")
-        o(f"pg_type : {kind};")
-        o(f"voltage_name : {'VDD' if kind == 'primary_power' else 'VSS'};")
-        o.close()
+    _leakage(o, lg.inputs, res["leakage"])
+    _pg_pins(o, lg)
     for p in lg.inputs:
         cap = res["pins"][p]
-        o.open(f"pin ({p})")
-        o("direction : input;")
-        o(f"related_power_pin : {lg.vdd};")
-        o(f"related_ground_pin : {lg.vss};")
+        _pin_head(o, lg, p, "input")
+        # this order, not _pin_head's sorted one: the row cells' committed views
         for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
             o(f"{k} : {_num(cap[k])};")
         o.close()
     for p in lg.outputs:
-        o.open(f"pin ({p})")
-        o("direction : output;")
-        o(f'function : "{lg.function(p)}";')
-        o(f"related_power_pin : {lg.vdd};")
-        o(f"related_ground_pin : {lg.vss};")
         arcs = [a for a in res["arcs"] if a["output"] == p]
-        if arcs:
-            o(f"max_capacitance : {_num(C.INDEX_LOAD_PF[-1])};")
-            o(f"max_transition : {_num(C.INDEX_SLEW_NS[-1])};")
+        _out_pin_head(o, lg, p, f'function : "{lg.function(p)}";', limits=bool(arcs))
         for a in arcs:
             o.open("timing ()")
             o(f'related_pin : "{a["input"]}";')
@@ -575,12 +523,7 @@ def _cell(o, cell, res, area, limit_i=None):
                 o.lines += _table(t, DELAY_T, a[t], "  " * o.depth)
             o.close()
         for a in arcs:
-            o.open("internal_power ()")
-            o(f'related_pin : "{a["input"]}";')
-            o("related_pg_pin : VDD;")
-            for t in ("rise_power", "fall_power"):
-                o.lines += _table(t, POWER_T, a[t], "  " * o.depth)
-            o.close()
+            _edge_power(o, a["input"], a)
         o.close()
     o.close()
 

@@ -25,76 +25,17 @@ description.
 """
 import itertools
 
+from shtick.views.clocked import Clocked
 from shtick.views.domino import _sop
-from shtick.views.logic import Logic
-
-MAX_STATES = 4096
 
 
-class StateMachine:
+class StateMachine(Clocked):
+    NOT_SHAPE = NOT_ONE = "not a clocked state machine"
+
     def __init__(self, cell):
-        self.cell = cell
-        self.logic = lg = Logic(cell)
-        if not cell.dynamic or not lg.outputs or not lg.inputs:
-            raise ValueError(f"{cell.name}: not a clocked state machine")
-        self.nets = sorted({n for d in cell.devices for n in (d.drain, d.source, d.gate)})
-        found = []
-        for clk in lg.inputs:
-            for active in (1, 0):
-                r = self._machine(clk, active)
-                if r is not None:
-                    found.append((clk, active, r))
-        if len(found) != 1:
-            raise ValueError(f"{cell.name}: not a clocked state machine "
-                             f"({len(found)} clock candidates)")
-        self.clock, act, (self.bits, self.functions, self.table, self.states,
-                          self.full) = found[0]
-        self.edge = "rise" if act else "fall"
-        self.inputs = [p for p in lg.inputs if p != self.clock]
-        self.outputs = list(lg.outputs)
+        self.bits, self.functions, self.table, self.states, self.full = self._search(cell)
 
-    def _cycle(self, clk, active, vec, s):
-        s = self.logic.evaluate({clk: 1 - active, **vec}, s)
-        return self.logic.evaluate({clk: active, **vec}, s)
-
-    def _holds(self, clk, active, vecs, s):
-        lg = self.logic
-        if any(s.get(o) not in (0, 1) for o in lg.outputs):
-            return False
-        for w in vecs:
-            h = lg.evaluate({clk: active, **w}, s)
-            h2 = lg.evaluate({clk: 1 - active, **w}, h)
-            if any(h.get(o) != s[o] or h2.get(o) != s[o] for o in lg.outputs):
-                return False
-        return True
-
-    def _reached(self, clk, active, vecs):
-        def second():
-            for seed in (0, 1):
-                for u in vecs:
-                    s = self._cycle(clk, active, u, {n: seed for n in self.nets})
-                    for v in vecs:
-                        yield self._cycle(clk, active, v, s)
-        starts, todo, seen = second(), [], {}
-        while True:
-            if todo:
-                s = todo.pop()
-            else:
-                s = next(starts, None)
-                if s is None:
-                    break
-            k = tuple(sorted((n, str(x)) for n, x in s.items()))
-            if k in seen:
-                continue
-            if not self._holds(clk, active, vecs, s):
-                return None
-            seen[k] = s
-            if len(seen) > MAX_STATES:
-                return None
-            todo += [self._cycle(clk, active, v, s) for v in vecs]
-        return list(seen.values())
-
-    def _machine(self, clk, active):
+    def _candidate(self, clk, active):
         lg = self.logic
         data = [p for p in lg.inputs if p != clk]
         vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
@@ -171,10 +112,6 @@ class StateMachine:
         return v if f.startswith("IQ_") else 1 - v
 
     # -- sequences (benches, tests) ------------------------------------------------------
-    def vectors(self):
-        return [dict(zip(self.inputs, b))
-                for b in itertools.product((0, 1), repeat=len(self.inputs))]
-
     def observe(self, state):
         """Output values (in self.outputs order) of a state code."""
         return tuple(self.output(o, state) for o in self.outputs)

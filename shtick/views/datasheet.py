@@ -85,7 +85,7 @@ def read_delays(lib_path):
 
 
 def delays_section(cell, lib_dir):
-    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
+    found = _found(lib_dir)
     cell_arcs = arcs(cell) if cell.devices and Logic(cell).is_static() else []
     if not cell_arcs:
         return ["No timing arcs."]
@@ -110,20 +110,89 @@ def _mid(table):
     return float(a[a.shape[0] // 2][a.shape[1] // 2])
 
 
+def _found(lib_dir):
+    """[(corner label, Liberty path)] of the committed Liberty files that exist."""
+    return [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
+
+
+def _cell_groups(cell, found):
+    """The cell's group in each Liberty of `found`; None when one lacks it (or none
+    exists): the sheet then says "not characterised yet"."""
+    from liberty.parser import parse_liberty
+    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
+    return None if not found or any(g is None for g in libs) else libs
+
+
+def _table_head(found):
+    return ["| arc | timing_type | edge |" + "".join(f" {lb} (ns) |" for lb, _ in found),
+            "|" + "---|" * (3 + len(found))]
+
+
+def _pulse_widths(g, clock):
+    """Rows (clock, min_pulse_width_<level>, -, ns) of the cell group `g`."""
+    clk = g.get_group("pin", clock)
+    return [(clock, f"min_pulse_width_{lvl}", "-", float(clk[f"min_pulse_width_{lvl}"]))
+            for lvl in ("high", "low")]
+
+
+def _clocked_rows(libs, clock, outputs, inputs, constraint):
+    """A clocked cell's table: clock -> every output (middle of its tables), every data
+    input's checks (`constraint(table)` of each), the pulse widths; a column per corner."""
+    per = []
+    for g in libs:
+        vals = []
+        for o in outputs:
+            for t in g.get_group("pin", o).get_groups("timing"):
+                for e in ("rise", "fall"):
+                    vals.append((f"{clock} -> {o}", _unquote(t["timing_type"]), e,
+                                 _mid(t.get_group(f"cell_{e}"))))
+        for p in inputs:
+            for t in g.get_group("pin", p).get_groups("timing"):
+                for e in ("rise", "fall"):
+                    vals.append((f"{p} (to {clock})", _unquote(t["timing_type"]), e,
+                                 constraint(t.get_group(f"{e}_constraint"))))
+        per.append(vals + _pulse_widths(g, clock))
+    return [f"| {rel} | {tt} | {e} |" + "".join(f" {v[n][3]:.4g} |" for v in per)
+            for n, (rel, tt, e, _) in enumerate(per[0])]
+
+
+def _mid_slew(libs, output):
+    """The clock slew at the middle index of `output`'s first delay table (its own index,
+    cut at a measured limit)."""
+    t = libs[0].get_group("pin", output).get_groups("timing")[0].get_group("cell_rise")
+    slews = [float(x) for x in t.get_array("index_1")[0]]
+    return slews[t.get_array("values").shape[0] // 2]
+
+
+def _claimed_limits(libs, found, clock):
+    """"x ns (corner), ...": the clock pin's max_transition in each Liberty."""
+    limits = [float(g.get_group("pin", clock)["max_transition"]) for g in libs]
+    return ", ".join(f"{v:g} ns ({lb})" for v, (lb, _) in zip(limits, found))
+
+
+def _slew_table(corners, name, ok, bad):
+    """The slews at which the cell worked (`ok`) or not (`bad`) per corner, from the
+    datasheet JSON's toggles_at."""
+    rows = [(lib, r[name]["toggles_at"]) for lib, r in sorted(corners.items())
+            if name in r and "toggles_at" in r[name]]
+    if not rows:
+        return []
+    slews = list(rows[0][1])
+    return (["| corner |" + "".join(f" {s} ns |" for s in slews),
+             "|" + "---|" * (1 + len(slews))]
+            + [f"| {lib} |" + "".join(f" {ok if v[s] else bad} |" for s in slews)
+               for lib, v in rows] + [""])
+
+
 def dynamic_delays_section(cell, lib_dir):
     """Domino gates: every clock and data arc (the edge it has) at the middle of its table,
     the setup/hold checks at the middle of theirs, and the clock's minimum pulse widths."""
-    from liberty.parser import parse_liberty
-    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
-    if not found:
+    found = _found(lib_dir)
+    libs = _cell_groups(cell, found)
+    if libs is None:
         return ["not characterised yet"]
     d = Domino(cell)
-    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
-    if any(g is None for g in libs):
-        return ["not characterised yet"]
-    unit = "ns"
-    rows = ["| arc | timing_type | edge |" + "".join(f" {lb} ({unit}) |" for lb, _ in found),
-            "|" + "---|" * (3 + len(found))]
+    rows = _table_head(found)
     per = []
     for g in libs:
         vals = []
@@ -137,11 +206,7 @@ def dynamic_delays_section(cell, lib_dir):
                 vals.append((f"{p} (to {_unquote(t['related_pin'])})",
                              _unquote(t["timing_type"]), e,
                              _mid(t.get_group(f"{e}_constraint"))))
-        clk = g.get_group("pin", d.clock)
-        for lvl in ("high", "low"):
-            vals.append((d.clock, f"min_pulse_width_{lvl}", "-",
-                         float(clk[f"min_pulse_width_{lvl}"])))
-        per.append(vals)
+        per.append(vals + _pulse_widths(g, d.clock))
     for n, (rel, tt, e, _) in enumerate(per[0]):
         head = f"{rel} -> {d.output}" if not rel.endswith(")") and "pulse" not in tt else rel
         rows.append(f"| {head} | {tt} | {e} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
@@ -178,7 +243,6 @@ def dynamic_function(cell):
 def flop_section(cell, lib_dir):
     """Flip-flops: function, CLK -> Q at the middle of its tables, setup/hold at the middle
     of theirs, pulse widths, per corner, read from the committed Liberty."""
-    from liberty.parser import parse_liberty
     from shtick.views.tspc import Flop
     ff = Flop(cell)
     if ff.uses_state():
@@ -194,40 +258,17 @@ def flop_section(cell, lib_dir):
                f"{ff.output} <= {ff.next_state()}. Its inner nodes are dynamic: the clock "
                "must keep running.", ""]
     out += ["## Delays", ""]
-    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
-    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
-    if not found or any(g is None for g in libs):
+    found = _found(lib_dir)
+    libs = _cell_groups(cell, found)
+    if libs is None:
         return out + ["not characterised yet"]
-    out += ["| arc | timing_type | edge |" + "".join(f" {lb} (ns) |" for lb, _ in found),
-            "|" + "---|" * (3 + len(found))]
-    per = []
-    for g in libs:
-        vals = []
-        for o in ff.outputs:
-            for t in g.get_group("pin", o).get_groups("timing"):
-                for e in ("rise", "fall"):
-                    vals.append((f"{ff.clock} -> {o}", _unquote(t["timing_type"]), e,
-                                 _mid(t.get_group(f"cell_{e}"))))
-        for p in ff.inputs:
-            for t in g.get_group("pin", p).get_groups("timing"):
-                for e in ("rise", "fall"):
-                    vals.append((f"{p} (to {ff.clock})", _unquote(t["timing_type"]), e,
-                                 _mid(t.get_group(f"{e}_constraint"))))
-        clk = g.get_group("pin", ff.clock)
-        for lvl in ("high", "low"):
-            vals.append((ff.clock, f"min_pulse_width_{lvl}", "-",
-                         float(clk[f"min_pulse_width_{lvl}"])))
-        per.append(vals)
-    for n, (rel, tt, e, _) in enumerate(per[0]):
-        out.append(f"| {rel} | {tt} | {e} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
+    out += _table_head(found)
+    out += _clocked_rows(libs, ff.clock, ff.outputs, ff.inputs, _mid)
     if not ff.uses_state():
         out += ["", "CLK -> Q at the middle index of its tables (mid slew, mid load); setup "
                 "and hold at the middle index of theirs. Criteria: docs/dynamic-views.md."]
         return out
-    t = libs[0].get_group("pin", ff.output).get_groups("timing")[0].get_group("cell_rise")
-    slews = [float(x) for x in t.get_array("index_1")[0]]
-    a = t.get_array("values")
-    out += ["", f"Delays at the middle index of each table ({slews[a.shape[0] // 2]:g} ns "
+    out += ["", f"Delays at the middle index of each table ({_mid_slew(libs, ff.output):g} ns "
             f"clock slew, {_load_mid():g} pF). The state's energy per edge is on the "
             f"{ff.output} arc; the other outputs' arcs were characterised with "
             f"{ff.output} at the grid's smallest load (they are driven from it).", ""]
@@ -244,10 +285,8 @@ def clock_slew_section(cell, ff, libs, found, lib_dir):
     """The measured clock-slew limit: max_transition of the clock pin in each Liberty, and
     the slews at which the cell toggled or not (lib/shtick_hv_datasheet.json)."""
     out = ["## Clock slew limit", ""]
-    limits = [float(g.get_group("pin", ff.clock)["max_transition"]) for g in libs]
     out += [f"The cell toggles only when its {ff.clock} edges are fast enough: "
-            f"max_transition on {ff.clock} is "
-            + ", ".join(f"{v:g} ns ({lb})" for v, (lb, _) in zip(limits, found))
+            f"max_transition on {ff.clock} is {_claimed_limits(libs, found, ff.clock)}"
             + ", and its tables stop there. It was found by simulation, not chosen: at "
             "each slew of the library grid the extracted cell is clocked for a few cycles "
             "at the grid's smallest and largest load, and the limit is the largest slew up "
@@ -255,15 +294,7 @@ def clock_slew_section(cell, ff, libs, found, lib_dir):
     sheet = Path(lib_dir) / "shtick_hv_datasheet.json"
     if sheet.exists():
         corners = json.loads(sheet.read_text())["corners"]
-        rows = [(lib, r[cell.name]["toggles_at"]) for lib, r in sorted(corners.items())
-                if cell.name in r and "toggles_at" in r[cell.name]]
-        if rows:
-            slews = list(rows[0][1])
-            out += [f"| corner |" + "".join(f" {s} ns |" for s in slews),
-                    "|" + "---|" * (1 + len(slews))]
-            out += [f"| {lib} |" + "".join(f" {'toggles' if v[s] else 'fails'} |"
-                                            for s in slews) for lib, v in rows]
-            out.append("")
+        out += _slew_table(corners, cell.name, "toggles", "fails")
     return out
 
 
@@ -271,7 +302,6 @@ def fsm_section(cell, lib_dir):
     """A clocked cell with several state bits (the 2/3 divider cell): its state machine as
     read from the transistors, its arcs, constraints and pulse widths, the measured clock
     slew limit, and the netlist it was characterised on."""
-    from liberty.parser import parse_liberty
     from shtick.views.fsm import StateMachine
     m = StateMachine(cell)
     e = _ING[m.edge]
@@ -292,9 +322,9 @@ def fsm_section(cell, lib_dir):
     out += ["| " + " | ".join(map(str, s)) + " | "
             + " | ".join(str(m.output(o, s)) for o in m.outputs) + " |" for s in m.states]
     out += ["", "(the states the cell reaches)", "", "## Delays", ""]
-    found = [(label, lib_dir / f) for label, f in CORNERS if (lib_dir / f).exists()]
-    libs = [parse_liberty(p.read_text()).get_group("cell", cell.name) for _, p in found]
-    if not found or any(g is None for g in libs):
+    found = _found(lib_dir)
+    libs = _cell_groups(cell, found)
+    if libs is None:
         return out + ["not characterised yet"]
     sheet = Path(lib_dir) / "shtick_hv_datasheet.json"
     corners = json.loads(sheet.read_text())["corners"] if sheet.exists() else {}
@@ -305,54 +335,22 @@ def fsm_section(cell, lib_dir):
                 + (" (no layout yet: the figures are the transistors' alone, without "
                    "wiring capacitance; they will be regenerated on the extracted cell once "
                    "its layout lands)" if "schematic" in nets else "") + ".", ""]
-    out += ["| arc | timing_type | edge |" + "".join(f" {lb} (ns) |" for lb, _ in found),
-            "|" + "---|" * (3 + len(found))]
-    per = []
-    for g in libs:
-        vals = []
-        for o in m.outputs:
-            for t in g.get_group("pin", o).get_groups("timing"):
-                for ed in ("rise", "fall"):
-                    vals.append((f"{m.clock} -> {o}", _unquote(t["timing_type"]), ed,
-                                 _mid(t.get_group(f"cell_{ed}"))))
-        for p in m.inputs:
-            for t in g.get_group("pin", p).get_groups("timing"):
-                for ed in ("rise", "fall"):
-                    a = t.get_group(f"{ed}_constraint").get_array("values")
-                    vals.append((f"{p} (to {m.clock})", _unquote(t["timing_type"]), ed,
-                                 float(a[0][0])))
-        clk = g.get_group("pin", m.clock)
-        for lvl in ("high", "low"):
-            vals.append((m.clock, f"min_pulse_width_{lvl}", "-",
-                         float(clk[f"min_pulse_width_{lvl}"])))
-        per.append(vals)
-    for n, (rel, tt, ed, _) in enumerate(per[0]):
-        out.append(f"| {rel} | {tt} | {ed} |" + "".join(f" {v[n][3]:.4g} |" for v in per))
-    t = libs[0].get_group("pin", m.outputs[0]).get_groups("timing")[0].get_group("cell_rise")
-    slews = [float(x) for x in t.get_array("index_1")[0]]
-    a = t.get_array("values")
-    out += ["", f"Delays at the middle index of each table ({slews[a.shape[0] // 2]:g} ns "
+    out += _table_head(found)
+    # checks at the fastest data and clock slews (the first entry of their tables)
+    out += _clocked_rows(libs, m.clock, m.outputs, m.inputs,
+                         lambda t: float(t.get_array("values")[0][0]))
+    out += ["", f"Delays at the middle index of each table ({_mid_slew(libs, m.outputs[0]):g} ns "
             f"clock slew, {_load_mid():g} pF); setup and hold at the fastest data and clock "
             "slews of their tables. No internal power is given for this cell. Criteria: "
             "docs/dynamic-views.md.", ""]
-    limits = [float(g.get_group("pin", m.clock)["max_transition"]) for g in libs]
     out += ["## Clock slew limit", "",
             f"The cell follows its state machine only when its {m.clock} edges are fast "
-            f"enough: max_transition on {m.clock} is "
-            + ", ".join(f"{v:g} ns ({lb})" for v, (lb, _) in zip(limits, found))
+            f"enough: max_transition on {m.clock} is {_claimed_limits(libs, found, m.clock)}"
             + ", and its tables stop there. It was found by simulation, not chosen: at each "
             "slew of the library grid the cell is clocked through every (P, MODIN) vector "
             "at the grid's smallest and largest load, and the limit is the largest slew up "
             "to which every sample agrees with the state machine at every corner.", ""]
-    rows = [(lib, r[cell.name]["toggles_at"]) for lib, r in sorted(corners.items())
-            if cell.name in r and "toggles_at" in r[cell.name]]
-    if rows:
-        sl = list(rows[0][1])
-        out += ["| corner |" + "".join(f" {s} ns |" for s in sl),
-                "|" + "---|" * (1 + len(sl))]
-        out += [f"| {lib} |" + "".join(f" {'works' if v[s] else 'fails'} |" for s in sl)
-                for lib, v in rows]
-        out.append("")
+    out += _slew_table(corners, cell.name, "works", "fails")
     return out
 
 

@@ -36,14 +36,30 @@ def _edge(e):
     return "posedge" if e == "rise" else "negedge"
 
 
+def _module_head(cell):
+    """`celldefine, the module line and a declaration per signal port (supplies are not
+    ports, as in the kit's sg13g2_stdcell.v)."""
+    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
+    return (["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
+            + [f"  {DECL[cell.directions[p]]} {p};" for p in ports])
+
+
+def _clocked_end(clk, e=None, inputs=()):
+    """The end of a clocked cell's specify block: $setup/$hold of every data input to the
+    `e` (posedge/negedge) clock edge, $width of both clock levels; then the module's end."""
+    out = []
+    for p in inputs:
+        out += [f"    $setup ({p}, {e} {clk}, 0);", f"    $hold ({e} {clk}, {p}, 0);"]
+    return out + [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
+                  "  endspecify", "endmodule", "`endcelldefine", ""]
+
+
 def write_domino(cell):
     d = Domino(cell)
-    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
     node, clk, y = d.node.lower(), d.clock, d.output
     pre, ev = d.clk_pre, d.clk_eval
     fire = to_verilog(d.fire_function())
-    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
-    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out = _module_head(cell)
     out += [f"  // {'n' if d.ntype else 'p'}-type domino gate: precharge while {clk} = {pre} "
             f"({d.node} = {d.node_pre}, {y} = {d.out_pre});",
             f"  // evaluate while {clk} = {ev}: {d.node} flips, and holds, once {fire}.",
@@ -70,8 +86,7 @@ def write_domino(cell):
     data_edge = _edge("rise" if d.active else "fall")
     out += [f"    $setuphold ({_edge(d.close_edge())} {clk}, {data_edge} {p}, 0, 0);"
             for p in d.inputs]
-    out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
-            "  endspecify", "endmodule", "`endcelldefine", ""]
+    out += _clocked_end(clk)
     return out
 
 
@@ -82,12 +97,10 @@ def write_flop(cell):
     and $width of both clock levels, the Liberty view's arcs."""
     from shtick.views.tspc import STATE, Flop
     ff = Flop(cell)
-    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
     clk, q = ff.clock, ff.output
     nxt = to_verilog(ff.next_state()).replace(STATE, "iq")
     e = _edge(ff.edge)
-    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
-    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out = _module_head(cell)
     if ff.uses_state():
         # a toggle: no input decides the first state, which is x as the dynamic nodes'
         # charge is; a testbench that knows the real state may deposit it into iq
@@ -105,10 +118,7 @@ def write_flop(cell):
     for o in ff.outputs:
         src = nxt if ff.function(o) == STATE else f"~({nxt})"
         out.append(f"    ({e} {clk} => ({o} : {src})) = (0, 0);")
-    for p in ff.inputs:
-        out += [f"    $setup ({p}, {e} {clk}, 0);", f"    $hold ({e} {clk}, {p}, 0);"]
-    out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
-            "  endspecify", "endmodule", "`endcelldefine", ""]
+    out += _clocked_end(clk, e, ff.inputs)
     return out
 
 
@@ -122,7 +132,6 @@ def write_fsm(cell):
     levels, the Liberty view's arcs."""
     from shtick.views.fsm import StateMachine
     m = StateMachine(cell)
-    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
     clk, e = m.clock, _edge(m.edge)
 
     def expr(bit):
@@ -130,8 +139,7 @@ def write_fsm(cell):
         for b in sorted(m.bits, key=len, reverse=True):
             x = x.replace(f"IQ_{b}", f"iq_{b}")
         return x
-    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
-    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out = _module_head(cell)
     out += [f"  // clocked state machine read from the transistors: state bits "
             f"{', '.join(m.bits)} (the cell's nets),",
             f"  // loaded together at every {e} {clk}. They start unknown (x), as the charge",
@@ -150,19 +158,14 @@ def write_fsm(cell):
         node = f.split("_", 1)[1]
         src = expr(node) if f.startswith("IQ_") else f"~({expr(node)})"
         out.append(f"    ({e} {clk} => ({o} : {src})) = (0, 0);")
-    for p in m.inputs:
-        out += [f"    $setup ({p}, {e} {clk}, 0);", f"    $hold ({e} {clk}, {p}, 0);"]
-    out += [f"    $width (posedge {clk}, 0);", f"    $width (negedge {clk}, 0);",
-            "  endspecify", "endmodule", "`endcelldefine", ""]
+    out += _clocked_end(clk, e, m.inputs)
     return out
 
 
 def write_switch(cell):
     sw = Switch(cell)
-    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
     a, b = sw.ends
-    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
-    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out = _module_head(cell)
     out += [f"  // FCR charge-recycling switch: while {sw.gate} = 1 it lets charge flow between "
             f"{a} and {b}",
             "  // (the dynamic nodes of an n-type and a p-type gate, both then precharging).",
@@ -182,9 +185,7 @@ def write_module(cell):
         return write_fsm(cell)
     if kind == "switch":
         return write_switch(cell)
-    ports = [p for p in cell.pins if cell.directions.get(p) in DECL]
-    out = ["`celldefine", f"module {cell.name} ({', '.join(ports)});"]
-    out += [f"  {DECL[cell.directions[p]]} {p};" for p in ports]
+    out = _module_head(cell)
     lg = Logic(cell)
     if cell.devices and lg.outputs:
         if lg.is_static():

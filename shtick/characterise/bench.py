@@ -138,12 +138,17 @@ class Bench:
             for p, b in zip(self.logic.inputs, bits):
                 params[f"lo_{p}"] = params[f"hi_{p}"] = self.vdd * b
             self._set(**params)
-            k = len(self.lines)
-            self.lines.append("op")
-            terms = [f"i(VVDD)*{self.vdd}"] + [f"i(V_{p})*{self.vdd * b}"
-                                                for p, b in zip(self.logic.inputs, bits)]
-            self.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
-            self._echo("L " + ("".join(map(str, bits)) or "-"), [f"lk_{k}"])
+            self._op_power(zip(self.logic.inputs, bits),
+                           "L " + ("".join(map(str, bits)) or "-"))
+
+    def _op_power(self, levels, tag, extra=()):
+        """Operating point; echoes (lk_k) the power drawn from VDD and from the input
+        sources at `levels` [(pin, 0/1)], plus the `extra` terms (other sources)."""
+        k = len(self.lines)
+        self.lines.append("op")
+        terms = [f"i(VVDD)*{self.vdd}"] + [f"i(V_{p})*{self.vdd * b}" for p, b in levels]
+        self.lines.append(f"let lk_{k} = -({' + '.join(terms + list(extra))})")
+        self._echo(tag, [f"lk_{k}"])
 
     def add_supply_cap(self, f=1e6):
         """VDD-VSS small-signal capacitance at 1 MHz, inputs low (the decap's figure)."""

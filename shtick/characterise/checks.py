@@ -1,5 +1,7 @@
 """Checks of a written Liberty against fresh simulation: tables read with liberty-parser,
-bilinear interpolation, and the re-simulation of one arc at an off-grid point."""
+bilinear interpolation, and the re-simulation of one arc at an off-grid point; for a cell
+with a measured clock-slew limit (the toggle flip-flop, the state machine), the same
+checks up to that limit, each bench supplying only its simulation."""
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -77,3 +79,41 @@ def resim_check(lib_path, cell, corner, tol=0.10, build_dir=None, lib=None):
         err = abs(interp - sim[name]) / abs(sim[name])
         rows.append((name, sim[name], interp, err, err <= tol))
     return rows
+
+
+# -- cells with a measured clock-slew limit (tests/test_div2_views.py, test_div23_views.py)
+def claimed_slew_limit(lib, cell_name, clock):
+    """max_transition of the clock pin in a parsed Liberty (ns)."""
+    return float(lib.get_group("cell", cell_name).get_group("pin", clock)["max_transition"])
+
+
+def off_grid_below(limit_ns):
+    """Geometric midpoints of the two largest grid slews up to `limit_ns` and of the 4th/5th
+    grid loads: inside a table cell, where interpolation errs most."""
+    s = [x for x in C.INDEX_SLEW_NS if x <= limit_ns]
+    c = C.INDEX_LOAD_PF
+    return (s[-2] * s[-1]) ** 0.5, (c[3] * c[4]) ** 0.5
+
+
+def clock_resim_check(lib_path, cell_name, clock, outputs, simulate, tol=0.10):
+    """CLK -> every output re-simulated off-grid below the claimed slew limit;
+    simulate(output, slew ns, load pF) -> {cell_rise: ns, ...}. Rows (output, table,
+    simulated, interpolated, relative error, ok)."""
+    lib = read_liberty(lib_path)
+    slew, load = off_grid_below(claimed_slew_limit(lib, cell_name, clock))
+    rows = []
+    for o in outputs:
+        sim = simulate(o, slew, load)
+        for name in TIMING:
+            i1, i2, vals = timing_table(lib, cell_name, clock, o, name)
+            interp = bilinear(i1, i2, vals, slew, load)
+            err = abs(interp - sim[name]) / abs(sim[name])
+            rows.append((o, name, sim[name], interp, err, err <= tol))
+    return rows
+
+
+def claimed_slew_check(lib_path, cell_name, clock, works_at):
+    """(the clock slew the Liberty claims (its max_transition), whether the cell works at
+    it); works_at([slew ns]) -> {slew: bool}, the bench's own simulation."""
+    s = claimed_slew_limit(read_liberty(lib_path), cell_name, clock)
+    return s, works_at([s])[s]

@@ -276,12 +276,7 @@ class DynBench(Bench):
             if seed:
                 self._set(**seed)           # alterparam + reset: sources back to the deck's
             self.apply(vec)
-            k = len(self.lines)
-            self.lines.append("op")
-            terms = [f"i(VVDD)*{self.vdd}"] + [f"i(V_{p})*{self.vdd * b}"
-                                                for p, b in zip(ins, bits)]
-            self.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
-            self._echo("L " + "".join(map(str, bits)), [f"lk_{k}"])
+            self._op_power(zip(ins, bits), "L " + "".join(map(str, bits)))
 
     # -- constraints (bisection inside ngspice) ----------------------------------------
     def add_constraint(self, check, inp, i, j, est_s, wide=False):

@@ -47,6 +47,7 @@ from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
                                          FIXED_CLOCK_SLEW_NS, R_SETTLE, RAMP_SEGMENTS,
                                          REF_LOAD_I, REF_SLEW_I, T0, DynBench, _tmax,
                                          parse_results, ramp_s)
+from shtick.characterise.held import HeldNets
 from shtick.views.tspc import Flop
 
 PUSHOUT = 1.1            # CLK -> Q may grow by 10 % before a constraint fails
@@ -73,12 +74,19 @@ def _other(e):
     return "fall" if e == "rise" else "rise"
 
 
-class FlopBench(DynBench):
-    """One deck of a flip-flop (DynBench's PWL sources and `alter`, its own load on Q)."""
+def bisect_steps(width):
+    """Bisection steps over a bracket `width` s wide: down to BISECT_RES_S or
+    1/BISECT_MAX_DIV of it (the flip-flop, toggle and state-machine benches alike)."""
+    return max(1, math.ceil(math.log2(width / max(BISECT_RES_S, width / BISECT_MAX_DIV))))
+
+
+class FlopBench(HeldNets, DynBench):
+    """One deck of a flip-flop (DynBench's PWL sources and `alter`, its own load on Q;
+    schematic=True: the internal nets brought out, for the leakage states)."""
 
     def __init__(self, cell, corner, build_dir=None, schematic=False):
         super().__init__(cell, corner, build_dir)
-        self.ff = Flop(cell)
+        self.ff = self.reading = Flop(cell)
         self.schematic = schematic
 
     def header(self, netlist_name):
@@ -86,33 +94,10 @@ class FlopBench(DynBench):
         q = self.ff.output
         out.insert(4, ".param ns_q=0")
         out += [f"CL_{q} {q} 0 1e-15", f".nodeset v({q})={{ns_q}}"]
-        if self.schematic:
-            # every internal net is brought out (the leakage states hold the dynamic ones
-            # at their stored level through RF_n; free nets see 1e15 ohm)
-            nets = self._internal()
-            out = [x for x in out if not x.startswith("XDUT ")]
-            lg = self.ff.logic
-            pins = {lg.vdd: "VDD", lg.vss: "VSS"}
-            out.insert(4, ".param " + " ".join(f"vf_{n}=0 rf_{n}=1e15" for n in nets))
-            out.append("XDUT " + " ".join(pins.get(p, p) for p in self.cell.pins)
-                       + " " + " ".join(f"f_{n}" for n in nets) + f" {self.cell.name}_x")
-            for n in nets:
-                out += [f"RF_{n} f_{n} g_{n} {{rf_{n}}}", f"VF_{n} g_{n} 0 DC {{vf_{n}}}"]
-        return out
-
-    def _internal(self):
-        return [n for n in self.ff.nets if n not in self.cell.pins]
+        return self._bring_out(out) if self.schematic else out
 
     def netlist(self, work):
-        if self.schematic:
-            from shtick.characterise.netlist import schematic_netlist
-            text = schematic_netlist(self.cell).replace(
-                f".subckt {self.cell.name} {' '.join(self.cell.pins)}",
-                f".subckt {self.cell.name}_x {' '.join(self.cell.pins + self._internal())}")
-            path = work / "cell.sp"
-            path.write_text(text.replace(f".ends {self.cell.name}", f".ends {self.cell.name}_x"))
-            return path
-        return super().netlist(work)
+        return self._held_netlist(work) if self.schematic else super().netlist(work)
 
     def apply(self, levels, edges=None, cl=None):
         super().apply(levels, edges)
@@ -190,55 +175,37 @@ class FlopBench(DynBench):
     def add_clock_power(self, i, stored, slew_ns=None):
         """Clock edge pair at slew i (or `slew_ns`) with the stored value `stored` kept
         (data held)."""
-        ff, clk = self.ff, self.ff.clock
-        act = self._act()
+        ff = self.ff
         vec, _ = self.vec_for(ff.inputs[0], 0)
         if ff.next_q(vec) != stored:
             vec, _ = self.vec_for(ff.inputs[0], 1)
-        ramp = ramp_s(slew_ns or C.INDEX_SLEW_NS[i])
-        rf = ramp_s(FIXED_CLOCK_SLEW_NS)
-        cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
-        half = ramp + 2e-9
-        ta = T0 + rf / 2
-        tfa = ta + rf + IDLE_S
-        t1 = tfa + rf / 2 + 1.0e-9 + ramp / 2
-        t2 = t1 + half
-        stop = t2 + half
-        self._set(ns_q=self.vdd * stored)
-        self.apply({clk: 1 - act, **vec},
-                   {clk: [(ta, rf, act), (tfa, rf, 1 - act), (t1, ramp, act), (t2, ramp, 1 - act)]},
-                   cl)
-        k = len(self.lines)
-        tm = _tmax(ramp, load=cl)
-        a = t1 - ramp / 2 - 0.05e-9
-        self.lines += [f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}"]
-        names = []
-        for n, (x, y) in enumerate(((a, t2 - ramp / 2 - 0.05e-9),
-                                    (t2 - ramp / 2 - 0.05e-9, stop)), 1):
-            self.lines += [f"meas tran e{n}_{k} integ i(VVDD) from={x:.6g} to={y:.6g}",
-                           f"meas tran q{n}_{k} integ i(V_{clk}) from={x:.6g} to={y:.6g}",
-                           f"meas tran v{n}_{k} find v({ff.output}) at={y - 1e-12:.6g}"]
-            names += [f"e{n}_{k}", f"q{n}_{k}", f"v{n}_{k}"]
-        self._echo(f"P {i} {stored}", names)
+        self._edge_pair(ff.clock, self._act(), ramp_s(slew_ns or C.INDEX_SLEW_NS[i]), 1.0e-9,
+                        vec, stored, f"P {i} {stored}")
 
     def add_data_power(self, inp, i):
         """`inp` rises then falls with the clock at its idle level (Q must hold)."""
+        vec, _ = self.vec_for(inp, 0)
+        self._edge_pair(inp, 1, ramp_s(C.INDEX_SLEW_NS[i]), 0.3e-9, vec,
+                        self.ff.next_q(vec), f"Q {inp} {i}")
+
+    def _edge_pair(self, src, first, ramp, gap, vec, stored, tag):
+        """After one fixed clock cycle (Q = `stored`, data at `vec`), `src` goes to `first`
+        `gap` s later and back a half period after (ramp `ramp`); echoes per half the
+        supply energy, the charge into `src` and Q's level at its end."""
         ff, clk = self.ff, self.ff.clock
         act = self._act()
-        vec, _ = self.vec_for(inp, 0)
-        ramp = ramp_s(C.INDEX_SLEW_NS[i])
         rf = ramp_s(FIXED_CLOCK_SLEW_NS)
         cl = C.INDEX_LOAD_PF[REF_LOAD_I] * 1e-12
         half = ramp + 2e-9
         ta = T0 + rf / 2
         tfa = ta + rf + IDLE_S
-        t1 = tfa + rf / 2 + 0.3e-9 + ramp / 2
+        t1 = tfa + rf / 2 + gap + ramp / 2
         t2 = t1 + half
         stop = t2 + half
-        self._set(ns_q=self.vdd * ff.next_q(vec))
-        self.apply({clk: 1 - act, **vec},
-                   {clk: [(ta, rf, act), (tfa, rf, 1 - act)],
-                    inp: [(t1, ramp, 1), (t2, ramp, 0)]}, cl)
+        self._set(ns_q=self.vdd * stored)
+        edges = {clk: [(ta, rf, act), (tfa, rf, 1 - act)]}
+        edges[src] = edges.get(src, []) + [(t1, ramp, first), (t2, ramp, 1 - first)]
+        self.apply({clk: 1 - act, **vec}, edges, cl)
         k = len(self.lines)
         tm = _tmax(ramp, load=cl)
         a = t1 - ramp / 2 - 0.05e-9
@@ -247,10 +214,10 @@ class FlopBench(DynBench):
         for n, (x, y) in enumerate(((a, t2 - ramp / 2 - 0.05e-9),
                                     (t2 - ramp / 2 - 0.05e-9, stop)), 1):
             self.lines += [f"meas tran e{n}_{k} integ i(VVDD) from={x:.6g} to={y:.6g}",
-                           f"meas tran q{n}_{k} integ i(V_{inp}) from={x:.6g} to={y:.6g}",
+                           f"meas tran q{n}_{k} integ i(V_{src}) from={x:.6g} to={y:.6g}",
                            f"meas tran v{n}_{k} find v({ff.output}) at={y - 1e-12:.6g}"]
             names += [f"e{n}_{k}", f"q{n}_{k}", f"v{n}_{k}"]
-        self._echo(f"Q {inp} {i}", names)
+        self._echo(tag, names)
 
     def add_leakage_states(self):
         """Operating point per (clock, data) state, on the schematic netlist (the
@@ -264,7 +231,6 @@ class FlopBench(DynBench):
         ins = self.pins_in
         if not self.schematic:
             raise ValueError("leakage states need the schematic bench (node names)")
-        nets = self._internal()
         for bits in itertools.product((0, 1), repeat=len(ins)):
             vec = dict(zip(ins, bits))
             data = {p: vec[p] for p in ff.inputs}
@@ -272,23 +238,10 @@ class FlopBench(DynBench):
             s = ff._cycle(clk, act, data, s)
             s = ff._cycle(clk, act, data, s)
             s = ff.logic.evaluate(vec, s)
-            floating = ff.floating(s)
-            params = {}
-            for n in nets:
-                held = n in floating
-                if held and s.get(n) not in (0, 1):
-                    raise ValueError(f"{self.cell.name}: {n} undefined in state {bits}")
-                params[f"vf_{n}"] = self.vdd * s[n] if held else 0.0
-                params[f"rf_{n}"] = 1e-3 if held else 1e15
+            params = self._hold(s, ff.floating(s), f" in state {bits}")
             self._set(**params)
             self.apply(vec)
-            k = len(self.lines)
-            self.lines.append("op")
-            terms = [f"i(VVDD)*{self.vdd}"] + [f"i(V_{p})*{self.vdd * b}"
-                                                for p, b in zip(ins, bits)]
-            terms += [f"i(VF_{n})*{params[f'vf_{n}']:.6g}" for n in nets]
-            self.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
-            self._echo("L " + "".join(map(str, bits)), [f"lk_{k}"])
+            self._held_op(zip(ins, bits), params, "L " + "".join(map(str, bits)))
 
     # -- bisections ----------------------------------------------------------------------
     def _bisect(self, tag, fixed, var_pin, var_edges, lo0, hi0, make_times, stop,
@@ -304,35 +257,46 @@ class FlopBench(DynBench):
             self.lines.append(f"alter @V_{p}[pwl] = [ "
                               + " ".join(f"{t:.6g} {y:.6g}" for t, y in pts) + " ]")
         lvl0, _ = var_edges
-        # the variable source: PWL corners as ngspice vectors
-        corners, vals = [], []
-        lvl = lvl0
-        for n, (texpr, r, new) in enumerate(make_times):
-            for m in range(RAMP_SEGMENTS + 1):
-                name = f"tv{n}_{m}_{k}"
-                corners.append((name, f"({texpr}) - {r / 2:.6g} + {r * m / RAMP_SEGMENTS:.6g}"))
-                vals.append(v * (lvl + (new - lvl) * m / RAMP_SEGMENTS))
-            lvl = new
-        source = (f"alter @V_{var_pin}[pwl] = [ 0 {v * lvl0:.6g} "
-                  + " ".join(f"$&{nm} {y:.6g}" for (nm, _), y in zip(corners, vals)) + " ]")
-        lo, hi, x = f"lo_{k}", f"hi_{k}", f"x_{k}"
-        width = hi0 - lo0
-        steps = max(1, math.ceil(math.log2(width / max(BISECT_RES_S, width / BISECT_MAX_DIV))))
+        corners, pts = self._x_ramps(k, lvl0, make_times)
+        source = f"alter @V_{var_pin}[pwl] = [ 0 {v * lvl0:.6g} {pts} ]"
         if q_want:
             c1, c2 = f"ma_{k} gt {v / 2:.6g}", f"mb_{k} gt {(1 - SETTLED) * v:.6g}"
         else:
             c1, c2 = f"ma_{k} lt {v / 2:.6g}", f"mb_{k} lt {SETTLED * v:.6g}"
         tm = ramp_tmax
+        self._bisect_loop(k, lo0, hi0, corners, source, lambda x: [
+            f"let tc_{k} = {t_check.replace('X', x)}",
+            f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
+            f"meas tran ma_{k} find v({self.ff.output}) at=$&tc_{k}",
+            f"meas tran mb_{k} find v({self.ff.output}) at={stop - 1e-12:.6g}"],
+            f"({c1}) * ({c2})", tag)
+
+    def _x_ramps(self, k, level, edges):
+        """The PWL corners of `edges` [(t50 expression of X, ramp s, new 0/1)] from
+        `level`, as ngspice vectors tv<n>_<m>_k set inside the loop: ([(vector,
+        expression)], "$&vector volts ..." for the source)."""
+        corners, vals = [], []
+        for n, (texpr, r, new) in enumerate(edges):
+            for m in range(RAMP_SEGMENTS + 1):
+                corners.append((f"tv{n}_{m}_{k}",
+                                f"({texpr}) - {r / 2:.6g} + {r * m / RAMP_SEGMENTS:.6g}"))
+                vals.append(self.vdd * (level + (new - level) * m / RAMP_SEGMENTS))
+            level = new
+        return corners, " ".join(f"$&{nm} {y:.6g}" for (nm, _), y in zip(corners, vals))
+
+    def _bisect_loop(self, k, lo0, hi0, corners, source, trial, ok, tag):
+        """The bisection inside ngspice: x_k halves [lo0 (fails), hi0 (passes)]; each step
+        sets the `corners` vectors, alters the `source`, runs `trial(x_k)` (lines) and
+        keeps the half that `ok` (an expression, > 0.5 passes) says; echoes `tag`, the
+        final bracket and the counts of passing and failing trials."""
+        lo, hi, x = f"lo_{k}", f"hi_{k}", f"x_{k}"
         self.lines += ["setplot const", f"let {lo} = {lo0:.6g}", f"let {hi} = {hi0:.6g}",
-                       f"let okg_{k} = 0", f"let okf_{k} = 0", f"repeat {steps}",
+                       f"let okg_{k} = 0", f"let okf_{k} = 0",
+                       f"repeat {bisect_steps(hi0 - lo0)}",
                        f"let {x} = ({lo} + {hi}) / 2",
                        *[f"let {nm} = {expr.replace('X', x)}" for nm, expr in corners],
-                       source,
-                       f"let tc_{k} = {t_check.replace('X', x)}",
-                       f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
-                       f"meas tran ma_{k} find v({self.ff.output}) at=$&tc_{k}",
-                       f"meas tran mb_{k} find v({self.ff.output}) at={stop - 1e-12:.6g}",
-                       f"let ok_{k} = ({c1}) * ({c2})",
+                       source, *trial(x),
+                       f"let ok_{k} = {ok}",
                        f"if ok_{k} > 0.5", f"let {hi} = {x}", f"let okg_{k} = okg_{k} + 1",
                        "else", f"let {lo} = {x}", f"let okf_{k} = okf_{k} + 1", "end",
                        "destroy all", "setplot const", "end",

@@ -55,18 +55,20 @@ No internal power is written for this cell (docs/dynamic-views.md says so).
 """
 import itertools
 import json
-import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import sig
+from shtick.characterise.checks import (claimed_slew_check, claimed_slew_limit,  # noqa: F401
+                                        clock_resim_check)
 from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
                                          FIXED_CLOCK_SLEW_NS, R_SETTLE, REF_LOAD_I,
                                          REF_SLEW_I, T0, DynBench, _tmax, canonical_netlist,
                                          parse_results, ramp_s)
-from shtick.characterise.flop import BISECT_MAX_DIV, BISECT_RES_S, PUSHOUT, SETTLED
+from shtick.characterise.flop import PUSHOUT, SETTLED, bisect_steps
+from shtick.characterise.held import HeldNets
 from shtick.views.fsm import StateMachine
 
 WARMUP_CYCLES = 2        # cycles before the synchronising word (into the reached states)
@@ -167,12 +169,13 @@ def rich_sequence(m):
 
 
 # -- the bench -------------------------------------------------------------------------
-class FsmBench(DynBench):
-    """One deck (DynBench's PWL sources rewritten with `alter`), a load on every output."""
+class FsmBench(HeldNets, DynBench):
+    """One deck (DynBench's PWL sources rewritten with `alter`), a load on every output;
+    schematic=True: the internal nets brought out, for the leakage states."""
 
     def __init__(self, cell, corner, build_dir=None, schematic=False):
         super().__init__(cell, corner, build_dir)
-        self.m = StateMachine(cell)
+        self.m = self.reading = StateMachine(cell)
         self.schematic = schematic
         self.source = "schematic" if schematic else netlist_source(build_dir, cell.name)
         self.rf = ramp_s(FIXED_CLOCK_SLEW_NS)
@@ -181,32 +184,12 @@ class FsmBench(DynBench):
         out = super().header(netlist_name)
         for o in self.m.outputs:
             out.append(f"CL_{o} {o} 0 1e-15")
-        if self.schematic:
-            nets = self._internal()
-            lg = self.m.logic
-            pins = {lg.vdd: "VDD", lg.vss: "VSS"}
-            out = [x for x in out if not x.startswith("XDUT ")]
-            out.insert(4, ".param " + " ".join(f"vf_{n}=0 rf_{n}=1e15" for n in nets))
-            out.append("XDUT " + " ".join(pins.get(p, p) for p in self.cell.pins)
-                       + " " + " ".join(f"f_{n}" for n in nets) + f" {self.cell.name}_x")
-            for n in nets:
-                out += [f"RF_{n} f_{n} g_{n} {{rf_{n}}}", f"VF_{n} g_{n} 0 DC {{vf_{n}}}"]
-        return out
-
-    def _internal(self):
-        return [n for n in self.m.nets if n not in self.cell.pins]
+        return self._bring_out(out) if self.schematic else out
 
     def netlist(self, work):
-        from shtick.characterise.netlist import netlist_file, schematic_netlist
+        from shtick.characterise.netlist import netlist_file
         if self.schematic:
-            text = schematic_netlist(self.cell)
-            text = text.replace(f".subckt {self.cell.name} {' '.join(self.cell.pins)}",
-                                f".subckt {self.cell.name}_x "
-                                f"{' '.join(self.cell.pins + self._internal())}")
-            path = work / "cell.sp"
-            path.write_text(text.replace(f".ends {self.cell.name}",
-                                         f".ends {self.cell.name}_x"))
-            return path
+            return self._held_netlist(work)
         path = netlist_file(self.build_dir, self.cell, work / "cell.sp", source=self.source)
         return canonical_netlist(path) if self.source == "pex" else path
 
@@ -430,8 +413,7 @@ class Bisect:
     def __init__(self, key, lo, hi, add, all_pass_ok=False):
         self.key, self.lo, self.hi, self.add = key, lo, hi, add
         self.all_pass_ok = all_pass_ok
-        w = hi - lo
-        self.steps = max(1, math.ceil(math.log2(w / max(BISECT_RES_S, w / BISECT_MAX_DIV))))
+        self.steps = bisect_steps(hi - lo)
         self.result = None
 
 
@@ -636,45 +618,26 @@ def add_pin_charges(b):
     return ns, _predicted(m, vecs, len(pv), s0)
 
 
-def floating(m, values):
-    """Nets no conducting path joins to a rail with every gate at `values`."""
-    from shtick.views.tspc import floating_nets
-    return floating_nets(m.cell, m.logic, m.nets, values)
-
-
 def leakage(cell, corner, build_dir):
     """{when condition: pW}: the mean over the reached states that share it."""
     b = FsmBench(cell, corner, build_dir, schematic=True)
     m = b.m
-    nets = b._internal()
     conds, tags = {}, []
     for code in m.states:
         for lvl in (0, 1):
             for vec in m.vectors():
                 s = m.logic.evaluate({m.clock: lvl, **vec}, m.full[code])
-                fl = floating(m, s)
-                params = {}
-                for n in nets:
-                    held = n in fl
-                    if held and s.get(n) not in (0, 1):
-                        raise ValueError(f"{cell.name}: {n} undefined")
-                    params[f"vf_{n}"] = b.vdd * s[n] if held else 0.0
-                    params[f"rf_{n}"] = 1e-3 if held else 1e15
+                params = b._hold(s, m.floating(s))
                 b._set(**params)
                 b.apply({m.clock: lvl, **vec})
-                k = len(b.lines)
-                b.lines.append("op")
-                terms = [f"i(VVDD)*{b.vdd}", f"i(V_{m.clock})*{b.vdd * lvl}"]
-                terms += [f"i(V_{p})*{b.vdd * vec[p]}" for p in m.inputs]
-                terms += [f"i(VF_{n})*{params[f'vf_{n}']:.6g}" for n in nets]
-                b.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
                 pins = {m.clock: lvl, **vec,
                         **{o: m.output(o, code) for o in m.outputs}}
                 when = "&".join(("" if pins[p] else "!") + p
                                 for p in [m.clock] + m.inputs + m.outputs)
                 conds.setdefault(when, [])
                 tags.append(when)
-                b._echo(f"L {len(tags) - 1}", [f"lk_{k}"])
+                b._held_op([(m.clock, lvl)] + [(p, vec[p]) for p in m.inputs], params,
+                           f"L {len(tags) - 1}")
     for tag, vals in b.run():
         conds[tags[int(tag[1])]].append(vals[0] * 1e12)
     return {w: sig(sum(v) / len(v)) for w, v in conds.items()}
@@ -768,36 +731,16 @@ def characterise_fsm(cell, corner, build_dir, jobs=1, limit_i=None):
 
 
 # -- checks of a written Liberty against fresh simulation (tests/test_div23_views.py) -------
-def claimed_slew_limit(lib, cell_name, clock):
-    return float(lib.get_group("cell", cell_name).get_group("pin", clock)["max_transition"])
-
-
-def off_grid_point(limit_ns):
-    s = [x for x in C.INDEX_SLEW_NS if x <= limit_ns]
-    c = C.INDEX_LOAD_PF
-    return (s[-2] * s[-1]) ** 0.5, (c[3] * c[4]) ** 0.5
-
-
 def resim_check(lib_path, cell, corner, build_dir, tol=0.10):
     """CLK -> every output re-simulated off-grid: rows (output, table, simulated,
     interpolated, relative error, ok)."""
-    from shtick.characterise.checks import TIMING, bilinear, read_liberty, timing_table
     m = StateMachine(cell)
-    lib = read_liberty(lib_path)
-    slew, load = off_grid_point(claimed_slew_limit(lib, cell.name, m.clock))
-    rows = []
-    for o in m.outputs:
-        sim = arc_point(cell, corner, o, slew, load, build_dir)
-        for name in TIMING:
-            i1, i2, vals = timing_table(lib, cell.name, m.clock, o, name)
-            interp = bilinear(i1, i2, vals, slew, load)
-            err = abs(interp - sim[name]) / abs(sim[name])
-            rows.append((o, name, sim[name], interp, err, err <= tol))
-    return rows
+    return clock_resim_check(
+        lib_path, cell.name, m.clock, m.outputs,
+        lambda o, slew, load: arc_point(cell, corner, o, slew, load, build_dir), tol)
 
 
 def slew_limit_check(lib_path, cell, corner, build_dir):
-    from shtick.characterise.checks import read_liberty
-    m = StateMachine(cell)
-    s = claimed_slew_limit(read_liberty(lib_path), cell.name, m.clock)
-    return s, works_at(cell, corner, build_dir, [s])[s]
+    """(the clock slew the Liberty claims, the cell follows its state machine at it)."""
+    return claimed_slew_check(lib_path, cell.name, StateMachine(cell).clock,
+                              lambda slews: works_at(cell, corner, build_dir, slews))

@@ -35,16 +35,16 @@ both ways: the output's level just before the edge says whether it rose or fell 
                 node that holds charge held at its switch-level value (shtick.characterise
                 .flop.FlopBench.add_leakage_states says why).
 """
-import itertools
-import math
 import time
 
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import edge_values, sig
-from shtick.characterise.dynamic import (FIXED_CLOCK_SLEW_NS, R_SETTLE, RAMP_SEGMENTS,
-                                         REF_LOAD_I, REF_SLEW_I, T0, _tmax, parse_results,
-                                         ramp_s)
-from shtick.characterise.flop import BISECT_MAX_DIV, BISECT_RES_S, SETTLED, FlopBench
+from shtick.characterise.checks import (claimed_slew_check, claimed_slew_limit,  # noqa: F401
+                                        clock_resim_check)
+from shtick.characterise.dynamic import (FIXED_CLOCK_SLEW_NS, R_SETTLE, REF_LOAD_I,
+                                         REF_SLEW_I, T0, _tmax, parse_results, ramp_s)
+from shtick.characterise.flop import SETTLED, FlopBench
+from shtick.views.tspc import Flop
 
 TOGGLE_CYCLES = 4        # cycles at the slew under test
 WARMUP_CYCLES = 2        # cycles at the fixed clock slew before them
@@ -207,69 +207,37 @@ class ToggleBench(FlopBench):
         rest = [(f"{p1:.6g}", r, pulse_lvl), (f"{p1:.6g} + X", r, base),
                 (p2, r, pulse_lvl), (f"{p2} + X", r, base)]
         pts = self._pwl(1 - act, fixed)
-        corners, vals = [], []
-        cur = base
-        for n, (texpr, rr, new) in enumerate(rest):
-            for mm in range(RAMP_SEGMENTS + 1):
-                nm = f"tv{n}_{mm}_{k}"
-                corners.append((nm, f"({texpr}) - {rr / 2:.6g} + {rr * mm / RAMP_SEGMENTS:.6g}"))
-                vals.append(v * (cur + (new - cur) * mm / RAMP_SEGMENTS))
-            cur = new
+        corners, xpts = self._x_ramps(k, base, rest)
         source = (f"alter @V_{clk}[pwl] = [ " + " ".join(f"{a:.6g} {b:.6g}" for a, b in pts)
-                  + " " + " ".join(f"$&{nm} {y:.6g}" for (nm, _), y in zip(corners, vals)) + " ]")
-        x, lo, hi = f"x_{k}", f"lo_{k}", f"hi_{k}"
-        width = hi0 - lo0
-        steps = max(1, math.ceil(math.log2(width / max(BISECT_RES_S, width / BISECT_MAX_DIV))))
+                  + f" {xpts} ]")
         q = ff.output
         t0 = p1 - r
         ok = " * ".join(
             [f"(abs(m{n}_{k} - {v / 2:.6g}) gt {(0.5 - SETTLED) * v:.6g})" for n in range(3)]
             + [f"(abs(m1_{k} - m0_{k}) gt {v / 2:.6g})", f"(abs(m2_{k} - m1_{k}) gt {v / 2:.6g})"])
         tm = _tmax(r, load=cl)
-        self.lines += ["setplot const", f"let {lo} = {lo0:.6g}", f"let {hi} = {hi0:.6g}",
-                       f"let okg_{k} = 0", f"let okf_{k} = 0", f"repeat {steps}",
-                       f"let {x} = ({lo} + {hi}) / 2",
-                       *[f"let {nm} = {expr.replace('X', x)}" for nm, expr in corners],
-                       source,
-                       f"let tm1_{k} = {p2.replace('X', x)} - {r:.6g}",
-                       f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
-                       f"meas tran m0_{k} find v({q}) at={t0:.6g}",
-                       f"meas tran m1_{k} find v({q}) at=$&tm1_{k}",
-                       f"meas tran m2_{k} find v({q}) at={stop - 1e-12:.6g}",
-                       f"let ok_{k} = {ok}",
-                       f"if ok_{k} > 0.5", f"let {hi} = {x}", f"let okg_{k} = okg_{k} + 1",
-                       "else", f"let {lo} = {x}", f"let okf_{k} = okf_{k} + 1", "end",
-                       "destroy all", "setplot const", "end",
-                       f'echo "W {level} $&{lo} $&{hi} $&okg_{k} $&okf_{k}" >> results.txt']
+        self._bisect_loop(k, lo0, hi0, corners, source, lambda x: [
+            f"let tm1_{k} = {p2.replace('X', x)} - {r:.6g}",
+            f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}",
+            f"meas tran m0_{k} find v({q}) at={t0:.6g}",
+            f"meas tran m1_{k} find v({q}) at=$&tm1_{k}",
+            f"meas tran m2_{k} find v({q}) at={stop - 1e-12:.6g}"], ok, f"W {level}")
 
     # -- leakage -----------------------------------------------------------------------------
     def add_toggle_leakage(self):
         """Operating point per (clock level, stored value), tag 'L <clk><q>'."""
         ff, clk = self.ff, self.ff.clock
         act = self._act()
-        nets = self._internal()
         for lvl in (0, 1):
             for cycles in (2, 3):       # two consecutive states: both stored values
                 s = {n: 0 for n in ff.nets}
                 for _ in range(cycles):
                     s = ff._cycle(clk, act, {}, s)
                 s = ff.logic.evaluate({clk: lvl}, s)
-                floating = ff.floating(s)
-                params = {}
-                for n in nets:
-                    held = n in floating
-                    if held and s.get(n) not in (0, 1):
-                        raise ValueError(f"{self.cell.name}: {n} undefined")
-                    params[f"vf_{n}"] = self.vdd * s[n] if held else 0.0
-                    params[f"rf_{n}"] = 1e-3 if held else 1e15
+                params = self._hold(s, ff.floating(s))
                 self._set(ns_q=self.vdd * s[ff.output], **params)
                 self.apply({clk: lvl})
-                k = len(self.lines)
-                self.lines.append("op")
-                terms = [f"i(VVDD)*{self.vdd}", f"i(V_{clk})*{self.vdd * lvl}"]
-                terms += [f"i(VF_{n})*{params[f'vf_{n}']:.6g}" for n in nets]
-                self.lines.append(f"let lk_{k} = -({' + '.join(terms)})")
-                self._echo(f"L {lvl}{s[ff.output]}", [f"lk_{k}"])
+                self._held_op([(clk, lvl)], params, f"L {lvl}{s[ff.output]}")
 
     def parse(self, text):
         return parse_results(text, self.cell.name, HEADS)
@@ -399,43 +367,17 @@ def toggle_arc_values(cell, corner, out, slew_ns, load_pf, build_dir):
 
 
 # -- checks of a written Liberty against fresh simulation (tests/test_div2_views.py) ---------
-def claimed_slew_limit(lib, cell_name, clock):
-    """max_transition of the clock pin in a parsed Liberty (ns)."""
-    return float(lib.get_group("cell", cell_name).get_group("pin", clock)["max_transition"])
-
-
 def slew_limit_check(lib_path, cell, corner, build_dir):
     """Re-simulate the toggle at the clock slew the Liberty claims (its CLK max_transition):
     (claimed ns, toggles at the grid's smallest and largest load)."""
-    from shtick.characterise.checks import read_liberty
-    from shtick.views.tspc import Flop
-    ff = Flop(cell)
-    s = claimed_slew_limit(read_liberty(lib_path), cell.name, ff.clock)
-    return s, toggle_slews(cell, corner, build_dir, [s])[s]
-
-
-def off_grid_point(limit_ns):
-    """Geometric midpoints of the two largest grid slews up to `limit_ns` and of the 4th/5th
-    grid loads: inside a table cell, where interpolation errs most."""
-    s = [x for x in C.INDEX_SLEW_NS if x <= limit_ns]
-    c = C.INDEX_LOAD_PF
-    return (s[-2] * s[-1]) ** 0.5, (c[3] * c[4]) ** 0.5
+    return claimed_slew_check(lib_path, cell.name, Flop(cell).clock,
+                              lambda slews: toggle_slews(cell, corner, build_dir, slews))
 
 
 def toggle_resim_check(lib_path, cell, corner, build_dir, tol=0.10):
     """Re-simulate CLK -> every output off-grid; rows (output, table, simulated,
     interpolated, relative error, ok)."""
-    from shtick.characterise.checks import TIMING, bilinear, read_liberty, timing_table
-    from shtick.views.tspc import Flop
     ff = Flop(cell)
-    lib = read_liberty(lib_path)
-    slew, load = off_grid_point(claimed_slew_limit(lib, cell.name, ff.clock))
-    rows = []
-    for o in ff.outputs:
-        sim = toggle_arc_values(cell, corner, o, slew, load, build_dir)
-        for name in TIMING:
-            i1, i2, vals = timing_table(lib, cell.name, ff.clock, o, name)
-            interp = bilinear(i1, i2, vals, slew, load)
-            err = abs(interp - sim[name]) / abs(sim[name])
-            rows.append((o, name, sim[name], interp, err, err <= tol))
-    return rows
+    return clock_resim_check(
+        lib_path, cell.name, ff.clock, ff.outputs,
+        lambda o, slew, load: toggle_arc_values(cell, corner, o, slew, load, build_dir), tol)

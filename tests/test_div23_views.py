@@ -21,10 +21,8 @@ netlist, and every simulation here uses the extracted netlist of the session's f
   claiming the next grid slew is caught.
 * The datasheet says which netlist it was characterised on.
 """
-import itertools
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -34,6 +32,7 @@ from shtick.characterise import fsm as F
 from shtick.characterise.checks import read_liberty
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.fsm import StateMachine
+from sims import deck_head, delays, icarus, icarus_samples, ngspice_samples, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 DIV23 = ROOT / "cells" / "divider.cdl"
@@ -41,7 +40,6 @@ CELL = next(c for c in parse_cdl(DIV23) if c.name == "tspc_div23")
 NAME = CELL.name
 BUILD = ROOT / "build" / "test" / "library"   # the session build (conftest.py) once it lists the cell
 CORNERS = ("tt", "ss")
-LOGIC_HI, LOGIC_LO = 0.8, 0.2
 MODULI = range(8, 16)
 needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None,
                                     reason="needs Icarus Verilog")
@@ -141,14 +139,8 @@ def chain_edges(model, work):
         mons.append(f"  always @(posedge m{mod}_0) $display(\"{mod} %0t\", $time);")
     tb = CHAIN_TB.format(decls="\n".join(decls), deposits="\n".join(deps),
                          monitors="\n".join(mons), stop=2 * 15 * 8)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text(tb)
-    subprocess.run(["iverilog", "-gspecify", "-o", str(work / "tb.vvp"), "-s", "tb",
-                    str(model), str(work / "tb.v")], check=True)
-    run = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True,
-                         text=True, check=True)
     out = {m: [] for m in MODULI}
-    for ln in run.stdout.splitlines():
+    for ln in icarus(model, [tb], work).splitlines():
         f = ln.split()
         if len(f) == 2 and f[0].isdigit():
             out[int(f[0])].append(int(f[1]) / 1000.0)       # ps -> ns
@@ -237,30 +229,10 @@ def spice_run(corner, work):
                 lvl = new
         return " ".join(pts)
     load = C.INDEX_LOAD_PF[C.CAP_POINT[1]]
-    lines = [f"* {NAME} at {co.library}", f".lib {C.MODEL_LIB} {co.section}",
-             f".temp {co.temp}", f".include {Path(net).name}",
-             f"XDUT {' '.join(CELL.pins)} {NAME}", f"VVDD VDD 0 DC {v}", "VVSS VSS 0 DC 0",
-             f"VCLK CLK 0 PWL({pwl(clk, 0)})"]
+    lines = deck_head(NAME, co, net, CELL.pins, NAME) + [f"VCLK CLK 0 PWL({pwl(clk, 0)})"]
     lines += [f"V{p} {p} 0 PWL({pwl(data[p], vecs[0][p])})" for p in M.inputs]
     lines += [f"CL{o} {o} 0 {load}p" for o in M.outputs]
-    lines += [".control", "set noaskquit", f"tran 5p {stop:.4f}n 0 20p"]
-    names = []
-    for n, t in enumerate(samples):
-        for o in M.outputs:
-            lines.append(f"meas tran {o}{n} find v({o}) at={t:.4f}n")
-            names.append(f"$&{o}{n}")
-    lines += [f'echo "{" ".join(names)}" > results.txt', "quit", ".endc", ".end"]
-    (work / "f.sp").write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", "f.sp"], cwd=work, env=env, capture_output=True,
-                       text=True)
-    res = work / "results.txt"
-    assert p.returncode == 0 and res.exists(), p.stdout[-2000:] + p.stderr[-2000:]
-    vals = [float(x) for x in res.read_text().split()]
-
-    def digital(x):
-        return 1 if x > LOGIC_HI * v else 0 if x < LOGIC_LO * v else "x"
-    no = len(M.outputs)
-    return [tuple(digital(x) for x in vals[n * no:(n + 1) * no]) for n in range(len(samples))]
+    return ngspice_samples(work, env, lines, stop, samples, M.outputs, v)
 
 
 def icarus_run(model, work):
@@ -273,28 +245,14 @@ def icarus_run(model, work):
     ev += [(t, f'$display("%0d {" ".join("%b" for _ in M.outputs)}", {n}, {outs});')
            for n, t in enumerate(samples)]
     ev.sort(key=lambda e: e[0])
-    body, now = [], 0.0
-    for t, stmt in ev:
-        body.append(f"    #{t - now:.4f} {stmt}")
-        now = t
+    body = delays(ev)
     conn = ", ".join(f".{p}({p})" for p in [M.clock] + M.inputs + M.outputs)
     tb = ["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join([M.clock] + M.inputs)};",
           f"  wire {outs};", f"  {NAME} dut ({conn});", "  initial begin",
           f"    CLK = 1'b0; " + " ".join(f"{p} = 1'b{vecs[0][p]};" for p in M.inputs)]
     tb += [f"    dut.iq_{b} = 1'b{v};" for b, v in zip(M.bits, M.states[0])]
     tb += body + ["    $finish;", "  end", "endmodule", ""]
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text("\n".join(tb))
-    subprocess.run(["iverilog", "-gspecify", "-o", str(work / "tb.vvp"), "-s", "tb",
-                    str(model), str(work / "tb.v")], check=True)
-    run = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True,
-                         check=True)
-    got = {}
-    for ln in run.stdout.splitlines():
-        f = ln.split()
-        if len(f) == 1 + len(M.outputs) and f[0].isdigit():
-            got[int(f[0])] = tuple(int(x) if x in "01" else x for x in f[1:])
-    return [got.get(n) for n in range(len(samples))]
+    return icarus_samples(model, tb, work, len(M.outputs), len(samples))
 
 
 def compare(spice, model, work):
@@ -327,15 +285,7 @@ def test_a_model_ignoring_p_disagrees_with_ngspice(spice, tmp_path):
     assert compare(spice["tt"], _model_ignoring_p(tmp_path), tmp_path / "iv")
 
 
-# -- Liberty read and timed by OpenSTA ------------------------------------------------------
-def _sta(script, tmp_path):
-    f = tmp_path / "s.tcl"
-    f.write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
-
-
+# -- Liberty read and timed by OpenSTA (sims.sta) -------------------------------------------
 # A chain as a library designer wires it: each CLKOUT reaches the next cell's CLK through a
 # buf_x2, since a bare CLKOUT edge (about 0.38 ns at tt) is slower than the CLK slew the
 # cell is characterised for (its max_transition); BARE_TOP is the chain without them.
@@ -378,7 +328,7 @@ def _chain_script(lib, top):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bare_chain_violates_the_clock_slew_limit(corner, tmp_path):
     (tmp_path / "top.v").write_text(BARE_TOP)
-    rc, out = _sta(_chain_script(LIBS[corner], tmp_path / "top.v"), tmp_path)
+    rc, out = sta(_chain_script(LIBS[corner], tmp_path / "top.v"), tmp_path)
     assert rc == 0, out
     assert re.search(r"^u[12]/CLK\s.*VIOLATED", out, re.M), out
 
@@ -387,7 +337,7 @@ def test_bare_chain_violates_the_clock_slew_limit(corner, tmp_path):
 def test_opensta_times_a_chain_with_clkout_as_a_generated_clock(corner, tmp_path):
     (tmp_path / "top.v").write_text(CHAIN_TOP)
     lim = F.claimed_slew_limit(read_liberty(LIBS[corner]), NAME, "CLK")
-    rc, out = _sta(_chain_script(LIBS[corner], tmp_path / "top.v"), tmp_path)
+    rc, out = sta(_chain_script(LIBS[corner], tmp_path / "top.v"), tmp_path)
     assert rc == 0 and "Warning" not in out and "Error" not in out, out
     # the clock of u1 comes through u0's CLK -> CLKOUT arc, with its delay
     clk_path = re.findall(r"^\s*([\d.]+)\s+[\d.]+ \^ u0/CLKOUT \(" + NAME, out, re.M)

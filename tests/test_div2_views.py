@@ -21,7 +21,6 @@ transistors do, and its Liberty holds against fresh simulation.
 """
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -31,6 +30,7 @@ from shtick.characterise import toggle as T
 from shtick.characterise.checks import read_liberty
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.tspc import Flop
+from sims import deck_head, delays, icarus_samples, ngspice_samples, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT / "cells" / "divider.cdl"
@@ -38,7 +38,6 @@ CELL = next(c for c in parse_cdl(CDL) if c.name == "tspc_div2")
 LIB_DIR = ROOT / "lib"
 CORNERS = ("tt", "ss")
 LIBS = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
-LOGIC_HI, LOGIC_LO = 0.8, 0.2
 
 
 def spec_toggles(q_before):
@@ -105,15 +104,7 @@ def test_switch_level_catches_a_divider_that_does_not_toggle(tmp_path):
         pass                            # not even a flip-flop
 
 
-# -- Liberty read by OpenSTA -----------------------------------------------------------------
-def _sta(script, tmp_path):
-    f = tmp_path / "s.tcl"
-    f.write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
-
-
+# -- Liberty read by OpenSTA (sims.sta) ------------------------------------------------------
 TOP = """module top (clk, y);
   input clk; output y;
   wire q, qn;
@@ -136,7 +127,7 @@ def test_opensta_times_the_divider_arcs(corner, tmp_path):
     common = (f"read_liberty {LIBS[corner]}\nread_verilog {tmp_path / 'top.v'}\n"
               "link_design top\ncreate_clock -name clk -period 10 [get_ports clk]\n"
               "set_propagated_clock [get_clocks clk]\n")
-    rc, out = _sta(common + f"set_input_transition {ok_slew} [get_ports clk]\n"
+    rc, out = sta(common + f"set_input_transition {ok_slew} [get_ports clk]\n"
                    "report_checks -through [get_pins u0/QN] -to [get_pins u1/D] "
                    "-format full -digits 4\n"
                    "report_checks -through [get_pins u0/Q] -unconstrained -format full\n"
@@ -145,7 +136,7 @@ def test_opensta_times_the_divider_arcs(corner, tmp_path):
     assert re.search(r"u0/QN \(tspc_div2\)", out), out
     assert "u0/Q (tspc_div2)" in out, out
     assert "VIOLATED" not in out, out
-    rc, out = _sta(common + f"set_input_transition {bad_slew} [get_ports clk]\n"
+    rc, out = sta(common + f"set_input_transition {bad_slew} [get_ports clk]\n"
                    "report_check_types -max_slew -violators\n", tmp_path)
     assert rc == 0, out
     viol = [ln for ln in out.splitlines() if "VIOLATED" in ln]
@@ -285,26 +276,9 @@ def spice_run(corner, slew_ns, build_dir, work):
         pwl += [f"{t - ramp / 2:.4f}n {v * lvl:.4g}", f"{t + ramp / 2:.4f}n {v * new:.4g}"]
         lvl = new
     load = C.INDEX_LOAD_PF[C.CAP_POINT[1]]
-    lines = [f"* tspc_div2 at {co.library}", f".lib {C.MODEL_LIB} {co.section}",
-             f".temp {co.temp}", f".include {Path(netlist).name}",
-             f"XDUT {' '.join(CELL.pins)} tspc_div2", f"VVDD VDD 0 DC {v}", "VVSS VSS 0 DC 0",
-             f"CLQ Q 0 {load}p", f"CLQN QN 0 {load}p", f"VCLK CLK 0 PWL({' '.join(pwl)})",
-             ".control", "set noaskquit", f"tran 5p {stop:.4f}n 0 20p"]
-    names = []
-    for n, (t, _) in enumerate(samples):
-        lines += [f"meas tran q{n} find v(Q) at={t:.4f}n", f"meas tran qn{n} find v(QN) at={t:.4f}n"]
-        names += [f"$&q{n}", f"$&qn{n}"]
-    lines += [f'echo "{" ".join(names)}" > results.txt', "quit", ".endc", ".end"]
-    (work / "f.sp").write_text("\n".join(lines) + "\n")
-    p = subprocess.run(["ngspice", "-b", "f.sp"], cwd=work, env=env, capture_output=True,
-                       text=True)
-    res = work / "results.txt"
-    assert p.returncode == 0 and res.exists(), p.stdout[-2000:] + p.stderr[-2000:]
-    vals = [float(x) for x in res.read_text().split()]
-
-    def digital(x):
-        return 1 if x > LOGIC_HI * v else 0 if x < LOGIC_LO * v else "x"
-    return [(digital(a), digital(b)) for a, b in zip(vals[::2], vals[1::2])]
+    lines = deck_head("tspc_div2", co, netlist, CELL.pins, "tspc_div2") + [
+        f"CLQ Q 0 {load}p", f"CLQN QN 0 {load}p", f"VCLK CLK 0 PWL({' '.join(pwl)})"]
+    return ngspice_samples(work, env, lines, stop, [t for t, _ in samples], ["Q", "QN"], v)
 
 
 def icarus_run(lib_v, slew_ns, first_state, work):
@@ -314,26 +288,12 @@ def icarus_run(lib_v, slew_ns, first_state, work):
     events = sorted([(t, f"CLK = 1'b{x};") for t, x in edges]
                     + [(t, f'$display("%0d %b %b", {n}, Q, QN);')
                        for n, (t, _) in enumerate(samples)])
-    body, now = [], 0.0
-    for t, stmt in events:
-        body.append(f"    #{t - now:.4f} {stmt}")
-        now = t
+    body = delays(events)
     tb = ["`timescale 1ns/1ps", "module tb;", "  reg CLK;", "  wire Q, QN;",
           "  tspc_div2 dut (.Q(Q), .QN(QN), .CLK(CLK));", "  initial begin",
           "    CLK = 1'b0;", f"    dut.iq = 1'b{first_state};"] + body + \
          ["    $finish;", "  end", "endmodule", ""]
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text("\n".join(tb))
-    subprocess.run(["iverilog", "-gspecify", "-o", str(work / "tb.vvp"), "-s", "tb",
-                    str(lib_v), str(work / "tb.v")], check=True)
-    run = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True,
-                         check=True)
-    got = {}
-    for ln in run.stdout.splitlines():
-        m = re.fullmatch(r"(\d+) ([01xz]) ([01xz])", ln.strip())
-        if m:
-            got[int(m[1])] = tuple(int(x) if x in "01" else x for x in m.groups()[1:])
-    return [got.get(n) for n in range(len(samples))]
+    return icarus_samples(lib_v, tb, work, 2, len(samples))
 
 
 def _slews():

@@ -34,6 +34,7 @@ from shtick.characterise.checks import bilinear, off_grid_point, read_liberty
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, Switch, classify
 from shtick.views.verilog import write_verilog
+from sims import sta
 
 ROOT = Path(__file__).resolve().parents[1]
 DYNAMIC = ROOT / "cells" / "dynamic.cdl"
@@ -400,18 +401,10 @@ def test_specify_blocks_name_the_liberty_arcs(libs):
         assert widths == {("posedge", d.clock), ("negedge", d.clock)}
 
 
-def _sta(script, tmp_path):
-    f = tmp_path / "s.tcl"
-    f.write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads_library_clean(corner, tmp_path):
     n = len(parse_cdl(LIBRARY))
-    rc, out = _sta(f"read_liberty {LIBS[corner]}\n"
+    rc, out = sta(f"read_liberty {LIBS[corner]}\n"
                    f"puts \"cells [llength [get_lib_cells {C.CORNERS[corner].library}/*]]\"\n",
                    tmp_path)
     assert rc == 0 and "Warning" not in out and "Error" not in out, out
@@ -432,7 +425,7 @@ def test_opensta_times_a_domino_chain_as_latches(tmp_path):
   p_or2 u5 (.AN(w3), .BN(c), .CLKB(clkb), .Y(z), .DP(d5));
 endmodule
 """)
-    rc, out = _sta(f"""read_liberty {LIBS['tt']}
+    rc, out = sta(f"""read_liberty {LIBS['tt']}
 read_verilog {v}
 link_design chain
 create_clock -name clk -period 10 [get_ports clk]

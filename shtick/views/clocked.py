@@ -59,6 +59,12 @@ class Clocked:
     def _candidate(self, clk, active):
         raise NotImplementedError
 
+    def _explore(self, clk, active):
+        """(data inputs, every data vector, the reached states or None) of a candidate."""
+        data = [p for p in self.logic.inputs if p != clk]
+        vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
+        return data, vecs, self._reached(clk, active, vecs)
+
     # -- switch level ------------------------------------------------------------------
     def _cycle(self, clk, active, vec, state):
         """Clock at its idle level with data `vec`, then the active edge: net values."""

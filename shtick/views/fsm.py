@@ -37,9 +37,7 @@ class StateMachine(Clocked):
 
     def _candidate(self, clk, active):
         lg = self.logic
-        data = [p for p in lg.inputs if p != clk]
-        vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
-        states = self._reached(clk, active, vecs)
+        data, vecs, states = self._explore(clk, active)
         if not states:
             return None
         succ = [[self._cycle(clk, active, v, s) for v in vecs] for s in states]

@@ -153,6 +153,11 @@ def _header(o, corner, dynamic=(), library=None):
         o.close()
 
 
+def _cell_head(o, cell, area):
+    o.open(f"cell ({cell.name})")
+    o(f"area : {_num(area)};")
+
+
 def _leakage(o, inputs, leak, when=None):
     """cell_leakage_power (the mean) and a leakage_power group per state; its condition is
     `when(state)` (default: the state read as levels of `inputs`); `inputs` empty: no
@@ -268,8 +273,7 @@ def _domino_cell(o, cell, res, area):
     """A domino gate as a latch its clock clears (see the module docstring)."""
     d = Domino(cell)
     lg = d.logic
-    o.open(f"cell ({cell.name})")
-    o(f"area : {_num(area)};")
+    _cell_head(o, cell, area)
     _leakage(o, lg.inputs, res["leakage"])
     _pg_pins(o, lg)
     enable = d.clock if d.clk_eval else "!" + d.clock
@@ -338,8 +342,7 @@ def _flop_cell(o, cell, res, area):
     ff = Flop(cell)
     lg = ff.logic
     ing = _ING[ff.edge]
-    o.open(f"cell ({cell.name})")
-    o(f"area : {_num(area)};")
+    _cell_head(o, cell, area)
     _leakage(o, lg.inputs, res["leakage"])
     _pg_pins(o, lg)
     o.open("ff (IQ, IQN)")
@@ -379,8 +382,7 @@ def _toggle_cell(o, cell, res, area, limit_i):
     ing = _ING[ff.edge]
     slews = C.INDEX_SLEW_NS[:limit_i + 1]
     n = len(slews)
-    o.open(f"cell ({cell.name})")
-    o(f"area : {_num(area)};")
+    _cell_head(o, cell, area)
     _leakage(o, [ff.clock, ff.output], res["leakage"])    # (clock level, stored value)
     _pg_pins(o, lg)
     o.open("ff (IQ, IQN)")
@@ -417,8 +419,7 @@ def _fsm_cell(o, cell, res, area, limit_i):
     ing = _ING[m.edge]
     slews = C.INDEX_SLEW_NS[:limit_i + 1]
     n = len(slews)
-    o.open(f"cell ({cell.name})")
-    o(f"area : {_num(area)};")
+    _cell_head(o, cell, area)
     # the leakage states are keyed by their conditions already
     _leakage(o, lg.inputs, res["leakage"], when=lambda w: w)
     _pg_pins(o, lg)
@@ -458,8 +459,7 @@ def _switch_cell(o, cell, res, area):
     """The FCR switch: pins, capacitance and leakage; no function, no timing."""
     sw = Switch(cell)
     lg = Logic(cell)
-    o.open(f"cell ({cell.name})")
-    o(f"area : {_num(area)};")
+    _cell_head(o, cell, area)
     _leakage(o, sw.inputs, res["leakage"])
     _pg_pins(o, lg)
     _pin_head(o, lg, sw.gate, "input", res["pins"][sw.gate])
@@ -495,8 +495,7 @@ def _cell(o, cell, res, area, limit_i=None):
     if res["kind"] == "switch":
         return _switch_cell(o, cell, res, area)
     lg = Logic(cell)
-    o.open(f"cell ({cell.name})")
-    o(f"area : {_num(area)};")
+    _cell_head(o, cell, area)
     if res["kind"] == "empty":
         role = dict(tap="is_tap_cell", fill="is_filler_cell")
         o(f"{role.get(_role(cell), 'is_filler_cell')} : true;")

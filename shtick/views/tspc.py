@@ -23,7 +23,6 @@ of cells/tspc.cdl and cells/divider.cdl). Nothing is read from cell names. The L
 writer (ff group), the Verilog writer, the datasheets and the characterisation read the
 same answers.
 """
-import itertools
 
 from shtick.views.clocked import Clocked
 from shtick.views.domino import _sop
@@ -41,9 +40,7 @@ class Flop(Clocked):
     def _candidate(self, clk, active):
         """(state output, {output: IQ/IQN}, {(data..., q): next q}) or None."""
         lg = self.logic
-        data = [p for p in lg.inputs if p != clk]
-        vecs = [dict(zip(data, b)) for b in itertools.product((0, 1), repeat=len(data))]
-        states = self._reached(clk, active, vecs)
+        data, vecs, states = self._explore(clk, active)
         if not states:
             return None
         for q in lg.outputs:

@@ -54,21 +54,23 @@ def delays(events):
     return body
 
 
-def icarus(model, tb_lines, work):
-    """Compile the testbench `tb_lines` (top module tb) with `model`, run it; its stdout."""
+def icarus(model, tb_lines, work, specify=True):
+    """Compile the testbench `tb_lines` (top module tb) with `model` (its specify blocks
+    too unless `specify` is False), run it; its stdout."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text("\n".join(tb_lines))
-    subprocess.run(["iverilog", "-gspecify", "-o", str(work / "tb.vvp"), "-s", "tb",
+    flags = ["-gspecify"] if specify else []
+    subprocess.run(["iverilog", *flags, "-o", str(work / "tb.vvp"), "-s", "tb",
                     str(model), str(work / "tb.v")], check=True)
     return subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True,
                           text=True, check=True).stdout
 
 
-def icarus_samples(model, tb_lines, work, n_outputs, n_samples):
+def icarus_samples(model, tb_lines, work, n_outputs, n_samples, specify=True):
     """Run the testbench; its `$display("%0d %b ...", sample, outputs...)` lines as
     [(level per output) or None (never printed)] per sample."""
     got = {}
-    for ln in icarus(model, tb_lines, work).splitlines():
+    for ln in icarus(model, tb_lines, work, specify).splitlines():
         f = ln.split()
         if len(f) == 1 + n_outputs and f[0].isdigit() and all(x in "01xz" for x in f[1:]):
             got[int(f[0])] = tuple(int(x) if x in "01" else x for x in f[1:])

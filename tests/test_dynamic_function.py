@@ -34,7 +34,7 @@ from shtick.characterise.checks import bilinear, off_grid_point, read_liberty
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, Switch, classify
 from shtick.views.verilog import write_verilog
-from sims import sta
+from sims import icarus_samples, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 DYNAMIC = ROOT / "cells" / "dynamic.cdl"
@@ -238,18 +238,8 @@ def icarus_run(cell, lib_v, work):
     tb = (["`timescale 1ns/1ps", "module tb;"] + decl
           + [f"  {cell.name} dut ({conns});", "  initial begin"] + body
           + ["    $finish;", "  end", "endmodule", ""])
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text("\n".join(tb))
-    vvp = work / "tb.vvp"
-    subprocess.run(["iverilog", "-o", str(vvp), "-s", "tb", str(lib_v), str(work / "tb.v")],
-                   check=True)
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
-    out = {}
-    for ln in run.stdout.splitlines():
-        m = re.fullmatch(r"(\d+) ([01xz])", ln.strip())
-        if m:
-            out[int(m[1])] = int(m[2]) if m[2] in "01" else m[2]
-    return samples, [out.get(n) for n in range(len(samples))]
+    got = icarus_samples(lib_v, tb, work, 1, len(samples), specify=False)
+    return samples, [g and g[0] for g in got]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")

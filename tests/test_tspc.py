@@ -10,7 +10,6 @@
 """
 import json
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -22,6 +21,7 @@ from shtick.characterise.checks import read_liberty
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import classify
 from shtick.views.tspc import Flop
+from sims import icarus_samples
 
 ROOT = Path(__file__).resolve().parents[1]
 TSPC = ROOT / "cells" / "tspc.cdl"
@@ -176,18 +176,8 @@ def icarus_run(cell, lib_v, work):
     tb = (["`timescale 1ns/1ps", "module tb;", f"  reg {', '.join(pins)};", "  wire Q;",
            f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in ports)});", "  initial begin"]
           + body + ["    $finish;", "  end", "endmodule", ""])
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text("\n".join(tb))
-    subprocess.run(["iverilog", "-o", str(work / "tb.vvp"), "-s", "tb", str(lib_v),
-                    str(work / "tb.v")], check=True)
-    run = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True,
-                         check=True)
-    out = {}
-    for ln in run.stdout.splitlines():
-        m = re.fullmatch(r"(\d+) ([01xz])", ln.strip())
-        if m:
-            out[int(m[1])] = int(m[2]) if m[2] in "01" else m[2]
-    return samples, [out.get(n) for n in range(len(samples))]
+    got = icarus_samples(lib_v, tb, work, 1, len(samples), specify=False)
+    return samples, [g and g[0] for g in got]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")

@@ -23,7 +23,8 @@ def deck_head(title, corner, netlist, pins, subckt):
 def ngspice_samples(work, env, head, stop_ns, samples_ns, outputs, vdd):
     """Run the deck `head` (sources and loads included) to `stop_ns`, every output sampled
     at each of `samples_ns`: [(level per output)] per sample, 1 above LOGIC_HI x vdd, 0
-    below LOGIC_LO x vdd, else "x"."""
+    below LOGIC_LO x vdd, else "x". Only whole samples: a sample at the run's last instant
+    may find nothing (ngspice drops that measurement), and the list ends before it."""
     lines = head + [".control", "set noaskquit", f"tran 5p {stop_ns:.4f}n 0 20p"]
     names = []
     for n, t in enumerate(samples_ns):
@@ -42,7 +43,7 @@ def ngspice_samples(work, env, head, stop_ns, samples_ns, outputs, vdd):
         return 1 if x > LOGIC_HI * vdd else 0 if x < LOGIC_LO * vdd else "x"
     no = len(outputs)
     return [tuple(digital(x) for x in vals[n * no:(n + 1) * no])
-            for n in range(len(samples_ns))]
+            for n in range(len(vals) // no)]
 
 
 def delays(events):

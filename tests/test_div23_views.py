@@ -232,7 +232,9 @@ def spice_run(corner, work):
     lines = deck_head(NAME, co, net, CELL.pins, NAME) + [f"VCLK CLK 0 PWL({pwl(clk, 0)})"]
     lines += [f"V{p} {p} 0 PWL({pwl(data[p], vecs[0][p])})" for p in M.inputs]
     lines += [f"CL{o} {o} 0 {load}p" for o in M.outputs]
-    return ngspice_samples(work, env, lines, stop, samples, M.outputs, v)
+    got = ngspice_samples(work, env, lines, stop, samples, M.outputs, v)
+    assert len(got) == len(samples), f"ngspice measured {len(got)} of {len(samples)} samples"
+    return got
 
 
 def icarus_run(model, work):

@@ -334,6 +334,14 @@ def _domino_cell(o, cell, res, area):
     o.close()
 
 
+def _ff_group(o, ff, next_state):
+    """`ff (IQ, IQN)` clocked on the flip-flop's active edge (shtick.views.tspc.Flop)."""
+    o.open("ff (IQ, IQN)")
+    o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
+    o(f'next_state : "{next_state}";')
+    o.close()
+
+
 def _flop_cell(o, cell, res, area):
     """An edge-triggered flip-flop (shtick.views.tspc): `ff (IQ, IQN)` clocked on its
     active edge with the next_state read from the transistors; CLK -> Q `rising_edge` (or
@@ -345,10 +353,7 @@ def _flop_cell(o, cell, res, area):
     _cell_head(o, cell, area)
     _leakage(o, lg.inputs, res["leakage"])
     _pg_pins(o, lg)
-    o.open("ff (IQ, IQN)")
-    o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
-    o(f'next_state : "{res["next_state"]}";')
-    o.close()
+    _ff_group(o, ff, res["next_state"])
     w = res["min_pulse_width"]
     _clock_pin_head(o, lg, ff.clock, res, w["high"], w["low"])
     for stored in ("1", "0"):
@@ -385,10 +390,7 @@ def _toggle_cell(o, cell, res, area, limit_i):
     _cell_head(o, cell, area)
     _leakage(o, [ff.clock, ff.output], res["leakage"])    # (clock level, stored value)
     _pg_pins(o, lg)
-    o.open("ff (IQ, IQN)")
-    o(f'clocked_on : "{ff.clock if ff.edge == "rise" else "!" + ff.clock}";')
-    o(f'next_state : "{res["next_state"]}";')
-    o.close()
+    _ff_group(o, ff, res["next_state"])
     w = res["min_pulse_width"]
     _clock_pin_head(o, lg, ff.clock, res, w["high"], w["low"], slews[-1])
     # the idle edge's own energy

@@ -34,6 +34,7 @@ from shtick.characterise.checks import bilinear, off_grid_point, read_liberty
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, Switch, classify
 from shtick.views.verilog import write_verilog
+from sims import icarus_samples, sta
 
 ROOT = Path(__file__).resolve().parents[1]
 DYNAMIC = ROOT / "cells" / "dynamic.cdl"
@@ -237,18 +238,8 @@ def icarus_run(cell, lib_v, work):
     tb = (["`timescale 1ns/1ps", "module tb;"] + decl
           + [f"  {cell.name} dut ({conns});", "  initial begin"] + body
           + ["    $finish;", "  end", "endmodule", ""])
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "tb.v").write_text("\n".join(tb))
-    vvp = work / "tb.vvp"
-    subprocess.run(["iverilog", "-o", str(vvp), "-s", "tb", str(lib_v), str(work / "tb.v")],
-                   check=True)
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, check=True)
-    out = {}
-    for ln in run.stdout.splitlines():
-        m = re.fullmatch(r"(\d+) ([01xz])", ln.strip())
-        if m:
-            out[int(m[1])] = int(m[2]) if m[2] in "01" else m[2]
-    return samples, [out.get(n) for n in range(len(samples))]
+    got = icarus_samples(lib_v, tb, work, 1, len(samples), specify=False)
+    return samples, [g and g[0] for g in got]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
@@ -400,18 +391,10 @@ def test_specify_blocks_name_the_liberty_arcs(libs):
         assert widths == {("posedge", d.clock), ("negedge", d.clock)}
 
 
-def _sta(script, tmp_path):
-    f = tmp_path / "s.tcl"
-    f.write_text(script)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)],
-                       capture_output=True, text=True)
-    return p.returncode, p.stdout + p.stderr
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads_library_clean(corner, tmp_path):
     n = len(parse_cdl(LIBRARY))
-    rc, out = _sta(f"read_liberty {LIBS[corner]}\n"
+    rc, out = sta(f"read_liberty {LIBS[corner]}\n"
                    f"puts \"cells [llength [get_lib_cells {C.CORNERS[corner].library}/*]]\"\n",
                    tmp_path)
     assert rc == 0 and "Warning" not in out and "Error" not in out, out
@@ -432,7 +415,7 @@ def test_opensta_times_a_domino_chain_as_latches(tmp_path):
   p_or2 u5 (.AN(w3), .BN(c), .CLKB(clkb), .Y(z), .DP(d5));
 endmodule
 """)
-    rc, out = _sta(f"""read_liberty {LIBS['tt']}
+    rc, out = sta(f"""read_liberty {LIBS['tt']}
 read_verilog {v}
 link_design chain
 create_clock -name clk -period 10 [get_ports clk]

@@ -8,6 +8,12 @@ MN0 Y A VSS VSS sg13_hv_nmos m=1 w=0.74u l=0.45u ng=1
 MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.48u l=0.45u ng=1
 .ENDS
 
+.SUBCKT inv_x2 Y A VDD VSS
+*.PININFO A:I Y:O VDD:P VSS:G
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1.48u l=0.45u ng=2
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=2.96u l=0.45u ng=2
+.ENDS
+
 .SUBCKT inv_x4 Y A VDD VSS
 *.PININFO A:I Y:O VDD:P VSS:G
 MN0 Y A VSS VSS sg13_hv_nmos m=1 w=2.96u l=0.45u ng=4
@@ -20,6 +26,15 @@ MN0 n1 A VSS VSS sg13_hv_nmos m=1 w=0.74u l=0.45u ng=1
 MP0 n1 A VDD VDD sg13_hv_pmos m=1 w=1.48u l=0.45u ng=1
 MN1 X n1 VSS VSS sg13_hv_nmos m=1 w=1.48u l=0.45u ng=2
 MP1 X n1 VDD VDD sg13_hv_pmos m=1 w=2.96u l=0.45u ng=2
+.ENDS
+
+* x4 output stage behind an x1 input stage: the input load of buf_x2, a fan-out of 4 inside.
+.SUBCKT buf_x4 X A VDD VSS
+*.PININFO A:I X:O VDD:P VSS:G
+MN0 n1 A VSS VSS sg13_hv_nmos m=1 w=0.74u l=0.45u ng=1
+MP0 n1 A VDD VDD sg13_hv_pmos m=1 w=1.48u l=0.45u ng=1
+MN1 X n1 VSS VSS sg13_hv_nmos m=1 w=2.96u l=0.45u ng=4
+MP1 X n1 VDD VDD sg13_hv_pmos m=1 w=5.92u l=0.45u ng=4
 .ENDS
 
 * Tie-high: a diode-connected NMOS holds n1 low, so the PMOS drives H to VDD;

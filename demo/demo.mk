@@ -23,7 +23,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: demo demo-clean
-demo: $(foreach b,$(DEMO_BLOCKS),$(DEMO_DIR)/$(b).check.json $(DEMO_DIR)/$(b).sta_tt.json $(DEMO_DIR)/$(b).sta_ss.json)
+demo: $(foreach b,$(DEMO_BLOCKS),$(DEMO_DIR)/$(b).check.json $(DEMO_DIR)/$(b).sta_tt.json $(DEMO_DIR)/$(b).sta_ss.json $(DEMO_DIR)/$(b).sta_ff.json)
 	@$(DEMO_PYTHON) demo/summary.py $(DEMO_DIR) $(DEMO_BLOCKS)
 
 # the cells' hand-written CDL, one file (write_cdl -masters and the block LVS read it)
@@ -62,15 +62,17 @@ $(DEMO_DIR)/%.check.json: $(DEMO_DIR)/%.gds demo/check.py
 	$(DEMO_PYTHON) demo/check.py $(DEMO_DIR)/$* $(DEMO_CDL) > $(DEMO_DIR)/$*.check.log 2>&1 \
 	  || (cat $(DEMO_DIR)/$*.check.log; false)
 
-$(DEMO_DIR)/%.sta_tt.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_tt_3p30V_25C.lib
-	DEMO_LIB=lib/shtick_hv_tt_3p30V_25C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) DEMO_GENCLK="$(DEMO_GENCLK)" \
-	  DEMO_CORNER=tt DEMO_OUT=$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $(DEMO_DIR)/$*.sta_tt.log 2>&1 \
-	  || (cat $(DEMO_DIR)/$*.sta_tt.log; false)
-
-$(DEMO_DIR)/%.sta_ss.json: $(DEMO_DIR)/%.def demo/sta.tcl lib/shtick_hv_ss_3p00V_125C.lib
-	DEMO_LIB=lib/shtick_hv_ss_3p00V_125C.lib DEMO_VERILOG=$(DEMO_DIR)/$*.routed.v DEMO_TOP=$* DEMO_CLOCK=$(DEMO_CLOCK_$*) DEMO_GENCLK="$(DEMO_GENCLK)" \
-	  DEMO_CORNER=ss DEMO_OUT=$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $(DEMO_DIR)/$*.sta_ss.log 2>&1 \
-	  || (cat $(DEMO_DIR)/$*.sta_ss.log; false)
+# OpenSTA per corner: tt and ss for the period, ff (fast, cold) for hold
+DEMO_LIB_tt := lib/shtick_hv_tt_3p30V_25C.lib
+DEMO_LIB_ss := lib/shtick_hv_ss_3p00V_125C.lib
+DEMO_LIB_ff := lib/shtick_hv_ff_3p60V_m40C.lib
+define demo_sta
+$$(DEMO_DIR)/%.sta_$(1).json: $$(DEMO_DIR)/%.def demo/sta.tcl $$(DEMO_LIB_$(1))
+	DEMO_LIB=$$(DEMO_LIB_$(1)) DEMO_VERILOG=$$(DEMO_DIR)/$$*.routed.v DEMO_TOP=$$* DEMO_CLOCK=$$(DEMO_CLOCK_$$*) DEMO_GENCLK="$$(DEMO_GENCLK)" \
+	  DEMO_CORNER=$(1) DEMO_OUT=$$(DEMO_DIR) sta -exit -no_init demo/sta.tcl > $$(DEMO_DIR)/$$*.sta_$(1).log 2>&1 \
+	  || (cat $$(DEMO_DIR)/$$*.sta_$(1).log; false)
+endef
+$(foreach c,tt ss ff,$(eval $(call demo_sta,$(c))))
 
 .PRECIOUS: $(DEMO_DIR)/%.def $(DEMO_DIR)/%.gds
 

@@ -29,14 +29,16 @@ def main(d, out, *blocks):
              "divider cells (setup of P and MODIN, CLK pulse widths): the chain's own shortest "
              "input clock period. STA knows the cell only through its Liberty (setup, hold, "
              "pulse widths, CLK -> CLKOUT); the cell's own transistor-level limits, from "
-             "ngspice on the extracted layout, are in reports/dividers.md.", "",
+             "ngspice on the extracted layout, are in reports/dividers.md. The ff corner is "
+             "where short paths race: its column gives the worst hold slack.", "",
              "| block | instances | die (um) | DRVs | kit DRC | kit LVS | tt | ss "
-             "| divider tt | divider ss |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| divider tt | divider ss | ff (3.6 V, -40 C): period, worst hold slack |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for b in blocks:
         r = load(d, b)
         tt = json.loads((d / f"{b}.sta_tt.json").read_text())
         ss = json.loads((d / f"{b}.sta_ss.json").read_text())
+        ff = json.loads((d / f"{b}.sta_ff.json").read_text())
 
         def fmt(s):
             if s.get("clock"):
@@ -50,7 +52,8 @@ def main(d, out, *blocks):
         lines.append(f"| {b} | {r['instances']} | {r['die_um'][0]:.1f} x {r['die_um'][1]:.1f} | "
                      f"{r['drvs']} | {sum(r['drc_errors'].values())} errors | "
                      f"{'match' if r['lvs_match'] else 'MISMATCH'} | {fmt(tt)} | {fmt(ss)} | "
-                     f"{div(tt)} | {div(ss)} |")
+                     f"{div(tt)} | {div(ss)} | {fmt(ff)}, hold "
+                     f"{ff['worst_hold_slack_ns']:.3f} ns |")
     sim = d / "zipper_adder4.sim.txt"
     if sim.exists():
         text = sim.read_text().splitlines()

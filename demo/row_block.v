@@ -70,17 +70,19 @@ endmodule
 // tap included), the domino and zipper gates and the FCR switch (clocked by clk, clkb),
 // the TSPC flip-flops and dividers (q, qn, m: the 2/3 divider cell with P = b, MODIN = c),
 // y = ~a, x = a, hi = 1, lo = 0; d[*] are the domino outputs.
-module row_all (a, b, c, clk, y, x, hi, lo, d, q, qn, m);
+module row_all (a, b, c, clk, y, x, x4, hi, lo, d, q, qn, m);
   input  a, b, c, clk;
-  output y, x, hi, lo;
+  output y, x, x4, hi, lo;
   output [9:0] d;
   output [2:0] q;
   output qn;
   output [1:0] m;
-  wire n1, n2, bn, cn, clkb, dn_s, dp_c;
+  wire n1, n2, n3, bn, cn, clkb, dn_s, dp_c;
   inv_x1   c_inv_x1 (.Y(n1), .A(a));
   inv_x4   c_inv_x4 (.Y(n2), .A(n1));
   buf_x2   c_buf_x2 (.X(x), .A(n2));
+  inv_x2   c_inv_x2 (.Y(n3), .A(n2));
+  buf_x4   c_buf_x4 (.X(x4), .A(n3));
   inv_x1   c_inv_y  (.Y(y), .A(n2));
   inv_x1   c_bn (.Y(bn), .A(b));
   inv_x1   c_cn (.Y(cn), .A(c));

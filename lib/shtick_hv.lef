@@ -65,6 +65,62 @@ MACRO buf_x2
   END
 END buf_x2
 
+MACRO buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN buf_x4 0 0 ;
+  SIZE 5.280 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.210 1.995 3.030 2.205 ;
+    END
+  END X
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.455 1.995 4.325 2.205 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 5.280 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 5.280 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 0.000 0.540 1.765 ;
+      RECT 0.380 3.725 0.540 5.880 ;
+      RECT 1.210 1.165 1.370 5.005 ;
+      RECT 2.040 0.000 2.200 1.765 ;
+      RECT 2.040 3.725 2.200 5.880 ;
+      RECT 2.870 1.165 3.030 5.005 ;
+      RECT 3.235 2.415 4.690 2.625 ;
+      RECT 3.700 0.000 3.860 1.765 ;
+      RECT 3.700 3.725 3.860 5.880 ;
+      RECT 4.530 1.165 4.690 5.005 ;
+  END
+END buf_x4
+
 MACRO decap_x4
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -288,6 +344,57 @@ MACRO inv_x1
       RECT 1.210 1.165 1.370 5.005 ;
   END
 END inv_x1
+
+MACRO inv_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN inv_x2 0 0 ;
+  SIZE 2.880 BY 5.880 ;
+  SYMMETRY X Y ;
+  SITE shtick_hv_site ;
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.055 1.995 1.825 2.205 ;
+    END
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.095 2.415 1.005 2.625 ;
+    END
+  END A
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 5.670 2.880 6.090 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.210 2.880 0.210 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.380 0.000 0.540 1.765 ;
+      RECT 0.380 3.725 0.540 5.880 ;
+      RECT 1.210 1.165 1.370 5.005 ;
+      RECT 2.040 0.000 2.200 1.765 ;
+      RECT 2.040 3.725 2.200 5.880 ;
+  END
+END inv_x2
 
 MACRO inv_x4
   CLASS CORE ;

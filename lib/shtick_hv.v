@@ -14,6 +14,17 @@ endmodule
 `endcelldefine
 
 `celldefine
+module buf_x4 (X, A);
+  output X;
+  input A;
+  assign X = (A);
+  specify
+    (A => X) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module decap_x4 ();
 endmodule
 `endcelldefine
@@ -47,6 +58,17 @@ endmodule
 
 `celldefine
 module inv_x1 (Y, A);
+  output Y;
+  input A;
+  assign Y = (~A);
+  specify
+    (A => Y) = (0, 0);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module inv_x2 (Y, A);
   output Y;
   input A;
   assign Y = (~A);

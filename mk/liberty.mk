@@ -24,5 +24,5 @@ liberty-reports: liberty
 liberty-check: liberty-build
 	rm -rf build/liberty-check
 	PDK=ihp-sg13g2 $(BIN)/python -m shtick.views.liberty $(LIB_BUILD) $(CELLS) build/liberty-check/ --jobs $(JOBS)
-	for f in shtick_hv_tt_3p30V_25C.lib shtick_hv_ss_3p00V_125C.lib shtick_hv_datasheet.json; do \
+	for f in shtick_hv_tt_3p30V_25C.lib shtick_hv_ss_3p00V_125C.lib shtick_hv_ff_3p60V_m40C.lib shtick_hv_datasheet.json; do \
 	  cmp build/liberty-check/$$f lib/$$f || { echo "lib/$$f differs from a fresh characterisation"; exit 1; }; done

@@ -25,7 +25,10 @@ CDL = ROOT / "cells" / "library.list"
 LIB_DIR = ROOT / "lib"
 OUT = ROOT / "build" / "test" / "characterise"
 CELLS = parse_cdl(CDL)
-CORNERS = ("tt", "ss")
+CORNERS = ("tt", "ss", "ff")
+# the fresh characterisation in CI (time): tt and ss; ff is held by re-simulation here and
+# compared in full by `make liberty-check`
+FRESH_CORNERS = ("tt", "ss")
 COMMITTED = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
 
 # Stated here and in lib/shtick_hv_datasheet.json (from shtick.characterise.specs).
@@ -60,7 +63,7 @@ def fresh(clean_library):
     cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
     t = time.monotonic()
     p = run("shtick.views.liberty", str(clean_library), str(cdl), str(OUT / "lib"),
-            "--jobs", "2")
+            "--jobs", "2", "--corners", ",".join(FRESH_CORNERS))
     assert p.returncode == 0, p.stdout + p.stderr
     record = json.loads((clean_library / "characterise.json").read_text())
     return {"wall": time.monotonic() - t, "record": record, "lib": OUT / "lib",
@@ -137,7 +140,7 @@ def cell_groups(text):
 
 def test_committed_equal_fresh(fresh):
     assert len(FRESH_CELLS) >= 21 and not SEQUENTIAL & set(FRESH_CELLS)
-    for k in CORNERS:
+    for k in FRESH_CORNERS:
         name = COMMITTED[k].name
         new = cell_groups((fresh["lib"] / name).read_text())
         old = cell_groups(COMMITTED[k].read_text())
@@ -207,7 +210,7 @@ def test_specs_stated_in_datasheet():
         assert _sheet()["specs"][k] == v
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", FRESH_CORNERS)
 def test_tie_cells_hold_their_rail(corner, fresh):
     res = fresh["record"]["results"][corner]
     vdd = C.CORNERS[corner].vdd
@@ -225,14 +228,14 @@ def test_tie_cells_hold_their_rail(corner, fresh):
                     f"{cell.name}.{o} at {corner}: {d['v']} V with {TIE_CURRENT_A} A"
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", FRESH_CORNERS)
 def test_decap_capacitance_and_leakage(corner, fresh):
     r = fresh["record"]["results"][corner]["decap_x4"]
     assert r["supply_cap_pf"] >= DECAP_MIN_CAP_PF, r
     assert max(r["leakage"].values()) <= DECAP_MAX_LEAKAGE_PW, r
 
 
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", FRESH_CORNERS)
 def test_tap_and_fill_do_not_leak(corner, fresh):
     res = fresh["record"]["results"][corner]
     empty = [c.name for c in CELLS if not c.devices]

@@ -238,3 +238,31 @@ def test_divider_period_follows_the_divider_liberty(demo, tmp_path):
     good = result("zipper_adder4", "sta_tt")
     bad = sta_run(tmp_path, tmp_path / "bad.lib")
     assert bad["div_period_ns"] > good["div_period_ns"] + 2.0
+
+
+@pytest.mark.parametrize("block", sorted(CLOCKED))
+def test_hold_met_at_ff(demo, block):
+    """At the fast, cold corner (ff 3.6 V -40 C) every hold check is met and the shortest
+    period is below tt's: the corner where short paths race."""
+    ff, tt = result(block, "sta_ff"), result(block, "sta_tt")
+    assert ff["worst_hold_slack_ns"] >= 0 and ff["worst_slack_ns"] >= 0, ff
+    assert 0 < ff["period_ns"] < tt["period_ns"]
+
+
+@pytest.mark.damage(23, "ff Liberty of tspc_dff with D hold 2 ns longer",
+                    "OpenSTA hold slack of the demo's adder registers at ff")
+def test_ff_hold_check_sees_a_longer_hold(demo, tmp_path):
+    from shtick.characterise.checks import read_liberty
+    lib = read_liberty(ROOT / "lib" / "shtick_hv_ff_3p60V_m40C.lib")
+    n = 0
+    for t in lib.get_group("cell", "tspc_dff").get_group("pin", "D").get_groups("timing"):
+        if str(t["timing_type"]).strip('"') == "hold_rising":
+            for name in ("rise_constraint", "fall_constraint"):
+                tab = t.get_group(name)
+                tab.set_array("values", tab.get_array("values") + 2.0)
+                n += 1
+    assert n, "Liberty changed shape; update this damage case"
+    (tmp_path / "bad.lib").write_text(str(lib))
+    assert result("zipper_adder4", "sta_ff")["worst_hold_slack_ns"] >= 0
+    bad = sta_run(tmp_path, tmp_path / "bad.lib", "ff")
+    assert bad["worst_hold_slack_ns"] < 0, bad

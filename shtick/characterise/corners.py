@@ -20,12 +20,15 @@ class Corner:
     @property
     def library(self):
         v = f"{self.vdd:.2f}".replace(".", "p")
-        return f"shtick_hv_{self.name}_{v}V_{self.temp:g}C"
+        t = f"{self.temp:g}".replace("-", "m")    # -40 C -> m40C, as the kit names it
+        return f"shtick_hv_{self.name}_{v}V_{t}C"
 
 
 CORNERS = {
     "tt": Corner("tt", "mos_tt", 3.3, 25.0, 1.0),
     "ss": Corner("ss", "mos_ss", 3.0, 125.0, 1.0),
+    # fast corner, as the kit's 3.3 V I/O Liberty (sg13g2_io_fast_*_3p6V_m40C): hold checks
+    "ff": Corner("ff", "mos_ff", 3.6, -40.0, 1.0),
 }
 
 # Delay at 50 %, slew 20-80 % of the supply: the kit's own Liberty uses the same, so our

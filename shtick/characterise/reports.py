@@ -16,7 +16,8 @@ from shtick.views.logic import arcs
 
 KIT_LIB = (C.PDK_ROOT / C.PDK / "libs.ref" / "sg13g2_stdcell" / "lib"
            / "sg13g2_stdcell_typ_1p20V_25C.lib")
-PAIRS = (("inv_x1", "sg13g2_inv_1"), ("inv_x4", "sg13g2_inv_4"), ("buf_x2", "sg13g2_buf_2"),
+PAIRS = (("inv_x1", "sg13g2_inv_1"), ("inv_x2", "sg13g2_inv_2"), ("inv_x4", "sg13g2_inv_4"),
+         ("buf_x2", "sg13g2_buf_2"), ("buf_x4", "sg13g2_buf_4"),
          ("tiehi", "sg13g2_tiehi"), ("tielo", "sg13g2_tielo"))
 # The comparison point, inside both libraries' tables (ns 20-80 % slew, pF).
 COMPARE_SLEW_NS, COMPARE_LOAD_PF = 0.1, 0.02
@@ -30,7 +31,8 @@ KIT_LV_MODELS = C.NGSPICE_DIR / "models" / "cornerMOSlv.lib"
 # per our corner: the kit's Liberty at the matching process/temperature, its model section,
 # supply and temperature (read from that Liberty)
 KIT_DFF_CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt"),
-                   "ss": ("sg13g2_stdcell_slow_1p08V_125C.lib", "mos_ss")}
+                   "ss": ("sg13g2_stdcell_slow_1p08V_125C.lib", "mos_ss"),
+                   "ff": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "mos_ff")}
 DFF_TIES = {"RN": 1, "RESET_B": 1}
 # our Liberty CLK -> Q and the fresh ngspice one (the cycle run) must agree this closely
 DFF_SIM_TOL = 0.10

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from shtick.tech.rules import kit_dir
 
-KIT_PEERS = {"inv_x1": "sg13g2_inv_1", "inv_x4": "sg13g2_inv_4", "buf_x2": "sg13g2_buf_2",
+KIT_PEERS = {"inv_x1": "sg13g2_inv_1", "inv_x2": "sg13g2_inv_2", "inv_x4": "sg13g2_inv_4",
+             "buf_x2": "sg13g2_buf_2", "buf_x4": "sg13g2_buf_4",
              "tiehi": "sg13g2_tiehi", "tielo": "sg13g2_tielo"}
 
 

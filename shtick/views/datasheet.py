@@ -18,7 +18,8 @@ from shtick.views.logic import Logic, arcs
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = [("tt 3.30 V 25 C", "shtick_hv_tt_3p30V_25C.lib"),
-           ("ss 3.00 V 125 C", "shtick_hv_ss_3p00V_125C.lib")]
+           ("ss 3.00 V 125 C", "shtick_hv_ss_3p00V_125C.lib"),
+           ("ff 3.60 V -40 C", "shtick_hv_ff_3p60V_m40C.lib")]
 _ING = {"rise": "rising", "fall": "falling"}
 DIRECTION = {"I": "input", "O": "output", "B": "inout", "P": "power", "G": "ground"}
 PICTURE_H = 600     # px; the width follows the cell's aspect ratio

@@ -594,7 +594,7 @@ def main(argv=None):
     ap.add_argument("cdl")
     ap.add_argument("out_dir")
     ap.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (cores)")
-    ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("--corners", default="tt,ss,ff")
     ap.add_argument("--library", default=None,
                     help="library name prefix instead of shtick_hv (cells not yet in the "
                     "main library, e.g. shtick_hv_extra)")

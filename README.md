@@ -61,7 +61,7 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
 | verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy XOR |
 | extract | `shtick/extract` | Magic extraction and netgen LVS |
-| characterise | `shtick/characterise` | ngspice benches (cornerMOShv tt/ss) on the extracted cells |
+| characterise | `shtick/characterise` | ngspice benches (cornerMOShv tt, ss and ff) on the extracted cells |
 | views | `shtick/views` | LEF, Liberty, Verilog, datasheets, logic from the transistors |
 
 See `docs/template.md` for the row and the choices behind it.

@@ -2,7 +2,7 @@
 
 The domino gates of `cells/dynamic.cdl` (n-type: precharge PMOS on CLK, NMOS evaluate
 network; p-type: precharge NMOS on CLKB, PMOS evaluate network, active-low inputs) and the
-FCR switch get the same views as the row cells (LEF, Liberty at tt and ss, Verilog,
+FCR switch get the same views as the row cells (LEF, Liberty at tt, ss and ff, Verilog,
 datasheets), written by the same generators. What a cell is (which pin is its clock, which
 level precharges, which inputs form dual-rail pairs, when it fires) is read from its
 transistors by `shtick/views/domino.py`, never typed per cell.

@@ -8,35 +8,37 @@ inverters).
 
 | cell | role | width um | height um | area um2 | DRC (kit) | LVS (kit) | build s |
 |---|---|---:|---:|---:|---|---|---:|
-| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 5.89 |
-| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.01 |
-| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.61 |
-| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 4.87 |
-| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 4.79 |
-| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 4.02 |
-| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 6.17 |
-| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.92 |
-| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.87 |
-| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 7.77 |
-| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.50 |
-| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 16.11 |
-| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 6.62 |
-| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 6.05 |
-| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 5.95 |
-| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 7.59 |
-| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 213.55 |
-| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 7.56 |
-| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 4.71 |
-| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 5.08 |
-| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 4.77 |
-| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 95.03 |
-| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 19.63 |
-| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 17.95 |
-| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 208.32 |
+| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 3.95 |
+| buf_x4 | logic | 5.28 | 5.88 | 31.05 | clean | match | 3.99 |
+| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 3.86 |
+| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.52 |
+| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 2.58 |
+| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 3.29 |
+| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 3.33 |
+| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 3.92 |
+| inv_x2 | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.82 |
+| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 4.02 |
+| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.05 |
+| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 3.82 |
+| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 3.61 |
+| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 8.93 |
+| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 3.81 |
+| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 3.95 |
+| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 4.51 |
+| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 3.40 |
+| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 139.00 |
+| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 4.32 |
+| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 3.37 |
+| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.95 |
+| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 3.11 |
+| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 66.28 |
+| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 11.40 |
+| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 11.58 |
+| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 143.46 |
 
 Abutment array (every cell side by side, a flipped row below sharing VSS, taps at the ends): DRC clean.
 
-Wall time of the whole build including DRC and LVS: **311.5 s** on this machine (8 cores).
+Wall time of the whole build including DRC and LVS: **227.4 s** on this machine (8 cores).
 
 ## Beside the kit's own cells
 
@@ -46,7 +48,9 @@ cells, so a larger area is expected. The figures show what the thick oxide costs
 | shtick cell | area um2 (3.3 V, L 0.45) | kit cell | area um2 (1.2 V core, L 0.13) | ratio |
 |---|---:|---|---:|---:|
 | inv_x1 | 11.29 | sg13g2_inv_1 | 5.44 | 2.07 |
+| inv_x2 | 16.93 | sg13g2_inv_2 | 7.26 | 2.33 |
 | inv_x4 | 25.40 | sg13g2_inv_4 | 10.89 | 2.33 |
 | buf_x2 | 22.58 | sg13g2_buf_2 | 9.07 | 2.49 |
+| buf_x4 | 31.05 | sg13g2_buf_4 | 14.52 | 2.14 |
 | tiehi | 16.93 | sg13g2_tiehi | 7.26 | 2.33 |
 | tielo | 11.29 | sg13g2_tielo | 7.26 | 1.56 |

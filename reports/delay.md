@@ -13,8 +13,10 @@ FO4 input slew (20-80 %): 184.6 ps
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
 | inv_x1 | A->Y | 5.95 | 23.79 | 214.7 | 172.4 | **214.7** | 215.1 |
+| inv_x2 | A->Y | 11.71 | 46.85 | 210.2 | 168.7 | **210.2** | 210.3 |
 | inv_x4 | A->Y | 23.28 | 93.10 | 209.3 | 168.0 | **209.3** | 208.7 |
 | buf_x2 | A->X | 6.34 | 25.34 | 228.8 | 252.2 | **252.2** | 250.3 |
+| buf_x4 | A->X | 6.38 | 25.52 | 255.0 | 291.2 | **291.2** | 290.6 |
 
 Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
 
@@ -38,8 +40,10 @@ FO4 input slew (20-80 %): 268.3 ps
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
 | inv_x1 | A->Y | 5.71 | 22.85 | 318.4 | 252.6 | **318.4** | 318.7 |
+| inv_x2 | A->Y | 11.24 | 44.97 | 311.0 | 247.0 | **311.0** | 310.8 |
 | inv_x4 | A->Y | 22.33 | 89.34 | 309.6 | 246.0 | **309.6** | 309.6 |
 | buf_x2 | A->X | 6.10 | 24.40 | 343.5 | 373.3 | **373.3** | 372.0 |
+| buf_x4 | A->X | 6.15 | 24.58 | 374.1 | 438.4 | **438.4** | 437.4 |
 
 Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
 
@@ -56,7 +60,34 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 | p_carry | CLKB->CO | 6.95 | 27.78 | 704.6 | 872.4 | **872.4** | 867.8 |
 | p_sum | CLKB->S | 3.78 | 15.11 | 517.8 | 1273.8 | **1273.8** | 1269.8 |
 
+## shtick_hv_ff_3p60V_m40C (mos_ff, 3.6 V, -40 C)
+
+FO4 input slew (20-80 %): 136.9 ps
+
+| cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
+|---|---|---|---|---|---|---|---|
+| inv_x1 | A->Y | 6.23 | 24.90 | 155.1 | 130.8 | **155.1** | 154.9 |
+| inv_x2 | A->Y | 12.27 | 49.06 | 152.1 | 128.1 | **152.1** | 152.0 |
+| inv_x4 | A->Y | 24.38 | 97.53 | 151.5 | 127.5 | **151.5** | 151.3 |
+| buf_x2 | A->X | 6.61 | 26.46 | 167.6 | 185.7 | **185.7** | 184.5 |
+| buf_x4 | A->X | 6.66 | 26.63 | 191.8 | 210.8 | **210.8** | 210.0 |
+
+Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
+
+| cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
+|---|---|---|---|---|---|---|---|
+| n_and2 | CLK->Y | 4.38 | 17.54 | 212.8 | 267.8 | **267.8** | 267.5 |
+| n_or2 | CLK->Y | 2.96 | 11.85 | 199.5 | 212.7 | **212.7** | 211.9 |
+| n_xor2 | CLK->Y | 4.22 | 16.88 | 217.0 | 276.3 | **276.3** | 275.9 |
+| p_and2 | CLKB->Y | 3.91 | 15.62 | 230.1 | 413.4 | **413.4** | 413.2 |
+| p_or2 | CLKB->Y | 2.64 | 10.55 | 201.5 | 299.7 | **299.7** | 299.8 |
+| p_xor2 | CLKB->Y | 3.78 | 15.10 | 231.7 | 420.5 | **420.5** | 420.1 |
+| n_carry | CLK->CO | 9.22 | 36.87 | 325.9 | 380.7 | **380.7** | 380.3 |
+| n_sum | CLK->SN | 4.26 | 17.06 | 258.0 | 315.1 | **315.1** | 314.8 |
+| p_carry | CLKB->CO | 7.53 | 30.13 | 355.4 | 421.1 | **421.1** | 419.2 |
+| p_sum | CLKB->S | 4.09 | 16.36 | 258.8 | 594.5 | **594.5** | 593.1 |
+
 ## Characterisation wall time
 
-Whole library (25 cells) at 2 corners (tt, ss): 586.6 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 546.5 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

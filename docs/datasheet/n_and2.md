@@ -32,17 +32,17 @@ DN is the dynamic node, a pin only for the FCR switch.
 
 ## Delays
 
-| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
-|---|---|---|---|---|
-| CLK -> Y | rising_edge | rise | 0.3281 | 0.5019 |
-| CLK -> Y | clear | fall | 0.4261 | 0.5828 |
-| A -> Y | combinational | rise | 0.3383 | 0.5008 |
-| B -> Y | combinational | rise | 0.3314 | 0.5015 |
-| A (to CLK) | setup_falling | rise | 0.643 | 0.9044 |
-| A (to CLK) | hold_falling | rise | -0.5159 | -0.714 |
-| B (to CLK) | setup_falling | rise | 0.5132 | 0.7588 |
-| B (to CLK) | hold_falling | rise | -0.3976 | -0.5991 |
-| CLK | min_pulse_width_high | - | 0.5053 | 0.7818 |
-| CLK | min_pulse_width_low | - | 0.5476 | 0.7658 |
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
+|---|---|---|---|---|---|
+| CLK -> Y | rising_edge | rise | 0.3281 | 0.5019 | 0.2355 |
+| CLK -> Y | clear | fall | 0.4261 | 0.5828 | 0.3443 |
+| A -> Y | combinational | rise | 0.3383 | 0.5008 | 0.2444 |
+| B -> Y | combinational | rise | 0.3314 | 0.5015 | 0.2347 |
+| A (to CLK) | setup_falling | rise | 0.643 | 0.9044 | 0.4922 |
+| A (to CLK) | hold_falling | rise | -0.5159 | -0.714 | -0.3274 |
+| B (to CLK) | setup_falling | rise | 0.5132 | 0.7588 | 0.3723 |
+| B (to CLK) | hold_falling | rise | -0.3976 | -0.5991 | -0.2648 |
+| CLK | min_pulse_width_high | - | 0.5053 | 0.7818 | 0.3571 |
+| CLK | min_pulse_width_low | - | 0.5476 | 0.7658 | 0.4342 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

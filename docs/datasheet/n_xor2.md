@@ -34,23 +34,23 @@ DN is the dynamic node, a pin only for the FCR switch.
 
 ## Delays
 
-| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
-|---|---|---|---|---|
-| CLK -> Y | rising_edge | rise | 0.3382 | 0.518 |
-| CLK -> Y | clear | fall | 0.4425 | 0.6094 |
-| A -> Y | combinational | rise | 0.3414 | 0.5049 |
-| AN -> Y | combinational | rise | 0.3427 | 0.5068 |
-| B -> Y | combinational | rise | 0.3358 | 0.5078 |
-| BN -> Y | combinational | rise | 0.3348 | 0.5064 |
-| A (to CLK) | setup_falling | rise | 0.6443 | 0.9068 |
-| A (to CLK) | hold_falling | rise | -0.5232 | -0.6821 |
-| AN (to CLK) | setup_falling | rise | 0.6445 | 0.9072 |
-| AN (to CLK) | hold_falling | rise | -0.5241 | -0.6837 |
-| B (to CLK) | setup_falling | rise | 0.5143 | 0.7609 |
-| B (to CLK) | hold_falling | rise | -0.4051 | -0.6084 |
-| BN (to CLK) | setup_falling | rise | 0.5142 | 0.7607 |
-| BN (to CLK) | hold_falling | rise | -0.4044 | -0.6074 |
-| CLK | min_pulse_width_high | - | 0.5153 | 0.7984 |
-| CLK | min_pulse_width_low | - | 0.5636 | 0.7938 |
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
+|---|---|---|---|---|---|
+| CLK -> Y | rising_edge | rise | 0.3382 | 0.518 | 0.2426 |
+| CLK -> Y | clear | fall | 0.4425 | 0.6094 | 0.3553 |
+| A -> Y | combinational | rise | 0.3414 | 0.5049 | 0.247 |
+| AN -> Y | combinational | rise | 0.3427 | 0.5068 | 0.248 |
+| B -> Y | combinational | rise | 0.3358 | 0.5078 | 0.2381 |
+| BN -> Y | combinational | rise | 0.3348 | 0.5064 | 0.2374 |
+| A (to CLK) | setup_falling | rise | 0.6443 | 0.9068 | 0.4932 |
+| A (to CLK) | hold_falling | rise | -0.5232 | -0.6821 | -0.3311 |
+| AN (to CLK) | setup_falling | rise | 0.6445 | 0.9072 | 0.4933 |
+| AN (to CLK) | hold_falling | rise | -0.5241 | -0.6837 | -0.3316 |
+| B (to CLK) | setup_falling | rise | 0.5143 | 0.7609 | 0.373 |
+| B (to CLK) | hold_falling | rise | -0.4051 | -0.6084 | -0.271 |
+| BN (to CLK) | setup_falling | rise | 0.5142 | 0.7607 | 0.373 |
+| BN (to CLK) | hold_falling | rise | -0.4044 | -0.6074 | -0.2706 |
+| CLK | min_pulse_width_high | - | 0.5153 | 0.7984 | 0.3637 |
+| CLK | min_pulse_width_low | - | 0.5636 | 0.7938 | 0.4464 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -40,29 +40,29 @@ DP is the dynamic node, a pin only for the FCR switch.
 
 ## Delays
 
-| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
-|---|---|---|---|---|
-| CLKB -> S | falling_edge | fall | 0.8874 | 1.338 |
-| CLKB -> S | clear | rise | 0.4059 | 0.5733 |
-| A -> S | combinational | fall | 0.7068 | 1.035 |
-| AN -> S | combinational | fall | 0.7041 | 1.029 |
-| B -> S | combinational | fall | 0.844 | 1.245 |
-| BN -> S | combinational | fall | 0.8376 | 1.233 |
-| C -> S | combinational | fall | 0.8985 | 1.31 |
-| CN -> S | combinational | fall | 0.8874 | 1.296 |
-| A (to CLKB) | setup_rising | fall | 1.815 | 1.996 |
-| A (to CLKB) | hold_rising | fall | -1.498 | -1.552 |
-| AN (to CLKB) | setup_rising | fall | 1.814 | 1.993 |
-| AN (to CLKB) | hold_rising | fall | -1.494 | -1.546 |
-| B (to CLKB) | setup_rising | fall | 1.716 | 2.003 |
-| B (to CLKB) | hold_rising | fall | -1.431 | -1.567 |
-| BN (to CLKB) | setup_rising | fall | 1.712 | 1.995 |
-| BN (to CLKB) | hold_rising | fall | -1.42 | -1.551 |
-| C (to CLKB) | setup_rising | fall | 1.598 | 1.88 |
-| C (to CLKB) | hold_rising | fall | -1.303 | -1.47 |
-| CN (to CLKB) | setup_rising | fall | 1.594 | 1.874 |
-| CN (to CLKB) | hold_rising | fall | -1.293 | -1.455 |
-| CLKB | min_pulse_width_high | - | 0.6019 | 0.8829 |
-| CLKB | min_pulse_width_low | - | 1.062 | 1.608 |
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
+|---|---|---|---|---|---|
+| CLKB -> S | falling_edge | fall | 0.8874 | 1.338 | 0.6348 |
+| CLKB -> S | clear | rise | 0.4059 | 0.5733 | 0.3095 |
+| A -> S | combinational | fall | 0.7068 | 1.035 | 0.5358 |
+| AN -> S | combinational | fall | 0.7041 | 1.029 | 0.5335 |
+| B -> S | combinational | fall | 0.844 | 1.245 | 0.6081 |
+| BN -> S | combinational | fall | 0.8376 | 1.233 | 0.6021 |
+| C -> S | combinational | fall | 0.8985 | 1.31 | 0.6261 |
+| CN -> S | combinational | fall | 0.8874 | 1.296 | 0.6197 |
+| A (to CLKB) | setup_rising | fall | 1.815 | 1.996 | 1.711 |
+| A (to CLKB) | hold_rising | fall | -1.498 | -1.552 | -1.478 |
+| AN (to CLKB) | setup_rising | fall | 1.814 | 1.993 | 1.71 |
+| AN (to CLKB) | hold_rising | fall | -1.494 | -1.546 | -1.477 |
+| B (to CLKB) | setup_rising | fall | 1.716 | 2.003 | 1.6 |
+| B (to CLKB) | hold_rising | fall | -1.431 | -1.567 | -1.295 |
+| BN (to CLKB) | setup_rising | fall | 1.712 | 1.995 | 1.598 |
+| BN (to CLKB) | hold_rising | fall | -1.42 | -1.551 | -1.291 |
+| C (to CLKB) | setup_rising | fall | 1.598 | 1.88 | 1.41 |
+| C (to CLKB) | hold_rising | fall | -1.303 | -1.47 | -1.197 |
+| CN (to CLKB) | setup_rising | fall | 1.594 | 1.874 | 1.408 |
+| CN (to CLKB) | hold_rising | fall | -1.293 | -1.455 | -1.193 |
+| CLKB | min_pulse_width_high | - | 0.6019 | 0.8829 | 0.4431 |
+| CLKB | min_pulse_width_low | - | 1.062 | 1.608 | 0.7617 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -34,23 +34,23 @@ DP is the dynamic node, a pin only for the FCR switch.
 
 ## Delays
 
-| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
-|---|---|---|---|---|
-| CLKB -> Y | falling_edge | fall | 0.6522 | 0.9719 |
-| CLKB -> Y | clear | rise | 0.3756 | 0.5332 |
-| A -> Y | combinational | fall | 0.6029 | 0.8678 |
-| AN -> Y | combinational | fall | 0.6045 | 0.87 |
-| B -> Y | combinational | fall | 0.6315 | 0.932 |
-| BN -> Y | combinational | fall | 0.6249 | 0.9201 |
-| A (to CLKB) | setup_rising | fall | 1.69 | 1.841 |
-| A (to CLKB) | hold_rising | fall | -1.437 | -1.541 |
-| AN (to CLKB) | setup_rising | fall | 1.691 | 1.843 |
-| AN (to CLKB) | hold_rising | fall | -1.438 | -1.544 |
-| B (to CLKB) | setup_rising | fall | 1.484 | 1.705 |
-| B (to CLKB) | hold_rising | fall | -1.209 | -1.339 |
-| BN (to CLKB) | setup_rising | fall | 1.482 | 1.701 |
-| BN (to CLKB) | hold_rising | fall | -1.205 | -1.38 |
-| CLKB | min_pulse_width_high | - | 0.5623 | 0.8297 |
-| CLKB | min_pulse_width_low | - | 0.8062 | 1.208 |
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
+|---|---|---|---|---|---|
+| CLKB -> Y | falling_edge | fall | 0.6522 | 0.9719 | 0.4816 |
+| CLKB -> Y | clear | rise | 0.3756 | 0.5332 | 0.2846 |
+| A -> Y | combinational | fall | 0.6029 | 0.8678 | 0.4625 |
+| AN -> Y | combinational | fall | 0.6045 | 0.87 | 0.4639 |
+| B -> Y | combinational | fall | 0.6315 | 0.932 | 0.4685 |
+| BN -> Y | combinational | fall | 0.6249 | 0.9201 | 0.4651 |
+| A (to CLKB) | setup_rising | fall | 1.69 | 1.841 | 1.599 |
+| A (to CLKB) | hold_rising | fall | -1.437 | -1.541 | -1.406 |
+| AN (to CLKB) | setup_rising | fall | 1.691 | 1.843 | 1.599 |
+| AN (to CLKB) | hold_rising | fall | -1.438 | -1.544 | -1.407 |
+| B (to CLKB) | setup_rising | fall | 1.484 | 1.705 | 1.396 |
+| B (to CLKB) | hold_rising | fall | -1.209 | -1.339 | -1.172 |
+| BN (to CLKB) | setup_rising | fall | 1.482 | 1.701 | 1.394 |
+| BN (to CLKB) | hold_rising | fall | -1.205 | -1.38 | -1.169 |
+| CLKB | min_pulse_width_high | - | 0.5623 | 0.8297 | 0.4117 |
+| CLKB | min_pulse_width_low | - | 0.8062 | 1.208 | 0.5948 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

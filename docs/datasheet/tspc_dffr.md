@@ -21,19 +21,19 @@ Edge-triggered flip-flop (TSPC): at every rising edge of CLK, Q <= (D&RN). Its i
 
 ## Delays
 
-| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
-|---|---|---|---|---|
-| CLK -> Q | rising_edge | rise | 0.2645 | 0.4155 |
-| CLK -> Q | rising_edge | fall | 0.2718 | 0.4285 |
-| D (to CLK) | setup_rising | rise | -0.01192 | -0.05453 |
-| D (to CLK) | setup_rising | fall | 0.8975 | 0.8338 |
-| D (to CLK) | hold_rising | rise | 0.3648 | 0.2728 |
-| D (to CLK) | hold_rising | fall | -0.364 | -0.3343 |
-| RN (to CLK) | setup_rising | rise | -0.07457 | -0.05453 |
-| RN (to CLK) | setup_rising | fall | 1.024 | 1.029 |
-| RN (to CLK) | hold_rising | rise | 0.3648 | 0.2728 |
-| RN (to CLK) | hold_rising | fall | -0.4266 | -0.4639 |
-| CLK | min_pulse_width_high | - | 0.2277 | 0.2301 |
-| CLK | min_pulse_width_low | - | 0.2277 | 0.2301 |
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
+|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | rise | 0.2645 | 0.4155 | 0.1673 |
+| CLK -> Q | rising_edge | fall | 0.2718 | 0.4285 | 0.1848 |
+| D (to CLK) | setup_rising | rise | -0.01192 | -0.05453 | -0.03413 |
+| D (to CLK) | setup_rising | fall | 0.8975 | 0.8338 | 0.9581 |
+| D (to CLK) | hold_rising | rise | 0.3648 | 0.2728 | 0.5576 |
+| D (to CLK) | hold_rising | fall | -0.364 | -0.3343 | -0.2886 |
+| RN (to CLK) | setup_rising | rise | -0.07457 | -0.05453 | -0.09867 |
+| RN (to CLK) | setup_rising | fall | 1.024 | 1.029 | 1.084 |
+| RN (to CLK) | hold_rising | rise | 0.3648 | 0.2728 | 0.5576 |
+| RN (to CLK) | hold_rising | fall | -0.4266 | -0.4639 | -0.3531 |
+| CLK | min_pulse_width_high | - | 0.2277 | 0.2301 | 0.2263 |
+| CLK | min_pulse_width_low | - | 0.2277 | 0.2301 | 0.2263 |
 
 CLK -> Q at the middle index of its tables (mid slew, mid load); setup and hold at the middle index of theirs. Criteria: docs/dynamic-views.md.

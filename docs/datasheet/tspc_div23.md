@@ -37,31 +37,32 @@ Next state (Liberty statetable rows, Verilog model; unreached states as 0):
 
 This cell was characterised on its extracted netlist.
 
-| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) |
-|---|---|---|---|---|
-| CLK -> CLKOUT | rising_edge | rise | 0.3259 | 0.5027 |
-| CLK -> CLKOUT | rising_edge | fall | 0.2677 | 0.3979 |
-| CLK -> MODOUT | rising_edge | rise | 0.2813 | 0.4351 |
-| CLK -> MODOUT | rising_edge | fall | 0.2472 | 0.3703 |
-| P (to CLK) | setup_rising | rise | 0.155 | 0.2121 |
-| P (to CLK) | setup_rising | fall | 0.1744 | 0.2744 |
-| P (to CLK) | hold_rising | rise | -0.1355 | -0.1913 |
-| P (to CLK) | hold_rising | fall | -0.1355 | -0.2121 |
-| MODIN (to CLK) | setup_rising | rise | 0.03808 | 0.04572 |
-| MODIN (to CLK) | setup_rising | fall | 0.09652 | 0.1497 |
-| MODIN (to CLK) | hold_rising | rise | 0.0008734 | -0.004133 |
-| MODIN (to CLK) | hold_rising | fall | -0.07704 | -0.1289 |
-| CLK | min_pulse_width_high | - | 0.2 | 0.2 |
-| CLK | min_pulse_width_low | - | 0.2 | 0.2 |
+| arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
+|---|---|---|---|---|---|
+| CLK -> CLKOUT | rising_edge | rise | 0.3259 | 0.5027 | 0.2243 |
+| CLK -> CLKOUT | rising_edge | fall | 0.2677 | 0.3979 | 0.1966 |
+| CLK -> MODOUT | rising_edge | rise | 0.2813 | 0.4351 | 0.1934 |
+| CLK -> MODOUT | rising_edge | fall | 0.2472 | 0.3703 | 0.1798 |
+| P (to CLK) | setup_rising | rise | 0.155 | 0.2121 | 0.1163 |
+| P (to CLK) | setup_rising | fall | 0.1744 | 0.2744 | 0.1351 |
+| P (to CLK) | hold_rising | rise | -0.1355 | -0.1913 | -0.09758 |
+| P (to CLK) | hold_rising | fall | -0.1355 | -0.2121 | -0.09758 |
+| MODIN (to CLK) | setup_rising | rise | 0.03808 | 0.04572 | 0.04138 |
+| MODIN (to CLK) | setup_rising | fall | 0.09652 | 0.1497 | 0.07885 |
+| MODIN (to CLK) | hold_rising | rise | 0.0008734 | -0.004133 | -0.003916 |
+| MODIN (to CLK) | hold_rising | fall | -0.07704 | -0.1289 | -0.06012 |
+| CLK | min_pulse_width_high | - | 0.2 | 0.2 | 0.2 |
+| CLK | min_pulse_width_low | - | 0.2 | 0.2 | 0.2 |
 
 Delays at the middle index of each table (0.12 ns clock slew, 0.02 pF); setup and hold at the fastest data and clock slews of their tables. No internal power is given for this cell. Criteria: docs/dynamic-views.md.
 
 ## Clock slew limit
 
-The cell follows its state machine only when its CLK edges are fast enough: max_transition on CLK is 0.3 ns (tt 3.30 V 25 C), 0.3 ns (ss 3.00 V 125 C), and its tables stop there. It was found by simulation, not chosen: at each slew of the library grid the cell is clocked through every (P, MODIN) vector at the grid's smallest and largest load, and the limit is the largest slew up to which every sample agrees with the state machine at every corner.
+The cell follows its state machine only when its CLK edges are fast enough: max_transition on CLK is 0.3 ns (tt 3.30 V 25 C), 0.3 ns (ss 3.00 V 125 C), 0.3 ns (ff 3.60 V -40 C), and its tables stop there. It was found by simulation, not chosen: at each slew of the library grid the cell is clocked through every (P, MODIN) vector at the grid's smallest and largest load, and the limit is the largest slew up to which every sample agrees with the state machine at every corner.
 
 | corner | 0.02 ns | 0.05 ns | 0.12 ns | 0.3 ns | 0.75 ns | 1.8 ns | 3.5 ns |
 |---|---|---|---|---|---|---|---|
+| shtick_hv_ff_3p60V_m40C | works | works | works | works | fails | fails | fails |
 | shtick_hv_ss_3p00V_125C | works | works | works | works | works | fails | fails |
 | shtick_hv_tt_3p30V_25C | works | works | works | works | fails | fails | fails |
 

@@ -46,7 +46,9 @@ needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None,
 
 
 VIEWS = ROOT / "lib"
-LIBS = {k: VIEWS / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
+# every corner of the library: the slew limit is the least over them all
+LIMIT_CORNERS = tuple(C.CORNERS)
+LIBS = {k: VIEWS / f"{C.CORNERS[k].library}.lib" for k in LIMIT_CORNERS}
 MODEL = next(p for p in sorted(VIEWS.glob("*.v")) if f"module {NAME} " in p.read_text())
 M = StateMachine(CELL)
 
@@ -377,7 +379,7 @@ def test_halved_clk_to_clkout_is_caught(tmp_path):
 
 
 @pytest.mark.kit
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", LIMIT_CORNERS)
 def test_claimed_slew_limit_works(corner):
     s, ok = F.slew_limit_check(LIBS[corner], CELL, C.CORNERS[corner], build_dir())
     assert ok, f"{NAME} does not follow its state machine at the {s} ns its Liberty claims"
@@ -385,7 +387,7 @@ def test_claimed_slew_limit_works(corner):
 
 @pytest.mark.kit
 @pytest.mark.damage(20, "Liberty of tspc_div23 claiming a clock slew it fails",
-                    "re-simulation of the state machine at the claimed slew (tt and ss)")
+                    "re-simulation of the state machine at the claimed slew (every corner)")
 def test_a_liberty_claiming_more_slew_is_caught(tmp_path):
     text = LIBS["tt"].read_text()
     lim = F.claimed_slew_limit(read_liberty(LIBS["tt"]), NAME, "CLK")
@@ -394,12 +396,13 @@ def test_a_liberty_claiming_more_slew_is_caught(tmp_path):
     m = re.compile(r"max_transition : \S+;").search(text, text.index("pin (CLK)", cell))
     path = tmp_path / "more.lib"
     path.write_text(text[:m.start()] + f"max_transition : {more:g};" + text[m.end():])
-    for k in CORNERS:
+    # the limit is the least over every corner characterised (ff included)
+    for k in LIMIT_CORNERS:
         s, ok = F.slew_limit_check(path, CELL, C.CORNERS[k], build_dir())
         assert s == more
         if not ok:
             return
-    pytest.fail(f"{NAME} works at {more} ns at tt and ss: the limit is not the largest")
+    pytest.fail(f"{NAME} works at {more} ns at every corner: the limit is not the largest")
 
 
 # -- datasheet ----------------------------------------------------------------------------

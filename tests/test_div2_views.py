@@ -37,7 +37,9 @@ CDL = ROOT / "cells" / "divider.cdl"
 CELL = next(c for c in parse_cdl(CDL) if c.name == "tspc_div2")
 LIB_DIR = ROOT / "lib"
 CORNERS = ("tt", "ss")
-LIBS = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
+# every corner of the library: the slew limit is the least over them all
+LIMIT_CORNERS = tuple(C.CORNERS)
+LIBS = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in LIMIT_CORNERS}
 
 
 def spec_toggles(q_before):
@@ -178,7 +180,7 @@ def built(library, clean_library):
 
 # -- the slew limit --------------------------------------------------------------------------
 @pytest.mark.kit
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", LIMIT_CORNERS)
 def test_claimed_slew_limit_toggles(corner, built):
     s, ok = T.slew_limit_check(LIBS[corner], CELL, C.CORNERS[corner], built)
     assert ok, f"tspc_div2 does not toggle at the {s} ns its {corner} Liberty claims"
@@ -199,15 +201,16 @@ def _claiming_more(tmp_path):
 
 @pytest.mark.kit
 @pytest.mark.damage(13, "Liberty of tspc_div2 claiming a clock slew it fails",
-                    "re-simulation of the toggle at the claimed slew (tt and ss)")
+                    "re-simulation of the toggle at the claimed slew (every corner)")
 def test_a_liberty_claiming_a_slew_it_fails_is_caught(built, tmp_path):
     path, more = _claiming_more(tmp_path)
-    for k in CORNERS:
+    # the limit is the least over every corner characterised (ff included)
+    for k in LIMIT_CORNERS:
         s, ok = T.slew_limit_check(path, CELL, C.CORNERS[k], built)
         assert s == more
         if not ok:
             return
-    pytest.fail(f"tspc_div2 toggled at {more} ns at tt and ss: the limit is not the largest")
+    pytest.fail(f"tspc_div2 toggled at {more} ns at every corner: the limit is not the largest")
 
 
 # -- CLK -> Q against fresh simulation -------------------------------------------------------

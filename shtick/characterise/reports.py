@@ -31,8 +31,7 @@ KIT_LV_MODELS = C.NGSPICE_DIR / "models" / "cornerMOSlv.lib"
 # per our corner: the kit's Liberty at the matching process/temperature, its model section,
 # supply and temperature (read from that Liberty)
 KIT_DFF_CORNERS = {"tt": ("sg13g2_stdcell_typ_1p20V_25C.lib", "mos_tt"),
-                   "ss": ("sg13g2_stdcell_slow_1p08V_125C.lib", "mos_ss"),
-                   "ff": ("sg13g2_stdcell_fast_1p32V_m40C.lib", "mos_ff")}
+                   "ss": ("sg13g2_stdcell_slow_1p08V_125C.lib", "mos_ss")}
 DFF_TIES = {"RN": 1, "RESET_B": 1}
 # our Liberty CLK -> Q and the fresh ngspice one (the cycle run) must agree this closely
 DFF_SIM_TOL = 0.10
@@ -241,7 +240,7 @@ def dff_section(libs, kit_libs, energies):
              "E/clock supply, D toggling (fJ) | E/clock supply, D held 0 / 1 (fJ) | "
              "E/clock CLK pin, D toggling (fJ) |",
              "|---|---|---|---|---|---|---|---|---|---|"]
-    for k in libs:
+    for k in kit_libs:
         corner = C.CORNERS[k]
         rows = [(n, libs[k], f"{corner.vdd:g} V, {corner.temp:g} C ({corner.section}, hv)")
                 for n in OUR_DFFS]
@@ -358,9 +357,11 @@ def main(argv=None):
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
     (out / "delay.md").write_text(delay_md(cells, libs, record, build_dir))
-    kit = kit_dff_libs(record["corners"])
+    # the flip-flop comparison at tt and ss (its fresh ngspice runs are held by CI)
+    dff_corners = [k for k in record["corners"] if k in KIT_DFF_CORNERS]
+    kit = kit_dff_libs(dff_corners)
     energies = dff_energies(cells, build_dir, Path(build_dir) / "work" / "dff_compare", kit,
-                            record["corners"])
+                            dff_corners)
     (out / "compare.md").write_text(compare_md(libs, record, dff_section(libs, kit, energies)))
     print(out / "delay.md", out / "compare.md")
     return 0

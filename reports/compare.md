@@ -33,9 +33,6 @@ Ours runs at 2.75 x the kit's supply with thick oxide: larger gates, slower edge
 | ss | tspc_dff | 3 V, 125 C (mos_ss, hv) | 50.80 | 374 / 416 | 374 / 415 | 35 / 206 | 241.0 | 131.9 / 0.6 | 115.3 |
 | ss | tspc_dffr | 3 V, 125 C (mos_ss, hv) | 53.63 | 374 / 419 | 374 / 418 | 11 / 246 | 247.6 | 134.9 / 0.6 | 109.7 |
 | ss | sg13g2_dfrbp_1 | 1.08 V, 125 C (mos_ss, lv) | 52.62 | 417 / 387 | 407 / 368 | 206 / 192 | 49.3 | 15.2 / 15.3 | 4.3 |
-| ff | tspc_dff | 3.6 V, -40 C (mos_ff, hv) | 50.80 | 177 / 200 | 177 / 199 | 26 / 105 | 365.9 | 222.5 / 0.3 | 180.3 |
-| ff | tspc_dffr | 3.6 V, -40 C (mos_ff, hv) | 53.63 | 177 / 200 | 177 / 200 | 20 / 126 | 375.2 | 225.6 / 0.3 | 172.7 |
-| ff | sg13g2_dfrbp_1 | 1.32 V, -40 C (mos_ff, lv) | 52.62 | 190 / 178 | 186 / 172 | 85 / 75 | 77.8 | 24.8 / 25.0 | 7.2 |
 
 At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (supply + CLK pin) for a similar CLK->Q and area. The supply explains it: 2.75 x the kit's VDD is 7.6 x the energy per unit of switched capacitance, and the switched capacitance per clock (E / VDD^2) is 0.87 x the kit's, in thick-oxide devices (L 0.45 um) and with the kit's parasitics left out. The TSPC flop pays at its clock pin (four gates on CLK, no local clock inverters) and in its dynamic node s2, precharged and discharged every cycle while D is 0 (the 'held 0' supply energy) but not while D is 1; the kit's static master-slave cell draws the same with D held either way.
 

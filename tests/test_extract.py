@@ -108,3 +108,13 @@ def test_pex_netlist_has_caps_and_simulates(lib, tmp_path, cell, inp, out, inver
     at_in_hi, at_in_lo = _transient(pex, cell, inp, out, tmp_path / "sim")
     low, high = (at_in_hi, at_in_lo) if inverting else (at_in_lo, at_in_hi)
     assert low < 0.3 and high > 3.0, (at_in_hi, at_in_lo)
+
+
+@pytest.mark.kit
+def test_pex_netlist_is_the_same_every_run(lib, tmp_path):
+    """Magic writes its cards in an order that changes between runs; ngspice's results
+    follow the card order in their last digits, so the committed Liberty could not equal a
+    fresh characterisation. Five extractions of one cell must give one netlist, byte for byte."""
+    texts = {pex_netlist(lib, "buf_x4", tmp_path / f"{i}" / "buf_x4.pex.spice",
+                         run_dir=tmp_path / f"magic{i}")[0].read_text() for i in range(5)}
+    assert len(texts) == 1

@@ -65,7 +65,7 @@ def pex_netlist(build_dir, cell, out_path, run_dir=None):
             names[n] = "n_" + _SAFE.sub("_", n)
         return names[n]
 
-    body, caps = [], {}
+    devices, coupling, caps = [], [], {}
     for c in cards:
         f = c.split()
         kind = f[0][0].upper()
@@ -76,18 +76,23 @@ def pex_netlist(build_dir, cell, out_path, run_dir=None):
             nodes = [net(n) for n in nodes]
             if nodes[3] not in (ground if "nmos" in model else power):
                 raise ShtickError(f"{f[0]}: bulk on {nodes[3]}, not a supply pin", cell=cell)
-            body.append(" ".join([f[0]] + nodes + [model] + params))
+            devices.append((nodes + [model] + params, f[0]))
         elif kind == "C":
             a, b, value = net(f[1]), net(f[2]), _farads(f[3])
             if a == b:
                 continue  # e.g. VSS to the substrate, which the taps tie together
             for n in (a, b):
                 caps[n] = caps.get(n, 0.0) + value * 1e15
-            body.append(f"{f[0]} {a} {b} {f[3]}")
+            coupling.append((min(a, b), max(a, b), f[3]))
         elif kind == "R":
             raise ShtickError(f"unexpected resistor in Magic's netlist {c!r}", cell=cell)
     if len(set(names.values())) != len(names):
         raise ShtickError("internal node names collide after renaming", cell=cell)
+    # Magic writes its cards in an order that changes from run to run (same values), and
+    # ngspice's node and matrix order follow the card order, which moves its results in the
+    # sixth digit: cards in a canonical order make the same layout simulate identically.
+    body = [" ".join([name] + card) for card, name in sorted(devices)]
+    body += [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(sorted(coupling))]
 
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)

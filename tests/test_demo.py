@@ -102,7 +102,9 @@ def library_cells():
 
 
 def test_every_library_cell_in_row_all(demo):
-    used = set(re.findall(r"^X\S+ .* (\S+)$", (OUT / "row_all.cdl").read_text(), re.M))
+    # write_cdl folds a long instance line onto '+' continuation lines: join them first
+    cdl = re.sub(r"\n\+", " ", (OUT / "row_all.cdl").read_text())
+    used = set(re.findall(r"^X\S+ .* (\S+)$", cdl, re.M))
     missing = library_cells() - used
     assert not missing, missing
 

@@ -13,8 +13,8 @@
 *   Activ allows, so it is one NMOS of the minimum contacted width 0.30 um (Cnt.a + 2 Cnt.c)
 *   with a longer gate: (W/L)keeper = K x (mu_p/mu_n) x (stack width / stack height) / 0.45,
 *   i.e. L = 0.30 x 2.6 x 0.45 / (0.5 x stack width / stack height):
-*   3-high stacks of 1.44 um (and2, xor2, carry) and the 2-high 0.96 um or2, or3: 0.48 um -> L 1.46 um;
-*   the 4-high 1.44 um sum, and3: 0.36 um -> L 1.95 um (on the 0.005 um grid; template devices.l_max);
+*   3-high stacks of 1.44 um (and2, xor2, carry) and the 2-high 0.96 um or2: 0.48 um -> L 1.46 um;
+*   the 4-high 1.44 um sum: 0.36 um -> L 1.95 um (on the 0.005 um grid; template devices.l_max);
 * - every gate carries its static output inverter (x1) and exposes its dynamic node as a
 *   pin (DN / DP) on Metal1 for the FCR switch.
 * p-type cells evaluate while CLKB is low; their inputs are active-low (as an n-type stage's
@@ -95,62 +95,6 @@ MP3 p2 B pf VDD sg13_hv_pmos w=1.44u l=0.45u
 MP4 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
 MN4 Y DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
 MP5 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
-.ENDS
-
-* Three-input gates. AND3 is a 4-high stack with its footer: logical effort asks 4 x 0.48 um
-* per device, but the 4-high sum's 1.44 um (one finger, within the row's NMOS finger width)
-* is kept, so its keepers are the sum's (PMOS 0.46 um; p-type NMOS 0.30 um, L 1.95 um).
-* OR3 is 2-high (0.96 um, keepers as OR2's).
-.SUBCKT n_and3 Y DN A B C CLK VDD VSS
-*.PININFO A:I B:I C:I CLK:I Y:O DN:B VDD:P VSS:G
-*.DYNAMIC DN
-MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
-MP1 DN Y VDD VDD sg13_hv_pmos w=0.46u l=0.45u
-MN0 DN A n1 VSS sg13_hv_nmos w=1.44u l=0.45u
-MN1 n1 B n2 VSS sg13_hv_nmos w=1.44u l=0.45u
-MN2 n2 C nf VSS sg13_hv_nmos w=1.44u l=0.45u
-MN3 nf CLK VSS VSS sg13_hv_nmos w=1.44u l=0.45u
-MN4 Y DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
-MP2 Y DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
-.ENDS
-
-.SUBCKT n_or3 Y DN A B C CLK VDD VSS
-*.PININFO A:I B:I C:I CLK:I Y:O DN:B VDD:P VSS:G
-*.DYNAMIC DN
-MP0 DN CLK VDD VDD sg13_hv_pmos w=1.0u l=0.45u
-MP1 DN Y VDD VDD sg13_hv_pmos w=0.62u l=0.45u
-MN0 DN A nf VSS sg13_hv_nmos w=0.96u l=0.45u
-MN1 DN B nf VSS sg13_hv_nmos w=0.96u l=0.45u
-MN2 DN C nf VSS sg13_hv_nmos w=0.96u l=0.45u
-MN3 nf CLK VSS VSS sg13_hv_nmos w=0.96u l=0.45u
-MN4 Y DN VSS VSS sg13_hv_nmos w=0.74u l=0.45u
-MP2 Y DN VDD VDD sg13_hv_pmos w=1.48u l=0.45u
-.ENDS
-
-.SUBCKT p_and3 Y DP AN BN CN CLKB VDD VSS
-*.PININFO AN:I BN:I CN:I CLKB:I Y:O DP:B VDD:P VSS:G
-*.DYNAMIC DP
-MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP Y VSS VSS sg13_hv_nmos w=0.3u l=1.95u
-MP0 DP AN p1 VDD sg13_hv_pmos w=1.44u l=0.45u
-MP1 p1 BN p2 VDD sg13_hv_pmos w=1.44u l=0.45u
-MP2 p2 CN pf VDD sg13_hv_pmos w=1.44u l=0.45u
-MP3 pf CLKB VDD VDD sg13_hv_pmos w=1.44u l=0.45u
-MN4 Y DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
-MP4 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
-.ENDS
-
-.SUBCKT p_or3 Y DP AN BN CN CLKB VDD VSS
-*.PININFO AN:I BN:I CN:I CLKB:I Y:O DP:B VDD:P VSS:G
-*.DYNAMIC DP
-MN0 DP CLKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-MN1 DP Y VSS VSS sg13_hv_nmos w=0.3u l=1.46u
-MP0 DP AN pf VDD sg13_hv_pmos w=0.96u l=0.45u
-MP1 DP BN pf VDD sg13_hv_pmos w=0.96u l=0.45u
-MP2 DP CN pf VDD sg13_hv_pmos w=0.96u l=0.45u
-MP3 pf CLKB VDD VDD sg13_hv_pmos w=0.96u l=0.45u
-MN4 Y DP VSS VSS sg13_hv_nmos w=0.74u l=0.45u
-MP4 Y DP VDD VDD sg13_hv_pmos w=1.48u l=0.45u
 .ENDS
 
 * Full-adder carry, mirror form: DN falls when maj(A, B, C)

@@ -526,90 +526,6 @@ MACRO n_and2
   END
 END n_and2
 
-MACRO n_and3
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN n_and3 0 0 ;
-  SIZE 6.240 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
-    END
-  END Y
-  PIN DN
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 5.585 2.625 ;
-    END
-  END DN
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.895 2.835 5.665 3.045 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.935 1.995 4.705 2.205 ;
-    END
-  END B
-  PIN C
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.975 1.995 3.745 2.205 ;
-    END
-  END C
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.015 1.995 2.785 2.205 ;
-    END
-  END CLK
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 6.240 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 6.240 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.765 ;
-      RECT 1.210 3.725 1.370 5.880 ;
-      RECT 2.040 2.415 2.200 3.985 ;
-      RECT 2.870 3.655 3.030 5.880 ;
-      RECT 5.425 0.475 5.585 2.625 ;
-  END
-END n_and3
-
 MACRO n_carry
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -778,94 +694,6 @@ MACRO n_or2
       RECT 4.595 1.055 4.755 1.655 ;
   END
 END n_or2
-
-MACRO n_or3
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN n_or3 0 0 ;
-  SIZE 6.240 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 1.835 2.205 ;
-    END
-  END Y
-  PIN DN
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 5.585 2.625 ;
-    END
-  END DN
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.895 2.835 5.665 3.045 ;
-    END
-  END A
-  PIN B
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.935 2.835 4.705 3.045 ;
-    END
-  END B
-  PIN C
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.975 2.835 3.745 3.045 ;
-    END
-  END C
-  PIN CLK
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.015 1.995 2.785 2.205 ;
-    END
-  END CLK
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 6.240 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 6.240 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.765 ;
-      RECT 1.210 3.805 1.370 5.880 ;
-      RECT 2.040 2.415 2.200 3.905 ;
-      RECT 2.870 3.655 3.030 5.880 ;
-      RECT 2.900 1.055 3.060 1.655 ;
-      RECT 2.900 1.155 4.755 1.365 ;
-      RECT 3.765 1.555 3.925 2.625 ;
-      RECT 4.595 1.055 4.755 1.655 ;
-      RECT 5.425 1.555 5.585 2.625 ;
-  END
-END n_or3
 
 MACRO n_sum
   CLASS CORE ;
@@ -1161,90 +989,6 @@ MACRO p_and2
   END
 END p_and2
 
-MACRO p_and3
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN p_and3 0 0 ;
-  SIZE 7.680 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 1.995 2.585 2.205 ;
-    END
-  END Y
-  PIN DP
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 2.415 7.085 2.625 ;
-    END
-  END DP
-  PIN AN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 6.335 1.995 7.105 2.205 ;
-    END
-  END AN
-  PIN BN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.375 1.995 6.145 2.205 ;
-    END
-  END BN
-  PIN CN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.415 1.995 5.185 2.205 ;
-    END
-  END CN
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 3.455 2.835 4.225 3.045 ;
-    END
-  END CLKB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 7.680 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 7.680 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.815 ;
-      RECT 1.210 3.705 1.370 5.880 ;
-      RECT 3.540 1.555 3.700 2.625 ;
-      RECT 4.370 0.000 4.530 1.715 ;
-      RECT 6.925 2.415 7.085 4.985 ;
-  END
-END p_and3
-
 MACRO p_carry
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -1413,94 +1157,6 @@ MACRO p_or2
       RECT 4.775 3.805 4.935 5.145 ;
   END
 END p_or2
-
-MACRO p_or3
-  CLASS CORE ;
-  ORIGIN 0 0 ;
-  FOREIGN p_or3 0 0 ;
-  SIZE 6.240 BY 5.880 ;
-  SYMMETRY X Y ;
-  SITE shtick_hv_site ;
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.380 2.415 3.170 2.625 ;
-    END
-  END Y
-  PIN DP
-    DIRECTION INOUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.745 1.995 5.765 2.205 ;
-    END
-  END DP
-  PIN AN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.415 2.415 5.400 2.625 ;
-    END
-  END AN
-  PIN BN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 4.310 2.835 5.185 3.045 ;
-    END
-  END BN
-  PIN CN
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.495 3.255 3.265 3.465 ;
-    END
-  END CN
-  PIN CLKB
-    DIRECTION INPUT ;
-    USE CLOCK ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.535 2.835 2.305 3.045 ;
-    END
-  END CLKB
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 5.670 6.240 6.090 ;
-    END
-  END VDD
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.210 6.240 0.210 ;
-    END
-  END VSS
-  OBS
-    LAYER Metal1 ;
-      RECT 0.380 1.165 0.540 5.005 ;
-      RECT 1.210 0.000 1.370 1.715 ;
-      RECT 1.210 3.805 1.370 5.880 ;
-      RECT 2.040 1.555 2.200 2.205 ;
-      RECT 2.040 3.805 2.200 5.145 ;
-      RECT 2.040 4.935 4.935 5.145 ;
-      RECT 3.880 0.000 4.040 1.815 ;
-      RECT 3.910 1.995 4.070 4.405 ;
-      RECT 4.775 3.805 4.935 5.145 ;
-      RECT 5.605 1.995 5.765 4.405 ;
-  END
-END p_or3
 
 MACRO p_sum
   CLASS CORE ;

@@ -124,43 +124,6 @@ endmodule
 `endcelldefine
 
 `celldefine
-module n_and3 (Y, DN, A, B, C, CLK);
-  output Y;
-  inout DN;
-  input A;
-  input B;
-  input C;
-  input CLK;
-  // n-type domino gate: precharge while CLK = 0 (DN = 1, Y = 0);
-  // evaluate while CLK = 1: DN flips, and holds, once (A & B & C).
-  // Inputs must be monotonic during evaluate (rest -> active only).
-  reg dn;
-  wire fire = (A & B & C);
-  always @(CLK or fire)
-    if (CLK === 1'b0) dn = 1'b1;
-    else if (CLK === 1'b1) begin
-      if (fire === 1'b1) dn = 1'b0;
-      else if (fire !== 1'b0 && dn === 1'b1) dn = 1'bx;
-    end
-    else dn = 1'bx;
-  assign DN = dn;
-  not (Y, dn);
-  specify
-    (posedge CLK => (Y : 1'b1)) = (0, 0);
-    (negedge CLK => (Y : 1'b0)) = (0, 0);
-    (posedge A => (Y : A)) = (0, 0);
-    (posedge B => (Y : B)) = (0, 0);
-    (posedge C => (Y : C)) = (0, 0);
-    $setuphold (negedge CLK, posedge A, 0, 0);
-    $setuphold (negedge CLK, posedge B, 0, 0);
-    $setuphold (negedge CLK, posedge C, 0, 0);
-    $width (posedge CLK, 0);
-    $width (negedge CLK, 0);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module n_carry (CO, DN, A, B, C, CLK);
   output CO;
   inout DN;
@@ -225,43 +188,6 @@ module n_or2 (Y, DN, A, B, CLK);
     (posedge B => (Y : B)) = (0, 0);
     $setuphold (negedge CLK, posedge A, 0, 0);
     $setuphold (negedge CLK, posedge B, 0, 0);
-    $width (posedge CLK, 0);
-    $width (negedge CLK, 0);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module n_or3 (Y, DN, A, B, C, CLK);
-  output Y;
-  inout DN;
-  input A;
-  input B;
-  input C;
-  input CLK;
-  // n-type domino gate: precharge while CLK = 0 (DN = 1, Y = 0);
-  // evaluate while CLK = 1: DN flips, and holds, once (C) | (B) | (A).
-  // Inputs must be monotonic during evaluate (rest -> active only).
-  reg dn;
-  wire fire = (C) | (B) | (A);
-  always @(CLK or fire)
-    if (CLK === 1'b0) dn = 1'b1;
-    else if (CLK === 1'b1) begin
-      if (fire === 1'b1) dn = 1'b0;
-      else if (fire !== 1'b0 && dn === 1'b1) dn = 1'bx;
-    end
-    else dn = 1'bx;
-  assign DN = dn;
-  not (Y, dn);
-  specify
-    (posedge CLK => (Y : 1'b1)) = (0, 0);
-    (negedge CLK => (Y : 1'b0)) = (0, 0);
-    (posedge A => (Y : A)) = (0, 0);
-    (posedge B => (Y : B)) = (0, 0);
-    (posedge C => (Y : C)) = (0, 0);
-    $setuphold (negedge CLK, posedge A, 0, 0);
-    $setuphold (negedge CLK, posedge B, 0, 0);
-    $setuphold (negedge CLK, posedge C, 0, 0);
     $width (posedge CLK, 0);
     $width (negedge CLK, 0);
   endspecify
@@ -389,43 +315,6 @@ endmodule
 `endcelldefine
 
 `celldefine
-module p_and3 (Y, DP, AN, BN, CN, CLKB);
-  output Y;
-  inout DP;
-  input AN;
-  input BN;
-  input CN;
-  input CLKB;
-  // p-type domino gate: precharge while CLKB = 1 (DP = 0, Y = 1);
-  // evaluate while CLKB = 0: DP flips, and holds, once (~AN & ~BN & ~CN).
-  // Inputs must be monotonic during evaluate (rest -> active only).
-  reg dp;
-  wire fire = (~AN & ~BN & ~CN);
-  always @(CLKB or fire)
-    if (CLKB === 1'b1) dp = 1'b0;
-    else if (CLKB === 1'b0) begin
-      if (fire === 1'b1) dp = 1'b1;
-      else if (fire !== 1'b0 && dp === 1'b0) dp = 1'bx;
-    end
-    else dp = 1'bx;
-  assign DP = dp;
-  not (Y, dp);
-  specify
-    (negedge CLKB => (Y : 1'b0)) = (0, 0);
-    (posedge CLKB => (Y : 1'b1)) = (0, 0);
-    (negedge AN => (Y : AN)) = (0, 0);
-    (negedge BN => (Y : BN)) = (0, 0);
-    (negedge CN => (Y : CN)) = (0, 0);
-    $setuphold (posedge CLKB, negedge AN, 0, 0);
-    $setuphold (posedge CLKB, negedge BN, 0, 0);
-    $setuphold (posedge CLKB, negedge CN, 0, 0);
-    $width (posedge CLKB, 0);
-    $width (negedge CLKB, 0);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
 module p_carry (CO, DP, AN, BN, CN, CLKB);
   output CO;
   inout DP;
@@ -490,43 +379,6 @@ module p_or2 (Y, DP, AN, BN, CLKB);
     (negedge BN => (Y : BN)) = (0, 0);
     $setuphold (posedge CLKB, negedge AN, 0, 0);
     $setuphold (posedge CLKB, negedge BN, 0, 0);
-    $width (posedge CLKB, 0);
-    $width (negedge CLKB, 0);
-  endspecify
-endmodule
-`endcelldefine
-
-`celldefine
-module p_or3 (Y, DP, AN, BN, CN, CLKB);
-  output Y;
-  inout DP;
-  input AN;
-  input BN;
-  input CN;
-  input CLKB;
-  // p-type domino gate: precharge while CLKB = 1 (DP = 0, Y = 1);
-  // evaluate while CLKB = 0: DP flips, and holds, once (~CN) | (~BN) | (~AN).
-  // Inputs must be monotonic during evaluate (rest -> active only).
-  reg dp;
-  wire fire = (~CN) | (~BN) | (~AN);
-  always @(CLKB or fire)
-    if (CLKB === 1'b1) dp = 1'b0;
-    else if (CLKB === 1'b0) begin
-      if (fire === 1'b1) dp = 1'b1;
-      else if (fire !== 1'b0 && dp === 1'b0) dp = 1'bx;
-    end
-    else dp = 1'bx;
-  assign DP = dp;
-  not (Y, dp);
-  specify
-    (negedge CLKB => (Y : 1'b0)) = (0, 0);
-    (posedge CLKB => (Y : 1'b1)) = (0, 0);
-    (negedge AN => (Y : AN)) = (0, 0);
-    (negedge BN => (Y : BN)) = (0, 0);
-    (negedge CN => (Y : CN)) = (0, 0);
-    $setuphold (posedge CLKB, negedge AN, 0, 0);
-    $setuphold (posedge CLKB, negedge BN, 0, 0);
-    $setuphold (posedge CLKB, negedge CN, 0, 0);
     $width (posedge CLKB, 0);
     $width (negedge CLKB, 0);
   endspecify

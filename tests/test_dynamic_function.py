@@ -62,10 +62,6 @@ SPEC = {
     "p_and2": lambda v: 1 - ((1 - v["AN"]) & (1 - v["BN"])),
     "p_or2": lambda v: 1 - ((1 - v["AN"]) | (1 - v["BN"])),
     "p_xor2": lambda v: 1 - (v["A"] ^ v["B"]),
-    "n_and3": lambda v: v["A"] & v["B"] & v["C"],
-    "n_or3": lambda v: v["A"] | v["B"] | v["C"],
-    "p_and3": lambda v: 1 - ((1 - v["AN"]) & (1 - v["BN"]) & (1 - v["CN"])),
-    "p_or3": lambda v: 1 - ((1 - v["AN"]) | (1 - v["BN"]) | (1 - v["CN"])),
     "n_carry": lambda v: _maj(v["A"], v["B"], v["C"]),
     # the zipper n-type Sum: the node carries the sum, the output SN its complement
     "n_sum": lambda v: 1 - (v["A"] ^ v["B"] ^ v["C"]),

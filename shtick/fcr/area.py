@@ -7,7 +7,7 @@ import json
 from pathlib import Path
 
 PAIRS = [("n_and2", "p_and2"), ("n_or2", "p_or2"), ("n_xor2", "p_xor2"),
-         ("n_and3", "p_and3"), ("n_or3", "p_or3"), ("n_carry", "p_carry"), ("n_sum", "p_sum")]
+         ("n_carry", "p_carry"), ("n_sum", "p_sum")]
 GOAL = (0.9, 1.1)
 
 

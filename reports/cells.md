@@ -8,41 +8,37 @@ inverters).
 
 | cell | role | width um | height um | area um2 | DRC (kit) | LVS (kit) | build s |
 |---|---|---:|---:|---:|---|---|---:|
-| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 4.95 |
-| buf_x4 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.08 |
-| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 5.22 |
-| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 4.54 |
-| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 5.16 |
-| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 5.13 |
-| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 5.12 |
-| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 4.69 |
-| inv_x2 | logic | 2.88 | 5.88 | 16.93 | clean | match | 4.97 |
-| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 4.77 |
-| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.97 |
-| n_and3 | logic | 6.24 | 5.88 | 36.69 | clean | match | 5.27 |
-| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 6.89 |
-| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.99 |
-| n_or3 | logic | 6.24 | 5.88 | 36.69 | clean | match | 5.50 |
-| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 15.47 |
-| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 6.06 |
-| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 5.27 |
-| p_and3 | logic | 7.68 | 5.88 | 45.16 | clean | match | 9.72 |
-| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 6.77 |
-| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 5.46 |
-| p_or3 | logic | 6.24 | 5.88 | 36.69 | clean | match | 5.43 |
-| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 189.13 |
-| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 5.86 |
-| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 5.12 |
-| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 4.66 |
-| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 5.16 |
-| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 91.87 |
-| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 19.38 |
-| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 20.52 |
-| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 185.13 |
+| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 3.84 |
+| buf_x4 | logic | 5.28 | 5.88 | 31.05 | clean | match | 3.64 |
+| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 3.54 |
+| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 4.72 |
+| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 4.47 |
+| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 4.37 |
+| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 4.47 |
+| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 3.56 |
+| inv_x2 | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.56 |
+| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 3.64 |
+| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.91 |
+| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 6.32 |
+| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.91 |
+| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 11.78 |
+| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 5.92 |
+| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 5.19 |
+| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 6.11 |
+| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 5.58 |
+| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 162.47 |
+| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 5.89 |
+| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 4.48 |
+| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.53 |
+| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 3.54 |
+| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 72.69 |
+| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 12.54 |
+| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 13.34 |
+| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 160.73 |
 
 Abutment array (every cell side by side, a flipped row below sharing VSS, taps at the ends): DRC clean.
 
-Wall time of the whole build including DRC and LVS: **347.4 s** on this machine (8 cores).
+Wall time of the whole build including DRC and LVS: **264.9 s** on this machine (8 cores).
 
 ## Beside the kit's own cells
 

@@ -38,5 +38,5 @@ At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (sup
 
 ## Characterisation wall time
 
-Whole library (31 cells) at 3 corners (tt, ss, ff): 1195.3 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 843.8 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

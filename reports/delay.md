@@ -28,10 +28,6 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 | p_and2 | CLKB->Y | 3.73 | 14.94 | 313.1 | 580.7 | **580.7** | 579.5 |
 | p_or2 | CLKB->Y | 2.52 | 10.09 | 274.7 | 420.2 | **420.2** | 421.1 |
 | p_xor2 | CLKB->Y | 3.61 | 14.42 | 314.3 | 591.6 | **591.6** | 589.5 |
-| n_and3 | CLK->Y | 4.17 | 16.70 | 332.4 | 395.0 | **395.0** | 395.2 |
-| n_or3 | CLK->Y | 3.03 | 12.11 | 287.9 | 308.2 | **308.2** | 307.5 |
-| p_and3 | CLKB->Y | 3.71 | 14.85 | 323.0 | 747.6 | **747.6** | 745.0 |
-| p_or3 | CLKB->Y | 2.87 | 11.48 | 310.2 | 430.4 | **430.4** | 430.7 |
 | n_carry | CLK->CO | 8.63 | 34.54 | 447.7 | 512.6 | **512.6** | 512.5 |
 | n_sum | CLK->SN | 4.08 | 16.31 | 362.2 | 435.8 | **435.8** | 435.7 |
 | p_carry | CLKB->CO | 7.21 | 28.83 | 477.1 | 581.1 | **581.1** | 578.0 |
@@ -59,10 +55,6 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 | p_and2 | CLKB->Y | 3.59 | 14.37 | 467.5 | 883.8 | **883.8** | 880.6 |
 | p_or2 | CLKB->Y | 2.43 | 9.73 | 411.3 | 644.2 | **644.2** | 643.5 |
 | p_xor2 | CLKB->Y | 3.47 | 13.87 | 468.5 | 900.1 | **900.1** | 896.5 |
-| n_and3 | CLK->Y | 4.00 | 15.99 | 516.7 | 590.2 | **590.2** | 589.1 |
-| n_or3 | CLK->Y | 2.91 | 11.62 | 436.5 | 462.6 | **462.6** | 461.4 |
-| p_and3 | CLKB->Y | 3.57 | 14.28 | 480.2 | 1133.0 | **1133.0** | 1129.2 |
-| p_or3 | CLKB->Y | 2.78 | 11.11 | 462.5 | 660.2 | **660.2** | 658.6 |
 | n_carry | CLK->CO | 8.27 | 33.08 | 683.3 | 761.2 | **761.2** | 759.5 |
 | n_sum | CLK->SN | 3.90 | 15.60 | 564.7 | 656.6 | **656.6** | 655.0 |
 | p_carry | CLKB->CO | 6.95 | 27.78 | 704.6 | 872.4 | **872.4** | 867.8 |
@@ -90,10 +82,6 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 | p_and2 | CLKB->Y | 3.91 | 15.62 | 230.1 | 413.4 | **413.4** | 413.2 |
 | p_or2 | CLKB->Y | 2.64 | 10.55 | 201.5 | 299.7 | **299.7** | 299.8 |
 | p_xor2 | CLKB->Y | 3.78 | 15.10 | 231.7 | 420.5 | **420.5** | 420.1 |
-| n_and3 | CLK->Y | 4.36 | 17.46 | 237.3 | 288.5 | **288.5** | 288.2 |
-| n_or3 | CLK->Y | 3.15 | 12.61 | 211.4 | 224.6 | **224.6** | 223.8 |
-| p_and3 | CLKB->Y | 3.88 | 15.52 | 238.6 | 534.7 | **534.7** | 533.7 |
-| p_or3 | CLKB->Y | 2.98 | 11.93 | 228.8 | 307.4 | **307.4** | 307.1 |
 | n_carry | CLK->CO | 9.22 | 36.87 | 325.9 | 380.7 | **380.7** | 380.3 |
 | n_sum | CLK->SN | 4.26 | 17.06 | 258.0 | 315.1 | **315.1** | 314.8 |
 | p_carry | CLKB->CO | 7.53 | 30.13 | 355.4 | 421.1 | **421.1** | 419.2 |
@@ -101,5 +89,5 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 
 ## Characterisation wall time
 
-Whole library (31 cells) at 3 corners (tt, ss, ff): 1195.3 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 843.8 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

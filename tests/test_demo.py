@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from shtick.build import tap_pitch
+from shtick.extract.pex import _cards
 from shtick.tech.frame import load_frame
 from shtick.verify.kit_drc import parse_lyrdb
 from shtick.verify.kit_lvs import MATCH, run_lvs
@@ -102,9 +103,8 @@ def library_cells():
 
 
 def test_every_library_cell_in_row_all(demo):
-    # write_cdl folds a long instance line onto '+' continuation lines: join them first
-    cdl = re.sub(r"\n\+", " ", (OUT / "row_all.cdl").read_text())
-    used = set(re.findall(r"^X\S+ .* (\S+)$", cdl, re.M))
+    # write_cdl folds a long instance line onto '+' lines: read whole cards
+    used = {c.split()[-1] for c in _cards(OUT / "row_all.cdl") if c[0] in "Xx"}
     missing = library_cells() - used
     assert not missing, missing
 

@@ -2,7 +2,9 @@
 PY      ?= python3
 VENV    := .venv
 BIN     := $(VENV)/bin
-JOBS    ?= $(shell nproc)
+# every parallel width (build, kit DRC --mp, LVS, ngspice pools, tests) reads JOBS
+# (shtick/cores.py); CI runs 2. A larger machine: `make test JOBS=8`.
+export JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp

@@ -20,6 +20,8 @@ DEMO_CELLS  := $(addprefix $(DEMO_DIR)/lib/,$(addsuffix .gds,$(shell \
                  sed -n 's/^\.SUBCKT \([^ ]*\).*/\1/p' $(DEMO_CDLS))))
 DEMO_FLOW   := $(DEMO_CDL) demo/flow.tcl demo/params.py lib/shtick_hv.lef lib/shtick_hv_tt_3p30V_25C.lib $(DEMO_V)
 export PDK_ROOT ?= /opt/pdk
+# parallel width: the one setting (CI: 2), as the top Makefile
+export JOBS ?= 2
 export PDK := ihp-sg13g2
 
 .PHONY: demo demo-clean
@@ -49,7 +51,7 @@ $(DEMO_CELLS): $(DEMO_DIR)/lib/.built
 $(DEMO_DIR)/%.def: $(DEMO_FLOW)
 	@mkdir -p $(DEMO_DIR)
 	DEMO_TOP=$* DEMO_VERILOG="$(DEMO_V)" DEMO_CDL=$(DEMO_CDL) DEMO_OUT=$(DEMO_DIR) DEMO_PY=$(DEMO_PYTHON) \
-	  openroad -exit -no_init -threads 2 demo/flow.tcl > $(DEMO_DIR)/$*.log 2>&1 \
+	  openroad -exit -no_init -threads $(JOBS) demo/flow.tcl > $(DEMO_DIR)/$*.log 2>&1 \
 	  || (grep -E 'ERROR|Error' $(DEMO_DIR)/$*.log; false)
 	@grep '^DEMO' $(DEMO_DIR)/$*.log
 

@@ -11,6 +11,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
+from shtick import cores
 from shtick.draw.gds import draw
 from shtick.errors import ShtickError
 from shtick.netlist.cdl import parse_cdl
@@ -84,7 +85,7 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     start = time.monotonic()
     frame = frame or load_frame()
     cells = read_cells(netlist, frame)
-    jobs = jobs or len(os.sched_getaffinity(0)) or 2
+    jobs = jobs or cores.jobs()
     plans, times = plan_all(cells, frame, jobs)
     out = Path(out)
     work = out / "work"
@@ -124,7 +125,7 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
         shutil.copyfile(plan_paths[c.name], out / f"{c.name}.plan.json")
         write_json(out / f"{c.name}.report.json", reports[c.name])
     array_errors = reports.pop("__array__", None)
-    summary = {"netlist": str(netlist), "cells": len(cells), "cores": os.cpu_count(),
+    summary = {"netlist": str(netlist), "cells": len(cells), "jobs": jobs,
                "wall_time_s": round(time.monotonic() - start, 1),
                "clean": all(r["drc_errors"] == {} and r["lvs_match"] and r["deck_errors"] == {}
                         for r in reports.values())

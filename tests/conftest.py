@@ -4,12 +4,32 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
 DAMAGE_RECORD = os.environ.get("SHTICK_DAMAGE_RECORD")
+
+
+# Every external tool a test calls. A missing one stops the session before any test runs
+# (never a skip): .ci/run installs or names them first; this catches a bare `pytest`.
+TOOLS = ("klayout", "magic", "netgen", "ngspice", "openroad", "sta", "iverilog", "vvp", "make")
+
+
+def pytest_sessionstart(session):
+    from shtick.errors import ShtickError
+    from shtick.tech import kit
+    problems = [f"{t} is not on PATH" for t in TOOLS if shutil.which(t) is None]
+    try:
+        kit.kit_dir()
+    except ShtickError as e:
+        problems.append(str(e))
+    py = kit.kit_python()
+    if subprocess.run([py, "-c", "import klayout.db"], capture_output=True).returncode:
+        problems.append(f"{py} ($PYTHON_EXE) cannot import klayout.db (the kit's "
+                        "run_drc.py / run_lvs.py need it)")
+    if problems:
+        pytest.exit("shtick tests need: " + "; ".join(problems), returncode=3)
 
 
 def pytest_configure(config):
@@ -43,17 +63,15 @@ LIBRARY_BUILD = ROOT / "build" / "test" / "library"
 
 @pytest.fixture(scope="session")
 def library():
-    """{'dir', 'proc' (the CLI run), 'wall' (s), 'report' (build.json)} of a fresh verified
-    build of every library cell."""
+    """{'dir', 'proc' (the CLI run), 'report' (build.json)} of a fresh verified build of
+    every library cell."""
     shutil.rmtree(LIBRARY_BUILD, ignore_errors=True)
-    t = time.monotonic()
     proc = subprocess.run([sys.executable, "-m", "shtick.cli", "build", str(LIBRARY_LIST),
                            "--out", str(LIBRARY_BUILD)], cwd=ROOT, capture_output=True,
                           text=True)
-    wall = time.monotonic() - t
     bj = LIBRARY_BUILD / "build.json"
     assert bj.exists(), proc.stdout + proc.stderr
-    return {"dir": LIBRARY_BUILD, "proc": proc, "wall": wall,
+    return {"dir": LIBRARY_BUILD, "proc": proc,
             "report": json.loads(bj.read_text())}
 
 

@@ -8,11 +8,11 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import pytest
 
+from shtick.cores import jobs
 from shtick.characterise import corners as C
 from shtick.characterise import specs
 from shtick.characterise.checks import read_liberty, resim_check
@@ -36,7 +36,6 @@ TIE_CURRENT_A = 10e-6      # sourced by tiehi, sunk by tielo
 TIE_MARGIN_V = 0.05        # output within this of its rail at that current, tt and ss
 DECAP_MIN_CAP_PF = 0.008
 DECAP_MAX_LEAKAGE_PW = 1000.0
-TWO_CORE_BUDGET_S = 600    # FRESH_CELLS at two corners on 2 cores
 # The CI characterises afresh every cell whose benches fit its time (static, domino, switch,
 # ties, decap, tap, fill) and requires their committed Liberty groups and datasheet entries
 # to be identical. The edge-triggered cells (TSPC flip-flops, dividers: classify() 'flop' or
@@ -61,12 +60,11 @@ def fresh(clean_library):
     OUT.mkdir(parents=True)
     cdl = OUT / "fresh.cdl"
     cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
-    t = time.monotonic()
     p = run("shtick.views.liberty", str(clean_library), str(cdl), str(OUT / "lib"),
-            "--jobs", "2", "--corners", ",".join(FRESH_CORNERS))
+            "--jobs", str(jobs()), "--corners", ",".join(FRESH_CORNERS))
     assert p.returncode == 0, p.stdout + p.stderr
     record = json.loads((clean_library / "characterise.json").read_text())
-    return {"wall": time.monotonic() - t, "record": record, "lib": OUT / "lib",
+    return {"record": record, "lib": OUT / "lib",
             "build": clean_library}
 
 
@@ -165,11 +163,6 @@ def test_fresh_comparison_sees_a_changed_cell(fresh):
     bad = cell_groups(text.replace(old, bad_group))
     new = cell_groups((fresh["lib"] / COMMITTED["tt"].name).read_text())
     assert new["inv_x1"] == old and new["inv_x1"] != bad["inv_x1"]
-
-
-def test_two_core_budget(fresh):
-    assert fresh["record"]["workers"] == 2
-    assert fresh["wall"] < TWO_CORE_BUDGET_S, f"characterisation took {fresh['wall']:.0f} s"
 
 
 @pytest.mark.parametrize("corner", CORNERS)

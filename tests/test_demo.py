@@ -11,6 +11,7 @@ from pathlib import Path
 
 import pytest
 
+from shtick.cores import jobs
 from shtick.build import tap_pitch
 from shtick.extract.pex import _cards
 from shtick.tech.frame import load_frame
@@ -27,14 +28,11 @@ DIVIDERS = {"row_all": 1, "zipper_adder4": 3}      # tspc_div23 instances (gener
 
 @pytest.fixture(scope="module")
 def demo(library):
-    for tool in ("openroad", "sta", "klayout"):
-        if not shutil.which(tool):
-            pytest.skip(f"{tool} not on PATH")
     # a fresh flow (nothing kept from an earlier run), on the cells' GDS of the session's
     # library build (conftest.py) rather than a second plan of every cell;
     # -k: a block that fails one check still leaves its other results to be asserted
     shutil.rmtree(OUT, ignore_errors=True)
-    proc = subprocess.run(["make", "-k", "-j2", "-f", "demo/demo.mk", "demo",
+    proc = subprocess.run(["make", "-k", f"-j{jobs()}", "-f", "demo/demo.mk", "demo",
                            f"DEMO_FROM={library['dir']}"], cwd=ROOT,
                           capture_output=True, text=True)
     return proc

@@ -41,8 +41,6 @@ NAME = CELL.name
 BUILD = ROOT / "build" / "test" / "library"   # the session build (conftest.py) once it lists the cell
 CORNERS = ("tt", "ss")
 MODULI = range(8, 16)
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None,
-                                    reason="needs Icarus Verilog")
 
 
 VIEWS = ROOT / "lib"
@@ -157,7 +155,6 @@ def chain_ratios(model, work):
     return got
 
 
-@needs_iverilog
 def test_verilog_chain_divides_by_every_modulus(tmp_path):
     assert chain_ratios(MODEL, tmp_path) == {m: {float(m)} for m in MODULI}
 
@@ -177,7 +174,6 @@ def _model_ignoring_p(tmp_path):
     return bad
 
 
-@needs_iverilog
 @pytest.mark.damage(17, "Verilog model of tspc_div23 whose next state ignores P",
                     "Icarus chain of three (moduli 8..15)")
 def test_a_model_ignoring_p_fails_the_chain(tmp_path):
@@ -271,7 +267,6 @@ def spice(tmp_path_factory):
 
 
 @pytest.mark.kit
-@needs_iverilog
 @pytest.mark.parametrize("corner", CORNERS)
 def test_netlist_and_verilog_model_agree(corner, spice, tmp_path):
     got = spice[corner]
@@ -282,7 +277,6 @@ def test_netlist_and_verilog_model_agree(corner, spice, tmp_path):
 
 
 @pytest.mark.kit
-@needs_iverilog
 @pytest.mark.damage(18, "Verilog model of tspc_div23 whose next state ignores P",
                     "ngspice against Icarus on the same CLK/P/MODIN sequence")
 def test_a_model_ignoring_p_disagrees_with_ngspice(spice, tmp_path):

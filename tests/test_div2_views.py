@@ -320,7 +320,6 @@ def _compare(corner, lib_v, built, tmp_path):
 
 
 @pytest.mark.kit
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_extracted_cell_and_verilog_model_agree(corner, built, tmp_path):
     bad = _compare(corner, LIB_DIR / "shtick_hv.v", built, tmp_path)
@@ -328,7 +327,6 @@ def test_extracted_cell_and_verilog_model_agree(corner, built, tmp_path):
 
 
 @pytest.mark.kit
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 @pytest.mark.damage(15, "Verilog model of tspc_div2 that holds instead of toggling",
                     "ngspice (extracted) against Icarus on the same clock sequence")
 def test_a_model_that_does_not_toggle_is_caught(built, tmp_path):

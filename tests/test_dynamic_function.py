@@ -31,6 +31,7 @@ import pytest
 
 from shtick.characterise import corners as C
 from shtick.characterise.checks import bilinear, off_grid_point, read_liberty
+from shtick.cores import jobs
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, Switch, classify
 from shtick.views.verilog import write_verilog
@@ -162,10 +163,7 @@ def spice_run(cell, corner, build_dir, work):
     """Output voltage at every sample instant of the schedule; returns (samples, volts)."""
     from shtick.characterise.netlist import netlist_file
     d, events, samples, stop = schedule(cell)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
-    with open(work / ".spiceinit", "a") as f:
-        f.write("\nset num_threads=1\n")
+    work, env = C.ngspice_dir(work)        # the kit's .spiceinit, one thread
     netlist = netlist_file(build_dir, cell, work / "cell.sp", source="pex")
     vdd = corner.vdd
     lg = d.logic
@@ -185,7 +183,6 @@ def spice_run(cell, corner, build_dir, work):
         names.append(f"$&y{n}")
     lines += [f'echo "{" ".join(names)}" > results.txt', "quit", ".endc", ".end"]
     (work / "function.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
     p = subprocess.run(["ngspice", "-b", "function.sp"], cwd=work, env=env,
                        capture_output=True, text=True)
     res = work / "results.txt"
@@ -202,7 +199,7 @@ def spice(built, tmp_path_factory):
     """{(cell, corner): (samples, volts)}, every run in parallel (one ngspice each)."""
     root = tmp_path_factory.mktemp("function")
     jobs = [(c, k) for c in DOMINO for k in CORNERS]
-    with ThreadPoolExecutor(max(1, len(os.sched_getaffinity(0)))) as ex:
+    with ThreadPoolExecutor(jobs()) as ex:
         runs = ex.map(lambda j: spice_run(j[0], C.CORNERS[j[1]], built,
                                           root / f"{j[0].name}_{j[1]}"), jobs)
         return {(c.name, k): r for (c, k), r in zip(jobs, runs)}
@@ -242,7 +239,6 @@ def icarus_run(cell, lib_v, work):
     return samples, [g and g[0] for g in got]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 @pytest.mark.parametrize("cell", DOMINO, ids=lambda c: c.name)
 def test_verilog_model_computes_the_function(cell, tmp_path):
     """The committed Verilog model, on the schedule: the specified values (fast)."""
@@ -252,7 +248,6 @@ def test_verilog_model_computes_the_function(cell, tmp_path):
 
 
 @pytest.mark.kit
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 @pytest.mark.parametrize("cell", DOMINO, ids=lambda c: c.name)
 def test_verilog_agrees_with_extracted_netlist(cell, spice, tmp_path):
     """Icarus and ngspice (tt and ss) read the same logic values at every sample."""

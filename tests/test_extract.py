@@ -6,13 +6,14 @@ import subprocess
 
 import pytest
 
+from shtick.cores import jobs
+from shtick.characterise import corners as C
 from shtick.extract import cdl_to_spice, magic_lvs_many, netgen_lvs, pex_netlist
 from shtick.extract.lvs import context_paths
 from shtick.netlist.cdl import parse_cdl
-from shtick.verify.kit_drc import PDK_ROOT, kit_env
+from shtick.verify.kit_drc import kit_env
 
 ROW = os.path.join(os.path.dirname(__file__), "..", "cells", "row.cdl")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
 
 
 def test_cdl_to_spice_makes_mos_cards_subcircuit_calls(tmp_path):
@@ -35,7 +36,7 @@ CELLS = [c.name for c in parse_cdl(ROW)]
 
 @pytest.mark.kit
 def test_every_row_cell_matches_uniquely(lib):
-    res = magic_lvs_many(lib, CELLS, jobs=2)
+    res = magic_lvs_many(lib, CELLS, jobs=jobs())
     bad = {c: r for c, r in res.items() if not r["match"] or r["property_errors"]}
     assert not bad, bad
 
@@ -46,7 +47,7 @@ def test_every_dynamic_cell_matches_uniquely(library, lib):
     from shtick.fcr.build import NETLIST
     cells = [c.name for c in parse_cdl(NETLIST)]
     assert set(cells) <= set(library["report"]["cells"])
-    res = magic_lvs_many(lib, cells, jobs=2)
+    res = magic_lvs_many(lib, cells, jobs=jobs())
     bad = {c: r for c, r in res.items() if not r["match"] or r["property_errors"]}
     assert not bad, bad
     assert len(res) == len(cells) >= 11
@@ -70,8 +71,7 @@ def _transient(pex, cell, inp, out, run_dir):
     head = next(l for l in pex.read_text().splitlines() if l.startswith(".subckt"))
     conn = {inp: "a", out: "y", "VDD": "vdd", "VSS": "0"}
     pins = [conn[p] for p in head.split()[2:]]
-    run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, run_dir / ".spiceinit")  # loads the kit's PSP103 OSDI models
+    run_dir, env = C.ngspice_dir(run_dir)   # the kit's .spiceinit (OSDI models), one thread
     deck = run_dir / "tb.sp"
     deck.write_text(f"""* smoke test of {cell}
 .lib cornerMOShv.lib mos_tt
@@ -88,8 +88,8 @@ meas tran ylo find v(y) at=4.5n
 .endc
 .end
 """)
-    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=kit_env(),
-                       capture_output=True, text=True, timeout=120)
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir, env=env,
+                       capture_output=True, text=True)
     vals = dict(re.findall(r"^(yhi|ylo)\s*=\s*(\S+)", r.stdout, re.M))
     assert len(vals) == 2, r.stdout + r.stderr
     return float(vals["yhi"]), float(vals["ylo"])

@@ -49,8 +49,7 @@ def icarus(cell, lib, work):
 def ngspice(cell, build_dir, corner, work):
     """DC operating point of the extracted cell for every input vector."""
     lg = Logic(cell)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
+    work, env = C.ngspice_dir(work)        # the kit's .spiceinit, one thread
     net = netlist_file(build_dir, cell, work / "cell.sp")
     n = len(lg.inputs)
     rows = []
@@ -65,7 +64,6 @@ def ngspice(cell, build_dir, corner, work):
         deck += [".control", "op", "echo " + " ".join(f"$&v({o})" for o in lg.outputs)
                  + f" > out{v}.txt", "quit", ".endc", ".end"]
         (work / f"v{v}.sp").write_text("\n".join(deck) + "\n")
-        env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
         subprocess.run(["ngspice", "-b", f"v{v}.sp"], cwd=work, env=env, capture_output=True)
         volts = [float(x) for x in (work / f"out{v}.txt").read_text().split()]
         rows.append("".join("1" if x > (1 - LEVEL) * corner.vdd else "0" if x < LEVEL * corner.vdd

@@ -102,8 +102,7 @@ def _pwl(changes, vdd):
 def spice_run(cell, corner, build_dir, work):
     from shtick.characterise.netlist import netlist_file
     events, samples, stop = schedule(cell)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
+    work, env = C.ngspice_dir(work)        # the kit's .spiceinit, one thread
     netlist = netlist_file(build_dir, cell, work / "cell.sp", source="pex")
     vdd = corner.vdd
     lines = [f"* {cell.name} at {corner.library}", f".lib {C.MODEL_LIB} {corner.section}",
@@ -118,7 +117,6 @@ def spice_run(cell, corner, build_dir, work):
         names.append(f"$&y{n}")
     lines += [f'echo "{" ".join(names)}" > results.txt', "quit", ".endc", ".end"]
     (work / "f.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
     p = subprocess.run(["ngspice", "-b", "f.sp"], cwd=work, env=env, capture_output=True,
                        text=True)
     res = work / "results.txt"
@@ -180,7 +178,6 @@ def icarus_run(cell, lib_v, work):
     return samples, [g and g[0] for g in got]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 @pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
 def test_verilog_model_captures_on_the_rising_edge(cell, tmp_path):
     samples, got = icarus_run(cell, LIB_DIR / "shtick_hv.v", tmp_path)

@@ -115,7 +115,6 @@ def _testbench(cell):
             f"    end\n  end\nendmodule\n")
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_verilog_simulates_truth_tables(row, tmp_path):
     cells = row[1]
     lib = tmp_path / "lib.v"

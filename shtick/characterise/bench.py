@@ -188,18 +188,13 @@ class Bench:
     def run(self, keep_dir=None):
         """Run the deck in a scratch directory (or keep_dir); returns parsed result lines."""
         work = Path(keep_dir) if keep_dir else Path(tempfile.mkdtemp(prefix="shtick_char_"))
-        work.mkdir(parents=True, exist_ok=True)
         try:
-            # the kit's .spiceinit (OSDI model loading) is copied, never committed
-            shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
-            # one thread per ngspice: the pool runs one process per core (ngspice's OpenMP
-            # model evaluation ignores OMP_NUM_THREADS and would oversubscribe the cores)
-            with open(work / ".spiceinit", "a") as f:
-                f.write("\nset num_threads=1\n")
+            # the kit's .spiceinit (OSDI model loading, copied, never committed) with one
+            # thread per ngspice: the pool runs one process per core
+            work, env = C.ngspice_dir(work)
             netlist = self.netlist(work)
             (work / "bench.sp").write_text(self.deck(Path(netlist).name))
             (work / "results.txt").unlink(missing_ok=True)
-            env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
             p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=env,
                                capture_output=True, text=True)
             res = work / "results.txt"

@@ -6,6 +6,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from shtick import cores
 from shtick.characterise import corners as C
 from shtick.characterise import specs
 from shtick.characterise.bench import Bench, Point
@@ -122,7 +123,7 @@ def _job(args):
 
 
 def workers():
-    return len(os.sched_getaffinity(0))
+    return cores.jobs()
 
 
 def characterise_library(cdl, build_dir=None, corners=("tt", "ss"), jobs=None):

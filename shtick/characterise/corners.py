@@ -3,8 +3,10 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = "ihp-sg13g2"          # set for ngspice: .spiceinit loads the OSDI models from $PDK
+from shtick.tech import kit
+
+PDK_ROOT = kit.pdk_root()
+PDK = kit.KIT               # set for ngspice: .spiceinit loads the OSDI models from $PDK
 NGSPICE_DIR = PDK_ROOT / PDK / "libs.tech" / "ngspice"
 MODEL_LIB = NGSPICE_DIR / "models" / "cornerMOShv.lib"
 
@@ -59,4 +61,4 @@ def ngspice_dir(work):
     shutil.copy(NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
     with open(work / ".spiceinit", "a") as f:
         f.write("\nset num_threads=1\n")
-    return work, dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK)
+    return work, kit.tool_env()

@@ -13,6 +13,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from shtick import cores
 from shtick.characterise import divider as D
 from shtick.characterise.corners import CORNERS
 from shtick.netlist.cdl import parse_cdl
@@ -172,7 +173,7 @@ def markdown(results):
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    jobs = 2
+    jobs = cores.jobs()
     if "--jobs" in argv:
         i = argv.index("--jobs")
         jobs = int(argv[i + 1])

@@ -566,15 +566,8 @@ def cycle_energy(netlist, subckt, pins, supply, ground, model_lib, section, temp
     `netlist` is the text of a file holding `.subckt subckt pins...`; `model_lib`,
     `section` the ngspice corner library. Returns {mode: {supply, clock} J,
     'cell_rise', 'cell_fall' s}."""
-    import os
-    import shutil
     import subprocess
-    from pathlib import Path
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(C.NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
-    with open(work / ".spiceinit", "a") as f:
-        f.write("\nset num_threads=1\n")
+    work, env = C.ngspice_dir(work)        # the kit's .spiceinit, one thread
     (work / "dut.sp").write_text(netlist)
     per, tr = CYCLE_PERIOD_S, ramp_s(slew_ns)
     a = (CYCLE_WARMUP + 0.4) * per            # clock low, D settled, before an edge
@@ -621,7 +614,6 @@ def cycle_energy(netlist, subckt, pins, supply, ground, model_lib, section, temp
     lines += ['echo "' + " ".join(f"$&{x}" for x in names) + '" > results.txt',
               "quit", ".endc", ".end"]
     (work / "cycle.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK_ROOT=str(C.PDK_ROOT), PDK=C.PDK)
     p = subprocess.run(["ngspice", "-b", "cycle.sp"], cwd=work, env=env,
                        capture_output=True, text=True)
     res = work / "results.txt"

@@ -16,7 +16,7 @@ def main(argv=None):
     ap.add_argument("what", choices=["lvs", "pex"])
     ap.add_argument("build_dir")
     ap.add_argument("netlist")
-    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     cells = parse_cdl(a.netlist)
     if a.what == "lvs":

@@ -7,6 +7,7 @@ build/.../work/ctx/verify.gds, flattened, and compare it with the same context C
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from shtick import cores
 from shtick.extract.magic import extract
 from shtick.extract.netgen import netgen_lvs
 
@@ -26,7 +27,7 @@ def magic_lvs_cell(build_dir, cell, run_dir=None):
     return res
 
 
-def magic_lvs_many(build_dir, cells, jobs=2):
+def magic_lvs_many(build_dir, cells, jobs=None):
     """{cell: result}; threads suffice, Magic and netgen run as subprocesses."""
-    with ThreadPoolExecutor(max(1, jobs)) as ex:
+    with ThreadPoolExecutor(jobs or cores.jobs()) as ex:
         return dict(zip(cells, ex.map(lambda c: magic_lvs_cell(build_dir, c), cells)))

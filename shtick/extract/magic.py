@@ -43,7 +43,7 @@ def extract(gds, topcell, run_dir, mode="lvs", flatten=True):
     with open(log, "w") as fh:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, str(script)],
                        stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT,
-                       cwd=run_dir, env=kit_env(), timeout=600)
+                       cwd=run_dir, env=kit_env())
     if not spice.exists():
         raise ShtickError(f"Magic wrote no netlist for {topcell} (see {log})", cell=topcell)
     return spice

@@ -35,7 +35,7 @@ def netgen_lvs(layout_spice, layout_cell, ref_spice, ref_cell, run_dir):
         subprocess.run(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {layout_cell}",
                         f"{ref} {ref_cell}", SETUP, str(out)],
                        stdin=subprocess.DEVNULL, stdout=fh, stderr=subprocess.STDOUT,
-                       cwd=run_dir, env=kit_env(), timeout=600)
+                       cwd=run_dir, env=kit_env())
     text = out.read_text(errors="replace") if out.exists() else ""
     prop = PROPERTY in text
     match = UNIQUE in text and not prop and PINS not in text

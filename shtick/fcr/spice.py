@@ -3,12 +3,12 @@ copied beside the deck (never committed) with one thread per ngspice, PDK set, c
 shtick.characterise.corners. Results come back as `echo "KEY value ..."` lines in
 results.txt (6 significant digits, the same on every run)."""
 import math
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from shtick.characterise import corners as C
+from shtick.cores import jobs
 
 
 def header(corner, includes, title):
@@ -49,7 +49,7 @@ def run(deck, work):
 
 def run_many(jobs, workers=None):
     """jobs: {name: (deck, work)} -> {name: results}, one ngspice per core."""
-    workers = workers or os.cpu_count() or 2
+    workers = workers or jobs()
     with ThreadPoolExecutor(workers) as ex:
         futs = {k: ex.submit(run, d, w) for k, (d, w) in jobs.items()}
         return {k: f.result() for k, f in futs.items()}

@@ -15,15 +15,18 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 from shtick.errors import ShtickError
+from shtick.tech import kit
 
-KIT = "ihp-sg13g2"
 _OUTPUT = re.compile(r'output\("([^"]+)",\s*"([^"]*?)=\s*([0-9]*\.?[0-9]+)\s*(?:um)?\s*"\)')
 
 
 def kit_dir(pdk_root=None):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    """The kit's folder: checked by shtick.tech.kit, or under an explicit `pdk_root`."""
+    if pdk_root is None:
+        return kit.kit_dir()
+    root = Path(pdk_root) / kit.KIT
     if not root.is_dir():
-        raise ShtickError(f"process kit not found at {root} (set PDK_ROOT)")
+        raise ShtickError(f"kit '{kit.KIT}' not found: looked in {root}", rule="PDK")
     return root
 
 

@@ -6,18 +6,18 @@ import re
 import subprocess
 import xml.etree.ElementTree as ET
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-KIT_PYTHON = "/opt/eda/bin/python"  # has klayout.db, which the kit runners need
-RUN_DRC = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py")
+from shtick.cores import jobs
+from shtick.tech import kit
+
+PDK_ROOT = str(kit.pdk_root())
+KIT_PYTHON = kit.kit_python()       # has klayout.db, which the kit runners need
+RUN_DRC = os.path.join(PDK_ROOT, kit.KIT, "libs.tech/klayout/tech/drc/run_drc.py")
 _NUM = re.compile(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
 
 
 def kit_env():
-    """Subprocess environment: PDK defaults to sky130A elsewhere, so pin it."""
-    env = dict(os.environ)
-    env.setdefault("PDK_ROOT", PDK_ROOT)
-    env["PDK"] = "ihp-sg13g2"
-    return env
+    """Subprocess environment: the checked kit, pinned (the machine's PDK names another)."""
+    return kit.tool_env()
 
 
 def _bbox(value):
@@ -123,7 +123,7 @@ def run_drc(gds_path, topcell, run_dir):
     os.makedirs(run_dir, exist_ok=True)
     log = os.path.join(run_dir, "shtick_drc.log")
     cmd = [KIT_PYTHON, RUN_DRC, f"--path={os.path.abspath(gds_path)}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", f"--mp={jobs()}"]
     report, why = _run_once(cmd, run_dir, log)
     retried = None
     if report is None:

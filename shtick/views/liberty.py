@@ -599,22 +599,22 @@ def main(argv=None):
                     help="library name prefix instead of shtick_hv (cells not yet in the "
                     "main library, e.g. shtick_hv_extra)")
     args = ap.parse_args(argv)
-    if args.jobs:
-        from shtick.characterise import fsm
-        fsm.JOBS = max(1, args.jobs // len(args.corners.split(",")))   # inside one cell
+    args.jobs = args.jobs or workers()
+    from shtick.characterise import fsm
+    fsm.JOBS = max(1, args.jobs // len(args.corners.split(",")))       # inside one cell
     cells = parse_cdl(args.cdl)
     t0 = time.monotonic()
     results = characterise_library(args.cdl, args.build_dir, args.corners.split(","),
                                    args.jobs)
     wall = time.monotonic() - t0
-    save({"wall_s": round(wall, 1), "workers": args.jobs or workers(),
+    save({"wall_s": round(wall, 1), "workers": args.jobs,
           "netlist": NETLIST_SOURCE,
           "results": results},
          Path(args.build_dir) / "characterise.json")
     for p in write(cells, results, args.build_dir, args.out_dir, args.library):
         print(p)
     print(f"characterised {len(cells)} cells x {len(results)} corners in {wall:.1f} s "
-          f"on {args.jobs or workers()} workers")
+          f"on {args.jobs} workers")
     return 0
 
 

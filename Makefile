@@ -52,7 +52,7 @@ include demo/demo.mk
 # Issue 6's damage suite: every damaged input must be caught by its check.
 damage-report: venv
 	rm -f build/damage.jsonl; mkdir -p build
-	SHTICK_DAMAGE_RECORD=build/damage.jsonl $(BIN)/python -m pytest -q -m damage tests
+	SHTICK_DAMAGE_RECORD=build/damage.jsonl $(BIN)/python -m pytest -q -m 'damage or gate' tests
 	$(BIN)/python -m shtick.reports.damage build/damage.jsonl reports/damage.md
 
 # reports/ci.md: the measured wall time of the test suite and of each of its files.

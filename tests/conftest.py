@@ -36,19 +36,31 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "kit: runs the IHP SG13G2 kit DRC/LVS (slow, needs $PDK_ROOT)")
     config.addinivalue_line("markers", "damage(number, what, check): a damaged input that "
                                        "the named check must catch (issue 6's suite)")
+    config.addinivalue_line("markers", "gate(gate, limit, case, expect): one case at a "
+                                       "gate's limit, just past it (expect 'fail': the check "
+                                       "refuses it) or just inside (expect 'pass'); the test "
+                                       "passes when the check does what `expect` says")
 
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_makereport(item, call):
     outcome = yield
     rep = outcome.get_result()
-    mark = item.get_closest_marker("damage")
-    if not DAMAGE_RECORD or mark is None or rep.when != "call":
+    if not DAMAGE_RECORD or rep.when != "call":
         return
-    number, what, check = mark.args
+    rows = []
+    mark = item.get_closest_marker("damage")
+    if mark is not None:
+        number, what, check = mark.args
+        rows.append({"number": number, "damage": what, "check": check,
+                     "test": item.nodeid, "caught": rep.passed})
+    for mark in item.iter_markers("gate"):
+        gate, limit, case, expect = mark.args
+        rows.append({"gate": gate, "limit": limit, "case": case, "expect": expect,
+                     "test": item.nodeid, "held": rep.passed})
     with open(DAMAGE_RECORD, "a") as f:
-        f.write(json.dumps({"number": number, "damage": what, "check": check,
-                            "test": item.nodeid, "caught": rep.passed}) + "\n")
+        for r in rows:
+            f.write(json.dumps(r) + "\n")
 
 
 # -- the one library build of a test session ----------------------------------------------

@@ -16,6 +16,8 @@ ISSUE = {1: "spacing cut below the kit rule", 2: "only contact of a node removed
 
 
 def render(rows):
+    gates = [r for r in rows if "gate" in r]
+    rows = [r for r in rows if "gate" not in r]
     rows = sorted(rows, key=lambda r: (str(r["number"]).zfill(4), r["test"]))
     seen = {int(str(r["number"]).rstrip("ab")) for r in rows}
     out = ["# Damage suite", "",
@@ -30,6 +32,17 @@ def render(rows):
     if missing:
         out += ["", "Not run yet (no test holds them): " +
                 "; ".join(f"{n}. {ISSUE[n]}" for n in missing) + "."]
+    if gates:
+        out += ["", "## Gates at their limits", "",
+                "Every check with a limit, a case just past it on each side it bounds (the "
+                "check must refuse it) and one just inside (it must pass); tests marked "
+                "`@pytest.mark.gate`.", "",
+                "| gate | limit | case | expected | result | test |",
+                "|---|---|---|---|---|---|"]
+        for r in sorted(gates, key=lambda r: (r["gate"], r["case"], r["test"])):
+            out.append(f"| {r['gate']} | {r['limit']} | {r['case']} | {r['expect']} | "
+                       f"{'as expected' if r['held'] else '**NOT as expected**'} | "
+                       f"`{r['test']}` |")
     return "\n".join(out) + "\n"
 
 
@@ -37,7 +50,7 @@ def main(argv=None):
     argv = argv or sys.argv[1:]
     rows = [json.loads(l) for l in Path(argv[0]).read_text().splitlines() if l.strip()]
     Path(argv[1]).write_text(render(rows))
-    return 0 if all(r["caught"] for r in rows) else 1
+    return 0 if all(r.get("caught", r.get("held")) for r in rows) else 1
 
 
 if __name__ == "__main__":

@@ -60,3 +60,9 @@ ci-report: venv
 	mkdir -p build
 	start=$$(date +%s); $(BIN)/python -m pytest -q tests --junitxml=build/junit.xml; \
 	  end=$$(date +%s); $(BIN)/python -m shtick.reports.ci build/junit.xml $$((end-start)) $$(nproc) reports/ci.md
+
+# The one list of what is not met (unmet.toml), measured values read from the reports now.
+# Plain python3 (3.11+, tomllib): it runs before, and without, the venv.
+.PHONY: unmet
+unmet:
+	@PYTHONPATH=$(CURDIR) $(PY) -m shtick.reports.unmet

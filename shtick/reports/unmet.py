@@ -1,0 +1,165 @@
+"""The one list of what is not met: unmet.toml, each row's measured value read from its
+report (never typed), printed as a table by `make unmet` (and by .ci/run after every run).
+
+A row is either a figure of ours not yet met (a target, a report it is measured in) or an
+item not yet built (a cell, a view CI does not regenerate, a fault still open). Each row
+names the `measure` that reads it: a function here returning (measured text, met). A met
+row must leave the list (tests/test_unmet.py); the list is empty only when all is met.
+
+Usage: python -m shtick.reports.unmet [ROOT]
+"""
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LIST = "unmet.toml"
+FIELDS = ("id", "what", "target", "report", "closes", "measure", "brief")
+# the anchors (the best thick-oxide cells for this kit), as ../shared/anchors.md gives them;
+# the committed copy, held equal to shared/ by tests/test_unmet.py
+ANCHORS = "tests/fixtures/anchors.md"
+
+
+def load(root=ROOT):
+    rows = tomllib.loads((Path(root) / LIST).read_text())["row"]
+    for r in rows:
+        missing = [f for f in FIELDS if f not in r]
+        if missing:
+            raise ValueError(f"{LIST}: row {r.get('id', '?')} lacks {', '.join(missing)}")
+    return rows
+
+
+# -- reading reports -------------------------------------------------------------------------
+def _table_rows(text):
+    """The cells of every Markdown table row of `text`, as lists of stripped strings."""
+    return [[c.strip() for c in line.strip().strip("|").split("|")]
+            for line in text.splitlines() if line.startswith("|") and "---" not in line]
+
+
+def _sections(text, level="###"):
+    """{heading's first word: body} of the sections at `level` of a Markdown text."""
+    out, cur = {}, None
+    for line in text.splitlines():
+        if line.startswith(level + " "):
+            cur = line[len(level) + 1:].split()[0]
+            out[cur] = []
+        elif line.startswith("#") and not line.startswith(level + "#"):
+            cur = None
+        elif cur:
+            out[cur].append(line)
+    return {k: "\n".join(v) for k, v in out.items()}
+
+
+def _pct(s):
+    return float(s.strip().rstrip("%"))
+
+
+def fcr_paper_column(root, column):
+    """{corner: [values of `column` (index into a zipper table row) on the paper's vectors]}
+    from reports/fcr.md's tt and ss tables."""
+    text = (Path(root) / "reports" / "fcr.md").read_text()
+    out = {}
+    for corner, body in _sections(text).items():
+        vals = [_pct(r[column].split("/")[0]) for r in _table_rows(body)
+                if len(r) > column and "(paper)" in r[0]]
+        if vals:
+            out[corner] = vals
+    return out
+
+
+def _span(per_corner, unit):
+    return ", ".join(f"{k} {min(v):g}..{max(v):g} {unit}" for k, v in per_corner.items())
+
+
+def fcr_charge_share(root, row):
+    """The switch's share of the charge Nn receives in precharge (paper's vectors)."""
+    got = fcr_paper_column(root, 9)
+    return _span(got, "%"), bool(got) and all(min(v) >= row["limit"] for v in got.values())
+
+
+def fcr_energy_reduction(root, row):
+    """1 - E_cycle(with)/E_cycle(without) of the zipper adder (paper's vectors)."""
+    got = fcr_paper_column(root, 7)
+    return _span(got, "%"), bool(got) and all(min(v) > row["limit"] for v in got.values())
+
+
+def delay_fo4(root, cell, corner="tt"):
+    """`cell`'s FO4 figure max(D0-1, D1-0) from its Liberty (reports/delay.md, 'max lib')."""
+    text = (Path(root) / "reports" / "delay.md").read_text()
+    body = next(b for k, b in _sections(text, "##").items() if f"_{corner}_" in k)
+    row = next(r for r in _table_rows(body) if r[0] == cell)
+    return float(row[-1])
+
+
+def anchor_fo4(root, cell):
+    """The anchor library's FO4 figure of `cell` (e.g. inv_1), ps."""
+    text = (Path(root) / ANCHORS).read_text()
+    row = next(r for r in _table_rows(text) if r[0] == cell)
+    return float(row[4])
+
+
+def fo4_against_anchor(root, row):
+    ours, theirs = delay_fo4(root, row["cell"]), anchor_fo4(root, row["anchor"])
+    return f"{ours:g} ps (anchor {row['anchor']} {theirs:g} ps)", ours <= theirs
+
+
+def library_cells(root):
+    """Names of the cells of cells/library.list."""
+    root = Path(root)
+    names = []
+    for line in (root / "cells" / "library.list").read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            names += re.findall(r"^\.SUBCKT\s+(\S+)", (root / "cells" / line).read_text(),
+                                re.M | re.I)
+    return names
+
+
+def cell_in_library(root, row):
+    built = row["cell"] in library_cells(root)
+    return ("in the library" if built else "not in cells/library.list"), built
+
+
+def written(root, nodeid):
+    """Whether the test `tests/file.py::name` is written."""
+    path, _, name = nodeid.partition("::")
+    f = Path(root) / path
+    return f.exists() and re.search(rf"^\s*def {re.escape(name)}\(", f.read_text(), re.M) is not None
+
+
+def closing_test_written(root, row):
+    """An item to build: it is built when the test that closes it is written (CI runs it)."""
+    built = written(root, row["closes"])
+    return ("closing test written" if built else "not built"), built
+
+
+MEASURES = {f.__name__: f for f in (fcr_charge_share, fcr_energy_reduction,
+                                    fo4_against_anchor, cell_in_library, closing_test_written)}
+
+
+def measure(root, row):
+    """(measured text, met) of one row."""
+    return MEASURES[row["measure"]](root, row)
+
+
+def render(rows, root=ROOT):
+    out = [f"Unmet: {len(rows)} rows ({LIST}; a row leaves only when met or built)", "",
+           "| id | what | target | measured | report | closed by |",
+           "|---|---|---|---|---|---|"]
+    for r in rows:
+        got, _ = measure(root, r)
+        out.append(f"| {r['id']} | {r['what']} | {r['target']} | {got} | {r['report']} | "
+                   f"{r['closes']} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    root = Path(argv[0]) if argv else ROOT
+    sys.stdout.write(render(load(root), root))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,15 +7,36 @@ report with the kit's DRC and LVS verdicts.
 
 ## Set-up on a fresh machine
 
-    make        # creates .venv (ortools, networkx, pytest from PyPI), builds the library
+    make        # creates .venv (ortools, networkx, numpy, klayout, liberty-parser, pytest from PyPI), builds the library
     make test   # runs every test (the kit's DRC and LVS included)
 
-`.ci/run` runs `make test`. The tools (klayout, the kit under `$PDK_ROOT`, `/opt/eda/bin/python`
-for the kit's run_drc.py / run_lvs.py) are those of the machine; see `../shared/kit-notes.md`.
+`.ci/run` runs `make test` with an empty HOME and then prints the unmet list (`make unmet`),
+pass or fail. It first installs, from Debian's packages, what the machine lacks of make, git,
+python3-venv, klayout, ngspice, iverilog and netgen, and stops with a message naming any tool
+that is still missing (magic, openroad and sta have no Debian package of the versions the
+project is held to; see `../shared/kit-notes.md`). The tests never skip: a missing tool stops
+the session before the first test. The kit is `ihp-sg13g2` under `$PDK_ROOT`; `$PYTHON_EXE`
+(default `/opt/eda/bin/python`) is the Python with `klayout.db` for the kit's run_drc.py /
+run_lvs.py.
+
+**One setting for cores:** `JOBS` (default 2, what CI runs) sets every parallel width: cells
+planned and drawn at once, the kit DRC's `--mp`, LVS, Magic and ngspice pools, the tests' own
+pools. On a larger machine: `make test JOBS=8`. Every ngspice run is single-threaded
+(`set num_threads=1`), so results do not depend on the width.
+
+**The kit by name:** the Makefile exports `PDK=ihp-sg13g2`. Outside make, set it yourself
+(the machine's default `PDK` names another kit): shtick refuses any other `PDK`, or a
+`$PDK_ROOT` without `ihp-sg13g2`, with exit 2 and a message naming the kit and where it looked.
+
+**What is not met:** `make unmet` prints `unmet.toml`, the one list of every figure not yet
+met and every item of the brief not yet built, each with its target, its measured value (read
+from its report at that moment), the report and the test that will close it. A row leaves
+the list only when met (tests/test_unmet.py fails while a met row stays, and when a figure
+out of goal has no row).
 
 ## Use
 
-    .venv/bin/shtick build NETLIST.cdl --out DIR
+    PDK=ihp-sg13g2 .venv/bin/shtick build NETLIST.cdl --out DIR
 
 builds every `.SUBCKT` of the file into `DIR/CELL.gds`, `DIR/CELL.plan.json` and
 `DIR/CELL.report.json` (`cell`, `width_um`, `height_um`, `area_um2`, `drc_errors` per kit rule,
@@ -42,6 +63,7 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and writes `reports/damage.md` |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
+| `make unmet` | prints the list of what is not met (`unmet.toml`), measured values read from the reports |
 | `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder whose registered sum programs a 3-cell 2/3 divider chain); `DEMO_FROM=DIR` takes the cells' GDS from an existing build |
 | `make demo-report` | `reports/demo.md` and the routed block's PNG, with the adder's gate-level simulation |
 | `make dividers-report` | builds `cells/divider.cdl`, sweeps the TSPC dividers' input clock at tt and ss on the extracted cells, `reports/dividers.md` |

@@ -4,6 +4,8 @@ The LEF is written from the plan, the GDS is drawn from the same plan by KLayout
 check reads both back independently so that a drift in either writer is caught:
   * every PIN RECT lies within a Metal1.pin shape that carries a Metal1.text label of the
     pin's name, and within drawn Metal1;
+  * a pin's RECTs together are exactly its Metal1.pin shapes (those carrying its label): a
+    RECT shrunk off an edge of its shape is as wrong as one grown past it;
   * every Metal1.text label in the GDS has a LEF pin of that name;
   * the macro SIZE equals the cell's prBoundary.
 """
@@ -93,6 +95,16 @@ def check_cell(name, lef_macro, layout, rules):
                                 f"no Metal1.text '{pin}'")
             if not (db.Region(box) - m1).is_empty():
                 problems.append(f"{name}: PIN {pin} RECT {r} is not covered by drawn Metal1")
+        # the RECTs together must be the pin's drawn shapes, not only lie within them
+        drawn = db.Region()
+        for p in pin_polys:
+            if any(s == pin and p.inside(db.Point(x, y)) for s, x, y in labels):
+                drawn.insert(p)
+        lef = db.Region([db.Box(*(round(v / dbu) for v in r)) for r in rects]).merged()
+        diff = lef ^ drawn.merged()
+        if rects and not drawn.is_empty() and not diff.is_empty():
+            problems.append(f"{name}: PIN {pin} RECTs differ from its Metal1.pin shapes by "
+                            f"{diff.area() * dbu * dbu:.6f} um2 (at {diff.bbox().to_dtype(dbu)})")
     for s, x, y in sorted(labels):
         if s not in lef_macro["pins"]:
             problems.append(f"{name}: GDS label '{s}' at ({x * dbu:.3f}, {y * dbu:.3f}) "

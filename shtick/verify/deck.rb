@@ -77,6 +77,8 @@ pin_texts.each do |name, x, y|
 end
 
 gap = um.(P["coupling"]["gap"])
+# compared in database units: in floats a run of exactly 0.7 um (700 * 0.001) exceeds 0.7
+max_run = um.(P["coupling"]["max_run"])
 P["dynamic"].each do |name|
   [%w[Metal2 Metal2], %w[Via1 Via1]].each do |layer, _|
     s = net_shapes.(name, layer)
@@ -92,7 +94,7 @@ P["dynamic"].each do |name|
     dyn.separation_check(o, gap, false, RBA::Region::Projection).each do |ep|
       run += ep.first.length
     end
-    if run * dbu > P["coupling"]["max_run"]
+    if run > max_run
       out["dynamic_coupling"] << { "net" => name, "beside" => other.name || "(unnamed)",
                                    "run_um" => (run * dbu).round(3), "max_um" => P["coupling"]["max_run"] }
     end

@@ -213,19 +213,14 @@ def test_tie_cells_hold_their_rail(corner, fresh):
             continue
         for o in lg.outputs:
             rail = vdd if lg.function(o) == "1" else 0.0
-            loaded = [d for d in res[cell.name]["tie_dc"]
-                      if d["pin"] == o and abs(d["current_a"]) == TIE_CURRENT_A]
-            assert loaded, cell.name
-            for d in loaded:
-                assert abs(d["v"] - rail) <= TIE_MARGIN_V, \
-                    f"{cell.name}.{o} at {corner}: {d['v']} V with {TIE_CURRENT_A} A"
+            faults = specs.tie_level_faults(res[cell.name]["tie_dc"], o, rail)
+            assert not faults, f"{cell.name} at {corner}: {faults}"
 
 
 @pytest.mark.parametrize("corner", FRESH_CORNERS)
 def test_decap_capacitance_and_leakage(corner, fresh):
     r = fresh["record"]["results"][corner]["decap_x4"]
-    assert r["supply_cap_pf"] >= DECAP_MIN_CAP_PF, r
-    assert max(r["leakage"].values()) <= DECAP_MAX_LEAKAGE_PW, r
+    assert not specs.decap_faults(r), (specs.decap_faults(r), r)
 
 
 @pytest.mark.parametrize("corner", FRESH_CORNERS)

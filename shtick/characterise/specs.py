@@ -13,3 +13,38 @@ DECAP_MAX_LEAKAGE_PW = 1000.0
 
 # Tap and fill cells hold no devices: no leakage at all.
 EMPTY_MAX_LEAKAGE_PW = 0.0
+
+
+# -- the checks that hold a measurement (characterise.json) to these figures: one copy,
+# called by the tests of the committed characterisation and by the gate cases at the limits
+# (tests/test_characterise.py, tests/test_gates_char.py)
+def tie_level_faults(tie_dc, pin, rail_v):
+    """What is wrong with tie output `pin` against its spec: `tie_dc` is the cell's measured
+    records [{pin, current_a, v}] (characterise.json), `rail_v` the rail the output ties to
+    (VDD for tiehi, 0 for tielo). At TIE_CURRENT_A (sourced or sunk) the output must be
+    within TIE_MARGIN_V of its rail, on either side: |v - rail| <= TIE_MARGIN_V. A pin
+    without a record at that current is a fault too. [] = the output holds its rail."""
+    loaded = [d for d in tie_dc if d["pin"] == pin and abs(d["current_a"]) == TIE_CURRENT_A]
+    if not loaded:
+        return [f"{pin}: no measurement at {TIE_CURRENT_A} A"]
+    return [f"{pin}: {d['v']} V with {d['current_a']} A is {abs(d['v'] - rail_v):.6g} V "
+            f"from its {rail_v} V rail (at most {TIE_MARGIN_V} V)"
+            for d in loaded if not abs(d["v"] - rail_v) <= TIE_MARGIN_V]
+
+
+def decap_faults(record):
+    """What is wrong with a decap's measured record ({supply_cap_pf, leakage {state: pW}},
+    characterise.json) against its spec: capacitance >= DECAP_MIN_CAP_PF and every leakage
+    state <= DECAP_MAX_LEAKAGE_PW. [] = the decap meets its spec."""
+    faults = []
+    cap = record.get("supply_cap_pf")
+    if cap is None or not cap >= DECAP_MIN_CAP_PF:
+        faults.append(f"capacitance {cap} pF (at least {DECAP_MIN_CAP_PF} pF)")
+    leakage = record.get("leakage") or {}
+    if not leakage:
+        faults.append("no leakage measured")
+    for state, pw in leakage.items():
+        if not pw <= DECAP_MAX_LEAKAGE_PW:
+            faults.append(f"leakage {pw} pW in state {state} (at most "
+                          f"{DECAP_MAX_LEAKAGE_PW} pW)")
+    return faults

@@ -30,7 +30,7 @@ from pathlib import Path
 import pytest
 
 from shtick.characterise import corners as C
-from shtick.characterise.checks import bilinear, off_grid_point, read_liberty
+from shtick.characterise.checks import read_liberty
 from shtick.cores import jobs
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, Switch, classify
@@ -434,26 +434,14 @@ foreach p {{u1/Y u2/Y u3/CO u4/Y u5/Y u1/CLK}} {{ puts "CLOCK $p [get_property [
 @pytest.mark.parametrize("corner", CORNERS)
 def test_evaluate_arc_off_grid_within_10_percent(corner, libs, built):
     """The evaluate and precharge clock arcs re-simulated at the off-grid point (the one the
-    row cells use) against the bilinear interpolation of the committed tables."""
-    from shtick.characterise.dynamic import clock_arc_values
-    slew, load = off_grid_point()
+    row cells use) against the bilinear interpolation of the committed tables
+    (shtick.characterise.dynamic.domino_resim_check)."""
+    from shtick.characterise.dynamic import domino_resim_check
     lib = libs[corner]
     bad = []
     for cell in DOMINO:
-        d = Domino(cell)
-        sim = clock_arc_values(cell, C.CORNERS[corner], slew, load, built)
-        out = lib.get_group("cell", cell.name).get_group("pin", d.output)
-        for t in out.get_groups("timing"):
-            if _q(t["related_pin"]) != d.clock:
-                continue
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                if not t.get_groups(name):
-                    continue
-                tab = t.get_group(name)
-                i1 = [float(x) for x in C.INDEX_SLEW_NS]
-                i2 = [float(x) for x in C.INDEX_LOAD_PF]
-                interp = bilinear(i1, i2, tab.get_array("values").tolist(), slew, load)
-                err = abs(interp - sim[name]) / abs(sim[name])
-                if err > 0.10:
-                    bad.append((cell.name, name, sim[name], interp, err))
+        rows = domino_resim_check(lib, cell, C.CORNERS[corner], built)
+        assert {r[1] for r in rows} == {"cell_rise", "cell_fall", "rise_transition",
+                                        "fall_transition"}, (cell.name, rows)
+        bad += [(cell.name, *r) for r in rows if not r[-1]]
     assert not bad, bad

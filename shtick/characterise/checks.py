@@ -11,6 +11,9 @@ from shtick.characterise.bench import Bench, Point
 from shtick.characterise.characterise import edge_values
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# every re-simulation check: a table interpolated at the re-simulated point may differ from
+# the fresh simulation by at most this fraction of the simulated value
+RESIM_TOL = 0.10
 
 
 def read_liberty(path):
@@ -28,7 +31,11 @@ def timing_table(lib, cell, inp, out, name):
     pin = lib.get_group("cell", cell).get_group("pin", out)
     timing = next(t for t in pin.get_groups("timing")
                   if str(t["related_pin"]).strip('"') == inp)
-    table = timing.get_group(name)
+    return table_arrays(lib, timing.get_group(name))
+
+
+def table_arrays(lib, table):
+    """(index_1, index_2, values) of one parsed NLDM table group."""
     values = table.get_array("values")
     i1, i2 = (table.get_array(k)[0] if k in table else None for k in ("index_1", "index_2"))
     if i1 is None or i2 is None:      # an index the table does not override: its template's
@@ -64,21 +71,41 @@ def off_grid_point():
     return (s[2] * s[3]) ** 0.5, (c[3] * c[4]) ** 0.5
 
 
-def resim_check(lib_path, cell, corner, tol=0.10, build_dir=None, lib=None):
-    """Re-simulate the cell's first arc off-grid; returns rows (table, simulated,
-    interpolated, relative error, ok). All rows ok = the Liberty holds within tol."""
-    from shtick.views.logic import arcs
-    lib = lib or read_liberty(lib_path)
-    inp, out, _ = arcs(cell)[0]
-    slew, load = off_grid_point()
-    sim = simulate_arc(cell, corner, 0, slew, load, build_dir)
+def table_rows(lib, cell_name, inp, out, slew, load, sim, tol=RESIM_TOL, names=TIMING):
+    """The gate of every re-simulation check: each table `names` of the arc inp -> out,
+    interpolated at (slew, load), against the simulated value sim[table] at that point.
+    Rows (table, simulated, interpolated, relative error |interp - sim| / |sim|,
+    ok: error <= tol)."""
     rows = []
-    for name in TIMING:
-        i1, i2, vals = timing_table(lib, cell.name, inp, out, name)
+    for name in names:
+        i1, i2, vals = timing_table(lib, cell_name, inp, out, name)
         interp = bilinear(i1, i2, vals, slew, load)
         err = abs(interp - sim[name]) / abs(sim[name])
         rows.append((name, sim[name], interp, err, err <= tol))
     return rows
+
+
+def resim_values(cell, corner, build_dir=None):
+    """The one simulation of resim_check: (arc (input, output), slew ns, load pF,
+    {cell_rise: ns, ...}) of the cell's first arc at the off-grid point."""
+    from shtick.views.logic import arcs
+    inp, out, _ = arcs(cell)[0]
+    slew, load = off_grid_point()
+    return (inp, out), slew, load, simulate_arc(cell, corner, 0, slew, load, build_dir)
+
+
+def resim_rows(lib, cell, resim, tol=RESIM_TOL):
+    """A parsed Liberty's tables of the cell against a resim_values() result: rows
+    (table, simulated, interpolated, relative error, ok)."""
+    (inp, out), slew, load, sim = resim
+    return table_rows(lib, cell.name, inp, out, slew, load, sim, tol)
+
+
+def resim_check(lib_path, cell, corner, tol=RESIM_TOL, build_dir=None, lib=None):
+    """Re-simulate the cell's first arc off-grid; returns rows (table, simulated,
+    interpolated, relative error, ok). All rows ok = the Liberty holds within tol."""
+    lib = lib or read_liberty(lib_path)
+    return resim_rows(lib, cell, resim_values(cell, corner, build_dir), tol)
 
 
 # -- cells with a measured clock-slew limit (tests/test_div2_views.py, test_div23_views.py)
@@ -95,21 +122,29 @@ def off_grid_below(limit_ns):
     return (s[-2] * s[-1]) ** 0.5, (c[3] * c[4]) ** 0.5
 
 
-def clock_resim_check(lib_path, cell_name, clock, outputs, simulate, tol=0.10):
+def clock_resim_values(lib, cell_name, clock, outputs, simulate):
+    """The simulation of clock_resim_check: (slew ns, load pF, {output: {cell_rise: ns,
+    ...}}) at the off-grid point below the clock-slew limit the parsed Liberty claims;
+    simulate(output, slew ns, load pF) -> {cell_rise: ns, ...}."""
+    slew, load = off_grid_below(claimed_slew_limit(lib, cell_name, clock))
+    return slew, load, {o: simulate(o, slew, load) for o in outputs}
+
+
+def clock_resim_rows(lib, cell_name, clock, resim, tol=RESIM_TOL):
+    """A parsed Liberty's CLK -> output tables against a clock_resim_values() result: rows
+    (output, table, simulated, interpolated, relative error, ok)."""
+    slew, load, sims = resim
+    return [(o, *r) for o, sim in sims.items()
+            for r in table_rows(lib, cell_name, clock, o, slew, load, sim, tol)]
+
+
+def clock_resim_check(lib_path, cell_name, clock, outputs, simulate, tol=RESIM_TOL):
     """CLK -> every output re-simulated off-grid below the claimed slew limit;
     simulate(output, slew ns, load pF) -> {cell_rise: ns, ...}. Rows (output, table,
     simulated, interpolated, relative error, ok)."""
     lib = read_liberty(lib_path)
-    slew, load = off_grid_below(claimed_slew_limit(lib, cell_name, clock))
-    rows = []
-    for o in outputs:
-        sim = simulate(o, slew, load)
-        for name in TIMING:
-            i1, i2, vals = timing_table(lib, cell_name, clock, o, name)
-            interp = bilinear(i1, i2, vals, slew, load)
-            err = abs(interp - sim[name]) / abs(sim[name])
-            rows.append((o, name, sim[name], interp, err, err <= tol))
-    return rows
+    return clock_resim_rows(lib, cell_name, clock,
+                            clock_resim_values(lib, cell_name, clock, outputs, simulate), tol)
 
 
 def claimed_slew_check(lib_path, cell_name, clock, works_at):

@@ -652,3 +652,41 @@ def clock_arc_values(cell, corner, slew_ns, load_pf, build_dir):
     b.add_clock_arc(0, 0, b.dom.fire_vectors()[0], at=(slew_ns, load_pf))
     (_tag, vals), = b.run()
     return edge_values(corner.vdd, b.dom.fired_edge(), load_pf, vals[:10])
+
+
+# -- the check of a written Liberty against fresh simulation (tests/test_dynamic_function.py)
+def domino_resim_values(cell, corner, build_dir):
+    """The simulation of domino_resim_check: (slew ns, load pF, clock_arc_values) at the
+    off-grid point the static cells use (checks.off_grid_point)."""
+    from shtick.characterise.checks import off_grid_point
+    slew, load = off_grid_point()
+    return slew, load, clock_arc_values(cell, corner, slew, load, build_dir)
+
+
+def domino_resim_rows(lib, cell, resim, tol=None):
+    """A parsed Liberty's clock -> output tables of a domino cell (the evaluate and the
+    precharge arc, each table the Liberty holds) against a domino_resim_values() result:
+    rows (timing_type, table, simulated, interpolated, relative error, ok)."""
+    from shtick.characterise.checks import RESIM_TOL, TIMING, bilinear, table_arrays
+    tol = RESIM_TOL if tol is None else tol
+    d = Domino(cell)
+    slew, load, sim = resim
+    rows = []
+    out = lib.get_group("cell", cell.name).get_group("pin", d.output)
+    for t in out.get_groups("timing"):
+        if str(t["related_pin"]).strip('"') != d.clock:
+            continue
+        for name in TIMING:
+            if not t.get_groups(name):
+                continue
+            interp = bilinear(*table_arrays(lib, t.get_group(name)), slew, load)
+            err = abs(interp - sim[name]) / abs(sim[name])
+            rows.append((str(t["timing_type"]).strip('"'), name, sim[name], interp, err,
+                         err <= tol))
+    return rows
+
+
+def domino_resim_check(lib, cell, corner, build_dir, tol=None):
+    """The evaluate and precharge clock arcs of a domino cell re-simulated off-grid against
+    a parsed Liberty's tables: rows as domino_resim_rows."""
+    return domino_resim_rows(lib, cell, domino_resim_values(cell, corner, build_dir), tol)

@@ -61,8 +61,8 @@ from pathlib import Path
 
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import sig
-from shtick.characterise.checks import (claimed_slew_check, claimed_slew_limit,  # noqa: F401
-                                        clock_resim_check)
+from shtick.characterise.checks import (RESIM_TOL, claimed_slew_check,  # noqa: F401
+                                        claimed_slew_limit, clock_resim_check)
 from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
                                          FIXED_CLOCK_SLEW_NS, R_SETTLE, REF_LOAD_I,
                                          REF_SLEW_I, T0, DynBench, _tmax, canonical_netlist,
@@ -731,7 +731,7 @@ def characterise_fsm(cell, corner, build_dir, jobs=1, limit_i=None):
 
 
 # -- checks of a written Liberty against fresh simulation (tests/test_div23_views.py) -------
-def resim_check(lib_path, cell, corner, build_dir, tol=0.10):
+def resim_check(lib_path, cell, corner, build_dir, tol=RESIM_TOL):
     """CLK -> every output re-simulated off-grid: rows (output, table, simulated,
     interpolated, relative error, ok)."""
     m = StateMachine(cell)

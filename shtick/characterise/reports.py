@@ -9,7 +9,7 @@ from pathlib import Path
 
 from shtick.characterise import corners as C
 from shtick.characterise.checks import (_template_index, bilinear, read_liberty, simulate_arc,
-                                        timing_table)
+                                        table_rows, timing_table)
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, classify
 from shtick.views.logic import arcs
@@ -179,6 +179,22 @@ def _kit_dff_netlist():
     return m.group(0) + "\n", m.group(0).split("\n")[0].split()[2:]
 
 
+def dff_cycle(cell, corner_key, build_dir, work):
+    """One of our flops' cycle run (shtick.characterise.flop.cycle_energy) at
+    COMPARE_SLEW_NS and COMPARE_LOAD_PF on its netlist in build_dir, at corner `corner_key`:
+    energies and CLK -> Q (s)."""
+    from shtick.characterise.flop import cycle_energy
+    from shtick.characterise.netlist import netlist_file
+    corner = C.CORNERS[corner_key]
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    net = netlist_file(build_dir, cell, work / "cell.sp")
+    return cycle_energy(
+        Path(net).read_text(), cell.name, cell.pins, "VDD", "VSS", C.MODEL_LIB,
+        corner.section, corner.temp, corner.vdd, "CLK", "D", "Q", DFF_TIES,
+        COMPARE_SLEW_NS, COMPARE_LOAD_PF, work)
+
+
 def dff_energies(cells, build_dir, work, kit_libs, corners=("tt", "ss")):
     """ngspice cycle runs (shtick.characterise.flop.cycle_energy) at COMPARE_SLEW_NS and
     COMPARE_LOAD_PF: ours on the extracted netlist (build_dir), the kit's own schematic
@@ -190,22 +206,24 @@ def dff_energies(cells, build_dir, work, kit_libs, corners=("tt", "ss")):
     kit_text, kit_pins = _kit_dff_netlist()
     by_name = {c.name: c for c in cells}
     for k in corners:
-        corner = C.CORNERS[k]
         for name in OUR_DFFS:
-            cell = by_name[name]
-            d = work / f"{name}_{k}"
-            d.mkdir(parents=True, exist_ok=True)
-            net = netlist_file(build_dir, cell, d / "cell.sp")
-            out[(k, name)] = cycle_energy(
-                Path(net).read_text(), name, cell.pins, "VDD", "VSS", C.MODEL_LIB,
-                corner.section, corner.temp, corner.vdd, "CLK", "D", "Q", DFF_TIES,
-                COMPARE_SLEW_NS, COMPARE_LOAD_PF, d)
+            out[(k, name)] = dff_cycle(by_name[name], k, build_dir, work / f"{name}_{k}")
         kl = kit_libs[k]
         out[(k, KIT_DFF)] = cycle_energy(
             kit_text, KIT_DFF, kit_pins, "VDD", "VSS", KIT_LV_MODELS, KIT_DFF_CORNERS[k][1],
             float(kl["nom_temperature"]), float(kl["nom_voltage"]), "CLK", "D", "Q",
             DFF_TIES, COMPARE_SLEW_NS, COMPARE_LOAD_PF, work / f"kit_{k}")
     return out
+
+
+def dff_clk_to_q_rows(lib, name, energy):
+    """The gate on a flop's CLK -> Q tables (dff_section refuses a Liberty that fails it):
+    cell_rise and cell_fall interpolated at (COMPARE_SLEW_NS, COMPARE_LOAD_PF) against the
+    same delays of a fresh cycle run (`energy`: dff_cycle or dff_energies, seconds). Rows
+    (table, simulated ns, interpolated ns, relative error, ok: error <= DFF_SIM_TOL)."""
+    sim = {t: energy[t] * 1e9 for t in ("cell_rise", "cell_fall")}
+    return table_rows(lib, name, "CLK", "Q", COMPARE_SLEW_NS, COMPARE_LOAD_PF, sim,
+                      DFF_SIM_TOL, names=("cell_rise", "cell_fall"))
 
 
 def kit_dff_libs(corners=("tt", "ss")):
@@ -253,10 +271,10 @@ def dff_section(libs, kit_libs, energies):
             e = energies[(k, name)]
             sim_d = [e["cell_rise"] * 1e9, e["cell_fall"] * 1e9]
             if name != KIT_DFF:
-                for t, a, b in zip(("rise", "fall"), lib_d, sim_d):
-                    if abs(a - b) > DFF_SIM_TOL * b:
-                        raise ValueError(f"{name} {k}: Liberty CLK->Q {t} {a * 1e3:.1f} ps "
-                                         f"but ngspice {b * 1e3:.1f} ps")
+                for table, b, a, _err, ok in dff_clk_to_q_rows(lib, name, e):
+                    if not ok:
+                        raise ValueError(f"{name} {k}: Liberty CLK->Q {table[5:]} "
+                                         f"{a * 1e3:.1f} ps but ngspice {b * 1e3:.1f} ps")
             setup = [_constraint(lib, name, "D", "CLK", "setup_rising", t, s, s)
                      for t in ("rise_constraint", "fall_constraint")]
             f = lambda x: f"{x * 1e15:.1f}"

@@ -39,8 +39,9 @@ import time
 
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import edge_values, sig
-from shtick.characterise.checks import (claimed_slew_check, claimed_slew_limit,  # noqa: F401
-                                        clock_resim_check)
+from shtick.characterise.checks import (RESIM_TOL, claimed_slew_check,  # noqa: F401
+                                        claimed_slew_limit, clock_resim_check, clock_resim_rows,
+                                        clock_resim_values, read_liberty)
 from shtick.characterise.dynamic import (FIXED_CLOCK_SLEW_NS, R_SETTLE, REF_LOAD_I,
                                          REF_SLEW_I, T0, _tmax, parse_results, ramp_s)
 from shtick.characterise.flop import SETTLED, FlopBench
@@ -374,10 +375,18 @@ def slew_limit_check(lib_path, cell, corner, build_dir):
                               lambda slews: toggle_slews(cell, corner, build_dir, slews))
 
 
-def toggle_resim_check(lib_path, cell, corner, build_dir, tol=0.10):
+def toggle_resim_values(lib, cell, corner, build_dir):
+    """The simulation of toggle_resim_check (checks.clock_resim_values) for a parsed
+    Liberty: CLK -> every output at the off-grid point below its claimed slew limit."""
+    ff = Flop(cell)
+    return clock_resim_values(
+        lib, cell.name, ff.clock, ff.outputs,
+        lambda o, slew, load: toggle_arc_values(cell, corner, o, slew, load, build_dir))
+
+
+def toggle_resim_check(lib_path, cell, corner, build_dir, tol=RESIM_TOL):
     """Re-simulate CLK -> every output off-grid; rows (output, table, simulated,
     interpolated, relative error, ok)."""
-    ff = Flop(cell)
-    return clock_resim_check(
-        lib_path, cell.name, ff.clock, ff.outputs,
-        lambda o, slew, load: toggle_arc_values(cell, corner, o, slew, load, build_dir), tol)
+    lib = read_liberty(lib_path)
+    return clock_resim_rows(lib, cell.name, Flop(cell).clock,
+                            toggle_resim_values(lib, cell, corner, build_dir), tol)

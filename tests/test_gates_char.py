@@ -8,7 +8,7 @@ what `expect` says. The checks are the ones the other tests call, from shtick, n
   output within TIE_MARGIN_V of its rail. The committed tt records of tiehi and tielo
   (lib/shtick_hv_datasheet.json) with the loaded output moved to the rail -/+ (margin
   +/- 1 mV), on the side the load pulls it to and on the other.
-* decap (specs.decap_faults): capacitance >= DECAP_MIN_CAP_PF, leakage <=
+* decap (specs.decap_faults): capacitance >= DECAP_MIN_CAP_PF, 0 <= leakage <=
   DECAP_MAX_LEAKAGE_PW. One figure of a record at the limit +/- a step, the other figures
   well inside theirs.
 * re-simulation within RESIM_TOL (10 %), one cell of each kind, at tt, on the session's
@@ -114,6 +114,7 @@ CAP_STEP_PF = 1e-5          # 10 aF
 LEAK_STEP_PW = 1e-3         # 1 fW
 CAP_LIMIT = f"C >= {specs.DECAP_MIN_CAP_PF:g} pF (specs.DECAP_MIN_CAP_PF)"
 LEAK_LIMIT = f"leakage <= {specs.DECAP_MAX_LEAKAGE_PW:g} pW (specs.DECAP_MAX_LEAKAGE_PW)"
+ZERO_LIMIT = "leakage >= 0 pW (specs.decap_faults: a negative leakage is a measurement error)"
 # the figure a case does not move: well inside its limits
 CAP_INSIDE_PF = 2 * specs.DECAP_MIN_CAP_PF
 LEAK_INSIDE_PW = specs.DECAP_MAX_LEAKAGE_PW / 2
@@ -126,7 +127,11 @@ DECAP_CASES = (
     + _gate("decap leakage", LEAK_LIMIT, [
         ("leakage = max + 1 fW", CAP_INSIDE_PF, LMAX + LEAK_STEP_PW, "fail"),
         ("leakage = max", CAP_INSIDE_PF, LMAX, "pass"),
-        ("leakage = max - 1 fW", CAP_INSIDE_PF, LMAX - LEAK_STEP_PW, "pass")]))
+        ("leakage = max - 1 fW", CAP_INSIDE_PF, LMAX - LEAK_STEP_PW, "pass")])
+    + _gate("decap leakage sign", ZERO_LIMIT, [
+        ("leakage = -1 fW", CAP_INSIDE_PF, -LEAK_STEP_PW, "fail"),
+        ("leakage = 0", CAP_INSIDE_PF, 0.0, "pass"),
+        ("leakage = +1 fW", CAP_INSIDE_PF, LEAK_STEP_PW, "pass")]))
 
 
 @pytest.mark.parametrize("case, cap_pf, leakage_pw, expect", DECAP_CASES)

@@ -35,7 +35,8 @@ def tie_level_faults(tie_dc, pin, rail_v):
 def decap_faults(record):
     """What is wrong with a decap's measured record ({supply_cap_pf, leakage {state: pW}},
     characterise.json) against its spec: capacitance >= DECAP_MIN_CAP_PF and every leakage
-    state <= DECAP_MAX_LEAKAGE_PW. [] = the decap meets its spec."""
+    state within 0 <= leakage <= DECAP_MAX_LEAKAGE_PW (a negative leakage, power flowing
+    back into the supply, is a measurement error). [] = the decap meets its spec."""
     faults = []
     cap = record.get("supply_cap_pf")
     if cap is None or not cap >= DECAP_MIN_CAP_PF:
@@ -47,4 +48,6 @@ def decap_faults(record):
         if not pw <= DECAP_MAX_LEAKAGE_PW:
             faults.append(f"leakage {pw} pW in state {state} (at most "
                           f"{DECAP_MAX_LEAKAGE_PW} pW)")
+        if not pw >= 0.0:
+            faults.append(f"leakage {pw} pW in state {state}: negative, a measurement error")
     return faults

@@ -274,3 +274,27 @@ def test_flop_resim_gate(case, ratio, expect, flop_kind, tmp_path):
     "checks.RESIM_TOL, toggle.toggle_resim_check"))
 def test_divider_resim_gate(case, ratio, expect, divider_kind, tmp_path):
     _resim_case(divider_kind, ratio, expect, tmp_path)
+
+
+# -- the leakage floor (specs.LEAKAGE_FLOOR_PW): below it an operating point's power is the
+# solver's noise and written as 0; a negative leakage beyond it stops characterisation
+FLOOR_W = specs.LEAKAGE_FLOOR_PW * 1e-12
+
+
+@pytest.mark.gate("leakage floor", "abs(leakage) < specs.LEAKAGE_FLOOR_PW is 0",
+                  "-0.9 x floor", "pass")
+def test_negative_noise_below_the_floor_is_zero():
+    assert specs.leakage_pw(-0.9 * FLOOR_W) == 0.0
+
+
+@pytest.mark.gate("leakage floor", "abs(leakage) < specs.LEAKAGE_FLOOR_PW is 0",
+                  "-1.1 x floor", "fail")
+def test_negative_leakage_beyond_the_floor_is_an_error():
+    with pytest.raises(RuntimeError, match="negative"):
+        specs.leakage_pw(-1.1 * FLOOR_W, "cell L -")
+
+
+@pytest.mark.gate("leakage floor", "abs(leakage) < specs.LEAKAGE_FLOOR_PW is 0",
+                  "+1.1 x floor", "pass")
+def test_leakage_above_the_floor_is_kept():
+    assert specs.leakage_pw(1.1 * FLOOR_W) == pytest.approx(1.1 * specs.LEAKAGE_FLOOR_PW)

@@ -216,3 +216,16 @@ def test_make_unmet_prints_every_row():
     assert p.returncode == 0, p.stderr
     for r in ROWS:
         assert f"| {r['id']} |" in p.stdout, r["id"]
+
+
+def test_every_leakage_beyond_a_nanowatt_has_a_row():
+    """A cell whose Liberty leakage passes 1000 pW at some corner (the decap's stated
+    maximum; a static cell here leaks a few pW) has its row `leakage-<cell>`."""
+    ids = {r["id"] for r in ROWS}
+    seen = 0
+    for cell in U.library_cells(ROOT):
+        _, ok = U.liberty_leakage(ROOT, {"cell": cell, "limit": 1000.0})
+        seen += 1
+        if not ok:
+            assert f"leakage-{cell}" in ids, f"{cell} leaks over 1000 pW and has no row"
+    assert seen >= 20

@@ -97,7 +97,7 @@ def characterise_cell(cell, corner, build_dir=None):
             for key, val in ev.items():
                 tables[a][key][i][j] = sig(val)
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(vals[0] * 1e12)      # pW
+            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))      # pW
         elif tag[0] == "C":
             res["supply_cap_pf"] = sig(vals[0] * 1e12)
         elif tag[0] == "D":

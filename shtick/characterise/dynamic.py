@@ -43,6 +43,7 @@ import math
 import time
 from pathlib import Path
 
+from shtick.characterise import specs
 from shtick.characterise import corners as C
 from shtick.characterise.bench import Bench, parse_results
 from shtick.characterise.characterise import edge_values, sig
@@ -534,7 +535,7 @@ def characterise_domino(cell, corner, build_dir):
         elif tag[0] == "N":
             res["node_cap_pf"] = sig(vals[0] * 1e12)
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
     ri, rj = REF_SLEW_I, REF_LOAD_I
     # the clock arcs: evaluate (fired edge) and precharge (other edge)
     for kind, edge in (("evaluate", fe), ("precharge", pe)):
@@ -620,7 +621,7 @@ def characterise_switch(cell, corner, build_dir):
         elif tag[0] == "N":
             res["end_cap_pf"].setdefault(tag[1], {})[tag[2]] = sig(vals[0] * 1e12)
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
     for p in sw.ends:
         c = res["end_cap_pf"][p]
         res["pins"][p] = {"capacitance": c["off"]}

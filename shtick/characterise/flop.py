@@ -41,6 +41,7 @@ import itertools
 import math
 import time
 
+from shtick.characterise import specs
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import edge_values, sig
 from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
@@ -480,7 +481,7 @@ def characterise_flop(cell, corner, build_dir):
                     res["pins"][p] = {"capacitance": sig((rc + fc) / 2),
                                       "fall_capacitance": sig(fc), "rise_capacitance": sig(rc)}
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
     res["arcs"].append({"input": ff.clock, "output": ff.output, "kind": "clock",
                         "edge": act_edge, **tab})
     res["clock_power"] = {str(s): cpow[s] for s in (0, 1)}

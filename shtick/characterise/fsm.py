@@ -59,6 +59,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from shtick.characterise import specs
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import sig
 from shtick.characterise.checks import (RESIM_TOL, claimed_slew_check,  # noqa: F401
@@ -639,7 +640,7 @@ def leakage(cell, corner, build_dir):
                 b._held_op([(m.clock, lvl)] + [(p, vec[p]) for p in m.inputs], params,
                            f"L {len(tags) - 1}")
     for tag, vals in b.run():
-        conds[tags[int(tag[1])]].append(vals[0] * 1e12)
+        conds[tags[int(tag[1])]].append(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
     return {w: sig(sum(v) / len(v)) for w, v in conds.items()}
 
 

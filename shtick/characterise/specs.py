@@ -14,6 +14,24 @@ DECAP_MAX_LEAKAGE_PW = 1000.0
 # Tap and fill cells hold no devices: no leakage at all.
 EMPTY_MAX_LEAKAGE_PW = 0.0
 
+# An operating point's supply power below this is the solver's noise, not leakage: decap_x4,
+# tiehi and tielo, whose every DC path is off, measure between -5.7e-5 and +7.2e-5 pW at the
+# three corners, either sign; the least leakage any cell with a conducting path shows is
+# 3.7e-4 pW (fcr at ff). Below the floor a leakage is written as 0; a negative one beyond it
+# (power flowing back into the supply) is a measurement error and stops characterisation.
+LEAKAGE_FLOOR_PW = 1e-4
+
+
+def leakage_pw(watts, what=""):
+    """The leakage (pW) of an operating point that drew `watts` from its sources."""
+    pw = watts * 1e12
+    if abs(pw) < LEAKAGE_FLOOR_PW:
+        return 0.0
+    if pw < 0:
+        raise RuntimeError(f"{what}: leakage {pw:.6g} pW is negative beyond the "
+                           f"{LEAKAGE_FLOOR_PW} pW floor: a measurement error")
+    return pw
+
 
 # -- the checks that hold a measurement (characterise.json) to these figures: one copy,
 # called by the tests of the committed characterisation and by the gate cases at the limits

@@ -37,6 +37,7 @@ both ways: the output's level just before the edge says whether it rose or fell 
 """
 import time
 
+from shtick.characterise import specs
 from shtick.characterise import corners as C
 from shtick.characterise.characterise import edge_values, sig
 from shtick.characterise.checks import (RESIM_TOL, claimed_slew_check,  # noqa: F401
@@ -338,7 +339,7 @@ def characterise_toggle(cell, corner, build_dir):
                                    "no trial passed")
             widths[tag[1]] = sig(hi * 1e9)
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(vals[0] * 1e12)
+            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
     for o in ff.outputs:
         arc = {"input": ff.clock, "output": o, "kind": "clock", "edge": ff.edge,
                **{k: tabs[o][k] for k in keys[:4]}}

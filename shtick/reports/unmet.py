@@ -104,6 +104,18 @@ def fo4_against_anchor(root, row):
     return f"{ours:g} ps (anchor {row['anchor']} {theirs:g} ps)", ours <= theirs
 
 
+def liberty_leakage(root, row):
+    """`cell`'s cell_leakage_power (pW) in every committed Liberty file, against `limit`."""
+    got = {}
+    for lib in sorted((Path(root) / "lib").glob("shtick_hv_*.lib")):
+        text = lib.read_text()
+        start = text.index(f"cell ({row['cell']})")
+        m = re.search(r"cell_leakage_power : ([-+\d.eE]+);", text[start:])
+        got[lib.stem.split("_")[2]] = float(m.group(1))
+    text = ", ".join(f"{k} {v:.3g} pW" for k, v in got.items())
+    return text, bool(got) and all(v <= row["limit"] for v in got.values())
+
+
 def library_cells(root):
     """Names of the cells of cells/library.list."""
     root = Path(root)
@@ -135,7 +147,8 @@ def closing_test_written(root, row):
 
 
 MEASURES = {f.__name__: f for f in (fcr_charge_share, fcr_energy_reduction,
-                                    fo4_against_anchor, cell_in_library, closing_test_written)}
+                                    fo4_against_anchor, liberty_leakage, cell_in_library,
+                                    closing_test_written)}
 
 
 def measure(root, row):

@@ -123,7 +123,7 @@ def run_drc(gds_path, topcell, run_dir):
     os.makedirs(run_dir, exist_ok=True)
     log = os.path.join(run_dir, "shtick_drc.log")
     cmd = [KIT_PYTHON, RUN_DRC, f"--path={os.path.abspath(gds_path)}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", f"--mp={jobs()}"]
+           f"--run_dir={run_dir}", "--no_density", f"--mp={jobs()}", f"--density_thr={jobs()}"]
     report, why = _run_once(cmd, run_dir, log)
     retried = None
     if report is None:

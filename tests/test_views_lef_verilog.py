@@ -7,11 +7,14 @@ from pathlib import Path
 import pytest
 
 from shtick.build import read_cells
+from shtick.characterise.checks import read_liberty
+from shtick.netlist.cdl import parse_cdl
 from shtick.tech.frame import load_frame
 from shtick.views.lef import load_plans, write_lef
 from shtick.views.lef_check import check_lef, parse_lef
 from shtick.views.domino import classify
-from shtick.views.logic import Logic, arcs
+from shtick.views.logic import Logic
+from shtick.views.arc_check import compare, verilog_arcs
 from shtick.views.verilog import write_verilog
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -89,15 +92,81 @@ def test_committed_verilog_is_fresh(row):
     assert committed.read_text() == write_verilog(row[1]), "lib/shtick_hv.v is stale: make verilog"
 
 
-def test_specify_arcs_equal_liberty_arcs(row):
-    text = write_verilog(row[1])
-    for c in row[1]:
-        if classify(c):         # edge-sensitive paths: tests/test_dynamic_function.py
-            continue
-        body = re.search(rf"module {c.name} \((?:.|\n)*?endmodule", text)[0]
-        got = re.findall(r"\((\w+) => (\w+)\) = \(0, 0\);", body)
-        want = [(i, o) for i, o, _ in arcs(c)] if c.devices else []
-        assert got == want, c.name
+VERILOG = ROOT / "lib" / "shtick_hv.v"
+LIBERTIES = sorted((ROOT / "lib").glob("shtick_hv_*.lib"))
+TT = next(p for p in LIBERTIES if "_tt_" in p.name)
+
+
+def test_specify_arcs_equal_liberty_arcs():
+    """The committed Verilog's specify arcs and every committed corner Liberty's timing
+    arcs (related pin -> pin, edges and sense where the specify states them, setup/hold and
+    pulse widths), cell by cell (shtick.views.arc_check)."""
+    assert len(LIBERTIES) == 3, LIBERTIES
+    varcs = verilog_arcs(VERILOG.read_text())
+    assert set(varcs) == {c.name for c in parse_cdl(ROW)}
+    assert sum(map(len, varcs.values())) > 100           # the comparison has arcs to compare
+    assert compare(VERILOG, LIBERTIES) == []
+
+
+def _lib_without(tmp_path, cell, pin, keep):
+    """tt Liberty (liberty-parser round trip) with the timing groups of cell/pin for which
+    keep(group) is false removed."""
+    lib = read_liberty(TT)
+    p = lib.get_group("cell", cell).get_group("pin", pin)
+    before = len(p.groups)
+    p.groups = [g for g in p.groups if g.group_name != "timing" or keep(g)]
+    assert len(p.groups) == before - 1
+    out = tmp_path / TT.name
+    out.write_text(str(lib))
+    return out
+
+
+def test_round_tripped_liberty_still_agrees(tmp_path):
+    """The damaged Liberty below is written back by liberty-parser: undamaged, that copy
+    agrees with the Verilog, so what the damage tests see is the damage."""
+    out = tmp_path / TT.name
+    out.write_text(str(read_liberty(TT)))
+    assert compare(VERILOG, [out]) == []
+
+
+@pytest.mark.damage(25, 'Liberty with one timing arc removed (n_and2: the CLK -> Y precharge '
+                        'arc, the CLK -> Y evaluate arc kept)', 'Verilog specify vs Liberty arcs')
+def test_liberty_missing_one_arc_is_caught(tmp_path):
+    bad = _lib_without(tmp_path, "n_and2", "Y",
+                       lambda t: str(t["timing_type"]) != "clear")
+    problems = compare(VERILOG, [bad])
+    assert problems and all(p.startswith("n_and2: Verilog specify Arc(kind='delay', "
+                                         "frm='CLK', to='Y', frm_edge='fall'") for p in problems), \
+        problems
+
+
+@pytest.mark.damage('25a', 'Verilog with one specify arc removed (inv_x1: A => Y)',
+                    'Verilog specify vs Liberty arcs')
+def test_verilog_missing_one_arc_is_caught(tmp_path):
+    text = VERILOG.read_text()
+    body = re.search(r"module inv_x1 \((?:.|\n)*?endmodule", text)[0]
+    bad = tmp_path / "bad.v"
+    bad.write_text(text.replace(body, body.replace("    (A => Y) = (0, 0);\n", "")))
+    assert bad.read_text() != text
+    problems = compare(bad, LIBERTIES)
+    assert len(problems) == len(LIBERTIES), problems
+    assert all(p.startswith("inv_x1: shtick_hv_") and "frm='A', to='Y'" in p
+               for p in problems), problems
+
+
+@pytest.mark.damage('25b', 'Verilog $setuphold of n_and2 on the wrong clock edge',
+                    'Verilog specify vs Liberty arcs')
+def test_verilog_check_on_wrong_edge_is_caught(tmp_path):
+    text = VERILOG.read_text()
+    line = "$setuphold (negedge CLK, posedge A, 0, 0);"
+    body = re.search(r"module n_and2 \((?:.|\n)*?endmodule", text)[0]
+    assert line in body
+    bad = tmp_path / "bad.v"
+    bad.write_text(text.replace(body, body.replace(line, line.replace("negedge", "posedge"))))
+    problems = compare(bad, LIBERTIES)
+    # per corner: setup and hold both unmatched on each side
+    assert len(problems) == 4 * len(LIBERTIES), problems
+    assert all(p.startswith("n_and2: ") and "to='A'" in p for p in problems), problems
 
 
 def _testbench(cell):

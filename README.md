@@ -38,7 +38,7 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make lef verilog liberty datasheets` | one view each |
 | `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this per cell for all but the edge-triggered cells, which it holds by re-simulation) |
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
-| `make kit-copy` | XOR of every cell against every kit standard cell (no copy) |
+| `make kit-copy` | every cell against every kit standard cell, under all 8 orientations and within the template's snap tolerance (no copy) |
 | `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and writes `reports/damage.md` |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
@@ -59,7 +59,7 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 | placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly; cells of many stages (TSPC) placed stage after stage |
 | plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
-| verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy XOR |
+| verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy comparison (orientations, snap tolerance) |
 | extract | `shtick/extract` | Magic extraction and netgen LVS |
 | characterise | `shtick/characterise` | ngspice benches (cornerMOShv tt, ss and ff) on the extracted cells |
 | views | `shtick/views` | LEF, Liberty, Verilog, datasheets, logic from the transistors |

@@ -26,6 +26,7 @@ derives the row from both and refuses, naming the rule, a template the rules can
 | long-gate columns | a column is as long as its longest gate; a shorter gate in it sits centred | only cells with a longer gate: the long finger, alone in its column, may move into a column that holds only a finger of the other row (its own row's order and diffusion sharing unchanged; a finger between the same two nets may trade places with it first), so the other row's length is not left empty. Each finger keeps its own straight poly rectangle; the router reaches a long gate from the channel through a row-length poly strip at its centre. Candidates are tried narrowest first, fewest gate-less diffusion columns next; every other cell is planned exactly as before |
 | supply | 3.3 V | thick-oxide devices |
 | fill | 1, 2, 4 sites | row filler |
+| no-kit-copy tolerance | 2 manufacturing-grid steps (10 nm, `kit_copy.tolerance_grid_steps`) | `shtick/verify/kit_copy.py` compares our cells with every kit standard cell under all 8 orientations; Activ, GatPoly and Metal1 whose edges lie within this of a kit cell's count as a copy, so a kit cell mirrored, moved, or with a shape nudged by 5 nm is still caught |
 
 Why tapless cells: ties in every cell would widen every cell by a tie's Activ and its NWell
 enclosures; a row needs a tie only every 2 x LU.a. The kit's DRC and LVS judge each cell

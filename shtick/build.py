@@ -20,7 +20,7 @@ from shtick.tech.frame import load_frame
 from shtick.verify import context
 from shtick.verify.kit_drc import drc_by_cell
 from shtick.verify.kit_lvs import run_lvs_many
-from shtick.verify.deck import run_deck
+from shtick.verify.deck import deck_checked, run_deck
 
 BATCH = "SHTICK_DRC_BATCH"
 ARRAY = "SHTICK_ROW_ARRAY"
@@ -201,6 +201,7 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
         decks = list(ex.map(lambda c: run_deck(gds, c, frame, work / "deck"), cells))
     for c, d in zip(cells, decks):
         reports[c.name]["deck_errors"] = {k: len(v) for k, v in d.items() if v}
+        reports[c.name]["deck_checked"] = deck_checked(work / "deck", c.name)
     for c, res in zip(cells, lvs):
         reports[c.name]["drc_errors"] = drc.get(c.name, {})
         reports[c.name]["lvs_match"] = bool(res["match"])

@@ -7,12 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from shtick.cores import jobs
 from shtick.build import build, read_cells, plan_all, verify_cells
 from shtick.netlist.cdl import parse_cdl
 from shtick.tech.frame import load_frame
+from shtick.verify.deck import deck_checked, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "test"
@@ -57,7 +59,9 @@ def test_fill_widths():
     assert [plans[n]["width_nm"] // frame.site for n in ("fill_x1", "fill_x2", "fill_x4")] == [1, 2, 4]
 
 
-def test_gates_are_straight_rectangles_and_pins_on_tracks():
+def test_pins_on_tracks():
+    """Every signal pin's box is centred on one of the template's channel tracks (gate
+    straightness: test_every_gate_of_every_library_cell_is_straight)."""
     frame = load_frame()
     cells = read_cells("cells/row.cdl", frame)
     plans, _ = plan_all(cells, frame)
@@ -66,6 +70,92 @@ def test_gates_are_straight_rectangles_and_pins_on_tracks():
             if "track" in pin:
                 y = frame.track_y[pin["track"]]
                 assert pin["track"] in frame.tracks and (pin["box"][1] + pin["box"][3]) // 2 == y
+
+
+def _fingers(plan):
+    """The gates a plan draws: one per device finger (each column side holding a device)."""
+    return sum(1 for col in plan["columns"] for side in ("n", "p") if col.get(side))
+
+
+@pytest.mark.kit
+def test_every_gate_of_every_library_cell_is_straight(clean_library, library):
+    """Our deck's bent_gates check, as the session's build ran it on every library cell
+    (shtick/verify/deck.rb, one implementation: every merged GatPoly-over-Activ polygon must
+    be a plain rectangle), reported per cell in build.json: no bent gate, and the deck saw
+    every gate the cell's plan draws (deck_checked.gates = one per device finger), so "no bent
+    gate" is not "no gate seen".
+
+    The gate, not every GatPoly polygon, must be straight: outside the Activ a GatPoly
+    polygon legitimately joins the fingers of a gate net (the comb of a multi-finger
+    device, a poly bar, a long gate's strip): 15 of the 27 library cells have a
+    non-rectangular GatPoly polygon (inv_x2, buf_x2, decap_x4, p_and2, tspc_dff, ...) while
+    every one of their gates is a rectangle."""
+    cells = library["report"]["cells"]
+    assert set(cells) == {c.name for c in parse_cdl(ROOT / "cells" / "library.list")}
+    seen = 0
+    for name, r in cells.items():
+        assert "bent_gates" not in r["deck_errors"], (name, r["deck_errors"])
+        plan = json.loads((clean_library / f"{name}.plan.json").read_text())
+        assert r["deck_checked"]["gates"] == _fingers(plan), (name, r["deck_checked"])
+        seen += r["deck_checked"]["gates"]
+    assert seen > 200
+
+
+def _bend(kind, gate, act, frame):
+    """The polygon replacing a straight gate `gate` (kdb.Box) crossing the Activ box `act`:
+    'L' adds a foot over the Activ sticking out of the gate's side by half the kit's Cnt.f
+    (so it touches no contact: the damage is the bend alone); 'jog' moves the gate's part
+    below the Activ's middle sideways by one grid step."""
+    grid = frame.grid
+    if kind == "L":
+        reach = frame.r["Cnt_f"] // 2 // grid * grid
+        parts = [gate, kdb.Box(gate.right, act.bottom, gate.right + reach,
+                               act.bottom + gate.width())]
+    else:
+        mid = act.center().y // grid * grid
+        parts = [kdb.Box(gate.left + grid, gate.bottom, gate.right + grid, mid),
+                 kdb.Box(gate.left, mid, gate.right, gate.top)]
+    poly = kdb.Region(parts).merged()
+    assert poly.count() == 1 and not next(iter(poly.each())).is_box()
+    return next(iter(poly.each()))
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("kind", [
+    pytest.param("L", marks=pytest.mark.damage(
+        26, "inv_x1's gate (session build) replaced by an L-shaped GatPoly polygon",
+        'our deck (bent_gates), as the build runs it')),
+    pytest.param("jog", marks=pytest.mark.damage(
+        '26a', "inv_x1's gate (session build) bent: a one-grid-step jog over the Activ",
+        'our deck (bent_gates), as the build runs it')),
+])
+def test_bent_gatpoly_in_a_built_cell_is_caught(clean_library, tmp_path, kind):
+    """The built inv_x1 (one straight GatPoly over its NMOS and PMOS Activ) through the
+    build's deck call (run_deck) passes; with its GatPoly replaced by a bent polygon the same
+    call reports bent_gates."""
+    frame = load_frame()
+    cell = next(c for c in read_cells(ROOT / "cells" / "library.list", frame)
+                if c.name == "inv_x1")
+    built = clean_library / "inv_x1.gds"
+    clean = run_deck(built, cell, frame, tmp_path / "clean")
+    assert all(v == [] for v in clean.values()), clean
+    assert deck_checked(tmp_path / "clean", "inv_x1")["gates"] == 2
+
+    ly = kdb.Layout()
+    ly.read(str(built))
+    top = ly.cell("inv_x1")
+    gp = top.shapes(ly.find_layer(*frame.rules.layer("GatPoly")))
+    (gate,) = [s.bbox() for s in gp.each()]
+    nact = min((p.bbox() for p in kdb.Region(top.shapes(ly.find_layer(
+        *frame.rules.layer("Activ")))).merged().each()), key=lambda b: b.bottom)
+    assert gate.left > nact.left and gate.right < nact.right and gate.bottom < nact.bottom
+    gp.clear()
+    gp.insert(_bend(kind, gate, nact, frame))
+    damaged = tmp_path / "inv_x1.gds"
+    ly.write(str(damaged))
+    res = run_deck(damaged, cell, frame, tmp_path / "bent")
+    assert res["bent_gates"], res
+    assert {k for k, v in res.items() if v} == {"bent_gates"}, res
 
 
 def test_identical_netlists_give_identical_gds(tmp_path):

@@ -47,3 +47,8 @@ def run_deck(gds, cell, frame, run_dir):
         raise ShtickError(f"our deck failed on {gds}: {(p.stderr or p.stdout)[-600:]}", cell=cell.name)
     res = json.loads(out.read_text())
     return {k: res.get(k, []) for k in CHECKS}
+
+
+def deck_checked(run_dir, name):
+    """What the deck's last run on cell `name` in `run_dir` looked at: {'gates': n}."""
+    return json.loads((Path(run_dir) / f"{name}.deck.json").read_text())["checked"]

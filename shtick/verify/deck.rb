@@ -7,6 +7,9 @@
 #   dynamic_on_metal2  a *.DYNAMIC net has Metal2 (or Via1) on it
 #   dynamic_coupling   a dynamic node's Metal1 runs beside a foreign signal too long
 #   bent_gates         GatPoly over Activ that is not a plain rectangle
+# and, beside the checks, what was looked at: checked.gates = the number of gates (merged
+# GatPoly over Activ polygons) the bent_gates check saw, so a test can tell "every gate
+# straight" from "no gate seen".
 require 'json'
 
 P = JSON.parse(File.read($params))
@@ -106,4 +109,5 @@ end
 
 result = {}
 %w[off_track under_accessed dynamic_on_metal2 dynamic_coupling bent_gates].each { |k| result[k] = out[k] }
+result["checked"] = { "gates" => gates.count }
 File.write($out, JSON.pretty_generate(result))

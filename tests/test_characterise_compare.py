@@ -3,12 +3,12 @@ the kit's Liberty and spice netlist (read at run time) and fresh ngspice cycle r
 extracted TSPC flops, it must equal the committed section; a Liberty whose CLK->Q was
 halved must be refused.
 
-The TSPC cells are built (kit DRC and LVS) into build/test/tspc, the build test_tspc.py
-uses; a build that is newer than cells/tspc.cdl is reused. Six ngspice runs, ~30 s.
+The TSPC cells are those of the session's one verified library build (conftest.py's
+`clean_library`: cells/library.list holds cells/tspc.cdl, built fresh with kit DRC and LVS at
+the start of every session), as test_tspc.py uses; nothing is reused from an earlier run.
+Six ngspice runs.
 """
-import json
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -22,21 +22,7 @@ pytestmark = pytest.mark.kit
 
 ROOT = Path(__file__).resolve().parents[1]
 TSPC = ROOT / "cells" / "tspc.cdl"
-BUILD = ROOT / "build" / "test" / "tspc"
 CORNERS = ("tt", "ss")
-
-
-def _build():
-    from shtick.build import build
-    stamp = BUILD / "build.json"
-    if not (stamp.exists() and stamp.stat().st_mtime >= TSPC.stat().st_mtime
-            and (BUILD / "work" / "ctx" / "verify.gds").exists()):
-        shutil.rmtree(BUILD, ignore_errors=True)
-        build(TSPC, BUILD)
-    report = json.loads(stamp.read_text())
-    bad = [n for n, r in report["cells"].items() if r["drc_errors"] or not r["lvs_match"]]
-    assert not bad, bad
-    return BUILD
 
 
 def _libs(lib_dir=ROOT / "lib"):
@@ -44,8 +30,9 @@ def _libs(lib_dir=ROOT / "lib"):
 
 
 @pytest.fixture(scope="module")
-def dff(tmp_path_factory):
-    build_dir = _build()
+def dff(library, clean_library, tmp_path_factory):
+    assert {c.name for c in parse_cdl(TSPC)} <= set(library["report"]["cells"])
+    build_dir = clean_library
     kit = R.kit_dff_libs(CORNERS)
     energies = R.dff_energies(parse_cdl(TSPC), build_dir, tmp_path_factory.mktemp("dff"),
                               kit, CORNERS)

@@ -1,6 +1,6 @@
 """The TSPC flip-flops (cells/tspc.cdl) capture D on the rising CLK edge, and their views say so.
 
-* Function (kit): the cells built and verified into build/test/tspc, Magic-extracted with
+* Function (kit): the cells of the session's verified library build, Magic-extracted with
   parasitic C, simulated in ngspice at tt and ss on a schedule of vectors: D changing while
   CLK is low and while it is high, RN low at an edge (tspc_dffr). Q is read just before
   every rising edge and must equal the SPEC (written from the cells' description: Q <= D,

@@ -136,16 +136,23 @@ def cell_groups(text):
     return out
 
 
+def differing_cells(fresh_text, committed_text, cells):
+    """The comparison of a committed Liberty with a fresh characterisation: the cells (of
+    `cells`, in order) whose `cell (...)` group differs between the two texts, character for
+    character; a cell missing from either side differs."""
+    new, old = cell_groups(fresh_text), cell_groups(committed_text)
+    return [c for c in cells if c not in new or c not in old or new[c] != old[c]]
+
+
 def test_committed_equal_fresh(fresh):
     assert len(FRESH_CELLS) >= 21 and not SEQUENTIAL & set(FRESH_CELLS)
     for k in FRESH_CORNERS:
         name = COMMITTED[k].name
-        new = cell_groups((fresh["lib"] / name).read_text())
-        old = cell_groups(COMMITTED[k].read_text())
-        assert list(new) == FRESH_CELLS
-        for cell in FRESH_CELLS:
-            assert new[cell] == old[cell], \
-                f"{cell} in lib/{name} differs from a fresh characterisation: run `make liberty`"
+        new = (fresh["lib"] / name).read_text()
+        assert list(cell_groups(new)) == FRESH_CELLS
+        bad = differing_cells(new, COMMITTED[k].read_text(), FRESH_CELLS)
+        assert bad == [], \
+            f"{bad} in lib/{name} differ from a fresh characterisation: run `make liberty`"
     sheet = "shtick_hv_datasheet.json"
     new = json.loads((fresh["lib"] / sheet).read_text())
     old = json.loads((LIB_DIR / sheet).read_text())
@@ -154,15 +161,29 @@ def test_committed_equal_fresh(fresh):
         assert cells == {c: old["corners"][lib][c] for c in cells}, lib
 
 
+def _one_number_doubled(text, cell):
+    """`text` with the first number of `cell`'s first cell_rise values doubled."""
+    old = cell_groups(text)[cell]
+    head, table = old.split("cell_rise", 1)
+    values = table.index("values")
+    m = re.compile(r"\d+\.\d+").search(table, values)
+    doubled = f"{float(m.group(0)) * 2:.6g}"
+    assert doubled != m.group(0)
+    bad_group = head + "cell_rise" + table[:m.start()] + doubled + table[m.end():]
+    return text.replace(old, bad_group)
+
+
+@pytest.mark.damage(24, 'committed tt Liberty with one number doubled (inv_x1 cell_rise)',
+                    'committed-vs-fresh Liberty comparison (test_committed_equal_fresh)')
 def test_fresh_comparison_sees_a_changed_cell(fresh):
-    """The per-cell comparison fails when one number of one committed group changes."""
-    text = COMMITTED["tt"].read_text()
-    old = cell_groups(text)["inv_x1"]
-    m = re.search(r"\d\.\d+", old.split("cell_rise", 1)[1])
-    bad_group = old.replace(m.group(0), f"{float(m.group(0)) * 2:.6g}", 1)
-    bad = cell_groups(text.replace(old, bad_group))
-    new = cell_groups((fresh["lib"] / COMMITTED["tt"].name).read_text())
-    assert new["inv_x1"] == old and new["inv_x1"] != bad["inv_x1"]
+    """The comparison test_committed_equal_fresh makes, fed the committed tt Liberty as it
+    is (nothing differs) and with one number of inv_x1 doubled (inv_x1, and it alone)."""
+    committed = COMMITTED["tt"].read_text()
+    fresh_text = (fresh["lib"] / COMMITTED["tt"].name).read_text()
+    assert differing_cells(fresh_text, committed, FRESH_CELLS) == []
+    damaged = _one_number_doubled(committed, "inv_x1")
+    assert damaged != committed
+    assert differing_cells(fresh_text, damaged, FRESH_CELLS) == ["inv_x1"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -91,14 +91,14 @@ def test_every_gate_of_every_library_cell_is_straight(clean_library, library):
     non-rectangular GatPoly polygon (inv_x2, buf_x2, decap_x4, p_and2, tspc_dff, ...) while
     every one of their gates is a rectangle."""
     cells = library["report"]["cells"]
-    assert set(cells) == {c.name for c in parse_cdl(ROOT / "cells" / "library.list")}
-    seen = 0
+    cdl = {c.name: c for c in parse_cdl(ROOT / "cells" / "library.list")}
+    assert set(cells) == set(cdl)
     for name, r in cells.items():
         assert "bent_gates" not in r["deck_errors"], (name, r["deck_errors"])
         plan = json.loads((clean_library / f"{name}.plan.json").read_text())
         assert r["deck_checked"]["gates"] == _fingers(plan), (name, r["deck_checked"])
-        seen += r["deck_checked"]["gates"]
-    assert seen > 200
+        # a cell with devices has gates to check; a tap or fill none
+        assert (r["deck_checked"]["gates"] > 0) == bool(cdl[name].devices), name
 
 
 def _bend(kind, gate, act, frame):

@@ -83,7 +83,7 @@ def test_shifted_kit_cell_is_found(tmp_path):
         [("sg13g2_inv_1", "R0", "bbox_ll", True)]
 
 
-@pytest.mark.damage(27, 'kit cell mirrored (sg13g2_nand2_1 under MY, then MX)',
+@pytest.mark.damage(27, 'kit cell mirrored or turned (sg13g2_nand2_1 under MY, MX, R180, M45)',
                     'no-kit-copy comparison (orientations)')
 @pytest.mark.parametrize("orientation", ["MY", "MX", "R180", "M45"])
 def test_mirrored_kit_cell_is_found(tmp_path, orientation):

@@ -25,7 +25,7 @@ rows = ["liberty-arcs-true", "ci-datasheets"]
 # -- Invariants
 [[item]]
 item = "Every gate a straight rectangle."
-tests = ["tests/test_deck.py::test_bent_gate", "tests/test_build.py::test_dynamic_cells_clean"]
+tests = ["tests/test_deck.py::test_bent_gate", "tests/test_build.py::test_every_gate_of_every_library_cell_is_straight"]
 
 [[item]]
 item = "Every pin on Metal1 on a declared track"

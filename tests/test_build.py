@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.build import build, read_cells, plan_all, verify_cells
 from shtick.netlist.cdl import parse_cdl
 from shtick.tech.frame import load_frame
@@ -231,7 +231,7 @@ def test_damage_metal1_spacing_caught_by_kit_drc(tmp_path):
         plan["shapes"].append(["Metal1", x1, y2 + gap, x2, y2 + gap + frame.r["M1_a"], ""])
     cells, plans = _damaged(frame, "inv_x1", damage)
     reports = {"inv_x1": {}}
-    verify_cells(cells, plans, tmp_path, frame, reports, jobs=jobs(), array=False)
+    verify_cells(cells, plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
     assert "M1.b" in reports["inv_x1"]["drc_errors"]
     assert reports["inv_x1"]["lvs_match"] is True     # the stray shape is not a device
 
@@ -246,7 +246,7 @@ def test_damage_cdl_width_caught_by_kit_lvs(tmp_path):
         c.text = c.text.replace("w=0.74u", "w=0.84u")
     cells, plans = _damaged(frame, "inv_x1", damage)
     reports = {"inv_x1": {}}
-    verify_cells(cells, plans, tmp_path, frame, reports, jobs=jobs(), array=False)
+    verify_cells(cells, plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
     assert reports["inv_x1"]["drc_errors"] == {}
     assert reports["inv_x1"]["lvs_match"] is False
 
@@ -263,7 +263,7 @@ def test_damage_broken_fill_rail_caught_by_kit_lvs(tmp_path):
         plan["labels"] = [l for l in plan["labels"] if l["text"] != "VDD"]
     cells, plans = _damaged(frame, "fill_x2", damage)
     reports = {"fill_x2": {}}
-    verify_cells(cells, plans, tmp_path, frame, reports, jobs=jobs(), array=False)
+    verify_cells(cells, plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
     assert reports["fill_x2"]["lvs_match"] is False
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.characterise import corners as C
 from shtick.characterise import specs
 from shtick.characterise.checks import read_liberty, resim_check
@@ -61,7 +61,7 @@ def fresh(clean_library):
     cdl = OUT / "fresh.cdl"
     cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
     p = run("shtick.views.liberty", str(clean_library), str(cdl), str(OUT / "lib"),
-            "--jobs", str(jobs()), "--corners", ",".join(FRESH_CORNERS))
+            "--jobs", str(cores.jobs()), "--corners", ",".join(FRESH_CORNERS))
     assert p.returncode == 0, p.stdout + p.stderr
     record = json.loads((clean_library / "characterise.json").read_text())
     return {"record": record, "lib": OUT / "lib",

@@ -1,7 +1,7 @@
 """Damages of issue 6 that no other test file holds: each must be caught by the kit's LVS."""
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.build import plan_all, read_cells, verify_cells
 from shtick.tech.frame import load_frame
 
@@ -12,7 +12,7 @@ def _verify(tmp_path, netlist, name, damage):
     plans, _ = plan_all([cells[name]], frame)
     damage(plans[name])
     reports = {name: {}}
-    verify_cells([cells[name]], plans, tmp_path, frame, reports, jobs=jobs(), array=False)
+    verify_cells([cells[name]], plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
     return reports[name]
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.build import tap_pitch
 from shtick.extract.pex import _cards
 from shtick.tech.frame import load_frame
@@ -32,7 +32,7 @@ def demo(library):
     # library build (conftest.py) rather than a second plan of every cell;
     # -k: a block that fails one check still leaves its other results to be asserted
     shutil.rmtree(OUT, ignore_errors=True)
-    proc = subprocess.run(["make", "-k", f"-j{jobs()}", "-f", "demo/demo.mk", "demo",
+    proc = subprocess.run(["make", "-k", f"-j{cores.jobs()}", "-f", "demo/demo.mk", "demo",
                            f"DEMO_FROM={library['dir']}"], cwd=ROOT,
                           capture_output=True, text=True)
     return proc

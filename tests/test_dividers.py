@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.characterise import divider as D
 from shtick.characterise import divider_report as R
 from shtick.characterise.corners import CORNERS
@@ -37,7 +37,7 @@ def built(library):
 def sweeps(built):
     out, _, summary = built
     assert summary["clean"]
-    res = R.run(out, out / "work" / "dividers", jobs=jobs())
+    res = R.run(out, out / "work" / "dividers", jobs=cores.jobs())
     return {(r["kind"], r["corner"]): r for r in res}
 
 
@@ -82,7 +82,7 @@ def test_div23_pins_stay_on_channel_tracks(built):
 
 def test_dividers_match_in_netgen(built):
     out, _, _ = built
-    res = magic_lvs_many(out, CELLS, jobs=jobs())
+    res = magic_lvs_many(out, CELLS, jobs=cores.jobs())
     assert all(r["match"] and not r["property_errors"] for r in res.values()), res
 
 

@@ -31,7 +31,7 @@ import pytest
 
 from shtick.characterise import corners as C
 from shtick.characterise.checks import read_liberty
-from shtick.cores import jobs
+from shtick import cores
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import Domino, Switch, classify
 from shtick.views.verilog import write_verilog
@@ -199,7 +199,7 @@ def spice(built, tmp_path_factory):
     """{(cell, corner): (samples, volts)}, every run in parallel (one ngspice each)."""
     root = tmp_path_factory.mktemp("function")
     jobs = [(c, k) for c in DOMINO for k in CORNERS]
-    with ThreadPoolExecutor(jobs()) as ex:
+    with ThreadPoolExecutor(cores.jobs()) as ex:
         runs = ex.map(lambda j: spice_run(j[0], C.CORNERS[j[1]], built,
                                           root / f"{j[0].name}_{j[1]}"), jobs)
         return {(c.name, k): r for (c, k), r in zip(jobs, runs)}

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.characterise import corners as C
 from shtick.extract import cdl_to_spice, magic_lvs_many, netgen_lvs, pex_netlist
 from shtick.extract.lvs import context_paths
@@ -36,7 +36,7 @@ CELLS = [c.name for c in parse_cdl(ROW)]
 
 @pytest.mark.kit
 def test_every_row_cell_matches_uniquely(lib):
-    res = magic_lvs_many(lib, CELLS, jobs=jobs())
+    res = magic_lvs_many(lib, CELLS, jobs=cores.jobs())
     bad = {c: r for c, r in res.items() if not r["match"] or r["property_errors"]}
     assert not bad, bad
 
@@ -47,7 +47,7 @@ def test_every_dynamic_cell_matches_uniquely(library, lib):
     from shtick.fcr.build import NETLIST
     cells = [c.name for c in parse_cdl(NETLIST)]
     assert set(cells) <= set(library["report"]["cells"])
-    res = magic_lvs_many(lib, cells, jobs=jobs())
+    res = magic_lvs_many(lib, cells, jobs=cores.jobs())
     bad = {c: r for c, r in res.items() if not r["match"] or r["property_errors"]}
     assert not bad, bad
     assert len(res) == len(cells) >= 11

@@ -8,7 +8,7 @@ The build of cells/dynamic.cdl (build/fcr, kit DRC and LVS) is shared with `make
 fcr-report` / `make np-area`: made once, reused while it is newer than the netlist."""
 import pytest
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.fcr import area, caps, damage, report, zipper
 from shtick.fcr.build import pex
 
@@ -101,7 +101,7 @@ def test_zipper_check_fails_with_switch_on_clk(fcr_data, corner):
 @pytest.mark.kit
 @pytest.mark.damage(2, 'only contact of a precharge device removed (n_and2, p_and2)', 'kit LVS')
 def test_precharge_contact_removed_is_caught(fcr_build, tmp_path):
-    res = damage.run(fcr_build, ["n_and2", "p_and2"], tmp_path, jobs=jobs())
+    res = damage.run(fcr_build, ["n_and2", "p_and2"], tmp_path, jobs=cores.jobs())
     for name, r in res.items():
         assert r["removed"], name
         assert r["only_contact"], (name, r)      # the node's only contact in that band

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from shtick.characterise import corners as C
-from shtick.cores import jobs
+from shtick import cores
 
 
 def header(corner, includes, title):
@@ -49,7 +49,7 @@ def run(deck, work):
 
 def run_many(jobs, workers=None):
     """jobs: {name: (deck, work)} -> {name: results}, one ngspice per core."""
-    workers = workers or jobs()
+    workers = workers or cores.jobs()
     with ThreadPoolExecutor(workers) as ex:
         futs = {k: ex.submit(run, d, w) for k, (d, w) in jobs.items()}
         return {k: f.result() for k, f in futs.items()}

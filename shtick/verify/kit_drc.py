@@ -6,7 +6,7 @@ import re
 import subprocess
 import xml.etree.ElementTree as ET
 
-from shtick.cores import jobs
+from shtick import cores
 from shtick.tech import kit
 
 PDK_ROOT = str(kit.pdk_root())
@@ -123,7 +123,7 @@ def run_drc(gds_path, topcell, run_dir):
     os.makedirs(run_dir, exist_ok=True)
     log = os.path.join(run_dir, "shtick_drc.log")
     cmd = [KIT_PYTHON, RUN_DRC, f"--path={os.path.abspath(gds_path)}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", f"--mp={jobs()}", f"--density_thr={jobs()}"]
+           f"--run_dir={run_dir}", "--no_density", f"--mp={cores.jobs()}", f"--density_thr={cores.jobs()}"]
     report, why = _run_once(cmd, run_dir, log)
     retried = None
     if report is None:

@@ -15,6 +15,7 @@ from shtick import cores
 from shtick.draw.gds import draw
 from shtick.errors import ShtickError
 from shtick.netlist.cdl import parse_cdl
+from shtick.plan import route
 from shtick.plan.plan import plan_cell
 from shtick.tech.frame import load_frame
 from shtick.verify import context
@@ -56,14 +57,29 @@ def check_length(d, c, frame):
 
 
 def _plan_timed(cell, frame):
+    route.SOLVES.clear()
     t = time.monotonic()
-    return plan_cell(cell, frame), time.monotonic() - t
+    plan = plan_cell(cell, frame)
+    return plan, time.monotonic() - t, cpsat_work(route.SOLVES)
 
 
-def plan_all(cells, frame, jobs=1):
+def cpsat_work(solves):
+    """The channel router's CP-SAT work for one cell: solves, deterministic time used (in
+    total and by the largest solve), the limit of one solve, and how many solves stopped at
+    that limit (FEASIBLE or UNKNOWN: no proof either way). Deterministic time is a count of
+    work, the same on every machine, so these figures are reproducible."""
+    return {"cpsat_solves": len(solves),
+            "cpsat_det_time": float(f"{sum(s['det_time'] for s in solves):.6g}"),
+            "cpsat_max_det_time": float(f"{max((s['det_time'] for s in solves), default=0):.6g}"),
+            "cpsat_limit": max((s["limit"] for s in solves), default=route.DET_LIMIT),
+            "cpsat_at_limit": sum(s["status"] in ("FEASIBLE", "UNKNOWN") for s in solves)}
+
+
+def plan_all(cells, frame, jobs=1, work=None):
     """{cell: plan}, {cell: seconds}. With jobs > 1 the cells are planned in parallel worker
     processes (each cell's plan depends on that cell alone, so the result is the same); the
-    first bad cell in netlist order raises its ShtickError."""
+    first bad cell in netlist order raises its ShtickError. `work`, a dict, receives each
+    cell's CP-SAT work (cpsat_work)."""
     plans, times = {}, {}
     if jobs > 1 and len(cells) > 1:
         with ProcessPoolExecutor(min(jobs, len(cells))) as ex:
@@ -71,8 +87,10 @@ def plan_all(cells, frame, jobs=1):
             results = [f.result() for f in futures]
     else:
         results = [_plan_timed(c, frame) for c in cells]
-    for c, (plan, dt) in zip(cells, results):
+    for c, (plan, dt, w) in zip(cells, results):
         plans[c.name], times[c.name] = plan, dt
+        if work is not None:
+            work[c.name] = w
     return plans, times
 
 
@@ -86,7 +104,8 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     frame = frame or load_frame()
     cells = read_cells(netlist, frame)
     jobs = jobs or cores.jobs()
-    plans, times = plan_all(cells, frame, jobs)
+    cpsat = {}
+    plans, times = plan_all(cells, frame, jobs, cpsat)
     out = Path(out)
     work = out / "work"
     if work.exists():
@@ -117,6 +136,7 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
             "sites": p["width_nm"] // frame.site,
             "drc_errors": None, "lvs_match": None,
             "build_time_s": round(times[c.name], 3),
+            **cpsat[c.name],
         }
     if verify:
         verify_cells(cells, plans, work, frame, reports, jobs, array)

@@ -103,7 +103,7 @@ def plan_cell(cell, frame):
     full = ((lay, cols, True) for lay, cols in _layouts(frame, cell, staged, ranked))
     for lay, cols, bars in itertools.chain(((a, b, True) for a, b in tries), quick, full):
         tried += 1
-        routes = route(frame, lay, cell, k) if bars else _route(frame, lay, cell, k, 10.0, False)
+        routes = route(frame, lay, cell, k) if bars else _route(frame, lay, cell, k, None, False)
         if routes is not None:
             shapes = frame_shapes(frame, lay.width) + lay.shapes
             for o in routes.values():

@@ -11,7 +11,11 @@ import math
 
 from ortools.sat.python import cp_model
 
+DET_LIMIT = 10.0     # CP-SAT deterministic time (work, not seconds) one solve may use
 WALL_GUARD = 30      # x the deterministic limit: a wall-clock stop only for a hung solve
+# Every solve of this process since the caller last cleared it: {"det_time", "status",
+# "limit"} (shtick.build records them per cell in its report; tests/test_counts.py bounds them).
+SOLVES = []
 
 from shtick.plan.geometry import Shape, bypass_tracks, rail_of
 
@@ -435,7 +439,7 @@ def rail_shapes(frame, width):
             Shape("Metal1", (0, frame.height - rh, width, frame.height + rh), "VDD")]
 
 
-def route(frame, lay, cell, k_access, time_limit=10.0):
+def route(frame, lay, cell, k_access, time_limit=None):
     """Pick one route per net; None if the channel cannot hold them. Poly bars that pass
     under walls of Metal1 are offered only when the cell cannot be routed without them."""
     first = _route(frame, lay, cell, k_access, time_limit, False)
@@ -456,7 +460,7 @@ def route(frame, lay, cell, k_access, time_limit=10.0):
     return _route(frame, lay, cell, k_access, time_limit, False, pin_bypass=True)
 
 
-def channel_feasible(frame, lay, cell, time_limit=10.0):
+def channel_feasible(frame, lay, cell, time_limit=None):
     """Bypass layouts: can the channel and the bypass tracks hold the cell's nets at all,
     every option kind offered (poly bars, pins on a bypass track) and no pin asked for its
     window of Metal2 access points? A relaxation of every pass of route() on this layout
@@ -521,6 +525,8 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
                        for i, o in enumerate(opts)))
     solver = cp_model.CpSolver()
+    if time_limit is None:              # the router's own limit, read when the solve starts
+        time_limit = DET_LIMIT
     # The limit is CP-SAT's deterministic time (work done, not seconds passed), so a plan
     # never depends on how busy the machine is; the wall-clock limit only stops a hang.
     solver.parameters.max_deterministic_time = time_limit
@@ -528,6 +534,8 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     solver.parameters.num_workers = 1          # deterministic
     solver.parameters.random_seed = 0
     status = solver.Solve(model)
+    SOLVES.append({"det_time": solver.deterministic_time, "status": solver.StatusName(status),
+                   "limit": time_limit})
     if DEBUG:
         print("route:", solver.StatusName(status), {n: len(o) for n, o in options.items()})
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):

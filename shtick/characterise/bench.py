@@ -20,6 +20,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from shtick.bench import counts
 from shtick.characterise import corners as C
 from shtick.characterise.netlist import netlist_file
 from shtick.views.logic import Logic, arcs
@@ -193,7 +194,8 @@ class Bench:
             # thread per ngspice: the pool runs one process per core
             work, env = C.ngspice_dir(work)
             netlist = self.netlist(work)
-            (work / "bench.sp").write_text(self.deck(Path(netlist).name))
+            deck = self.deck(Path(netlist).name)
+            (work / "bench.sp").write_text(deck)
             (work / "results.txt").unlink(missing_ok=True)
             p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=env,
                                capture_output=True, text=True)
@@ -202,6 +204,7 @@ class Bench:
             if p.returncode != 0 or not text:
                 raise RuntimeError(f"ngspice failed on {self.cell.name} "
                                    f"({self.corner.name}):\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
+            counts.ngspice_run(self, deck, text, work)   # transients, bisection trials
             return self.parse(text)
         finally:
             if not keep_dir:

@@ -2,9 +2,11 @@
 cost, from the code's own settings (shtick/bench/bounds.py, shtick/plan/route.py), and
 proof that a run past a bound is reported. Nothing here measures seconds.
 
-  ngspice   a static cell is one ngspice process with one transient per table point; a
-            bisection (domino, flip-flop, toggle, state-machine benches) takes at most
-            ceil(log2(BISECT_MAX_DIV)) trials whatever its bracket; a bisection that never
+  ngspice   every library cell but the FCR switch has a bound (processes, transients,
+            bisections) from its bench's constants; a static cell is one ngspice process
+            with one transient per table point; a bisection (domino, flip-flop, toggle,
+            state-machine benches) takes at most ceil(log2(BISECT_MAX_DIV)) trials
+            whatever its bracket; a bisection that never
             passed or never failed, a loop without a written count, or trials that differ
             from the steps the deck set are reported.
   CP-SAT    every solve of the channel router runs under route.DET_LIMIT (deterministic
@@ -29,6 +31,7 @@ from shtick.netlist.cdl import parse_cdl
 from shtick.plan import plan as P
 from shtick.plan import route
 from shtick.tech.frame import load_frame
+from shtick.views.domino import classify
 from shtick.views.logic import Logic, arcs
 
 TT = C.CORNERS["tt"]
@@ -45,6 +48,19 @@ def test_caps_follow_the_benches_constants():
     assert bounds.DOMINO_TRIALS == math.ceil(math.log2(dynamic.BISECT_MAX_DIV))
     assert bounds.FLOP_TRIALS == math.ceil(math.log2(flop.BISECT_MAX_DIV))
     assert bounds.NS == len(C.INDEX_SLEW_NS) and bounds.NL == len(C.INDEX_LOAD_PF)
+
+
+def test_every_library_cell_but_the_switch_has_a_count_bound():
+    """A new kind of cell gets a bound before it joins the library (the FCR switch has no
+    timing: one small process of operating points and AC runs)."""
+    for cell in parse_cdl("cells/library.list"):
+        b = bounds.ngspice_bound(cell)
+        if classify(cell) == "switch":
+            assert b is None
+            continue
+        assert b is not None, cell.name
+        assert b["processes"] >= 1 and b["transients"] >= 0, (cell.name, b)
+        assert b["trials"] in (0, bounds.DOMINO_TRIALS, bounds.FLOP_TRIALS), (cell.name, b)
 
 
 def test_inv_x1_tt_is_one_process_one_transient_per_point(monkeypatch):

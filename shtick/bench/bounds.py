@@ -19,21 +19,31 @@ does. Counts come from shtick.bench.counts (what ngspice ran).
       slew) and pulse widths (high/low x stored 0/1): at most ceil(log2(flop.BISECT_MAX_DIV))
       trials (7) each.
 
-The FCR switch, the toggle flip-flops and the state machines are not bounded here (their
-benches are counted all the same).
+  toggle flip-flops (toggle.characterise_toggle): the clock-slew check (slew x the
+      smallest and largest load), the arcs (output x slew x load) with the two pulse-width
+      bisections, the leakage states: three processes.
+  state machines (fsm.characterise_fsm, fsm.JOBS processes at a time): the clock-slew
+      check and the arcs (each at most fsm.JOBS processes), the bisections driven from
+      Python in lock-step rounds (one round for both ends of every bracket, then at most
+      FLOP_TRIALS rounds, at most fsm.JOBS processes each; every trial one transient) and
+      the leakage states (one process). Its per-point trial cap shows as rounds.
+
+The FCR switch is not bounded here (its bench is counted all the same).
 """
 import math
 
 from shtick.characterise import corners as C
-from shtick.characterise import dynamic, flop
+from shtick.characterise import dynamic, flop, fsm
 from shtick.characterise.characterise import kind as static_kind
 from shtick.views.domino import Domino, classify
+from shtick.views.fsm import StateMachine
 from shtick.views.logic import arcs
 from shtick.views.tspc import Flop
 
 NS, NL = len(C.INDEX_SLEW_NS), len(C.INDEX_LOAD_PF)
 CONSTRAINT_POINTS = len(dynamic.CONSTRAINT_DATA_I) * len(dynamic.CONSTRAINT_CLOCK_I)
-PULSE_WIDTHS = 2 * 2            # (high, low) x stored (0, 1)
+PULSE_LEVELS = 2                # min_pulse_width high and low
+PULSE_WIDTHS = PULSE_LEVELS * 2  # x stored (0, 1): the flip-flop's
 
 
 def trial_cap(max_div):
@@ -64,12 +74,23 @@ def ngspice_bound(cell):
     if k == "flop":
         ff = Flop(cell)
         if ff.uses_state():
-            return None
+            return {"kind": "toggle", "processes": 3,
+                    "transients": 2 * NS + len(ff.outputs) * NS * NL
+                    + PULSE_LEVELS * FLOP_TRIALS,
+                    "bisections": PULSE_LEVELS, "trials": FLOP_TRIALS, "exact": False}
         n_in = len(ff.inputs)
         first = NS * NL + 2 * NS + n_in * NS
         nb = n_in * 2 * 2 * CONSTRAINT_POINTS + PULSE_WIDTHS
         return {"kind": "flop", "processes": 3, "transients": first + nb * FLOP_TRIALS,
                 "bisections": nb, "trials": FLOP_TRIALS, "exact": False}
+    if k == "fsm":
+        m = StateMachine(cell)
+        items = len(m.inputs) * 2 * 2 * CONSTRAINT_POINTS + PULSE_LEVELS
+        rounds = 1 + FLOP_TRIALS
+        return {"kind": "fsm", "processes": fsm.JOBS * (2 + rounds) + 1,
+                "transients": 2 * NS + len(m.outputs) * NS * NL + 1
+                + items * (2 + FLOP_TRIALS),
+                "bisections": 0, "trials": 0, "exact": False}
     return None
 
 
@@ -105,11 +126,11 @@ def check(cell, counted):
 
 def accepted_one_sided(kind, item, counted):
     """A one-sided bisection [tag, passes, fails] that the bench itself accepts (see check):
-    a flip-flop's pulse width whose every trial passed, or a domino constraint whose tight
+    a flip-flop's (or toggle flip-flop's) pulse width whose every trial passed, or a domino constraint whose tight
     run missed and which ran again (wide) and converged there."""
     tag, passes, _fails = item
     f = tag.split()
-    if kind == "flop" and f[0] == "W":
+    if kind in ("flop", "toggle") and f[0] == "W":
         return bool(passes)
     if kind == "domino" and f[0] in ("S", "H"):
         misses = sum(1 for n in counted["not_converged"] if n[0] == tag)

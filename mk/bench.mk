@@ -1,0 +1,9 @@
+# Issue 12: reports/bench.md, where the work of a few representative cells goes (build,
+# kit DRC/LVS, characterisation against one ngspice process), as ratios measured in one
+# run on $(JOBS) cores; a few minutes. The count bounds are tests/test_counts.py's.
+BENCH_BUILD ?= build/bench
+.PHONY: bench
+
+bench: venv
+	rm -rf $(BENCH_BUILD)
+	$(BIN)/python -m shtick.reports.bench $(BENCH_BUILD) reports/bench.md

@@ -1,4 +1,4 @@
-# Issue 12: reports/bench.md, where the work of a few representative cells goes (build,
+# reports/bench.md: where the work of a few representative cells goes (build,
 # kit DRC/LVS, characterisation against one ngspice process), as ratios measured in one
 # run on $(JOBS) cores; a few minutes. The count bounds are tests/test_counts.py's.
 BENCH_BUILD ?= build/bench

@@ -26,7 +26,8 @@ LIB_DIR = ROOT / "lib"
 OUT = ROOT / "build" / "test" / "characterise"
 CELLS = parse_cdl(CDL)
 CORNERS = ("tt", "ss", "ff")
-# the fresh characterisation in CI (time): tt and ss; ff is held by re-simulation here and
+# the fresh characterisation in CI: tt and ss (the ff corner and the sequential cells are rows
+# of unmet.toml until CI regenerates them); ff is held by re-simulation here and
 # compared in full by `make liberty-check`
 FRESH_CORNERS = ("tt", "ss")
 COMMITTED = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}

@@ -61,7 +61,8 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
 | `make kit-copy` | every cell against every kit standard cell, under all 8 orientations and within the template's snap tolerance (no copy) |
 | `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
-| `make damage-report` | runs the damage suite and writes `reports/damage.md` |
+| `make damage-report` | runs the damage suite and every gate's just-past and just-inside cases (`@pytest.mark.damage`, `@pytest.mark.gate`) and writes `reports/damage.md` |
+| `make bench` | `reports/bench.md`: where the work of a few representative cells goes (characterisation against one ngspice process of the same points, plan + draw per cell, kit DRC/LVS per cell), as ratios from one run, and the count bounds; no test asserts on time |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
 | `make unmet` | prints the list of what is not met (`unmet.toml`), measured values read from the reports |
 | `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder whose registered sum programs a 3-cell 2/3 divider chain); `DEMO_FROM=DIR` takes the cells' GDS from an existing build |

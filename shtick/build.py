@@ -5,7 +5,6 @@ leaves no half-written output. Verification batches the kit's DRC (one GDS, one 
 runs LVS per cell in parallel.
 """
 import json
-import os
 import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor

@@ -2,7 +2,6 @@
 DRC and LVS, between taps and in an abutment array of both row orientations; damage is
 caught; identical netlists give identical GDS; bad input gives a clear error and no output."""
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path

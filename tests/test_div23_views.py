@@ -22,7 +22,6 @@ netlist, and every simulation here uses the extracted netlist of the session's f
 * The datasheet says which netlist it was characterised on.
 """
 import re
-import shutil
 from pathlib import Path
 
 import pytest

@@ -20,7 +20,6 @@ transistors do, and its Liberty holds against fresh simulation.
 * The datasheet states the limit the Liberty holds.
 """
 import re
-import shutil
 from pathlib import Path
 
 import pytest

@@ -20,9 +20,7 @@
 * Tables (kit, slow): each domino cell's evaluate clock arc re-simulated off the grid lies
   within 10 % of the Liberty tables' interpolation, at tt and ss.
 """
-import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

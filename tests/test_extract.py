@@ -1,7 +1,6 @@
 """Magic extraction + netgen LVS and parasitic netlists of the row cells."""
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -11,7 +10,6 @@ from shtick.characterise import corners as C
 from shtick.extract import cdl_to_spice, magic_lvs_many, netgen_lvs, pex_netlist
 from shtick.extract.lvs import context_paths
 from shtick.netlist.cdl import parse_cdl
-from shtick.verify.kit_drc import kit_env
 
 ROW = os.path.join(os.path.dirname(__file__), "..", "cells", "row.cdl")
 

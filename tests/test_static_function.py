@@ -1,8 +1,6 @@
 """Issue 3: the Verilog model (Icarus) and the Magic-extracted cell (ngspice, tt and ss) give
 the same logic values on the same input vectors, for every static row cell with inputs."""
-import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 

@@ -9,7 +9,6 @@
 * Views: the committed Liberty has an ff group per flip-flop with its arcs and checks.
 """
 import json
-import os
 import shutil
 import subprocess
 from pathlib import Path

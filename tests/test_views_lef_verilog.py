@@ -1,6 +1,5 @@
 """LEF and Verilog views: written from the plan / transistors, checked against GDS / Logic."""
 import re
-import shutil
 import subprocess
 from pathlib import Path
 

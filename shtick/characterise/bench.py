@@ -13,7 +13,6 @@ separately.
 """
 import itertools
 import math
-import os
 import shutil
 import subprocess
 import tempfile

@@ -1,7 +1,6 @@
 """Characterise cells: one Bench (one ngspice process) per cell and corner, run in a process
 pool; results are plain dicts (JSON) that the Liberty writer and the reports read."""
 import json
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path

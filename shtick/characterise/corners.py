@@ -1,5 +1,4 @@
 """Corners, thresholds and table indices: the choices behind every characterisation run."""
-import os
 from dataclasses import dataclass
 from pathlib import Path
 

@@ -7,8 +7,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from shtick.characterise import corners as C
 from shtick import cores
+from shtick.characterise import corners as C
 
 
 def header(corner, includes, title):

@@ -55,14 +55,18 @@ def _pct(s):
     return float(s.strip().rstrip("%"))
 
 
-def fcr_paper_column(root, column):
-    """{corner: [values of `column` (index into a zipper table row) on the paper's vectors]}
-    from reports/fcr.md's tt and ss tables."""
+def fcr_paper_column(root, heading):
+    """{corner: [values of the column headed `heading` on the paper's vectors]} from
+    reports/fcr.md's zipper tables (tt, ss), the column found by its heading."""
     text = (Path(root) / "reports" / "fcr.md").read_text()
     out = {}
     for corner, body in _sections(text).items():
-        vals = [_pct(r[column].split("/")[0]) for r in _table_rows(body)
-                if len(r) > column and "(paper)" in r[0]]
+        rows = _table_rows(body)
+        head = next((r for r in rows if heading in r), None)
+        if head is None:
+            continue
+        i = head.index(heading)
+        vals = [_pct(r[i].split("/")[0]) for r in rows if "(paper)" in r[0]]
         if vals:
             out[corner] = vals
     return out
@@ -74,13 +78,13 @@ def _span(per_corner, unit):
 
 def fcr_charge_share(root, row):
     """The switch's share of the charge Nn receives in precharge (paper's vectors)."""
-    got = fcr_paper_column(root, 9)
+    got = fcr_paper_column(root, "share of Nn's / of Np's charge")
     return _span(got, "%"), bool(got) and all(min(v) >= row["limit"] for v in got.values())
 
 
 def fcr_energy_reduction(root, row):
     """1 - E_cycle(with)/E_cycle(without) of the zipper adder (paper's vectors)."""
-    got = fcr_paper_column(root, 7)
+    got = fcr_paper_column(root, "measured reduction")
     return _span(got, "%"), bool(got) and all(min(v) > row["limit"] for v in got.values())
 
 

@@ -9,7 +9,6 @@ No rule value is typed here. Sources, in the order they are merged:
 Rule names use '_' where the kit writes '.', e.g. "M1_b", "NW_c1_dig".
 """
 import json
-import os
 import re
 import xml.etree.ElementTree as ET
 from pathlib import Path

@@ -48,6 +48,7 @@ include mk/liberty.mk
 include mk/fcr.mk
 include mk/dividers.mk
 include mk/bench.mk
+include mk/corpus.mk
 include demo/demo.mk
 
 # Issue 6's damage suite: every damaged input must be caught by its check.

@@ -7,3 +7,4 @@ BENCH_BUILD ?= build/bench
 bench: venv
 	rm -rf $(BENCH_BUILD)
 	$(BIN)/python -m shtick.reports.bench $(BENCH_BUILD) reports/bench.md
+	$(BIN)/python -m shtick.reports.plan_effort reports/plan_effort.md

@@ -6,17 +6,20 @@ runs LVS per cell in parallel.
 """
 import json
 import shutil
+import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from shtick import cores
 from shtick.draw.gds import draw
-from shtick.errors import ShtickError
+from shtick.errors import NoPlanError, ShtickError
 from shtick.netlist.cdl import parse_cdl
 from shtick.plan import route
+from shtick.plan import plan as planner
 from shtick.plan.plan import plan_cell
 from shtick.tech.frame import load_frame
+from shtick.topology.fold import check_fold, fold
 from shtick.verify import context
 from shtick.verify.kit_drc import drc_by_cell
 from shtick.verify.kit_lvs import run_lvs_many
@@ -55,11 +58,25 @@ def check_length(d, c, frame):
                           f"allows, {frame.l_max / 1000}u", rule="devices.l_max (template)", **where)
 
 
+def progress(cell, stage, text):
+    """One line per cell and stage on stderr, as the build goes."""
+    print(f"shtick: {cell}: {stage}: {text}", file=sys.stderr, flush=True)
+
+
 def _plan_timed(cell, frame):
     route.SOLVES.clear()
+    planner.SEARCH.clear()
     t = time.monotonic()
-    plan = plan_cell(cell, frame)
-    return plan, time.monotonic() - t, cpsat_work(route.SOLVES)
+    try:
+        plan = plan_cell(cell, frame)
+    except NoPlanError as e:
+        plan = e        # the caller says so on its progress line, then stops or goes on
+    work = cpsat_work(route.SOLVES)
+    for s in planner.SEARCH[-1:]:
+        work.update({"plan_layouts": s["layouts"], "plan_routed_layouts": s["routed_layouts"],
+                     "plan_orders_refused": s["orders_refused_by_density"]
+                     + s["orders_refused_by_relaxation"], "plan_bound_spent": s["bound_spent"]})
+    return plan, time.monotonic() - t, work
 
 
 def cpsat_work(solves):
@@ -74,22 +91,41 @@ def cpsat_work(solves):
             "cpsat_at_limit": sum(s["status"] in ("FEASIBLE", "UNKNOWN") for s in solves)}
 
 
-def plan_all(cells, frame, jobs=1, work=None):
+def plan_all(cells, frame, jobs=1, work=None, failed=None):
     """{cell: plan}, {cell: seconds}. With jobs > 1 the cells are planned in parallel worker
     processes (each cell's plan depends on that cell alone, so the result is the same); the
     first bad cell in netlist order raises its ShtickError. `work`, a dict, receives each
-    cell's CP-SAT work (cpsat_work)."""
+    cell's CP-SAT work (cpsat_work) and plan search. With `failed`, a dict, a cell that
+    cannot be made (NoPlanError) is put there with its error and the others go on."""
     plans, times = {}, {}
-    if jobs > 1 and len(cells) > 1:
-        with ProcessPoolExecutor(min(jobs, len(cells))) as ex:
-            futures = [ex.submit(_plan_timed, c, frame) for c in cells]
-            results = [f.result() for f in futures]
-    else:
-        results = [_plan_timed(c, frame) for c in cells]
-    for c, (plan, dt, w) in zip(cells, results):
-        plans[c.name], times[c.name] = plan, dt
+    keep = failed is not None
+
+    def done(c, res):
+        plan, dt, w = res
+        times[c.name] = dt
         if work is not None:
             work[c.name] = w
+        if isinstance(plan, NoPlanError):
+            progress(c.name, "plan", f"cannot be made ({dt:.1f} s): {plan.problem}")
+            if not keep:
+                raise plan
+            failed[c.name] = plan
+            return
+        plans[c.name] = plan
+        progress(c.name, "plan", f"{plan['width_nm'] / 1000:g} um wide, "
+                 f"{w.get('plan_layouts', 0)} layouts looked at ({w.get('plan_orders_refused', 0)} "
+                 f"column orders refused unrouted), {w['cpsat_solves']} CP-SAT solves, {dt:.1f} s")
+    if jobs > 1 and len(cells) > 1:
+        ex = ProcessPoolExecutor(min(jobs, len(cells)))
+        try:
+            futures = [ex.submit(_plan_timed, c, frame) for c in cells]
+            for c, f in zip(cells, futures):
+                done(c, f.result())
+        finally:
+            ex.shutdown(cancel_futures=True)    # a refused cell stops the others at once
+    else:
+        for c in cells:
+            done(c, _plan_timed(c, frame))
     return plans, times
 
 
@@ -97,14 +133,18 @@ def write_json(path, data):
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
-    """Build every subckt of `netlist` into `out`. Returns {cell: report}."""
+def build(netlist, out, jobs=None, verify=True, frame=None, array=True, keep_going=False):
+    """Build every subckt of `netlist` into `out`. Returns {cell: report}. A cell that
+    cannot be made raises NoPlanError before anything is written; with keep_going the
+    others are built and the refused cells are listed in build.json (`no_plan`)."""
     start = time.monotonic()
     frame = frame or load_frame()
     cells = read_cells(netlist, frame)
     jobs = jobs or cores.jobs()
     cpsat = {}
-    plans, times = plan_all(cells, frame, jobs, cpsat)
+    failed = {} if keep_going else None
+    plans, times = plan_all(cells, frame, jobs, cpsat, failed)
+    cells = [c for c in cells if c.name in plans]
     out = Path(out)
     work = out / "work"
     if work.exists():
@@ -124,6 +164,7 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     with ThreadPoolExecutor(jobs) as ex:
         for name, dt in zip(plans, ex.map(draw_one, list(plans))):
             times[name] += dt
+            progress(name, "draw", f"{name}.gds ({dt:.1f} s)")
 
     reports = {}
     for c in cells:
@@ -146,9 +187,12 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True):
     array_errors = reports.pop("__array__", None)
     summary = {"netlist": str(netlist), "cells": len(cells), "jobs": jobs,
                "wall_time_s": round(time.monotonic() - start, 1),
-               "clean": all(r["drc_errors"] == {} and r["lvs_match"] and r["deck_errors"] == {}
-                        for r in reports.values())
+               "clean": not failed and all(r["drc_errors"] == {} and r["lvs_match"]
+                                           and r["deck_errors"] == {} for r in reports.values())
                if verify else None}
+    if failed:
+        summary["no_plan"] = {n: {"error": str(e), "build_time_s": round(times[n], 3), **cpsat[n]}
+                              for n, e in failed.items()}
     if array_errors is not None:
         summary["array_drc_errors"] = array_errors
     write_json(out / "build.json", {"summary": summary, "cells": reports})
@@ -209,8 +253,17 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
     lvs_jobs = []
     for c in cells:
         cdl = work / "ctx" / f"{c.name}__ctx.cdl"
-        cdl.write_text(context.lvs_cdl(c, c.name + "__ctx") if c.devices
-                       else context.probe_cdl(c, c.name + "__ctx", probe_cells))
+        if c.devices:
+            # A cell laid out as folded copies of its stacks is compared with the folded
+            # schematic, which check_fold proves equal to the designer's (split-gate
+            # reduction, shtick.topology.fold); any other with the netlist as written.
+            ref = c
+            if plans[c.name].get("folded"):
+                ref = fold(c, frame)
+                check_fold(ref, c)
+            cdl.write_text(context.lvs_cdl(ref, c.name + "__ctx"))
+        else:
+            cdl.write_text(context.probe_cdl(c, c.name + "__ctx", probe_cells))
         lvs_jobs.append((str(gds), str(cdl), c.name + "__ctx", str(work / "lvs" / c.name)))
     with ThreadPoolExecutor(2) as ex:
         drc_f = ex.submit(drc_by_cell, str(gds), placements, str(work / "drc"), BATCH)
@@ -225,6 +278,10 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
         reports[c.name]["drc_errors"] = drc.get(c.name, {})
         reports[c.name]["lvs_match"] = bool(res["match"])
         reports[c.name]["lvs_summary"] = res["summary"]
+        rep = reports[c.name]
+        progress(c.name, "verify", f"kit DRC {'clean' if rep['drc_errors'] == {} else rep['drc_errors']}"
+                 f", kit LVS {'match' if rep['lvs_match'] else 'MISMATCH'}, deck "
+                 f"{'clean' if not rep['deck_errors'] else rep['deck_errors']}")
     if array:
         reports["__array__"] = drc.get("__array__", {})
     if drc.get("<unplaced>"):

@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from shtick.errors import ShtickError
+from shtick.errors import NoPlanError, ShtickError
 
 
 def main(argv=None):
@@ -14,11 +14,17 @@ def main(argv=None):
     b.add_argument("--jobs", type=int, default=None)
     b.add_argument("--no-verify", action="store_true", help="skip the kit DRC and LVS")
     b.add_argument("--no-array", action="store_true", help="skip the abutment array DRC")
+    b.add_argument("--keep-going", action="store_true",
+                   help="build every cell that can be made; list the others (exit 1)")
     args = ap.parse_args(argv)
     try:
         from shtick.build import build
         reports, summary = build(args.netlist, args.out, jobs=args.jobs,
-                                 verify=not args.no_verify, array=not args.no_array)
+                                 verify=not args.no_verify, array=not args.no_array,
+                                 keep_going=args.keep_going)
+    except NoPlanError as e:        # a cell that cannot be made: not bad input
+        print(f"shtick: error: {e}", file=sys.stderr)
+        return 1
     except ShtickError as e:
         print(f"shtick: error: {e}", file=sys.stderr)
         return 2
@@ -32,7 +38,11 @@ def main(argv=None):
     if "array_drc_errors" in summary:
         a = summary["array_drc_errors"]
         print(f"{'(abutment array)':16s} DRC " + ("clean" if a == {} else str(a)))
+    for name, r in summary.get("no_plan", {}).items():
+        print(f"{name:16s} cannot be made: {r['error']}")
     print(f"{summary['cells']} cells in {summary['wall_time_s']} s")
+    if summary.get("no_plan"):
+        return 1
     if args.no_verify:
         return 0
     ok = summary["clean"] and summary.get("array_drc_errors", {}) == {}

@@ -30,3 +30,11 @@ class ShtickError(Exception):
             where.append(f"rule {self.rule}")
         prefix = ": ".join(where)
         return f"{prefix}: {self.problem}" if prefix else self.problem
+
+
+class NoPlanError(ShtickError):
+    """A cell that cannot be made in the row (no placement and routing fits within the
+    plan's work bound), as opposed to bad input: `shtick build` exits 1, not 2."""
+
+    def __reduce__(self):
+        return (NoPlanError, (self.problem, self.cell, self.line, self.path, self.rule))

@@ -1,8 +1,8 @@
 """The one list of what is not met (unmet.toml, shtick/reports/unmet.py, `make unmet`).
 
 Every row is read from its report and must still be unmet (a met row leaves the list);
-every item of the brief is held by a named test or a row; every figure of the reports
-that misses its goal has a row. The brief and the anchors are read from committed copies
+every item of the specification is held by a named test or a row; every figure of the
+reports that misses its goal has a row. The specification and the anchors are read from committed copies
 (tests/fixtures/), held equal to ../shared/ here.
 """
 import re
@@ -18,16 +18,16 @@ from shtick.reports import unmet as U
 ROOT = Path(__file__).resolve().parents[1]
 SHARED = ROOT.parent / "shared"
 FIXTURES = ROOT / "tests" / "fixtures"
-COVERAGE = ROOT / "tests" / "cases" / "brief_coverage.toml"
+COVERAGE = ROOT / "tests" / "cases" / "spec_coverage.toml"
 ROWS = U.load()
 # pairs of ours and the anchor library's cells (tests/fixtures/anchors.md) with an FO4 figure
 ANCHOR_OF = {"inv_x1": "inv_1", "inv_x2": "inv_2", "inv_x4": "inv_4", "inv_x8": "inv_8",
              "buf_x2": "buf_2", "buf_x4": "buf_4", "buf_x8": "buf_8"}
 
 
-@pytest.mark.parametrize("name", ["brief.md", "anchors.md"])
+@pytest.mark.parametrize("name", ["specification.md", "anchors.md"])
 def test_fixtures_equal_shared(name):
-    """The committed copies are the project's brief and anchors as they stand."""
+    """The committed copies are the project's specification and anchors as they stand."""
     assert (FIXTURES / name).read_text() == (SHARED / name).read_text(), \
         f"tests/fixtures/{name} differs from ../shared/{name}: copy it and revisit the list"
 
@@ -47,8 +47,8 @@ def test_row_is_still_unmet(row):
     assert not met, f"{row['id']} is met ({measured}): take it out of unmet.toml"
 
 
-def brief_items(text):
-    """The items of the brief: its '- ' bullets (continuation lines joined), by heading,
+def spec_items(text):
+    """The items of the specification: its '- ' bullets (continuation lines joined), by heading,
     the 'Out of scope' paragraph aside."""
     items, heading = [], None
     for line in text.splitlines():
@@ -65,14 +65,14 @@ def coverage_of(item, entries):
     return [e for e in entries if item.startswith(e["item"])]
 
 
-def test_every_brief_item_has_a_test_or_a_row():
-    items = brief_items((FIXTURES / "brief.md").read_text())
+def test_every_spec_item_has_a_test_or_a_row():
+    items = spec_items((FIXTURES / "specification.md").read_text())
     assert len(items) >= 40, len(items)
     entries = tomllib.loads(COVERAGE.read_text())["item"]
     ids = {r["id"] for r in ROWS}
     for item in items:
         cov = coverage_of(item, entries)
-        assert len(cov) == 1, f"brief item {item!r}: {len(cov)} coverage entries"
+        assert len(cov) == 1, f"specification item {item!r}: {len(cov)} coverage entries"
         e = cov[0]
         assert e.get("tests") or e.get("rows"), item
         for t in e.get("tests", []):
@@ -80,17 +80,17 @@ def test_every_brief_item_has_a_test_or_a_row():
         for r in e.get("rows", []):
             assert r in ids, f"{item!r}: no row {r} in unmet.toml"
     for e in entries:
-        assert any(i.startswith(e["item"]) for i in items), f"no brief item {e['item']!r}"
+        assert any(i.startswith(e["item"]) for i in items), f"no specification item {e['item']!r}"
     for r in ROWS:
-        if r["brief"]:
-            assert any(i.startswith(r["brief"]) for i in items), (r["id"], r["brief"])
+        if r["spec"]:
+            assert any(i.startswith(r["spec"]) for i in items), (r["id"], r["spec"])
 
 
-def test_a_brief_item_without_a_test_or_row_is_caught():
-    """Damage: an item added to the brief that nothing holds finds no coverage entry."""
-    text = (FIXTURES / "brief.md").read_text() + "\n## More\n- A cell nobody built.\n"
+def test_a_spec_item_without_a_test_or_row_is_caught():
+    """Damage: an item added to the specification that nothing holds finds no coverage entry."""
+    text = (FIXTURES / "specification.md").read_text() + "\n## More\n- A cell nobody built.\n"
     entries = tomllib.loads(COVERAGE.read_text())["item"]
-    bare = [i for i in brief_items(text) if not coverage_of(i, entries)]
+    bare = [i for i in spec_items(text) if not coverage_of(i, entries)]
     assert bare == ["A cell nobody built."]
 
 
@@ -123,7 +123,7 @@ def test_every_fo4_figure_behind_its_anchor_has_a_row():
 
 def test_ci_report_over_the_hour_has_a_row():
     """reports/ci.md (make ci-report) records a whole `make test` on 2 cores with nothing
-    failed; a recorded run longer than the brief's 60 minutes is the row `ci-within-the-hour`
+    failed; a recorded run longer than the specification's 60 minutes is the row `ci-within-the-hour`
     (a figure of a report, read like the others; no test here is timed)."""
     text = (ROOT / "reports" / "ci.md").read_text()
     m = re.search(r"wall time: \*\*(\d+) s\*\* on (\d+) cores; (\d+) passed, (\d+) failed", text)

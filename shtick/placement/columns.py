@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import networkx as nx
 
-from shtick.topology.euler import candidate_rows
+from shtick.topology.euler import Placed, candidate_rows
 
 BREAK = None
 
@@ -204,3 +204,62 @@ def _spread(sizes):
                 yield (i,) + rest
     for total in range(sum(n - 1 for n in sizes) + 1):
         yield from walk(0, total)
+
+
+def grouped_rows(fs):
+    """Trail covers of one row in which every device's fingers sit side by side (one poly
+    run per device, its internal nodes shared only with its neighbours in the stack): an
+    Euler trail over the devices (one edge each), each device laid out as its fingers
+    alternating between its two nets from the side the trail enters. An even finger count
+    ends where it began, so the trail breaks there when the next device leaves from the
+    other net."""
+    from shtick.topology.euler import Finger, trails
+    if not fs:
+        return [[]]
+    by_dev = {}
+    for f in fs:
+        by_dev.setdefault(f.device, []).append(f)
+    heads = [group[0] for _, group in sorted(by_dev.items())]
+    out, seen = [], set()
+    for start in range(6):
+        for flip in (False, True):
+            chains = []
+            for chain in trails(heads, start):
+                if flip:
+                    chain = [Placed(p.finger, p.right, p.left) for p in reversed(chain)]
+                cur = []
+                for p in chain:
+                    at = p.left
+                    if cur and cur[-1].right != at:
+                        chains.append(cur)
+                        cur = []
+                    for f in sorted(by_dev[p.finger.device], key=lambda f: f.index):
+                        nxt = f.b if at == f.a else f.a
+                        cur.append(Placed(f, at, nxt))
+                        at = nxt
+                if cur:
+                    chains.append(cur)
+            key = tuple((p.finger.device, p.finger.index, p.left) for c in chains for p in c)
+            if key not in seen:
+                seen.add(key)
+                out.append(chains)
+    return out
+
+
+def grouped_candidates(p_fingers, n_fingers, limit=40):
+    """As candidates(), over grouped_rows: each device's fingers side by side."""
+    found, seen = [], set()
+    for pch in grouped_rows(p_fingers):
+        for pseq in row_sequences(pch):
+            for nch in grouped_rows(n_fingers):
+                for nseq in row_sequences(nch):
+                    cols = align(pseq, nseq)
+                    key = tuple((c.p and (c.p.finger, c.p.left), c.n and (c.n.finger, c.n.left))
+                                for c in cols)
+                    if key in seen:
+                        continue
+                    seen.add(key)
+                    pb, nb = breaks_after(pseq), breaks_after(nseq)
+                    found.append((len(cols) * 4 + len(pb) + len(nb), len(found), cols, pb, nb))
+    found.sort(key=lambda t: (t[0], t[1]))
+    return [(c, pb, nb) for _, _, c, pb, nb in found[:limit]]

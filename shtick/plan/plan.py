@@ -5,14 +5,19 @@ the GDS as CELL.plan.json so a designer can see which track and window each net 
 """
 import itertools
 import re
+from collections import Counter
 
-from shtick.errors import ShtickError
-from shtick.placement.columns import candidates, has_loop, loop_candidates, stage_candidates, stages
+from shtick.errors import NoPlanError, ShtickError
+from shtick.placement.columns import (candidates, grouped_candidates, has_loop, loop_candidates,
+                                      stage_candidates, stages)
 from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout, column_lengths, device_lengths
 from shtick.placement.columns import BREAK, Column, align, breaks_after
 from shtick.topology.euler import Placed
+from shtick.plan import route as _router
+from shtick.plan.density import channel_demand
 from shtick.plan.route import BASE, _route, channel_feasible, route
 from shtick.topology.euler import fingers
+from shtick.topology.fold import fold
 
 _ROLE = re.compile(r"^\*\.ROLE\s+(\w+)", re.M | re.I)
 _SITES = re.compile(r"^\*\.SITES\s+(\d+)", re.M | re.I)
@@ -78,10 +83,11 @@ def plan_cell(cell, frame):
         if role == "tap":
             shapes += tap_shapes(frame, width, cell)
         return _plan_dict(cell, frame, width, shapes, {}, role)
+    original = cell
+    cell = fold(cell, frame)        # stacks that need fingers: parallel copies of the stack
     fs = fingers(cell, frame)
     pf = [f for f in fs if f.kind == "p"]
     nf = [f for f in fs if f.kind == "n"]
-    tried = 0
     rails = {p for p in cell.pins if rail_of(frame, p, cell)} | {"VDD", "VSS"}
     staged, looped = [], False
     if len(stages(fs, rails)) >= frame.template["placement"]["stage_first"]:
@@ -90,7 +96,8 @@ def plan_cell(cell, frame):
     # A stage-first cell whose stages drive each other in a loop (a divider's feedback) has a
     # net that runs back across a stage's Metal1 walls: it is laid out with bypass tracks
     # over the rows first. No other cell ever sees a bypass layout.
-    tries = _layouts(frame, cell, loop_candidates(pf, nf, rails), [], bypass=True) \
+    tries = ((lay, cols, True, None, cell) for lay, cols, _ in
+             _layouts(frame, cell, loop_candidates(pf, nf, rails), [], bypass=True)) \
         if looped else iter(())
     ranked = candidates(pf, nf)
     quick = iter(())
@@ -99,20 +106,152 @@ def plan_cell(cell, frame):
         # Long-gate cells have many more candidates (every pairing of a long column): each is
         # first tried once, unslid and without poly bars (a fast CP-SAT refusal), narrowest
         # first; only if none routes so are they searched in full, as every other cell is.
-        quick = ((layout_columns(frame, *c, cell), c[0], False) for c in ranked)
-    full = ((lay, cols, True) for lay, cols in _layouts(frame, cell, staged, ranked))
-    for lay, cols, bars in itertools.chain(((a, b, True) for a, b in tries), quick, full):
-        tried += 1
+        quick = ((layout_columns(frame, *c, cell), c[0], False, ("quick", n), cell)
+                 for n, c in enumerate(ranked))
+    search = Search(frame, cell)
+    full = ((lay, cols, True, key, cell)
+            for lay, cols, key in _layouts(frame, cell, staged, ranked, refused=search.refuses))
+    grouped = iter(())
+    if cell is not original:
+        # Folded copies that do not route: the designer's devices as written, each device's
+        # fingers side by side (its gate one poly run, its internal nodes shared with its
+        # neighbours in the stack only), compared by LVS with the netlist as written.
+        ofs = fingers(original, frame)
+        gr = grouped_candidates([f for f in ofs if f.kind == "p"], [f for f in ofs if f.kind == "n"])
+        grouped = ((lay, cols, True, ("grouped",) + key[1:], original)
+                   for lay, cols, key in _layouts(frame, original, [], gr,
+                                                  refused=lambda k: search.refuses(("grouped",) + k[1:])))
+    # Last, for cells whose channel alone cannot hold their nets: the same orders with a
+    # bypass track over each row (rail contacts kept to the rail side), as the divider's
+    # loop is laid out.
+    if looped:
+        bypassed = iter(())
+    else:
+        bypassed = ((lay, cols, True, (name,) + key[1:], lc) for name, lc, cands in
+                    (("bypass", cell, ranked),)
+                    + ((("bypass grouped", original, gr),) if cell is not original else ())
+                    for lay, cols, key in _layouts(
+                        frame, lc, [], cands, bypass=True,
+                        refused=lambda k, name=name: search.refuses((name,) + k[1:])))
+    for lay, cols, bars, key, lcell in itertools.chain(tries, quick, full, grouped, bypassed):
+        if not search.admit(lay, bars, key):
+            if search.spent:
+                break
+            continue
         routes = route(frame, lay, cell, k) if bars else _route(frame, lay, cell, k, None, False)
+        search.routed(routes)
         if routes is not None:
             shapes = frame_shapes(frame, lay.width) + lay.shapes
             for o in routes.values():
                 shapes += [Shape(BASE.get(sh.layer, sh.layer), sh.box, sh.net)
                            for sh in o["shapes"]]
-            return _plan_dict(cell, frame, lay.width, shapes, routes, role, cols)
-    raise ShtickError(f"no column order and track assignment routes this cell in channel tracks "
-                      f"{frame.tracks} with {k} Metal2 access points per pin ({tried} tried)",
-                      cell=cell.name, line=cell.line, path=cell.path, rule="channel capacity")
+            SEARCH.append(search.record())
+            plan = _plan_dict(lcell, frame, lay.width, shapes, routes, role, cols)
+            plan["folded"] = lcell is not original    # LVS compares with the folded schematic
+            plan["bypass"] = bool(lay.bypass)
+            return plan
+    SEARCH.append(search.record())
+    raise NoPlanError(search.why(k), cell=cell.name, line=cell.line, path=cell.path,
+                      rule="channel capacity")
+
+
+# Every cell's search since the caller last cleared it (shtick.build records it per cell).
+SEARCH = []
+
+
+class Search:
+    """The plan's work bound, by count (template [plan]): layouts looked at, layouts handed
+    to the router, and the CP-SAT deterministic time they may use in all. Two cheap tests
+    come first, once per column order (a key: the order and its extra width; its slides
+    only move the columns against the Metal2 grid and the cell's edges): a layout whose
+    channel-bound nets need more tracks than the channel has (shtick.plan.density) is
+    refused before any solve, and one whose relaxation (route.relaxed_infeasible: every
+    option kind, no pin windows, no cell edges, the same for every slide) is proven
+    infeasible by one solve is refused at every slide. When the bound is spent, or no
+    layout is left, the cell cannot be made and `why` says what did not fit."""
+
+    def __init__(self, frame, cell):
+        self.frame, self.cell = frame, cell
+        b = frame.template["plan"]
+        self.max_layouts, self.max_routed = b["max_layouts"], b["max_routed_layouts"]
+        self.det_budget = b["det_budget"]
+        self.layouts = self.routes = self.refused = 0
+        self.dense_orders = self.relaxations = self.infeasible_orders = 0
+        self.verdict = {}           # key -> False when no slide of that order can route
+        self.first_solve = len(_router.SOLVES)
+        self.least = None           # the least crowded refused layout's Demand
+        self.no_option = Counter()  # nets that found no route clear of the fixed shapes
+        self.spent = False
+
+    @property
+    def det_used(self):
+        return sum(s["det_time"] for s in _router.SOLVES[self.first_solve:])
+
+    def refuses(self, key):
+        """No slide or extra width of this column order can route (known already)."""
+        return self.verdict.get(key) is False
+
+    def admit(self, lay, bars, key=None):
+        if self.layouts >= self.max_layouts or self.routes >= self.max_routed \
+                or self.det_used >= self.det_budget:
+            self.spent = True
+            return False
+        self.layouts += 1
+        if key is None:
+            self.routes += 1
+            return True     # a divider's bypass layouts: their own relaxation (channel_feasible)
+        if key not in self.verdict:
+            d = channel_demand(self.frame, lay, self.cell, bars)
+            if d.short:
+                self.verdict[key] = False
+                self.dense_orders += 1
+                if self.least is None or d.short < self.least.short:
+                    self.least = d
+            else:
+                self.relaxations += 1
+                self.verdict[key] = not _router.relaxed_infeasible(self.frame, lay, self.cell)
+                if not self.verdict[key]:
+                    self.infeasible_orders += 1
+                    if _router.LAST_FAIL.get("no_option"):
+                        self.no_option[_router.LAST_FAIL["no_option"]] += 1
+        if not self.verdict[key]:
+            self.refused += 1
+            return False
+        self.routes += 1
+        return True
+
+    def routed(self, routes):
+        if routes is None and _router.LAST_FAIL.get("no_option"):
+            self.no_option[_router.LAST_FAIL["no_option"]] += 1
+
+    def record(self):
+        return {"cell": self.cell.name, "layouts": self.layouts, "refused_layouts": self.refused,
+                "orders_refused_by_density": self.dense_orders, "relaxations": self.relaxations,
+                "orders_refused_by_relaxation": self.infeasible_orders,
+                "routed_layouts": self.routes, "cpsat_det_time": round(self.det_used, 6),
+                "bound_spent": self.spent}
+
+    def why(self, k):
+        b = (f"{self.layouts} layouts looked at (at most {self.max_layouts}), "
+             f"{self.routes} routed (at most {self.max_routed}), CP-SAT deterministic time "
+             f"{self.det_used:.3g} (at most {self.det_budget:g})")
+        said = []
+        if self.least is not None:
+            said.append(f"{self.dense_orders} column orders cannot hold their nets in the "
+                        f"channel; the least crowded: {self.least.describe()}")
+        if self.infeasible_orders:
+            said.append(f"{self.infeasible_orders} column orders cannot route even with every "
+                        f"option kind and no pin windows")
+        if self.no_option:
+            net, n = self.no_option.most_common(1)[0]
+            said.append(f"net {net} found no route clear of the fixed shapes in {n} of "
+                        f"{self.routes} routed layouts")
+        elif self.routes:
+            said.append(f"{self.routes} layouts found no track assignment in "
+                        f"{len(self.frame.tracks)} channel tracks with {k} Metal2 access "
+                        f"points per pin")
+        stop = "the plan's work bound is spent" if self.spent else "no column order is left"
+        return f"no plan fits ({stop}: {b}): " + "; ".join(said or ["no layout"])
 
 
 def long_gate_candidates(frame, cell, ranked):
@@ -213,12 +352,14 @@ def _through(cols):
     return n
 
 
-def _layouts(frame, cell, staged, ranked, bypass=False):
+def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: False):
     """Layouts to try, in order. Sliding the columns within the cell's slack moves pins
     against the Metal2 grid. Stage-first candidates are tried narrowest first, all those of
     one width at one slide before the next slide; the others one candidate at a time.
     Bypass candidates are first checked once (at slide 0) with every option kind and no pin
-    windows (route.channel_feasible); one that fails it is not tried at any slide."""
+    windows (route.channel_feasible); one that fails it is not tried at any slide.
+    Each other layout comes with its key, the column order (neither its slide nor its extra
+    width); no layout of a key that `refused` names is made."""
     slides = range(0, frame.site, 4 * frame.grid)
     feasible = {}
 
@@ -236,19 +377,23 @@ def _layouts(frame, cell, staged, ranked, bypass=False):
         for w in sorted(set(widths)):
             for offset in slides:
                 for i in (i for i in range(len(staged)) if widths[i] == w):
-                    if not worth(i, extra):
+                    if not worth(i, extra) or refused(("staged", i)):
                         continue
                     lay = layout_columns(frame, *staged[i], cell, offset=offset, extra=extra,
                                          bypass=bypass)
                     if lay.width == w:
-                        yield lay, staged[i][0]
-        for cols, pb, nb in ranked:
-            width = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra).width
+                        yield lay, staged[i][0], None if bypass else ("staged", i)
+        for n, (cols, pb, nb) in enumerate(ranked):
+            if refused(("ranked", n)):
+                continue
+            width = layout_columns(frame, cols, pb, nb, cell, offset=0, extra=extra,
+                                   bypass=bypass).width
             for offset in slides:
-                lay = layout_columns(frame, cols, pb, nb, cell, offset=offset, extra=extra)
-                if lay.width != width:
+                lay = layout_columns(frame, cols, pb, nb, cell, offset=offset, extra=extra,
+                                     bypass=bypass)
+                if lay.width != width or refused(("ranked", n)):
                     break
-                yield lay, cols
+                yield lay, cols, ("ranked", n)
 
 
 def _plan_dict(cell, frame, width, shapes, routes, role, cols=None):

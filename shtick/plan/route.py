@@ -9,6 +9,7 @@ that no two nets' shapes come closer than the kit's Metal1 and GatPoly spacings.
 import itertools
 import math
 
+import numpy as np
 from ortools.sat.python import cp_model
 
 DET_LIMIT = 10.0     # CP-SAT deterministic time (work, not seconds) one solve may use
@@ -16,6 +17,9 @@ WALL_GUARD = 30      # x the deterministic limit: a wall-clock stop only for a h
 # Every solve of this process since the caller last cleared it: {"det_time", "status",
 # "limit"} (shtick.build records them per cell in its report; tests/test_counts.py bounds them).
 SOLVES = []
+# Why the last _route found nothing: {"no_option": net} when a net had no route clear of
+# the fixed shapes (no solve was made), {"status": ...} after a solve, {} on success.
+LAST_FAIL = {}
 
 from shtick.plan.geometry import Shape, bypass_tracks, rail_of
 
@@ -111,7 +115,7 @@ def _runs(cols):
 
 
 def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pin_bypass=False,
-                  relaxed=False):
+                  relaxed=False, edges=True):
     r = frame.r
     L = frame.l
     lw = frame.line_w // 2
@@ -171,7 +175,7 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
                 xw = list(xs)
                 if win:
                     xw += [win[0] - via_ext, win[1] + via_ext]
-                line = _line(frame, lay, net, xw, y)
+                line = _line(frame, lay, net, xw, y, edges=edges)
                 if line is None:
                     continue
                 x1, x2 = min(xw), max(xw)
@@ -181,13 +185,13 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
                              "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
                              + fewer + bar_len})
     if bypass and not is_pin:
-        opts += _doglegs(frame, lay, net, diffs, gates, bar_half)
+        opts += _doglegs(frame, lay, net, diffs, gates, bar_half, edges)
     if bypass and is_pin and pin_bypass:
-        opts += _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half)
+        opts += _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half, edges)
     return opts
 
 
-def _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half):
+def _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half, edges=True):
     """Bypass layouts, last resort: a pin net that gates columns all along the cell (a
     divider's CLK) runs on a row's bypass track, where it crosses the stages' Metal1 walls
     beside the rail-side contacts; its gates take poly contacts at the channel's edge track
@@ -218,7 +222,7 @@ def _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half):
             shapes += s_
             xs += x_
             drops.append(lay.gate_x[cc] + frame.l // 2)
-        line = _line(frame, lay, net, xs, y)
+        line = _line(frame, lay, net, xs, y, edges)
         if line is None:
             continue
         if windows == [None]:       # relaxed: no pin window asked for
@@ -284,24 +288,28 @@ def _gate_run(frame, lay, net, by_col, run, cc, y, yc, by, bar_half):
     return shapes, [xc - sw, xc + sw], bar_len
 
 
-def _line(frame, lay, net, xw, y):
+def _line(frame, lay, net, xw, y, edges=True):
     """The horizontal Metal1 line at y over the x extents xw (lengthened to M1.d), or None
-    if it would come too near the cell's edge."""
+    if it would come too near the cell's edge. edges=False, for a relaxation: the bare line
+    over xw, anywhere (every line the router may draw over xw contains it)."""
     r = frame.r
     lw = frame.line_w // 2
     x1, x2 = min(xw), max(xw)
     line = Shape("Metal1", (x1, y - lw, x2, y + lw), net)
+    if not edges:
+        return line
     # Metal1 min area: lengthen a short line symmetrically
     if (x2 - x1) * 2 * lw < r["M1_d"] * 1000:
         need = -(-r["M1_d"] * 1000 // (2 * lw))
         grow = -(-(need - (x2 - x1)) // 2 // frame.grid) * frame.grid + frame.grid
         line = Shape("Metal1", (x1 - grow, y - lw, x2 + grow, y + lw), net)
-    if line.box[0] < (r["M1_b"] + 1) // 2 or line.box[2] > lay.width - (r["M1_b"] + 1) // 2:
+    if edges and (line.box[0] < (r["M1_b"] + 1) // 2
+                  or line.box[2] > lay.width - (r["M1_b"] + 1) // 2):
         return None
     return line
 
 
-def _doglegs(frame, lay, net, diffs, gates, bar_half):
+def _doglegs(frame, lay, net, diffs, gates, bar_half, edges=True):
     """Bypass layouts: a non-pin net split at one of its diffusion terminals into two lines,
     one on a row's bypass track and one on a channel track; the split terminal's stub joins
     both. Each side's gate columns take the side's line (a run of adjacent columns shares
@@ -345,7 +353,7 @@ def _doglegs(frame, lay, net, diffs, gates, bar_half):
                                               y, yc, None, bar_half)
                         shapes += s_
                         xs += x_
-                line = _line(frame, lay, net, xs, y)
+                line = _line(frame, lay, net, xs, y, edges)
                 if line is None:
                     ok = False
                     break
@@ -433,6 +441,90 @@ def coupled(shapes_a, shapes_b, max_gap):
     return run
 
 
+LAYER_IDS = {la: k for k, la in enumerate(("Metal1", "GatPoly", "Cont", "ContPoly", "Activ"))}
+_RULES = [None, None]
+
+
+def _rule_matrix(r):
+    """_table(r) as an array over LAYER_IDS, -1 where two layers keep no distance."""
+    if _RULES[0] is not r:
+        t = _table(r)
+        m = np.full((len(LAYER_IDS), len(LAYER_IDS)), -1.0)
+        for la, i in LAYER_IDS.items():
+            for lb, j in LAYER_IDS.items():
+                if lb in t.get(la, {}):
+                    m[i, j] = t[la][lb]
+        _RULES[:] = [r, m]
+    return _RULES[1]
+
+
+class _Pool:
+    """A net's route options as an incidence matrix over its distinct shapes: the router
+    judges shape against shape once, then every option pair by matrix products."""
+
+    def __init__(self, opts):
+        index, boxes, layers, rows = {}, [], [], []
+        for o in opts:
+            row = {}
+            for sh in o["shapes"]:
+                k = (sh.layer, tuple(sh.box))
+                if k not in index:
+                    index[k] = len(boxes)
+                    boxes.append(sh.box)
+                    layers.append(sh.layer)
+                row[index[k]] = row.get(index[k], 0) + 1
+            rows.append(row)
+        self.boxes = np.array(boxes, dtype=np.int64).reshape(-1, 4)
+        self.layers = layers
+        self.layer_ids = np.array([LAYER_IDS[la] for la in layers], dtype=np.int64)
+        # integer matrices: numpy multiplies them itself, one thread, exactly
+        self.count = np.zeros((len(opts), len(boxes)), dtype=np.int64)  # a shape's multiplicity
+        for i, row in enumerate(rows):
+            for k, c in row.items():
+                self.count[i, k] = c
+        self.bb = np.array([o["bb"] for o in opts], dtype=np.int64).reshape(-1, 4)
+
+
+def _gaps(a, b):
+    """dx, dy between every box of a (rows) and of b (columns), 0 where they overlap."""
+    dx = np.maximum(np.maximum(b[None, :, 0] - a[:, None, 2], a[:, None, 0] - b[None, :, 2]), 0)
+    dy = np.maximum(np.maximum(b[None, :, 1] - a[:, None, 3], a[:, None, 1] - b[None, :, 3]), 0)
+    return dx, dy
+
+
+def _near(dx, dy):
+    """The distance gap() gives: Euclidean at a corner, else the larger of dx, dy."""
+    return np.where((dx > 0) & (dy > 0), np.hypot(dx, dy), np.maximum(dx, dy))
+
+
+def conflicts(pa, pb, r, reach, watch, c_gap, c_max):
+    """(i, j) of every option pair of two nets that cannot coexist, in row order: a shape
+    of one within the kit's spacing of a shape of the other (clash()), or, for a dynamic
+    node, a parallel Metal1 run over the template's bound (coupled()). The same pairs, in
+    the same order, as testing clash() and coupled() on each pair of options."""
+    if not len(pa.bb) or not len(pb.bb):
+        return []
+    dx, dy = _gaps(pa.boxes, pb.boxes)
+    d = _rule_matrix(r)[pa.layer_ids[:, None], pb.layer_ids[None, :]]
+    side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
+    corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
+    shape_clash = (side | corner) & (d >= 0)
+    bad = pa.count @ shape_clash.astype(np.int64) @ pb.count.T > 0
+    if watch:
+        near = _near(*_gaps(pa.bb, pb.bb))
+        m1a = np.array([la == "Metal1" for la in pa.layers])
+        m1b = np.array([lb == "Metal1" for lb in pb.layers])
+        A, B = pa.boxes, pb.boxes
+        ox = np.minimum(A[:, None, 2], B[None, :, 2]) - np.maximum(A[:, None, 0], B[None, :, 0])
+        oy = np.minimum(A[:, None, 3], B[None, :, 3]) - np.maximum(A[:, None, 1], B[None, :, 1])
+        run = np.where((ox > 0) & (-oy >= 0) & (-oy < c_gap), ox,
+                       np.where((oy > 0) & (-ox >= 0) & (-ox < c_gap), oy, 0))
+        run = run * (m1a[:, None] & m1b[None, :])
+        total = pa.count @ run.astype(np.int64) @ pb.count.T
+        bad |= (near < c_gap) & (total > c_max)
+    return list(zip(*(x.tolist() for x in np.nonzero(bad))))
+
+
 def rail_shapes(frame, width):
     rh = frame.rail_half
     return [Shape("Metal1", (0, -rh, width, rh), "VSS"),
@@ -460,6 +552,15 @@ def route(frame, lay, cell, k_access, time_limit=None):
     return _route(frame, lay, cell, k_access, time_limit, False, pin_bypass=True)
 
 
+def relaxed_infeasible(frame, lay, cell):
+    """True only when one solve proves that no slide of this column order can route: every
+    option kind (poly bars) offered, no pin asked for its window of Metal2 access points and
+    no line kept from the cell's edges (what a slide changes), so every pass of route() at
+    every slide is a restriction of this one. A solve stopped at its limit proves nothing."""
+    res = _route(frame, lay, cell, 0, None, True, pin_bypass=lay.bypass, relaxed=True, edges=False)
+    return res is None and (bool(LAST_FAIL.get("no_option")) or LAST_FAIL.get("status") == "INFEASIBLE")
+
+
 def channel_feasible(frame, lay, cell, time_limit=None):
     """Bypass layouts: can the channel and the bypass tracks hold the cell's nets at all,
     every option kind offered (poly bars, pins on a bypass track) and no pin asked for its
@@ -469,7 +570,9 @@ def channel_feasible(frame, lay, cell, time_limit=None):
     return _route(frame, lay, cell, 0, time_limit, True, pin_bypass=True, relaxed=True) is not None
 
 
-def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relaxed=False):
+def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relaxed=False,
+           edges=True):
+    LAST_FAIL.clear()
     r = frame.r
     terms = {}
     for t in lay.terminals:
@@ -496,12 +599,13 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
             continue
         opts = []
         for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars,
-                               pin_bypass, relaxed):
+                               pin_bypass, relaxed, edges):
             o["bb"] = bbox(o["shapes"])
             if not any(gap(o["bb"], fbb[n2]) < reach and clash(o["shapes"], fx, r)
                        for n2, fx in fixed.items() if n2 != net):
                 opts.append(o)
         if not opts:
+            LAST_FAIL["no_option"] = net
             return None
         options[net] = opts
     model = cp_model.CpModel()
@@ -514,14 +618,12 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     names = sorted(options)
     dyn = set(cell.dynamic)
     c_gap, c_max = coupling_bound(frame)
+    pools = {n: _Pool(options[n]) for n in names}
+    nots = {k: v.Not() for k, v in var.items()}
     for a, b in itertools.combinations(names, 2):
         watch = (a in dyn) != (b in dyn) or (a in dyn and b in dyn)
-        for i, oa in enumerate(options[a]):
-            for j, ob in enumerate(options[b]):
-                near = gap(oa["bb"], ob["bb"])
-                if (near < reach and clash(oa["shapes"], ob["shapes"], r)) or \
-                        (watch and near < c_gap and coupled(oa["shapes"], ob["shapes"], c_gap) > c_max):
-                    model.AddBoolOr([var[a, i].Not(), var[b, j].Not()])
+        for i, j in conflicts(pools[a], pools[b], r, reach, watch, c_gap, c_max):
+            model.add_bool_or([nots[a, i], nots[b, j]])
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
                        for i, o in enumerate(opts)))
     solver = cp_model.CpSolver()
@@ -539,6 +641,7 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     if DEBUG:
         print("route:", solver.StatusName(status), {n: len(o) for n, o in options.items()})
     if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        LAST_FAIL["status"] = solver.StatusName(status)
         return None
     for net in lone:
         lay.shapes += terms[net][0].full

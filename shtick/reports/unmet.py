@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIST = "unmet.toml"
-FIELDS = ("id", "what", "target", "report", "closes", "measure", "brief")
+FIELDS = ("id", "what", "target", "report", "closes", "measure", "spec")
 # the anchors (the best thick-oxide cells for this kit), as ../shared/anchors.md gives them;
 # the committed copy, held equal to shared/ by tests/test_unmet.py
 ANCHORS = "tests/fixtures/anchors.md"
@@ -150,9 +150,22 @@ def closing_test_written(root, row):
     return ("closing test written" if built else "not built"), built
 
 
+def corpus_cell(root, row):
+    """A corpus netlist: met when reports/corpus.md (`make corpus-report`, held equal to a
+    fresh build by tests/test_corpus.py) calls it clean."""
+    f = Path(root) / "reports" / "corpus.md"
+    verdict = "no reports/corpus.md"
+    if f.exists():
+        for line in f.read_text().splitlines():
+            parts = [p.strip() for p in line.strip().strip("|").split("|")]
+            if len(parts) == 11 and parts[0] == row["cell"]:
+                verdict = parts[-1]
+    return verdict, verdict == "clean"
+
+
 MEASURES = {f.__name__: f for f in (fcr_charge_share, fcr_energy_reduction,
                                     fo4_against_anchor, liberty_leakage, cell_in_library,
-                                    closing_test_written)}
+                                    closing_test_written, corpus_cell)}
 
 
 def measure(root, row):

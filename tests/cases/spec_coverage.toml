@@ -1,4 +1,4 @@
-# Every item of ../shared/brief.md (copied in tests/fixtures/brief.md), each held by named
+# Every item of ../shared/specification.md (copied in tests/fixtures/specification.md), each held by named
 # tests or by rows of unmet.toml (or both, where it is built in part). `item` is the start
 # of the item's text; tests/test_unmet.py requires every item matched by exactly one entry,
 # every named test written and every named row in unmet.toml.
@@ -73,8 +73,7 @@ rows = ["ci-report-np-area"]
 # -- How it works
 [[item]]
 item = "Diffusion-sharing Euler paths with networkx."
-tests = ["tests/test_build.py::test_unseen_netlists_build_clean", "tests/test_build.py::test_library_cells_clean"]
-rows = ["any-netlist"]
+tests = ["tests/test_build.py::test_unseen_netlists_build_clean", "tests/test_build.py::test_library_cells_clean", "tests/test_corpus.py::test_every_corpus_netlist_builds_or_is_refused_clearly", "tests/test_fold.py::test_a_stack_over_the_finger_is_folded_into_copies_of_the_stack"]
 
 [[item]]
 item = "OR-Tools orders the columns to maximise pin access."
@@ -164,6 +163,11 @@ tests = ["tests/test_characterise.py::test_opensta_reads_clean", "tests/test_dem
 item = "The committed LEF and Liberty equal the regenerated ones"
 tests = ["tests/test_views_lef_verilog.py::test_committed_lef_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_characterise.py::test_resimulation_within_10_percent", "tests/test_kit_copy.py::test_our_cells_copy_no_kit_cell"]
 rows = ["ci-liberty-ff", "ci-liberty-sequential", "independent-bench"]
+
+[[item]]
+item = "Damaged copies that LVS alone must fail"
+tests = ["tests/test_gates_layout.py::test_netgen_width_tolerance", "tests/test_gates_layout.py::test_kit_lvs_width_exact"]
+rows = ["lvs-alone-size-and-ports"]
 
 [[item]]
 item = "Damaged copies, each caught"

@@ -29,7 +29,7 @@ pools. On a larger machine: `make test JOBS=8`. Every ngspice run is single-thre
 `$PDK_ROOT` without `ihp-sg13g2`, with exit 2 and a message naming the kit and where it looked.
 
 **What is not met:** `make unmet` prints `unmet.toml`, the one list of every figure not yet
-met and every item of the brief not yet built, each with its target, its measured value (read
+met and every item of the specification not yet built, each with its target, its measured value (read
 from its report at that moment), the report and the test that will close it. A row leaves
 the list only when met (tests/test_unmet.py fails while a met row stays, and when a figure
 out of goal has no row).
@@ -40,9 +40,33 @@ out of goal has no row).
 
 builds every `.SUBCKT` of the file into `DIR/CELL.gds`, `DIR/CELL.plan.json` and
 `DIR/CELL.report.json` (`cell`, `width_um`, `height_um`, `area_um2`, `drc_errors` per kit rule,
-`lvs_match`), plus `DIR/build.json`. It exits 0 only when every cell is DRC clean and
-LVS-matched, 1 when one is not, and 2 on bad input (the message names the file, line, cell and
-rule, and nothing is written). `--no-verify` skips DRC and LVS.
+`lvs_match`, the plan's search and CP-SAT work), plus `DIR/build.json`. It prints one progress
+line per cell and stage on stderr (`shtick: CELL: plan: ...`, `draw`, `verify`). Exit codes:
+
+- **0**: every cell built, DRC clean, LVS-matched, our deck clean;
+- **1**: a cell is not clean, or a cell **cannot be made**: no placement and routing fits within
+  the plan's work bound (template `[plan]`: layouts looked at, layouts routed, CP-SAT
+  deterministic time, all counts, never seconds). The message names the cell, its line and
+  what does not fit (e.g. `nets D0, D1, D2, S2N, Y meet at x = 4.2 um and need 5 channel tracks
+  where 4 exist (1 track short)`), and nothing is written;
+- **2**: bad input (the message names the file, line, cell and rule, and nothing is written).
+
+`--no-verify` skips DRC and LVS. `--keep-going` builds every cell that can be made and lists
+the others in build.json (`summary.no_plan`) with their reasons (exit 1).
+
+**Wide devices and stacks.** A finger is at most as wide as the row's Activ allows: 1.465 um
+for NMOS and 1.855 um for PMOS today (derived at run time from the kit's rules and the
+template's row, docs/template.md). A wider device, or one written with `ng` > 1, is split into
+fingers of equal width on the 0.005 um grid. Alone (an inverter's device) its fingers share
+their diffusions side by side. In a series stack (devices of one kind joined by internal
+nodes: no pin, no gate, no dynamic node) the whole stack is folded into parallel copies, each
+device 1/F of its width in each of the F copies, so every internal node stays inside its copy.
+LVS then compares the layout with the folded schematic (`CELL__ctx.cdl` in the build's
+`work/ctx`), which the build proves equal to the netlist as written by split-gate reduction
+(merge each internal node's copies, combine parallel devices: the designer's devices come
+back). When the copies do not route, the netlist is laid out as written with each device's
+fingers side by side, and LVS compares with the netlist as written. Either way the plan
+records which (`folded` in CELL.plan.json).
 
 CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 `MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..` (a longer `l`, up to the template's
@@ -60,9 +84,10 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this per cell for all but the edge-triggered cells, which it holds by re-simulation) |
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
 | `make kit-copy` | every cell against every kit standard cell, under all 8 orientations and within the template's snap tolerance (no copy) |
+| `make corpus-report` | builds every netlist of the corpus (`tests/cases/corpus`: hand-written cells the library never saw) through the kit's DRC and LVS and our deck, `reports/corpus.md`; a cell that cannot be made is listed with the planner's reason |
 | `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and every gate's just-past and just-inside cases (`@pytest.mark.damage`, `@pytest.mark.gate`) and writes `reports/damage.md` |
-| `make bench` | `reports/bench.md`: where the work of a few representative cells goes (characterisation against one ngspice process of the same points, plan + draw per cell, kit DRC/LVS per cell), as ratios from one run, and the count bounds; no test asserts on time |
+| `make bench` | `reports/plan_effort.md`: the plan's effort (CPU seconds of one core, search counts, CP-SAT deterministic time) of every library and corpus cell, and how long each refusal took; `reports/bench.md`: where the work of a few representative cells goes (characterisation against one ngspice process of the same points, plan + draw per cell, kit DRC/LVS per cell), as ratios from one run, and the count bounds; no test asserts on time |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
 | `make unmet` | prints the list of what is not met (`unmet.toml`), measured values read from the reports |
 | `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder whose registered sum programs a 3-cell 2/3 divider chain); `DEMO_FROM=DIR` takes the cells' GDS from an existing build |
@@ -78,9 +103,9 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 |---|---|---|
 | netlist | `shtick/netlist` | strict CDL reader with errors naming cell and line |
 | tech | `shtick/tech`, `tech/sg13g2_hv.toml` | kit rules read at run time (JSON + maximal deck + .lyp + tech LEF); our template; the row frame |
-| topology | `shtick/topology` | fingers and diffusion-sharing Euler trails (networkx) |
+| topology | `shtick/topology` | fingers, stacks folded into parallel copies (with the split-gate proof), diffusion-sharing Euler trails (networkx) |
 | placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly; cells of many stages (TSPC) placed stage after stage |
-| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows |
+| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows; channel density and a relaxed solve refuse a column order before it is routed; the work bound by count |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
 | verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy comparison (orientations, snap tolerance) |
 | extract | `shtick/extract` | Magic extraction and netgen LVS |

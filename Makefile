@@ -51,7 +51,8 @@ include mk/bench.mk
 include mk/corpus.mk
 include demo/demo.mk
 
-# Issue 6's damage suite: every damaged input must be caught by its check.
+# The damage suite (the specification, What CI checks on every landing: "Damaged copies,
+# each caught", and Faults that must fail): every damaged input must be caught by its check.
 damage-report: venv
 	rm -f build/damage.jsonl; mkdir -p build
 	SHTICK_DAMAGE_RECORD=build/damage.jsonl $(BIN)/python -m pytest -q -m 'damage or gate' tests

@@ -1,6 +1,9 @@
 * shtick_hv dynamic datapath cells: n-type and p-type domino gates, the zipper full-adder
-* Sum and Carry cells, and the FCR charge-recycling switch of Huang et al., "PNS-FCR"
-* (../shared/reference, sections III-IV). Written by hand from the circuits.
+* Sum and Carry cells, and the FCR charge-recycling switch of Jinhui Wang, Na Gong and
+* Eby G. Friedman, "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for
+* Low-Power Microprocessors" (the paper below): Section III, Proposed Automated Design
+* Methodology (A. Gate Library, C. Flexible Charge Recycling Technique, D. Power Efficiency
+* of PNS-FCR), and Section IV-A, Sizing Methodology. Written by hand from the circuits.
 *
 * Sizing (3.3 V thick oxide, L 0.45 um everywhere but the p-type keepers):
 * - evaluate network by logical effort: a k-high NMOS stack gets k x 0.48 um per device

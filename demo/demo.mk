@@ -1,4 +1,5 @@
-# OpenROAD demonstrator of the shtick_hv row (issue 7). From the repository root:
+# OpenROAD demonstrator of the shtick_hv row (the specification, Proof: "OpenROAD places and
+# routes a demonstrator on our rows"). From the repository root:
 #     make -f demo/demo.mk demo        (or `include demo/demo.mk` in the Makefile)
 # Everything it writes stays in build/demo (DEF, ODB, GDS, CDL, reports: never committed).
 # Per block: OpenROAD flow (0 DRVs) -> merged GDS -> kit DRC + kit LVS -> OpenSTA tt/ss.

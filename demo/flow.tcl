@@ -1,4 +1,5 @@
-# shtick demonstrator: direct OpenROAD flow on our own site and rows (issue 7).
+# shtick demonstrator: direct OpenROAD flow on our own site and rows (the specification,
+# Proof: "OpenROAD places and routes a demonstrator on our rows").
 # Environment: DEMO_TOP (module), DEMO_VERILOG, DEMO_OUT (folder under build/), DEMO_PY
 # (python with shtick importable), PDK_ROOT.  Writes $DEMO_OUT/$DEMO_TOP.{def,odb,cdl,v}
 # and $DEMO_OUT/$DEMO_TOP.flow.json with the figures the tests read.

@@ -1,4 +1,5 @@
-// Demonstrator blocks of the shtick_hv row cells (issue 7), routed by demo/flow.tcl.
+// Demonstrator blocks of the shtick_hv row cells, routed by demo/flow.tcl (the specification,
+// What CI checks on every landing: "OpenROAD places and routes a block using every cell").
 // Flat structural Verilog (OpenROAD's reader takes no generate blocks). Supplies are not
 // ports (as in lib/shtick_hv.v); the flow connects VDD/VSS globally.
 

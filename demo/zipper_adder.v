@@ -1,6 +1,9 @@
-// zipper_adder4 (issue 7): a 4-bit ripple-carry adder of zipper full adders, as in the
-// paper's Fig. 3: per bit an n-type Sum (n_sum), a p-type Carry (p_carry) and the FCR switch
-// joining Sum's dynamic node DN to Carry's DP during precharge. The carry is dual-rail
+// zipper_adder4, the specification's demonstrator (Proof: "a 4-bit zipper ripple-carry adder
+// feeding a 2/3-cell divider chain"): a 4-bit ripple-carry adder of zipper full adders, as in
+// Fig. 3 of Jinhui Wang, Na Gong and Eby G. Friedman, "PNS-FCR: Flexible Charge Recycling
+// Dynamic Circuit Technique for Low-Power Microprocessors" (Section III-C, Flexible Charge
+// Recycling Technique): per bit an n-type Sum (n_sum), a p-type Carry (p_carry) and the FCR
+// switch joining Sum's dynamic node DN to Carry's DP during precharge. The carry is dual-rail
 // (domino gates need monotonic inputs): rail k carries the carry, rail kb its complement,
 // each a p_carry whose active-low output CO feeds the next bit's p_carry directly and,
 // through an inverter (rising = active), the next bit's n_sum.

@@ -1,5 +1,7 @@
-# Issue 4's FCR proof and reports. Both build cells/dynamic.cdl into FCR_BUILD (kit DRC and
-# LVS) when that build is missing or older than the netlist, and reuse it otherwise.
+# The FCR proof and reports (the specification, Proof: "The full-adder vectors (1,1,0),
+# (1,0,1), (0,1,1)" and "Cn and Cp measured from extraction"). Both build cells/dynamic.cdl
+# into FCR_BUILD (kit DRC and LVS) when that build is missing or older than the netlist, and
+# reuse it otherwise.
 FCR_BUILD ?= build/fcr
 .PHONY: fcr-report np-area
 

@@ -35,7 +35,7 @@ def pytest_sessionstart(session):
 def pytest_configure(config):
     config.addinivalue_line("markers", "kit: runs the IHP SG13G2 kit DRC/LVS (slow, needs $PDK_ROOT)")
     config.addinivalue_line("markers", "damage(number, what, check): a damaged input that "
-                                       "the named check must catch (issue 6's suite)")
+                                       "the named check must catch (the damage suite)")
     config.addinivalue_line("markers", "gate(gate, limit, case, expect): one case at a "
                                        "gate's limit, just past it (expect 'fail': the check "
                                        "refuses it) or just inside (expect 'pass'); the test "

@@ -277,9 +277,11 @@ def test_unseen_netlists_build_clean(tmp_path):
 
 @pytest.mark.kit
 def test_dynamic_cells_clean(library):
-    """The FCR paper's datapath cells (every cell of cells/dynamic.cdl is in the library
-    build): kit DRC (between taps and in the abutment array), kit LVS and our deck (no
-    dynamic node on Metal2, pins on tracks, straight gates)."""
+    """The datapath cells of "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for
+    Low-Power Microprocessors" (Jinhui Wang, Na Gong and Eby G. Friedman; every cell of
+    cells/dynamic.cdl is in the library build): kit DRC (between taps and in the abutment
+    array), kit LVS and our deck (no dynamic node on Metal2, pins on tracks, straight
+    gates)."""
     cells = library["report"]["cells"]
     names = [c.name for c in parse_cdl(ROOT / "cells" / "dynamic.cdl")]
     assert len(names) >= 11 and set(names) <= set(cells)

@@ -1,4 +1,4 @@
-"""reports/compare.md's D flip-flop section (issue 5): regenerated from the committed Liberty,
+"""reports/compare.md's D flip-flop section: regenerated from the committed Liberty,
 the kit's Liberty and spice netlist (read at run time) and fresh ngspice cycle runs on the
 extracted TSPC flops, it must equal the committed section; a Liberty whose CLK->Q was
 halved must be refused.

@@ -1,4 +1,4 @@
-"""Bounds by count, never by time (issue 12): what a cell's characterisation and plan may
+"""Bounds by count, never by time: what a cell's characterisation and plan may
 cost, from the code's own settings (shtick/bench/bounds.py, shtick/plan/route.py), and
 proof that a run past a bound is reported. Nothing here measures seconds.
 
@@ -244,7 +244,7 @@ def _first_layout(name):
     fs = P.fingers(cell, frame)
     pf = [f for f in fs if f.kind == "p"]
     nf = [f for f in fs if f.kind == "n"]
-    lay, _cols = next(P._layouts(frame, cell, [], P.candidates(pf, nf)))
+    lay, _cols, _key = next(P._layouts(frame, cell, [], P.candidates(pf, nf)))
     return frame, cell, lay, frame.template["pins"]["min_m2_access"]
 
 

@@ -1,4 +1,6 @@
-"""Damages of issue 6 that no other test file holds: each must be caught by the kit's LVS."""
+"""Damaged copies that no other test file holds (the specification, What CI checks on every
+landing: "two inputs of an asymmetric cell swapped, or an inner node cut"): each must be
+caught by the kit's LVS."""
 import pytest
 
 from shtick import cores

@@ -1,4 +1,4 @@
-"""OpenROAD demonstrator (issue 7) on the row cells: `make -f demo/demo.mk demo` routes each
+"""OpenROAD demonstrator on the row cells: `make -f demo/demo.mk demo` routes each
 block with 0 DRVs, and the merged GDS is kit-DRC clean and kit-LVS matched; STA at tt/ss.
 The flow runs fresh in every test session, on the session's library build; the results stay
 in build/demo."""

@@ -1,5 +1,6 @@
-"""Issue 5: the TSPC dividers built by shtick (kit DRC + LVS, Magic/netgen) divide over a
-swept input clock at tt and ss on their extracted netlists, and three 2/3 cells in a chain
+"""The TSPC dividers built by shtick (kit DRC + LVS, Magic/netgen) divide over a swept input
+clock at tt and ss on their extracted netlists (the specification, Proof: "The dividers
+divide correctly over a swept input clock"), and three 2/3 cells in a chain
 divide by every modulus 8..15 (the numbers of reports/dividers.md, from the same code).
 Both cells (tspc_div2 and the 2/3 cell tspc_div23) are built from cells/divider.cdl: the
 kit DRC / LVS and netgen tests cover their real layouts, and the sweeps run on their

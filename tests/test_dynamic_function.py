@@ -50,7 +50,7 @@ def _maj(a, b, c):
     return (a & b) | (a & c) | (b & c)
 
 
-# Each cell's function as its description states it (cells/dynamic.cdl comments, issue 4):
+# Each cell's function as its description states it (cells/dynamic.cdl comments):
 # the output value after an evaluate phase whose inputs ended at the vector v (pin -> 0/1).
 # Dual-rail pairs carry X and XN = !X; p-type inputs are active low.
 SPEC = {

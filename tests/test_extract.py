@@ -41,7 +41,7 @@ def test_every_row_cell_matches_uniquely(lib):
 
 @pytest.mark.kit
 def test_every_dynamic_cell_matches_uniquely(library, lib):
-    """Issue 4: Magic/netgen match for the domino, zipper and FCR cells too."""
+    """Magic/netgen match for the domino, zipper and FCR cells too."""
     from shtick.fcr.build import NETLIST
     cells = [c.name for c in parse_cdl(NETLIST)]
     assert set(cells) <= set(library["report"]["cells"])

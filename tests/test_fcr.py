@@ -1,8 +1,11 @@
-"""Issue 4's FCR proof on the extracted dynamic cells: the zipper full adder (n_sum +
-p_carry + fcr) check, with the paper's vectors (1,1,0), (1,0,1), (0,1,1) as the recycling
-cases and all eight vectors for the outputs (S = NOT SN, CO), passes on the true circuit
-at tt and ss and fails on the copy whose switch is gated by CLK; a precharge device's only drain contact removed is caught; the
-reports/fcr.md and reports/np_area.md generators run.
+"""The FCR proof on the extracted dynamic cells (the specification, Proof: "The full-adder
+vectors (1,1,0), (1,0,1), (0,1,1)"): the zipper full adder (n_sum + p_carry + fcr) check,
+with those vectors of Jinhui Wang, Na Gong and Eby G. Friedman, "PNS-FCR: Flexible Charge
+Recycling Dynamic Circuit Technique for Low-Power Microprocessors" (the paper below;
+Section III-C, Flexible Charge Recycling Technique) as the recycling cases and all eight
+vectors for the outputs (S = NOT SN, CO), passes on the true circuit at tt and ss and fails
+on the copy whose switch is gated by CLK; a precharge device's only drain contact removed
+is caught; the reports/fcr.md and reports/np_area.md generators run.
 
 The build of cells/dynamic.cdl (build/fcr, kit DRC and LVS) is shared with `make
 fcr-report` / `make np-area`: made once, reused while it is newer than the netlist."""
@@ -27,10 +30,11 @@ def fcr_data(fcr_build, tmp_path_factory):
 
 
 def test_eq15_forms_agree_and_match_the_papers_example():
-    # the general form at Cp = Cn is the paper's 0.25 (1 - Vth/Vdd + 2t + 2w)
+    # the general form at Cp = Cn is the paper's 0.25 (1 - Vth/Vdd + 2t + 2w) (Section III-D)
     e = report.eq15(10e-15, 10e-15, 0.61, 3.3, 0.1, 0.05)
     assert e["printed"] == pytest.approx(e["cp_eq_cn"])
-    # the paper's 45 nm example: Cp = Cn, Vdd 1 V, Vth 0.22 V -> 19.5 % + 0.5 (t + w)
+    # the paper's example in Section III-D, Power Efficiency of PNS-FCR: Cp = Cn, Vdd 1 V,
+    # Vth 0.22 V -> 19.5 % + 0.5 (t + w)
     eq = report.eq15(1.0, 1.0, 0.22, 1.0, 0.0, 0.0)
     assert eq["printed"] == pytest.approx(0.195)
 
@@ -60,7 +64,8 @@ def test_zipper_check_logic():
     bad = dict(dut)
     bad[(1, 1, 0)] = dict(dut[(1, 1, 0)], q_sw_pre=0.0)
     assert not zipper.zipper_check(bad, base, vdd).ok
-    # one that conducts below MIN_SHARE passes the issue's test but misses our target
+    # one that conducts below MIN_SHARE passes our test of the specification's Proof item but
+    # misses our effectiveness target
     low = dict(dut)
     low[(1, 1, 0)] = dict(dut[(1, 1, 0)], q_sw_pre=0.05 * 80e-15)
     v = zipper.zipper_check(low, base, vdd)

@@ -1,4 +1,4 @@
-"""The characterisation gates at their limits (issue 12, item 7): every check with a limit has
+"""The characterisation gates at their limits: every check with a limit has
 a case just past the limit on each side it bounds, which the check must refuse, and one
 just inside, which it must accept. Each test carries a `gate(gate, limit, case, expect)`
 marker (tests/conftest.py; reports/damage.md lists them) and passes when the check does

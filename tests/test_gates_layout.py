@@ -1,6 +1,6 @@
-"""Issue 12, item 7 (layout and views): every gate (a check with a limit) has a case just
-past its limit on each side it bounds, which the check must refuse, and one just inside,
-which it must pass. Each case is one test with its own `gate` marker row (conftest.py).
+"""The layout and view gates at their limits: every gate (a check with a limit) has a case
+just past its limit on each side it bounds, which the check must refuse, and one just
+inside, which it must pass. Each case is one test with its own `gate` marker row (conftest.py).
 
 Limits are read where the checks take them, never typed: the kit's rules and grid
 (shtick.tech.frame), our template (tech/sg13g2_hv.toml), netgen's setup file in the kit.

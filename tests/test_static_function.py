@@ -1,5 +1,7 @@
-"""Issue 3: the Verilog model (Icarus) and the Magic-extracted cell (ngspice, tt and ss) give
-the same logic values on the same input vectors, for every static row cell with inputs."""
+"""The Verilog model (Icarus) and the Magic-extracted cell (ngspice, tt and ss) give the same
+logic values on the same input vectors, for every static row cell with inputs (the
+specification, What CI checks on every landing: "ngspice on a netlist with Magic or
+klayout-pex parasitics matches the Verilog model at a typical and a slow corner")."""
 import re
 import subprocess
 from pathlib import Path

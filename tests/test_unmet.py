@@ -149,7 +149,9 @@ def _row(rid):
 
 
 def _set_shares(root, share):
-    """reports/fcr.md with every paper vector's share of Nn's charge set to `share` %."""
+    """reports/fcr.md with the share of Nn's charge set to `share` % on every row marked
+    (paper): the vectors of "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for
+    Low-Power Microprocessors" (Jinhui Wang, Na Gong and Eby G. Friedman, Section III-C)."""
     f = root / "reports" / "fcr.md"
     out = []
     for line in f.read_text().splitlines():

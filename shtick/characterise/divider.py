@@ -1,6 +1,6 @@
-"""Divider benches (issue 5): do the TSPC divide-by-2 and the 2/3 cell divide, over a swept
-input clock, at tt and ss; and does a chain of three 2/3 cells divide by every modulus
-8..15 at a fixed frequency.
+"""Divider benches for the specification's Proof item "The dividers divide correctly over a
+swept input clock": do the TSPC divide-by-2 and the 2/3 cell divide at tt and ss; and does
+a chain of three 2/3 cells divide by every modulus 8..15 at a fixed frequency.
 
 A run drives CLK with a square wave for a number of input periods and counts the output's
 rising edges (crossing VDD/2) after a settling time: a cell divides when the intervals

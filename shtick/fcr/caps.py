@@ -1,4 +1,6 @@
-"""The quantities of the paper's eq. 15, measured in ngspice on the extracted netlists.
+"""The quantities of eq. 15 of Jinhui Wang, Na Gong and Eby G. Friedman, "PNS-FCR: Flexible
+Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors" (the paper below;
+Section III-D, Power Efficiency of PNS-FCR), measured in ngspice on the extracted netlists.
 
 Capacitances are large-signal charges: at each DC bias V of the node (0 .. VDD in STEPS
 steps) an AC analysis at F_HZ gives the node's small-signal capacitance C(V) =

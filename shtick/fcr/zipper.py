@@ -1,5 +1,8 @@
-"""The zipper full adder of the paper's Fig. 3 on extracted netlists: n-type Sum (its DN is
-Nn), p-type Carry (its DP is Np) and the FCR switch between them, at tt and ss.
+"""The zipper full adder of Fig. 3 of Jinhui Wang, Na Gong and Eby G. Friedman, "PNS-FCR:
+Flexible Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors" (the
+paper below; Section III-C, Flexible Charge Recycling Technique) on extracted netlists:
+n-type Sum (its DN is Nn), p-type Carry (its DP is Np) and the FCR switch between them, at
+tt and ss.
 
 As in the paper, Nn discharges when the sum is 0 (n_sum's evaluate network is the XNOR
 of a, b, c) and Np charges when the carry is 1, so the paper's vectors (1,1,0), (1,0,1),
@@ -196,9 +199,11 @@ def zipper_check(dut, base, vdd):
     (a) each of the paper's vectors (1,1,0), (1,0,1), (0,1,1) is simulated and is a
         recycling case (Nn low, Np high after evaluate), the recycling path conducts (charge
         flows from Np into Nn through the switch in the following precharge), and Nn reaches
-        50 % and 90 % of VDD sooner after the precharge edge than without the switch (the
-        issue's test). Whether the switch carries MIN_SHARE of Nn's precharge charge (our
-        effectiveness target) is recorded in Verdict.shortfalls and reported beside it.
+        50 % and 90 % of VDD sooner after the precharge edge than without the switch (our
+        test of the specification's Proof item on the full-adder vectors "where the paper
+        says the recycling path conducts"). Whether the switch carries MIN_SHARE of Nn's
+        precharge charge (our effectiveness target) is recorded in Verdict.shortfalls and
+        reported beside it.
     Any other vector that is a recycling case is held to (a) as well."""
     v = Verdict(True)
     for vec, m in sorted(dut.items()):

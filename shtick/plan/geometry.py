@@ -39,6 +39,7 @@ class Layout:
     gate_x: list = field(default_factory=list)      # left edge of each poly column
     gate_nets: list = field(default_factory=list)   # (p gate net, n gate net) per column
     bypass: bool = False    # rail contacts kept to the rail side: a bypass track over each row
+    compact: bool = False   # the router states its conflicts per shape pair (route._shape_constraints)
 
 
 def rail_of(frame, net, cell):

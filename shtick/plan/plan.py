@@ -133,13 +133,16 @@ def plan_cell(cell, frame):
                     for lay, cols, key in _layouts(
                         frame, lc, [], cands, bypass=True,
                         refused=lambda k, name=name: search.refuses((name,) + k[1:])))
-    for lay, cols, bars, key, lcell in itertools.chain(tries, quick, full, grouped, bypassed):
+    # the fallbacks' router states its conflicts per shape pair: a smaller model, the same
+    # answers (the first families, which every library cell routes in, keep theirs)
+    fallbacks = _compact(itertools.chain(grouped, bypassed))
+    for lay, cols, bars, key, lcell in itertools.chain(tries, quick, full, fallbacks):
         if not search.admit(lay, bars, key):
             if search.spent:
                 break
             continue
         routes = route(frame, lay, cell, k) if bars else _route(frame, lay, cell, k, None, False)
-        search.routed(routes)
+        search.routed(routes, lay)
         if routes is not None:
             shapes = frame_shapes(frame, lay.width) + lay.shapes
             for o in routes.values():
@@ -182,19 +185,23 @@ class Search:
         self.least = None           # the least crowded refused layout's Demand
         self.no_option = Counter()  # nets that found no route clear of the fixed shapes
         self.spent = False
+        self.stalled = False        # the first families' solves are too big: fallbacks only
 
     @property
     def det_used(self):
         return sum(s["det_time"] for s in _router.SOLVES[self.first_solve:])
 
     def refuses(self, key):
-        """No slide or extra width of this column order can route (known already)."""
-        return self.verdict.get(key) is False
+        """No slide or extra width of this column order can route (known already), or the
+        first families are given up for the fallbacks."""
+        return self.verdict.get(key) is False or (self.stalled and key[0] in ("ranked", "staged"))
 
     def admit(self, lay, bars, key=None):
         if self.layouts >= self.max_layouts or self.routes >= self.max_routed \
                 or self.det_used >= self.det_budget:
             self.spent = True
+            return False
+        if self.stalled and not lay.compact:
             return False
         self.layouts += 1
         if key is None:
@@ -220,9 +227,11 @@ class Search:
         self.routes += 1
         return True
 
-    def routed(self, routes):
+    def routed(self, routes, lay):
         if routes is None and _router.LAST_FAIL.get("no_option"):
             self.no_option[_router.LAST_FAIL["no_option"]] += 1
+        if routes is None and _router.LAST_FAIL.get("status") == "UNKNOWN" and not lay.compact:
+            self.stalled = True     # a solve stopped at its limit: on to the fallbacks
 
     def record(self):
         return {"cell": self.cell.name, "layouts": self.layouts, "refused_layouts": self.refused,
@@ -350,6 +359,12 @@ def _through(cols):
         if at:
             n += (at[-1] - at[0] + 1) - len(at)
     return n
+
+
+def _compact(layouts):
+    for item in layouts:
+        item[0].compact = True
+        yield item
 
 
 def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: False):

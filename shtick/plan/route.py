@@ -525,6 +525,40 @@ def conflicts(pa, pb, r, reach, watch, c_gap, c_max):
     return list(zip(*(x.tolist() for x in np.nonzero(bad))))
 
 
+def _shape_clash(pa, pb, r):
+    """Shape against shape of two nets: True where they keep less than the kit's spacing."""
+    dx, dy = _gaps(pa.boxes, pb.boxes)
+    d = _rule_matrix(r)[pa.layer_ids[:, None], pb.layer_ids[None, :]]
+    side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
+    corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
+    return (side | corner) & (d >= 0)
+
+
+def _shape_constraints(model, pa, pb, va, vb, r, watch, c_gap, c_max, nots, a, b):
+    """The same conflicts as conflicts(), stated per clashing shape pair instead of per option
+    pair: the options holding shape s of one net and those holding shape t of the other sum
+    to at most one (one option per net is chosen). One constraint per distinct pair of
+    option sets; far fewer than option pairs. A dynamic node's coupling bound stays pairwise."""
+    if not len(pa.bb) or not len(pb.bb):
+        return
+    sc = _shape_clash(pa, pb, r)
+    holders_a = [tuple(np.nonzero(pa.count[:, k])[0].tolist()) for k in range(pa.count.shape[1])]
+    holders_b = [tuple(np.nonzero(pb.count[:, k])[0].tolist()) for k in range(pb.count.shape[1])]
+    seen = set()
+    for s, t in zip(*np.nonzero(sc)):
+        key = (holders_a[s], holders_b[t])
+        if key in seen:
+            continue
+        seen.add(key)
+        model.add(sum(va[i] for i in key[0]) + sum(vb[j] for j in key[1]) <= 1)
+    if watch:
+        bad = conflicts(pa, pb, r, 0, True, c_gap, c_max)
+        clash = pa.count @ sc.astype(np.int64) @ pb.count.T > 0
+        for i, j in bad:
+            if not clash[i, j]:
+                model.add_bool_or([nots[a, i], nots[b, j]])
+
+
 def rail_shapes(frame, width):
     rh = frame.rail_half
     return [Shape("Metal1", (0, -rh, width, rh), "VSS"),
@@ -620,8 +654,14 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     c_gap, c_max = coupling_bound(frame)
     pools = {n: _Pool(options[n]) for n in names}
     nots = {k: v.Not() for k, v in var.items()}
+    compact = relaxed or lay.compact
     for a, b in itertools.combinations(names, 2):
         watch = (a in dyn) != (b in dyn) or (a in dyn and b in dyn)
+        if compact:
+            _shape_constraints(model, pools[a], pools[b], [var[a, i] for i in range(len(options[a]))],
+                               [var[b, j] for j in range(len(options[b]))], r, watch, c_gap, c_max,
+                               nots, a, b)
+            continue
         for i, j in conflicts(pools[a], pools[b], r, reach, watch, c_gap, c_max):
             model.add_bool_or([nots[a, i], nots[b, j]])
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()

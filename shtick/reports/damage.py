@@ -7,8 +7,11 @@ import re
 import sys
 from pathlib import Path
 
-# issue 6's list; a number with no recorded test is reported as not run
-ISSUE = {1: "spacing cut below the kit rule", 2: "only contact of a node removed",
+# the damaged inputs the specification lists (What CI checks on every landing: "Damaged
+# copies, each caught"; Faults that must fail) and the two invariants our deck checks
+# (Invariants: no dynamic node on Metal2, the template's Metal2 access points); a number
+# with no recorded test is reported as not run
+LISTED = {1: "spacing cut below the kit rule", 2: "only contact of a node removed",
          3: "two inputs of an asymmetric cell swapped", 4: "an inner node cut",
          5: "a LEF pin moved off its drawn shape", 6: "a Liberty delay halved",
          7: "the FCR switch gated by CLK instead of CLKB", 8: "D and CLK swapped on the TSPC DFF",
@@ -29,10 +32,10 @@ def render(rows):
     for r in rows:
         out.append(f"| {r['number']} | {r['damage']} | {r['check']} | "
                    f"{'caught' if r['caught'] else '**NOT caught**'} | `{r['test']}` |")
-    missing = [n for n in ISSUE if n not in seen]
+    missing = [n for n in LISTED if n not in seen]
     if missing:
         out += ["", "Not run yet (no test holds them): " +
-                "; ".join(f"{n}. {ISSUE[n]}" for n in missing) + "."]
+                "; ".join(f"{n}. {LISTED[n]}" for n in missing) + "."]
     if gates:
         out += ["", "## Gates at their limits", "",
                 "Every check with a limit, a case just past it on each side it bounds (the "

@@ -1,4 +1,5 @@
-// Gate-level test of demo/zipper_adder.v (issue 7), run by tests/test_demo.py with Icarus
+// Gate-level test of demo/zipper_adder.v (the demonstrator's 4-bit zipper adder and its
+// 2/3-cell divider chain), run by tests/test_demo.py with Icarus
 // on OpenROAD's routed netlist and lib/shtick_hv.v: every (a, b, cin) is applied while MCLK
 // is low (precharge) and the sum read at the end of evaluate; the outputs must also return
 // to their precharge levels, and the TSPC registers hold the sum through precharge.

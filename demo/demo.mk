@@ -1,10 +1,11 @@
 # OpenROAD demonstrator of the shtick_hv row (the specification, Proof: "OpenROAD places and
 # routes a demonstrator on our rows"). From the repository root:
 #     make -f demo/demo.mk demo        (or `include demo/demo.mk` in the Makefile)
-# Everything it writes stays in build/demo (DEF, ODB, GDS, CDL, reports: never committed).
+# Everything it writes stays in DEMO_DIR, build/demo unless given (DEF, ODB, GDS, CDL,
+# reports: never committed); the test session gives a folder of its own.
 # Per block: OpenROAD flow (0 DRVs) -> merged GDS -> kit DRC + kit LVS -> OpenSTA tt/ss.
 DEMO_BLOCKS ?= row_block row_all zipper_adder4
-DEMO_DIR    := build/demo
+DEMO_DIR    ?= build/demo
 DEMO_PYTHON ?= .venv/bin/python
 DEMO_SHTICK ?= .venv/bin/shtick
 # the clock port of each clocked block (sta.tcl)

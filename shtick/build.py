@@ -261,7 +261,7 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
             if plans[c.name].get("folded"):
                 ref = fold(c, frame)
                 check_fold(ref, c)
-            cdl.write_text(context.lvs_cdl(ref, c.name + "__ctx"))
+            cdl.write_text(context.lvs_cdl(ref, c.name + "__ctx", interface=c.pins))
         else:
             cdl.write_text(context.probe_cdl(c, c.name + "__ctx", probe_cells))
         lvs_jobs.append((str(gds), str(cdl), c.name + "__ctx", str(work / "lvs" / c.name)))

@@ -70,14 +70,14 @@ def pytest_runtest_makereport(item, call):
 # building its own copy of the same cells.
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY_LIST = ROOT / "cells" / "library.list"
-LIBRARY_BUILD = ROOT / "build" / "test" / "library"
 
 
 @pytest.fixture(scope="session")
-def library():
+def library(tmp_path_factory):
     """{'dir', 'proc' (the CLI run), 'report' (build.json)} of a fresh verified build of
-    every library cell."""
-    shutil.rmtree(LIBRARY_BUILD, ignore_errors=True)
+    every library cell, in a folder of this session's own (two sessions in one checkout
+    never share one)."""
+    LIBRARY_BUILD = tmp_path_factory.mktemp("library")
     proc = subprocess.run([sys.executable, "-m", "shtick.cli", "build", str(LIBRARY_LIST),
                            "--out", str(LIBRARY_BUILD)], cwd=ROOT, capture_output=True,
                           text=True)
@@ -95,3 +95,17 @@ def clean_library(library):
            if r["drc_errors"] or not r["lvs_match"] or r.get("deck_errors")}
     assert not bad, f"library cells not clean: {bad}"
     return library["dir"]
+
+
+# -- the one corpus build of a test session -------------------------------------------------
+CORPUS_LIST = ROOT / "tests" / "cases" / "corpus" / "corpus.list"
+
+
+@pytest.fixture(scope="session")
+def corpus(tmp_path_factory):
+    """A fresh verified build (kit DRC, kit LVS, our deck) of every corpus netlist, in a
+    folder of this session's own; cells that cannot be made are listed in build.json."""
+    from shtick.build import build
+    out = tmp_path_factory.mktemp("corpus")
+    build(CORPUS_LIST, out, keep_going=True, array=False)
+    return out

@@ -16,7 +16,6 @@ from shtick.tech.frame import load_frame
 from shtick.verify.deck import deck_checked, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-OUT = ROOT / "build" / "test"
 ROW_CELLS = {"inv_x1", "inv_x2", "inv_x4", "buf_x2", "buf_x4", "tiehi", "tielo", "tap", "fill_x1", "fill_x2",
              "fill_x4", "decap_x4"}
 

@@ -5,7 +5,6 @@ characterisation, one arc per cell re-simulated off-grid agrees with the tables 
 tap and fill cells meet the stated specs."""
 import json
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,7 +22,6 @@ from shtick.views.logic import Logic, arcs
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT / "cells" / "library.list"
 LIB_DIR = ROOT / "lib"
-OUT = ROOT / "build" / "test" / "characterise"
 CELLS = parse_cdl(CDL)
 CORNERS = ("tt", "ss", "ff")
 # the fresh characterisation in CI: tt and ss (the ff corner and the sequential cells are rows
@@ -54,11 +52,11 @@ def run(*args):
 
 
 @pytest.fixture(scope="session")
-def fresh(clean_library):
+def fresh(clean_library, tmp_path_factory):
     """A fresh characterisation, on 2 worker processes, of the session's verified library
-    build (conftest.py): every cell but the edge-triggered ones (FRESH_CELLS)."""
-    shutil.rmtree(OUT, ignore_errors=True)
-    OUT.mkdir(parents=True)
+    build (conftest.py): every cell but the edge-triggered ones (FRESH_CELLS), in a folder
+    of this session's own."""
+    OUT = tmp_path_factory.mktemp("characterise")
     cdl = OUT / "fresh.cdl"
     cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
     p = run("shtick.views.liberty", str(clean_library), str(cdl), str(OUT / "lib"),

@@ -10,19 +10,12 @@ from pathlib import Path
 
 import pytest
 
-from shtick.build import build, read_cells
+from shtick.build import read_cells
 from shtick.reports import corpus as R
 from shtick.tech.frame import load_frame
 
 ROOT = Path(__file__).resolve().parents[1]
 LIST = ROOT / "tests" / "cases" / "corpus" / "corpus.list"
-
-
-@pytest.fixture(scope="session")
-def corpus(tmp_path_factory):
-    out = tmp_path_factory.mktemp("corpus")
-    build(LIST, out, keep_going=True, array=False)
-    return out
 
 
 def test_the_corpus_lists_every_netlist_and_covers_its_kinds():

@@ -5,7 +5,6 @@ in build/demo."""
 import json
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -20,20 +19,23 @@ from shtick.verify.kit_lvs import MATCH, run_lvs
 
 pytestmark = pytest.mark.kit
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "demo"
 BLOCKS = ["row_block", "row_all", "zipper_adder4"]
 CLOCKED = {"row_all", "zipper_adder4"}
 DIVIDERS = {"row_all": 1, "zipper_adder4": 3}      # tspc_div23 instances (generated clocks)
 
 
+OUT = None     # this session's own demo folder (the demo fixture sets it)
+
+
 @pytest.fixture(scope="module")
-def demo(library):
+def demo(library, tmp_path_factory):
     # a fresh flow (nothing kept from an earlier run), on the cells' GDS of the session's
     # library build (conftest.py) rather than a second plan of every cell;
     # -k: a block that fails one check still leaves its other results to be asserted
-    shutil.rmtree(OUT, ignore_errors=True)
+    global OUT
+    OUT = tmp_path_factory.mktemp("demo")
     proc = subprocess.run(["make", "-k", f"-j{cores.jobs()}", "-f", "demo/demo.mk", "demo",
-                           f"DEMO_FROM={library['dir']}"], cwd=ROOT,
+                           f"DEMO_FROM={library['dir']}", f"DEMO_DIR={OUT}"], cwd=ROOT,
                           capture_output=True, text=True)
     return proc
 

@@ -37,7 +37,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DIV23 = ROOT / "cells" / "divider.cdl"
 CELL = next(c for c in parse_cdl(DIV23) if c.name == "tspc_div23")
 NAME = CELL.name
-BUILD = ROOT / "build" / "test" / "library"   # the session build (conftest.py) once it lists the cell
+BUILD = None        # the session's library build (conftest.py) once the library lists the cell
 CORNERS = ("tt", "ss")
 MODULI = range(8, 16)
 
@@ -58,8 +58,9 @@ def _listed():
 def _session_build(request):
     """Once the library lists the cell, this session's fresh build (conftest.py) is made
     before any simulation, so build_dir() never reads a build of an earlier run."""
+    global BUILD
     if _listed():
-        request.getfixturevalue("clean_library")
+        BUILD = Path(request.getfixturevalue("clean_library"))
 
 
 def build_dir():

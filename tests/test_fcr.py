@@ -4,15 +4,18 @@ with those vectors of Jinhui Wang, Na Gong and Eby G. Friedman, "PNS-FCR: Flexib
 Recycling Dynamic Circuit Technique for Low-Power Microprocessors" (the paper below;
 Section III-C, Flexible Charge Recycling Technique) as the recycling cases and all eight
 vectors for the outputs (S = NOT SN, CO), passes on the true circuit at tt and ss and fails
-on the copy whose switch is gated by CLK; a precharge device's only drain contact removed
-is caught; the reports/fcr.md and reports/np_area.md generators run.
+on a copy of its benches whose switch is gated by CLK; a precharge device's only drain
+contact removed is caught; the reports/fcr.md and reports/np_area.md generators run. The
+damaged copies are made here (tests/fcr_damage.py), never by the product.
 
 The build of cells/dynamic.cdl (build/fcr, kit DRC and LVS) is shared with `make
 fcr-report` / `make np-area`: made once, reused while it is newer than the netlist."""
 import pytest
 
+import fcr_damage
 from shtick import cores
-from shtick.fcr import area, caps, damage, report, zipper
+from shtick.characterise import corners as C
+from shtick.fcr import area, caps, report, zipper
 from shtick.fcr.build import pex
 
 CORNERS = ("tt", "ss")
@@ -25,8 +28,14 @@ def fcr_build(clean_library):
 
 
 @pytest.fixture(scope="session")
-def fcr_data(fcr_build, tmp_path_factory):
-    return report.collect(fcr_build, tmp_path_factory.mktemp("fcr"), CORNERS)
+def fcr_work(tmp_path_factory):
+    """report.collect's work folder: extraction, zipper benches (zipper/), capacitances."""
+    return tmp_path_factory.mktemp("fcr")
+
+
+@pytest.fixture(scope="session")
+def fcr_data(fcr_build, fcr_work):
+    return report.collect(fcr_build, fcr_work, CORNERS)
 
 
 def test_eq15_forms_agree_and_match_the_papers_example():
@@ -99,14 +108,31 @@ def test_zipper_check_passes_on_true_circuit(fcr_data, corner):
 @pytest.mark.kit
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.damage(7, 'FCR switch gated by CLK instead of CLKB', 'zipper simulation check')
-def test_zipper_check_fails_with_switch_on_clk(fcr_data, corner):
-    assert not fcr_data["verdicts"][corner]["clkgated"].ok
+def test_zipper_check_fails_with_switch_on_clk(fcr_data, fcr_work, corner, tmp_path):
+    # copies of the decks report.collect simulated for the circuit with the switch (every
+    # vector, in fcr_work/zipper), run unchanged and with the switch's gate moved from CLKB
+    # to CLK, and judged by the product's zipper_check against its bench without the switch
+    decks = {}
+    for vec in sorted(fcr_data["sim"][corner]["fcr"]):
+        true = (fcr_work / "zipper" / zipper.tag(corner, "fcr", vec) / "deck.sp").read_text()
+        bad, what = fcr_damage.switch_on_clk(true)
+        assert (what["from"], what["to"]) == ("clkb", "clk"), what
+        assert [a != b for a, b in zip(true.splitlines(), bad.splitlines())].count(True) == 1
+        decks[(corner, "true", vec)] = true
+        decks[(corner, "switch_on_clk", vec)] = bad
+    m = zipper.run_decks(decks, tmp_path)
+    base, vdd = fcr_data["sim"][corner]["nofcr"], C.CORNERS[corner].vdd
+    verdict = {copy: zipper.zipper_check({vec: x for (_, c, vec), x in m.items() if c == copy},
+                                         base, vdd)
+               for copy in ("true", "switch_on_clk")}
+    assert verdict["true"].ok, "\n".join(verdict["true"].failures)
+    assert not verdict["switch_on_clk"].ok
 
 
 @pytest.mark.kit
 @pytest.mark.damage(2, 'only contact of a precharge device removed (n_and2, p_and2)', 'kit LVS')
 def test_precharge_contact_removed_is_caught(fcr_build, tmp_path):
-    res = damage.run(fcr_build, ["n_and2", "p_and2"], tmp_path, jobs=cores.jobs())
+    res = fcr_damage.run(fcr_build, ["n_and2", "p_and2"], tmp_path, jobs=cores.jobs())
     for name, r in res.items():
         assert r["removed"], name
         assert r["only_contact"], (name, r)      # the node's only contact in that band

@@ -434,3 +434,82 @@ def kit_lvs_results(lvs_context, tmp_path_factory):
 def test_kit_lvs_width_exact(kit_lvs_results, tag, expect):
     res = kit_lvs_results[tag]
     assert res["match"] is (expect == "pass"), res
+
+
+
+# -- 5b. LVS: device length against the schematic's (the same two tools, the same rules) ------
+L_TOL_TEXT = netgen_tolerance(Path(SETUP).read_text(), "sg13_hv_nmos", "l")
+L_TOL = Fraction(L_TOL_TEXT)
+L_N = next(round(d.l * 1000) for d in INV_CELL.devices if d.name == "MN0")   # nm
+
+
+def netgen_lengths():
+    a = Fraction(L_N)
+    hi, lo = a * (2 + L_TOL) / (2 - L_TOL), a * (2 - L_TOL) / (2 + L_TOL)
+    return {"past_hi": math.floor(hi / STEP) * STEP + STEP, "in_hi": math.ceil(hi / STEP) * STEP - STEP,
+            "past_lo": math.ceil(lo / STEP) * STEP - STEP, "in_lo": math.floor(lo / STEP) * STEP + STEP,
+            "equal": a}
+
+
+NETGEN_L = netgen_lengths()
+NETGEN_L_LIMIT = (f"{float(L_TOL) * 100:g} % as 2 abs(a-b)/(a+b) (kit netgen setup: "
+                  f"tolerance {{l {L_TOL_TEXT}}}); MN0 L {um(L_N)} um")
+
+
+def with_length(cdl_text, l):
+    line = re.compile(r"^(MN0 .*\bl=)\S+", re.M)
+    assert line.search(cdl_text)
+    return line.sub(lambda m: m[1] + l, cdl_text, count=1)
+
+
+@pytest.fixture(scope="module")
+def netgen_length_results(lvs_context, tmp_path_factory):
+    gds, cdl = lvs_context
+    tmp = tmp_path_factory.mktemp("netgen_l")
+    spice = extract(gds, INV_CTX, tmp / "x", "lvs")
+    ls = re.findall(r"^X\S*\s+(?:\S+\s+){4}sg13_hv_nmos\b.*?\bl=(\S+)u\b", spice.read_text(), re.M)
+    assert [Fraction(l) * 1000 for l in ls] == [L_N], ls
+    out = {}
+    for tag, l in NETGEN_L.items():
+        ref = tmp / f"{tag}.cdl"
+        ref.write_text(with_length(cdl.read_text(), w_text(l) + "u"))
+        out[tag] = netgen_lvs(spice, INV_CTX + "_flat", ref, INV_CTX, tmp / tag)
+    return out
+
+
+@pytest.mark.parametrize("tag,expect", [
+    gate("netgen LVS L", NETGEN_L_LIMIT, f"schematic L {w_text(NETGEN_L[t])} um", exp, t,
+         kit=True)
+    for t, exp in (("past_hi", "fail"), ("in_hi", "pass"), ("past_lo", "fail"),
+                   ("in_lo", "pass"), ("equal", "pass"))])
+def test_netgen_length_tolerance(netgen_length_results, tag, expect):
+    res = netgen_length_results[tag]
+    if expect == "fail":
+        assert res["property_errors"] and not res["match"], res
+    else:
+        assert res["match"] and not res["property_errors"], res
+
+
+# The kit's KLayout LVS compares L exactly too: one grid step off either way must fail.
+KIT_L = {"plus": L_N + G, "minus": L_N - G, "equal": L_N}
+KIT_L_LIMIT = f"exact (kit sg13g2.lvs: no MOS tolerance); MN0 L {um(L_N)} um"
+
+
+@pytest.fixture(scope="module")
+def kit_lvs_length_results(lvs_context, tmp_path_factory):
+    gds, cdl = lvs_context
+    tmp = tmp_path_factory.mktemp("kit_lvs_l")
+    jobs = []
+    for tag, l in KIT_L.items():
+        ref = tmp / f"{tag}.cdl"
+        ref.write_text(with_length(cdl.read_text(), um(l) + "u"))
+        jobs.append((str(gds), str(ref), INV_CTX, str(tmp / tag)))
+    return dict(zip(KIT_L, run_lvs_many(jobs, cores.jobs())))
+
+
+@pytest.mark.parametrize("tag,expect", [
+    gate("kit LVS L", KIT_L_LIMIT, f"schematic L {um(l)} um", "pass" if t == "equal" else "fail",
+         t, kit=True) for t, l in KIT_L.items()])
+def test_kit_lvs_length_exact(kit_lvs_length_results, tag, expect):
+    res = kit_lvs_length_results[tag]
+    assert res["match"] is (expect == "pass"), res

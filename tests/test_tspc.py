@@ -207,10 +207,7 @@ def test_liberty_flops_are_ff_groups(corner):
         assert max(float(x["value"]) for x in g.get_groups("leakage_power")) < 1e5
 
 
-SWAPPED = ROOT / "build" / "test" / "tspc_swapped"
-
-
-def swapped_cdl():
+def swapped_cdl(SWAPPED):
     """tspc_dff with D and CLK swapped on its transistors (pins and names unchanged)."""
     text = next(c for c in CELLS if c.name == "tspc_dff").text
     lines = []
@@ -234,7 +231,8 @@ def swapped_cdl():
 def test_swapped_d_and_clk_caught(tmp_path):
     from shtick.verify.context import lvs_cdl
     from shtick.verify.kit_lvs import run_lvs
-    cdl = swapped_cdl()
+    SWAPPED = tmp_path / "swapped"
+    cdl = swapped_cdl(SWAPPED)
     _build(cdl, SWAPPED / "build")
     cell = next(c for c in parse_cdl(cdl) if c.name == "tspc_dff")
     true = next(c for c in CELLS if c.name == "tspc_dff")

@@ -233,3 +233,37 @@ def test_every_leakage_beyond_a_nanowatt_has_a_row():
         if not ok:
             assert f"leakage-{cell}" in ids, f"{cell} leaks over 1000 pW and has no row"
     assert seen >= 20
+
+
+def _set_refusals(root, over):
+    f = root / "reports" / "plan_effort.md"
+    f.write_text(re.sub(r"\d+ of (\d+) refusals over the ([\d.]+) s target",
+                        rf"{over} of \1 refusals over the \2 s target", f.read_text()))
+
+
+@pytest.mark.gate("unmet plan-refusal-within-30s", "no refusal over 30 s", "0 refusals over", "pass")
+def test_no_refusal_over_the_target_is_met(tmp_path):
+    root = _root_copy(tmp_path)
+    _set_refusals(root, 0)
+    assert U.measure(root, _row("plan-refusal-within-30s"))[1] is True
+
+
+@pytest.mark.gate("unmet plan-refusal-within-30s", "no refusal over 30 s", "1 refusal over", "fail")
+def test_one_refusal_over_the_target_is_unmet(tmp_path):
+    root = _root_copy(tmp_path)
+    _set_refusals(root, 1)
+    assert U.measure(root, _row("plan-refusal-within-30s"))[1] is False
+
+
+@pytest.mark.parametrize("verdict,met", [
+    pytest.param("clean", True, marks=pytest.mark.gate("unmet corpus-CELL", "clean", "clean", "pass")),
+    pytest.param("NOT CLEAN", False, marks=pytest.mark.gate("unmet corpus-CELL", "clean", "built, not clean", "fail")),
+    pytest.param("cannot be made", False, marks=pytest.mark.gate("unmet corpus-CELL", "clean", "refused", "fail")),
+])
+def test_a_corpus_row_is_met_only_when_its_cell_is_clean(tmp_path, verdict, met):
+    root = _root_copy(tmp_path)
+    row = next(r for r in ROWS if r["id"].startswith("corpus-"))
+    f = root / "reports" / "corpus.md"
+    f.write_text(re.sub(rf"^(\| {row['cell']} \|.*\| )[^|]+ \|$", rf"\g<1>{verdict} |",
+                        f.read_text(), count=1, flags=re.M))
+    assert U.measure(root, row) == (verdict, met)

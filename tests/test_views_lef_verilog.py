@@ -203,3 +203,54 @@ def test_verilog_simulates_truth_tables(row, tmp_path):
         assert got == want, c.name
         tested += 1
     assert tested >= 3
+
+
+def port_order_faults(cells, v, lef, libs):
+    """Cells whose committed views do not carry the CDL's port order: (view, cell)."""
+    from shtick.characterise.netlist import schematic_netlist
+    bad = []
+    for name, cell in cells.items():
+        sig = [p for p in cell.pins if cell.directions.get(p) not in ("P", "G")]
+        m = re.search(rf"module\s+{name}\s*\(([^)]*)\)", v)
+        if not m or [p.strip() for p in m[1].split(",") if p.strip()] != sig:
+            bad.append(("verilog", name))
+        mac = re.search(rf"MACRO {name}\b(.*?)END {name}\b", lef, re.S)
+        pins = re.findall(r"^\s*PIN (\S+)", mac[1], re.M) if mac else []
+        if pins != [p for p in cell.pins if p in pins] or not set(pins) >= set(sig):
+            bad.append(("lef", name))
+        if schematic_netlist(cell).splitlines()[0].split()[2:] != cell.pins:
+            bad.append(("spice", name))
+    for path, text in libs.items():
+        from liberty.parser import parse_liberty
+        for g in parse_liberty(text).get_groups("cell"):
+            name = str(g.args[0]).strip('"')
+            pins = [str(p.args[0]).strip('"') for p in g.get_groups("pin")]
+            if pins != [p for p in cells[name].pins if p in pins]:
+                bad.append((path, name))
+    return bad
+
+
+def _views():
+    lib = ROOT / "lib"
+    cells = {c.name: c for c in parse_cdl(ROOT / "cells" / "library.list")}
+    return (cells, (lib / "shtick_hv.v").read_text(), (lib / "shtick_hv.lef").read_text(),
+            {p.name: p.read_text() for p in sorted(lib.glob("*.lib"))})
+
+
+def test_every_view_carries_the_cdl_port_order():
+    """A cell's interface is its ports in the order its CDL's .SUBCKT line states them; the
+    committed Verilog module (signal ports), LEF (PIN order), every corner's Liberty (pin
+    groups) and the SPICE subckt the benches instantiate carry that order (LVS holds the
+    schematic to it: tests/test_lvs_alone.py)."""
+    cells, v, lef, libs = _views()
+    assert len(cells) >= 27 and len(libs) == 3
+    assert port_order_faults(cells, v, lef, libs) == []
+
+
+@pytest.mark.damage(28, "two ports of n_and2 swapped in the committed Verilog module (a copy)",
+                    "the views' port-order check")
+def test_a_view_with_ports_out_of_order_is_caught():
+    cells, v, lef, libs = _views()
+    bad_v = v.replace("module n_and2 (Y, DN, A, B, CLK)", "module n_and2 (Y, DN, B, A, CLK)")
+    assert bad_v != v
+    assert port_order_faults(cells, bad_v, lef, libs) == [("verilog", "n_and2")]

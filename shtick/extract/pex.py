@@ -12,7 +12,7 @@ from pathlib import Path
 from shtick.errors import ShtickError
 from shtick.extract.lvs import context_paths
 from shtick.extract.magic import extract
-from shtick.netlist.cdl import parse_cdl
+from shtick.netlist.cdl import parse_cdl_text
 
 SUBSTRATE = "sub"
 _SAFE = re.compile(r"[^A-Za-z0-9_]")
@@ -41,7 +41,10 @@ def pex_netlist(build_dir, cell, out_path, run_dir=None):
     """Write `out_path` (.subckt CELL with X devices and C parasitics) and CELL.pex.json
     beside it ({net: total capacitance in fF}); returns (out_path, caps)."""
     gds, top, cdl = context_paths(build_dir, cell)
-    ref = parse_cdl(cdl)[0]
+    # the LVS schematic holds the cell's own subckt first, then the positional wrapper
+    text = Path(cdl).read_text()
+    end = re.search(r"^\.ENDS\b.*$", text, re.M | re.I)
+    ref = parse_cdl_text(text[:end.end()] + "\n", path=str(cdl))[0]
     if not ref.devices:
         raise ShtickError("no devices: nothing to characterise", cell=cell)
     ground = [p for p, d in ref.directions.items() if d == "G"]

@@ -2,7 +2,7 @@
 Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors" (the paper below;
 Section III-D, Power Efficiency of PNS-FCR) recomputed from measured Cn, Cp, Vth, t and w,
 beside the simulated precharge energy with and without the FCR cell, at tt and ss; and the
-zipper check's verdicts on the true circuit and on the CLK-gated copy.
+zipper check's verdict on the circuit with the FCR cell.
 
 Usage: python -m shtick.fcr report BUILD_DIR OUT.md
 """
@@ -47,8 +47,8 @@ def collect(build_dir, work, corners=CORNERS):
     cap_vec = paper[0] if paper else first[0] if first else zipper.PAPER_VECTORS[0]
     meas = caps.measure(nets, cap_vec, corners, work / "caps")
     t3 = time.monotonic()
-    verdicts = {cn: {var: zipper.zipper_check(sim[cn][var], sim[cn]["nofcr"], C.CORNERS[cn].vdd)
-                     for var in ("fcr", "clkgated")} for cn in corners}
+    verdicts = {cn: {"fcr": zipper.zipper_check(sim[cn]["fcr"], sim[cn]["nofcr"],
+                                                C.CORNERS[cn].vdd)} for cn in corners}
     for cn in corners:
         m, vdd = meas[cn], C.CORNERS[cn].vdd
         m["t"], m["w"] = m["Cr"] / m["Cp"], m["Cpr"] / m["Cp"]
@@ -182,20 +182,20 @@ def render(d):
             "| corner | circuit | verdict | vectors in the recycling state | failures | "
             f"{zipper.MIN_SHARE:.0%} share target |", "|---|---|---|---|---|---|"]
     for cn in corners:
-        for var, label in (("fcr", "true (switch on CLKB)"), ("clkgated", "copy, switch on CLK")):
-            v = d["verdicts"][cn][var]
-            fails = "; ".join(v.failures[:6]) + (f"; ... ({len(v.failures)} in all)"
-                                                 if len(v.failures) > 6 else "")
-            target = ("met" if v.effective else "NOT met: " + "; ".join(v.shortfalls[:3])) \
-                if v.ok else "-"
-            out.append(f"| {cn} | {label} | {'PASS' if v.ok else 'FAIL'} | "
-                       f"{', '.join(map(_v, v.recycle_vectors)) or 'none'} | {fails or '-'} | "
-                       f"{target} |")
+        v = d["verdicts"][cn]["fcr"]
+        fails = "; ".join(v.failures[:6]) + (f"; ... ({len(v.failures)} in all)"
+                                             if len(v.failures) > 6 else "")
+        target = ("met" if v.effective else "NOT met: " + "; ".join(v.shortfalls[:3])) \
+            if v.ok else "-"
+        out.append(f"| {cn} | with FCR (switch on CLKB) | {'PASS' if v.ok else 'FAIL'} | "
+                   f"{', '.join(map(_v, v.recycle_vectors)) or 'none'} | {fails or '-'} | "
+                   f"{target} |")
     out += ["", "## Difference and its likely reason", ""]
     out += discussion(d)
     r = d["runtime_s"]
     out += ["", f"Runtime: extraction {r['extract']:.0f} s, zipper benches "
-            f"{r['zipper']:.0f} s ({len(corners) * 3 * 8} ngspice runs), capacitance and Vth "
+            f"{r['zipper']:.0f} s ({sum(len(x) for c in d['sim'].values() for x in c.values())} "
+            f"ngspice runs), capacitance and Vth "
             f"{r['caps']:.0f} s.", ""]
     return "\n".join(out)
 

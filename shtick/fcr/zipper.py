@@ -39,7 +39,7 @@ PERIOD_NS = 4.0
 RAMP_NS = 0.2
 LOAD_PF = C.INDEX_LOAD_PF[2]        # on S and CO
 PAPER_VECTORS = [(1, 1, 0), (1, 0, 1), (0, 1, 1)]
-VARIANTS = ("fcr", "nofcr", "clkgated")
+VARIANTS = ("fcr", "nofcr")
 # A logic level is read at the end of an evaluate phase: 1 above HI, 0 below LO (x VDD).
 HI, LO = 0.9, 0.1
 # The recycling path "conducts": the switch delivers at least this share of the charge
@@ -66,7 +66,10 @@ def windows():
 
 
 def deck(corner, nets, vec, variant):
-    """nets: {cell: extracted netlist path}. variant: fcr | nofcr | clkgated."""
+    """nets: {cell: extracted netlist path}. variant: fcr (the switch between Nn and Np) |
+    nofcr (the same bench without it)."""
+    if variant not in VARIANTS:
+        raise ValueError(f"zipper bench variant {variant!r}: not one of {VARIANTS}")
     v = corner.vdd
     h, r = PERIOD_NS / 2, RAMP_NS
     stop = 2 * PERIOD_NS
@@ -84,11 +87,10 @@ def deck(corner, nets, vec, variant):
     lines += ["XSUM sn nn at af bt bf ct cf clk vddn 0 n_sum",
               "XCAR co np af bf cf clkb vddp 0 p_carry",
               f"CLS sn 0 {LOAD_PF}p", f"CLC co 0 {LOAD_PF}p"]
-    if variant != "nofcr":
-        gate = "clkb" if variant == "fcr" else "clk"
-        lines += ["VSW nn nnf 0", f"XFCR nnf np {gate} vddf 0 fcr"]
+    if variant == "fcr":
+        lines += ["VSW nn nnf 0", "XFCR nnf np clkb vddf 0 fcr"]
     vecs = "v(clk) v(clkb) v(nn) v(np) v(sn) v(co) i(vddn) i(vddp) i(vddf) i(vclk) i(vclkb)"
-    if variant != "nofcr":
+    if variant == "fcr":
         vecs += " i(vsw)"
     lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               f"tran 2p {stop}n 0 5p", f"wrdata wave.txt {vecs}",
@@ -154,19 +156,29 @@ def analyse(wave, vdd):
     return m
 
 
+def tag(corner_name, variant, vec):
+    """The folder, under simulate's work folder, of one bench run."""
+    return f"{corner_name}_{variant}_{''.join(map(str, vec))}"
+
+
+def run_decks(decks, work):
+    """decks: {(corner name, variant, vector): deck text} -> {the same key: analyse's metrics};
+    each deck runs in work / tag(*key), all in parallel."""
+    work = Path(work)
+    jobs = {k: (d, work / tag(*k)) for k, d in decks.items()}
+    spice.run_many(jobs)
+    return {k: analyse(wdir / "wave.txt", C.CORNERS[k[0]].vdd)
+            for k, (_, wdir) in jobs.items()}
+
+
 def simulate(nets, corner_names=("tt", "ss"), vectors=None, variants=VARIANTS, work=None):
     """{corner: {variant: {vector: metrics}}}, all runs in parallel."""
     vectors = vectors or all_vectors()
-    work = Path(work)
-    jobs = {}
-    for cn, var, vec in itertools.product(corner_names, variants, vectors):
-        tag = f"{cn}_{var}_{''.join(map(str, vec))}"
-        jobs[(cn, var, vec)] = (deck(C.CORNERS[cn], nets, vec, var), work / tag)
-    spice.run_many(jobs)
+    decks = {(cn, var, vec): deck(C.CORNERS[cn], nets, vec, var)
+             for cn, var, vec in itertools.product(corner_names, variants, vectors)}
     out = {}
-    for (cn, var, vec), (_, wdir) in jobs.items():
-        out.setdefault(cn, {}).setdefault(var, {})[vec] = analyse(wdir / "wave.txt",
-                                                                 C.CORNERS[cn].vdd)
+    for (cn, var, vec), m in run_decks(decks, work).items():
+        out.setdefault(cn, {}).setdefault(var, {})[vec] = m
     return out
 
 

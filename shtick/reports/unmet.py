@@ -56,7 +56,7 @@ def _pct(s):
 
 
 def fcr_paper_column(root, heading):
-    """{corner: [values of the column headed `heading` on the paper's vectors]} from
+    """{corner: [values of the column headed `heading` on the vectors of PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors]} from
     reports/fcr.md's zipper tables (tt, ss), the column found by its heading."""
     text = (Path(root) / "reports" / "fcr.md").read_text()
     out = {}
@@ -163,9 +163,22 @@ def corpus_cell(root, row):
     return verdict, verdict == "clean"
 
 
+def plan_refusals_within_target(root, row):
+    """reports/plan_effort.md (`make bench`): met when no refusal took longer than the
+    benchmark's target of one core's CPU seconds."""
+    f = Path(root) / "reports" / "plan_effort.md"
+    m = re.search(r"(\d+) of (\d+) refusals over the ([\d.]+) s target", f.read_text()) \
+        if f.exists() else None
+    if not m:
+        return "no refusal figure in reports/plan_effort.md", False
+    over, total, target = int(m[1]), int(m[2]), float(m[3])
+    return f"{over} of {total} refusals over {target:g} s", over == 0 and target <= row["limit"]
+
+
 MEASURES = {f.__name__: f for f in (fcr_charge_share, fcr_energy_reduction,
                                     fo4_against_anchor, liberty_leakage, cell_in_library,
-                                    closing_test_written, corpus_cell)}
+                                    closing_test_written, corpus_cell,
+                                    plan_refusals_within_target)}
 
 
 def measure(root, row):

@@ -58,10 +58,14 @@ def probe_cdl(cell, name, probe_cells):
 
 
 def between_taps(name, cell_plan, tap_plan):
-    """TAP | CELL | TAP in one row."""
+    """TAP | CELL | TAP in one row. The context names its own nets after the cell's ports
+    (a label over each of the cell's pin labels), so LVS pairs them with the wrapper's ports
+    (lvs_cdl) by name, and the wrapper pairs them with the schematic's ports by position."""
     tw, cw = tap_plan["width_nm"], cell_plan["width_nm"]
-    return container(name, [(tap_plan["cell"], 0, 0, False), (cell_plan["cell"], tw, 0, False),
-                            (tap_plan["cell"], tw + cw, 0, False)], tw + cw + tw, cell_plan["height_nm"])
+    ctx = container(name, [(tap_plan["cell"], 0, 0, False), (cell_plan["cell"], tw, 0, False),
+                           (tap_plan["cell"], tw + cw, 0, False)], tw + cw + tw, cell_plan["height_nm"])
+    ctx["labels"] = [dict(l, x=l["x"] + tw) for l in cell_plan["labels"] if l["layer"] == "Metal1.text"]
+    return ctx
 
 
 def abutment_array(name, plans, tap_plan, tap_pitch):
@@ -91,9 +95,14 @@ def container(name, instances, width, height, y0=0):
             "bbox_nm": [0, y0, width, height]}
 
 
-def lvs_cdl(cell, name):
-    """The cell's own hand-written subckt, renamed to its context cell."""
+def lvs_cdl(cell, name, interface=None):
+    """The schematic LVS compares the context `name` with: the cell's subckt as written,
+    and a wrapper `name` whose ports are the cell's interface (its ports in the order the
+    designer's CDL states them, which every view carries) and which instantiates the cell
+    by position in that order. Pins pair by name at the wrapper and by position inside it,
+    so a .SUBCKT line whose port order is not the interface's wires the wrong nets and LVS
+    fails."""
+    ports = list(interface or cell.pins)
     lines = cell.text.splitlines()
-    head = lines[0].split()
-    head[1] = name
-    return "\n".join([" ".join(head)] + lines[1:]) + "\n"
+    return "\n".join(lines + ["", f".SUBCKT {name} " + " ".join(ports),
+                               f"XWRAP {' '.join(ports)} {cell.name}", ".ENDS"]) + "\n"

@@ -551,10 +551,36 @@ def liberty_text(cells, results, build_dir, corner, limits=None, library=None):
     _header(o, corner, [results[c.name] for c in cells
                         if results[c.name]["kind"] in ("domino", "flop", "fsm")], name)
     for cell in cells:
+        start = len(o.lines)
         _cell(o, cell, results[cell.name], _area(build_dir, cell.name),
               (limits or {}).get(cell.name))
+        o.lines[start:] = pins_in_port_order(o.lines[start:], cell.pins)
     o.close()
     return "\n".join(o.lines) + "\n"
+
+
+def pins_in_port_order(lines, ports):
+    """A cell group's lines with its `pin (...)` groups in the order of the cell's ports
+    (its CDL .SUBCKT line: the interface every view carries), all where the first stood."""
+    head = lines[0]
+    indent = " " * (len(head) - len(head.lstrip()) + 2)
+    blocks, rest, first, k = {}, [], None, 0
+    while k < len(lines):
+        line = lines[k]
+        if line.startswith(indent + "pin (") and line.endswith("{"):
+            end = lines.index(indent + "}", k)
+            name = line[len(indent) + 5:line.index(")")].strip().strip('"')
+            blocks[name] = lines[k:end + 1]
+            if first is None:
+                first = len(rest)
+            k = end + 1
+            continue
+        rest.append(line)
+        k += 1
+    if first is None:
+        return lines
+    order = [p for p in ports if p in blocks] + [p for p in blocks if p not in ports]
+    return rest[:first] + [l for p in order for l in blocks[p]] + rest[first:]
 
 
 def datasheet(cells, results, build_dir):

@@ -166,8 +166,7 @@ rows = ["ci-liberty-ff", "ci-liberty-sequential", "independent-bench"]
 
 [[item]]
 item = "Damaged copies that LVS alone must fail"
-tests = ["tests/test_gates_layout.py::test_netgen_width_tolerance", "tests/test_gates_layout.py::test_kit_lvs_width_exact"]
-rows = ["lvs-alone-size-and-ports"]
+tests = ["tests/test_lvs_alone.py::test_lvs_alone_catches_size_and_port_order", "tests/test_gates_layout.py::test_netgen_width_tolerance", "tests/test_gates_layout.py::test_kit_lvs_width_exact", "tests/test_gates_layout.py::test_netgen_length_tolerance", "tests/test_gates_layout.py::test_kit_lvs_length_exact"]
 
 [[item]]
 item = "Damaged copies, each caught"

@@ -1,4 +1,7 @@
-"""Damage: the contact(s) of a precharge device's drain on the dynamic node removed.
+"""Damaged copies for tests/test_fcr.py (the damage suite: each made here, on a copy, and
+caught by the product's own check).
+
+1. The contact(s) of a precharge device's drain on the dynamic node removed.
 
 From a built cell's plan (shapes in nm: [layer, x1, y1, x2, y2, net]) the precharge device
 is the one gated by the clock (CLK: n-type cells' PMOS; CLKB: p-type cells' NMOS) with the
@@ -8,7 +11,15 @@ same Activ band. Every Cont of the dynamic net inside that strip is removed (in 
 it is one contact, the only one of that node in that band). The damaged plan is redrawn
 and checked by shtick.build.verify_cells (kit DRC, kit LVS, our deck), as tests/test_build
 does for its damage.
+
+2. The FCR switch gated by CLK instead of CLKB, in a copy of a zipper bench deck that the
+product simulated (shtick.fcr.zipper.deck, variant "fcr"): the one instance of the fcr
+cell has the node on its CLKB port (its position read from the `.subckt fcr` line of the
+extracted netlist the deck includes) moved to the clock node of n_sum's CLK port. Nothing
+else in the deck changes; the copy is then run and judged by shtick.fcr.zipper's own
+run_decks and zipper_check.
 """
+
 import copy
 import json
 from pathlib import Path
@@ -99,3 +110,45 @@ def run(build_dir, names, work, jobs=2):
         info[n].update({k: r.get(k) for k in ("drc_errors", "lvs_match", "lvs_summary",
                                                "deck_errors")}, caught_by=caught)
     return info
+
+
+# -- 2. the FCR switch on CLK ---------------------------------------------------------------
+
+def _subckt_ports(deck, subckt):
+    """Port names (upper case) of `.subckt subckt` in the netlists `deck` includes."""
+    for line in deck.splitlines():
+        if not line.lower().startswith(".include "):
+            continue
+        text = Path(line.split(None, 1)[1].strip()).read_text().replace("\n+", " ")
+        for l in text.splitlines():
+            f = l.split()
+            if len(f) > 1 and f[0].lower() == ".subckt" and f[1].lower() == subckt.lower():
+                return [x.upper() for x in f[2:] if "=" not in x]
+    raise ValueError(f"no netlist included by the deck defines .subckt {subckt}")
+
+
+def _instances(deck, subckt):
+    """(line index, fields) of every X line of `deck` that instantiates `subckt`."""
+    return [(i, l.split()) for i, l in enumerate(deck.splitlines())
+            if l[:1] in ("x", "X") and l.split()[-1].lower() == subckt.lower()]
+
+
+def switch_on_clk(deck):
+    """A copy of zipper bench `deck` (text) with the FCR switch gated by CLK instead of CLKB:
+    the node on the fcr instance's CLKB port becomes the node on n_sum's CLK port. Returns
+    (patched deck, {line, was, now, from, to}). Raises ValueError unless the deck has exactly
+    one fcr and one n_sum instance and the switch is not already on that node."""
+    fcr, nsum = _instances(deck, "fcr"), _instances(deck, "n_sum")
+    if len(fcr) != 1 or len(nsum) != 1:
+        raise ValueError(f"{len(fcr)} fcr and {len(nsum)} n_sum instances, expected one each")
+    (i, f), (_, s) = fcr[0], nsum[0]
+    k = 1 + _subckt_ports(deck, "fcr").index("CLKB")
+    clk = s[1 + _subckt_ports(deck, "n_sum").index("CLK")]
+    clkb = f[k]
+    if clkb == clk:
+        raise ValueError(f"the fcr instance's CLKB port is already on {clk}")
+    lines = deck.splitlines(keepends=True)
+    was = lines[i].rstrip("\n")
+    lines[i] = " ".join(f[:k] + [clk] + f[k + 1:]) + "\n"
+    return "".join(lines), {"line": i + 1, "was": was, "now": lines[i].rstrip("\n"),
+                            "from": clkb, "to": clk}

@@ -68,6 +68,17 @@ back). When the copies do not route, the netlist is laid out as written with eac
 fingers side by side, and LVS compares with the netlist as written. Either way the plan
 records which (`folded` in CELL.plan.json).
 
+**Port order is checked by LVS.** A cell's interface is its ports in the order its CDL's
+`.SUBCKT` line states them; the Verilog module and the LEF pins carry that order. Both LVS
+tools (the kit's KLayout LVS and Magic + netgen) compare the cell between two taps with a
+schematic that holds the cell's subckt and a wrapper whose ports are the interface and
+which instantiates the cell by position; the layout's context names its nets after the
+cell's pins. A schematic whose `.SUBCKT` line lists its ports in another order wires the
+wrong nets and fails LVS (tests/test_lvs_alone.py: two inputs, an input and the output, or
+VDD and VSS swapped, for a static, domino, flip-flop, divider and FCR cell; so does one
+device's W or L one grid step off for the kit's LVS, or just past the tolerance of netgen's
+setup file).
+
 CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 `MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..` (a longer `l`, up to the template's
 `devices.l_max`, for a weak keeper); `*.DYNAMIC net ...` names dynamic nodes;
@@ -81,11 +92,11 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make test` | the whole test suite (pytest), as CI runs it |
 | `make reports` | rebuilds the library, characterises it, regenerates `reports/*.md` and the committed views (`lib/*.lef`, `lib/*.lib`, `lib/*.v`, `docs/datasheet/`) |
 | `make lef verilog liberty datasheets` | one view each |
-| `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this per cell for all but the edge-triggered cells, which it holds by re-simulation) |
+| `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this at tt and ss for all but the edge-triggered cells; the ff tables and the edge-triggered cells are rows of the unmet list, saying what CI re-simulates of them) |
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
 | `make kit-copy` | every cell against every kit standard cell, under all 8 orientations and within the template's snap tolerance (no copy) |
 | `make corpus-report` | builds every netlist of the corpus (`tests/cases/corpus`: hand-written cells the library never saw) through the kit's DRC and LVS and our deck, `reports/corpus.md`; a cell that cannot be made is listed with the planner's reason |
-| `make fcr-report np-area` | `reports/fcr.md` (the paper's eq. 15 beside simulation) and `reports/np_area.md` |
+| `make fcr-report np-area` | `reports/fcr.md` (the eq. 15 of "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors", Section III-D, beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and every gate's just-past and just-inside cases (`@pytest.mark.damage`, `@pytest.mark.gate`) and writes `reports/damage.md` |
 | `make bench` | `reports/plan_effort.md`: the plan's effort (CPU seconds of one core, search counts, CP-SAT deterministic time) of every library and corpus cell, and how long each refusal took; `reports/bench.md`: where the work of a few representative cells goes (characterisation against one ngspice process of the same points, plan + draw per cell, kit DRC/LVS per cell), as ratios from one run, and the count bounds; no test asserts on time |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |

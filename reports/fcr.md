@@ -81,10 +81,8 @@ Passes when S = NOT SN and CO are right at the end of both evaluate phases for a
 
 | corner | circuit | verdict | vectors in the recycling state | failures | 10% share target |
 |---|---|---|---|---|---|
-| tt | true (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 7.7% of Nn's precharge charge (6.64 fC), below 10%; (1, 0, 1): the switch carries 9.1% of Nn's precharge charge (7.76 fC), below 10%; (1, 1, 0): the switch carries 7.6% of Nn's precharge charge (6.49 fC), below 10% |
-| tt | copy, switch on CLK | FAIL | none | (0, 1, 1): Nn = 0.376 V, Np = 2.01 V after evaluate: not the recycling state (Nn low, Np high); (1, 0, 1): Nn = 0.374 V, Np = 2.01 V after evaluate: not the recycling state (Nn low, Np high); (1, 1, 0): Nn = 0.375 V, Np = 2.01 V after evaluate: not the recycling state (Nn low, Np high) | - |
-| ss | true (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 5.3% of Nn's precharge charge (3.92 fC), below 10%; (1, 0, 1): the switch carries 6.4% of Nn's precharge charge (4.7 fC), below 10%; (1, 1, 0): the switch carries 5.2% of Nn's precharge charge (3.79 fC), below 10% |
-| ss | copy, switch on CLK | FAIL | none | (0, 1, 1): Nn = 0.296 V, Np = 1.82 V after evaluate: not the recycling state (Nn low, Np high); (1, 0, 1): Nn = 0.287 V, Np = 1.79 V after evaluate: not the recycling state (Nn low, Np high); (1, 1, 0): Nn = 0.288 V, Np = 1.8 V after evaluate: not the recycling state (Nn low, Np high) | - |
+| tt | with FCR (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 7.7% of Nn's precharge charge (6.64 fC), below 10%; (1, 0, 1): the switch carries 9.1% of Nn's precharge charge (7.76 fC), below 10%; (1, 1, 0): the switch carries 7.6% of Nn's precharge charge (6.49 fC), below 10% |
+| ss | with FCR (switch on CLKB) | PASS | (0, 1, 1), (1, 0, 1), (1, 1, 0) | - | NOT met: (0, 1, 1): the switch carries 5.3% of Nn's precharge charge (3.92 fC), below 10%; (1, 0, 1): the switch carries 6.4% of Nn's precharge charge (4.7 fC), below 10%; (1, 1, 0): the switch carries 5.2% of Nn's precharge charge (3.79 fC), below 10% |
 
 ## Difference and its likely reason
 
@@ -99,4 +97,4 @@ Passes when S = NOT SN and CO are right at the end of both evaluate phases for a
 - ss: likely reasons for the gap. Eq. 15 assumes Np's charge is shared with Nn until Vp = Vn + Vth (eq. 8), which with Cp = Cn would bring Nn to 40% of VDD from Np alone. Here the switch carries 3.8% to 4.7% of Np's charge, because (i) p_carry's precharge NMOS starts discharging Np to VSS on the same CLKB edge that turns M5 on, and n_sum's precharge PMOS charges Nn from VDD at the same time, so the recycling path races both precharge devices; (ii) M6 is a diode whose source rises with Nn: its threshold is 0.86 V at Vsb 1.19 V against 0.61 V at Vsb 0, so the path closes earlier than eq. 8's Vth suggests; (iii) once Nn has risen past Np, current flows back out of Nn through M5 (still on): most likely Nn charging the switch's own diffusion (Cpr) and M5's channel, since the diode M6 blocks a DC path to Np.
 - ss: the switch's own cost. The clock sources give 0.017 to 0.018 pJ more per cycle with the switch (Cr5 x VDD^2 = 0.023 pJ, M5's gate on CLKB; M6's gate charge comes from Np), which exceeds the precharge saving of 0.006 to 0.009 pJ. By the paper's own accounting (E_r + E_pr = (t + w) Cp Vdd^2 against a saving of Vdd x the recycled charge), the switch pays for itself only when it carries more than t + w = 17.6% of Np's charge; it carries 3.8% to 4.7%.
 
-Runtime: extraction 2 s, zipper benches 10 s (48 ngspice runs), capacitance and Vth 3 s.
+Runtime: extraction 1 s, zipper benches 8 s (32 ngspice runs), capacitance and Vth 3 s.

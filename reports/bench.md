@@ -10,10 +10,10 @@ shtick's characterisation of the cell at tt (Magic extraction of the cell for ea
 
 | cell | ngspice processes | transients | bisections (max trials) | shtick CPU s | one-deck CPU s (processes) | ratio | one extraction CPU s | same results |
 |---|---:|---:|---:|---:|---:|---:|---:|:---:|
-| inv_x1 | 1 | 49 | 0 (0) | 5.75 | 5.55 (1) | **1.04** | 0.28 | yes |
-| buf_x2 | 1 | 49 | 0 (0) | 13.40 | 13.14 (1) | **1.02** | 0.27 | yes |
-| n_and2 | 2 | 250 | 16 (6) | 9.23 | 8.95 (1) | **1.03** | 0.28 | yes |
-| tspc_dff | 3 | 210 | 20 (7) | 27.35 | 28.00 (2) | **0.98** | 0.47 | yes |
+| inv_x1 | 1 | 49 | 0 (0) | 8.53 | 10.44 (1) | **0.82** | 0.32 | yes |
+| buf_x2 | 1 | 49 | 0 (0) | 18.18 | 17.68 (1) | **1.03** | 0.38 | yes |
+| n_and2 | 2 | 250 | 16 (6) | 10.42 | 10.58 (1) | **0.98** | 0.45 | yes |
+| tspc_dff | 3 | 210 | 20 (7) | 37.44 | 36.68 (2) | **1.02** | 0.34 | yes |
 
 Both sides do the same ngspice work, so the ratio is shtick's overhead: one Magic extraction per bench process (the column beside it), one model load per ngspice process, deck writing and parsing. On a shared host the CPU seconds of the same deck vary from run to run, so a ratio below 1 here is that noise, not a saving; the counts are exact.
 
@@ -23,23 +23,23 @@ build.json's build_time_s (plan + draw wall seconds of each cell in the 2-wide p
 
 | cell | build_time_s | / fastest | / median | plan CPU s | draw CPU s | plan + draw CPU s | / fastest | / median | CP-SAT solves | CP-SAT det. time (largest solve) | solves at the limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| inv_x1 | 1.82 | **1.00** | 0.86 | 0.00 | 1.97 | 1.97 | **1.00** | 0.82 | 1 | 0.000231 (0.000231) | 0 |
-| buf_x2 | 2.02 | **1.11** | 0.95 | 0.17 | 2.18 | 2.35 | **1.19** | 0.97 | 6 | 0.002403 (0.001583) | 0 |
-| n_and2 | 2.22 | **1.22** | 1.05 | 0.42 | 2.06 | 2.48 | **1.26** | 1.03 | 1 | 0.009215 (0.009215) | 0 |
-| tspc_dff | 38.70 | **21.30** | 18.24 | 38.36 | 2.09 | 40.45 | **20.53** | 16.75 | 217 | 0.07925 (0.005705) | 0 |
+| inv_x1 | 3.13 | **1.18** | 1.00 | 0.01 | 3.65 | 3.66 | **1.01** | 0.96 | 2 | 0.0002333 (0.000231) | 0 |
+| buf_x2 | 3.15 | **1.18** | 1.00 | 0.19 | 3.43 | 3.62 | **1.00** | 0.95 | 7 | 0.002456 (0.001583) | 0 |
+| n_and2 | 2.66 | **1.00** | 0.85 | 0.18 | 3.80 | 3.98 | **1.10** | 1.04 | 2 | 0.009287 (0.009215) | 0 |
+| tspc_dff | 3.26 | **1.23** | 1.04 | 0.80 | 3.61 | 4.41 | **1.22** | 1.15 | 19 | 0.005894 (0.005705) | 0 |
 
-The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 96.2 s wall, 167.3 s CPU (1.74 cores busy on average).
+The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 127.1 s wall, 180.4 s CPU (1.42 cores busy on average).
 
 ## (c) Kit DRC and LVS per cell, against plan + draw
 
-The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 98.8 s CPU (50.0 s wall), 0 violations: 24.69 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
+The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 154.7 s CPU (102.2 s wall), 0 violations: 38.66 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
 
 | cell | DRC CPU s per cell | / plan + draw | LVS CPU s | / plan + draw | LVS match |
 |---|---:|---:|---:|---:|:---:|
-| inv_x1 | 24.69 | **12.53** | 3.50 | **1.78** | yes |
-| buf_x2 | 24.69 | **10.51** | 3.44 | **1.46** | yes |
-| n_and2 | 24.69 | **9.95** | 3.31 | **1.33** | yes |
-| tspc_dff | 24.69 | **0.61** | 3.26 | **0.08** | yes |
+| inv_x1 | 38.66 | **10.56** | 5.57 | **1.52** | yes |
+| buf_x2 | 38.66 | **10.68** | 4.83 | **1.33** | yes |
+| n_and2 | 38.66 | **9.71** | 6.31 | **1.59** | yes |
+| tspc_dff | 38.66 | **8.77** | 5.29 | **1.20** | yes |
 
 ## Count bounds
 

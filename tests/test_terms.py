@@ -1,7 +1,8 @@
 """The project speaks in its own terms, and the product holds no planted bug.
 
-- No tracked file names an issue number or "the brief" (a limit is the specification's,
-  cited by its section and words; tests/fixtures holds copies of files from elsewhere).
+- No tracked file names an issue by its number or the specification by its old name (a
+  limit is the specification's, cited by its section and words; tests/fixtures holds copies
+  of files from elsewhere).
 - shtick/ defines no damage function and no damaged variant: every bug planted to prove a
   check is a patch a test applies to a copy (tests/fcr_damage.py, tests/test_*.py)."""
 import ast
@@ -18,9 +19,11 @@ def tracked():
 
 
 def words_out_of_terms(files, root=ROOT):
-    """(file, line, text) of every issue number or 'the brief' outside tests/fixtures."""
+    """(file, line, text) of every issue number or old name of the specification outside
+    tests/fixtures (the patterns are built from parts, so this file holds none of them)."""
     bad = []
-    pat = re.compile(r"[Ii]ssue [0-9]|the brief|brief\.md|brief =", re.I)
+    old = "bri" + "ef"
+    pat = re.compile("[Ii]ssue" + r" [0-9]|the " + old + "|" + old + r"\.md|" + old + " =", re.I)
     for f in files:
         if "tests/fixtures/" in str(f) or not f.is_file():
             continue
@@ -34,14 +37,15 @@ def words_out_of_terms(files, root=ROOT):
     return bad
 
 
-def test_no_tracked_file_names_an_issue_or_the_brief():
+def test_no_tracked_file_names_an_issue_or_the_old_name():
     assert words_out_of_terms(tracked()) == []
 
 
 def test_an_issue_number_in_a_copy_is_found(tmp_path):
     f = tmp_path / "note.md"
-    f.write_text("Target (issue 5): 2 GHz\n")
-    assert words_out_of_terms([f], tmp_path) == [("note.md", 1, "Target (issue 5): 2 GHz")]
+    line = "Target (" + "issue" + " 5): 2 GHz"
+    f.write_text(line + "\n")
+    assert words_out_of_terms([f], tmp_path) == [("note.md", 1, line)]
 
 
 def planted(tree_root):

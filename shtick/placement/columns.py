@@ -71,13 +71,14 @@ def breaks_after(seq):
     return out
 
 
-def candidates(p_fingers, n_fingers, limit=40):
-    """Ranked (columns, p_breaks, n_breaks) candidates, fewest columns first."""
+def candidates(p_fingers, n_fingers, limit=40, rows=candidate_rows):
+    """Ranked (columns, p_breaks, n_breaks) candidates, fewest columns first; `rows` gives
+    each row's trail covers (candidate_rows, or grouped_rows)."""
     found = []
     seen = set()
-    for pch in candidate_rows(p_fingers):
+    for pch in rows(p_fingers):
         for pseq in row_sequences(pch):
-            for nch in candidate_rows(n_fingers):
+            for nch in rows(n_fingers):
                 for nseq in row_sequences(nch):
                     cols = align(pseq, nseq)
                     key = tuple((c.p and (c.p.finger, c.p.left), c.n and (c.n.finger, c.n.left))
@@ -248,18 +249,4 @@ def grouped_rows(fs):
 
 def grouped_candidates(p_fingers, n_fingers, limit=40):
     """As candidates(), over grouped_rows: each device's fingers side by side."""
-    found, seen = [], set()
-    for pch in grouped_rows(p_fingers):
-        for pseq in row_sequences(pch):
-            for nch in grouped_rows(n_fingers):
-                for nseq in row_sequences(nch):
-                    cols = align(pseq, nseq)
-                    key = tuple((c.p and (c.p.finger, c.p.left), c.n and (c.n.finger, c.n.left))
-                                for c in cols)
-                    if key in seen:
-                        continue
-                    seen.add(key)
-                    pb, nb = breaks_after(pseq), breaks_after(nseq)
-                    found.append((len(cols) * 4 + len(pb) + len(nb), len(found), cols, pb, nb))
-    found.sort(key=lambda t: (t[0], t[1]))
-    return [(c, pb, nb) for _, _, c, pb, nb in found[:limit]]
+    return candidates(p_fingers, n_fingers, limit, rows=grouped_rows)

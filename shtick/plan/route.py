@@ -525,6 +525,24 @@ def conflicts(pa, pb, r, reach, watch, c_gap, c_max):
     return list(zip(*(x.tolist() for x in np.nonzero(bad))))
 
 
+def clear_of_fixed(opts, fixed, r):
+    """The options none of whose shapes clashes (clash()) with a fixed shape of another net:
+    every shape against every fixed shape at once, then per option by its shapes."""
+    if not opts or not fixed:
+        return list(opts)
+    pool = _Pool(opts)
+    boxes = np.array([sh.box for sh in fixed], dtype=np.int64).reshape(-1, 4)
+    ids = np.array([LAYER_IDS.get(sh.layer, -1) for sh in fixed], dtype=np.int64)
+    dx, dy = _gaps(pool.boxes, boxes)
+    d = _rule_matrix(r)[pool.layer_ids[:, None], np.maximum(ids, 0)[None, :]]
+    d = np.where(ids[None, :] < 0, -1.0, d)         # a layer no rule names: never a clash
+    side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
+    corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
+    bad_shape = ((side | corner) & (d >= 0)).any(axis=1)
+    bad = pool.count @ bad_shape.astype(np.int64) > 0
+    return [o for o, b in zip(opts, bad) if not b]
+
+
 def _shape_clash(pa, pb, r):
     """Shape against shape of two nets: True where they keep less than the kit's spacing."""
     dx, dy = _gaps(pa.boxes, pb.boxes)
@@ -620,24 +638,20 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     for sh in lay.shapes + rail_shapes(frame, lay.width):
         fixed.setdefault(sh.net, []).append(sh)
     reach = max(r[k] for k in list(SPACING.values()) + list(CROSS.values()))
-    fbb = {n: bbox(fx) for n, fx in fixed.items()}
     lone = [n for n in nets if len(terms[n]) < 2 and n not in signal_pins
             and terms[n][0].kind == "diff"]
     for net in lone:                        # nothing to join: its contacts stay as drawn
         fixed.setdefault(net, []).extend(terms[net][0].full)
-    fbb = {n: bbox(fx) for n, fx in fixed.items()}
     options = {}
     for net in nets:
         ts = terms[net]
         if net in lone:
             continue
-        opts = []
-        for o in route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars,
-                               pin_bypass, relaxed, edges):
+        opts = route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars,
+                             pin_bypass, relaxed, edges)
+        for o in opts:
             o["bb"] = bbox(o["shapes"])
-            if not any(gap(o["bb"], fbb[n2]) < reach and clash(o["shapes"], fx, r)
-                       for n2, fx in fixed.items() if n2 != net):
-                opts.append(o)
+        opts = clear_of_fixed(opts, [sh for n2, fx in fixed.items() if n2 != net for sh in fx], r)
         if not opts:
             LAST_FAIL["no_option"] = net
             return None

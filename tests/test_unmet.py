@@ -267,3 +267,18 @@ def test_a_corpus_row_is_met_only_when_its_cell_is_clean(tmp_path, verdict, met)
     f.write_text(re.sub(rf"^(\| {row['cell']} \|.*\| )[^|]+ \|$", rf"\g<1>{verdict} |",
                         f.read_text(), count=1, flags=re.M))
     assert U.measure(root, row) == (verdict, met)
+
+
+def _set_ci_seconds(root, seconds):
+    f = root / "reports" / "ci.md"
+    f.write_text(re.sub(r"wall time: \*\*\d+ s\*\*", f"wall time: **{seconds} s**", f.read_text()))
+
+
+@pytest.mark.parametrize("seconds,met", [
+    pytest.param(3600, True, marks=pytest.mark.gate("unmet ci-within-the-hour", "<= 3600 s", "3600 s", "pass")),
+    pytest.param(3601, False, marks=pytest.mark.gate("unmet ci-within-the-hour", "<= 3600 s", "3601 s", "fail")),
+])
+def test_ci_time_at_its_limit(tmp_path, seconds, met):
+    root = _root_copy(tmp_path)
+    _set_ci_seconds(root, seconds)
+    assert U.measure(root, _row("ci-within-the-hour"))[1] is met

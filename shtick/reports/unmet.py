@@ -175,10 +175,21 @@ def plan_refusals_within_target(root, row):
     return f"{over} of {total} refusals over {target:g} s", over == 0 and target <= row["limit"]
 
 
+def ci_time_within_limit(root, row):
+    """reports/ci.md (`make ci-report`, on 2 cores): met when the recorded `make test` wall
+    time is at most the row's limit in seconds."""
+    f = Path(root) / "reports" / "ci.md"
+    m = re.search(r"wall time: \*\*(\d+) s\*\* on (\d+) cores", f.read_text()) if f.exists() else None
+    if not m:
+        return "no wall time in reports/ci.md", False
+    seconds = int(m[1])
+    return f"{seconds} s on {m[2]} cores", seconds <= row["limit"]
+
+
 MEASURES = {f.__name__: f for f in (fcr_charge_share, fcr_energy_reduction,
                                     fo4_against_anchor, liberty_leakage, cell_in_library,
                                     closing_test_written, corpus_cell,
-                                    plan_refusals_within_target)}
+                                    plan_refusals_within_target, ci_time_within_limit)}
 
 
 def measure(root, row):

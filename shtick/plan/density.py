@@ -13,6 +13,7 @@ windows and every clash but line against line are left out.
 from dataclasses import dataclass
 
 from shtick.plan.geometry import bypass_tracks, rail_of
+from shtick.plan.route import _runs, contact_choices
 
 
 @dataclass
@@ -34,23 +35,6 @@ class Demand:
                 f"({self.short} track{'s' if self.short != 1 else ''} short)")
 
 
-def _choices(run):
-    """The poly-contact columns the router offers for one run of gate columns."""
-    return [run[len(run) // 2]] if len(run) == 1 else [run[0], run[-1], run[len(run) // 2]]
-
-
-def _runs(cols):
-    cols = sorted(set(cols))
-    runs, cur = [], [cols[0]]
-    for c in cols[1:]:
-        if c == cur[-1] + 1:
-            cur.append(c)
-        else:
-            runs.append(cur)
-            cur = [c]
-    return runs + [cur]
-
-
 def guaranteed(frame, lay, diffs, gates, bars):
     """(lo, hi) that every line of the net covers, or None. Without bars each run of gate
     columns takes one of its contact choices; with bars (route's second pass) one bar may
@@ -70,8 +54,8 @@ def guaranteed(frame, lay, diffs, gates, bars):
             return None
         return min(lo), max(hi)
     cx = lambda c: lay.gate_x[c] + L // 2
-    runs = _runs([g.column for g in gates]) if gates else []
-    plain = span([[cx(c) for c in _choices(run)] for run in runs])
+    runs = _runs(gates)[gates[0].net] if gates else []
+    plain = span([[cx(c) for c in contact_choices(run)] for run in runs])
     if not (bars and len(runs) > 1):
         return plain
     barred = span([[cx(c) for c in sorted({g.column for g in gates})]])

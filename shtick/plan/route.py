@@ -7,7 +7,6 @@ window covering the template's number of Metal2 tracks. CP-SAT picks one route p
 that no two nets' shapes come closer than the kit's Metal1 and GatPoly spacings.
 """
 import itertools
-import math
 
 import numpy as np
 from ortools.sat.python import cp_model
@@ -32,14 +31,6 @@ CROSS = {("GatPoly", "Activ"): "Gat_d", ("ContPoly", "Activ"): "Cnt_e"}
 BASE = {"ContPoly": "Cont"}
 
 
-def gap(a, b):
-    dx = max(0, b[0] - a[2], a[0] - b[2])
-    dy = max(0, b[1] - a[3], a[1] - b[3])
-    if dx and dy:
-        return math.hypot(dx, dy)
-    return max(dx, dy)
-
-
 def _rule(la, lb, r):
     ba, bb = BASE.get(la, la), BASE.get(lb, lb)
     if ba == bb:
@@ -51,47 +42,6 @@ def _rule(la, lb, r):
 def bbox(shapes):
     return (min(s.box[0] for s in shapes), min(s.box[1] for s in shapes),
             max(s.box[2] for s in shapes), max(s.box[3] for s in shapes))
-
-
-def clash(shapes_a, shapes_b, r, reach=0):
-    if reach and gap(bbox(shapes_a), bbox(shapes_b)) >= reach:
-        return False
-    table = _table(r)
-    for sa in shapes_a:
-        ax1, ay1, ax2, ay2 = sa.box
-        row = table.get(sa.layer)
-        if not row:
-            continue
-        for sb in shapes_b:
-            d = row.get(sb.layer)
-            if d is None:
-                continue
-            bx1, by1, bx2, by2 = sb.box
-            dx = bx1 - ax2 if bx1 > ax2 else (ax1 - bx2 if ax1 > bx2 else 0)
-            if dx >= d:
-                continue
-            dy = by1 - ay2 if by1 > ay2 else (ay1 - by2 if ay1 > by2 else 0)
-            if dy >= d:
-                continue
-            if not dx or not dy:
-                return True         # overlapping, touching, or side by side closer than d
-            if (math.hypot(dx, dy) if dx and dy else max(dx, dy)) < d:
-                return True
-    return False
-
-
-_LAST = [None, None]
-
-
-def _table(r):
-    """Spacing (nm) for every pair of layers the router draws, from the kit's rules
-    (kept for the last rule set seen: the router asks this for every pair of options)."""
-    if _LAST[0] is not r:
-        layers = ("Metal1", "GatPoly", "Cont", "ContPoly", "Activ")
-        _LAST[1] = {la: {lb: d for lb in layers if (d := _rule(la, lb, r)) is not None}
-                    for la in layers}
-        _LAST[0] = r
-    return _LAST[1]
 
 
 def _overlap(a, b):
@@ -114,6 +64,12 @@ def _runs(cols):
     return runs
 
 
+def contact_choices(run):
+    """The columns of a run of adjacent gate columns where the router may put its poly
+    contact: its middle, and its two ends when it has more than one column."""
+    return [run[len(run) // 2]] if len(run) == 1 else [run[0], run[-1], run[len(run) // 2]]
+
+
 def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pin_bypass=False,
                   relaxed=False, edges=True):
     r = frame.r
@@ -131,8 +87,7 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
         by_col.setdefault(t.column, []).append(t)
     runs = _runs(gates)[net] if gates else []
     # contact column choices: one per run (bar) or every column (no bar)
-    choices = [[run[len(run) // 2]] if len(run) == 1 else [run[0], run[-1], run[len(run) // 2]]
-               for run in runs]
+    choices = [contact_choices(run) for run in runs]
     # (runs, contact column per run, bar y): bar y None puts each run's bar on the line
     groupings = [(runs, combo, None)
                  for combo in (itertools.islice(itertools.product(*choices), 12) if runs else [()])]
@@ -303,8 +258,7 @@ def _line(frame, lay, net, xw, y, edges=True):
         need = -(-r["M1_d"] * 1000 // (2 * lw))
         grow = -(-(need - (x2 - x1)) // 2 // frame.grid) * frame.grid + frame.grid
         line = Shape("Metal1", (x1 - grow, y - lw, x2 + grow, y + lw), net)
-    if edges and (line.box[0] < (r["M1_b"] + 1) // 2
-                  or line.box[2] > lay.width - (r["M1_b"] + 1) // 2):
+    if line.box[0] < (r["M1_b"] + 1) // 2 or line.box[2] > lay.width - (r["M1_b"] + 1) // 2:
         return None
     return line
 
@@ -421,39 +375,21 @@ def coupling_bound(frame):
     return d["coupling_gap_tracks"] * frame.m1_pitch, round(d["coupling_max_run_um"] * 1000)
 
 
-def coupled(shapes_a, shapes_b, max_gap):
-    """Parallel run (nm) of Metal1 of two nets closer than max_gap: overlap of their
-    projections, summed over shape pairs."""
-    run = 0
-    for sa in shapes_a:
-        if sa.layer != "Metal1":
-            continue
-        for sb in shapes_b:
-            if sb.layer != "Metal1":
-                continue
-            a, b = sa.box, sb.box
-            ox = min(a[2], b[2]) - max(a[0], b[0])
-            oy = min(a[3], b[3]) - max(a[1], b[1])
-            if ox > 0 and 0 <= -oy < max_gap:
-                run += ox
-            elif oy > 0 and 0 <= -ox < max_gap:
-                run += oy
-    return run
-
-
 LAYER_IDS = {la: k for k, la in enumerate(("Metal1", "GatPoly", "Cont", "ContPoly", "Activ"))}
 _RULES = [None, None]
 
 
 def _rule_matrix(r):
-    """_table(r) as an array over LAYER_IDS, -1 where two layers keep no distance."""
+    """The spacing (nm) every pair of the router's layers keeps, from the kit's rules
+    (_rule), as an array over LAYER_IDS; -1 where two layers keep none. Kept for the last
+    rule set seen: the router asks for it for every pair of nets."""
     if _RULES[0] is not r:
-        t = _table(r)
         m = np.full((len(LAYER_IDS), len(LAYER_IDS)), -1.0)
         for la, i in LAYER_IDS.items():
             for lb, j in LAYER_IDS.items():
-                if lb in t.get(la, {}):
-                    m[i, j] = t[la][lb]
+                d = _rule(la, lb, r)
+                if d is not None:
+                    m[i, j] = d
         _RULES[:] = [r, m]
     return _RULES[1]
 
@@ -493,23 +429,19 @@ def _gaps(a, b):
 
 
 def _near(dx, dy):
-    """The distance gap() gives: Euclidean at a corner, else the larger of dx, dy."""
+    """The distance of two boxes: Euclidean at a corner, else the larger of dx, dy."""
     return np.where((dx > 0) & (dy > 0), np.hypot(dx, dy), np.maximum(dx, dy))
 
 
-def conflicts(pa, pb, r, reach, watch, c_gap, c_max):
+def conflicts(pa, pb, r, watch, c_gap, c_max):
     """(i, j) of every option pair of two nets that cannot coexist, in row order: a shape
-    of one within the kit's spacing of a shape of the other (clash()), or, for a dynamic
-    node, a parallel Metal1 run over the template's bound (coupled()). The same pairs, in
-    the same order, as testing clash() and coupled() on each pair of options."""
+    of one within the kit's spacing of a shape of the other (_shape_clash), or, for a
+    dynamic node, Metal1 of the two running side by side, closer than the template's gap,
+    for longer in total than its bound (the sum over shape pairs of their overlapping
+    projections)."""
     if not len(pa.bb) or not len(pb.bb):
         return []
-    dx, dy = _gaps(pa.boxes, pb.boxes)
-    d = _rule_matrix(r)[pa.layer_ids[:, None], pb.layer_ids[None, :]]
-    side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
-    corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
-    shape_clash = (side | corner) & (d >= 0)
-    bad = pa.count @ shape_clash.astype(np.int64) @ pb.count.T > 0
+    bad = pa.count @ _shape_clash(pa, pb, r).astype(np.int64) @ pb.count.T > 0
     if watch:
         near = _near(*_gaps(pa.bb, pb.bb))
         m1a = np.array([la == "Metal1" for la in pa.layers])
@@ -526,30 +458,34 @@ def conflicts(pa, pb, r, reach, watch, c_gap, c_max):
 
 
 def clear_of_fixed(opts, fixed, r):
-    """The options none of whose shapes clashes (clash()) with a fixed shape of another net:
-    every shape against every fixed shape at once, then per option by its shapes."""
+    """The options none of whose shapes comes within the kit's spacing of a fixed shape of
+    another net: every shape against every fixed shape at once, then per option by its
+    shapes."""
     if not opts or not fixed:
         return list(opts)
     pool = _Pool(opts)
     boxes = np.array([sh.box for sh in fixed], dtype=np.int64).reshape(-1, 4)
     ids = np.array([LAYER_IDS.get(sh.layer, -1) for sh in fixed], dtype=np.int64)
-    dx, dy = _gaps(pool.boxes, boxes)
-    d = _rule_matrix(r)[pool.layer_ids[:, None], np.maximum(ids, 0)[None, :]]
-    d = np.where(ids[None, :] < 0, -1.0, d)         # a layer no rule names: never a clash
-    side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
-    corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
-    bad_shape = ((side | corner) & (d >= 0)).any(axis=1)
+    bad_shape = _clash_matrix(pool.boxes, pool.layer_ids, boxes, ids, r).any(axis=1)
     bad = pool.count @ bad_shape.astype(np.int64) > 0
     return [o for o, b in zip(opts, bad) if not b]
 
 
-def _shape_clash(pa, pb, r):
-    """Shape against shape of two nets: True where they keep less than the kit's spacing."""
-    dx, dy = _gaps(pa.boxes, pb.boxes)
-    d = _rule_matrix(r)[pa.layer_ids[:, None], pb.layer_ids[None, :]]
+def _clash_matrix(boxes_a, ids_a, boxes_b, ids_b, r):
+    """Every box of a against every box of b: True where two keep less than the spacing
+    their layers' rule asks (overlapping or touching counts; at a corner the Euclidean
+    distance). A layer id of -1 is one no rule names: never a clash."""
+    dx, dy = _gaps(boxes_a, boxes_b)
+    d = _rule_matrix(r)[np.maximum(ids_a, 0)[:, None], np.maximum(ids_b, 0)[None, :]]
+    d = np.where((ids_a[:, None] < 0) | (ids_b[None, :] < 0), -1.0, d)
     side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
     corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
     return (side | corner) & (d >= 0)
+
+
+def _shape_clash(pa, pb, r):
+    """Shape against shape of two nets' option pools (_clash_matrix)."""
+    return _clash_matrix(pa.boxes, pa.layer_ids, pb.boxes, pb.layer_ids, r)
 
 
 def _shape_constraints(model, pa, pb, va, vb, r, watch, c_gap, c_max, nots, a, b):
@@ -570,7 +506,7 @@ def _shape_constraints(model, pa, pb, va, vb, r, watch, c_gap, c_max, nots, a, b
         seen.add(key)
         model.add(sum(va[i] for i in key[0]) + sum(vb[j] for j in key[1]) <= 1)
     if watch:
-        bad = conflicts(pa, pb, r, 0, True, c_gap, c_max)
+        bad = conflicts(pa, pb, r, True, c_gap, c_max)
         clash = pa.count @ sc.astype(np.int64) @ pb.count.T > 0
         for i, j in bad:
             if not clash[i, j]:
@@ -637,7 +573,6 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     fixed = {}
     for sh in lay.shapes + rail_shapes(frame, lay.width):
         fixed.setdefault(sh.net, []).append(sh)
-    reach = max(r[k] for k in list(SPACING.values()) + list(CROSS.values()))
     lone = [n for n in nets if len(terms[n]) < 2 and n not in signal_pins
             and terms[n][0].kind == "diff"]
     for net in lone:                        # nothing to join: its contacts stay as drawn
@@ -676,7 +611,7 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
                                [var[b, j] for j in range(len(options[b]))], r, watch, c_gap, c_max,
                                nots, a, b)
             continue
-        for i, j in conflicts(pools[a], pools[b], r, reach, watch, c_gap, c_max):
+        for i, j in conflicts(pools[a], pools[b], r, watch, c_gap, c_max):
             model.add_bool_or([nots[a, i], nots[b, j]])
     model.Minimize(sum(o["cost"] * var[n, i] for n, opts in options.items()
                        for i, o in enumerate(opts)))

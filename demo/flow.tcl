@@ -1,7 +1,8 @@
 # shtick demonstrator: direct OpenROAD flow on our own site and rows (the specification,
 # Proof: "OpenROAD places and routes a demonstrator on our rows").
 # Environment: DEMO_TOP (module), DEMO_VERILOG, DEMO_OUT (folder under build/), DEMO_PY
-# (python with shtick importable), PDK_ROOT.  Writes $DEMO_OUT/$DEMO_TOP.{def,odb,cdl,v}
+# (python with shtick importable), PDK_ROOT, and DEMO_LEF (LEF files of cells built beside
+# the library; optional).  Writes $DEMO_OUT/$DEMO_TOP.{def,odb,cdl,v}
 # and $DEMO_OUT/$DEMO_TOP.flow.json with the figures the tests read.
 set top     $::env(DEMO_TOP)
 set out     $::env(DEMO_OUT)
@@ -17,6 +18,8 @@ eval [exec $::env(DEMO_PY) $here/params.py]
 
 read_lef $pdk/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $root/lib/shtick_hv.lef
+# cells built beside the library (DEMO_LEF: their LEF files, e.g. cells drawn with Metal2)
+if {[info exists ::env(DEMO_LEF)]} { foreach l $::env(DEMO_LEF) { read_lef $l } }
 read_liberty $root/lib/shtick_hv_tt_3p30V_25C.lib
 foreach v $::env(DEMO_VERILOG) { read_verilog $v }
 link_design $top

@@ -111,3 +111,79 @@ def test_dynamic_coupling(tmp_path, domino):
     p["shapes"].append(["Metal1", x0, dn[4] + gap, x0 + run, dn[4] + gap + w, ""])
     res = deck_of(tmp_path, frame, cell, p, "coupling")
     assert any(v["net"] == "dn" and v["run_um"] > v["max_um"] for v in res["dynamic_coupling"]), res
+
+
+def two_crossings(frame, plan, net):
+    """A copy of the plan whose pin `net` crosses exactly the template's two Metal2 tracks
+    (its window), and the x of those tracks and the pin's y."""
+    p = copy.deepcopy(plan)
+    pin = next(q for q in p["pins"] if q["net"] == net)
+    y = frame.track_y[pin["track"]]
+    line = line_of(p, net, y)
+    w0, w1 = pin["window"]
+    assert w1 - w0 == frame.m2_pitch == (frame.template["pins"]["min_m2_access"] - 1) * frame.m2_pitch
+    lo, hi = w0 - frame.m2_pitch // 2, w1 + frame.m2_pitch // 2
+    for box in (line[1:5], pin["box"]):
+        box[0], box[2] = max(box[0], lo), min(box[2], hi)
+    line[1], line[3] = max(line[1], lo), min(line[3], hi)
+    pin["box"][0], pin["box"][2] = max(pin["box"][0], lo), min(pin["box"][2], hi)
+    next(l for l in p["labels"] if l["text"] == net)["x"] = (w0 + w1) // 2
+    return p, (w0, w1), y
+
+
+def m2_pad(frame, x, y):
+    """The Metal2 pad (x1, y1, x2, y2) of a Via1 landing at (x, y), from the kit's rules."""
+    r = frame.r
+    h, v = r["Mn_a"] // 2, r["V1_a"] // 2 + r["M2_c1"]
+    return x - h, y - v, x + h, y + v
+
+
+def access_fault(tmp_path, domino, tag, boxes):
+    frame, cell, plan = domino
+    p, (w0, w1), y = two_crossings(frame, plan, "Y")
+    for b in boxes(frame, w0, y):
+        p["shapes"].append(["Metal2", *b, ""])
+    res = deck_of(tmp_path, frame, cell, p, tag)
+    return [v for v in res["under_accessed"] if v["pin"] == "Y"]
+
+
+def test_pin_on_exactly_its_access_points_is_clean(tmp_path, domino):
+    assert access_fault(tmp_path, domino, "exact", lambda f, x, y: []) == []
+
+
+@pytest.mark.parametrize("gap_steps, fails", [
+    pytest.param(0, False, marks=pytest.mark.gate("deck under_accessed: Metal2 pad", ">= Mn.b from other Metal2", "Mn.b", "pass")),
+    pytest.param(-1, True, marks=pytest.mark.gate("deck under_accessed: Metal2 pad", ">= Mn.b from other Metal2", "Mn.b - 1 grid step", "fail")),
+])
+def test_foreign_metal2_beside_an_access_pad(tmp_path, domino, gap_steps, fails):
+    """Another net's Metal2 beside one of the pin's two Via1 landings (the left one): at the kit's Metal2
+    spacing the landing counts, one grid step nearer it does not (the other landing, clear,
+    still counts: one item of two fails)."""
+    def boxes(f, x, y):
+        x1, y1, x2, y2 = m2_pad(f, x, y)
+        gap = f.r["Mn_b"] + gap_steps * f.grid
+        return [(x1 - gap - f.r["Mn_a"], y1, x1 - gap, y2)]    # on the side away from the other
+    bad = access_fault(tmp_path, domino, f"beside{gap_steps}", boxes)
+    assert (bad == [{"pin": "Y", "access_points": 1, "required": 2}]) == fails, bad
+
+
+@pytest.mark.parametrize("sides, fails", [
+    pytest.param(("up",), False, marks=pytest.mark.gate("deck under_accessed: way out", "track free up or down", "closed above only", "pass")),
+    pytest.param(("down",), False, marks=pytest.mark.gate("deck under_accessed: way out", "track free up or down", "closed below only", "pass")),
+    pytest.param(("up", "down"), True, marks=pytest.mark.gate("deck under_accessed: way out", "track free up or down", "closed both ways", "fail")),
+])
+def test_access_track_needs_a_way_out(tmp_path, domino, sides, fails):
+    """Another net's Metal2 on the landing's own track, clear of its pad by the spacing: the
+    landing counts while the track is free up to one of the cell's edges, and not when it is
+    closed above and below."""
+    def boxes(f, x, y):
+        x1, y1, x2, y2 = m2_pad(f, x, y)
+        s, w = f.r["Mn_b"], f.r["Mn_d"] * 1000 // f.r["Mn_a"] + f.grid
+        out = []
+        if "up" in sides:
+            out.append((x1, y2 + s, x2, y2 + s + w))
+        if "down" in sides:
+            out.append((x1, y1 - s - w, x2, y1 - s))
+        return out
+    bad = access_fault(tmp_path, domino, "way" + "".join(sides), boxes)
+    assert (bad == [{"pin": "Y", "access_points": 1, "required": 2}]) == fails, bad

@@ -269,6 +269,25 @@ def test_a_corpus_row_is_met_only_when_its_cell_is_clean(tmp_path, verdict, met)
     assert U.measure(root, row) == (verdict, met)
 
 
+def _set_width_ratio(root, ratio):
+    f = root / "reports" / "plan_effort.md"
+    over = int(ratio > 1.05)
+    f.write_text(re.sub(r"\d+ of (\d+) small cells over the ([\d.]+) x target; largest ratio "
+                        r"\*\*[\d.]+\*\*",
+                        rf"{over} of \1 small cells over the \2 x target; largest ratio "
+                        rf"**{ratio:.3f}**", f.read_text()))
+
+
+@pytest.mark.parametrize("ratio,met", [
+    pytest.param(1.05, True, marks=pytest.mark.gate("unmet width-within-exhaustive", "<= 1.05", "1.050", "pass")),
+    pytest.param(1.051, False, marks=pytest.mark.gate("unmet width-within-exhaustive", "<= 1.05", "1.051", "fail")),
+])
+def test_width_ratio_at_its_limit(tmp_path, ratio, met):
+    root = _root_copy(tmp_path)
+    _set_width_ratio(root, ratio)
+    assert U.measure(root, _row("width-within-exhaustive"))[1] is met
+
+
 def _set_ci_seconds(root, seconds):
     f = root / "reports" / "ci.md"
     f.write_text(re.sub(r"wall time: \*\*\d+ s\*\*", f"wall time: **{seconds} s**", f.read_text()))

@@ -69,7 +69,10 @@ def test_check_lef_catches_pin_moved_one_m2_pitch(row, tmp_path):
     bad = tmp_path / "bad.lef"
     bad.write_text(text[:m.start(2)] + moved + text[m.end(5):])
     problems = check_lef(bad, out, cells)
-    assert problems and all("PIN A " in p for p in problems), problems
+    # the moved RECT is off its shape, and the pin's drawn Metal1 is left neither pin nor OBS
+    assert any("PIN A " in p for p in problems), problems
+    assert all("PIN A " in p or "drawn Metal1 not in the LEF's OBS or PINs" in p
+               for p in problems), problems
 
 
 def test_check_lef_catches_missing_pin(row, tmp_path):

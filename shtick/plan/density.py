@@ -13,7 +13,7 @@ windows and every clash but line against line are left out.
 from dataclasses import dataclass
 
 from shtick.plan.geometry import bypass_tracks, rail_of
-from shtick.plan.route import _runs, contact_choices
+from shtick.plan.route import _runs, contact_choices, m2_track
 
 
 @dataclass
@@ -35,18 +35,21 @@ class Demand:
                 f"({self.short} track{'s' if self.short != 1 else ''} short)")
 
 
-def guaranteed(frame, lay, diffs, gates, bars):
+def guaranteed(frame, lay, diffs, gates, bars, lift=False):
     """(lo, hi) that every line of the net covers, or None. Without bars each run of gate
     columns takes one of its contact choices; with bars (route's second pass) one bar may
-    join every gate column, contact anywhere, and the plain choices stay offered."""
+    join every gate column, contact anywhere, and the plain choices stay offered. With
+    `lift` a diffusion may instead reach the line by Metal2 at its nearest Metal2 track
+    (route.m2_track): only what both ways cover counts."""
     r = frame.r
     sw = frame.stub_w // 2
     pad = r["Cnt_a"] // 2 + r["M1_c1"]
     L = frame.l
+    ve = r["V1_a"] // 2 + r["V1_c1"]
 
     def span(sets):
-        lo = [d.x - sw for d in diffs]
-        hi = [d.x + sw for d in diffs]
+        lo = [max(d.x - sw, m2_track(frame, d.x) - ve) if lift else d.x - sw for d in diffs]
+        hi = [min(d.x + sw, m2_track(frame, d.x) + ve) if lift else d.x + sw for d in diffs]
         for xs in sets:
             lo.append(max(x - pad for x in xs))
             hi.append(min(x + pad for x in xs))
@@ -84,7 +87,8 @@ def channel_demand(frame, lay, cell, bars=True):
         bound = net in pins or "pn" in rows or rows >= {"p", "n"} or lay.bypass
         if not bound or (len(ts) < 2 and net not in pins) or not ts:
             continue
-        g = guaranteed(frame, lay, diffs, gates, bars)
+        g = guaranteed(frame, lay, diffs, gates, bars,
+                       lift=lay.metal2 and net not in pins and net not in cell.dynamic)
         if g and g[0] <= g[1]:
             spans.append((g[0], g[1] + spacing, net))   # a neighbour on the track keeps M1.b
     inner = range(1, frame.height // frame.m1_pitch)

@@ -40,6 +40,7 @@ class Layout:
     gate_nets: list = field(default_factory=list)   # (p gate net, n gate net) per column
     bypass: bool = False    # rail contacts kept to the rail side: a bypass track over each row
     compact: bool = False   # the router states its conflicts per shape pair (route._shape_constraints)
+    metal2: bool = False    # non-pin nets that are not dynamic may reach a diffusion by Metal2
 
 
 def rail_of(frame, net, cell):

@@ -15,7 +15,7 @@ from shtick.placement.columns import BREAK, Column, align, breaks_after
 from shtick.topology.euler import Placed
 from shtick.plan import route as _router
 from shtick.plan.density import channel_demand
-from shtick.plan.route import BASE, _route, channel_feasible, route
+from shtick.plan.route import BASE, KEEP, _route, channel_feasible, route
 from shtick.topology.euler import fingers
 from shtick.topology.fold import fold
 
@@ -133,9 +133,24 @@ def plan_cell(cell, frame):
                     for lay, cols, key in _layouts(
                         frame, lc, [], cands, bypass=True,
                         refused=lambda k, name=name: search.refuses((name,) + k[1:])))
+    # Last of all, for cells whose nets cross in the channel in every order (a stub of one
+    # net's diffusion would cut another net's line): the same orders, plain and with bypass
+    # tracks, in which a net that is neither a pin nor dynamic may reach a diffusion by
+    # Metal2 on a Metal2 track, over the other nets' Metal1 (route._m2_stub).
+    families = [("metal2", cell, ranked, False)]
+    if cell is not original:
+        families.append(("metal2 grouped", original, gr, False))
+    if not looped:
+        families.append(("metal2 bypass", cell, ranked, True))
+        if cell is not original:
+            families.append(("metal2 bypass grouped", original, gr, True))
+    lifted = ((lay, cols, True, (name,) + key[1:], lc) for name, lc, cands, byp in families
+              for lay, cols, key in _layouts(
+                  frame, lc, [], cands, bypass=byp, metal2=True,
+                  refused=lambda k, name=name: search.refuses((name,) + k[1:])))
     # the fallbacks' router states its conflicts per shape pair: a smaller model, the same
     # answers (the first families, which every library cell routes in, keep theirs)
-    fallbacks = _compact(itertools.chain(grouped, bypassed))
+    fallbacks = _compact(itertools.chain(grouped, bypassed, lifted))
     for lay, cols, bars, key, lcell in itertools.chain(tries, quick, full, fallbacks):
         if not search.admit(lay, bars, key):
             if search.spent:
@@ -147,11 +162,12 @@ def plan_cell(cell, frame):
             shapes = frame_shapes(frame, lay.width) + lay.shapes
             for o in routes.values():
                 shapes += [Shape(BASE.get(sh.layer, sh.layer), sh.box, sh.net)
-                           for sh in o["shapes"]]
+                           for sh in o["shapes"] if sh.layer not in KEEP]
             SEARCH.append(search.record())
             plan = _plan_dict(lcell, frame, lay.width, shapes, routes, role, cols)
             plan["folded"] = lcell is not original    # LVS compares with the folded schematic
             plan["bypass"] = bool(lay.bypass)
+            plan["metal2"] = any(sh[0] == "Metal2" for sh in plan["shapes"])
             return plan
     SEARCH.append(search.record())
     raise NoPlanError(search.why(k), cell=cell.name, line=cell.line, path=cell.path,
@@ -367,7 +383,8 @@ def _compact(layouts):
         yield item
 
 
-def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: False):
+def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: False,
+             metal2=False):
     """Layouts to try, in order. Sliding the columns within the cell's slack moves pins
     against the Metal2 grid. Stage-first candidates are tried narrowest first, all those of
     one width at one slide before the next slide; the others one candidate at a time.
@@ -408,6 +425,7 @@ def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: Fals
                                      bypass=bypass)
                 if lay.width != width or refused(("ranked", n)):
                     break
+                lay.metal2 = metal2
                 yield lay, cols, ("ranked", n)
 
 

@@ -23,12 +23,14 @@ LAST_FAIL = {}
 from shtick.plan.geometry import Shape, bypass_tracks, rail_of
 
 DEBUG = bool(__import__("os").environ.get("SHTICK_ROUTE_DEBUG"))
-SPACING = {"Metal1": "M1_b", "GatPoly": "Gat_b", "Cont": "Cnt_b"}
+SPACING = {"Metal1": "M1_b", "GatPoly": "Gat_b", "Cont": "Cnt_b", "Metal2": "Mn_b", "Via1": "V1_b"}
 # different layers that still keep a distance: poly from Activ it does not gate (Gat.d),
 # a contact on poly from Activ (Cnt.e)
 CROSS = {("GatPoly", "Activ"): "Gat_d", ("ContPoly", "Activ"): "Cnt_e"}
 # a contact on poly is drawn on Cont; the router keeps it apart to apply Cnt.e
-BASE = {"ContPoly": "Cont"}
+BASE = {"ContPoly": "Cont", "Metal2Keep": "Metal2"}
+# a pin's Metal2 access tracks, kept free of other nets' Metal2 (never drawn)
+KEEP = {"Metal2Keep"}
 
 
 def _rule(la, lb, r):
@@ -108,6 +110,7 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
                    and m2[j + k_access - 1] + via_ext <= lay.width - (r["M1_b"] + 1) // 2]
     opts = []
     bypass = getattr(lay, "bypass", False)
+    metal2 = lay.metal2
     for t, contacts in itertools.product(_tracks_for(frame, gates, is_pin, bypass), ("full", "single")):
         if contacts == "single" and not diffs:
             continue        # gate-only nets: the contact choice does not apply
@@ -118,27 +121,47 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
         for groups, combo, by in groupings:
             shapes, xs = [], []
             bar_len = 0
-            for d in diffs:
-                shapes += _diff_access(frame, d, y, contacts, net)
-                xs += [d.x - sw, d.x + sw]
             for run, cc in zip(groups, combo):
                 s_, x_, bl = _gate_run(frame, lay, net, by_col, run, cc, y, yc, by, bar_half)
                 shapes += s_
                 xs += x_
                 bar_len += bl
-            for win in windows:
-                xw = list(xs)
-                if win:
-                    xw += [win[0] - via_ext, win[1] + via_ext]
-                line = _line(frame, lay, net, xw, y, edges=edges)
-                if line is None:
-                    continue
-                x1, x2 = min(xw), max(xw)
-                off_channel = 0 if t in frame.tracks else frame.height
-                fewer = frame.height // 2 if contacts == "single" and diffs else 0
-                opts.append({"net": net, "track": t, "window": win, "shapes": shapes + [line],
-                             "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
-                             + fewer + bar_len})
+            # Metal2 stubs (the last family only, a non-pin net that is not dynamic): a
+            # diffusion terminal or two reach the line by Metal2 on a Metal2 track, passing
+            # over other nets' Metal1 lines
+            up = [()]
+            if metal2 and contacts == "single" and not is_pin and net not in cell.dynamic \
+                    and t in frame.tracks:
+                up += [(d,) for d in diffs] + list(itertools.combinations(diffs, 2))
+            # each lifted terminal's Metal1 bar grown to its minimum area on both sides, or
+            # on one; in a relaxation (no edges) bare, which every grown bar contains
+            ways = [(lift, grow) for lift in up
+                    for grow in itertools.product(("both", "left", "right") if edges else (None,),
+                                                  repeat=len(lift))]
+            for lift, grow in ways:
+                sh, xl, extra = list(shapes), list(xs), 0
+                for d in diffs:
+                    if d in lift:
+                        s_, x_ = _m2_stub(frame, d, y, net, grow[lift.index(d)])
+                        extra += frame.height
+                    else:
+                        s_, x_ = _diff_access(frame, d, y, contacts, net), [d.x - sw, d.x + sw]
+                    sh += s_
+                    xl += x_
+                for win in windows:
+                    xw = list(xl)
+                    if win:
+                        xw += [win[0] - via_ext, win[1] + via_ext]
+                    line = _line(frame, lay, net, xw, y, edges=edges)
+                    if line is None:
+                        continue
+                    x1, x2 = min(xw), max(xw)
+                    off_channel = 0 if t in frame.tracks else frame.height
+                    fewer = frame.height // 2 if contacts == "single" and diffs else 0
+                    opts.append({"net": net, "track": t, "window": win,
+                                 "shapes": sh + _keep(frame, win, metal2) + [line],
+                                 "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
+                                 + fewer + bar_len + extra})
     if bypass and not is_pin:
         opts += _doglegs(frame, lay, net, diffs, gates, bar_half, edges)
     if bypass and is_pin and pin_bypass:
@@ -193,10 +216,61 @@ def _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half, edges=True):
                 if pin is None:
                     continue
                 opts.append({"net": net, "track": edge, "window": win,
-                             "shapes": shapes + [line, pin],
+                             "shapes": shapes + _keep(frame, win, lay.metal2) + [line, pin],
                              "cost": (line.box[2] - line.box[0]) + (pin.box[2] - pin.box[0])
                              + 2 * frame.height})
     return opts
+
+
+def _keep(frame, win, metal2):
+    """A pin's window of Metal2 access tracks, kept free of other nets' Metal2 over the
+    whole cell height (so every access point has its way out), when Metal2 is in use."""
+    if not (metal2 and win):
+        return []
+    h = frame.r["Mn_a"] // 2
+    return [Shape("Metal2Keep", (x - h, 0, x + h, frame.height), None)
+            for x in range(win[0], win[1] + 1, frame.m2_pitch)]
+
+
+def m2_track(frame, x):
+    """The x of the Metal2 track nearest x (tracks run through the site centres)."""
+    j = (x - frame.site // 2 + frame.m2_pitch // 2) // frame.m2_pitch
+    return frame.site // 2 + j * frame.m2_pitch
+
+
+def _m2_stub(frame, d, y, net, grow="both"):
+    """A diffusion terminal reaching the line at y by Metal2: one contact as near the line
+    as the Activ allows, a Metal1 bar from it to the nearest Metal2 track, Via1 there, Metal2
+    on the track to the line and Via1 onto the line (Metal2 grown to its minimum area; the
+    bar to Metal1's, on both sides or on the one `grow` names; neither when `grow` is None,
+    for a relaxation). Returns (shapes, the line's x extent over the Via1)."""
+    r = frame.r
+    h = r["Cnt_a"] // 2
+    vh = r["V1_a"] // 2
+    lw = frame.line_w // 2
+    yc = min(max(y, d.cmin), d.cmax)
+    xm = m2_track(frame, d.x)
+    # the bar encloses the contact and the via with their endcaps along x
+    bx1 = min(d.x - h - r["M1_c1"], xm - vh - r["V1_c1"])
+    bx2 = max(d.x + h + r["M1_c1"], xm + vh + r["V1_c1"])
+    need = -(-r["M1_d"] * 1000 // frame.line_w)         # Metal1 minimum area
+    if bx2 - bx1 < need and grow:
+        more = -(-(need - (bx2 - bx1)) // frame.grid) * frame.grid
+        half = -(-more // 2 // frame.grid) * frame.grid
+        bx1 -= {"both": half, "left": more, "right": 0}[grow]
+        bx2 += {"both": half, "left": 0, "right": more}[grow]
+    m2h = r["Mn_a"] // 2
+    y1, y2 = min(yc, y) - vh - r["M2_c1"], max(yc, y) + vh + r["M2_c1"]
+    need = -(-r["M2_d"] * 1000 // r["Mn_a"])
+    if y2 - y1 < need and grow:
+        more = -(-(need - (y2 - y1)) // 2 // frame.grid) * frame.grid
+        y1, y2 = y1 - more, y2 + more
+    shapes = [Shape("Cont", (d.x - h, yc - h, d.x + h, yc + h), net),
+              Shape("Metal1", (bx1, yc - lw, bx2, yc + lw), net),
+              Shape("Via1", (xm - vh, yc - vh, xm + vh, yc + vh), net),
+              Shape("Metal2", (xm - m2h, y1, xm + m2h, y2), net),
+              Shape("Via1", (xm - vh, y - vh, xm + vh, y + vh), net)]
+    return shapes, [xm - vh - r["V1_c1"], xm + vh + r["V1_c1"]]
 
 
 def _contact_y(frame, y):
@@ -375,7 +449,8 @@ def coupling_bound(frame):
     return d["coupling_gap_tracks"] * frame.m1_pitch, round(d["coupling_max_run_um"] * 1000)
 
 
-LAYER_IDS = {la: k for k, la in enumerate(("Metal1", "GatPoly", "Cont", "ContPoly", "Activ"))}
+LAYER_IDS = {la: k for k, la in enumerate(("Metal1", "GatPoly", "Cont", "ContPoly", "Activ",
+                                           "Metal2", "Via1", "Metal2Keep"))}
 _RULES = [None, None]
 
 
@@ -415,10 +490,17 @@ class _Pool:
         self.layer_ids = np.array([LAYER_IDS[la] for la in layers], dtype=np.int64)
         # integer matrices: numpy multiplies them itself, one thread, exactly
         self.count = np.zeros((len(opts), len(boxes)), dtype=np.int64)  # a shape's multiplicity
-        for i, row in enumerate(rows):
-            for k, c in row.items():
-                self.count[i, k] = c
+        at = [(i, k, c) for i, row in enumerate(rows) for k, c in row.items()]
+        if at:
+            i, k, c = np.array(at, dtype=np.int64).T
+            self.count[i, k] = c
         self.bb = np.array([o["bb"] for o in opts], dtype=np.int64).reshape(-1, 4)
+        # each shape's set of holding options, as an index into holders
+        self.holders, self.holder_id = [], np.zeros(len(boxes), dtype=np.int64)
+        if len(boxes):
+            sets, inv = np.unique(self.count.T != 0, axis=0, return_inverse=True)
+            self.holders = [tuple(np.nonzero(h)[0].tolist()) for h in sets]
+            self.holder_id = inv.reshape(-1)
 
 
 def _gaps(a, b):
@@ -488,23 +570,43 @@ def _shape_clash(pa, pb, r):
     return _clash_matrix(pa.boxes, pa.layer_ids, pb.boxes, pb.layer_ids, r)
 
 
-def _shape_constraints(model, pa, pb, va, vb, r, watch, c_gap, c_max, nots, a, b):
+class _Holds:
+    """One literal per distinct set of a net's options that hold some shape: true exactly
+    when the chosen option is in the set (one option per net is chosen, so the literal is
+    the set's sum). Made once per set, whatever number of clashes name it."""
+
+    def __init__(self, model, var):
+        self.model, self.var, self.lits = model, var, {}
+
+    def __call__(self, net, pool, h):
+        key = (net, h)
+        if key not in self.lits:
+            members = pool.holders[h]
+            if len(members) == 1:
+                self.lits[key] = self.var[net, members[0]]
+            else:
+                x = self.model.NewBoolVar(f"{net}_h{h}")
+                self.model.add(x == sum(self.var[net, i] for i in members))
+                self.lits[key] = x
+        return self.lits[key]
+
+
+def _shape_constraints(model, pa, pb, r, watch, c_gap, c_max, nots, a, b, holds):
     """The same conflicts as conflicts(), stated per clashing shape pair instead of per option
-    pair: the options holding shape s of one net and those holding shape t of the other sum
-    to at most one (one option per net is chosen). One constraint per distinct pair of
+    pair: the options holding shape s of one net and those holding shape t of the other are
+    not both chosen (their sets' literals, _Holds). One constraint per distinct pair of
     option sets; far fewer than option pairs. A dynamic node's coupling bound stays pairwise."""
     if not len(pa.bb) or not len(pb.bb):
         return
     sc = _shape_clash(pa, pb, r)
-    holders_a = [tuple(np.nonzero(pa.count[:, k])[0].tolist()) for k in range(pa.count.shape[1])]
-    holders_b = [tuple(np.nonzero(pb.count[:, k])[0].tolist()) for k in range(pb.count.shape[1])]
-    seen = set()
-    for s, t in zip(*np.nonzero(sc)):
-        key = (holders_a[s], holders_b[t])
-        if key in seen:
-            continue
-        seen.add(key)
-        model.add(sum(va[i] for i in key[0]) + sum(vb[j] for j in key[1]) <= 1)
+    s, t = np.nonzero(sc)
+    pairs = np.unique(pa.holder_id[s] * len(pb.holders) + pb.holder_id[t])
+    ha, hb = np.divmod(pairs, len(pb.holders))
+    cut = np.flatnonzero(np.diff(ha)) + 1
+    # a set of one net chosen rules out every set of the other it clashes with
+    for h, group in zip(ha[np.r_[0, cut]].tolist() if len(ha) else [], np.split(hb, cut)):
+        model.add_bool_and([holds(b, pb, g).Not() for g in group.tolist()]) \
+            .only_enforce_if(holds(a, pa, h))
     if watch:
         bad = conflicts(pa, pb, r, True, c_gap, c_max)
         clash = pa.count @ sc.astype(np.int64) @ pb.count.T > 0
@@ -604,12 +706,11 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     pools = {n: _Pool(options[n]) for n in names}
     nots = {k: v.Not() for k, v in var.items()}
     compact = relaxed or lay.compact
+    holds = _Holds(model, var)
     for a, b in itertools.combinations(names, 2):
         watch = (a in dyn) != (b in dyn) or (a in dyn and b in dyn)
         if compact:
-            _shape_constraints(model, pools[a], pools[b], [var[a, i] for i in range(len(options[a]))],
-                               [var[b, j] for j in range(len(options[b]))], r, watch, c_gap, c_max,
-                               nots, a, b)
+            _shape_constraints(model, pools[a], pools[b], r, watch, c_gap, c_max, nots, a, b, holds)
             continue
         for i, j in conflicts(pools[a], pools[b], r, watch, c_gap, c_max):
             model.add_bool_or([nots[a, i], nots[b, j]])

@@ -21,8 +21,11 @@ Each netlist is built as a designer would build it (`shtick build --keep-going`)
 kit's DRC (maximal deck, --no_density, between two taps), the kit's LVS and our deck. A stack
 whose devices need several fingers is laid out as parallel copies of the stack (folded, LVS
 against the folded schematic, proved equal to the netlist by split-gate reduction) or, when
-the copies do not route, as written with each device's fingers side by side. A cell that
-cannot be made is refused within the plan's work bound (template [plan]) with the reason.
+the copies do not route, as written with each device's fingers side by side. Where the nets
+cross in the channel in every order, a net that is neither a pin nor dynamic may reach a
+diffusion by Metal2 on a Metal2 track, over the other nets' Metal1 (Metal2 stubs; obstructions
+in the LEF, every pin's access tracks kept free). A cell that cannot be made is refused within
+the plan's work bound (template [plan]) with the reason.
 
 """
 
@@ -53,7 +56,8 @@ def rows(build_dir, netlist):
             plan = json.loads((Path(build_dir) / f"{c.name}.plan.json").read_text())
         out.append({"cell": c.name, "devices": len(c.devices), "folded_stacks": folded,
                     "layout": ("" if not plan else ("folded copies" if plan.get("folded") else "as written")
-                               + (", bypass tracks" if plan.get("bypass") else "")),
+                               + (", bypass tracks" if plan.get("bypass") else "")
+                               + (", Metal2 stubs" if plan.get("metal2") else "")),
                     "width_um": rep.get("width_um"), "layouts": rep.get("plan_layouts"),
                     "routed": rep.get("plan_routed_layouts"), "solves": rep.get("cpsat_solves"),
                     "det": rep.get("cpsat_det_time"), "plan_s": rep.get("build_time_s"),

@@ -175,6 +175,19 @@ def plan_refusals_within_target(root, row):
     return f"{over} of {total} refusals over {target:g} s", over == 0 and target <= row["limit"]
 
 
+def width_against_exhaustive(root, row):
+    """reports/plan_effort.md (`make bench`): met when no small cell's plan is wider than the
+    row's limit times the narrowest order an exhaustive search finds."""
+    f = Path(root) / "reports" / "plan_effort.md"
+    m = re.search(r"(\d+) of (\d+) small cells over the ([\d.]+) x target; largest ratio "
+                  r"\*\*([\d.]+)\*\* \((\w+)", f.read_text()) if f.exists() else None
+    if not m:
+        return "no width figure in reports/plan_effort.md", False
+    over, total, target, worst, cell = int(m[1]), int(m[2]), float(m[3]), float(m[4]), m[5]
+    return (f"{over} of {total} small cells over {target:g} x (largest {worst:g}, {cell})",
+            worst <= row["limit"] and target <= row["limit"])
+
+
 def ci_time_within_limit(root, row):
     """reports/ci.md (`make ci-report`, on 2 cores): met when the recorded `make test` wall
     time is at most the row's limit in seconds."""
@@ -189,7 +202,8 @@ def ci_time_within_limit(root, row):
 MEASURES = {f.__name__: f for f in (fcr_charge_share, fcr_energy_reduction,
                                     fo4_against_anchor, liberty_leakage, cell_in_library,
                                     closing_test_written, corpus_cell,
-                                    plan_refusals_within_target, ci_time_within_limit)}
+                                    plan_refusals_within_target, width_against_exhaustive,
+                                    ci_time_within_limit)}
 
 
 def measure(root, row):

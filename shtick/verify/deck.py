@@ -1,7 +1,8 @@
 """Run our own deck (deck.rb) on a cell: pin tracks and access, dynamic nodes, straight gates.
 
 Every number the deck uses comes from here: the template (tracks, access count, coupling
-bound), the kit's rules (Via1 size and enclosures, Metal1 spacing) and the cell's CDL
+bound), the kit's rules (Via1 size and enclosures, Metal1 and Metal2 width and spacing)
+and the cell's CDL
 (dynamic nodes, rail names). The deck itself holds none.
 """
 import json
@@ -26,6 +27,8 @@ def params(frame, cell):
         "min_access": t["pins"]["min_m2_access"],
         "via": {"half": r["V1_a"] / 2, "side": r["V1_c"], "endcap": r["V1_c1"]},
         "m1_space": r["M1_b"],
+        "m2": {"half": r["Mn_a"] / 2, "endcap": r["M2_c1"], "space": r["Mn_b"]},
+        "height": frame.height / 1000,
         "rails": [p for p in cell.pins if rail_of(frame, p, cell)] + ["VDD", "VSS"],
         "dynamic": list(cell.dynamic),
         "coupling": {"gap": t["dynamic"]["coupling_gap_tracks"] * frame.m1_pitch / 1000,

@@ -4,6 +4,9 @@
 # cell's CDL) holds every number and name used here; nothing is typed into this deck.
 #   off_track          a signal pin's Metal1 is not centred on a declared channel track
 #   under_accessed     a signal pin offers fewer Via1 landings on Metal2 tracks than required
+#                      (a landing counts when its Via1 fits the pin's Metal1 clear of other
+#                      nets' Metal1, and its Metal2 pad, and the track from it to one of the
+#                      cell's edges, keep Metal2 spacing from the cell's own Metal2)
 #   dynamic_on_metal2  a *.DYNAMIC net has Metal2 (or Via1) on it
 #   dynamic_coupling   a dynamic node's Metal1 runs beside a foreign signal too long
 #   bent_gates         GatPoly over Activ that is not a plain rectangle
@@ -41,6 +44,8 @@ end
 
 out = Hash.new { |h, k| h[k] = [] }
 m1 = region.("Metal1").merged
+m2 = region.("Metal2").merged
+height = um.(P["height"])
 rails = P["rails"]
 tracks = P["track_y"].map { |y| um.(y) }
 pin_texts = texts.("Metal1.text").each.map { |t| [t.string, t.x, t.y] }.reject { |s, _, _| rails.include?(s) }
@@ -61,6 +66,10 @@ pin_texts.each do |name, x, y|
     own = net_shapes.(name, "Metal1").merged
     own = pin if own.is_empty?
     others = m1 - own
+    others_m2 = m2 - net_shapes.(name, "Metal2").merged
+    m2h, m2e, m2s = um.(P["m2"]["half"]), um.(P["m2"]["endcap"]), um.(P["m2"]["space"])
+    vh = um.(P["via"]["half"])
+    clear = ->(box) { (RBA::Region.new(box).sized(m2s) & others_m2).is_empty? }
     hx = um.(P["via"]["half"] + P["via"]["endcap"])
     hy = um.(P["via"]["half"] + P["via"]["side"])
     space = um.(P["m1_space"])
@@ -69,7 +78,10 @@ pin_texts.each do |name, x, y|
     k = ((b.left - x0).to_f / pitch).ceil
     while (xx = x0 + k * pitch) <= b.right
       pad = RBA::Region.new(RBA::Box.new(xx - hx, cy - hy, xx + hx, cy + hy))
-      fits = (pad - own).is_empty? && (pad.sized(space) & others).is_empty?
+      fits = (pad - own).is_empty? && (pad.sized(space) & others).is_empty? &&
+             clear.(RBA::Box.new(xx - m2h, cy - vh - m2e, xx + m2h, cy + vh + m2e)) &&
+             (clear.(RBA::Box.new(xx - m2h, cy, xx + m2h, height)) ||
+              clear.(RBA::Box.new(xx - m2h, 0, xx + m2h, cy)))
       n += 1 if fits
       k += 1
     end

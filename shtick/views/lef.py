@@ -1,7 +1,7 @@
 """Abstract view (LEF 5.8) of the row cells, written from their channel plans.
 
-The plan already holds every Metal1 rectangle in nm, so the LEF needs no GDS read: pins are
-the plan's Metal1.pin boxes, every other Metal1 rectangle is an obstruction. Output is
+The plan already holds every rectangle in nm, so the LEF needs no GDS read: pins are the
+plan's Metal1.pin boxes, every other Metal1, Via1 and Metal2 rectangle is an obstruction. Output is
 sorted and fixed-format so that a regenerated file is byte-identical (lib/ is committed).
 
     python -m shtick.views.lef BUILD_DIR cells/row.cdl OUT.lef
@@ -14,6 +14,9 @@ from shtick.views.domino import Domino, Switch, classify
 from shtick.views.logic import Logic
 
 LIBRARY = "shtick_hv"
+# Layers whose shapes a router must avoid: Metal1 beside the pins, and the Metal2 (with its
+# Via1) that a cell's internal nets take where Metal1 cannot carry them.
+OBS_LAYERS = ("Metal1", "Via1", "Metal2")
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT", "P": "INOUT", "G": "INOUT"}
 
 
@@ -110,10 +113,14 @@ def write_macro(cell, plan, frame):
         out += [f"        {rect(p['box'])}" for p in sorted(ps, key=lambda p: p["box"])]
         out += ["    END", f"  END {net}"]
     pins = {tuple(p["box"]) for p in plan["pins"] if p["layer"] == "Metal1.pin"}
-    obs = [s[1:5] for s in plan["shapes"] if s[0] == "Metal1" and tuple(s[1:5]) not in pins]
-    if obs:
-        out += ["  OBS", "    LAYER Metal1 ;"]
-        out += [f"      {rect(r)}" for r in merge_rects(obs)]
+    obs = {layer: [s[1:5] for s in plan["shapes"] if s[0] == layer and tuple(s[1:5]) not in pins]
+           for layer in OBS_LAYERS}
+    if any(obs.values()):
+        out.append("  OBS")
+        for layer in OBS_LAYERS:
+            if obs[layer]:
+                out.append(f"    LAYER {layer} ;")
+                out += [f"      {rect(r)}" for r in merge_rects(obs[layer])]
         out.append("  END")
     out += [f"END {name}", ""]
     return out

@@ -18,7 +18,8 @@ from shtick.tech.rules import load_rules
 
 
 def parse_lef(text):
-    """{macro: {"size": (w, h) um, "pins": {name: [(x1, y1, x2, y2) um]}}} (Metal1 only)."""
+    """{macro: {"size": (w, h) um, "pins": {name: [(x1, y1, x2, y2) um]} (Metal1),
+    "obs": {layer: [(x1, y1, x2, y2) um]}}}."""
     macros, macro, pin, layer = {}, None, None, None
     names = []                                  # open MACRO / PIN names, innermost last
     for raw in text.splitlines():
@@ -26,7 +27,8 @@ def parse_lef(text):
         if not f:
             continue
         if f[0] == "MACRO":
-            macro, names = macros.setdefault(f[1], {"size": None, "pins": {}}), [f[1]]
+            macro, names = macros.setdefault(f[1], {"size": None, "pins": {}, "obs": {}}), [f[1]]
+            obs = False
         elif macro is None:
             continue
         elif f[0] == "SIZE":
@@ -35,11 +37,15 @@ def parse_lef(text):
             pin = macro["pins"].setdefault(f[1], [])
             names.append(f[1])
         elif f[0] == "OBS":
-            pin = None
+            pin, obs = None, True
         elif f[0] == "LAYER":
             layer = f[1]
         elif f[0] == "RECT" and pin is not None and layer == "Metal1":
             pin.append(tuple(float(v) for v in f[1:5]))
+        elif f[0] == "RECT" and obs:
+            macro["obs"].setdefault(layer, []).append(tuple(float(v) for v in f[1:5]))
+        elif f[0] == "END" and len(f) == 1 and obs:
+            obs = False
         elif f[0] == "END" and len(f) == 2 and names and f[1] == names[-1]:
             names.pop()
             pin = None
@@ -105,6 +111,22 @@ def check_cell(name, lef_macro, layout, rules):
         if rects and not drawn.is_empty() and not diff.is_empty():
             problems.append(f"{name}: PIN {pin} RECTs differ from its Metal1.pin shapes by "
                             f"{diff.area() * dbu * dbu:.6f} um2 (at {diff.bbox().to_dtype(dbu)})")
+    # OBS: every drawn Metal1 not a pin, and all the cell's Via1 and Metal2, is obstructed;
+    # the obstructions hold nothing that is not drawn
+    pins_all = db.Region([db.Box(*(round(v / dbu) for v in r))
+                          for rects in lef_macro["pins"].values() for r in rects])
+    for layer in ("Metal1", "Via1", "Metal2"):
+        obs = db.Region([db.Box(*(round(v / dbu) for v in r))
+                         for r in lef_macro.get("obs", {}).get(layer, [])]).merged()
+        drawn = region(layer).merged()
+        uncovered = drawn - obs - (pins_all if layer == "Metal1" else db.Region())
+        if not uncovered.is_empty():
+            problems.append(f"{name}: drawn {layer} not in the LEF's OBS or PINs at "
+                            f"{uncovered.bbox().to_dtype(dbu)}")
+        extra = obs - drawn
+        if not extra.is_empty():
+            problems.append(f"{name}: LEF OBS {layer} where nothing is drawn at "
+                            f"{extra.bbox().to_dtype(dbu)}")
     for s, x, y in sorted(labels):
         if s not in lef_macro["pins"]:
             problems.append(f"{name}: GDS label '{s}' at ({x * dbu:.3f}, {y * dbu:.3f}) "

@@ -68,6 +68,13 @@ back). When the copies do not route, the netlist is laid out as written with eac
 fingers side by side, and LVS compares with the netlist as written. Either way the plan
 records which (`folded` in CELL.plan.json).
 
+**Crossing nets go over on Metal2.** When no column order routes on Metal1 and poly alone
+(a transmission-gate mux whose P and N gates cross, an XOR's inverted inputs), the plan's last
+family lets a net that is neither a pin nor dynamic reach one or two of its diffusions by
+Metal2 on a Metal2 track, over the other nets' Metal1. Every pin keeps its Metal2 access
+tracks free over the whole cell; the LEF lists that Metal2 and its Via1 as obstructions; a
+dynamic node never leaves Metal1 and poly (`metal2` in CELL.plan.json, docs/template.md).
+
 **Port order is checked by LVS.** A cell's interface is its ports in the order its CDL's
 `.SUBCKT` line states them; the Verilog module and the LEF pins carry that order. Both LVS
 tools (the kit's KLayout LVS and Magic + netgen) compare the cell between two taps with a
@@ -98,7 +105,7 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make corpus-report` | builds every netlist of the corpus (`tests/cases/corpus`: hand-written cells the library never saw) through the kit's DRC and LVS and our deck, `reports/corpus.md`; a cell that cannot be made is listed with the planner's reason |
 | `make fcr-report np-area` | `reports/fcr.md` (the eq. 15 of "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors", Section III-D, beside simulation) and `reports/np_area.md` |
 | `make damage-report` | runs the damage suite and every gate's just-past and just-inside cases (`@pytest.mark.damage`, `@pytest.mark.gate`) and writes `reports/damage.md` |
-| `make bench` | `reports/plan_effort.md`: the plan's effort (CPU seconds of one core, search counts, CP-SAT deterministic time) of every library and corpus cell, and how long each refusal took; `reports/bench.md`: where the work of a few representative cells goes (characterisation against one ngspice process of the same points, plan + draw per cell, kit DRC/LVS per cell), as ratios from one run, and the count bounds; no test asserts on time |
+| `make bench` | `reports/plan_effort.md`: the plan's effort (CPU seconds of one core, search counts, CP-SAT deterministic time) of every library and corpus cell, how long each refusal took, and each small cell's width against the narrowest order an exhaustive search routes; `reports/bench.md`: where the work of a few representative cells goes (characterisation against one ngspice process of the same points, plan + draw per cell, kit DRC/LVS per cell), as ratios from one run, and the count bounds; no test asserts on time |
 | `make ci-report` | runs the tests and writes their wall times to `reports/ci.md` |
 | `make unmet` | prints the list of what is not met (`unmet.toml`), measured values read from the reports |
 | `make demo` | the OpenROAD demonstrator (`demo/`): place, route, merged GDS, kit DRC and LVS, OpenSTA (blocks: row cells, every library cell, the 4-bit zipper adder whose registered sum programs a 3-cell 2/3 divider chain); `DEMO_FROM=DIR` takes the cells' GDS from an existing build |
@@ -116,7 +123,7 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 | tech | `shtick/tech`, `tech/sg13g2_hv.toml` | kit rules read at run time (JSON + maximal deck + .lyp + tech LEF); our template; the row frame |
 | topology | `shtick/topology` | fingers, stacks folded into parallel copies (with the split-gate proof), diffusion-sharing Euler trails (networkx) |
 | placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly; cells of many stages (TSPC) placed stage after stage |
-| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows; channel density and a relaxed solve refuse a column order before it is routed; the work bound by count |
+| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows (Metal2 stubs for crossing nets as the last resort); channel density and a relaxed solve refuse a column order before it is routed; the work bound by count |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
 | verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy comparison (orientations, snap tolerance) |
 | extract | `shtick/extract` | Magic extraction and netgen LVS |

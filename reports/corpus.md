@@ -5,94 +5,90 @@ Each netlist is built as a designer would build it (`shtick build --keep-going`)
 kit's DRC (maximal deck, --no_density, between two taps), the kit's LVS and our deck. A stack
 whose devices need several fingers is laid out as parallel copies of the stack (folded, LVS
 against the folded schematic, proved equal to the netlist by split-gate reduction) or, when
-the copies do not route, as written with each device's fingers side by side. A cell that
-cannot be made is refused within the plan's work bound (template [plan]) with the reason.
+the copies do not route, as written with each device's fingers side by side. Where the nets
+cross in the channel in every order, a net that is neither a pin nor dynamic may reach a
+diffusion by Metal2 on a Metal2 track, over the other nets' Metal1 (Metal2 stubs; obstructions
+in the LEF, every pin's access tracks kept free). A cell that cannot be made is refused within
+the plan's work bound (template [plan]) with the reason.
 
 
-**46 of 63 clean**, 17 refused as cannot be made, 0 built but not clean. Of the 46 netlists with a folded stack, 33 are clean.
+**53 of 63 clean**, 10 refused as cannot be made, 0 built but not clean. Of the 46 netlists with a folded stack, 36 are clean.
 
 | cell | devices | folded stacks | laid out | width um | layouts | routed | CP-SAT solves | CP-SAT det. time | plan s | verdict |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|
-| c_aoi211_x1 | 8 | 2 | as written, bypass tracks | 11.52 | 81 | 1 | 82 | 0.630873 | 13.477 | clean |
-| c_aoi21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 51 | 1 | 52 | 0.0913425 | 5.455 | clean |
-| c_aoi221_x1 | 10 | 3 | as written, bypass tracks | 15.84 | 62 | 1 | 64 | 2.69447 | 39.176 | clean |
-| c_aoi222_x1 | 12 | 4 | as written, bypass tracks | 19.20 | 140 | 1 | 126 | 6.15924 | 85.035 | clean |
-| c_aoi22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 127 | 1 | 128 | 0.215602 | 12.679 | clean |
-| c_buf_x1 | 4 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00052437 | 3.057 | clean |
-| c_buf_x2 | 4 | 0 | as written | 3.84 | 6 | 6 | 7 | 0.002456 | 3.073 | clean |
-| c_buf_x4 | 4 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.0043107 | 3.108 | clean |
-| c_buf_x8 | 4 | 0 | as written | 9.60 | 1 | 1 | 2 | 0.0455594 | 3.226 | clean |
-| c_fa_carry_mirror_x1 | 12 | 4 | - | - | 112 | 0 | 112 | 0.0146268 | 11.886 | cannot be made |
-| c_fa_sum_mirror_x1 | 16 | 4 | - | - | 88 | 0 | 48 | 0.00639722 | 11.731 | cannot be made |
-| c_inv_x1 | 2 | 0 | as written | 1.92 | 1 | 1 | 2 | 0.00023325 | 2.846 | clean |
-| c_inv_x2 | 2 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00138669 | 3.003 | clean |
-| c_inv_x4 | 2 | 0 | as written | 4.32 | 1 | 1 | 2 | 0.00845658 | 2.943 | clean |
-| c_inv_x8 | 2 | 0 | as written | 7.68 | 1 | 1 | 2 | 0.0153059 | 3.157 | clean |
-| c_maj3_x1 | 12 | 3 | - | - | 96 | 0 | 96 | 0.0335712 | 19.607 | cannot be made |
-| c_mux2_aoi_x1 | 12 | 3 | - | - | 128 | 0 | 128 | 0.0280452 | 19.912 | cannot be made |
-| c_mux2_tg_x1 | 12 | 0 | - | - | 48 | 0 | 48 | 0.00082211 | 2.555 | cannot be made |
-| c_nand2_x1 | 4 | 1 | folded copies | 4.32 | 3 | 1 | 4 | 0.00336973 | 2.916 | clean |
-| c_nand2_x2 | 4 | 1 | folded copies | 5.28 | 11 | 1 | 12 | 0.017279 | 3.152 | clean |
-| c_nand3_x1 | 6 | 1 | folded copies | 6.24 | 3 | 1 | 4 | 0.0121562 | 2.88 | clean |
-| c_nand4_x1 | 8 | 1 | as written, bypass tracks | 15.84 | 121 | 1 | 122 | 1.38772 | 21.009 | clean |
-| c_ndom_and2_f | 7 | 1 | folded copies | 7.68 | 1 | 1 | 2 | 0.0703989 | 3.489 | clean |
-| c_ndom_and2_u | 6 | 0 | as written | 4.80 | 1 | 1 | 2 | 0.0014326 | 2.714 | clean |
-| c_ndom_and3_f | 9 | 1 | folded copies, bypass tracks | 9.60 | 45 | 1 | 47 | 1.7558 | 9.644 | clean |
-| c_ndom_and3_u | 7 | 1 | folded copies | 8.64 | 1 | 1 | 2 | 0.0342973 | 3.486 | clean |
-| c_ndom_and4_f | 11 | 1 | - | - | 96 | 0 | 96 | 0.0727097 | 11.894 | cannot be made |
-| c_ndom_and4_u | 9 | 1 | folded copies, bypass tracks | 11.04 | 45 | 1 | 47 | 4.2054 | 14.874 | clean |
-| c_ndom_ao22_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.677625 | 10.339 | clean |
-| c_ndom_mux2_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.226281 | 9.057 | clean |
-| c_ndom_oa22_f | 10 | 1 | - | - | 96 | 0 | 96 | 0.0198638 | 9.619 | cannot be made |
-| c_ndom_or2_f | 7 | 1 | folded copies | 8.16 | 1 | 1 | 2 | 0.046946 | 3.97 | clean |
-| c_ndom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00462486 | 3.18 | clean |
-| c_ndom_or3_f | 8 | 1 | folded copies, bypass tracks | 9.60 | 10 | 2 | 14 | 17.2057 | 88.313 | clean |
-| c_ndom_or3_u | 7 | 0 | as written | 6.24 | 1 | 1 | 2 | 0.0093138 | 3.028 | clean |
-| c_ndom_or4_f | 9 | 1 | as written, bypass tracks | 8.16 | 25 | 1 | 26 | 0.0569988 | 6.116 | clean |
-| c_ndom_or4_u | 8 | 0 | as written | 7.20 | 1 | 1 | 2 | 0.0455731 | 3.547 | clean |
-| c_nor2_x1 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00330423 | 3.182 | clean |
-| c_nor2_x2 | 4 | 1 | folded copies, bypass tracks | 8.16 | 57 | 1 | 60 | 0.0142854 | 5.518 | clean |
-| c_nor3_x1 | 6 | 1 | as written | 8.64 | 5 | 1 | 6 | 0.139446 | 4.12 | clean |
-| c_nor4_x1 | 8 | 1 | as written | 15.84 | 41 | 1 | 42 | 1.18275 | 12.859 | clean |
-| c_oai211_x1 | 8 | 2 | as written, bypass tracks | 8.64 | 73 | 1 | 74 | 0.149526 | 8.513 | clean |
-| c_oai21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 49 | 1 | 50 | 0.0609763 | 5.377 | clean |
-| c_oai221_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 63 | 1 | 64 | 0.368496 | 13.923 | clean |
-| c_oai222_x1 | 12 | 4 | - | - | 160 | 0 | 160 | 0.0545843 | 28.048 | cannot be made |
-| c_oai22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 121 | 1 | 122 | 0.225852 | 13.886 | clean |
-| c_pdom_and2_f | 7 | 1 | folded copies | 7.68 | 30 | 8 | 39 | 1.47088 | 21.006 | clean |
-| c_pdom_and2_u | 6 | 1 | folded copies | 8.16 | 11 | 6 | 17 | 0.0328067 | 4.124 | clean |
-| c_pdom_or2_f | 7 | 1 | as written, bypass tracks | 9.60 | 167 | 1 | 162 | 0.0826053 | 11.426 | clean |
-| c_pdom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00712928 | 3.091 | clean |
-| c_tspc_dff_x1 | 11 | 2 | folded copies, bypass tracks | 10.56 | 100 | 1 | 103 | 0.051829 | 12.245 | clean |
-| c_tspc_dffe_x1 | 23 | 5 | - | - | 120 | 0 | 230 | 0.359578 | 83.477 | cannot be made |
-| c_tspc_dffr_x1 | 16 | 3 | - | - | 168 | 0 | 159 | 0.0499619 | 33.12 | cannot be made |
-| c_tspc_dffs_x1 | 17 | 2 | - | - | 136 | 0 | 132 | 0.0155087 | 31.37 | cannot be made |
-| c_tspc_lath_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.390979 | 15.222 | clean |
-| c_tspc_latl_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.393468 | 16.981 | clean |
-| c_xnor2_cmos_x1 | 12 | 3 | - | - | 128 | 0 | 128 | 0.0220028 | 19.356 | cannot be made |
-| c_xnor2_oai_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 85 | 1 | 86 | 0.0633476 | 13.002 | clean |
-| c_xnor2_tg8_x1 | 8 | 0 | - | - | 8 | 0 | 8 | 0.000259875 | 0.249 | cannot be made |
-| c_xor2_aoi_x1 | 10 | 3 | - | - | 88 | 0 | 88 | 0.0169004 | 8.923 | cannot be made |
-| c_xor2_cmos_x1 | 12 | 3 | - | - | 128 | 0 | 128 | 0.0137137 | 11.73 | cannot be made |
-| c_xor2_tg8_x1 | 8 | 0 | - | - | 8 | 0 | 8 | 0.000294355 | 0.302 | cannot be made |
-| c_xor2_tg_x1 | 12 | 0 | - | - | 48 | 0 | 46 | 0.00072988 | 2.067 | cannot be made |
+| c_aoi211_x1 | 8 | 2 | as written, bypass tracks | 11.52 | 81 | 1 | 82 | 0.475314 | 9.393 | clean |
+| c_aoi21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 51 | 1 | 52 | 0.0472166 | 5.192 | clean |
+| c_aoi221_x1 | 10 | 3 | as written, bypass tracks | 15.84 | 62 | 1 | 64 | 2.74345 | 20.178 | clean |
+| c_aoi222_x1 | 12 | 4 | as written, bypass tracks | 19.20 | 140 | 1 | 126 | 3.99912 | 39.388 | clean |
+| c_aoi22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 127 | 1 | 128 | 0.0962539 | 11.639 | clean |
+| c_buf_x1 | 4 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.000543708 | 3.254 | clean |
+| c_buf_x2 | 4 | 0 | as written | 3.84 | 6 | 6 | 7 | 0.00248139 | 2.702 | clean |
+| c_buf_x4 | 4 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00434586 | 2.699 | clean |
+| c_buf_x8 | 4 | 0 | as written | 9.60 | 1 | 1 | 2 | 0.0455646 | 3.598 | clean |
+| c_fa_carry_mirror_x1 | 12 | 4 | - | - | 224 | 0 | 224 | 0.0666131 | 22.583 | cannot be made |
+| c_fa_sum_mirror_x1 | 16 | 4 | - | - | 176 | 0 | 96 | 0.241168 | 25.61 | cannot be made |
+| c_inv_x1 | 2 | 0 | as written | 1.92 | 1 | 1 | 2 | 0.00023325 | 2.688 | clean |
+| c_inv_x2 | 2 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00138669 | 2.93 | clean |
+| c_inv_x4 | 2 | 0 | as written | 4.32 | 1 | 1 | 2 | 0.00845786 | 3.047 | clean |
+| c_inv_x8 | 2 | 0 | as written | 7.68 | 1 | 1 | 2 | 0.0153072 | 3.575 | clean |
+| c_maj3_x1 | 12 | 3 | - | - | 165 | 13 | 179 | 21.3823 | 80.585 | cannot be made |
+| c_mux2_aoi_x1 | 12 | 3 | as written, bypass tracks, Metal2 stubs | 12.96 | 178 | 1 | 179 | 0.425851 | 34.04 | clean |
+| c_mux2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 50 | 0.0651209 | 4.819 | clean |
+| c_nand2_x1 | 4 | 1 | folded copies | 4.32 | 3 | 1 | 4 | 0.0033907 | 3.274 | clean |
+| c_nand2_x2 | 4 | 1 | folded copies | 5.28 | 11 | 1 | 12 | 0.0173532 | 3.313 | clean |
+| c_nand3_x1 | 6 | 1 | folded copies | 6.24 | 3 | 1 | 4 | 0.0121749 | 3.274 | clean |
+| c_nand4_x1 | 8 | 1 | as written, bypass tracks | 15.84 | 121 | 1 | 122 | 1.04527 | 13.394 | clean |
+| c_ndom_and2_f | 7 | 1 | folded copies | 7.68 | 1 | 1 | 2 | 0.0718416 | 3.79 | clean |
+| c_ndom_and2_u | 6 | 0 | as written | 4.80 | 1 | 1 | 2 | 0.001437 | 3.08 | clean |
+| c_ndom_and3_f | 9 | 1 | folded copies, bypass tracks | 9.60 | 45 | 1 | 47 | 2.37587 | 7.693 | clean |
+| c_ndom_and3_u | 7 | 1 | folded copies | 8.64 | 1 | 1 | 2 | 0.0357472 | 2.993 | clean |
+| c_ndom_and4_f | 11 | 1 | - | - | 192 | 0 | 192 | 0.264592 | 21.954 | cannot be made |
+| c_ndom_and4_u | 9 | 1 | folded copies, bypass tracks | 11.04 | 45 | 1 | 47 | 3.32717 | 10.372 | clean |
+| c_ndom_ao22_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.412424 | 5.828 | clean |
+| c_ndom_mux2_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.251815 | 5.297 | clean |
+| c_ndom_oa22_f | 10 | 1 | - | - | 192 | 0 | 192 | 0.150055 | 19.817 | cannot be made |
+| c_ndom_or2_f | 7 | 1 | folded copies | 8.16 | 1 | 1 | 2 | 0.0469647 | 3.945 | clean |
+| c_ndom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00462742 | 3.404 | clean |
+| c_ndom_or3_f | 8 | 1 | folded copies, bypass tracks | 9.60 | 10 | 2 | 14 | 19.7237 | 81.456 | clean |
+| c_ndom_or3_u | 7 | 0 | as written | 6.24 | 1 | 1 | 2 | 0.00931636 | 3.164 | clean |
+| c_ndom_or4_f | 9 | 1 | as written, bypass tracks | 8.16 | 25 | 1 | 26 | 0.0489487 | 5.379 | clean |
+| c_ndom_or4_u | 8 | 0 | as written | 7.20 | 1 | 1 | 2 | 0.0455756 | 3.105 | clean |
+| c_nor2_x1 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00333244 | 3.111 | clean |
+| c_nor2_x2 | 4 | 1 | folded copies, bypass tracks | 8.16 | 57 | 1 | 60 | 0.0109134 | 4.881 | clean |
+| c_nor3_x1 | 6 | 1 | as written | 8.64 | 5 | 1 | 6 | 0.0805818 | 3.778 | clean |
+| c_nor4_x1 | 8 | 1 | as written | 15.84 | 41 | 1 | 42 | 0.728558 | 8.061 | clean |
+| c_oai211_x1 | 8 | 2 | as written, bypass tracks | 8.64 | 73 | 1 | 74 | 0.0933004 | 7.198 | clean |
+| c_oai21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 49 | 1 | 50 | 0.0358126 | 4.959 | clean |
+| c_oai221_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 63 | 1 | 64 | 0.290124 | 9.173 | clean |
+| c_oai222_x1 | 12 | 4 | as written, bypass tracks, Metal2 stubs | 15.36 | 301 | 1 | 302 | 0.825351 | 46.14 | clean |
+| c_oai22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 121 | 1 | 122 | 0.0830637 | 9.825 | clean |
+| c_pdom_and2_f | 7 | 1 | folded copies | 7.68 | 30 | 8 | 39 | 1.47955 | 19.085 | clean |
+| c_pdom_and2_u | 6 | 1 | folded copies | 8.16 | 11 | 6 | 17 | 0.0342504 | 4.456 | clean |
+| c_pdom_or2_f | 7 | 1 | as written, bypass tracks | 9.60 | 167 | 1 | 162 | 0.0904126 | 8.833 | clean |
+| c_pdom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00714094 | 2.94 | clean |
+| c_tspc_dff_x1 | 11 | 2 | folded copies, bypass tracks | 10.56 | 100 | 1 | 103 | 0.0527209 | 8.848 | clean |
+| c_tspc_dffe_x1 | 23 | 5 | - | - | 200 | 0 | 300 | 0.568741 | 100.276 | cannot be made |
+| c_tspc_dffr_x1 | 16 | 3 | - | - | 296 | 0 | 278 | 0.180734 | 42.453 | cannot be made |
+| c_tspc_dffs_x1 | 17 | 2 | - | - | 232 | 0 | 224 | 0.0492243 | 45.574 | cannot be made |
+| c_tspc_lath_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.391558 | 15.996 | clean |
+| c_tspc_latl_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.394024 | 15.483 | clean |
+| c_xnor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.093231 | 28.558 | cannot be made |
+| c_xnor2_oai_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 85 | 1 | 86 | 0.0587475 | 9.244 | clean |
+| c_xnor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 13 | 1 | 16 | 0.0103537 | 4.012 | clean |
+| c_xor2_aoi_x1 | 10 | 3 | as written, bypass tracks, Metal2 stubs | 11.52 | 142 | 1 | 143 | 0.407016 | 18.325 | clean |
+| c_xor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.0753235 | 25.322 | cannot be made |
+| c_xor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 13 | 1 | 16 | 0.00964745 | 3.881 | clean |
+| c_xor2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 48 | 0.0381378 | 5.289 | clean |
 
 ## Why each cell that is not clean is not
 
-- **c_fa_carry_mirror_x1**: tests/cases/corpus/c_fa_carry_mirror_x1.cdl:6: cell c_fa_carry_mirror_x1: rule channel capacity: no plan fits (no column order is left: 112 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0146 (at most 20)): 112 column orders cannot route even with every option kind and no pin windows
-- **c_fa_sum_mirror_x1**: tests/cases/corpus/c_fa_sum_mirror_x1.cdl:7: cell c_fa_sum_mirror_x1: rule channel capacity: no plan fits (no column order is left: 88 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0064 (at most 20)): 40 column orders cannot hold their nets in the channel; the least crowded: nets n1, n2, n3, p1, p2, p3, sn meet at x = 9 um and need 7 channel and bypass tracks where 6 exist (1 track short); 48 column orders cannot route even with every option kind and no pin windows
-- **c_maj3_x1**: tests/cases/corpus/c_maj3_x1.cdl:7: cell c_maj3_x1: rule channel capacity: no plan fits (no column order is left: 96 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0336 (at most 20)): 96 column orders cannot route even with every option kind and no pin windows
-- **c_mux2_aoi_x1**: tests/cases/corpus/c_mux2_aoi_x1.cdl:5: cell c_mux2_aoi_x1: rule channel capacity: no plan fits (no column order is left: 128 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.028 (at most 20)): 128 column orders cannot route even with every option kind and no pin windows
-- **c_mux2_tg_x1**: tests/cases/corpus/c_mux2_tg_x1.cdl:5: cell c_mux2_tg_x1: rule channel capacity: no plan fits (no column order is left: 48 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.000822 (at most 20)): 48 column orders cannot route even with every option kind and no pin windows
-- **c_ndom_and4_f**: tests/cases/corpus/c_ndom_and4_f.cdl:6: cell c_ndom_and4_f: rule channel capacity: no plan fits (no column order is left: 96 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0727 (at most 20)): 96 column orders cannot route even with every option kind and no pin windows
-- **c_ndom_oa22_f**: tests/cases/corpus/c_ndom_oa22_f.cdl:6: cell c_ndom_oa22_f: rule channel capacity: no plan fits (no column order is left: 96 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0199 (at most 20)): 96 column orders cannot route even with every option kind and no pin windows
-- **c_oai222_x1**: tests/cases/corpus/c_oai222_x1.cdl:4: cell c_oai222_x1: rule channel capacity: no plan fits (no column order is left: 160 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0546 (at most 20)): 160 column orders cannot route even with every option kind and no pin windows
-- **c_tspc_dffe_x1**: tests/cases/corpus/c_tspc_dffe_x1.cdl:7: cell c_tspc_dffe_x1: rule channel capacity: no plan fits (no column order is left: 120 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.36 (at most 20)): 10 column orders cannot hold their nets in the channel; the least crowded: nets Q, QN, dmn, enn, qb meet at x = 15.045 um and need 5 channel tracks where 4 exist (1 track short); 110 column orders cannot route even with every option kind and no pin windows
-- **c_tspc_dffr_x1**: tests/cases/corpus/c_tspc_dffr_x1.cdl:9: cell c_tspc_dffr_x1: rule channel capacity: no plan fits (no column order is left: 168 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.05 (at most 20)): 9 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p1, p2, r, s1, s2 meet at x = 8.68 um and need 7 channel and bypass tracks where 6 exist (1 track short); 159 column orders cannot route even with every option kind and no pin windows
-- **c_tspc_dffs_x1**: tests/cases/corpus/c_tspc_dffs_x1.cdl:9: cell c_tspc_dffs_x1: rule channel capacity: no plan fits (no column order is left: 136 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0155 (at most 20)): 4 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p2, qb, s, s1, s2 meet at x = 6.385 um and need 7 channel and bypass tracks where 6 exist (1 track short); 132 column orders cannot route even with every option kind and no pin windows
-- **c_xnor2_cmos_x1**: tests/cases/corpus/c_xnor2_cmos_x1.cdl:4: cell c_xnor2_cmos_x1: rule channel capacity: no plan fits (no column order is left: 128 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.022 (at most 20)): 128 column orders cannot route even with every option kind and no pin windows
-- **c_xnor2_tg8_x1**: tests/cases/corpus/c_xnor2_tg8_x1.cdl:5: cell c_xnor2_tg8_x1: rule channel capacity: no plan fits (no column order is left: 8 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.00026 (at most 20)): 8 column orders cannot route even with every option kind and no pin windows
-- **c_xor2_aoi_x1**: tests/cases/corpus/c_xor2_aoi_x1.cdl:5: cell c_xor2_aoi_x1: rule channel capacity: no plan fits (no column order is left: 88 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0169 (at most 20)): 88 column orders cannot route even with every option kind and no pin windows
-- **c_xor2_cmos_x1**: tests/cases/corpus/c_xor2_cmos_x1.cdl:5: cell c_xor2_cmos_x1: rule channel capacity: no plan fits (no column order is left: 128 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0137 (at most 20)): 128 column orders cannot route even with every option kind and no pin windows
-- **c_xor2_tg8_x1**: tests/cases/corpus/c_xor2_tg8_x1.cdl:5: cell c_xor2_tg8_x1: rule channel capacity: no plan fits (no column order is left: 8 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.000294 (at most 20)): 8 column orders cannot route even with every option kind and no pin windows
-- **c_xor2_tg_x1**: tests/cases/corpus/c_xor2_tg_x1.cdl:6: cell c_xor2_tg_x1: rule channel capacity: no plan fits (no column order is left: 48 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.00073 (at most 20)): 2 column orders cannot hold their nets in the channel; the least crowded: nets A, Y, an, bn, z meet at x = 4.13 um and need 5 channel tracks where 4 exist (1 track short); 46 column orders cannot route even with every option kind and no pin windows
+- **c_fa_carry_mirror_x1**: tests/cases/corpus/c_fa_carry_mirror_x1.cdl:6: cell c_fa_carry_mirror_x1: rule channel capacity: no plan fits (no column order is left: 224 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0666 (at most 20)): 224 column orders cannot route even with every option kind and no pin windows
+- **c_fa_sum_mirror_x1**: tests/cases/corpus/c_fa_sum_mirror_x1.cdl:7: cell c_fa_sum_mirror_x1: rule channel capacity: no plan fits (no column order is left: 176 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.241 (at most 20)): 80 column orders cannot hold their nets in the channel; the least crowded: nets n1, n2, n3, p1, p2, p3, sn meet at x = 9 um and need 7 channel and bypass tracks where 6 exist (1 track short); 96 column orders cannot route even with every option kind and no pin windows
+- **c_maj3_x1**: tests/cases/corpus/c_maj3_x1.cdl:7: cell c_maj3_x1: rule channel capacity: no plan fits (the plan's work bound is spent: 165 layouts looked at (at most 5000), 13 routed (at most 150), CP-SAT deterministic time 21.4 (at most 20)): 152 column orders cannot route even with every option kind and no pin windows; 13 layouts found no track assignment in 4 channel tracks with 2 Metal2 access points per pin
+- **c_ndom_and4_f**: tests/cases/corpus/c_ndom_and4_f.cdl:6: cell c_ndom_and4_f: rule channel capacity: no plan fits (no column order is left: 192 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.265 (at most 20)): 192 column orders cannot route even with every option kind and no pin windows
+- **c_ndom_oa22_f**: tests/cases/corpus/c_ndom_oa22_f.cdl:6: cell c_ndom_oa22_f: rule channel capacity: no plan fits (no column order is left: 192 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.15 (at most 20)): 192 column orders cannot route even with every option kind and no pin windows
+- **c_tspc_dffe_x1**: tests/cases/corpus/c_tspc_dffe_x1.cdl:7: cell c_tspc_dffe_x1: rule channel capacity: no plan fits (no column order is left: 200 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.569 (at most 20)): 20 column orders cannot hold their nets in the channel; the least crowded: nets Q, QN, dmn, enn, qb meet at x = 15.045 um and need 5 channel tracks where 4 exist (1 track short); 180 column orders cannot route even with every option kind and no pin windows
+- **c_tspc_dffr_x1**: tests/cases/corpus/c_tspc_dffr_x1.cdl:9: cell c_tspc_dffr_x1: rule channel capacity: no plan fits (no column order is left: 296 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.181 (at most 20)): 18 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p1, p2, r, s1, s2 meet at x = 8.68 um and need 7 channel and bypass tracks where 6 exist (1 track short); 278 column orders cannot route even with every option kind and no pin windows
+- **c_tspc_dffs_x1**: tests/cases/corpus/c_tspc_dffs_x1.cdl:9: cell c_tspc_dffs_x1: rule channel capacity: no plan fits (no column order is left: 232 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0492 (at most 20)): 8 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p2, qb, s, s1, s2 meet at x = 6.385 um and need 7 channel and bypass tracks where 6 exist (1 track short); 224 column orders cannot route even with every option kind and no pin windows
+- **c_xnor2_cmos_x1**: tests/cases/corpus/c_xnor2_cmos_x1.cdl:4: cell c_xnor2_cmos_x1: rule channel capacity: no plan fits (no column order is left: 216 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0932 (at most 20)): 216 column orders cannot route even with every option kind and no pin windows
+- **c_xor2_cmos_x1**: tests/cases/corpus/c_xor2_cmos_x1.cdl:5: cell c_xor2_cmos_x1: rule channel capacity: no plan fits (no column order is left: 216 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0753 (at most 20)): 216 column orders cannot route even with every option kind and no pin windows

@@ -144,8 +144,21 @@ def _root_copy(tmp_path):
     return tmp_path
 
 
+# the figures of reports/plan_effort.md, read by their measures whether or not a row is open
+PLAN_EFFORT = {"plan-refusal-within-30s": {"limit": 30.0, "measure": "plan_refusals_within_target"},
+               "width-within-exhaustive": {"limit": 1.05, "measure": "width_against_exhaustive"}}
+
+
 def _row(rid):
-    return next(r for r in ROWS if r["id"] == rid)
+    return next((r for r in ROWS if r["id"] == rid), None) or {"id": rid, **PLAN_EFFORT[rid]}
+
+
+@pytest.mark.parametrize("rid", sorted(PLAN_EFFORT))
+def test_every_plan_effort_figure_out_of_its_target_has_a_row(rid):
+    """reports/plan_effort.md (make bench): a refusal over its target, or a small cell wider
+    than the target times the narrowest order, is its row."""
+    got, met = U.measure(ROOT, _row(rid))
+    assert met or rid in {r["id"] for r in ROWS}, f"{got} and no row {rid}"
 
 
 def _set_shares(root, share):
@@ -278,26 +291,22 @@ def _set_width_ratio(root, ratio):
                         rf"**{ratio:.3f}**", f.read_text()))
 
 
-@pytest.mark.parametrize("ratio,met", [
-    pytest.param(1.05, True, marks=pytest.mark.gate("unmet width-within-exhaustive", "<= 1.05", "1.050", "pass")),
-    pytest.param(1.051, False, marks=pytest.mark.gate("unmet width-within-exhaustive", "<= 1.05", "1.051", "fail")),
-])
-def test_width_ratio_at_its_limit(tmp_path, ratio, met):
-    root = _root_copy(tmp_path)
-    _set_width_ratio(root, ratio)
-    assert U.measure(root, _row("width-within-exhaustive"))[1] is met
-
-
 def _set_ci_seconds(root, seconds):
     f = root / "reports" / "ci.md"
     f.write_text(re.sub(r"wall time: \*\*\d+ s\*\*", f"wall time: **{seconds} s**", f.read_text()))
 
 
-@pytest.mark.parametrize("seconds,met", [
-    pytest.param(3600, True, marks=pytest.mark.gate("unmet ci-within-the-hour", "<= 3600 s", "3600 s", "pass")),
-    pytest.param(3601, False, marks=pytest.mark.gate("unmet ci-within-the-hour", "<= 3600 s", "3601 s", "fail")),
+@pytest.mark.parametrize("rid,setter,value,met", [
+    pytest.param("ci-within-the-hour", _set_ci_seconds, 3600, True,
+                 marks=pytest.mark.gate("unmet ci-within-the-hour", "<= 3600 s", "3600 s", "pass")),
+    pytest.param("ci-within-the-hour", _set_ci_seconds, 3601, False,
+                 marks=pytest.mark.gate("unmet ci-within-the-hour", "<= 3600 s", "3601 s", "fail")),
+    pytest.param("width-within-exhaustive", _set_width_ratio, 1.05, True,
+                 marks=pytest.mark.gate("unmet width-within-exhaustive", "<= 1.05", "1.050", "pass")),
+    pytest.param("width-within-exhaustive", _set_width_ratio, 1.051, False,
+                 marks=pytest.mark.gate("unmet width-within-exhaustive", "<= 1.05", "1.051", "fail")),
 ])
-def test_ci_time_at_its_limit(tmp_path, seconds, met):
+def test_a_figure_at_its_limit(tmp_path, rid, setter, value, met):
     root = _root_copy(tmp_path)
-    _set_ci_seconds(root, seconds)
-    assert U.measure(root, _row("ci-within-the-hour"))[1] is met
+    setter(root, value)
+    assert U.measure(root, _row(rid))[1] is met

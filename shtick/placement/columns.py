@@ -250,3 +250,42 @@ def grouped_rows(fs):
 def grouped_candidates(p_fingers, n_fingers, limit=40):
     """As candidates(), over grouped_rows: each device's fingers side by side."""
     return candidates(p_fingers, n_fingers, limit, rows=grouped_rows)
+
+
+def every_row_order(fs):
+    """Every distinct sequence of a row's fingers: each order, each finger either way round,
+    neighbours sharing their diffusion where their nets meet and a break where they do not.
+    Fingers that look alike (gate, nets, width) give one sequence. Grows as n! 2^n: for
+    rows of a few fingers only."""
+    if not fs:
+        return [[]]
+    out, seen = [], set()
+    for perm in itertools.permutations(fs):
+        for flips in itertools.product((False, True), repeat=len(perm)):
+            seq = []
+            for f, flip in zip(perm, flips):
+                p = Placed(f, f.b, f.a) if flip else Placed(f, f.a, f.b)
+                if seq and seq[-1].right != p.left:
+                    seq.append(BREAK)
+                seq.append(p)
+            key = tuple(None if p is BREAK else (p.finger.gate, p.left, p.right, p.finger.w)
+                        for p in seq)
+            if key not in seen:
+                seen.add(key)
+                out.append(seq)
+    return out
+
+
+def every_candidate(p_orders, n_orders):
+    """(columns, p_breaks, n_breaks) of every pair of the rows' orders (every_row_order),
+    aligned as candidates() aligns them; pairs that give the same columns are one."""
+    out, seen = [], set()
+    for ps in p_orders:
+        for ns in n_orders:
+            cols = align(ps, ns)
+            key = tuple((x.p and (x.p.finger.gate, x.p.left, x.p.right, x.p.finger.w),
+                         x.n and (x.n.finger.gate, x.n.left, x.n.right, x.n.finger.w)) for x in cols)
+            if key not in seen:
+                seen.add(key)
+                out.append((cols, breaks_after(ps), breaks_after(ns)))
+    return out

@@ -112,14 +112,11 @@ def column_lengths(frame, cols, cell):
     return out
 
 
-def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypass=False):
-    r, L = frame.r, frame.l
-    dl = device_lengths(frame, cell)
+def _columns_x(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0):
+    """Each column's length, the row states, each slot's width, each column's left edge and
+    the cell's width (whole sites) of a column order."""
+    r = frame.r
     CL = column_lengths(frame, cols, cell)
-
-    def f_off(i, pl):
-        """x offset of a finger's gate inside its column (a shorter gate sits centred)."""
-        return frame.snap_down((CL[i] - dl.get(pl.finger.device, L)) // 2)
     e_end = r["Cnt_f"] + r["Cnt_a"] + r["Cnt_c"]            # gate edge to Activ end
     w_contact = 2 * r["Cnt_f"] + r["Cnt_a"]
     need = {"diff": w_contact, "end": e_end + (r["Act_b"] + 1) // 2,
@@ -143,6 +140,25 @@ def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypas
         gx.append(x)
     right = gx[-1] + CL[-1] + e_end + frame.edge if K else frame.edge * 2
     width = -(-right // frame.site) * frame.site + extra * frame.site
+    return CL, e_end, (pst, pthrough), (nst, nthrough), slot_w, gx, width
+
+
+def columns_width(frame, cols, pbreaks, nbreaks, cell):
+    """The width a column order's layout takes (layout_columns(...).width), without its
+    shapes."""
+    return _columns_x(frame, cols, pbreaks, nbreaks, cell)[-1]
+
+
+def layout_columns(frame, cols, pbreaks, nbreaks, cell, offset=0, extra=0, bypass=False):
+    r, L = frame.r, frame.l
+    dl = device_lengths(frame, cell)
+    CL, e_end, (pst, pthrough), (nst, nthrough), slot_w, gx, width = \
+        _columns_x(frame, cols, pbreaks, nbreaks, cell, offset, extra)
+    K = len(cols)
+
+    def f_off(i, pl):
+        """x offset of a finger's gate inside its column (a shorter gate sits centred)."""
+        return frame.snap_down((CL[i] - dl.get(pl.finger.device, L)) // 2)
     # the router draws a gate's poly from the channel at gate_x with the row's length: in a
     # longer column that is the centred strip a row-length gate would take
     lay = Layout(width=width, gate_x=[x + frame.snap_down((c - L) // 2) for x, c in zip(gx, CL)],

@@ -8,9 +8,11 @@ import re
 from collections import Counter
 
 from shtick.errors import NoPlanError, ShtickError
-from shtick.placement.columns import (candidates, grouped_candidates, has_loop, loop_candidates,
+from shtick.placement.columns import (candidates, every_candidate, every_row_order,
+                                      grouped_candidates, has_loop, loop_candidates,
                                       stage_candidates, stages)
-from shtick.plan.geometry import Shape, layout_columns, rail_of, Layout, column_lengths, device_lengths
+from shtick.plan.geometry import (Shape, layout_columns, rail_of, Layout, column_lengths,
+                                  columns_width, device_lengths)
 from shtick.placement.columns import BREAK, Column, align, breaks_after
 from shtick.topology.euler import Placed
 from shtick.plan import route as _router
@@ -101,13 +103,16 @@ def plan_cell(cell, frame):
         if looped else iter(())
     ranked = candidates(pf, nf)
     quick = iter(())
-    if any(round(d.l * 1000) > frame.l for d in cell.devices):
+    if _long_gate(frame, cell):
         ranked = long_gate_candidates(frame, cell, ranked)
         # Long-gate cells have many more candidates (every pairing of a long column): each is
         # first tried once, unslid and without poly bars (a fast CP-SAT refusal), narrowest
         # first; only if none routes so are they searched in full, as every other cell is.
         quick = ((layout_columns(frame, *c, cell), c[0], False, ("quick", n), cell)
                  for n, c in enumerate(ranked))
+    if not staged and not looped and not _long_gate(frame, cell) \
+            and max(len(pf), len(nf)) <= frame.template["plan"]["exhaustive_fingers"]:
+        ranked = every_order(frame, cell, pf, nf, ranked)
     search = Search(frame, cell)
     full = ((lay, cols, True, key, cell)
             for lay, cols, key in _layouts(frame, cell, staged, ranked, refused=search.refuses))
@@ -364,6 +369,50 @@ def long_gate_candidates(frame, cell, ranked):
         raise first
     out.sort(key=lambda t: t[:5])
     return [t[-1] for t in out]
+
+
+def every_order(frame, cell, pf, nf, ranked):
+    """Rows of a few fingers (template [plan] exhaustive_fingers, and at most exhaustive_pairs
+    pairs of row orders): the ranked candidates with every other order of the rows
+    (placement.columns.every_candidate) among them, by width:
+    the orders narrower than every ranked candidate first (narrowest first), then the ranked
+    candidates of the least width, the other orders of that width, and the other ranked
+    candidates as they were ranked. Where a ranked candidate of the least width routes, the
+    plan is the one the ranked candidates alone give."""
+    p_orders, n_orders = every_row_order(pf), every_row_order(nf)
+    if len(p_orders) * len(n_orders) > frame.template["plan"]["exhaustive_pairs"]:
+        return ranked
+    def key(c):
+        return tuple((x.p and (x.p.finger.gate, x.p.left, x.p.right, x.p.finger.w),
+                      x.n and (x.n.finger.gate, x.n.left, x.n.right, x.n.finger.w)) for x in c[0])
+    widths = [layout_columns(frame, *c, cell).width for c in ranked]
+    least = min(widths, default=0)
+    known = {key(c) for c in ranked}
+    r = frame.r
+    more = []
+    for c in every_candidate(p_orders, n_orders):
+        # no slot is narrower than Gat.b: a layout of more columns than fit `least` that
+        # way is not looked at
+        if len(c[0]) * frame.l + (len(c[0]) - 1) * r["Gat_b"] > least or key(c) in known:
+            continue
+        w = columns_width(frame, *c, cell)
+        if w > least:
+            continue
+        try:
+            layout_columns(frame, *c, cell)
+        except ShtickError:         # an Activ step with no room: not a layout
+            continue
+        more.append((w, len(more), c))
+    more.sort(key=lambda t: t[:2])
+    return ([c for w, _, c in more if w < least]
+            + [c for c, w in zip(ranked, widths) if w == least]
+            + [c for w, _, c in more if w == least]
+            + [c for c, w in zip(ranked, widths) if w != least])
+
+
+def _long_gate(frame, cell):
+    """A device with a gate longer than the row's (a keeper, template devices.l_max)."""
+    return any(round(d.l * 1000) > frame.l for d in cell.devices)
 
 
 def _through(cols):

@@ -18,7 +18,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from shtick import cores
-from shtick.bench.narrowest import MAX_DEVICES, MAX_FINGERS, narrowest
+from shtick.bench.narrowest import MAX_DEVICES, narrowest
 from shtick.build import read_cells
 from shtick.errors import NoPlanError
 from shtick.plan import plan as planner
@@ -101,7 +101,8 @@ def render(res, jobs):
                  f"{r['orders_refused_by_relaxation']} | {r['routed_layouts']} | {r['solves']} | "
                  f"{r['det']:.3g} | {'yes' if r['bound_spent'] else 'no'} |")
     L += ["", "## Width against the narrowest order", "",
-          f"Cells of at most {MAX_DEVICES} devices and {MAX_FINGERS} fingers per row "
+          f"Cells of at most {MAX_DEVICES} devices and {load_frame().template['plan']['exhaustive_fingers']} "
+          "fingers per row "
           "(shtick/bench/narrowest.py): every order of each row's fingers, each either way "
           "round, aligned as the planner aligns them, routed narrowest first at every slide by "
           f"the planner's router; the first that routes is the narrowest. Target: the plan's "

@@ -26,6 +26,7 @@ derives the row from both and refuses, naming the rule, a template the rules can
 | gate length | 0.45 um for every device (`devices.l`), unless its CDL line gives a longer one up to 2.0 um (`devices.l_max`) | 0.45 is the NFET minimum (Gat.a3); one length keeps P and N gates of a net in one straight poly rectangle. A longer gate is for a keeper whose K (eq. 18 of "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors", Section IV-A) needs a W/L below that of a contacted minimum-width device (the p-type cells' NMOS keepers: W 0.30 um, L 1.46 / 1.95 um, `cells/dynamic.cdl`): one long device in one column instead of a stack of minimum devices over 2-3 columns. A length off the grid, below `devices.l` or above `devices.l_max` is refused naming cell, line and rule |
 | long-gate columns | a column is as long as its longest gate; a shorter gate in it sits centred | only cells with a longer gate: the long finger, alone in its column, may move into a column that holds only a finger of the other row (its own row's order and diffusion sharing unchanged; a finger between the same two nets may trade places with it first), so the other row's length is not left empty. Each finger keeps its own straight poly rectangle; the router reaches a long gate from the channel through a row-length poly strip at its centre. Candidates are tried narrowest first, fewest gate-less diffusion columns next; every other cell is planned exactly as before |
 | folded stacks | a series stack whose devices need F fingers is laid out as F parallel copies of the stack | `shtick/topology/fold.py`: a finger inside a stack would make the trail revisit every internal node once per finger, turning each internal node and gate into a cell-long net; each copy keeps its internal nodes to itself. LVS compares with the folded schematic, proved equal to the netlist by split-gate reduction. When the copies do not route, the netlist as written with each device's fingers side by side (one poly run per device) is tried, then both with bypass tracks over the rows |
+| every order of small rows | rows of at most 4 fingers (`[plan] exhaustive_fingers`), at most 40000 pairs of row orders (`exhaustive_pairs`, a count that keeps the search to seconds) | the Euler-trail candidates can miss the narrowest order (a NAND2 at x2, its stack folded into two copies: 5.28 um where 4.32 um routes). Such rows are also searched in every order, each finger either way round (`placement.columns.every_candidate`); orders narrower than every ranked candidate are tried first, those of the ranked candidates' least width after them, so a cell whose least-width ranked candidate routes keeps its plan. `make bench` sets every cell of at most 6 devices against the narrowest order an exhaustive search routes (reports/plan_effort.md) |
 | plan work bound | `[plan]`: 5000 layouts looked at, 150 routed, CP-SAT deterministic time 20 in all, per cell | counts, never seconds, so a refusal is the same on every machine. Before any layout of a column order is routed, two cheap tests judge the order once (neither a slide nor extra width changes their answer): channel density (the nets that can only run in the channel, pins and nets gated in both rows, need no more tracks at any point than the channel has) and one relaxed solve (every option kind, no pin windows, bare lines, no cell edges). What each library and corpus cell uses of it: reports/plan_effort.md (`make bench`) |
 | supply | 3.3 V | thick-oxide devices |
 | fill | 1, 2, 4 sites | row filler |

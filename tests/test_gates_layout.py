@@ -245,7 +245,10 @@ def test_lef_check(drawn, lef, tmp_path, damage, expect):
     if expect == "pass":
         assert problems == []
     elif damage[0] == "rect":
-        assert problems and all("PIN A " in p for p in problems), problems
+        # a RECT off its shape; where it shrank, the drawn Metal1 it leaves is obstructed by nothing
+        assert any("PIN A " in p for p in problems), problems
+        assert all("PIN A " in p or "drawn Metal1 not in the LEF's OBS or PINs" in p
+                   for p in problems), problems
     else:
         assert problems and all("SIZE" in p for p in problems), problems
 

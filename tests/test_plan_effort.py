@@ -31,3 +31,15 @@ def test_largest_width_ratio(flip):
             row("c_loose", 1.0, width=5.28, narrowest=4.32)]
     text = E.render(rows[::-1] if flip else rows, 2)
     assert "1 of 2 small cells over the 1.05 x target; largest ratio **1.222** (c_loose" in text
+
+
+def test_bench_carries_the_plan_effort_summary(tmp_path):
+    """reports/bench.md repeats plan_effort.md's summary lines (make bench writes that first)."""
+    from shtick.reports.bench import plan_effort_lines
+    f = tmp_path / "plan_effort.md"
+    text = E.render([row("c_tight", 1.0, width=4.80, narrowest=4.80), row("c_no", 3.0, "cannot be made", None)], 2)
+    f.write_text(text)
+    lines = plan_effort_lines(f)
+    assert [l[:24] for l in lines] == ["- Largest plan effort: *", "- Slowest refusal: **c_n",
+                                       "- Width against exhausti"]
+    assert "not written yet" in plan_effort_lines(tmp_path / "none.md")[0]

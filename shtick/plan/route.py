@@ -3,8 +3,11 @@
 Each net gets candidate routes: a channel track, a line on it joining the net's terminals
 (vertical Metal1 stubs from diffusion contacts, poly extensions and contacts for gates,
 optionally a poly bar joining adjacent gate columns of the net), and for a signal pin a
-window covering the template's number of Metal2 tracks. CP-SAT picks one route per net such
-that no two nets' shapes come closer than the kit's Metal1 and GatPoly spacings.
+window covering the template's number of Metal2 tracks. In the plan's last family a net
+that is neither a pin nor dynamic may also reach a diffusion or two by Metal2 on a Metal2
+track (_m2_stub), over other nets' Metal1, while every pin's window keeps its Metal2 tracks
+free (_keep). CP-SAT picks one route per net such that no two nets' shapes come closer than
+the kit's spacings (Metal1, GatPoly, Cont, Metal2, Via1).
 """
 import itertools
 
@@ -111,6 +114,15 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
     opts = []
     bypass = getattr(lay, "bypass", False)
     metal2 = lay.metal2
+    memo = {}
+
+    def once(fn, d, *rest):
+        """A terminal's shapes for one line: the same for every grouping and window."""
+        key = (fn, id(d), rest)
+        got = memo.get(key)
+        if got is None:
+            got = memo[key] = fn(frame, d, *rest)
+        return got
     for t, contacts in itertools.product(_tracks_for(frame, gates, is_pin, bypass), ("full", "single")):
         if contacts == "single" and not diffs:
             continue        # gate-only nets: the contact choice does not apply
@@ -142,10 +154,10 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
                 sh, xl, extra = list(shapes), list(xs), 0
                 for d in diffs:
                     if d in lift:
-                        s_, x_ = _m2_stub(frame, d, y, net, grow[lift.index(d)])
+                        s_, x_ = once(_m2_stub, d, y, net, grow[lift.index(d)])
                         extra += frame.height
                     else:
-                        s_, x_ = _diff_access(frame, d, y, contacts, net), [d.x - sw, d.x + sw]
+                        s_, x_ = once(_diff_access, d, y, contacts, net), [d.x - sw, d.x + sw]
                     sh += s_
                     xl += x_
                 for win in windows:
@@ -474,16 +486,20 @@ class _Pool:
     judges shape against shape once, then every option pair by matrix products."""
 
     def __init__(self, opts):
-        index, boxes, layers, rows = {}, [], [], []
+        index, seen, boxes, layers, rows = {}, {}, [], [], []
         for o in opts:
             row = {}
             for sh in o["shapes"]:
-                k = (sh.layer, tuple(sh.box))
-                if k not in index:
-                    index[k] = len(boxes)
-                    boxes.append(sh.box)
-                    layers.append(sh.layer)
-                row[index[k]] = row.get(index[k], 0) + 1
+                j = seen.get(id(sh))        # options share their terminals' shape objects
+                if j is None:
+                    k = (sh.layer, tuple(sh.box))
+                    j = index.get(k)
+                    if j is None:
+                        j = index[k] = len(boxes)
+                        boxes.append(sh.box)
+                        layers.append(sh.layer)
+                    seen[id(sh)] = j
+                row[j] = row.get(j, 0) + 1
             rows.append(row)
         self.boxes = np.array(boxes, dtype=np.int64).reshape(-1, 4)
         self.layers = layers
@@ -495,12 +511,21 @@ class _Pool:
             i, k, c = np.array(at, dtype=np.int64).T
             self.count[i, k] = c
         self.bb = np.array([o["bb"] for o in opts], dtype=np.int64).reshape(-1, 4)
-        # each shape's set of holding options, as an index into holders
-        self.holders, self.holder_id = [], np.zeros(len(boxes), dtype=np.int64)
-        if len(boxes):
-            sets, inv = np.unique(self.count.T != 0, axis=0, return_inverse=True)
-            self.holders = [tuple(np.nonzero(h)[0].tolist()) for h in sets]
-            self.holder_id = inv.reshape(-1)
+        self._holders = None
+
+    def holding(self):
+        """(holders, holder_id): the distinct sets of options that hold a shape, and each
+        shape's set as an index into them (made when first asked for)."""
+        if self._holders is None:
+            holders, ids = [], np.zeros(self.count.shape[1], dtype=np.int64)
+            if self.count.size:
+                packed = np.packbits(self.count.T != 0, axis=1)
+                keys = np.ascontiguousarray(packed).view(f"V{packed.shape[1]}").reshape(-1)
+                _, first, inv = np.unique(keys, return_index=True, return_inverse=True)
+                holders = [tuple(np.nonzero(self.count[:, k])[0].tolist()) for k in first]
+                ids = inv.reshape(-1)
+            self._holders = (holders, ids)
+        return self._holders
 
 
 def _gaps(a, b):
@@ -581,7 +606,7 @@ class _Holds:
     def __call__(self, net, pool, h):
         key = (net, h)
         if key not in self.lits:
-            members = pool.holders[h]
+            members = pool.holding()[0][h]
             if len(members) == 1:
                 self.lits[key] = self.var[net, members[0]]
             else:
@@ -600,8 +625,9 @@ def _shape_constraints(model, pa, pb, r, watch, c_gap, c_max, nots, a, b, holds)
         return
     sc = _shape_clash(pa, pb, r)
     s, t = np.nonzero(sc)
-    pairs = np.unique(pa.holder_id[s] * len(pb.holders) + pb.holder_id[t])
-    ha, hb = np.divmod(pairs, len(pb.holders))
+    (_, ida), (hsb, idb) = pa.holding(), pb.holding()
+    pairs = np.unique(ida[s] * len(hsb) + idb[t])
+    ha, hb = np.divmod(pairs, len(hsb))
     cut = np.flatnonzero(np.diff(ha)) + 1
     # a set of one net chosen rules out every set of the other it clashes with
     for h, group in zip(ha[np.r_[0, cut]].tolist() if len(ha) else [], np.split(hb, cut)):

@@ -172,7 +172,17 @@ def _r(x, d=2):
     return f"{x:.{d}f}"
 
 
-def render(jobs, build_res, serial, verify, char):
+def plan_effort_lines(path):
+    """The summary lines of reports/plan_effort.md (written first by `make bench`): the
+    largest plan effort of any library or corpus cell, the slowest refusal, and the width
+    against the exhaustive search."""
+    path = Path(path)
+    if not path.exists():
+        return ["reports/plan_effort.md is not written yet (`make bench` writes it first)."]
+    return [l for l in path.read_text().splitlines() if l.startswith("- ")]
+
+
+def render(jobs, build_res, serial, verify, char, effort=()):
     reports, summary, bm = build_res
     (drc_m, drc_errors), lvs = verify
     wall = {n: reports[n]["build_time_s"] for n in CELLS}
@@ -267,6 +277,10 @@ def render(jobs, build_res, serial, verify, char):
           "trial passed reports its smallest trial (a narrower pulse's ramps would overlap); a "
           "domino constraint whose tight bracket missed is run again from a wide one. Any "
           "other is a bound broken.", ""]
+    if effort:
+        L += ["## (d) Plan effort of every library and corpus cell", "",
+              "From reports/plan_effort.md (the same `make bench`; each cell planned once in a "
+              "process of its own, CPU seconds of one core):", "", *effort]
     return "\n".join(L)
 
 
@@ -280,7 +294,8 @@ def main(argv=None):
     serial = measure_plan_draw(cdl, out)
     verify = measure_verify(out)
     char = measure_characterisation(cdl, out)
-    Path(report).write_text(render(jobs, build_res, serial, verify, char))
+    effort = plan_effort_lines(Path(report).with_name("plan_effort.md"))
+    Path(report).write_text(render(jobs, build_res, serial, verify, char, effort))
     bad = {n: c["problems"] for n, c in char.items() if c["problems"] or not c["same"]}
     bad.update({n: "LVS mismatch" for n, (_m, ok) in verify[1].items() if not ok})
     if verify[0][1]:

@@ -10,10 +10,10 @@ shtick's characterisation of the cell at tt (Magic extraction of the cell for ea
 
 | cell | ngspice processes | transients | bisections (max trials) | shtick CPU s | one-deck CPU s (processes) | ratio | one extraction CPU s | same results |
 |---|---:|---:|---:|---:|---:|---:|---:|:---:|
-| inv_x1 | 1 | 49 | 0 (0) | 8.53 | 10.44 (1) | **0.82** | 0.32 | yes |
-| buf_x2 | 1 | 49 | 0 (0) | 18.18 | 17.68 (1) | **1.03** | 0.38 | yes |
-| n_and2 | 2 | 250 | 16 (6) | 10.42 | 10.58 (1) | **0.98** | 0.45 | yes |
-| tspc_dff | 3 | 210 | 20 (7) | 37.44 | 36.68 (2) | **1.02** | 0.34 | yes |
+| inv_x1 | 1 | 49 | 0 (0) | 9.37 | 11.17 (1) | **0.84** | 0.48 | yes |
+| buf_x2 | 1 | 49 | 0 (0) | 18.44 | 15.48 (1) | **1.19** | 0.28 | yes |
+| n_and2 | 2 | 250 | 16 (6) | 12.99 | 13.96 (1) | **0.93** | 0.31 | yes |
+| tspc_dff | 3 | 210 | 20 (7) | 32.38 | 30.76 (2) | **1.05** | 0.40 | yes |
 
 Both sides do the same ngspice work, so the ratio is shtick's overhead: one Magic extraction per bench process (the column beside it), one model load per ngspice process, deck writing and parsing. On a shared host the CPU seconds of the same deck vary from run to run, so a ratio below 1 here is that noise, not a saving; the counts are exact.
 
@@ -23,23 +23,23 @@ build.json's build_time_s (plan + draw wall seconds of each cell in the 2-wide p
 
 | cell | build_time_s | / fastest | / median | plan CPU s | draw CPU s | plan + draw CPU s | / fastest | / median | CP-SAT solves | CP-SAT det. time (largest solve) | solves at the limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| inv_x1 | 3.13 | **1.18** | 1.00 | 0.01 | 3.65 | 3.66 | **1.01** | 0.96 | 2 | 0.0002333 (0.000231) | 0 |
-| buf_x2 | 3.15 | **1.18** | 1.00 | 0.19 | 3.43 | 3.62 | **1.00** | 0.95 | 7 | 0.002456 (0.001583) | 0 |
-| n_and2 | 2.66 | **1.00** | 0.85 | 0.18 | 3.80 | 3.98 | **1.10** | 1.04 | 2 | 0.009287 (0.009215) | 0 |
-| tspc_dff | 3.26 | **1.23** | 1.04 | 0.80 | 3.61 | 4.41 | **1.22** | 1.15 | 19 | 0.005894 (0.005705) | 0 |
+| inv_x1 | 3.14 | **1.00** | 0.86 | 0.02 | 2.00 | 2.02 | **1.00** | 0.69 | 2 | 0.0002333 (0.000231) | 0 |
+| buf_x2 | 3.39 | **1.08** | 0.93 | 0.20 | 2.30 | 2.50 | **1.24** | 0.86 | 7 | 0.002481 (0.001583) | 0 |
+| n_and2 | 4.65 | **1.48** | 1.28 | 1.73 | 2.87 | 4.60 | **2.28** | 1.58 | 2 | 0.009289 (0.009215) | 0 |
+| tspc_dff | 3.90 | **1.24** | 1.07 | 0.38 | 2.94 | 3.32 | **1.64** | 1.14 | 19 | 0.005951 (0.005705) | 0 |
 
-The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 127.1 s wall, 180.4 s CPU (1.42 cores busy on average).
+The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 92.6 s wall, 174.4 s CPU (1.88 cores busy on average).
 
 ## (c) Kit DRC and LVS per cell, against plan + draw
 
-The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 154.7 s CPU (102.2 s wall), 0 violations: 38.66 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
+The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 123.3 s CPU (64.3 s wall), 0 violations: 30.82 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
 
 | cell | DRC CPU s per cell | / plan + draw | LVS CPU s | / plan + draw | LVS match |
 |---|---:|---:|---:|---:|:---:|
-| inv_x1 | 38.66 | **10.56** | 5.57 | **1.52** | yes |
-| buf_x2 | 38.66 | **10.68** | 4.83 | **1.33** | yes |
-| n_and2 | 38.66 | **9.71** | 6.31 | **1.59** | yes |
-| tspc_dff | 38.66 | **8.77** | 5.29 | **1.20** | yes |
+| inv_x1 | 30.82 | **15.26** | 5.19 | **2.57** | yes |
+| buf_x2 | 30.82 | **12.33** | 5.73 | **2.29** | yes |
+| n_and2 | 30.82 | **6.70** | 4.30 | **0.93** | yes |
+| tspc_dff | 30.82 | **9.28** | 4.60 | **1.39** | yes |
 
 ## Count bounds
 
@@ -53,3 +53,11 @@ What ngspice ran for each cell (counted from its decks and results, shtick/bench
 | tspc_dff | flop | 3 (3) | 210 (210) | 20 (20) | 7 (7) | W high 0 (7 pass, 0 fail), W high 1 (7 pass, 0 fail), W low 0 (7 pass, 0 fail), W low 1 (7 pass, 0 fail) | yes |
 
 One-sided bisections the benches accept: a flip-flop's pulse width whose every trial passed reports its smallest trial (a narrower pulse's ramps would overlap); a domino constraint whose tight bracket missed is run again from a wide one. Any other is a bound broken.
+
+## (d) Plan effort of every library and corpus cell
+
+From reports/plan_effort.md (the same `make bench`; each cell planned once in a process of its own, CPU seconds of one core):
+
+- Largest plan effort: **c_ndom_or3_f**, 83.8 s CPU, CP-SAT det. time 19.7.
+- Slowest refusal: **c_tspc_dffe_x1**, 62.6 s CPU; 3 of 10 refusals over the 30 s target (c_maj3_x1, c_tspc_dffe_x1, c_tspc_dffr_x1).
+- Width against exhaustive search: 0 of 19 small cells over the 1.05 x target; largest ratio **1.000** (inv_x1, 1.92 um against 1.92 um).

@@ -16,69 +16,69 @@ the plan's work bound (template [plan]) with the reason.
 
 | cell | devices | folded stacks | laid out | width um | layouts | routed | CP-SAT solves | CP-SAT det. time | plan s | verdict |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|
-| c_aoi211_x1 | 8 | 2 | as written, bypass tracks | 11.52 | 81 | 1 | 82 | 0.475314 | 7.142 | clean |
-| c_aoi21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 51 | 1 | 52 | 0.0472166 | 4.612 | clean |
-| c_aoi221_x1 | 10 | 3 | as written, bypass tracks | 15.84 | 62 | 1 | 64 | 2.74345 | 16.866 | clean |
-| c_aoi222_x1 | 12 | 4 | as written, bypass tracks | 19.20 | 140 | 1 | 126 | 3.99912 | 29.853 | clean |
-| c_aoi22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 127 | 1 | 128 | 0.0962539 | 11.097 | clean |
-| c_buf_x1 | 4 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.000543708 | 2.852 | clean |
-| c_buf_x2 | 4 | 0 | as written | 3.84 | 6 | 6 | 7 | 0.00248139 | 2.583 | clean |
-| c_buf_x4 | 4 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00434586 | 2.809 | clean |
-| c_buf_x8 | 4 | 0 | as written | 9.60 | 1 | 1 | 2 | 0.0455646 | 3.331 | clean |
-| c_fa_carry_mirror_x1 | 12 | 4 | - | - | 224 | 0 | 224 | 0.0666131 | 19.68 | cannot be made |
-| c_fa_sum_mirror_x1 | 16 | 4 | - | - | 176 | 0 | 96 | 0.241168 | 21.287 | cannot be made |
-| c_inv_x1 | 2 | 0 | as written | 1.92 | 1 | 1 | 2 | 0.00023325 | 3.152 | clean |
-| c_inv_x2 | 2 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00138669 | 3.079 | clean |
-| c_inv_x4 | 2 | 0 | as written | 4.32 | 1 | 1 | 2 | 0.00845786 | 3.162 | clean |
-| c_inv_x8 | 2 | 0 | as written | 7.68 | 1 | 1 | 2 | 0.0153072 | 3.287 | clean |
-| c_maj3_x1 | 12 | 3 | - | - | 165 | 13 | 179 | 21.3823 | 58.479 | cannot be made |
-| c_mux2_aoi_x1 | 12 | 3 | as written, bypass tracks, Metal2 stubs | 12.96 | 178 | 1 | 179 | 0.425851 | 30.077 | clean |
-| c_mux2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 50 | 0.0651209 | 4.784 | clean |
-| c_nand2_x1 | 4 | 1 | folded copies | 4.32 | 3 | 1 | 4 | 0.0033907 | 3.53 | clean |
-| c_nand2_x2 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00327367 | 13.406 | clean |
-| c_nand3_x1 | 6 | 1 | folded copies | 6.24 | 3 | 1 | 4 | 0.0121749 | 3.168 | clean |
-| c_nand4_x1 | 8 | 1 | as written, bypass tracks | 15.84 | 121 | 1 | 122 | 1.04527 | 12.425 | clean |
-| c_ndom_and2_f | 7 | 1 | folded copies | 7.68 | 1 | 1 | 2 | 0.0718416 | 3.242 | clean |
-| c_ndom_and2_u | 6 | 0 | as written | 4.80 | 1 | 1 | 2 | 0.001437 | 3.203 | clean |
-| c_ndom_and3_f | 9 | 1 | folded copies, bypass tracks | 9.60 | 45 | 1 | 47 | 2.37587 | 7.988 | clean |
-| c_ndom_and3_u | 7 | 1 | folded copies | 8.64 | 1 | 1 | 2 | 0.0357472 | 3.075 | clean |
-| c_ndom_and4_f | 11 | 1 | - | - | 192 | 0 | 192 | 0.264592 | 17.324 | cannot be made |
-| c_ndom_and4_u | 9 | 1 | folded copies, bypass tracks | 11.04 | 45 | 1 | 47 | 3.32717 | 10.203 | clean |
-| c_ndom_ao22_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.412424 | 6.308 | clean |
-| c_ndom_mux2_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.251815 | 5.189 | clean |
-| c_ndom_oa22_f | 10 | 1 | - | - | 192 | 0 | 192 | 0.150055 | 15.318 | cannot be made |
-| c_ndom_or2_f | 7 | 1 | folded copies | 8.16 | 1 | 1 | 2 | 0.0469647 | 3.711 | clean |
-| c_ndom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00462742 | 3.883 | clean |
-| c_ndom_or3_f | 8 | 1 | folded copies, bypass tracks | 9.60 | 10 | 2 | 14 | 19.7237 | 64.04 | clean |
-| c_ndom_or3_u | 7 | 0 | as written | 6.24 | 1 | 1 | 2 | 0.00931636 | 6.913 | clean |
-| c_ndom_or4_f | 9 | 1 | as written, bypass tracks | 8.16 | 25 | 1 | 26 | 0.0489487 | 4.605 | clean |
-| c_ndom_or4_u | 8 | 0 | as written | 7.20 | 1 | 1 | 2 | 0.0455756 | 3.374 | clean |
-| c_nor2_x1 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00333244 | 3.903 | clean |
-| c_nor2_x2 | 4 | 1 | folded copies, bypass tracks | 8.16 | 57 | 1 | 60 | 0.0109134 | 4.672 | clean |
-| c_nor3_x1 | 6 | 1 | as written | 8.64 | 5 | 1 | 6 | 0.0805818 | 3.435 | clean |
-| c_nor4_x1 | 8 | 1 | as written | 15.84 | 41 | 1 | 42 | 0.728558 | 6.381 | clean |
-| c_oai211_x1 | 8 | 2 | as written, bypass tracks | 8.64 | 73 | 1 | 74 | 0.0933004 | 6.161 | clean |
-| c_oai21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 49 | 1 | 50 | 0.0358126 | 4.275 | clean |
-| c_oai221_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 63 | 1 | 64 | 0.290124 | 8.621 | clean |
-| c_oai222_x1 | 12 | 4 | as written, bypass tracks, Metal2 stubs | 15.36 | 301 | 1 | 302 | 0.825351 | 37.738 | clean |
-| c_oai22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 121 | 1 | 122 | 0.0830637 | 10.527 | clean |
-| c_pdom_and2_f | 7 | 1 | folded copies | 7.68 | 30 | 8 | 39 | 1.47955 | 17.243 | clean |
-| c_pdom_and2_u | 6 | 1 | folded copies | 8.16 | 11 | 6 | 17 | 0.0342504 | 3.89 | clean |
-| c_pdom_or2_f | 7 | 1 | as written, bypass tracks | 9.60 | 167 | 1 | 162 | 0.0904126 | 9.573 | clean |
-| c_pdom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00714094 | 3.352 | clean |
-| c_tspc_dff_x1 | 11 | 2 | folded copies, bypass tracks | 10.56 | 100 | 1 | 103 | 0.0527209 | 9.66 | clean |
-| c_tspc_dffe_x1 | 23 | 5 | - | - | 200 | 0 | 300 | 0.568741 | 86.101 | cannot be made |
-| c_tspc_dffr_x1 | 16 | 3 | - | - | 296 | 0 | 278 | 0.180734 | 38.388 | cannot be made |
-| c_tspc_dffs_x1 | 17 | 2 | - | - | 232 | 0 | 224 | 0.0492243 | 33.399 | cannot be made |
-| c_tspc_lath_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.391558 | 11.406 | clean |
-| c_tspc_latl_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.394024 | 12.076 | clean |
-| c_xnor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.093231 | 24.75 | cannot be made |
-| c_xnor2_oai_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 85 | 1 | 86 | 0.0587475 | 7.702 | clean |
-| c_xnor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 1767 | 1 | 1770 | 0.108277 | 107.649 | clean |
-| c_xor2_aoi_x1 | 10 | 3 | as written, bypass tracks, Metal2 stubs | 11.52 | 142 | 1 | 143 | 0.407016 | 16.158 | clean |
-| c_xor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.0753235 | 23.74 | cannot be made |
-| c_xor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 1767 | 1 | 1770 | 0.105235 | 105.876 | clean |
-| c_xor2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 48 | 0.0381378 | 5.052 | clean |
+| c_aoi211_x1 | 8 | 2 | as written, bypass tracks | 11.52 | 81 | 1 | 82 | 0.475314 | 7.947 | clean |
+| c_aoi21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 51 | 1 | 52 | 0.0472166 | 3.223 | clean |
+| c_aoi221_x1 | 10 | 3 | as written, bypass tracks | 15.84 | 62 | 1 | 64 | 2.74345 | 13.058 | clean |
+| c_aoi222_x1 | 12 | 4 | as written, bypass tracks | 19.20 | 140 | 1 | 126 | 3.99912 | 23.49 | clean |
+| c_aoi22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 127 | 1 | 128 | 0.0962539 | 7.718 | clean |
+| c_buf_x1 | 4 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.000543708 | 2.459 | clean |
+| c_buf_x2 | 4 | 0 | as written | 3.84 | 6 | 6 | 7 | 0.00248139 | 2.298 | clean |
+| c_buf_x4 | 4 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00434586 | 2.578 | clean |
+| c_buf_x8 | 4 | 0 | as written | 9.60 | 1 | 1 | 2 | 0.0455646 | 2.4 | clean |
+| c_fa_carry_mirror_x1 | 12 | 4 | - | - | 224 | 0 | 224 | 0.0666131 | 15.051 | cannot be made |
+| c_fa_sum_mirror_x1 | 16 | 4 | - | - | 176 | 0 | 96 | 0.241168 | 14.135 | cannot be made |
+| c_inv_x1 | 2 | 0 | as written | 1.92 | 1 | 1 | 2 | 0.00023325 | 2.032 | clean |
+| c_inv_x2 | 2 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00138669 | 2.809 | clean |
+| c_inv_x4 | 2 | 0 | as written | 4.32 | 1 | 1 | 2 | 0.00845786 | 2.1 | clean |
+| c_inv_x8 | 2 | 0 | as written | 7.68 | 1 | 1 | 2 | 0.0153072 | 2.117 | clean |
+| c_maj3_x1 | 12 | 3 | - | - | 165 | 13 | 179 | 21.3823 | 44.009 | cannot be made |
+| c_mux2_aoi_x1 | 12 | 3 | as written, bypass tracks, Metal2 stubs | 12.96 | 178 | 1 | 179 | 0.425851 | 16.717 | clean |
+| c_mux2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 50 | 0.0651209 | 3.368 | clean |
+| c_nand2_x1 | 4 | 1 | folded copies | 4.32 | 3 | 1 | 4 | 0.0033907 | 2.949 | clean |
+| c_nand2_x2 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00327367 | 5.266 | clean |
+| c_nand3_x1 | 6 | 1 | folded copies | 6.24 | 3 | 1 | 4 | 0.0121749 | 3.029 | clean |
+| c_nand4_x1 | 8 | 1 | as written, bypass tracks | 15.84 | 121 | 1 | 122 | 1.04527 | 8.577 | clean |
+| c_ndom_and2_f | 7 | 1 | folded copies | 7.68 | 1 | 1 | 2 | 0.0718416 | 3.173 | clean |
+| c_ndom_and2_u | 6 | 0 | as written | 4.80 | 1 | 1 | 2 | 0.001437 | 2.135 | clean |
+| c_ndom_and3_f | 9 | 1 | folded copies, bypass tracks | 9.60 | 45 | 1 | 47 | 2.37587 | 5.432 | clean |
+| c_ndom_and3_u | 7 | 1 | folded copies | 8.64 | 1 | 1 | 2 | 0.0357472 | 2.759 | clean |
+| c_ndom_and4_f | 11 | 1 | - | - | 192 | 0 | 192 | 0.264592 | 12.017 | cannot be made |
+| c_ndom_and4_u | 9 | 1 | folded copies, bypass tracks | 11.04 | 45 | 1 | 47 | 3.32717 | 7.128 | clean |
+| c_ndom_ao22_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.412424 | 5.872 | clean |
+| c_ndom_mux2_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.251815 | 3.487 | clean |
+| c_ndom_oa22_f | 10 | 1 | - | - | 192 | 0 | 192 | 0.150055 | 10.473 | cannot be made |
+| c_ndom_or2_f | 7 | 1 | folded copies | 8.16 | 1 | 1 | 2 | 0.0469647 | 2.7 | clean |
+| c_ndom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00462742 | 2.721 | clean |
+| c_ndom_or3_f | 8 | 1 | folded copies, bypass tracks | 9.60 | 10 | 2 | 14 | 19.7237 | 71.051 | clean |
+| c_ndom_or3_u | 7 | 0 | as written | 6.24 | 1 | 1 | 2 | 0.00931636 | 3.713 | clean |
+| c_ndom_or4_f | 9 | 1 | as written, bypass tracks | 8.16 | 25 | 1 | 26 | 0.0489487 | 3.259 | clean |
+| c_ndom_or4_u | 8 | 0 | as written | 7.20 | 1 | 1 | 2 | 0.0455756 | 2.631 | clean |
+| c_nor2_x1 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00333244 | 2.17 | clean |
+| c_nor2_x2 | 4 | 1 | folded copies, bypass tracks | 8.16 | 57 | 1 | 60 | 0.0109134 | 3.35 | clean |
+| c_nor3_x1 | 6 | 1 | as written | 8.64 | 5 | 1 | 6 | 0.0805818 | 2.327 | clean |
+| c_nor4_x1 | 8 | 1 | as written | 15.84 | 41 | 1 | 42 | 0.728558 | 4.611 | clean |
+| c_oai211_x1 | 8 | 2 | as written, bypass tracks | 8.64 | 73 | 1 | 74 | 0.0933004 | 5.045 | clean |
+| c_oai21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 49 | 1 | 50 | 0.0358126 | 2.998 | clean |
+| c_oai221_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 63 | 1 | 64 | 0.290124 | 5.587 | clean |
+| c_oai222_x1 | 12 | 4 | as written, bypass tracks, Metal2 stubs | 15.36 | 301 | 1 | 302 | 0.825351 | 31.279 | clean |
+| c_oai22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 121 | 1 | 122 | 0.0830637 | 7.53 | clean |
+| c_pdom_and2_f | 7 | 1 | folded copies | 7.68 | 30 | 8 | 39 | 1.47955 | 13.459 | clean |
+| c_pdom_and2_u | 6 | 1 | folded copies | 8.16 | 11 | 6 | 17 | 0.0342504 | 2.931 | clean |
+| c_pdom_or2_f | 7 | 1 | as written, bypass tracks | 9.60 | 167 | 1 | 162 | 0.0904126 | 6.103 | clean |
+| c_pdom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00714094 | 2.072 | clean |
+| c_tspc_dff_x1 | 11 | 2 | folded copies, bypass tracks | 10.56 | 100 | 1 | 103 | 0.0527209 | 6.137 | clean |
+| c_tspc_dffe_x1 | 23 | 5 | - | - | 200 | 0 | 300 | 0.568741 | 56.797 | cannot be made |
+| c_tspc_dffr_x1 | 16 | 3 | - | - | 296 | 0 | 278 | 0.180734 | 27.917 | cannot be made |
+| c_tspc_dffs_x1 | 17 | 2 | - | - | 232 | 0 | 224 | 0.0492243 | 28.426 | cannot be made |
+| c_tspc_lath_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.391558 | 12.905 | clean |
+| c_tspc_latl_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.394024 | 13.357 | clean |
+| c_xnor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.093231 | 17.875 | cannot be made |
+| c_xnor2_oai_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 85 | 1 | 86 | 0.0587475 | 8.176 | clean |
+| c_xnor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 13 | 1 | 16 | 0.0103537 | 3.039 | clean |
+| c_xor2_aoi_x1 | 10 | 3 | as written, bypass tracks, Metal2 stubs | 11.52 | 142 | 1 | 143 | 0.407016 | 10.935 | clean |
+| c_xor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.0753235 | 14.665 | cannot be made |
+| c_xor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 13 | 1 | 16 | 0.00964745 | 2.449 | clean |
+| c_xor2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 48 | 0.0381378 | 3.244 | clean |
 
 ## Why each cell that is not clean is not
 

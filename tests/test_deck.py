@@ -123,8 +123,6 @@ def two_crossings(frame, plan, net):
     w0, w1 = pin["window"]
     assert w1 - w0 == frame.m2_pitch == (frame.template["pins"]["min_m2_access"] - 1) * frame.m2_pitch
     lo, hi = w0 - frame.m2_pitch // 2, w1 + frame.m2_pitch // 2
-    for box in (line[1:5], pin["box"]):
-        box[0], box[2] = max(box[0], lo), min(box[2], hi)
     line[1], line[3] = max(line[1], lo), min(line[3], hi)
     pin["box"][0], pin["box"][2] = max(pin["box"][0], lo), min(pin["box"][2], hi)
     next(l for l in p["labels"] if l["text"] == net)["x"] = (w0 + w1) // 2

@@ -14,7 +14,7 @@ candidates, where narrower), so this benchmark holds it to what that search prom
 from shtick.placement.columns import every_candidate, every_row_order
 from shtick.plan import route as router
 from shtick.plan.geometry import layout_columns
-from shtick.plan.plan import long_gate_candidates
+from shtick.plan.plan import long_gate, long_gate_candidates, sized_orders
 from shtick.topology.euler import fingers
 from shtick.topology.fold import fold
 
@@ -41,25 +41,17 @@ def narrowest(cell, frame):
         return None
     c, fs = got
     k = frame.template["pins"]["min_m2_access"]
-    pairs = []
-    for cols, pb, nb in every_candidate(every_row_order([f for f in fs if f.kind == "p"]),
-                                        every_row_order([f for f in fs if f.kind == "n"])):
-        try:
-            w = layout_columns(frame, cols, pb, nb, c).width
-        except Exception:       # an Activ step with no room: not a layout
-            continue
-        pairs.append((w, len(pairs), cols, pb, nb))
-    pairs.sort(key=lambda t: t[:2])
-    if any(round(d.l * 1000) > frame.l for d in c.devices):
+    pairs = sized_orders(frame, c, every_candidate(every_row_order([f for f in fs if f.kind == "p"]),
+                                                   every_row_order([f for f in fs if f.kind == "n"])))
+    if long_gate(frame, c):
         # a longer gate may also share a column with a finger of the other row, as the
         # planner's long-gate candidates do
         # (one base at a time: long_gate_candidates takes fingers in the same columns for
         # one candidate, whichever way round they sit)
-        more = [m for t in pairs for m in long_gate_candidates(frame, c, [t[2:]])]
-        pairs = sorted(((layout_columns(frame, *m, c).width, i, *m) for i, m in enumerate(more)),
-                       key=lambda t: t[:2])
+        pairs = sized_orders(frame, c, [m for _, t in pairs
+                                        for m in long_gate_candidates(frame, c, [t])])
     tried = 0
-    for w, _, cols, pb, nb in pairs:
+    for w, (cols, pb, nb) in pairs:
         for offset in range(0, frame.site, 4 * frame.grid):
             lay = layout_columns(frame, cols, pb, nb, c, offset=offset)
             if lay.width != w:

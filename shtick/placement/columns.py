@@ -252,6 +252,17 @@ def grouped_candidates(p_fingers, n_fingers, limit=40):
     return candidates(p_fingers, n_fingers, limit, rows=grouped_rows)
 
 
+def look(p):
+    """What a placed finger looks like in a layout (gate, left and right nets, width): fingers
+    that look alike make the same layout."""
+    return p.finger.gate, p.left, p.right, p.finger.w
+
+
+def column_key(cols):
+    """What a column order looks like (look() of each column's fingers)."""
+    return tuple((x.p and look(x.p), x.n and look(x.n)) for x in cols)
+
+
 def every_row_order(fs):
     """Every distinct sequence of a row's fingers: each order, each finger either way round,
     neighbours sharing their diffusion where their nets meet and a break where they do not.
@@ -268,8 +279,7 @@ def every_row_order(fs):
                 if seq and seq[-1].right != p.left:
                     seq.append(BREAK)
                 seq.append(p)
-            key = tuple(None if p is BREAK else (p.finger.gate, p.left, p.right, p.finger.w)
-                        for p in seq)
+            key = tuple(None if p is BREAK else look(p) for p in seq)
             if key not in seen:
                 seen.add(key)
                 out.append(seq)
@@ -283,8 +293,7 @@ def every_candidate(p_orders, n_orders):
     for ps in p_orders:
         for ns in n_orders:
             cols = align(ps, ns)
-            key = tuple((x.p and (x.p.finger.gate, x.p.left, x.p.right, x.p.finger.w),
-                         x.n and (x.n.finger.gate, x.n.left, x.n.right, x.n.finger.w)) for x in cols)
+            key = column_key(cols)
             if key not in seen:
                 seen.add(key)
                 out.append((cols, breaks_after(ps), breaks_after(ns)))

@@ -8,7 +8,7 @@ import re
 from collections import Counter
 
 from shtick.errors import NoPlanError, ShtickError
-from shtick.placement.columns import (candidates, every_candidate, every_row_order,
+from shtick.placement.columns import (candidates, column_key, every_candidate, every_row_order,
                                       grouped_candidates, has_loop, loop_candidates,
                                       stage_candidates, stages)
 from shtick.plan.geometry import (Shape, layout_columns, rail_of, Layout, column_lengths,
@@ -103,14 +103,14 @@ def plan_cell(cell, frame):
         if looped else iter(())
     ranked = candidates(pf, nf)
     quick = iter(())
-    if _long_gate(frame, cell):
+    if long_gate(frame, cell):
         ranked = long_gate_candidates(frame, cell, ranked)
         # Long-gate cells have many more candidates (every pairing of a long column): each is
         # first tried once, unslid and without poly bars (a fast CP-SAT refusal), narrowest
         # first; only if none routes so are they searched in full, as every other cell is.
         quick = ((layout_columns(frame, *c, cell), c[0], False, ("quick", n), cell)
                  for n, c in enumerate(ranked))
-    if not staged and not looped and not _long_gate(frame, cell) \
+    if not staged and not looped and not long_gate(frame, cell) \
             and max(len(pf), len(nf)) <= frame.template["plan"]["exhaustive_fingers"]:
         ranked = every_order(frame, cell, pf, nf, ranked)
     search = Search(frame, cell)
@@ -382,35 +382,40 @@ def every_order(frame, cell, pf, nf, ranked):
     p_orders, n_orders = every_row_order(pf), every_row_order(nf)
     if len(p_orders) * len(n_orders) > frame.template["plan"]["exhaustive_pairs"]:
         return ranked
-    def key(c):
-        return tuple((x.p and (x.p.finger.gate, x.p.left, x.p.right, x.p.finger.w),
-                      x.n and (x.n.finger.gate, x.n.left, x.n.right, x.n.finger.w)) for x in c[0])
-    widths = [layout_columns(frame, *c, cell).width for c in ranked]
+    widths = [columns_width(frame, *c, cell) for c in ranked]
     least = min(widths, default=0)
-    known = {key(c) for c in ranked}
-    r = frame.r
-    more = []
-    for c in every_candidate(p_orders, n_orders):
-        # no slot is narrower than Gat.b: a layout of more columns than fit `least` that
-        # way is not looked at
-        if len(c[0]) * frame.l + (len(c[0]) - 1) * r["Gat_b"] > least or key(c) in known:
+    known = {column_key(c[0]) for c in ranked}
+    more = sized_orders(frame, cell, (c for c in every_candidate(p_orders, n_orders)
+                                      if column_key(c[0]) not in known), most=least)
+    return ([c for w, c in more if w < least]
+            + [c for c, w in zip(ranked, widths) if w == least]
+            + [c for w, c in more if w == least]
+            + [c for c, w in zip(ranked, widths) if w != least])
+
+
+def sized_orders(frame, cell, cands, most=None):
+    """(width, candidate) of each candidate that makes a layout, narrowest first (in their
+    order among equals); with `most`, only those no wider than it."""
+    out = []
+    for c in cands:
+        # no slot is narrower than Gat.b: a layout of more columns than fit `most` that way
+        # is not looked at
+        k = len(c[0])
+        if most is not None and k * frame.l + (k - 1) * frame.r["Gat_b"] > most:
             continue
         w = columns_width(frame, *c, cell)
-        if w > least:
+        if most is not None and w > most:
             continue
         try:
             layout_columns(frame, *c, cell)
         except ShtickError:         # an Activ step with no room: not a layout
             continue
-        more.append((w, len(more), c))
-    more.sort(key=lambda t: t[:2])
-    return ([c for w, _, c in more if w < least]
-            + [c for c, w in zip(ranked, widths) if w == least]
-            + [c for w, _, c in more if w == least]
-            + [c for c, w in zip(ranked, widths) if w != least])
+        out.append((w, len(out), c))
+    out.sort(key=lambda t: t[:2])
+    return [(w, c) for w, _, c in out]
 
 
-def _long_gate(frame, cell):
+def long_gate(frame, cell):
     """A device with a gate longer than the row's (a keeper, template devices.l_max)."""
     return any(round(d.l * 1000) > frame.l for d in cell.devices)
 
@@ -463,6 +468,7 @@ def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: Fals
                     lay = layout_columns(frame, *staged[i], cell, offset=offset, extra=extra,
                                          bypass=bypass)
                     if lay.width == w:
+                        lay.metal2 = metal2
                         yield lay, staged[i][0], None if bypass else ("staged", i)
         for n, (cols, pb, nb) in enumerate(ranked):
             if refused(("ranked", n)):

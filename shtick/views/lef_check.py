@@ -15,6 +15,7 @@ from pathlib import Path
 import klayout.db as db
 
 from shtick.tech.rules import load_rules
+from shtick.views.lef import OBS_LAYERS
 
 
 def parse_lef(text):
@@ -115,7 +116,7 @@ def check_cell(name, lef_macro, layout, rules):
     # the obstructions hold nothing that is not drawn
     pins_all = db.Region([db.Box(*(round(v / dbu) for v in r))
                           for rects in lef_macro["pins"].values() for r in rects])
-    for layer in ("Metal1", "Via1", "Metal2"):
+    for layer in OBS_LAYERS:
         obs = db.Region([db.Box(*(round(v / dbu) for v in r))
                          for r in lef_macro.get("obs", {}).get(layer, [])]).merged()
         drawn = region(layer).merged()

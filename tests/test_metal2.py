@@ -1,8 +1,10 @@
-"""Metal2 stubs, the plan's last resort where nets cross in the channel in every column
-order: a diffusion of a net that is neither a pin nor dynamic may reach its line by Metal2
-on a Metal2 track, over other nets' Metal1. Only that family ever offers them; a pin's
-access tracks stay free of them; a dynamic node never gets one; the relaxation that judges
-an order offers them too; and every Metal2 drawn is an obstruction in the LEF."""
+"""Metal2 where Metal1 runs out, the plan's last family for nets that cross in the channel
+in every column order: a diffusion of a net that is neither a pin nor dynamic may reach its
+line by Metal2 on a Metal2 track (a stub), and a net that is not dynamic may leave the Metal1
+tracks on a Metal2 trunk (a pin keeping a short line on a channel track for its window). Only
+that family ever offers them; a pin's access tracks stay free of every Metal2, up or down; a
+dynamic node never gets any; the relaxation that judges an order offers them too; and every
+Metal2 drawn is an obstruction in the LEF."""
 import json
 import os
 from pathlib import Path
@@ -17,6 +19,7 @@ from shtick.plan.geometry import layout_columns
 from shtick.placement.columns import candidates
 from shtick.tech.frame import load_frame
 from shtick.topology.euler import fingers
+from shtick.topology.fold import check_fold, fold
 from shtick.views.lef import write_lef
 from shtick.views.lef_check import check_lef
 
@@ -51,6 +54,17 @@ def m2(opt):
     return [s for s in opt["shapes"] if s.layer == "Metal2"]
 
 
+def area(shapes):
+    """The area of a union of rectangles no two of which overlap but the first with the
+    others (a trunk and its drops)."""
+    def size(b):
+        return max(0, b[2] - b[0]) * max(0, b[3] - b[1])
+    t = shapes[0].box
+    return sum(size(s.box) for s in shapes) - sum(
+        size((max(t[0], s.box[0]), max(t[1], s.box[1]), min(t[2], s.box[2]), min(t[3], s.box[3])))
+        for s in shapes[1:])
+
+
 def lifted_nets(opts):
     return {net for net, os_ in opts.items() if any(m2(o) for o in os_)}
 
@@ -64,22 +78,45 @@ def test_a_dynamic_node_never_gets_a_metal2_stub(frame):
     assert "dn" not in lifted_nets(opts)
 
 
-def test_only_internal_static_nets_get_metal2_stubs(frame):
+def test_metal2_lies_on_tracks_and_every_pin_keeps_a_way_out(frame):
+    """c_mux2_tg_x1 in its Metal2 family: every net but a dynamic one is offered Metal2
+    (a pin by a trunk only). A stub or a trunk's drop runs on a Metal2 track, a trunk at the
+    height of a Metal1 track, each Metal2's width wide and of its minimum area; a pin's window
+    keeps its access tracks free from its line up to the cell's top or down to its bottom,
+    of its own trunk too (kept judged, never drawn)."""
     cell = read_cells(CORPUS / "c_mux2_tg_x1.cdl", frame)[0]
     opts = options(frame, cell, first_layout(frame, cell, True))
-    lifted = lifted_nets(opts)
-    assert lifted == {"sn", "a0n", "a1n", "z"} - set(cell.pins)
-    for net in lifted:
-        for o in opts[net]:
+    assert lifted_nets(opts) == set(opts) - set(cell.dynamic) - {"VDD", "VSS"}
+    r = frame.r
+    trunks = keeps = 0
+    for net, os_ in opts.items():
+        for o in os_:
+            flat = m2(o)[:1] if "trunk" in o else []     # a trunk comes before its drops
             for s in m2(o):
+                if s in flat:
+                    assert s.box[3] - s.box[1] == r["Mn_a"]
+                    assert (s.box[1] + s.box[3]) // 2 == o["trunk"]
+                    assert o["trunk"] % frame.m1_pitch == 0, (net, s.box)
+                    # the trunk and its drops (on distinct tracks): one shape's area
+                    assert area(m2(o)) >= r["M2_d"] * 1000, (net, [d.box for d in m2(o)])
+                    continue
                 x = (s.box[0] + s.box[2]) // 2
                 assert (x - frame.site // 2) % frame.m2_pitch == 0, (net, s.box)
-                assert s.box[2] - s.box[0] == frame.r["Mn_a"]
-                assert (s.box[3] - s.box[1]) * frame.r["Mn_a"] >= frame.r["M2_d"] * 1000
-    # pins with a window keep their Metal2 access tracks: never drawn, always judged
-    keeps = [s for net in opts if net in cell.pins for o in opts[net] if o["window"]
-             for s in o["shapes"] if s.layer in route.KEEP]
-    assert keeps and all(s.box[1] == 0 and s.box[3] == frame.height for s in keeps)
+                assert s.box[2] - s.box[0] == r["Mn_a"]
+                if not flat:        # a stub stands alone: its own minimum area
+                    assert (s.box[3] - s.box[1]) * r["Mn_a"] >= r["M2_d"] * 1000
+            trunks += bool(flat)
+            if o["window"]:
+                kept = [s for s in o["shapes"] if s.layer in route.KEEP]
+                y = frame.track_y[o["track"]]
+                assert kept and all((s.box[3] == frame.height or s.box[1] == 0)
+                                    and s.box[1] < y < s.box[3] for s in kept)
+                keeps += 1
+                if m2(o):
+                    assert not route._clash_matrix(*route._boxes(kept), *route._boxes(m2(o)), r).any()
+    assert trunks and keeps
+    pins = [p for p in cell.pins if p not in ("VDD", "VSS")]
+    assert all(any(m2(o) and o["window"] for o in opts[p]) for p in pins)
 
 
 def test_no_metal2_outside_its_family(frame):
@@ -101,6 +138,32 @@ def test_the_relaxation_judges_an_order_with_its_metal2_stubs(frame):
     assert channel_demand(frame, lifted, cell).short == 0
 
 
+def test_the_static_xor_and_the_mirror_carry_route_on_metal2_trunks(corpus):
+    """The 12-T static XOR2 with its own input inverters and the mirror adder's carry stage,
+    whose nets cross in the channel in every column order, build clean on Metal2 trunks:
+    each trunk net has a horizontal Metal2 line at a Metal1 track's height; a pin on a trunk
+    keeps its Metal1 pin on a channel track, and no dynamic node has Metal2."""
+    from shtick.reports import corpus as report
+    frame = load_frame()
+    verdicts = {r["cell"]: r["verdict"] for r in report.rows(corpus, CORPUS / "corpus.list")}
+    cells = {c.name: c for c in read_cells(CORPUS / "corpus.list", frame)}
+    pins_on_trunks = set()
+    for name in ("c_xor2_cmos_x1", "c_fa_carry_mirror_x1"):
+        assert verdicts[name] == "clean", name
+        plan = json.loads((corpus / f"{name}.plan.json").read_text())
+        assert plan["metal2"] and plan["trunks"], name
+        for net in plan["trunks"]:
+            assert net not in cells[name].dynamic
+            flat = [s for s in plan["shapes"] if s[0] == "Metal2" and s[5] == net
+                    and s[4] - s[2] == frame.r["Mn_a"] and (s[2] + s[4]) // 2 % frame.m1_pitch == 0]
+            assert flat, (name, net)
+        for pin in plan["pins"]:
+            if pin["net"] in plan["trunks"]:
+                assert pin["track"] in frame.tracks
+                pins_on_trunks.add((name, pin["net"]))
+    assert pins_on_trunks
+
+
 @pytest.mark.damage(30, "a cell's Metal2 left out of the LEF's obstructions", "LEF check (OBS against the GDS)")
 def test_lef_obstructs_every_drawn_metal2(corpus, tmp_path):
     """Every corpus cell drawn with Metal2: the LEF written from its plan obstructs that
@@ -113,8 +176,7 @@ def test_lef_obstructs_every_drawn_metal2(corpus, tmp_path):
     cells = {c.name: c for c in read_cells(CORPUS / "corpus.list", frame)}
     for p in lifted:
         cell = cells[p["cell"]]
-        assert not {s[5] for s in p["shapes"] if s[0] in ("Metal2", "Via1")} \
-            & (set(cell.pins) | set(cell.dynamic))
+        assert not {s[5] for s in p["shapes"] if s[0] in ("Metal2", "Via1")} & set(cell.dynamic)
         lef = tmp_path / f"{cell.name}.lef"
         lef.write_text(write_lef({cell.name: p}, [cell], frame))
         assert "LAYER Metal2 ;" in lef.read_text()
@@ -133,14 +195,15 @@ def test_lef_obstructs_every_drawn_metal2(corpus, tmp_path):
 @pytest.mark.kit
 def test_a_block_routes_around_metal2_cells(corpus, clean_library, tmp_path):
     """OpenROAD places and routes a block of corpus cells drawn with Metal2 (transmission-
-    gate and AOI muxes and XORs) among library buffers, on the demonstrator's flow: 0
+    gate and AOI muxes and XORs, a mirror adder's carry with pins on Metal2 trunks) among
+    library buffers, on the demonstrator's flow: 0
     violations after detailed routing, and the merged GDS is kit-DRC clean and kit-LVS
     matched against the cells' own netlists."""
     import subprocess
     import sys
 
     frame = load_frame()
-    names = ["c_mux2_tg_x1", "c_mux2_aoi_x1", "c_xor2_tg_x1", "c_xor2_aoi_x1"]
+    names = ["c_mux2_tg_x1", "c_mux2_aoi_x1", "c_xor2_tg_x1", "c_xor2_aoi_x1", "c_fa_carry_mirror_x1"]
     cells = {c.name: c for c in read_cells(CORPUS / "corpus.list", frame)}
     plans = {n: json.loads((corpus / f"{n}.plan.json").read_text()) for n in names}
     assert all(p["metal2"] for p in plans.values())
@@ -149,8 +212,18 @@ def test_a_block_routes_around_metal2_cells(corpus, clean_library, tmp_path):
     lib_cdls = [ROOT / "cells" / l.split("#")[0].strip()
                 for l in (ROOT / "cells" / "library.list").read_text().splitlines()
                 if l.split("#")[0].strip()]
+    # a cell laid out as folded copies of its stacks is compared with its folded schematic,
+    # as the build's LVS compares it (check_fold proves it equal to the designer's)
+    refs = []
+    for n in names:
+        if plans[n].get("folded"):
+            folded = fold(cells[n], frame)
+            check_fold(folded, cells[n])
+            refs.append(folded.text)
+        else:
+            refs.append((CORPUS / f"{n}.cdl").read_text())
     cdl = tmp_path / "cells.cdl"
-    cdl.write_text("".join(p.read_text() + "\n" for p in lib_cdls + [CORPUS / f"{n}.cdl" for n in names]))
+    cdl.write_text("".join(p.read_text() + "\n" for p in lib_cdls) + "".join(t + "\n" for t in refs))
     env = dict(os.environ, DEMO_TOP="metal2_block", DEMO_VERILOG=str(ROOT / "tests" / "cases" / "metal2_block.v"),
                DEMO_CDL=str(cdl), DEMO_OUT=str(tmp_path), DEMO_PY=sys.executable, DEMO_LEF=str(lef))
     run = subprocess.run(["openroad", "-exit", "-no_init", "-threads", str(cores.jobs()),

@@ -8,12 +8,13 @@ columns; the stretch every such choice covers is its guaranteed interval. Two li
 track keep M1.b apart. Where more guaranteed intervals meet than there are tracks, no track
 assignment exists: the layout is refused without a solve. The test is a relaxation (it
 never refuses a layout the router could route): nets that may leave the channel, pin
-windows and every clash but line against line are left out.
+windows and every clash but line against line are left out. In a Metal2 layout only the
+dynamic nodes are bound: every other net may leave the channel on a Metal2 trunk.
 """
 from dataclasses import dataclass
 
 from shtick.plan.geometry import bypass_tracks, rail_of
-from shtick.plan.route import _runs, contact_choices, m2_track
+from shtick.plan.route import _runs, contact_choices
 
 
 @dataclass
@@ -35,21 +36,18 @@ class Demand:
                 f"({self.short} track{'s' if self.short != 1 else ''} short)")
 
 
-def guaranteed(frame, lay, diffs, gates, bars, lift=False):
+def guaranteed(frame, lay, diffs, gates, bars):
     """(lo, hi) that every line of the net covers, or None. Without bars each run of gate
     columns takes one of its contact choices; with bars (route's second pass) one bar may
-    join every gate column, contact anywhere, and the plain choices stay offered. With
-    `lift` a diffusion may instead reach the line by Metal2 at its nearest Metal2 track
-    (route.m2_track): only what both ways cover counts."""
+    join every gate column, contact anywhere, and the plain choices stay offered."""
     r = frame.r
     sw = frame.stub_w // 2
     pad = r["Cnt_a"] // 2 + r["M1_c1"]
     L = frame.l
-    ve = r["V1_a"] // 2 + r["V1_c1"]
 
     def span(sets):
-        lo = [max(d.x - sw, m2_track(frame, d.x) - ve) if lift else d.x - sw for d in diffs]
-        hi = [min(d.x + sw, m2_track(frame, d.x) + ve) if lift else d.x + sw for d in diffs]
+        lo = [d.x - sw for d in diffs]
+        hi = [d.x + sw for d in diffs]
         for xs in sets:
             lo.append(max(x - pad for x in xs))
             hi.append(min(x + pad for x in xs))
@@ -85,10 +83,12 @@ def channel_demand(frame, lay, cell, bars=True):
         diffs = [t for t in ts if t.kind == "diff"]
         rows = {g.row for g in gates}
         bound = net in pins or "pn" in rows or rows >= {"p", "n"} or lay.bypass
-        if not bound or (len(ts) < 2 and net not in pins) or not ts:
+        # in a Metal2 layout a net that is not dynamic may leave the channel tracks but for
+        # a pin's short line anywhere along the cell (a Metal2 trunk, route._m2_trunks)
+        trunk = lay.metal2 and net not in cell.dynamic
+        if not bound or trunk or (len(ts) < 2 and net not in pins) or not ts:
             continue
-        g = guaranteed(frame, lay, diffs, gates, bars,
-                       lift=lay.metal2 and net not in pins and net not in cell.dynamic)
+        g = guaranteed(frame, lay, diffs, gates, bars)
         if g and g[0] <= g[1]:
             spans.append((g[0], g[1] + spacing, net))   # a neighbour on the track keeps M1.b
     inner = range(1, frame.height // frame.m1_pitch)

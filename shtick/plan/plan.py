@@ -141,18 +141,19 @@ def plan_cell(cell, frame):
     # Last of all, for cells whose nets cross in the channel in every order (a stub of one
     # net's diffusion would cut another net's line): the same orders, plain and with bypass
     # tracks, in which a net that is neither a pin nor dynamic may reach a diffusion by
-    # Metal2 on a Metal2 track, over the other nets' Metal1 (route._m2_stub).
-    families = [("metal2", cell, ranked, False)]
+    # Metal2 on a Metal2 track, over the other nets' Metal1 (route._m2_stub), and a net that
+    # is not dynamic may leave the Metal1 tracks on a Metal2 trunk (route._m2_trunks).
+    families = [("metal2", cell, staged, ranked, False)]
     if cell is not original:
-        families.append(("metal2 grouped", original, gr, False))
+        families.append(("metal2 grouped", original, [], gr, False))
     if not looped:
-        families.append(("metal2 bypass", cell, ranked, True))
+        families.append(("metal2 bypass", cell, [], ranked, True))
         if cell is not original:
-            families.append(("metal2 bypass grouped", original, gr, True))
-    lifted = ((lay, cols, True, (name,) + key[1:], lc) for name, lc, cands, byp in families
+            families.append(("metal2 bypass grouped", original, [], gr, True))
+    lifted = ((lay, cols, True, (name,) + key, lc) for name, lc, st, cands, byp in families
               for lay, cols, key in _layouts(
-                  frame, lc, [], cands, bypass=byp, metal2=True,
-                  refused=lambda k, name=name: search.refuses((name,) + k[1:])))
+                  frame, lc, st, cands, bypass=byp, metal2=True,
+                  refused=lambda k, name=name: search.refuses((name,) + k)))
     # the fallbacks' router states its conflicts per shape pair: a smaller model, the same
     # answers (the first families, which every library cell routes in, keep theirs)
     fallbacks = _compact(itertools.chain(grouped, bypassed, lifted))
@@ -162,7 +163,7 @@ def plan_cell(cell, frame):
                 break
             continue
         routes = route(frame, lay, cell, k) if bars else _route(frame, lay, cell, k, None, False)
-        search.routed(routes, lay)
+        search.routed(routes, lay, key)
         if routes is not None:
             shapes = frame_shapes(frame, lay.width) + lay.shapes
             for o in routes.values():
@@ -173,6 +174,7 @@ def plan_cell(cell, frame):
             plan["folded"] = lcell is not original    # LVS compares with the folded schematic
             plan["bypass"] = bool(lay.bypass)
             plan["metal2"] = any(sh[0] == "Metal2" for sh in plan["shapes"])
+            plan["trunks"] = sorted(n for n, o in routes.items() if "trunk" in o)
             return plan
     SEARCH.append(search.record())
     raise NoPlanError(search.why(k), cell=cell.name, line=cell.line, path=cell.path,
@@ -191,7 +193,8 @@ class Search:
     channel-bound nets need more tracks than the channel has (shtick.plan.density) is
     refused before any solve, and one whose relaxation (route.relaxed_infeasible: every
     option kind, no pin windows, no cell edges, the same for every slide) is proven
-    infeasible by one solve is refused at every slide. When the bound is spent, or no
+    infeasible by one solve is refused at every slide. In the Metal2 family, whose routings
+    are large, an order is routed at its first slide only. When the bound is spent, or no
     layout is left, the cell cannot be made and `why` says what did not fit."""
 
     def __init__(self, frame, cell):
@@ -248,9 +251,12 @@ class Search:
         self.routes += 1
         return True
 
-    def routed(self, routes, lay):
+    def routed(self, routes, lay, key=None):
         if routes is None and _router.LAST_FAIL.get("no_option"):
             self.no_option[_router.LAST_FAIL["no_option"]] += 1
+        if routes is None and lay.metal2 and key is not None:
+            # the Metal2 family's routings are large: an order gets one, at its first slide
+            self.verdict[key] = False
         if routes is None and _router.LAST_FAIL.get("status") == "UNKNOWN" and not lay.compact:
             self.stalled = True     # a solve stopped at its limit: on to the fallbacks
 
@@ -453,9 +459,9 @@ def _layouts(frame, cell, staged, ranked, bypass=False, refused=lambda key: Fals
         if not bypass:
             return True
         if (i, extra) not in feasible:
-            feasible[i, extra] = channel_feasible(
-                frame, layout_columns(frame, *staged[i], cell, offset=0, extra=extra,
-                                      bypass=True), cell)
+            lay = layout_columns(frame, *staged[i], cell, offset=0, extra=extra, bypass=True)
+            lay.metal2 = metal2
+            feasible[i, extra] = channel_feasible(frame, lay, cell)
         return feasible[i, extra]
     for extra in range(3):
         widths = [layout_columns(frame, *c, cell, offset=0, extra=extra, bypass=bypass).width

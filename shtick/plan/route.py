@@ -5,9 +5,11 @@ Each net gets candidate routes: a channel track, a line on it joining the net's 
 optionally a poly bar joining adjacent gate columns of the net), and for a signal pin a
 window covering the template's number of Metal2 tracks. In the plan's last family a net
 that is neither a pin nor dynamic may also reach a diffusion or two by Metal2 on a Metal2
-track (_m2_stub), over other nets' Metal1, while every pin's window keeps its Metal2 tracks
-free (_keep). CP-SAT picks one route per net such that no two nets' shapes come closer than
-the kit's spacings (Metal1, GatPoly, Cont, Metal2, Via1).
+track (_m2_stub), over other nets' Metal1, and a net that is not dynamic may leave the
+Metal1 tracks altogether on a Metal2 trunk (_m2_trunks; a pin keeps a short line on a
+channel track for its window), while every pin's window keeps its Metal2 tracks free, up
+or down (_keeps). CP-SAT picks one route per net such that no two nets' shapes come closer
+than the kit's spacings (Metal1, GatPoly, Cont, Metal2, Via1).
 """
 import itertools
 
@@ -76,7 +78,7 @@ def contact_choices(run):
 
 
 def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pin_bypass=False,
-                  relaxed=False, edges=True):
+                  relaxed=False, edges=True, pin_trunks=True):
     r = frame.r
     L = frame.l
     lw = frame.line_w // 2
@@ -170,10 +172,14 @@ def route_options(frame, lay, cell, net, terms, is_pin, k_access, bars=False, pi
                     x1, x2 = min(xw), max(xw)
                     off_channel = 0 if t in frame.tracks else frame.height
                     fewer = frame.height // 2 if contacts == "single" and diffs else 0
-                    opts.append({"net": net, "track": t, "window": win,
-                                 "shapes": sh + _keep(frame, win, metal2) + [line],
-                                 "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10 + off_channel
-                                 + fewer + bar_len + extra})
+                    for keep in _keeps(frame, win, metal2, y):
+                        opts.append({"net": net, "track": t, "window": win,
+                                     "shapes": sh + keep + [line],
+                                     "cost": (x2 - x1) + abs(t - frame.tracks[0]) * 10
+                                     + off_channel + fewer + bar_len + extra})
+    if metal2 and net not in cell.dynamic and (pin_trunks or not is_pin):
+        opts += _m2_trunks(frame, lay, net, diffs, by_col, runs, choices, bar_half,
+                           windows if is_pin else (None,), edges)
     if bypass and not is_pin:
         opts += _doglegs(frame, lay, net, diffs, gates, bar_half, edges)
     if bypass and is_pin and pin_bypass:
@@ -227,27 +233,159 @@ def _pin_bypass(frame, lay, net, diffs, gates, windows, bar_half, edges=True):
                                               xc - pad, xc + pad], yc)
                 if pin is None:
                     continue
-                opts.append({"net": net, "track": edge, "window": win,
-                             "shapes": shapes + _keep(frame, win, lay.metal2) + [line, pin],
-                             "cost": (line.box[2] - line.box[0]) + (pin.box[2] - pin.box[0])
-                             + 2 * frame.height})
+                for keep in _keeps(frame, win, lay.metal2, yc):
+                    opts.append({"net": net, "track": edge, "window": win,
+                                 "shapes": shapes + keep + [line, pin],
+                                 "cost": (line.box[2] - line.box[0]) + (pin.box[2] - pin.box[0])
+                                 + 2 * frame.height})
     return opts
 
 
-def _keep(frame, win, metal2):
-    """A pin's window of Metal2 access tracks, kept free of other nets' Metal2 over the
-    whole cell height (so every access point has its way out), when Metal2 is in use."""
+def _keeps(frame, win, metal2, y):
+    """The ways a pin line at y may keep its window's Metal2 access tracks free of other
+    nets' Metal2 (a list of shape lists, one per way): none without Metal2 or a window;
+    else each access point's Metal2 pad and the track from it up to the cell's top edge,
+    or the same down to its bottom edge (an access point needs one way out along its
+    track, as our deck counts it)."""
     if not (metal2 and win):
-        return []
+        return [[]]
     h = frame.r["Mn_a"] // 2
-    return [Shape("Metal2Keep", (x - h, 0, x + h, frame.height), None)
-            for x in range(win[0], win[1] + 1, frame.m2_pitch)]
+    pad = frame.r["V1_a"] // 2 + frame.r["M2_c1"]
+    xs = range(win[0], win[1] + 1, frame.m2_pitch)
+    return [[Shape("Metal2Keep", (x - h, y - pad, x + h, frame.height), None) for x in xs],
+            [Shape("Metal2Keep", (x - h, 0, x + h, y + pad), None) for x in xs]]
 
 
 def m2_track(frame, x):
     """The x of the Metal2 track nearest x (tracks run through the site centres)."""
     j = (x - frame.site // 2 + frame.m2_pitch // 2) // frame.m2_pitch
     return frame.site // 2 + j * frame.m2_pitch
+
+
+def _lift(frame, x, yc, net, grow="both"):
+    """From a contact at (x, yc) up to Metal2: a Metal1 bar from the contact to the nearest
+    Metal2 track, enclosing the contact and a Via1 there with their endcaps along x, grown
+    to Metal1's minimum area on both sides, or on the one `grow` names (bare when `grow` is
+    None, for a relaxation). Returns (the bar and the Via1, the Via1's x)."""
+    r = frame.r
+    h = r["Cnt_a"] // 2
+    vh = r["V1_a"] // 2
+    lw = frame.line_w // 2
+    xm = m2_track(frame, x)
+    bx1 = min(x - h - r["M1_c1"], xm - vh - r["V1_c1"])
+    bx2 = max(x + h + r["M1_c1"], xm + vh + r["V1_c1"])
+    need = -(-r["M1_d"] * 1000 // frame.line_w)         # Metal1 minimum area
+    if bx2 - bx1 < need and grow:
+        more = -(-(need - (bx2 - bx1)) // frame.grid) * frame.grid
+        half = -(-more // 2 // frame.grid) * frame.grid
+        bx1 -= {"both": half, "left": more, "right": 0}[grow]
+        bx2 += {"both": half, "left": 0, "right": more}[grow]
+    return [Shape("Metal1", (bx1, yc - lw, bx2, yc + lw), net),
+            Shape("Via1", (xm - vh, yc - vh, xm + vh, yc + vh), net)], xm
+
+
+def _m2_trunks(frame, lay, net, diffs, by_col, runs, choices, bar_half, windows=(None,),
+               edges=True):
+    """Metal2 trunks (the plan's last family, a net that is not dynamic): the net leaves
+    the Metal1 tracks. Each terminal is lifted to Metal2 where it is (_lift: a diffusion by
+    one contact as near the trunk as its Activ allows, a run of gate columns by its poly
+    contact on the channel track nearest the trunk), a Metal2 drop on that Metal2 track runs
+    to the trunk, and the trunk, a horizontal Metal2 line at the height of a Metal1 track,
+    joins the drops, passing over every Metal1 of the cell. A signal pin (a window in
+    `windows`) keeps a short Metal1 line on a channel track from the Metal2 track of its
+    trunk's first or last drop, where a Via1 joins it to the trunk, out over its window of
+    Metal2 access points just beyond; its access tracks are kept free, up or down, of every
+    Metal2, its own too (an obstruction to whoever routes to the pin). A net that is not a
+    pin is offered its first 12 combinations of gate contact columns, each with its Metal1
+    bars grown on both sides, to the left or to the right; a pin its first, grown on both
+    sides. Each Via1 is enclosed by its Metal2 with the endcap on both ends; Metal2 is grown
+    to its minimum area. In a relaxation (no edges) the bars are bare and a pin has no line."""
+    r = frame.r
+    opts = []
+    pin = windows != (None,) and windows != [None]
+    grows = (None,) if not edges else ("both",) if pin else ("both", "left", "right")
+    combos = list(itertools.islice(itertools.product(*choices), 1 if pin else 12)) if runs else [()]
+    via_ext = r["V1_a"] // 2 + r["V1_c1"]
+    ys = range(1, frame.height // frame.m1_pitch)
+    k = len(range(windows[0][0], windows[0][1] + 1, frame.m2_pitch)) if pin else 0
+    for t in ys:
+        yt = t * frame.m1_pitch
+        yc = _contact_y(frame, yt)
+        for combo in combos:
+            for grow in grows:
+                shapes, vias = [], []
+                for run, cc in zip(runs, combo):
+                    s_, _, _ = _gate_run(frame, lay, net, by_col, run, cc, yc, yc, None, bar_half)
+                    lift, xm = _lift(frame, lay.gate_x[cc] + frame.l // 2, yc, net, grow)
+                    shapes += s_ + lift
+                    vias.append((xm, yc))
+                for d in diffs:
+                    yd = min(max(yt, d.cmin), d.cmax)
+                    h = r["Cnt_a"] // 2
+                    lift, xm = _lift(frame, d.x, yd, net, grow)
+                    shapes += [Shape("Cont", (d.x - h, yd - h, d.x + h, yd + h), net)] + lift
+                    vias.append((xm, yd))
+                if not pin:
+                    m2, cost = _trunk(frame, lay, net, vias, yt, edges)
+                    if m2 is not None:
+                        opts.append({"net": net, "track": None, "window": None, "trunk": yt,
+                                     "shapes": shapes + m2, "cost": cost})
+                    continue
+                xs = sorted({x for x, _ in vias})
+                p = frame.m2_pitch
+                ends = [(xs[0], (xs[0] - k * p, xs[0] - p)), (xs[-1], (xs[-1] + p, xs[-1] + k * p))]
+                for tp, (xj, win) in itertools.product(frame.tracks, ends):
+                    if win not in windows:
+                        continue
+                    yp = frame.track_y[tp]
+                    m2, cost = _trunk(frame, lay, net, vias + [(xj, yp)], yt, edges)
+                    line = _line(frame, lay, net, [xj - via_ext, xj + via_ext,
+                                                   win[0] - via_ext, win[1] + via_ext], yp)
+                    if m2 is None or line is None:
+                        continue
+                    vh = r["V1_a"] // 2
+                    joint = Shape("Via1", (xj - vh, yp - vh, xj + vh, yp + vh), net)
+                    for keep in _keeps(frame, win, True, yp):
+                        if _clash_matrix(*_boxes(keep), *_boxes(m2), r).any():
+                            continue        # the pin's own Metal2 over its access tracks
+                        opts.append({"net": net, "track": tp, "window": win, "trunk": yt,
+                                     "shapes": shapes + m2 + [joint] + keep + [line],
+                                     "cost": cost + line.box[2] - line.box[0]})
+    return opts
+
+
+def _boxes(shapes):
+    """Boxes and router layer ids of shapes, as _clash_matrix takes them."""
+    return (np.array([s.box for s in shapes], dtype=np.int64).reshape(-1, 4),
+            np.array([LAYER_IDS[s.layer] for s in shapes], dtype=np.int64))
+
+
+def _trunk(frame, lay, net, vias, yt, edges=True):
+    """The Metal2 of a trunk at yt joining Via1s at (x, y): a drop on each via's Metal2 track
+    from the via (enclosed with the endcap, V1 size plus M2.c1, beyond it) to the trunk, and
+    the trunk over the drops (past a via on the trunk itself by the endcap), lengthened to
+    Metal2's minimum area into the cell. (None, None) where Metal2 would come nearer the
+    cell's edge than half of Metal2's spacing. Returns (shapes, cost)."""
+    r = frame.r
+    vh, m2h = r["V1_a"] // 2, r["Mn_a"] // 2
+    e2 = vh + r["M2_c1"]
+    xs = sorted({x for x, _ in vias})
+    ends = [e2 if any(x == xs[k] and y == yt for x, y in vias) else m2h for k in (0, -1)]
+    x1, x2 = xs[0] - ends[0], xs[-1] + ends[1]
+    drops = [(xm, yv) for xm, yv in sorted(set(vias)) if yv != yt]
+    area = (x2 - x1) * r["Mn_a"] + sum(max(0, abs(yv - yt) + e2 - m2h) for _, yv in drops) * r["Mn_a"]
+    edge = r["Mn_b"] // 2
+    if edges and area < r["M2_d"] * 1000:
+        more = -(-(r["M2_d"] * 1000 - area) // r["Mn_a"] // frame.grid) * frame.grid
+        left = min(max(0, x1 - edge), -(-more // 2 // frame.grid) * frame.grid)
+        x1, x2 = x1 - left, x2 + more - left
+    if edges and (x1 < edge or x2 > lay.width - edge):
+        return None, None
+    shapes = [Shape("Metal2", (x1, yt - m2h, x2, yt + m2h), net)]
+    for xm, yv in drops:
+        shapes.append(Shape("Metal2", (xm - m2h, min(yv - e2, yt - m2h),
+                                       xm + m2h, max(yv + e2, yt + m2h)), net))
+    return shapes, 2 * (x2 - x1) + sum(abs(yv - yt) for _, yv in drops) + len(vias) * frame.height
 
 
 def _m2_stub(frame, d, y, net, grow="both"):
@@ -259,27 +397,15 @@ def _m2_stub(frame, d, y, net, grow="both"):
     r = frame.r
     h = r["Cnt_a"] // 2
     vh = r["V1_a"] // 2
-    lw = frame.line_w // 2
     yc = min(max(y, d.cmin), d.cmax)
-    xm = m2_track(frame, d.x)
-    # the bar encloses the contact and the via with their endcaps along x
-    bx1 = min(d.x - h - r["M1_c1"], xm - vh - r["V1_c1"])
-    bx2 = max(d.x + h + r["M1_c1"], xm + vh + r["V1_c1"])
-    need = -(-r["M1_d"] * 1000 // frame.line_w)         # Metal1 minimum area
-    if bx2 - bx1 < need and grow:
-        more = -(-(need - (bx2 - bx1)) // frame.grid) * frame.grid
-        half = -(-more // 2 // frame.grid) * frame.grid
-        bx1 -= {"both": half, "left": more, "right": 0}[grow]
-        bx2 += {"both": half, "left": 0, "right": more}[grow]
+    lift, xm = _lift(frame, d.x, yc, net, grow)
     m2h = r["Mn_a"] // 2
     y1, y2 = min(yc, y) - vh - r["M2_c1"], max(yc, y) + vh + r["M2_c1"]
     need = -(-r["M2_d"] * 1000 // r["Mn_a"])
     if y2 - y1 < need and grow:
         more = -(-(need - (y2 - y1)) // 2 // frame.grid) * frame.grid
         y1, y2 = y1 - more, y2 + more
-    shapes = [Shape("Cont", (d.x - h, yc - h, d.x + h, yc + h), net),
-              Shape("Metal1", (bx1, yc - lw, bx2, yc + lw), net),
-              Shape("Via1", (xm - vh, yc - vh, xm + vh, yc + vh), net),
+    shapes = [Shape("Cont", (d.x - h, yc - h, d.x + h, yc + h), net), *lift,
               Shape("Metal2", (xm - m2h, y1, xm + m2h, y2), net),
               Shape("Via1", (xm - vh, y - vh, xm + vh, y + vh), net)]
     return shapes, [xm - vh - r["V1_c1"], xm + vh + r["V1_c1"]]
@@ -540,26 +666,27 @@ def _near(dx, dy):
     return np.where((dx > 0) & (dy > 0), np.hypot(dx, dy), np.maximum(dx, dy))
 
 
-def conflicts(pa, pb, r, watch, c_gap, c_max):
+def conflicts(pa, pb, r, watch, c_gap, c_max, sc=None):
     """(i, j) of every option pair of two nets that cannot coexist, in row order: a shape
-    of one within the kit's spacing of a shape of the other (_shape_clash), or, for a
-    dynamic node, Metal1 of the two running side by side, closer than the template's gap,
-    for longer in total than its bound (the sum over shape pairs of their overlapping
-    projections)."""
+    of one within the kit's spacing of a shape of the other (_shape_clash, or `sc` when the
+    caller has it), or, for a dynamic node, Metal1 of the two running side by side, closer
+    than the template's gap, for longer in total than its bound (the sum over Metal1 shape
+    pairs of their overlapping projections)."""
     if not len(pa.bb) or not len(pb.bb):
         return []
-    bad = pa.count @ _shape_clash(pa, pb, r).astype(np.int64) @ pb.count.T > 0
+    if sc is None:
+        sc = _shape_clash(pa, pb, r)
+    bad = pa.count @ sc.astype(np.int64) @ pb.count.T > 0
     if watch:
         near = _near(*_gaps(pa.bb, pb.bb))
-        m1a = np.array([la == "Metal1" for la in pa.layers])
-        m1b = np.array([lb == "Metal1" for lb in pb.layers])
-        A, B = pa.boxes, pb.boxes
+        ia = np.flatnonzero(pa.layer_ids == LAYER_IDS["Metal1"])
+        ib = np.flatnonzero(pb.layer_ids == LAYER_IDS["Metal1"])
+        A, B = pa.boxes[ia], pb.boxes[ib]
         ox = np.minimum(A[:, None, 2], B[None, :, 2]) - np.maximum(A[:, None, 0], B[None, :, 0])
         oy = np.minimum(A[:, None, 3], B[None, :, 3]) - np.maximum(A[:, None, 1], B[None, :, 1])
         run = np.where((ox > 0) & (-oy >= 0) & (-oy < c_gap), ox,
                        np.where((oy > 0) & (-ox >= 0) & (-ox < c_gap), oy, 0))
-        run = run * (m1a[:, None] & m1b[None, :])
-        total = pa.count @ run.astype(np.int64) @ pb.count.T
+        total = pa.count[:, ia] @ run.astype(np.int64) @ pb.count[:, ib].T
         bad |= (near < c_gap) & (total > c_max)
     return list(zip(*(x.tolist() for x in np.nonzero(bad))))
 
@@ -581,13 +708,25 @@ def clear_of_fixed(opts, fixed, r):
 def _clash_matrix(boxes_a, ids_a, boxes_b, ids_b, r):
     """Every box of a against every box of b: True where two keep less than the spacing
     their layers' rule asks (overlapping or touching counts; at a corner the Euclidean
-    distance). A layer id of -1 is one no rule names: never a clash."""
-    dx, dy = _gaps(boxes_a, boxes_b)
-    d = _rule_matrix(r)[np.maximum(ids_a, 0)[:, None], np.maximum(ids_b, 0)[None, :]]
-    d = np.where((ids_a[:, None] < 0) | (ids_b[None, :] < 0), -1.0, d)
+    distance). A layer id of -1 is one no rule names: never a clash. Boxes are compared
+    only layer against layer where a rule joins the two (_layer_clash)."""
+    out = np.zeros((len(ids_a), len(ids_b)), dtype=bool)
+    m = _rule_matrix(r)
+    at_a = {i: np.flatnonzero(ids_a == i) for i in np.unique(ids_a).tolist() if i >= 0}
+    at_b = {j: np.flatnonzero(ids_b == j) for j in np.unique(ids_b).tolist() if j >= 0}
+    for i, ra in at_a.items():
+        for j, cb in at_b.items():
+            if m[i, j] >= 0:
+                out[np.ix_(ra, cb)] = _layer_clash(boxes_a[ra], boxes_b[cb], m[i, j])
+    return out
+
+
+def _layer_clash(a, b, d):
+    """Every box of a against every box of b kept d apart (_clash_matrix)."""
+    dx, dy = _gaps(a, b)
     side = ((dx == 0) | (dy == 0)) & (dx < d) & (dy < d)
     corner = (dx > 0) & (dy > 0) & (np.hypot(dx, dy) < d)
-    return (side | corner) & (d >= 0)
+    return side | corner
 
 
 def _shape_clash(pa, pb, r):
@@ -601,7 +740,7 @@ class _Holds:
     the set's sum). Made once per set, whatever number of clashes name it."""
 
     def __init__(self, model, var):
-        self.model, self.var, self.lits = model, var, {}
+        self.model, self.var, self.lits, self.nots = model, var, {}, {}
 
     def __call__(self, net, pool, h):
         key = (net, h)
@@ -613,7 +752,16 @@ class _Holds:
                 x = self.model.NewBoolVar(f"{net}_h{h}")
                 self.model.add(x == sum(self.var[net, i] for i in members))
                 self.lits[key] = x
+            self.nots[key] = self.lits[key].Not()
         return self.lits[key]
+
+    def negated(self, net, pool, hs):
+        """The negations of the literals of a net's sets hs."""
+        nots = self.nots
+        for h in hs:
+            if (net, h) not in nots:
+                self(net, pool, h)
+        return [nots[net, h] for h in hs]
 
 
 def _shape_constraints(model, pa, pb, r, watch, c_gap, c_max, nots, a, b, holds):
@@ -631,12 +779,10 @@ def _shape_constraints(model, pa, pb, r, watch, c_gap, c_max, nots, a, b, holds)
     cut = np.flatnonzero(np.diff(ha)) + 1
     # a set of one net chosen rules out every set of the other it clashes with
     for h, group in zip(ha[np.r_[0, cut]].tolist() if len(ha) else [], np.split(hb, cut)):
-        model.add_bool_and([holds(b, pb, g).Not() for g in group.tolist()]) \
-            .only_enforce_if(holds(a, pa, h))
+        model.add_bool_and(holds.negated(b, pb, group.tolist())).only_enforce_if(holds(a, pa, h))
     if watch:
-        bad = conflicts(pa, pb, r, True, c_gap, c_max)
         clash = pa.count @ sc.astype(np.int64) @ pb.count.T > 0
-        for i, j in bad:
+        for i, j in conflicts(pa, pb, r, True, c_gap, c_max, sc):
             if not clash[i, j]:
                 model.add_bool_or([nots[a, i], nots[b, j]])
 
@@ -649,7 +795,16 @@ def rail_shapes(frame, width):
 
 def route(frame, lay, cell, k_access, time_limit=None):
     """Pick one route per net; None if the channel cannot hold them. Poly bars that pass
-    under walls of Metal1 are offered only when the cell cannot be routed without them."""
+    under walls of Metal1 are offered only when the cell cannot be routed without them.
+    A layout of the Metal2 family (the last resort) is offered every option kind at once,
+    but a pin its Metal2 trunk only when it does not route without."""
+    if lay.metal2:
+        for pin_trunks in (False, True):
+            got = _route(frame, lay, cell, k_access, time_limit, True, pin_bypass=lay.bypass,
+                         pin_trunks=pin_trunks)
+            if got is not None:
+                return got
+        return None
     first = _route(frame, lay, cell, k_access, time_limit, False)
     if first is not None:
         return first
@@ -687,7 +842,7 @@ def channel_feasible(frame, lay, cell, time_limit=None):
 
 
 def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relaxed=False,
-           edges=True):
+           edges=True, pin_trunks=True):
     LAST_FAIL.clear()
     r = frame.r
     terms = {}
@@ -711,7 +866,7 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
         if net in lone:
             continue
         opts = route_options(frame, lay, cell, net, ts, net in signal_pins, k_access, bars,
-                             pin_bypass, relaxed, edges)
+                             pin_bypass, relaxed, edges, pin_trunks)
         for o in opts:
             o["bb"] = bbox(o["shapes"])
         opts = clear_of_fixed(opts, [sh for n2, fx in fixed.items() if n2 != net for sh in fx], r)
@@ -751,6 +906,14 @@ def _route(frame, lay, cell, k_access, time_limit, bars, pin_bypass=False, relax
     solver.parameters.max_time_in_seconds = WALL_GUARD * time_limit
     solver.parameters.num_workers = 1          # deterministic
     solver.parameters.random_seed = 0
+    if lay.metal2:
+        # The Metal2 family's models are wide and shallow (a thousand trunk options for a
+        # pin, each kept from hundreds of others): CP-SAT's presolve and probing cost them
+        # more than they save (and the presolve's work is not counted in the deterministic
+        # time), and the family is the last resort: its first clean routing is taken.
+        solver.parameters.cp_model_presolve = False
+        solver.parameters.cp_model_probing_level = 0
+        solver.parameters.stop_after_first_solution = True
     status = solver.Solve(model)
     SOLVES.append({"det_time": solver.deterministic_time, "status": solver.StatusName(status),
                    "limit": time_limit})

@@ -23,9 +23,11 @@ whose devices need several fingers is laid out as parallel copies of the stack (
 against the folded schematic, proved equal to the netlist by split-gate reduction) or, when
 the copies do not route, as written with each device's fingers side by side. Where the nets
 cross in the channel in every order, a net that is neither a pin nor dynamic may reach a
-diffusion by Metal2 on a Metal2 track, over the other nets' Metal1 (Metal2 stubs; obstructions
-in the LEF, every pin's access tracks kept free). A cell that cannot be made is refused within
-the plan's work bound (template [plan]) with the reason.
+diffusion by Metal2 on a Metal2 track, over the other nets' Metal1 (Metal2 stubs), and a net
+that is not dynamic may leave the Metal1 tracks on a horizontal Metal2 line (Metal2 trunks; a
+pin keeps a short Metal1 line for its access points). The LEF obstructs that Metal2; every
+pin's access tracks are kept free of it. A cell that cannot be made is refused within the
+plan's work bound (template [plan]) with the reason.
 
 """
 
@@ -57,7 +59,8 @@ def rows(build_dir, netlist):
         out.append({"cell": c.name, "devices": len(c.devices), "folded_stacks": folded,
                     "layout": ("" if not plan else ("folded copies" if plan.get("folded") else "as written")
                                + (", bypass tracks" if plan.get("bypass") else "")
-                               + (", Metal2 stubs" if plan.get("metal2") else "")),
+                               + (", Metal2 trunks" if plan.get("trunks")
+                                  else ", Metal2 stubs" if plan.get("metal2") else "")),
                     "width_um": rep.get("width_um"), "layouts": rep.get("plan_layouts"),
                     "routed": rep.get("plan_routed_layouts"), "solves": rep.get("cpsat_solves"),
                     "det": rep.get("cpsat_det_time"), "plan_s": rep.get("build_time_s"),

@@ -1,17 +1,21 @@
-// metal2_block: corpus cells laid out with Metal2 stubs (transmission-gate muxes and XORs)
-// among the library's inverters and buffers, so that the router must run Metal2-Metal5 over
-// and beside their Metal2 obstructions. y = s ? b : a, z = y ^ c, both through buffers.
+// metal2_block: corpus cells laid out with Metal2 stubs and trunks (transmission-gate and
+// AOI muxes and XORs, a mirror adder's carry) among the library's inverters and buffers, so
+// that the router must run Metal2-Metal5 over and beside their Metal2 obstructions.
+// y = s ? b : a, z = y ^ c, both through buffers; co, con: the carry of a[0], b[0], c[0].
 // Flat structural Verilog; supplies are connected by the flow (global_connect).
-module metal2_block (a, b, c, s, y, z);
+module metal2_block (a, b, c, s, y, z, co, con);
   input  [3:0] a;
   input  [3:0] b;
   input  [3:0] c;
   input  s;
   output [3:0] y;
   output [3:0] z;
+  output co;
+  output con;
   wire [3:0] m, x;
   wire sb;
   buf_x2 u_s (.X(sb), .A(s));
+  c_fa_carry_mirror_x1 u_c (.CO(co), .CON(con), .A(a[0]), .B(b[0]), .CI(c[0]));
   c_mux2_tg_x1 u_m0 (.Y(m[0]), .A0(a[0]), .A1(b[0]), .S(sb));
   c_mux2_tg_x1 u_m1 (.Y(m[1]), .A0(a[1]), .A1(b[1]), .S(sb));
   c_mux2_aoi_x1 u_m2 (.Y(m[2]), .A0(a[2]), .A1(b[2]), .S(sb));

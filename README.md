@@ -69,10 +69,14 @@ fingers side by side, and LVS compares with the netlist as written. Either way t
 records which (`folded` in CELL.plan.json).
 
 **Crossing nets go over on Metal2.** When no column order routes on Metal1 and poly alone
-(a transmission-gate mux whose P and N gates cross, an XOR's inverted inputs), the plan's last
-family lets a net that is neither a pin nor dynamic reach one or two of its diffusions by
-Metal2 on a Metal2 track, over the other nets' Metal1. Every pin keeps its Metal2 access
-tracks free over the whole cell; the LEF lists that Metal2 and its Via1 as obstructions; a
+(a transmission-gate mux whose P and N gates cross, an XOR's inverted inputs, a mirror
+adder's inputs gating every column), the plan's last family offers Metal2: a net that is
+neither a pin nor dynamic may reach one or two of its diffusions by a Metal2 stub on a Metal2
+track, and a net that is not dynamic may leave the Metal1 tracks on a Metal2 trunk, a
+horizontal Metal2 line joined to each terminal by a Via1 and a drop on its Metal2 track. A
+pin on a trunk keeps a short Metal1 line on a channel track for its window of Metal2 access
+points. Every pin keeps its access tracks free of all Metal2 from its line up to the cell's
+top or down to its bottom; the LEF lists the cell's Metal2 and Via1 as obstructions; a
 dynamic node never leaves Metal1 and poly (`metal2` in CELL.plan.json, docs/template.md).
 
 **Port order is checked by LVS.** A cell's interface is its ports in the order its CDL's
@@ -123,7 +127,7 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 | tech | `shtick/tech`, `tech/sg13g2_hv.toml` | kit rules read at run time (JSON + maximal deck + .lyp + tech LEF); our template; the row frame |
 | topology | `shtick/topology` | fingers, stacks folded into parallel copies (with the split-gate proof), diffusion-sharing Euler trails (networkx) |
 | placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly; cells of many stages (TSPC) placed stage after stage |
-| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows (Metal2 stubs for crossing nets as the last resort); channel density and a relaxed solve refuse a column order before it is routed; the work bound by count |
+| plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows (Metal2 stubs and trunks for crossing nets as the last resort); channel density and a relaxed solve refuse a column order before it is routed; the work bound by count |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
 | verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy comparison (orientations, snap tolerance) |
 | extract | `shtick/extract` | Magic extraction and netgen LVS |

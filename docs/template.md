@@ -15,7 +15,7 @@ derives the row from both and refuses, naming the rule, a template the rules can
 | stage-first placement | cells of >= 3 stages | a stage is a group of devices joined by a non-rail diffusion; a TSPC flip-flop's four stages, placed one after another in signal order, route in four tracks where the fewest-break Euler orders interleave their outputs and wall the channel off. Fewer-stage cells keep the fewest-break orders (shared diffusion between stages) |
 | poly bars | only when Metal1 alone cannot route a cell | a gate net's columns may be joined by one thin (Gat.a) poly bar at its own height in the channel, passing under other nets' Metal1 |
 | bypass layouts | only for stage-first cells whose stages drive each other in a loop (a divider's feedback) | the loop's net must run back across a stage whose nets wall the channel off. These cells are laid out first with a bypass track over each row: the row's track nearest the channel whose line keeps M1.b from a signal's single contact at the channel side of the Activ (computed from the kit's Cnt/M1 rules; track 3 over the NMOS, 10 over the PMOS). Rail diffusions carry only the contacts that fit between the rail side of their Activ and that line (a full strip where none fits, which blocks the bypass there). A non-pin net may run on a bypass track, reaching its gates by a Metal1 drop to a poly contact at the channel's edge track (poly never enters a row), or split at one of its diffusion terminals into a bypass line and a channel line (dogleg). The stages' orientations are ranked by a beam search: a stage ending on a net that gates a later stage, starting on one that gates an earlier stage, and neighbouring stages sharing a gate net at their facing columns score. Only when a bypass layout routes neither plainly nor with poly bars may a pin net run on a bypass track too (a divider's CLK and CLKOUT, which gate stages all along the cell): its gates take their Metal1 drops as above, and the pin is a short line on the channel's edge track through one of those drops, so the pin stays on a channel track. A bypass candidate is first checked once with every option kind and no pin windows; one whose channel cannot hold its nets even so is not tried at its other slides. Every other cell never sees a bypass layout |
-| Metal2 stubs | only when no column order routes on Metal1 and poly alone (the plan's last family) | a net that is neither a pin nor dynamic may reach one or two of its diffusions by Metal2: one contact, a Metal1 bar to the nearest Metal2 track, Via1, Metal2 on that track to the net's channel line, Via1. It passes over other nets' Metal1 where a Metal1 stub would cut their lines (transmission gates whose P and N gates cross, an XOR's inverted inputs). Every pin's window of Metal2 access tracks is kept free of it over the whole cell height, so each access point has its way out; the LEF carries it (and its Via1) as obstructions; our deck counts an access point only when its Metal2 pad keeps Metal2 spacing from other nets' Metal2 and its track is free up or down to the cell's edge. A dynamic node never leaves Metal1 and poly |
+| Metal2 stubs and trunks | only when no column order routes on Metal1 and poly alone (the plan's last family) | a stub: a net that is neither a pin nor dynamic may reach one or two of its diffusions by Metal2: one contact, a Metal1 bar to the nearest Metal2 track, Via1, Metal2 on that track to the net's channel line, Via1. It passes over other nets' Metal1 where a Metal1 stub would cut their lines (transmission gates whose P and N gates cross, an XOR's inverted inputs). A trunk: a net that is not dynamic leaves the Metal1 tracks: each terminal is lifted where it is (a diffusion by one contact, a gate run by its poly contact on the channel track nearest the trunk; a Metal1 bar to the nearest Metal2 track, Via1), a drop on that Metal2 track runs to the trunk, a horizontal Metal2 line at the height of a Metal1 track, at least half of Metal2's spacing from the cell's edges; a pin on a trunk keeps a short Metal1 line on a channel track over its window and one more Metal2 track, where a Via1 and a drop join it to the trunk. Each Via1 has Metal2's endcap (M2.c1) along its Metal2, Metal2 its minimum area (M2.d). Every pin's window of Metal2 access tracks is kept free of all Metal2 (its own trunk's too) from its line up to the cell's top edge or down to its bottom edge, so each access point has its way out; the LEF carries the cell's Metal2 (and Via1) as obstructions; our deck counts an access point only when its Metal2 pad keeps Metal2 spacing from other nets' Metal2 and its track is free up or down to the cell's edge. A dynamic node never leaves Metal1 and poly. The family's routing takes CP-SAT's first clean solution (no presolve, no probing: its models are wide and shallow), offers a pin its trunk only when it does not route without, and routes each column order at its first slide only |
 | pins | horizontal Metal1 on a channel track, >= 2 Metal2 access points | the line spans two Metal2 track crossings with Via1 endcap room (V1.c1) |
 | NWell edge | midway between the NMOS and PMOS Activ | keeps NW.c1.dig / NW.d1.dig; the PMOS Activ stays NW.c1 from the row's top edge |
 | pSD edge | midway between NMOS and PMOS gates | pSD.i1 (0.40 around PFET gates) and pSD.j1 (0.40 from NFET gates) |

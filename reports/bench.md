@@ -10,12 +10,12 @@ shtick's characterisation of the cell at tt (Magic extraction of the cell for ea
 
 | cell | ngspice processes | transients | bisections (max trials) | shtick CPU s | one-deck CPU s (processes) | ratio | one extraction CPU s | same results |
 |---|---:|---:|---:|---:|---:|---:|---:|:---:|
-| inv_x1 | 1 | 49 | 0 (0) | 9.37 | 11.17 (1) | **0.84** | 0.48 | yes |
-| buf_x2 | 1 | 49 | 0 (0) | 18.44 | 15.48 (1) | **1.19** | 0.28 | yes |
-| n_and2 | 2 | 250 | 16 (6) | 12.99 | 13.96 (1) | **0.93** | 0.31 | yes |
-| tspc_dff | 3 | 210 | 20 (7) | 32.38 | 30.76 (2) | **1.05** | 0.40 | yes |
+| inv_x1 | 1 | 49 | 0 (0) | 10.00 | 8.32 (1) | **1.20** | 0.42 | yes |
+| buf_x2 | 1 | 49 | 0 (0) | 28.78 | 22.50 (1) | **1.28** | 0.40 | yes |
+| n_and2 | 2 | 250 | 16 (6) | 14.68 | 14.15 (1) | **1.04** | 0.42 | yes |
+| tspc_dff | 3 | 210 | 20 (7) | 44.65 | 41.96 (2) | **1.06** | 0.65 | yes |
 
-Both sides do the same ngspice work, so the ratio is shtick's overhead: one Magic extraction per bench process (the column beside it), one model load per ngspice process, deck writing and parsing. On a shared host the CPU seconds of the same deck vary from run to run, so a ratio below 1 here is that noise, not a saving; the counts are exact.
+Both sides do the same ngspice work, so the ratio is shtick's overhead: one Magic extraction per bench process (the column beside it), one model load per ngspice process, deck writing and parsing. On a shared host the CPU seconds of the same deck vary from run to run; the counts are exact.
 
 ## (b) Build per cell: plan + draw
 
@@ -23,23 +23,23 @@ build.json's build_time_s (plan + draw wall seconds of each cell in the 2-wide p
 
 | cell | build_time_s | / fastest | / median | plan CPU s | draw CPU s | plan + draw CPU s | / fastest | / median | CP-SAT solves | CP-SAT det. time (largest solve) | solves at the limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| inv_x1 | 3.14 | **1.00** | 0.86 | 0.02 | 2.00 | 2.02 | **1.00** | 0.69 | 2 | 0.0002333 (0.000231) | 0 |
-| buf_x2 | 3.39 | **1.08** | 0.93 | 0.20 | 2.30 | 2.50 | **1.24** | 0.86 | 7 | 0.002481 (0.001583) | 0 |
-| n_and2 | 4.65 | **1.48** | 1.28 | 1.73 | 2.87 | 4.60 | **2.28** | 1.58 | 2 | 0.009289 (0.009215) | 0 |
-| tspc_dff | 3.90 | **1.24** | 1.07 | 0.38 | 2.94 | 3.32 | **1.64** | 1.14 | 19 | 0.005951 (0.005705) | 0 |
+| inv_x1 | 4.61 | **1.20** | 1.07 | 0.02 | 2.66 | 2.68 | **1.00** | 0.78 | 2 | 0.0002333 (0.000231) | 0 |
+| buf_x2 | 3.98 | **1.03** | 0.93 | 0.28 | 2.78 | 3.06 | **1.14** | 0.89 | 7 | 0.002481 (0.001583) | 0 |
+| n_and2 | 5.50 | **1.43** | 1.28 | 1.77 | 2.85 | 4.62 | **1.72** | 1.34 | 2 | 0.009289 (0.009215) | 0 |
+| tspc_dff | 3.85 | **1.00** | 0.90 | 0.77 | 3.04 | 3.81 | **1.42** | 1.11 | 19 | 0.005951 (0.005705) | 0 |
 
-The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 92.6 s wall, 174.4 s CPU (1.88 cores busy on average).
+The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 109.6 s wall, 238.4 s CPU (2.18 cores busy on average).
 
 ## (c) Kit DRC and LVS per cell, against plan + draw
 
-The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 123.3 s CPU (64.3 s wall), 0 violations: 30.82 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
+The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 173.5 s CPU (87.4 s wall), 0 violations: 43.38 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
 
 | cell | DRC CPU s per cell | / plan + draw | LVS CPU s | / plan + draw | LVS match |
 |---|---:|---:|---:|---:|:---:|
-| inv_x1 | 30.82 | **15.26** | 5.19 | **2.57** | yes |
-| buf_x2 | 30.82 | **12.33** | 5.73 | **2.29** | yes |
-| n_and2 | 30.82 | **6.70** | 4.30 | **0.93** | yes |
-| tspc_dff | 30.82 | **9.28** | 4.60 | **1.39** | yes |
+| inv_x1 | 43.38 | **16.19** | 6.20 | **2.31** | yes |
+| buf_x2 | 43.38 | **14.18** | 5.79 | **1.89** | yes |
+| n_and2 | 43.38 | **9.39** | 5.96 | **1.29** | yes |
+| tspc_dff | 43.38 | **11.39** | 5.68 | **1.49** | yes |
 
 ## Count bounds
 
@@ -58,6 +58,6 @@ One-sided bisections the benches accept: a flip-flop's pulse width whose every t
 
 From reports/plan_effort.md (the same `make bench`; each cell planned once in a process of its own, CPU seconds of one core):
 
-- Largest plan effort: **c_ndom_or3_f**, 83.8 s CPU, CP-SAT det. time 19.7.
-- Slowest refusal: **c_tspc_dffe_x1**, 62.6 s CPU; 3 of 10 refusals over the 30 s target (c_maj3_x1, c_tspc_dffe_x1, c_tspc_dffr_x1).
+- Largest plan effort: **c_tspc_dffr_x1**, 202.9 s CPU, CP-SAT det. time 9.2.
+- Slowest refusal: **c_tspc_dffr_x1**, 202.9 s CPU; 1 of 1 refusals over the 30 s target (c_tspc_dffr_x1).
 - Width against exhaustive search: 0 of 19 small cells over the 1.05 x target; largest ratio **1.000** (inv_x1, 1.92 um against 1.92 um).

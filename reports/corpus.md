@@ -7,88 +7,81 @@ whose devices need several fingers is laid out as parallel copies of the stack (
 against the folded schematic, proved equal to the netlist by split-gate reduction) or, when
 the copies do not route, as written with each device's fingers side by side. Where the nets
 cross in the channel in every order, a net that is neither a pin nor dynamic may reach a
-diffusion by Metal2 on a Metal2 track, over the other nets' Metal1 (Metal2 stubs; obstructions
-in the LEF, every pin's access tracks kept free). A cell that cannot be made is refused within
-the plan's work bound (template [plan]) with the reason.
+diffusion by Metal2 on a Metal2 track, over the other nets' Metal1 (Metal2 stubs), and a net
+that is not dynamic may leave the Metal1 tracks on a horizontal Metal2 line (Metal2 trunks; a
+pin keeps a short Metal1 line for its access points). The LEF obstructs that Metal2; every
+pin's access tracks are kept free of it. A cell that cannot be made is refused within the
+plan's work bound (template [plan]) with the reason.
 
 
-**53 of 63 clean**, 10 refused as cannot be made, 0 built but not clean. Of the 46 netlists with a folded stack, 36 are clean.
+**62 of 63 clean**, 1 refused as cannot be made, 0 built but not clean. Of the 46 netlists with a folded stack, 45 are clean.
 
 | cell | devices | folded stacks | laid out | width um | layouts | routed | CP-SAT solves | CP-SAT det. time | plan s | verdict |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|
-| c_aoi211_x1 | 8 | 2 | as written, bypass tracks | 11.52 | 81 | 1 | 82 | 0.475314 | 7.947 | clean |
-| c_aoi21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 51 | 1 | 52 | 0.0472166 | 3.223 | clean |
-| c_aoi221_x1 | 10 | 3 | as written, bypass tracks | 15.84 | 62 | 1 | 64 | 2.74345 | 13.058 | clean |
-| c_aoi222_x1 | 12 | 4 | as written, bypass tracks | 19.20 | 140 | 1 | 126 | 3.99912 | 23.49 | clean |
-| c_aoi22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 127 | 1 | 128 | 0.0962539 | 7.718 | clean |
-| c_buf_x1 | 4 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.000543708 | 2.459 | clean |
-| c_buf_x2 | 4 | 0 | as written | 3.84 | 6 | 6 | 7 | 0.00248139 | 2.298 | clean |
-| c_buf_x4 | 4 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00434586 | 2.578 | clean |
-| c_buf_x8 | 4 | 0 | as written | 9.60 | 1 | 1 | 2 | 0.0455646 | 2.4 | clean |
-| c_fa_carry_mirror_x1 | 12 | 4 | - | - | 224 | 0 | 224 | 0.0666131 | 15.051 | cannot be made |
-| c_fa_sum_mirror_x1 | 16 | 4 | - | - | 176 | 0 | 96 | 0.241168 | 14.135 | cannot be made |
-| c_inv_x1 | 2 | 0 | as written | 1.92 | 1 | 1 | 2 | 0.00023325 | 2.032 | clean |
-| c_inv_x2 | 2 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00138669 | 2.809 | clean |
-| c_inv_x4 | 2 | 0 | as written | 4.32 | 1 | 1 | 2 | 0.00845786 | 2.1 | clean |
-| c_inv_x8 | 2 | 0 | as written | 7.68 | 1 | 1 | 2 | 0.0153072 | 2.117 | clean |
-| c_maj3_x1 | 12 | 3 | - | - | 165 | 13 | 179 | 21.3823 | 44.009 | cannot be made |
-| c_mux2_aoi_x1 | 12 | 3 | as written, bypass tracks, Metal2 stubs | 12.96 | 178 | 1 | 179 | 0.425851 | 16.717 | clean |
-| c_mux2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 50 | 0.0651209 | 3.368 | clean |
-| c_nand2_x1 | 4 | 1 | folded copies | 4.32 | 3 | 1 | 4 | 0.0033907 | 2.949 | clean |
-| c_nand2_x2 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00327367 | 5.266 | clean |
-| c_nand3_x1 | 6 | 1 | folded copies | 6.24 | 3 | 1 | 4 | 0.0121749 | 3.029 | clean |
-| c_nand4_x1 | 8 | 1 | as written, bypass tracks | 15.84 | 121 | 1 | 122 | 1.04527 | 8.577 | clean |
-| c_ndom_and2_f | 7 | 1 | folded copies | 7.68 | 1 | 1 | 2 | 0.0718416 | 3.173 | clean |
-| c_ndom_and2_u | 6 | 0 | as written | 4.80 | 1 | 1 | 2 | 0.001437 | 2.135 | clean |
-| c_ndom_and3_f | 9 | 1 | folded copies, bypass tracks | 9.60 | 45 | 1 | 47 | 2.37587 | 5.432 | clean |
-| c_ndom_and3_u | 7 | 1 | folded copies | 8.64 | 1 | 1 | 2 | 0.0357472 | 2.759 | clean |
-| c_ndom_and4_f | 11 | 1 | - | - | 192 | 0 | 192 | 0.264592 | 12.017 | cannot be made |
-| c_ndom_and4_u | 9 | 1 | folded copies, bypass tracks | 11.04 | 45 | 1 | 47 | 3.32717 | 7.128 | clean |
-| c_ndom_ao22_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.412424 | 5.872 | clean |
-| c_ndom_mux2_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.251815 | 3.487 | clean |
-| c_ndom_oa22_f | 10 | 1 | - | - | 192 | 0 | 192 | 0.150055 | 10.473 | cannot be made |
-| c_ndom_or2_f | 7 | 1 | folded copies | 8.16 | 1 | 1 | 2 | 0.0469647 | 2.7 | clean |
-| c_ndom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00462742 | 2.721 | clean |
-| c_ndom_or3_f | 8 | 1 | folded copies, bypass tracks | 9.60 | 10 | 2 | 14 | 19.7237 | 71.051 | clean |
-| c_ndom_or3_u | 7 | 0 | as written | 6.24 | 1 | 1 | 2 | 0.00931636 | 3.713 | clean |
-| c_ndom_or4_f | 9 | 1 | as written, bypass tracks | 8.16 | 25 | 1 | 26 | 0.0489487 | 3.259 | clean |
-| c_ndom_or4_u | 8 | 0 | as written | 7.20 | 1 | 1 | 2 | 0.0455756 | 2.631 | clean |
-| c_nor2_x1 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00333244 | 2.17 | clean |
-| c_nor2_x2 | 4 | 1 | folded copies, bypass tracks | 8.16 | 57 | 1 | 60 | 0.0109134 | 3.35 | clean |
-| c_nor3_x1 | 6 | 1 | as written | 8.64 | 5 | 1 | 6 | 0.0805818 | 2.327 | clean |
-| c_nor4_x1 | 8 | 1 | as written | 15.84 | 41 | 1 | 42 | 0.728558 | 4.611 | clean |
-| c_oai211_x1 | 8 | 2 | as written, bypass tracks | 8.64 | 73 | 1 | 74 | 0.0933004 | 5.045 | clean |
-| c_oai21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 49 | 1 | 50 | 0.0358126 | 2.998 | clean |
-| c_oai221_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 63 | 1 | 64 | 0.290124 | 5.587 | clean |
-| c_oai222_x1 | 12 | 4 | as written, bypass tracks, Metal2 stubs | 15.36 | 301 | 1 | 302 | 0.825351 | 31.279 | clean |
-| c_oai22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 121 | 1 | 122 | 0.0830637 | 7.53 | clean |
-| c_pdom_and2_f | 7 | 1 | folded copies | 7.68 | 30 | 8 | 39 | 1.47955 | 13.459 | clean |
-| c_pdom_and2_u | 6 | 1 | folded copies | 8.16 | 11 | 6 | 17 | 0.0342504 | 2.931 | clean |
-| c_pdom_or2_f | 7 | 1 | as written, bypass tracks | 9.60 | 167 | 1 | 162 | 0.0904126 | 6.103 | clean |
-| c_pdom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00714094 | 2.072 | clean |
-| c_tspc_dff_x1 | 11 | 2 | folded copies, bypass tracks | 10.56 | 100 | 1 | 103 | 0.0527209 | 6.137 | clean |
-| c_tspc_dffe_x1 | 23 | 5 | - | - | 200 | 0 | 300 | 0.568741 | 56.797 | cannot be made |
-| c_tspc_dffr_x1 | 16 | 3 | - | - | 296 | 0 | 278 | 0.180734 | 27.917 | cannot be made |
-| c_tspc_dffs_x1 | 17 | 2 | - | - | 232 | 0 | 224 | 0.0492243 | 28.426 | cannot be made |
-| c_tspc_lath_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.391558 | 12.905 | clean |
-| c_tspc_latl_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.394024 | 13.357 | clean |
-| c_xnor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.093231 | 17.875 | cannot be made |
-| c_xnor2_oai_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 85 | 1 | 86 | 0.0587475 | 8.176 | clean |
-| c_xnor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 13 | 1 | 16 | 0.0103537 | 3.039 | clean |
-| c_xor2_aoi_x1 | 10 | 3 | as written, bypass tracks, Metal2 stubs | 11.52 | 142 | 1 | 143 | 0.407016 | 10.935 | clean |
-| c_xor2_cmos_x1 | 12 | 3 | - | - | 216 | 0 | 216 | 0.0753235 | 14.665 | cannot be made |
-| c_xor2_tg8_x1 | 8 | 0 | as written, bypass tracks, Metal2 stubs | 5.28 | 13 | 1 | 16 | 0.00964745 | 2.449 | clean |
-| c_xor2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 48 | 0.0381378 | 3.244 | clean |
+| c_aoi211_x1 | 8 | 2 | as written, bypass tracks | 11.52 | 81 | 1 | 82 | 0.475314 | 10.676 | clean |
+| c_aoi21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 51 | 1 | 52 | 0.0472166 | 5.981 | clean |
+| c_aoi221_x1 | 10 | 3 | as written, bypass tracks | 15.84 | 62 | 1 | 64 | 2.74345 | 17.879 | clean |
+| c_aoi222_x1 | 12 | 4 | as written, bypass tracks | 19.20 | 140 | 1 | 126 | 3.99912 | 36.448 | clean |
+| c_aoi22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 127 | 1 | 128 | 0.0962539 | 13.337 | clean |
+| c_buf_x1 | 4 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.000543708 | 4.293 | clean |
+| c_buf_x2 | 4 | 0 | as written | 3.84 | 6 | 6 | 7 | 0.00248139 | 4.01 | clean |
+| c_buf_x4 | 4 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00434586 | 3.762 | clean |
+| c_buf_x8 | 4 | 0 | as written | 9.60 | 1 | 1 | 2 | 0.0455646 | 4.328 | clean |
+| c_fa_carry_mirror_x1 | 12 | 4 | folded copies, Metal2 trunks | 10.56 | 113 | 1 | 115 | 1.91108 | 17.64 | clean |
+| c_fa_sum_mirror_x1 | 16 | 4 | folded copies, Metal2 trunks | 16.80 | 89 | 1 | 51 | 5.21272 | 26.173 | clean |
+| c_inv_x1 | 2 | 0 | as written | 1.92 | 1 | 1 | 2 | 0.00023325 | 4.201 | clean |
+| c_inv_x2 | 2 | 0 | as written | 2.88 | 1 | 1 | 2 | 0.00138669 | 3.287 | clean |
+| c_inv_x4 | 2 | 0 | as written | 4.32 | 1 | 1 | 2 | 0.00845786 | 3.606 | clean |
+| c_inv_x8 | 2 | 0 | as written | 7.68 | 1 | 1 | 2 | 0.0153072 | 3.582 | clean |
+| c_maj3_x1 | 12 | 3 | folded copies, Metal2 trunks | 12.48 | 97 | 1 | 98 | 2.29479 | 18.015 | clean |
+| c_mux2_aoi_x1 | 12 | 3 | folded copies, Metal2 trunks | 11.52 | 129 | 1 | 131 | 4.38506 | 26.541 | clean |
+| c_mux2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 50 | 0.170517 | 6.083 | clean |
+| c_nand2_x1 | 4 | 1 | folded copies | 4.32 | 3 | 1 | 4 | 0.0033907 | 3.684 | clean |
+| c_nand2_x2 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00327367 | 7.364 | clean |
+| c_nand3_x1 | 6 | 1 | folded copies | 6.24 | 3 | 1 | 4 | 0.0121749 | 3.974 | clean |
+| c_nand4_x1 | 8 | 1 | as written, bypass tracks | 15.84 | 121 | 1 | 122 | 1.04527 | 15.172 | clean |
+| c_ndom_and2_f | 7 | 1 | folded copies | 7.68 | 1 | 1 | 2 | 0.0718416 | 5.412 | clean |
+| c_ndom_and2_u | 6 | 0 | as written | 4.80 | 1 | 1 | 2 | 0.001437 | 3.809 | clean |
+| c_ndom_and3_f | 9 | 1 | folded copies, bypass tracks | 9.60 | 45 | 1 | 47 | 2.37587 | 12.647 | clean |
+| c_ndom_and3_u | 7 | 1 | folded copies | 8.64 | 1 | 1 | 2 | 0.0357472 | 4.881 | clean |
+| c_ndom_and4_f | 11 | 1 | folded copies, Metal2 trunks | 12.48 | 97 | 1 | 99 | 12.2357 | 90.035 | clean |
+| c_ndom_and4_u | 9 | 1 | folded copies, bypass tracks | 11.04 | 45 | 1 | 47 | 3.32717 | 13.267 | clean |
+| c_ndom_ao22_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.412424 | 8.731 | clean |
+| c_ndom_mux2_f | 9 | 1 | as written | 13.44 | 14 | 1 | 15 | 0.251815 | 6.984 | clean |
+| c_ndom_oa22_f | 10 | 1 | folded copies, Metal2 trunks | 11.52 | 97 | 1 | 98 | 0.570046 | 13.146 | clean |
+| c_ndom_or2_f | 7 | 1 | folded copies | 8.16 | 1 | 1 | 2 | 0.0469647 | 4.589 | clean |
+| c_ndom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00462742 | 3.772 | clean |
+| c_ndom_or3_f | 8 | 1 | folded copies, bypass tracks | 9.60 | 10 | 2 | 14 | 19.7237 | 133.795 | clean |
+| c_ndom_or3_u | 7 | 0 | as written | 6.24 | 1 | 1 | 2 | 0.00931636 | 5.449 | clean |
+| c_ndom_or4_f | 9 | 1 | as written, bypass tracks | 8.16 | 25 | 1 | 26 | 0.0489487 | 7.226 | clean |
+| c_ndom_or4_u | 8 | 0 | as written | 7.20 | 1 | 1 | 2 | 0.0455756 | 4.42 | clean |
+| c_nor2_x1 | 4 | 1 | folded copies | 4.32 | 9 | 1 | 10 | 0.00333244 | 4.017 | clean |
+| c_nor2_x2 | 4 | 1 | folded copies, bypass tracks | 8.16 | 57 | 1 | 60 | 0.0109134 | 5.843 | clean |
+| c_nor3_x1 | 6 | 1 | as written | 8.64 | 5 | 1 | 6 | 0.0805818 | 4.58 | clean |
+| c_nor4_x1 | 8 | 1 | as written | 15.84 | 41 | 1 | 42 | 0.728558 | 7.718 | clean |
+| c_oai211_x1 | 8 | 2 | as written, bypass tracks | 8.64 | 73 | 1 | 74 | 0.0933004 | 9.198 | clean |
+| c_oai21_x1 | 6 | 2 | as written, bypass tracks | 6.72 | 49 | 1 | 50 | 0.0358126 | 5.453 | clean |
+| c_oai221_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 63 | 1 | 64 | 0.290124 | 9.654 | clean |
+| c_oai222_x1 | 12 | 4 | folded copies, Metal2 trunks | 14.40 | 161 | 1 | 163 | 4.42146 | 52.288 | clean |
+| c_oai22_x1 | 8 | 3 | as written, bypass tracks | 9.12 | 121 | 1 | 122 | 0.0830637 | 12.518 | clean |
+| c_pdom_and2_f | 7 | 1 | folded copies | 7.68 | 30 | 8 | 39 | 1.47955 | 25.597 | clean |
+| c_pdom_and2_u | 6 | 1 | folded copies | 8.16 | 11 | 6 | 17 | 0.0342504 | 5.423 | clean |
+| c_pdom_or2_f | 7 | 1 | as written, bypass tracks | 9.60 | 167 | 1 | 162 | 0.0904126 | 13.04 | clean |
+| c_pdom_or2_u | 6 | 0 | as written | 5.28 | 1 | 1 | 2 | 0.00714094 | 3.616 | clean |
+| c_tspc_dff_x1 | 11 | 2 | folded copies, bypass tracks | 10.56 | 100 | 1 | 103 | 0.0527209 | 15.72 | clean |
+| c_tspc_dffe_x1 | 23 | 5 | folded copies, Metal2 trunks | 22.08 | 121 | 1 | 233 | 2.00283 | 114.705 | clean |
+| c_tspc_dffr_x1 | 16 | 3 | - | - | 336 | 6 | 339 | 9.20402 | 189.232 | cannot be made |
+| c_tspc_dffs_x1 | 17 | 2 | as written, bypass tracks, Metal2 trunks | 17.28 | 238 | 6 | 246 | 3.93625 | 124.25 | clean |
+| c_tspc_lath_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.391558 | 20.679 | clean |
+| c_tspc_latl_x1 | 10 | 2 | folded copies | 10.08 | 1 | 1 | 3 | 0.394024 | 16.251 | clean |
+| c_xnor2_cmos_x1 | 12 | 3 | folded copies, Metal2 trunks | 11.52 | 130 | 2 | 134 | 2.54688 | 22.716 | clean |
+| c_xnor2_oai_x1 | 10 | 3 | as written, bypass tracks | 11.52 | 85 | 1 | 86 | 0.0587475 | 13.304 | clean |
+| c_xnor2_tg8_x1 | 8 | 0 | as written, Metal2 trunks | 5.28 | 10 | 2 | 14 | 0.245368 | 5.032 | clean |
+| c_xor2_aoi_x1 | 10 | 3 | folded copies, Metal2 trunks | 10.56 | 89 | 1 | 91 | 1.0282 | 14.046 | clean |
+| c_xor2_cmos_x1 | 12 | 3 | folded copies, Metal2 trunks | 11.52 | 132 | 4 | 140 | 5.20677 | 37.129 | clean |
+| c_xor2_tg8_x1 | 8 | 0 | as written, Metal2 trunks | 5.28 | 10 | 2 | 14 | 0.191137 | 4.493 | clean |
+| c_xor2_tg_x1 | 12 | 0 | as written, Metal2 stubs | 7.20 | 49 | 1 | 48 | 0.124935 | 5.999 | clean |
 
 ## Why each cell that is not clean is not
 
-- **c_fa_carry_mirror_x1**: tests/cases/corpus/c_fa_carry_mirror_x1.cdl:6: cell c_fa_carry_mirror_x1: rule channel capacity: no plan fits (no column order is left: 224 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0666 (at most 20)): 224 column orders cannot route even with every option kind and no pin windows
-- **c_fa_sum_mirror_x1**: tests/cases/corpus/c_fa_sum_mirror_x1.cdl:7: cell c_fa_sum_mirror_x1: rule channel capacity: no plan fits (no column order is left: 176 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.241 (at most 20)): 80 column orders cannot hold their nets in the channel; the least crowded: nets n1, n2, n3, p1, p2, p3, sn meet at x = 9 um and need 7 channel and bypass tracks where 6 exist (1 track short); 96 column orders cannot route even with every option kind and no pin windows
-- **c_maj3_x1**: tests/cases/corpus/c_maj3_x1.cdl:7: cell c_maj3_x1: rule channel capacity: no plan fits (the plan's work bound is spent: 165 layouts looked at (at most 5000), 13 routed (at most 150), CP-SAT deterministic time 21.4 (at most 20)): 152 column orders cannot route even with every option kind and no pin windows; 13 layouts found no track assignment in 4 channel tracks with 2 Metal2 access points per pin
-- **c_ndom_and4_f**: tests/cases/corpus/c_ndom_and4_f.cdl:6: cell c_ndom_and4_f: rule channel capacity: no plan fits (no column order is left: 192 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.265 (at most 20)): 192 column orders cannot route even with every option kind and no pin windows
-- **c_ndom_oa22_f**: tests/cases/corpus/c_ndom_oa22_f.cdl:6: cell c_ndom_oa22_f: rule channel capacity: no plan fits (no column order is left: 192 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.15 (at most 20)): 192 column orders cannot route even with every option kind and no pin windows
-- **c_tspc_dffe_x1**: tests/cases/corpus/c_tspc_dffe_x1.cdl:7: cell c_tspc_dffe_x1: rule channel capacity: no plan fits (no column order is left: 200 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.569 (at most 20)): 20 column orders cannot hold their nets in the channel; the least crowded: nets Q, QN, dmn, enn, qb meet at x = 15.045 um and need 5 channel tracks where 4 exist (1 track short); 180 column orders cannot route even with every option kind and no pin windows
-- **c_tspc_dffr_x1**: tests/cases/corpus/c_tspc_dffr_x1.cdl:9: cell c_tspc_dffr_x1: rule channel capacity: no plan fits (no column order is left: 296 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.181 (at most 20)): 18 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p1, p2, r, s1, s2 meet at x = 8.68 um and need 7 channel and bypass tracks where 6 exist (1 track short); 278 column orders cannot route even with every option kind and no pin windows
-- **c_tspc_dffs_x1**: tests/cases/corpus/c_tspc_dffs_x1.cdl:9: cell c_tspc_dffs_x1: rule channel capacity: no plan fits (no column order is left: 232 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0492 (at most 20)): 8 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p2, qb, s, s1, s2 meet at x = 6.385 um and need 7 channel and bypass tracks where 6 exist (1 track short); 224 column orders cannot route even with every option kind and no pin windows
-- **c_xnor2_cmos_x1**: tests/cases/corpus/c_xnor2_cmos_x1.cdl:4: cell c_xnor2_cmos_x1: rule channel capacity: no plan fits (no column order is left: 216 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0932 (at most 20)): 216 column orders cannot route even with every option kind and no pin windows
-- **c_xor2_cmos_x1**: tests/cases/corpus/c_xor2_cmos_x1.cdl:5: cell c_xor2_cmos_x1: rule channel capacity: no plan fits (no column order is left: 216 layouts looked at (at most 5000), 0 routed (at most 150), CP-SAT deterministic time 0.0753 (at most 20)): 216 column orders cannot route even with every option kind and no pin windows
+- **c_tspc_dffr_x1**: tests/cases/corpus/c_tspc_dffr_x1.cdl:9: cell c_tspc_dffr_x1: rule channel capacity: no plan fits (no column order is left: 336 layouts looked at (at most 5000), 6 routed (at most 150), CP-SAT deterministic time 9.2 (at most 20)): 9 column orders cannot hold their nets in the channel; the least crowded: nets Q, n1, p1, p2, r, s1, s2 meet at x = 8.68 um and need 7 channel and bypass tracks where 6 exist (1 track short); 321 column orders cannot route even with every option kind and no pin windows; 6 layouts found no track assignment in 4 channel tracks with 2 Metal2 access points per pin

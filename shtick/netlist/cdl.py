@@ -6,6 +6,7 @@ nothing is written.
 """
 import os
 import re
+from pathlib import Path
 
 from shtick.errors import ShtickError
 from shtick.netlist.model import NMOS_MODELS, PMOS_MODELS, Device, Subckt
@@ -24,28 +25,62 @@ _ELEMENT = {"r": "resistor", "c": "capacitor", "d": "diode", "l": "inductor",
 
 def parse_cdl(path, min_l=None, grid=GRID_UM):
     """One CDL file, or a library list (*.list: one CDL path per line, relative to the
-    list, '#' comments) whose files are read in order as one library."""
+    list, '#' comments) whose files are read in order as one library. A file that cannot
+    be read, is not text, or holds no cell is bad input like any other (ShtickError naming
+    the file, and the line where there is one): never an empty library."""
     if str(path).endswith(".list"):
         return _parse_list(path, min_l, grid)
-    with open(path, encoding="utf-8") as f:
-        return parse_cdl_text(f.read(), path=str(path), min_l=min_l, grid=grid)
+    cells = parse_cdl_text(read_text(path), path=str(path), min_l=min_l, grid=grid)
+    if not cells:
+        raise ShtickError("holds no .SUBCKT: a netlist names at least one cell", path=path)
+    return cells
+
+
+def read_text(path):
+    """The text of a netlist or list file: UTF-8, no NUL byte (a binary file is refused with
+    the line of its first bad byte)."""
+    try:
+        data = Path(path).read_bytes()
+    except FileNotFoundError:
+        raise ShtickError("no such file", path=path) from None
+    except IsADirectoryError:
+        raise ShtickError("is a folder, not a netlist file", path=path) from None
+    except OSError as e:
+        raise ShtickError(f"cannot be read ({e.strerror})", path=path) from None
+
+    def line_of(offset):
+        return data.count(b"\n", 0, offset) + 1
+
+    if b"\0" in data:
+        at = data.index(b"\0")
+        raise ShtickError(f"not a text file (a NUL byte at offset {at})", path=path,
+                          line=line_of(at))
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise ShtickError(f"not UTF-8 text (byte 0x{data[e.start]:02x} at offset {e.start})",
+                          path=path, line=line_of(e.start)) from None
 
 
 def _parse_list(path, min_l, grid):
     base = os.path.dirname(str(path))
     cells, seen = [], {}
-    with open(path, encoding="utf-8") as f:
-        lines = f.read().splitlines()
+    lines = read_text(path).splitlines()
     for n, line in enumerate(lines, 1):
         entry = line.split("#", 1)[0].strip()
         if not entry:
             continue
-        for c in parse_cdl(os.path.join(base, entry), min_l, grid):
+        entry_path = os.path.join(base, entry)
+        if not os.path.isfile(entry_path):
+            raise ShtickError(f"names {entry}, which is not a file", path=path, line=n)
+        for c in parse_cdl(entry_path, min_l, grid):
             if c.name in seen:
                 raise ShtickError(f"cell {c.name} is defined twice (also in {seen[c.name]})",
                                   cell=c.name, line=c.line, path=c.path)
             seen[c.name] = c.path
             cells.append(c)
+    if not cells:
+        raise ShtickError("names no netlist file: a library list names at least one", path=path)
     return cells
 
 

@@ -49,7 +49,9 @@ line per cell and stage on stderr (`shtick: CELL: plan: ...`, `draw`, `verify`).
   deterministic time, all counts, never seconds). The message names the cell, its line and
   what does not fit (e.g. `nets D0, D1, D2, S2N, Y meet at x = 4.2 um and need 5 channel tracks
   where 4 exist (1 track short)`), and nothing is written;
-- **2**: bad input (the message names the file, line, cell and rule, and nothing is written).
+- **2**: bad input (the message names the file, line, cell and rule, and nothing is written),
+  a file that is missing, not UTF-8 text or holds no `.SUBCKT` among it: refused before any
+  kit run (tests/test_input_files.py).
 
 `--no-verify` skips DRC and LVS. `--keep-going` builds every cell that can be made and lists
 the others in build.json (`summary.no_plan`) with their reasons (exit 1).

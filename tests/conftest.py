@@ -109,3 +109,12 @@ def corpus(tmp_path_factory):
     out = tmp_path_factory.mktemp("corpus")
     build(CORPUS_LIST, out, keep_going=True, array=False)
     return out
+
+
+# -- the damaged copies of a test session, verified together --------------------------------
+@pytest.fixture(scope="session")
+def damaged_copies(tmp_path_factory, clean_library):
+    """{case: report} of every damaged copy the collected test modules registered
+    (tests/damaged.py): one kit DRC run for them all, the kit's LVS and our deck per copy."""
+    import damaged
+    return damaged.verify_all(tmp_path_factory.mktemp("damaged"), clean_library)

@@ -9,8 +9,8 @@ dynamic node on one side. Its column in the plan says on which side of its gate 
 lies; the diffusion strip there runs from the clock gate to the next gate poly crossing the
 same Activ band. Every Cont of the dynamic net inside that strip is removed (in our cells
 it is one contact, the only one of that node in that band). The damaged plan is redrawn
-and checked by shtick.build.verify_cells (kit DRC, kit LVS, our deck), as tests/test_build
-does for its damage.
+and checked by shtick.build.verify_cells (kit DRC, kit LVS, our deck) with the session's
+other damaged copies (tests/damaged.py).
 
 2. The FCR switch gated by CLK instead of CLKB, in a copy of a zipper bench deck that the
 product simulated (shtick.fcr.zipper.deck, variant "fcr"): the one instance of the fcr
@@ -24,9 +24,8 @@ import copy
 import json
 from pathlib import Path
 
-from shtick.build import read_cells, verify_cells
+from shtick.build import read_cells
 from shtick.fcr.build import NETLIST
-from shtick.tech.frame import load_frame
 
 CLOCKS = ("CLK", "CLKB")
 
@@ -90,26 +89,21 @@ def damage_plan(plan, cell):
                  "only_contact": len(strip) == 1 and n_band == 1}
 
 
-def run(build_dir, names, work, jobs=2):
-    """Damage each cell of `names` (built in build_dir) and verify them in one batch.
-    Returns {cell: {damage info, drc_errors, lvs_match, deck_errors, caught_by: [...]}}."""
-    frame = load_frame()
+def damaged_copy(library_dir, name, frame):
+    """(cell, damaged plan, info) of library cell `name` (its plan from the build in
+    library_dir) without its precharge device's dynamic-node contact(s), for
+    tests/damaged.py, which verifies it with the session's other damaged copies."""
     cells = {c.name: c for c in read_cells(NETLIST, frame)}
-    plans, info = {}, {}
-    for n in names:
-        plan = json.loads((Path(build_dir) / f"{n}.plan.json").read_text())
-        plans[n], info[n] = damage_plan(plan, cells[n])
-    reports = {n: {} for n in names}
-    Path(work).mkdir(parents=True, exist_ok=True)
-    verify_cells([cells[n] for n in names], plans, Path(work), frame, reports, jobs, array=False)
-    for n in names:
-        r = reports[n]
-        caught = [k for k, bad in (("DRC", r["drc_errors"] != {}),
-                                   ("LVS", r["lvs_match"] is not True),
-                                   ("deck", r["deck_errors"] != {})) if bad]
-        info[n].update({k: r.get(k) for k in ("drc_errors", "lvs_match", "lvs_summary",
-                                               "deck_errors")}, caught_by=caught)
-    return info
+    plan = json.loads((Path(library_dir) / f"{name}.plan.json").read_text())
+    bad, info = damage_plan(plan, cells[name])
+    return cells[name], bad, info
+
+
+def caught_by(report):
+    """The checks of a verified copy that failed it: DRC, LVS, deck."""
+    return [k for k, bad in (("DRC", report["drc_errors"] != {}),
+                             ("LVS", report["lvs_match"] is not True),
+                             ("deck", report["deck_errors"] != {})) if bad]
 
 
 # -- 2. the FCR switch on CLK ---------------------------------------------------------------

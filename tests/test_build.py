@@ -1,6 +1,7 @@
 """The foundation end to end: the row cells built from their CDL are clean in the kit's
 DRC and LVS, between taps and in an abutment array of both row orientations; damage is
 caught; identical netlists give identical GDS; bad input gives a clear error and no output."""
+import dataclasses
 import json
 import subprocess
 import sys
@@ -9,8 +10,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from shtick import cores
-from shtick.build import build, read_cells, plan_all, verify_cells
+import damaged
+from shtick.build import build, read_cells, plan_all
 from shtick.netlist.cdl import parse_cdl
 from shtick.tech.frame import load_frame
 from shtick.verify.deck import deck_checked, run_deck
@@ -210,59 +211,53 @@ def test_bad_gate_length_refused(tmp_path, ln, lp, words):
     assert shtick("build", str(good), "--out", str(tmp_path / "g"), "--no-verify").returncode == 0
 
 
-def _damaged(frame, name, damage):
-    cells = {c.name: c for c in read_cells("cells/row.cdl", frame)}
-    plans, _ = plan_all([cells[name]], frame)
-    damage(plans[name], cells)
-    return [cells[name]], plans
+@damaged.case("inv_x1: a Metal1 shape just under M1.b from its pin")
+def _metal1_gap(frame, library_dir):
+    cell, plan = damaged.built(library_dir, "cells/row.cdl", "inv_x1", frame)
+    gap = frame.r["M1_b"] - 2 * frame.grid        # just below the kit's M1.b
+    pin = next(p for p in plan["pins"] if p["net"] == "Y")
+    x1, y1, x2, y2 = pin["box"]
+    plan["shapes"].append(["Metal1", x1, y2 + gap, x2, y2 + gap + frame.r["M1_a"], ""])
+    return cell, plan, {}
+
+
+@damaged.case("inv_x1: the CDL's NMOS W changed, the layout true")
+def _cdl_width(frame, library_dir):
+    cell, plan = damaged.built(library_dir, "cells/row.cdl", "inv_x1", frame)
+    assert "w=0.74u" in cell.text
+    return dataclasses.replace(cell, text=cell.text.replace("w=0.74u", "w=0.84u")), plan, {}
+
+
+@damaged.case("fill_x2: its VDD rail cut")
+def _fill_rail_cut(frame, library_dir):
+    cell, plan = damaged.built(library_dir, "cells/row.cdl", "fill_x2", frame)
+    plan["shapes"] = [s for s in plan["shapes"] if not (s[0] == "Metal1" and s[5] == "VDD")]
+    plan["pins"] = [p for p in plan["pins"] if p["net"] != "VDD"]
+    plan["labels"] = [l for l in plan["labels"] if l["text"] != "VDD"]
+    return cell, plan, {}
 
 
 @pytest.mark.kit
 @pytest.mark.damage(1, 'Metal1 spacing cut below M1.b', 'kit DRC (M1.b)')
-def test_damage_metal1_spacing_caught_by_kit_drc(tmp_path):
-    frame = load_frame()
-    gap = frame.r["M1_b"] - 2 * frame.grid        # just below the kit's M1.b
-
-    def damage(plan, cells):
-        pin = next(p for p in plan["pins"] if p["net"] == "Y")
-        x1, y1, x2, y2 = pin["box"]
-        plan["shapes"].append(["Metal1", x1, y2 + gap, x2, y2 + gap + frame.r["M1_a"], ""])
-    cells, plans = _damaged(frame, "inv_x1", damage)
-    reports = {"inv_x1": {}}
-    verify_cells(cells, plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
-    assert "M1.b" in reports["inv_x1"]["drc_errors"]
-    assert reports["inv_x1"]["lvs_match"] is True     # the stray shape is not a device
+def test_damage_metal1_spacing_caught_by_kit_drc(damaged_copies):
+    r = damaged_copies["inv_x1: a Metal1 shape just under M1.b from its pin"]
+    assert "M1.b" in r["drc_errors"]
+    assert r["lvs_match"] is True     # the stray shape is not a device
 
 
 @pytest.mark.kit
 @pytest.mark.damage('2a', "one device's W changed in the CDL", 'kit LVS')
-def test_damage_cdl_width_caught_by_kit_lvs(tmp_path):
-    frame = load_frame()
-
-    def damage(plan, cells):      # the layout stays true; the CDL's NMOS W changes
-        c = cells["inv_x1"]
-        c.text = c.text.replace("w=0.74u", "w=0.84u")
-    cells, plans = _damaged(frame, "inv_x1", damage)
-    reports = {"inv_x1": {}}
-    verify_cells(cells, plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
-    assert reports["inv_x1"]["drc_errors"] == {}
-    assert reports["inv_x1"]["lvs_match"] is False
+def test_damage_cdl_width_caught_by_kit_lvs(damaged_copies):
+    r = damaged_copies["inv_x1: the CDL's NMOS W changed, the layout true"]
+    assert r["drc_errors"] == {}
+    assert r["lvs_match"] is False
 
 
 @pytest.mark.kit
 @pytest.mark.damage('4a', 'fill cell with its VDD rail cut', 'kit LVS')
-def test_damage_broken_fill_rail_caught_by_kit_lvs(tmp_path):
+def test_damage_broken_fill_rail_caught_by_kit_lvs(damaged_copies):
     """The fill's LVS context is meaningful: a fill whose VDD rail is cut fails it."""
-    frame = load_frame()
-
-    def damage(plan, cells):
-        plan["shapes"] = [s for s in plan["shapes"] if not (s[0] == "Metal1" and s[5] == "VDD")]
-        plan["pins"] = [p for p in plan["pins"] if p["net"] != "VDD"]
-        plan["labels"] = [l for l in plan["labels"] if l["text"] != "VDD"]
-    cells, plans = _damaged(frame, "fill_x2", damage)
-    reports = {"fill_x2": {}}
-    verify_cells(cells, plans, tmp_path, frame, reports, jobs=cores.jobs(), array=False)
-    assert reports["fill_x2"]["lvs_match"] is False
+    assert damaged_copies["fill_x2: its VDD rail cut"]["lvs_match"] is False
 
 
 @pytest.mark.kit

@@ -12,8 +12,8 @@ The build of cells/dynamic.cdl (build/fcr, kit DRC and LVS) is shared with `make
 fcr-report` / `make np-area`: made once, reused while it is newer than the netlist."""
 import pytest
 
+import damaged
 import fcr_damage
-from shtick import cores
 from shtick.characterise import corners as C
 from shtick.fcr import area, caps, report, zipper
 from shtick.fcr.build import pex
@@ -129,15 +129,20 @@ def test_zipper_check_fails_with_switch_on_clk(fcr_data, fcr_work, corner, tmp_p
     assert not verdict["switch_on_clk"].ok
 
 
+PRECHARGE_CUT = "{}: the precharge device's contacts on the dynamic node removed"
+for _name in ("n_and2", "p_and2"):
+    damaged.case(PRECHARGE_CUT.format(_name))(
+        lambda frame, library_dir, name=_name: fcr_damage.damaged_copy(library_dir, name, frame))
+
+
 @pytest.mark.kit
 @pytest.mark.damage(2, 'only contact of a precharge device removed (n_and2, p_and2)', 'kit LVS')
-def test_precharge_contact_removed_is_caught(fcr_build, tmp_path):
-    res = fcr_damage.run(fcr_build, ["n_and2", "p_and2"], tmp_path, jobs=cores.jobs())
-    for name, r in res.items():
+def test_precharge_contact_removed_is_caught(damaged_copies):
+    for name in ("n_and2", "p_and2"):
+        r = damaged_copies[PRECHARGE_CUT.format(name)]
         assert r["removed"], name
         assert r["only_contact"], (name, r)      # the node's only contact in that band
-        assert r["caught_by"], (name, r)
-        assert "LVS" in r["caught_by"], (name, r)
+        assert "LVS" in fcr_damage.caught_by(r), (name, r)
 
 
 @pytest.mark.kit

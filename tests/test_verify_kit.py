@@ -5,7 +5,7 @@ import time
 
 import pytest
 
-from shtick.verify.kit_drc import KIT_PYTHON, PDK_ROOT, drc_by_cell, kit_env, run_drc
+from shtick.verify.kit_drc import KIT_PYTHON, PDK_ROOT, by_placement, kit_env, run_drc
 from shtick.verify.kit_lvs import run_lvs, run_lvs_many
 
 pytestmark = pytest.mark.kit
@@ -60,27 +60,35 @@ def _cdl(tmp_path, name, edit=lambda s: s):
     return path
 
 
-def test_drc_clean_inverter(tmp_path):
-    t = time.time()
-    res = run_drc(_gds(tmp_path, "clean"), CELL, tmp_path / "drc")
-    print(f"DRC one cell: {time.time() - t:.1f} s")
-    assert res["errors"] == {} and res["ok"], res["errors"]
+@pytest.fixture(scope="module")
+def batch(tmp_path_factory):
+    """One kit DRC run (a run costs about a minute whatever it checks) over a batch of the
+    kit's inverter and a copy with one Metal1 strip too near, placed apart: run_drc's own
+    result and its markers attributed to the two as drc_by_cell does (by_placement)."""
+    tmp = tmp_path_factory.mktemp("drc_batch")
+    gds = _gds(tmp, "batch")
+    # inverter bbox is (-0.24,-0.22)..(1.68,4.17); the damaged copy sits 5 um to the right
+    places = [("clean", (-0.3, -0.3, 1.7, 4.2)), ("bad", (4.7, -0.3, 6.7, 4.2))]
+    run = run_drc(gds, "SHTICK_DRC_BATCH", tmp / "drc")
+    return {"run": run, "by_cell": by_placement(run["markers"], places)}
 
 
-def test_drc_damaged_inverter(tmp_path):
-    res = run_drc(_gds(tmp_path, "bad"), CELL, tmp_path / "drc")
+def test_drc_clean_inverter(batch):
+    assert batch["by_cell"]["clean"] == {}, batch["by_cell"]
+
+
+def test_drc_damaged_inverter(batch):
+    res = batch["run"]
     assert not res["ok"]
     assert res["errors"].get("M1.b", 0) >= 1, res["errors"]
     assert any(r == "M1.b" for r, _ in res["markers"])
 
 
-def test_drc_by_cell_attributes_to_damaged_copy(tmp_path):
-    # inverter bbox is (-0.24,-0.22)..(1.68,4.17); the damaged copy sits 5 um to the right
-    places = [("clean", (-0.3, -0.3, 1.7, 4.2)), ("bad", (4.7, -0.3, 6.7, 4.2))]
-    res = drc_by_cell(_gds(tmp_path, "batch"), places, tmp_path / "drc")
-    assert res["clean"] == {}
+def test_drc_by_cell_attributes_to_damaged_copy(batch):
+    res = batch["by_cell"]
     assert res["bad"].get("M1.b", 0) >= 1, res
     assert "<unplaced>" not in res
+    assert set(res["bad"]) == set(batch["run"]["errors"])    # every rule the run found
 
 
 def test_lvs_inverter(tmp_path):
@@ -108,8 +116,21 @@ def test_runner_failure_of_one_table_is_caught():
     assert kit_run_failures(good) == []
 
 
-def test_drc_of_unreadable_gds_is_an_error_naming_the_cell(tmp_path):
+@pytest.mark.parametrize("content,words", [
+    (b"not a stream file", "cannot be read as a layout"),
+    (None, "holds no cell " + CELL),
+])
+def test_drc_of_unreadable_gds_is_an_error_naming_the_cell(tmp_path, content, words):
+    """A file that is not a layout, or one without the cell, is refused naming the cell
+    before the kit's runner starts (no run directory is made)."""
     gds = tmp_path / "broken.gds"
-    gds.write_bytes(b"not a stream file")
-    with pytest.raises(RuntimeError, match=CELL + ".*(failed to run|no \\*_full.lyrdb)"):
+    if content is None:
+        import klayout.db as kdb
+        ly = kdb.Layout()
+        ly.create_cell("other")
+        ly.write(str(gds))
+    else:
+        gds.write_bytes(content)
+    with pytest.raises(RuntimeError, match=CELL + ".*" + words):
         run_drc(gds, CELL, tmp_path / "drc")
+    assert not (tmp_path / "drc").exists()

@@ -114,11 +114,27 @@ def _run_once(cmd, run_dir, log):
     return reports[0], None
 
 
+def readable(gds_path, topcell):
+    """A GDS the kit's runner can check: one KLayout reads, holding `topcell`. Anything else is
+    refused here, naming the cell, before a run that would start every rule table only to fail
+    in each (and be run once more)."""
+    import klayout.db as kdb
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as e:
+        raise RuntimeError(f"{topcell}: {gds_path} cannot be read as a layout: "
+                           f"{str(e).splitlines()[0]}") from None
+    if not layout.has_cell(topcell):
+        raise RuntimeError(f"{topcell}: {gds_path} holds no cell {topcell}")
+
+
 def run_drc(gds_path, topcell, run_dir):
     """Run the kit DRC (table deck + sg13g2_maximal.drc; density off, it is a chip-level check).
     A run in which the kit runner itself failed (a table's KLayout process died, no merged
     report) says nothing about the layout; it is run once more, and a second such failure
     is an error that quotes the runner's log. Violations are never a reason to re-run."""
+    readable(gds_path, topcell)
     run_dir = os.path.abspath(run_dir)
     os.makedirs(run_dir, exist_ok=True)
     log = os.path.join(run_dir, "shtick_drc.log")
@@ -140,9 +156,14 @@ def run_drc(gds_path, topcell, run_dir):
 def drc_by_cell(gds_path, placements, run_dir, top="SHTICK_DRC_BATCH"):
     """One DRC run over a batch GDS; attribute each marker to the placement region
     containing its centre. placements: [(cellname, (x1, y1, x2, y2))] in um."""
-    res = run_drc(gds_path, top, run_dir)
+    return by_placement(run_drc(gds_path, top, run_dir)["markers"], placements)
+
+
+def by_placement(markers, placements):
+    """{placement: {rule: count}} of a run's markers, each given to the placement region
+    containing its centre ("<unplaced>" when none does)."""
     out = {name: {} for name, _ in placements}
-    for rule, (x1, y1, x2, y2) in res["markers"]:
+    for rule, (x1, y1, x2, y2) in markers:
         cx, cy = (x1 + x2) / 2, (y1 + y2) / 2
         key = next((n for n, (a, b, c, d) in placements if a <= cx <= c and b <= cy <= d),
                    "<unplaced>")

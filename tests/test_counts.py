@@ -83,6 +83,36 @@ def test_inv_x1_tt_is_one_process_one_transient_per_point(monkeypatch):
     assert bounds.check(cell, got) == []
 
 
+def test_domino_first_process_meets_its_bound():
+    """Every domino gate of the library: the first process's deck (written, not run) has
+    one transient per clock-arc point per firing vector, per precharge point and per
+    data-arc point per sensitising side vector, which is the bound's share for it; with
+    the constraint bisections at their cap it is the whole bound. p_carry (four firing
+    vectors, two side vectors per input) against the cell's own counts."""
+    from shtick.characterise.dynamic import first_bench
+    from shtick.views.domino import Domino
+    grid = bounds.NS * bounds.NL
+    seen = 0
+    for cell in parse_cdl("cells/library.list"):
+        if classify(cell) != "domino":
+            continue
+        d = Domino(cell)
+        b, fires, sides = first_bench(cell, TT)
+        w = counts.deck_work(b.deck("cell.sp"))
+        first = len(fires) * grid + bounds.NS + sum(map(len, sides.values())) * grid
+        assert w["transients"] == first, cell.name
+        assert w["unbounded_loops"] == 0 and w["conditional_analyses"] == 0
+        bound = bounds.ngspice_bound(cell)
+        bisections = len(d.inputs) * 2 * bounds.CONSTRAINT_POINTS
+        assert bound["transients"] == first + 2 * bisections * bounds.DOMINO_TRIALS, \
+            cell.name
+        if cell.name == "p_carry":
+            assert (len(fires), [len(s) for s in sides.values()]) == (4, [2, 2, 2])
+            assert w["transients"] == 4 * grid + bounds.NS + 6 * grid
+        seen += 1
+    assert seen == 10
+
+
 @pytest.mark.parametrize("est_s", [1e-15, 1e-10, 1e-6])
 def test_domino_constraint_bisections_capped(est_s):
     """Every constraint bisection of a domino gate's deck (tight and wide brackets, a data

@@ -17,8 +17,9 @@
   library without warnings and times a chain of domino gates as latches (borrowing), without
   propagating the clock through their outputs; the FCR switch has capacitance and leakage
   and no timing.
-* Tables (kit, slow): each domino cell's evaluate clock arc re-simulated off the grid lies
-  within 10 % of the Liberty tables' interpolation, at tt and ss.
+* Tables (kit, slow): each domino cell's evaluate and precharge clock arcs re-simulated off
+  the grid under every vector that fires the cell: the Liberty tables' interpolation within
+  10 % of the slowest of them (a table is the arc's worst case), at tt and ss.
 """
 import re
 import subprocess
@@ -432,7 +433,8 @@ foreach p {{u1/Y u2/Y u3/CO u4/Y u5/Y u1/CLK}} {{ puts "CLOCK $p [get_property [
 @pytest.mark.parametrize("corner", CORNERS)
 def test_evaluate_arc_off_grid_within_10_percent(corner, libs, built):
     """The evaluate and precharge clock arcs re-simulated at the off-grid point (the one the
-    row cells use) against the bilinear interpolation of the committed tables
+    row cells use) under every vector that fires the cell, the slowest against the
+    bilinear interpolation of the committed tables
     (shtick.characterise.dynamic.domino_resim_check)."""
     from shtick.characterise.dynamic import domino_resim_check
     lib = libs[corner]

@@ -13,7 +13,10 @@ what `expect` says. The checks are the ones the other tests call, from shtick, n
   well inside theirs.
 * re-simulation within RESIM_TOL (10 %), one cell of each kind, at tt, on the session's
   verified library build (tests/conftest.py), as the other tests of that kind:
-  static inv_x1 (checks.resim_check), domino n_and2 (dynamic.domino_resim_check), flop
+  static inv_x1 (checks.resim_check), domino n_and2 (dynamic.domino_resim_check) and
+  p_carry (the same check over its four firing vectors: the table against the slowest; a
+  copy whose table holds the fastest vector, as a characterisation at that vector alone
+  writes it, must fail), flop
   tspc_dff (reports.dff_clk_to_q_rows, the check dff_section makes, DFF_SIM_TOL), divider
   tspc_div2 (toggle.toggle_resim_check). One ngspice re-simulation per kind (module
   fixture) is compared with every case's Liberty copy. A copy scales ONE table of the
@@ -201,6 +204,22 @@ def domino_kind(clean_library):
 
 
 @pytest.fixture(scope="module")
+def domino_vectors_kind(clean_library):
+    """p_carry, CLKB -> CO evaluate (falling_edge) cell_fall (dynamic.domino_resim_check):
+    a gate with four firing vectors, the table judged against the slowest. `sims` holds
+    each vector's simulation."""
+    from shtick.characterise.dynamic import domino_resim_rows, domino_resim_values
+    cell = CELLS["p_carry"]
+    resim = domino_resim_values(cell, C.CORNERS[CORNER], clean_library)
+    kind = Kind(lambda lib: domino_resim_rows(lib, cell, resim),
+                ("falling_edge", "cell_fall"),
+                lambda lib: _timing(lib, "p_carry", "CO", "CLKB",
+                                    "falling_edge").get_group("cell_fall"))
+    kind.sims = resim[2]
+    return kind
+
+
+@pytest.fixture(scope="module")
 def flop_kind(clean_library, tmp_path_factory):
     """tspc_dff, CLK -> Q cell_rise (reports.dff_clk_to_q_rows, dff_section's check)."""
     run = R.dff_cycle(CELLS["tspc_dff"], CORNER, clean_library,
@@ -258,6 +277,29 @@ def test_static_resim_gate(case, ratio, expect, static_kind, tmp_path):
     "checks.RESIM_TOL, dynamic.domino_resim_check"))
 def test_domino_resim_gate(case, ratio, expect, domino_kind, tmp_path):
     _resim_case(domino_kind, ratio, expect, tmp_path)
+
+
+@pytest.mark.kit
+@pytest.mark.parametrize("case, ratio, expect", _resim_cases(
+    "re-simulation, domino over every firing vector (p_carry)", RESIM_TOL,
+    "checks.RESIM_TOL against the slowest firing vector, dynamic.domino_resim_check"))
+def test_domino_vectors_resim_gate(case, ratio, expect, domino_vectors_kind, tmp_path):
+    _resim_case(domino_vectors_kind, ratio, expect, tmp_path)
+
+
+@pytest.mark.kit
+@pytest.mark.damage(31, "Liberty of p_carry whose evaluate delay table holds its fastest "
+                    "firing vector (every input active) instead of the slowest",
+                    "re-simulation of every firing vector (dynamic.domino_resim_check)")
+def test_fastest_vector_table_is_caught(domino_vectors_kind, tmp_path):
+    """The committed tt Liberty with p_carry's evaluate cell_fall table scaled so that its
+    interpolation at the re-simulated point is the fastest firing vector's delay (what a
+    characterisation at that vector alone writes): the check refuses that table alone."""
+    k = domino_vectors_kind
+    fastest = min(v["cell_fall"] for _vec, v in k.sims)
+    slowest = max(v["cell_fall"] for _vec, v in k.sims)
+    assert fastest < slowest * (1 - RESIM_TOL), k.sims      # the case is past the limit
+    _resim_case(k, fastest / slowest, "fail", tmp_path)
 
 
 @pytest.mark.kit

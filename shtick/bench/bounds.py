@@ -7,12 +7,13 @@ does. Counts come from shtick.bench.counts (what ngspice ran).
   static cells (characterise.characterise_cell): one ngspice process; exactly one
       transient per (arc, slew, load) point of the 7 x 7 table, no bisection.
   domino gates (dynamic.characterise_domino): a first process with one transient per
-      clock-arc point (slew x load), per precharge point (slew) and per data-arc point
-      (input x slew x load); a second with one bisection per (input, setup/hold, data
-      slew, clock slew); a third only for points whose tight bracket missed the boundary,
-      run again wide (at most all of them). A bisection halves its bracket down to
-      BISECT_RES_S or 1/BISECT_MAX_DIV of it, so it takes at most ceil(log2(BISECT_MAX_DIV))
-      trials (6), one transient each, whatever the bracket.
+      clock-arc point (firing vector x slew x load: every vector that fires the gate), per
+      precharge point (slew) and per data-arc point (input x sensitising side vector x
+      slew x load); a second with one bisection per (input, setup/hold, data slew, clock
+      slew), each at one side vector; a third only for points whose tight bracket missed
+      the boundary, run again wide (at most all of them). A bisection halves its bracket
+      down to BISECT_RES_S or 1/BISECT_MAX_DIV of it, so it takes at most
+      ceil(log2(BISECT_MAX_DIV)) trials (6), one transient each, whatever the bracket.
   flip-flops (flop.characterise_flop): a first process (clock arcs slew x load, clock power
       slew x stored 0/1, data power input x slew), the leakage states (operating points
       only), and one of constraints (input x setup/hold x data edge x data slew x clock
@@ -65,8 +66,10 @@ def ngspice_bound(cell):
         return {"kind": "static", "processes": 1, "transients": n_arcs * NS * NL,
                 "bisections": 0, "trials": 0, "exact": True}
     if k == "domino":
-        n_in = len(Domino(cell).inputs)
-        first = NS * NL + NS + n_in * NS * NL
+        d = Domino(cell)
+        n_in = len(d.inputs)
+        n_side = sum(len(d.side_vectors(p)) for p in d.inputs)
+        first = len(d.fire_vectors()) * NS * NL + NS + n_side * NS * NL
         per_run = n_in * 2 * CONSTRAINT_POINTS
         return {"kind": "domino", "processes": 3,
                 "transients": first + 2 * per_run * DOMINO_TRIALS,

@@ -5,13 +5,21 @@ What is measured, on the Magic-extracted netlist (parasitic C), per corner:
   clock arcs   CLK -> Y evaluate edge and precharge edge, over clock slew x load (7 x 7):
                the clock goes precharge -> evaluate -> precharge with the data inputs held
                at a firing vector; delay, transition, supply energy (internal power) and
-               clock charge (pin capacitance), as the static benches do;
+               clock charge (pin capacitance), as the static benches do. Every point is
+               simulated under every vector that fires the gate, and each table holds the
+               worst (largest) of them at each point (worst_tables): a branch conducting
+               alone is slower than several in parallel, and a precharge is slower with
+               more internal nodes tied to the dynamic node, so no one vector is the worst
+               everywhere;
   data arcs    X -> Y while the clock is in evaluate (the latch's transparent D -> Q arc),
                over data slew x load (7 x 7): the data input goes from rest to active with
-               the other inputs at a sensitising vector; at the reference point it returns
-               to rest afterwards (its other edge's charge) and the output must hold;
+               the other inputs at a sensitising side vector; at the reference point it
+               returns to rest afterwards (its other edge's charge) and the output must
+               hold. Every point under every side vector that sensitises the input (its
+               path through the network differs with each), each table the worst of them;
   constraints  per data input, setup and hold to the closing clock edge (the end of
-               evaluate), over data slew x clock slew, by bisection inside ngspice:
+               evaluate), over data slew x clock slew, by bisection inside ngspice, at the
+               side vector the data arcs show worst for the check (constraint_vector):
                setup = the least (closing edge 50 % - data 50 %) for which the output still
                completes its evaluate edge (reaches 90 % of its swing at the reference
                load) before the precharge takes it back; hold = the least (data 50 % -
@@ -23,7 +31,7 @@ What is measured, on the Magic-extracted netlist (parasitic C), per corner:
   pulse widths min_pulse_width of the evaluate phase (clock edge 50 % -> output at 90 %
                of its evaluate edge) and of the precharge phase (clock edge 50 % -> output
                back within 10 % and the dynamic node within 10 % of its precharge level), at
-               the reference slew and load;
+               the reference slew and load, the largest over the firing vectors;
   clock power  internal energy per clock edge when the gate does not fire (inputs at rest);
   leakage      operating point per clock x data state (every vector);
   node cap     small-signal capacitance of the dynamic-node pin (DN / DP) in precharge,
@@ -83,7 +91,7 @@ DATA_SETTLE_S = 0.3e-9       # s, after the evaluate edge before the data edge o
 AFTER_S = 1.5e-9             # s, observed after the last event of a constraint run
 AC_F = 1e6                   # Hz, small-signal capacitance
 
-HEADS = {"K": 3, "A": 4, "P": 3, "L": 2, "N": 3, "S": 4, "H": 4, "Q": 2}
+HEADS = {"K": 4, "A": 5, "P": 3, "L": 2, "N": 3, "S": 4, "H": 4, "Q": 2}
 
 
 def ramp_s(slew_ns):
@@ -176,10 +184,11 @@ class DynBench(Bench):
                 f"targ v({out}) val={s1:.6g} {oedge}=1")
 
     # -- domino measurements -----------------------------------------------------------
-    def add_clock_arc(self, i, j, inputs, tag="K", widths=False, at=None):
+    def add_clock_arc(self, i, j, inputs, tag="K", widths=False, at=None, vector=0):
         """Clock precharge -> evaluate (T1) -> precharge (T2), data held at `inputs`:
-        two output edges (firing inputs) or none (inputs at rest, tag P). The point is
-        table index (i, j), or `at` = (slew ns, load pF) off the grid."""
+        two output edges (firing inputs, `vector` the index of `inputs` among the firing
+        vectors, echoed in the tag) or none (inputs at rest, tag P). The point is table
+        index (i, j), or `at` = (slew ns, load pF) off the grid."""
         d = self.dom
         slew, load = at or (C.INDEX_SLEW_NS[i], C.INDEX_LOAD_PF[j])
         ramp, cl = ramp_s(slew), load * 1e-12
@@ -217,11 +226,12 @@ class DynBench(Bench):
                                   0.9 if d.node_pre else 0.1)]
             names += [f"we_{k}", f"wy_{k}", f"wn_{k}"]
         self.lines += m
-        self._echo(f"{tag} {i} {j if tag == 'K' else 0}", names)
+        self._echo(f"{tag} {i} {j} {vector}" if tag == "K" else f"{tag} {i} 0", names)
 
-    def add_data_arc(self, inp, i, j):
+    def add_data_arc(self, inp, side, i, j, vector=0):
         """Evaluate edge first (fixed slew), then `inp` rest -> active, the others at the
-        sensitising vector: the output fires. At the reference point only, `inp` then
+        sensitising side vector `side` (index `vector` among Domino.side_vectors(inp),
+        echoed in the tag): the output fires. At the reference point only, `inp` then
         returns to rest (its other edge's charge; the output must hold)."""
         d = self.dom
         slew, load = C.INDEX_SLEW_NS[i], C.INDEX_LOAD_PF[j]
@@ -232,7 +242,7 @@ class DynBench(Bench):
         t2 = t1 + half
         back = (i, j) == (REF_SLEW_I, REF_LOAD_I)
         stop = t2 + ramp + 0.5e-9 if back else t2 + 1e-12
-        levels = {d.clock: d.clk_pre, inp: d.inactive, **d.side_vector(inp)}
+        levels = {d.clock: d.clk_pre, inp: d.inactive, **side}
         edges = {d.clock: [(T0 + rclk / 2, rclk, d.clk_eval)],
                  inp: [(t1 + ramp / 2, ramp, d.active)]
                  + ([(t2 + ramp / 2, ramp, d.inactive)] if back else [])}
@@ -254,7 +264,7 @@ class DynBench(Bench):
                 f"meas tran q2_{k} integ i(V_{inp}) from={t2:.6g} to={stop:.6g}",
                 f"meas tran v2_{k} find v({d.output}) at={stop - 1e-12:.6g}"]
             names += ["q2", "v2"]
-        self._echo(f"A {inp} {i} {j}", [f"{x}_{k}" for x in names])
+        self._echo(f"A {inp} {i} {j} {vector}", [f"{x}_{k}" for x in names])
 
     def add_node_cap(self):
         """Small-signal capacitance of the dynamic-node pin in precharge (inputs at rest)."""
@@ -280,10 +290,12 @@ class DynBench(Bench):
             self._op_power(zip(ins, bits), "L " + "".join(map(str, bits)))
 
     # -- constraints (bisection inside ngspice) ----------------------------------------
-    def add_constraint(self, check, inp, i, j, est_s, wide=False):
+    def add_constraint(self, check, inp, i, j, est_s, wide=False, side=None):
         """Setup ('S') or hold ('H') of `inp` to the closing clock edge at data slew index
-        i and clock slew index j; est_s is the data arc's 50 % delay + transition at this
-        data slew and the reference load (it only sizes the starting bracket).
+        i and clock slew index j, the other inputs at the side vector `side` (default: the
+        first of Domino.side_vectors(inp)); est_s is the data arc's 50 % delay + transition
+        at this data slew and the reference load under that side vector (it only sizes the
+        starting bracket).
 
         The starting bracket is tight (half the ramps) unless `wide`, where its ends are
         certain by construction: for setup, data starting after the clock has closed
@@ -306,7 +318,8 @@ class DynBench(Bench):
         # setup: the output peaks before the precharge has pulled it back; hold: a glitch
         # shows within the data arc's own time (est_s) after the latest data edge
         stop = tc + rc / 2 + rd / 2 + AFTER_S + ((good + est_s) if check == "H" else 0)
-        levels = {d.clock: d.clk_pre, inp: d.inactive, **d.side_vector(inp)}
+        side = d.side_vectors(inp)[0] if side is None else side
+        levels = {d.clock: d.clk_pre, inp: d.inactive, **side}
         edges = {d.clock: [(T0 + rclk / 2, rclk, d.clk_eval), (tc, rc, d.clk_pre)]}
         self.apply(levels, edges, cl)           # the data edge is set per trial
         k = len(self.lines)
@@ -449,15 +462,86 @@ def _other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
+def _bits(pins, vec):
+    """A (partial) data vector in pin order: {'CN': 1, 'AN': 0} -> 'AN=0 CN=1'."""
+    return " ".join(f"{p}={vec[p]}" for p in pins if p in vec)
+
+
+# -- worst case over vectors -------------------------------------------------------------
+def worst(values):
+    """The worst case of one table entry over the vectors that exercise its arc: the
+    largest value. A Liberty delay or transition is read as the arc's largest (its worst
+    sensitising state); for energy, charge and pulse width the largest is the pessimistic
+    figure too."""
+    return max(values)
+
+
+def worst_tables(tables, skip_none=False):
+    """Point by point worst() of same-shaped 2-D tables, one per vector. `skip_none`: for a
+    table filled at some points only (None elsewhere, e.g. the return-to-rest charge, at the
+    reference point), a point stays None where no vector has a value."""
+    out = []
+    for i, row in enumerate(tables[0]):
+        out.append([])
+        for j in range(len(row)):
+            vals = [t[i][j] for t in tables]
+            if skip_none:
+                vals = [v for v in vals if v is not None]
+                if not vals:
+                    out[-1].append(None)
+                    continue
+            out[-1].append(worst(vals))
+    return out
+
+
+def constraint_vector(check, arcs):
+    """Index of the side vector a setup ('S') or hold ('H') point is bisected at, from its
+    input's data arc under each side vector at the point's data slew and the reference load,
+    `arcs` [(50 % delay, transition)]: setup at the slowest evaluation (largest delay +
+    transition: the data must arrive earliest), hold at the fastest (least delay: next-cycle
+    data reaches the output soonest). The first such vector on a tie."""
+    n = range(len(arcs))
+    if check == "S":
+        return max(n, key=lambda k: arcs[k][0] + arcs[k][1])
+    return min(n, key=lambda k: arcs[k][0])
+
+
 # -- one cell --------------------------------------------------------------------------
 def _grid():
     return len(C.INDEX_SLEW_NS), len(C.INDEX_LOAD_PF)
 
 
-def characterise_domino(cell, corner, build_dir):
-    t0 = time.monotonic()
+def first_bench(cell, corner, build_dir=None):
+    """The first process of a domino gate's characterisation, written and not run: (bench,
+    firing vectors, {input: side vectors}). Every table point of a clock arc is simulated
+    under every vector that fires the gate, every point of a data arc under every side
+    vector that sensitises its input; the precharge-only points (inputs at rest), the node
+    capacitance and the leakage states once."""
     b = DynBench(cell, corner, build_dir)
     d = b.dom
+    ns, nl = _grid()
+    fires = d.fire_vectors()
+    sides = {p: d.side_vectors(p) for p in d.inputs}
+    for n, vec in enumerate(fires):
+        for i in range(ns):
+            for j in range(nl):
+                b.add_clock_arc(i, j, vec, widths=(i, j) == (REF_SLEW_I, REF_LOAD_I),
+                                vector=n)
+    for i in range(ns):
+        b.add_clock_arc(i, REF_LOAD_I, d.rest_vector(), tag="P")
+    for p in d.inputs:
+        for n, side in enumerate(sides[p]):
+            for i in range(ns):
+                for j in range(nl):
+                    b.add_data_arc(p, side, i, j, vector=n)
+    b.add_node_cap()
+    b.add_leakage_states()
+    return b, fires, sides
+
+
+def characterise_domino(cell, corner, build_dir):
+    t0 = time.monotonic()
+    d = Domino(cell)
     ns, nl = _grid()
     res = {"cell": cell.name, "corner": corner.name, "library": corner.library,
            "vdd": corner.vdd, "temp": corner.temp, "kind": "domino",
@@ -465,45 +549,38 @@ def characterise_domino(cell, corner, build_dir):
            "clock": d.clock, "node": d.node, "output": d.output,
            "ntype": d.ntype, "data_in": d.fire_function(), "function": d.output_function(),
            "arcs": [], "pins": {}, "leakage": {}, "constraints": []}
-    fire = d.fire_vectors()[0]
-    for i in range(ns):
-        for j in range(nl):
-            b.add_clock_arc(i, j, fire, widths=(i, j) == (REF_SLEW_I, REF_LOAD_I))
-    for i in range(ns):
-        b.add_clock_arc(i, REF_LOAD_I, d.rest_vector(), tag="P")
-    for p in d.inputs:
-        for i in range(ns):
-            for j in range(nl):
-                b.add_data_arc(p, i, j)
-    b.add_node_cap()
-    b.add_leakage_states()
+    b, fires, sides = first_bench(cell, corner, build_dir)
+    res["vectors"] = {"fire": [_bits(d.inputs, v) for v in fires],
+                      "side": {p: [_bits(d.inputs, v) for v in sides[p]] for p in d.inputs}}
     rows = b.run()
 
     fe = d.fired_edge()
     pe = _other(fe)
     vdd = corner.vdd
-    clock_t = {k: [[None] * nl for _ in range(ns)] for k in
-               ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                "rise_power", "fall_power", "q_rise", "q_fall")}
-    data_t = {p: {k: [[None] * nl for _ in range(ns)] for k in ("delay", "transition",
-                                                                  "power", "q1", "q2")}
+
+    def tables(keys):
+        return {k: [[None] * nl for _ in range(ns)] for k in keys}
+    # per vector first, reduced to the worst below
+    clock_v = [tables(("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                       "rise_power", "fall_power", "q_rise", "q_fall")) for _ in fires]
+    data_v = {p: [tables(("delay", "transition", "power", "q1", "q2")) for _ in sides[p]]
               for p in d.inputs}
+    widths_v = []
     clock_power = {"rise_power": [None] * ns, "fall_power": [None] * ns}
     for tag, vals in rows:
         if tag[0] == "K":
-            i, j = int(tag[1]), int(tag[2])
+            i, j, n = int(tag[1]), int(tag[2]), int(tag[3])
             load = C.INDEX_LOAD_PF[j]
             try:
                 ev = edge_values(vdd, fe, load, vals[:10])
             except RuntimeError as e:
-                raise RuntimeError(f"{cell.name} {corner.name} clock arc ({i},{j}): {e}") \
-                    from None
+                raise RuntimeError(f"{cell.name} {corner.name} clock arc ({i},{j}) at "
+                                   f"{_bits(d.inputs, fires[n])}: {e}") from None
             for key, val in ev.items():
-                clock_t[key][i][j] = sig(val)
+                clock_v[n][key][i][j] = sig(val)
             if len(vals) > 10:
                 we, wy, wn = vals[10:13]
-                res["min_pulse_width"] = {"evaluate": sig(we * 1e9),
-                                          "precharge": sig(max(wy, wn) * 1e9)}
+                widths_v.append((sig(we * 1e9), sig(max(wy, wn) * 1e9)))
         elif tag[0] == "P":
             i = int(tag[1])
             e1, _q1, v1, e2, _q2, v2 = vals
@@ -515,17 +592,18 @@ def characterise_domino(cell, corner, build_dir):
             clock_power["rise_power"][i] = sig(by_edge["rise"] * 1e12)
             clock_power["fall_power"][i] = sig(by_edge["fall"] * 1e12)
         elif tag[0] == "A":
-            p, i, j = tag[1], int(tag[2]), int(tag[3])
+            p, i, j, n = tag[1], int(tag[2]), int(tag[3]), int(tag[4])
             dl, sl, e, q, v1 = vals[:5]
             q2, v2 = vals[5:] or (None, v1)
             load = C.INDEX_LOAD_PF[j]
             want = vdd * d.out_fired
             for lvl, when in ((v1, "after firing"), (v2, "after its input returned")):
                 if abs(lvl - want) > 0.01 * vdd:
-                    raise RuntimeError(f"{cell.name} {corner.name} data arc {p} ({i},{j}): "
-                                       f"output {lvl:.4g} V {when}")
+                    raise RuntimeError(f"{cell.name} {corner.name} data arc {p} ({i},{j}) "
+                                       f"at {_bits(d.inputs, sides[p][n])}: output "
+                                       f"{lvl:.4g} V {when}")
             energy = -e * vdd - (load * 1e-12 * vdd ** 2 if fe == "rise" else 0.0)
-            t = data_t[p]
+            t = data_v[p][n]
             t["delay"][i][j] = sig(dl * 1e9)
             t["transition"][i][j] = sig(sl * 1e9)
             t["power"][i][j] = sig(energy * 1e12)
@@ -537,6 +615,12 @@ def characterise_domino(cell, corner, build_dir):
         elif tag[0] == "L":
             res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
     ri, rj = REF_SLEW_I, REF_LOAD_I
+    # every table the worst over its vectors, point by point
+    clock_t = {k: worst_tables([t[k] for t in clock_v]) for k in clock_v[0]}
+    data_t = {p: {k: worst_tables([t[k] for t in data_v[p]], skip_none=k == "q2")
+                  for k in data_v[p][0]} for p in d.inputs}
+    res["min_pulse_width"] = {"evaluate": worst(w[0] for w in widths_v),
+                              "precharge": worst(w[1] for w in widths_v)}
     # the clock arcs: evaluate (fired edge) and precharge (other edge)
     for kind, edge in (("evaluate", fe), ("precharge", pe)):
         res["arcs"].append({"input": d.clock, "output": d.output, "kind": kind, "edge": edge,
@@ -562,17 +646,22 @@ def characterise_domino(cell, corner, build_dir):
     res["first_wall_s"] = round(time.monotonic() - t0, 2)
 
     # second process: the constraints, brackets sized by the data arcs; a third, with wide
-    # brackets, for any point whose tight bracket missed the boundary
-    def est(p, i):
-        t = data_t[p]
-        return (t["delay"][i][rj] + t["transition"][i][rj]) * 1e-9
+    # brackets, for any point whose tight bracket missed the boundary. Each point is
+    # bisected at one side vector of its input, the worst for its check by the data arcs
+    # just measured (constraint_vector)
+    def side_at(check, p, i):
+        n = constraint_vector(check, [(t["delay"][i][rj], t["transition"][i][rj])
+                                      for t in data_v[p]])
+        t = data_v[p][n]
+        return sides[p][n], (t["delay"][i][rj] + t["transition"][i][rj]) * 1e-9
     todo = [(check, p, i, j) for p in d.inputs for i in CONSTRAINT_DATA_I
             for j in CONSTRAINT_CLOCK_I for check in ("S", "H")]
     tables = {}
     for wide in (False, True):
         b2 = DynBench(cell, corner, build_dir)
         for check, p, i, j in todo:
-            b2.add_constraint(check, p, i, j, est(p, i), wide=wide)
+            side, est = side_at(check, p, i)
+            b2.add_constraint(check, p, i, j, est, wide=wide, side=side)
         missed = []
         for tag, vals in b2.run() if todo else []:
             check, p, i, j = tag[0], tag[1], int(tag[2]), int(tag[3])
@@ -646,32 +735,53 @@ def characterise(cell, corner, build_dir):
 
 
 # -- fresh runs off the grid (checks and reports) ----------------------------------------
-def clock_arc_values(cell, corner, slew_ns, load_pf, build_dir):
-    """Evaluate and precharge clock arcs of a domino cell at one (slew, load) point:
-    {cell_rise: ns, cell_fall: ns, rise_transition: ns, fall_transition: ns, ...}."""
+def clock_arc_vectors(cell, corner, slew_ns, load_pf, build_dir, vectors=None):
+    """Evaluate and precharge clock arcs of a domino cell at one (slew, load) point, once
+    per data vector (every vector that fires the gate unless `vectors` is given), in one
+    ngspice process: [(vector, {cell_rise: ns, cell_fall: ns, rise_transition: ns,
+    fall_transition: ns, ...})]."""
     b = DynBench(cell, corner, build_dir)
-    b.add_clock_arc(0, 0, b.dom.fire_vectors()[0], at=(slew_ns, load_pf))
-    (_tag, vals), = b.run()
-    return edge_values(corner.vdd, b.dom.fired_edge(), load_pf, vals[:10])
+    d = b.dom
+    vectors = d.fire_vectors() if vectors is None else [dict(v) for v in vectors]
+    for n, vec in enumerate(vectors):
+        if set(vec) != set(d.inputs) or not d.fires(vec):
+            raise ValueError(f"{cell.name}: {vec} is not a vector of {d.inputs} that fires "
+                             "the gate")
+        b.add_clock_arc(0, 0, vec, at=(slew_ns, load_pf), vector=n)
+    rows = b.run()
+    return [(vec, edge_values(corner.vdd, d.fired_edge(), load_pf, vals[:10]))
+            for vec, (_tag, vals) in zip(vectors, rows)]
+
+
+def clock_arc_values(cell, corner, slew_ns, load_pf, build_dir):
+    """The clock arcs of a domino cell at one (slew, load) point, each figure the worst
+    over every vector that fires the gate (what its tables hold): {cell_rise: ns, ...}."""
+    sims = [v for _vec, v in clock_arc_vectors(cell, corner, slew_ns, load_pf, build_dir)]
+    return {k: worst(s[k] for s in sims) for k in sims[0]}
 
 
 # -- the check of a written Liberty against fresh simulation (tests/test_dynamic_function.py)
 def domino_resim_values(cell, corner, build_dir):
-    """The simulation of domino_resim_check: (slew ns, load pF, clock_arc_values) at the
-    off-grid point the static cells use (checks.off_grid_point)."""
+    """The simulation of domino_resim_check: (slew ns, load pF, [(vector, values)]) at the
+    off-grid point the static cells use (checks.off_grid_point), one entry per vector that
+    fires the gate, every one of them simulated (the check's own choice, whatever vectors
+    the characterisation used)."""
     from shtick.characterise.checks import off_grid_point
     slew, load = off_grid_point()
-    return slew, load, clock_arc_values(cell, corner, slew, load, build_dir)
+    return slew, load, clock_arc_vectors(cell, corner, slew, load, build_dir)
 
 
 def domino_resim_rows(lib, cell, resim, tol=None):
     """A parsed Liberty's clock -> output tables of a domino cell (the evaluate and the
     precharge arc, each table the Liberty holds) against a domino_resim_values() result:
-    rows (timing_type, table, simulated, interpolated, relative error, ok)."""
+    the table interpolated at the point must lie within `tol` (RESIM_TOL) of the worst
+    (largest) simulated value over the firing vectors, so a table written from a faster
+    vector fails. Rows (timing_type, table, simulated worst, interpolated, relative error,
+    ok)."""
     from shtick.characterise.checks import RESIM_TOL, TIMING, bilinear, table_arrays
     tol = RESIM_TOL if tol is None else tol
     d = Domino(cell)
-    slew, load, sim = resim
+    slew, load, sims = resim
     rows = []
     out = lib.get_group("cell", cell.name).get_group("pin", d.output)
     for t in out.get_groups("timing"):
@@ -680,14 +790,16 @@ def domino_resim_rows(lib, cell, resim, tol=None):
         for name in TIMING:
             if not t.get_groups(name):
                 continue
+            sim = worst(v[name] for _vec, v in sims)
             interp = bilinear(*table_arrays(lib, t.get_group(name)), slew, load)
-            err = abs(interp - sim[name]) / abs(sim[name])
-            rows.append((str(t["timing_type"]).strip('"'), name, sim[name], interp, err,
+            err = abs(interp - sim) / abs(sim)
+            rows.append((str(t["timing_type"]).strip('"'), name, sim, interp, err,
                          err <= tol))
     return rows
 
 
 def domino_resim_check(lib, cell, corner, build_dir, tol=None):
-    """The evaluate and precharge clock arcs of a domino cell re-simulated off-grid against
-    a parsed Liberty's tables: rows as domino_resim_rows."""
+    """The evaluate and precharge clock arcs of a domino cell re-simulated off-grid, under
+    every vector that fires it, against a parsed Liberty's tables: rows as
+    domino_resim_rows."""
     return domino_resim_rows(lib, cell, domino_resim_values(cell, corner, build_dir), tol)

@@ -112,13 +112,16 @@ def delay_md(cells, libs, record, build_dir):
 def _domino_rows(cells, lib, corner, slew, build_dir):
     """Domino gates: D0-1 and D1-0 are the clock's evaluate and precharge arcs (which of
     them rises depends on n- or p-type), at the same FO4 slew and 4 x the cell's first
-    data input capacitance."""
+    data input capacitance, each the slowest over the vectors that fire the gate (as its
+    tables are)."""
     from shtick.characterise.dynamic import clock_arc_values
     dom = [c for c in cells if classify(c) == "domino"]
     if not dom:
         return []
     out = ["Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and "
-           "precharge edges), load 4 x the first data input's capacitance.", "",
+           "precharge edges), load 4 x the first data input's capacitance; each simulated "
+           "under every vector that fires the gate, the slowest shown (a table holds the "
+           "worst case of its arc).", "",
            "| cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | "
            "**max sim (ps)** | max lib (ps) |",
            "|---|---|---|---|---|---|---|---|"]

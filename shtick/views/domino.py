@@ -124,16 +124,24 @@ class Domino:
         return "IQ" if self.out_fired == 1 else "IQN"
 
     # -- arcs and sensitising vectors ----------------------------------------------------
-    def side_vector(self, inp):
-        """Levels of the other data inputs for which `inp` going active fires the gate: the
-        first legal vector in counting order, `inp`'s dual-rail partner held at rest."""
+    def side_vectors(self, inp):
+        """Every level of the other data inputs for which `inp` going active fires the gate
+        (and the gate does not fire before it), from the legal vectors in counting order,
+        `inp`'s dual-rail partner held at rest; each once. A data arc's tables are the worst
+        case over all of them (shtick.characterise.dynamic): with parallel branches or
+        shared stacks, `inp` fires through a different path (stack position, branch) under
+        each."""
+        out = []
         for vec in self.legal_vectors():
             if inp in self.partner:
                 vec = dict(vec, **{self.partner[inp]: self.inactive})
             before, after = dict(vec, **{inp: self.inactive}), dict(vec, **{inp: self.active})
-            if not self.fires(before) and self.fires(after):
-                return {p: v for p, v in vec.items() if p != inp}
-        raise ValueError(f"{self.cell.name}: no vector sensitises {inp}")
+            side = {p: v for p, v in vec.items() if p != inp}
+            if not self.fires(before) and self.fires(after) and side not in out:
+                out.append(side)
+        if not out:
+            raise ValueError(f"{self.cell.name}: no vector sensitises {inp}")
+        return out
 
     def rest_vector(self):
         """Every data input at rest (dual-rail null): the gate does not fire."""

@@ -57,29 +57,64 @@ Why this form:
 What the numbers mean (`shtick/characterise/dynamic.py`, Magic-extracted netlists with
 parasitic C, ngspice at tt 3.3 V 25 C and ss 3.0 V 125 C):
 
-- clock and data arcs: 7 x 7 tables over slew and load, as the row cells;
+- clock and data arcs: 7 x 7 tables over slew and load, as the row cells. Each entry is
+  the worst case of its arc, as a timer reads a Liberty delay: a clock-arc point is
+  simulated under every data vector that fires the gate (held through precharge and
+  evaluate), a data-arc point under every side vector that sensitises its input (the other
+  inputs' levels for which the input going active fires a gate that had not fired, a
+  dual-rail partner at rest), and each table (delay, transition, internal energy) holds the
+  largest of them at each point, on its own: neighbouring entries, or the delay and the
+  transition of one point, may come from different vectors. No one vector is the slowest
+  everywhere: a p-type OR or carry evaluates much slower with one branch conducting than
+  with every input active (a PMOS branch alone drives less current than two in parallel,
+  and the first vector in counting order is, for active-low inputs, the one with every
+  input active); the precharge is slowest with every input active (more internal nodes
+  tied to the dynamic node); a carry input's data arc depends on whether it fires through
+  the top or the bottom of its stack, and which is slower changes with the slew. The
+  vectors come from the transistors (`Domino.fire_vectors`, `Domino.side_vectors`; every
+  one, none typed per cell) and are listed per cell in build/lib/characterise.json
+  (`vectors`);
 - setup: the least (closing clock edge 50 % - data 50 %) for which the output still
   reaches 90 % of its evaluate swing (at a 20 fF load) before the precharge takes it back;
   hold: the least (data 50 % - closing clock edge 50 %) for which next-cycle data leaves no
   glitch above 10 % of the swing on the output. Both by bisection inside ngspice, reported
   at the passing end of the final bracket; 2 x 2 tables over data slew x clock slew (0.05
   and 1.8 ns), small so that every input of the library fits the 10-minute 2-core budget.
-  Negative hold values are normal for footed gates (the footer turns off with the clock);
+  Each point is bisected at one side vector of its input, the worst for its check by the
+  data arcs just measured at that data slew and the reference load
+  (`dynamic.constraint_vector`): setup at the slowest (largest delay + transition: the
+  data must arrive earliest), hold at the fastest (least delay: next-cycle data reaches
+  the output soonest). Negative hold values are normal for footed gates (the footer turns
+  off with the clock);
 - min_pulse_width: evaluate = clock edge 50 % to the output at 90 % of its evaluate swing;
   precharge = clock edge 50 % to the output back within 10 % and the dynamic node within 10 %
-  of its precharge level (0.12 ns clock slew, 20 fF load);
-- pin capacitance: charge drawn by the pin's edges at the reference point (mid slew, 20 fF);
-  the dynamic-node pin: small-signal capacitance at 1 MHz in precharge (what the FCR switch
-  sees);
-- internal power: the arcs' supply energy minus the load's C V^2; the clock pin carries its
-  own energy for the cycles in which the gate does not fire (`when : "!(<fire>)"`). That
-  energy is negative on one clock edge and positive on the other (the edge couples charge
-  into nodes tied to VDD and takes it back); their sum per cycle is what a power tool adds;
+  of its precharge level (0.12 ns clock slew, 20 fF load); the largest over the firing
+  vectors;
+- pin capacitance: charge drawn by the pin's edges at the reference point (mid slew, 20 fF),
+  the largest over the vectors of its arc (the clock: the firing vectors; a data pin: its
+  side vectors); the dynamic-node pin: small-signal capacitance at 1 MHz in precharge (what
+  the FCR switch sees);
+- internal power: the arcs' supply energy minus the load's C V^2, per point the largest
+  over the same vectors as the delays (a pessimistic figure: for a vector that draws less,
+  a power tool adding it per toggle over-estimates the energy); the clock pin carries its
+  own energy for the cycles in which the gate does not fire (`when : "!(<fire>)"`),
+  measured with every data input at rest (that one vector: the other vectors that do not
+  fire the gate are not simulated for it). That energy is negative on one clock edge and
+  positive on the other (the edge couples charge into nodes tied to VDD and takes it
+  back); their sum per cycle is what a power tool adds;
 - leakage: an operating point per (clock, data) state, started from the switch-level state
   (a node held only by its keeper has a false mid-rail DC solution otherwise).
 
 The dynamic-node pin (DN / DP) is `direction : inout` with a capacitance and no timing: it
 exists only so that the FCR switch can reach the node.
+
+How the tables are checked (`tests/test_dynamic_function.py`, `tests/test_gates_char.py`,
+`tests/test_domino_vectors.py`): the clock arcs of every domino gate are simulated again
+off the grid (the row cells' point, inside a table cell), under every vector that fires
+the gate whatever vectors the characterisation used, and each table interpolated there
+must lie within 10 % of the largest of them (`dynamic.domino_resim_check`), so a table
+written from a faster vector fails (a copy of the Liberty whose p_carry evaluate table holds
+its fastest vector is refused).
 
 ## The FCR switch
 

@@ -18,20 +18,20 @@ FO4 input slew (20-80 %): 184.6 ps
 | buf_x2 | A->X | 6.34 | 25.34 | 228.8 | 252.2 | **252.2** | 250.3 |
 | buf_x4 | A->X | 6.38 | 25.52 | 255.0 | 291.2 | **291.2** | 290.6 |
 
-Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
+Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance; each simulated under every vector that fires the gate, the slowest shown (a table holds the worst case of its arc).
 
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
 | n_and2 | CLK->Y | 4.19 | 16.77 | 296.0 | 365.0 | **365.0** | 365.1 |
-| n_or2 | CLK->Y | 2.84 | 11.37 | 271.3 | 290.6 | **290.6** | 289.9 |
-| n_xor2 | CLK->Y | 4.03 | 16.13 | 302.0 | 378.2 | **378.2** | 378.3 |
+| n_or2 | CLK->Y | 2.84 | 11.37 | 271.3 | 309.7 | **309.7** | 309.2 |
+| n_xor2 | CLK->Y | 4.03 | 16.13 | 302.0 | 378.3 | **378.3** | 378.3 |
 | p_and2 | CLKB->Y | 3.73 | 14.94 | 313.1 | 580.7 | **580.7** | 579.5 |
-| p_or2 | CLKB->Y | 2.52 | 10.09 | 274.7 | 420.2 | **420.2** | 421.1 |
-| p_xor2 | CLKB->Y | 3.61 | 14.42 | 314.3 | 591.6 | **591.6** | 589.5 |
-| n_carry | CLK->CO | 8.63 | 34.54 | 447.7 | 512.6 | **512.6** | 512.5 |
-| n_sum | CLK->SN | 4.08 | 16.31 | 362.2 | 435.8 | **435.8** | 435.7 |
-| p_carry | CLKB->CO | 7.21 | 28.83 | 477.1 | 581.1 | **581.1** | 578.0 |
-| p_sum | CLKB->S | 3.92 | 15.68 | 349.5 | 838.4 | **838.4** | 835.5 |
+| p_or2 | CLKB->Y | 2.52 | 10.09 | 274.7 | 510.9 | **510.9** | 511.7 |
+| p_xor2 | CLKB->Y | 3.61 | 14.42 | 316.6 | 597.3 | **597.3** | 595.2 |
+| n_carry | CLK->CO | 8.71 | 34.84 | 461.7 | 577.6 | **577.6** | 577.4 |
+| n_sum | CLK->SN | 4.08 | 16.31 | 365.3 | 440.0 | **440.0** | 439.9 |
+| p_carry | CLKB->CO | 7.32 | 29.30 | 479.7 | 774.4 | **774.4** | 773.2 |
+| p_sum | CLKB->S | 3.92 | 15.68 | 350.5 | 845.2 | **845.2** | 842.1 |
 
 ## shtick_hv_ss_3p00V_125C (mos_ss, 3 V, 125 C)
 
@@ -45,20 +45,20 @@ FO4 input slew (20-80 %): 268.3 ps
 | buf_x2 | A->X | 6.10 | 24.40 | 343.5 | 373.3 | **373.3** | 372.0 |
 | buf_x4 | A->X | 6.15 | 24.58 | 374.1 | 438.4 | **438.4** | 437.4 |
 
-Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
+Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance; each simulated under every vector that fires the gate, the slowest shown (a table holds the worst case of its arc).
 
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
 | n_and2 | CLK->Y | 4.02 | 16.07 | 457.1 | 544.0 | **544.0** | 543.2 |
-| n_or2 | CLK->Y | 2.72 | 10.89 | 410.7 | 434.0 | **434.0** | 433.1 |
-| n_xor2 | CLK->Y | 3.86 | 15.43 | 466.2 | 565.7 | **565.7** | 564.7 |
+| n_or2 | CLK->Y | 2.72 | 10.89 | 410.7 | 462.4 | **462.4** | 461.6 |
+| n_xor2 | CLK->Y | 3.86 | 15.43 | 466.2 | 565.8 | **565.8** | 564.8 |
 | p_and2 | CLKB->Y | 3.59 | 14.37 | 467.5 | 883.8 | **883.8** | 880.6 |
-| p_or2 | CLKB->Y | 2.43 | 9.73 | 411.3 | 644.2 | **644.2** | 643.5 |
-| p_xor2 | CLKB->Y | 3.47 | 13.87 | 468.5 | 900.1 | **900.1** | 896.5 |
-| n_carry | CLK->CO | 8.27 | 33.08 | 683.3 | 761.2 | **761.2** | 759.5 |
-| n_sum | CLK->SN | 3.90 | 15.60 | 564.7 | 656.6 | **656.6** | 655.0 |
-| p_carry | CLKB->CO | 6.95 | 27.78 | 704.6 | 872.4 | **872.4** | 867.8 |
-| p_sum | CLKB->S | 3.78 | 15.11 | 517.8 | 1273.8 | **1273.8** | 1269.8 |
+| p_or2 | CLKB->Y | 2.43 | 9.73 | 411.3 | 788.0 | **788.0** | 786.9 |
+| p_xor2 | CLKB->Y | 3.47 | 13.87 | 472.2 | 910.0 | **910.0** | 906.3 |
+| n_carry | CLK->CO | 8.35 | 33.41 | 705.3 | 859.0 | **859.0** | 857.1 |
+| n_sum | CLK->SN | 3.90 | 15.60 | 569.5 | 663.1 | **663.1** | 661.4 |
+| p_carry | CLKB->CO | 7.06 | 28.23 | 708.6 | 1174.2 | **1174.2** | 1171.4 |
+| p_sum | CLKB->S | 3.78 | 15.11 | 519.2 | 1283.8 | **1283.8** | 1279.8 |
 
 ## shtick_hv_ff_3p60V_m40C (mos_ff, 3.6 V, -40 C)
 
@@ -72,22 +72,22 @@ FO4 input slew (20-80 %): 136.9 ps
 | buf_x2 | A->X | 6.61 | 26.46 | 167.6 | 185.7 | **185.7** | 184.5 |
 | buf_x4 | A->X | 6.66 | 26.63 | 191.8 | 210.8 | **210.8** | 210.0 |
 
-Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance.
+Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance; each simulated under every vector that fires the gate, the slowest shown (a table holds the worst case of its arc).
 
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
 | n_and2 | CLK->Y | 4.38 | 17.54 | 212.8 | 267.8 | **267.8** | 267.5 |
-| n_or2 | CLK->Y | 2.96 | 11.85 | 199.5 | 212.7 | **212.7** | 211.9 |
-| n_xor2 | CLK->Y | 4.22 | 16.88 | 217.0 | 276.3 | **276.3** | 275.9 |
+| n_or2 | CLK->Y | 2.96 | 11.85 | 199.5 | 226.5 | **226.5** | 225.8 |
+| n_xor2 | CLK->Y | 4.22 | 16.88 | 217.0 | 276.4 | **276.4** | 276.0 |
 | p_and2 | CLKB->Y | 3.91 | 15.62 | 230.1 | 413.4 | **413.4** | 413.2 |
-| p_or2 | CLKB->Y | 2.64 | 10.55 | 201.5 | 299.7 | **299.7** | 299.8 |
-| p_xor2 | CLKB->Y | 3.78 | 15.10 | 231.7 | 420.5 | **420.5** | 420.1 |
-| n_carry | CLK->CO | 9.22 | 36.87 | 325.9 | 380.7 | **380.7** | 380.3 |
-| n_sum | CLK->SN | 4.26 | 17.06 | 258.0 | 315.1 | **315.1** | 314.8 |
-| p_carry | CLKB->CO | 7.53 | 30.13 | 355.4 | 421.1 | **421.1** | 419.2 |
-| p_sum | CLKB->S | 4.09 | 16.36 | 258.8 | 594.5 | **594.5** | 593.1 |
+| p_or2 | CLKB->Y | 2.64 | 10.55 | 201.5 | 361.7 | **361.7** | 361.8 |
+| p_xor2 | CLKB->Y | 3.78 | 15.10 | 233.3 | 424.0 | **424.0** | 423.4 |
+| n_carry | CLK->CO | 9.28 | 37.13 | 336.5 | 427.4 | **427.4** | 426.9 |
+| n_sum | CLK->SN | 4.26 | 17.06 | 260.1 | 318.0 | **318.0** | 317.6 |
+| p_carry | CLKB->CO | 7.70 | 30.80 | 357.7 | 556.1 | **556.1** | 555.6 |
+| p_sum | CLKB->S | 4.09 | 16.36 | 259.7 | 598.8 | **598.8** | 597.4 |
 
 ## Characterisation wall time
 
-Whole library (27 cells) at 3 corners (tt, ss, ff): 740.1 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 2606.0 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

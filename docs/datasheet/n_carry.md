@@ -39,18 +39,18 @@ DN is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
-| CLK -> CO | rising_edge | rise | 0.3644 | 0.5548 | 0.2625 |
-| CLK -> CO | clear | fall | 0.489 | 0.6828 | 0.3875 |
+| CLK -> CO | rising_edge | rise | 0.3753 | 0.5713 | 0.2726 |
+| CLK -> CO | clear | fall | 0.5525 | 0.7787 | 0.4332 |
 | A -> CO | combinational | rise | 0.37 | 0.5569 | 0.2733 |
 | B -> CO | combinational | rise | 0.3542 | 0.5351 | 0.2525 |
-| C -> CO | combinational | rise | 0.3414 | 0.5043 | 0.2474 |
-| A (to CLK) | setup_falling | rise | 0.5197 | 0.8355 | 0.3775 |
+| C -> CO | combinational | rise | 0.3759 | 0.5464 | 0.2788 |
+| A (to CLK) | setup_falling | rise | 0.6462 | 0.9101 | 0.4944 |
 | A (to CLK) | hold_falling | rise | -0.4054 | -0.614 | -0.2796 |
 | B (to CLK) | setup_falling | rise | 0.5177 | 0.8308 | 0.3753 |
-| B (to CLK) | hold_falling | rise | -0.3928 | -0.5947 | -0.2905 |
-| C (to CLK) | setup_falling | rise | 0.586 | 0.8422 | 0.4935 |
+| B (to CLK) | hold_falling | rise | -0.3782 | -0.5779 | -0.2763 |
+| C (to CLK) | setup_falling | rise | 0.6595 | 0.9296 | 0.504 |
 | C (to CLK) | hold_falling | rise | -0.4892 | -0.6829 | -0.3964 |
-| CLK | min_pulse_width_high | - | 0.5406 | 0.8335 | 0.3835 |
-| CLK | min_pulse_width_low | - | 0.6116 | 0.8694 | 0.4795 |
+| CLK | min_pulse_width_high | - | 0.5538 | 0.853 | 0.3954 |
+| CLK | min_pulse_width_low | - | 0.6767 | 0.9651 | 0.5261 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -35,7 +35,7 @@ DN is the dynamic node, a pin only for the FCR switch.
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
 | CLK -> Y | rising_edge | rise | 0.3534 | 0.5132 | 0.2695 |
-| CLK -> Y | clear | fall | 0.3746 | 0.5082 | 0.3032 |
+| CLK -> Y | clear | fall | 0.3947 | 0.5369 | 0.3189 |
 | A -> Y | combinational | rise | 0.3601 | 0.5136 | 0.2745 |
 | B -> Y | combinational | rise | 0.3615 | 0.5156 | 0.2756 |
 | A (to CLK) | setup_falling | rise | 0.9106 | 1.131 | 0.8026 |
@@ -43,6 +43,6 @@ DN is the dynamic node, a pin only for the FCR switch.
 | B (to CLK) | setup_falling | rise | 0.9109 | 1.131 | 0.8028 |
 | B (to CLK) | hold_falling | rise | -0.7435 | -0.994 | -0.7299 |
 | CLK | min_pulse_width_high | - | 0.5299 | 0.7922 | 0.39 |
-| CLK | min_pulse_width_low | - | 0.4947 | 0.6892 | 0.3927 |
+| CLK | min_pulse_width_low | - | 0.5142 | 0.7183 | 0.4082 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -42,8 +42,8 @@ DN is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
-| CLK -> SN | rising_edge | rise | 0.3935 | 0.6158 | 0.2756 |
-| CLK -> SN | clear | fall | 0.4981 | 0.7005 | 0.3916 |
+| CLK -> SN | rising_edge | rise | 0.3968 | 0.6208 | 0.2778 |
+| CLK -> SN | clear | fall | 0.5022 | 0.7071 | 0.3944 |
 | A -> SN | combinational | rise | 0.3655 | 0.5442 | 0.262 |
 | AN -> SN | combinational | rise | 0.3668 | 0.546 | 0.2629 |
 | B -> SN | combinational | rise | 0.389 | 0.5899 | 0.2758 |
@@ -53,16 +53,16 @@ DN is the dynamic node, a pin only for the FCR switch.
 | A (to CLK) | setup_falling | rise | 0.5868 | 0.8476 | 0.4368 |
 | A (to CLK) | hold_falling | rise | -0.4588 | -0.6217 | -0.3508 |
 | AN (to CLK) | setup_falling | rise | 0.5869 | 0.8479 | 0.4368 |
-| AN (to CLK) | hold_falling | rise | -0.4595 | -0.6229 | -0.3513 |
+| AN (to CLK) | hold_falling | rise | -0.4592 | -0.6225 | -0.3511 |
 | B (to CLK) | setup_falling | rise | 0.5244 | 0.8456 | 0.3782 |
-| B (to CLK) | hold_falling | rise | -0.3657 | -0.5721 | -0.2548 |
+| B (to CLK) | hold_falling | rise | -0.3636 | -0.5697 | -0.2524 |
 | BN (to CLK) | setup_falling | rise | 0.5246 | 0.8463 | 0.3784 |
-| BN (to CLK) | hold_falling | rise | -0.3671 | -0.5746 | -0.2562 |
+| BN (to CLK) | hold_falling | rise | -0.3622 | -0.5678 | -0.2515 |
 | C (to CLK) | setup_falling | rise | 0.4573 | 0.769 | 0.2644 |
-| C (to CLK) | hold_falling | rise | -0.2711 | -0.5228 | -0.1572 |
+| C (to CLK) | hold_falling | rise | -0.2668 | -0.5169 | -0.1528 |
 | CN (to CLK) | setup_falling | rise | 0.4565 | 0.7671 | 0.2639 |
-| CN (to CLK) | hold_falling | rise | -0.2654 | -0.5149 | -0.1517 |
-| CLK | min_pulse_width_high | - | 0.5728 | 0.8985 | 0.3993 |
-| CLK | min_pulse_width_low | - | 0.6209 | 0.886 | 0.4826 |
+| CN (to CLK) | hold_falling | rise | -0.2647 | -0.514 | -0.1511 |
+| CLK | min_pulse_width_high | - | 0.5762 | 0.9035 | 0.4016 |
+| CLK | min_pulse_width_low | - | 0.6255 | 0.8933 | 0.4851 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

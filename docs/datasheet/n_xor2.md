@@ -36,8 +36,8 @@ DN is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
-| CLK -> Y | rising_edge | rise | 0.3382 | 0.518 | 0.2426 |
-| CLK -> Y | clear | fall | 0.4425 | 0.6094 | 0.3553 |
+| CLK -> Y | rising_edge | rise | 0.3383 | 0.518 | 0.2426 |
+| CLK -> Y | clear | fall | 0.4425 | 0.6095 | 0.3553 |
 | A -> Y | combinational | rise | 0.3414 | 0.5049 | 0.247 |
 | AN -> Y | combinational | rise | 0.3427 | 0.5068 | 0.248 |
 | B -> Y | combinational | rise | 0.3358 | 0.5078 | 0.2381 |
@@ -50,7 +50,7 @@ DN is the dynamic node, a pin only for the FCR switch.
 | B (to CLK) | hold_falling | rise | -0.4051 | -0.6084 | -0.271 |
 | BN (to CLK) | setup_falling | rise | 0.5142 | 0.7607 | 0.373 |
 | BN (to CLK) | hold_falling | rise | -0.4044 | -0.6074 | -0.2706 |
-| CLK | min_pulse_width_high | - | 0.5153 | 0.7984 | 0.3637 |
-| CLK | min_pulse_width_low | - | 0.5636 | 0.7938 | 0.4464 |
+| CLK | min_pulse_width_high | - | 0.5153 | 0.7984 | 0.3638 |
+| CLK | min_pulse_width_low | - | 0.5637 | 0.7939 | 0.4464 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).

@@ -18,9 +18,11 @@
 # meets when setup slack >= 0 and no clock pin's minimum pulse width is violated. The
 # divider's own shortest period (div_period_ns) counts only the checks at the divider
 # instances' pins (setup of P and MODIN, pulse widths of CLK).
-# time the precharge (clear) arcs of the domino cells too, so a flip-flop that captures a
-# domino output sees its return to the precharge level in the hold check
-set sta_preset_clr_arcs_enabled 1
+# time the precharge (clear / preset) arcs of the domino cells too, so a flip-flop that
+# captures a domino output sees its return to the precharge level in the hold check
+# (OpenSTA 3.1's variable; report_edges shows such an arc "Disabled by
+# sta_preset_clear_arcs_enabled" without it)
+set sta_preset_clear_arcs_enabled 1
 read_liberty $::env(DEMO_LIB)
 read_verilog $::env(DEMO_VERILOG)
 link_design $::env(DEMO_TOP)

@@ -12,7 +12,8 @@
   of every evaluate. Icarus runs the Verilog model (lib/shtick_hv.v) on the same schedule
   and must give the same values at the same instants.
 * Views (fast): the committed Liberty files describe each domino cell as a latch its clock
-  clears (enable, data_in, clear, output IQ/IQN), with its clock arcs, data arcs, setup/hold
+  resets to the precharge level (enable, data_in the output's evaluate value, clear for an
+  n-type / preset for a p-type gate, output IQ), with its clock arcs, data arcs, setup/hold
   checks and pulse widths; the Verilog specify blocks name the same arcs; OpenSTA reads the
   library without warnings and times a chain of domino gates as latches (borrowing), without
   propagating the clock through their outputs; the FCR switch has capacitance and leakage
@@ -274,12 +275,21 @@ def libs():
 ING = {"rise": "rising", "fall": "falling"}
 
 
+def _eval_sop(sop, vec):
+    """A Liberty sum of products ("(A&!B)|(C)", "0", "1") at the levels `vec`."""
+    if sop in ("0", "1"):
+        return int(sop)
+    return int(any(all(vec[lit.lstrip("!")] != lit.startswith("!")
+                       for lit in term.strip("()").split("&"))
+                   for term in sop.split("|")))
+
+
 def _q(x):
     return str(x).strip().strip('"')
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_domino_cells_are_latches_their_clock_clears(corner, libs):
+def test_liberty_domino_cells_are_latches_their_clock_resets(corner, libs):
     lib = libs[corner]
     for cell in DOMINO:
         d = Domino(cell)
@@ -288,8 +298,17 @@ def test_liberty_domino_cells_are_latches_their_clock_clears(corner, libs):
         latch = g.get_group("latch")
         assert latch.args == ["IQ", "IQN"]
         assert _q(latch["enable"]) == (d.clock if d.clk_eval else "!" + d.clock)
-        assert _q(latch["clear"]) == (d.clock if d.clk_pre else "!" + d.clock)
-        assert _q(latch["data_in"]) == d.fire_function()
+        # the precharge takes the output to 0 (n-type: clear) or 1 (p-type: preset)
+        reset = "clear" if PRECHARGE_OUT[cell.name] == 0 else "preset"
+        assert _q(latch[reset]) == (d.clock if d.clk_pre else "!" + d.clock)
+        assert latch[{"clear": "preset", "preset": "clear"}[reset]] is None
+        # data_in is the output's value at the end of evaluate: the specified function on
+        # every legal vector, the transistors' on every vector
+        data_in = _q(latch["data_in"])
+        for v in d.vectors():
+            assert _eval_sop(data_in, v) == d.evaluate_output(v), (cell.name, v)
+            if d.legal(v):
+                assert _eval_sop(data_in, v) == SPEC[cell.name](v), (cell.name, v)
         clk = g.get_group("pin", d.clock)
         assert _q(clk["clock"]) == "true"
         assert float(clk["capacitance"]) > 0
@@ -298,10 +317,10 @@ def test_liberty_domino_cells_are_latches_their_clock_clears(corner, libs):
         assert _q(node["direction"]) == "inout" and not node.get_groups("timing")
         assert float(node["capacitance"]) > 0
         out = g.get_group("pin", d.output)
-        assert _q(out["function"]) == ("IQ" if d.out_fired else "IQN")
+        assert _q(out["function"]) == "IQ"
         fe = d.fired_edge()
         pe = "fall" if fe == "rise" else "rise"
-        want = {(d.clock, f"{ING[d.eval_edge()]}_edge", fe), (d.clock, "clear", pe)} \
+        want = {(d.clock, f"{ING[d.eval_edge()]}_edge", fe), (d.clock, reset, pe)} \
             | {(p, "combinational", fe) for p in d.inputs}
         got = set()
         for t in out.get_groups("timing"):
@@ -368,7 +387,7 @@ def test_specify_blocks_name_the_liberty_arcs(libs):
             if tt.endswith("_edge"):
                 want_paths.add(("posedge" if tt == "rising_edge" else "negedge", rel,
                                 d.output))
-            elif tt == "clear":
+            elif tt in ("clear", "preset"):
                 in_edge = d.close_edge()
                 want_paths.add((edge[in_edge], rel, d.output))
             else:      # data arc: positive unate, the input moves the way the output does
@@ -396,7 +415,8 @@ def test_opensta_reads_library_clean(corner, tmp_path):
 
 def test_opensta_times_a_domino_chain_as_latches(tmp_path):
     """n_and2 -> n_or2 -> n_carry on one clock and p_and2 -> p_or2 on its complement:
-    latch endpoints with time borrowing, and no output pin is a clock."""
+    latch endpoints with time borrowing, each stage's fired edge timed through the next
+    stage's data arc (n-type: rising, p-type: falling), and no output pin is a clock."""
     v = tmp_path / "chain.v"
     v.write_text("""module chain (clk, clkb, a, b, c, y, z);
   input clk, clkb, a, b, c; output y, z;
@@ -417,12 +437,20 @@ set_input_delay 1 -clock clk [get_ports {{a b c}}]
 set_output_delay 0 -clock clk [get_ports {{y z}}]
 report_checks -path_delay max -to u3/A
 report_checks -path_delay max -to u5/AN
+puts "PATHS OUT"
+report_checks -path_delay max -to y
+report_checks -path_delay max -to z
 foreach p {{u1/Y u2/Y u3/CO u4/Y u5/Y u1/CLK}} {{ puts "CLOCK $p [get_property [get_pins $p] is_clock]" }}
 """, tmp_path)
     assert rc == 0 and "Warning" not in out and "Error" not in out, out
     assert "positive level-sensitive latch clocked by clk" in out, out
     assert "negative level-sensitive latch clocked by clkb" in out, out
     assert "time borrowed from endpoint" in out or "time given to startpoint" in out, out
+    # the paths out of the last stages start at the latch and run through its data arc,
+    # on the edge the previous stage gives it
+    paths = out.split("PATHS OUT", 1)[1]
+    assert re.search(r"\^ u3/A \(n_carry\)\n.*\^ u3/CO \(n_carry\)", paths), paths
+    assert re.search(r"v u5/AN \(p_or2\)\n.*v u5/Y \(p_or2\)", paths), paths
     clocks = dict(re.findall(r"CLOCK (\S+) (\d)", out))
     assert clocks == {"u1/Y": "0", "u2/Y": "0", "u3/CO": "0", "u4/Y": "0", "u5/Y": "0",
                       "u1/CLK": "1"}, out

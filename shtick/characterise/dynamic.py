@@ -463,7 +463,7 @@ def characterise_domino(cell, corner, build_dir):
            "vdd": corner.vdd, "temp": corner.temp, "kind": "domino",
            "index_slew_ns": list(C.INDEX_SLEW_NS), "index_load_pf": list(C.INDEX_LOAD_PF),
            "clock": d.clock, "node": d.node, "output": d.output,
-           "ntype": d.ntype, "data_in": d.fire_function(), "function": d.output_function(),
+           "ntype": d.ntype, "fire": d.fire_function(),
            "arcs": [], "pins": {}, "leakage": {}, "constraints": []}
     fire = d.fire_vectors()[0]
     for i in range(ns):

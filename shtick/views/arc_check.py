@@ -24,7 +24,8 @@ The Liberty side derives the same fields from the timing group:
           edges, negative_unate: the opposite, non_unate: both). A field is one edge when
           exactly one is possible, None (both) otherwise. A `clear` arc on CLK with
           positive_unate and only cell_fall is thus (negedge CLK => (Y : 1'b0)), which is
-          how shtick's Verilog states the precharge of an n-type domino gate.
+          how shtick's Verilog states the precharge of an n-type domino gate; a `preset`
+          arc on CLKB with only cell_rise is (posedge CLKB => (Y : 1'b1)), a p-type's.
   rising_edge / falling_edge: the clock edge; the output edges from the tables.
   setup_* / hold_*: the clock edge from the suffix; the data edge from the constraint
           tables (rise_constraint only: rise, fall_constraint only: fall, both: None).

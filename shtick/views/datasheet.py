@@ -217,8 +217,8 @@ def dynamic_delays_section(cell, lib_dir):
     cs = INDEX_SLEW_NS[CONSTRAINT_CLOCK_I[len(CONSTRAINT_CLOCK_I) // 2]]
     rows += ["", "Delays at the middle index of each table (mid slew, mid load); setup and "
              f"hold at the middle index of theirs ({ds:g} ns data and {cs:g} ns clock slew). "
-             "rising_edge/falling_edge is the evaluate edge, clear the precharge edge "
-             "(docs/dynamic-views.md)."]
+             "rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset "
+             "(p-type) the precharge edge (docs/dynamic-views.md)."]
     return rows
 
 

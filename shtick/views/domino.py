@@ -29,7 +29,8 @@ class Arc:
     """One timing arc of a dynamic cell (the same list for Liberty and Verilog specify)."""
     related: str      # related (from) pin
     pin: str          # to pin (output)
-    kind: str         # "evaluate" (clock edge), "precharge" (clock edge, Liberty clear), "data"
+    kind: str         # "evaluate" (clock edge), "precharge" (clock edge, Liberty clear or
+                      # preset), "data"
     edge: str         # output edge: "rise" or "fall"
 
 
@@ -119,9 +120,22 @@ class Domino:
         ones = [tuple(v[p] for p in self.inputs) for v in self.vectors() if self.fires(v)]
         return _sop(self.inputs, ones)
 
-    def output_function(self):
-        """The Liberty latch output the pin follows: IQ when firing sets it, IQN otherwise."""
-        return "IQ" if self.out_fired == 1 else "IQN"
+    def latch_data(self):
+        """Liberty latch `data_in`: the output's value while the clock holds evaluate, a sum
+        of products over ALL data vectors. It is positive in every input in the circuit's
+        sense (an n-type input rising raises the output, a p-type input falling lowers it),
+        and OpenSTA takes a latch D -> Q arc's input edge from this expression's sense, not
+        from the arc's timing_sense nor through an IQN output (docs/dynamic-views.md), so
+        the latch holds the output itself: n-type `(A&B)` (the evaluate condition), p-type
+        `(BN)|(AN)` (the complement of the active-low condition `(!AN&!BN)`)."""
+        ones = [tuple(v[p] for p in self.inputs) for v in self.vectors()
+                if self.evaluate_output(v) == 1]
+        return _sop(self.inputs, ones)
+
+    def latch_reset(self):
+        """The Liberty latch attribute (and timing_type) of the precharge: `clear` when it
+        takes the output to 0 (n-type), `preset` when to 1 (p-type)."""
+        return "clear" if self.out_pre == 0 else "preset"
 
     # -- arcs and sensitising vectors ----------------------------------------------------
     def side_vector(self, inp):

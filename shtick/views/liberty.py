@@ -12,15 +12,17 @@ slew 20-80 % (the kit's own). A non-unate arc is characterised at its first sens
 side-input vector.
 
 Clocked dynamic (domino) cells are written as level-sensitive latches that their clock
-clears, the form OpenSTA times correctly (docs/dynamic-views.md): `latch (IQ, IQN)` with
-`enable` the evaluate level of the clock, `data_in` the evaluate condition read from the
-transistors and `clear` the precharge level; the output follows IQ (or IQN when firing pulls
-it low). Arcs: clock -> output `rising_edge`/`falling_edge` (the evaluate edge) and `clear`
-(the precharge edge), data -> output `combinational` (the transparent D -> Q arc, the fired
-edge only: inputs are monotonic in evaluate), setup/hold of each data input to the closing
-clock edge, min_pulse_width of both clock phases. The dynamic-node pin (DN / DP) is an
-inout with its capacitance and no timing: it exists only for the FCR switch. The FCR switch
-has pins, capacitance and leakage, no function and no timing.
+resets to the precharge level, the form OpenSTA times as the circuit behaves
+(docs/dynamic-views.md): `latch (IQ, IQN)` with `enable` the evaluate level of the clock,
+`data_in` the output's value in evaluate read from the transistors (Domino.latch_data) and
+`clear` (n-type: output precharged low) or `preset` (p-type: high) the precharge level; the
+output is IQ. Arcs: clock -> output `rising_edge`/`falling_edge` (the evaluate edge) and
+`clear`/`preset` (the precharge edge), data -> output `combinational` (the transparent
+D -> Q arc, the input's active edge to the fired edge only: inputs are monotonic in
+evaluate), setup/hold of each data input to the closing clock edge, min_pulse_width of both
+clock phases. The dynamic-node pin (DN / DP) is an inout with its capacitance and no timing:
+it exists only for the FCR switch. The FCR switch has pins, capacitance and leakage, no
+function and no timing.
 """
 import argparse
 import json
@@ -270,18 +272,20 @@ def _setup_hold(o, res, pin, ing, template=None):
 
 
 def _domino_cell(o, cell, res, area):
-    """A domino gate as a latch its clock clears (see the module docstring)."""
+    """A domino gate as a latch its clock resets to the precharge level (see the module
+    docstring). The latch form comes from the transistors (shtick.views.domino), not from
+    the characterisation results."""
     d = Domino(cell)
     lg = d.logic
     _cell_head(o, cell, area)
     _leakage(o, lg.inputs, res["leakage"])
     _pg_pins(o, lg)
     enable = d.clock if d.clk_eval else "!" + d.clock
-    clear = d.clock if d.clk_pre else "!" + d.clock
+    reset = d.clock if d.clk_pre else "!" + d.clock
     o.open("latch (IQ, IQN)")
     o(f'enable : "{enable}";')
-    o(f'data_in : "{res["data_in"]}";')
-    o(f'clear : "{clear}";')
+    o(f'data_in : "{d.latch_data()}";')
+    o(f'{d.latch_reset()} : "{reset}";')
     o.close()
     # the clock: both phases' minimum widths, its own internal energy when the gate does
     # not fire (when it fires, the output's clock arcs carry the energy)
@@ -289,7 +293,7 @@ def _domino_cell(o, cell, res, area):
     hi, lo = (w["evaluate"], w["precharge"]) if d.clk_eval else (w["precharge"], w["evaluate"])
     _clock_pin_head(o, lg, d.clock, res, hi, lo)
     _slew_power(o, {t: res["clock_power"][t] for t in ("rise_power", "fall_power")},
-                when=f"!({res['data_in']})")
+                when=f"!({d.fire_function()})")
     o.close()
     # the dynamic node: only for the FCR switch, no timing
     _pin_head(o, lg, d.node, "inout", {"capacitance": res["node_cap_pf"]})
@@ -305,7 +309,7 @@ def _domino_cell(o, cell, res, area):
                               "  " * o.depth)
             o.close()
         o.close()
-    _out_pin_head(o, lg, d.output, f'function : "{res["function"]}";')
+    _out_pin_head(o, lg, d.output, 'function : "IQ";')
     for a in res["arcs"]:
         e = a["edge"]
         o.open("timing ()")
@@ -315,7 +319,7 @@ def _domino_cell(o, cell, res, area):
             o(f"timing_type : {_ING[d.eval_edge()]}_edge;")
         elif a["kind"] == "precharge":
             o("timing_sense : positive_unate;")
-            o("timing_type : clear;")
+            o(f"timing_type : {d.latch_reset()};")
         else:
             o("timing_sense : positive_unate;")
             o("timing_type : combinational;")

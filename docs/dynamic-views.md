@@ -7,40 +7,77 @@ datasheets), written by the same generators. What a cell is (which pin is its cl
 level precharges, which inputs form dual-rail pairs, when it fires) is read from its
 transistors by `shtick/views/domino.py`, never typed per cell.
 
-## Liberty: a latch that its clock clears
+## Liberty: a latch that its clock resets to the precharge level
 
 Each domino gate is written as
 
-    latch (IQ, IQN) { enable : "CLK"; data_in : "<fire>"; clear : "!CLK"; }   /* n-type */
-    latch (IQ, IQN) { enable : "!CLKB"; data_in : "<fire>"; clear : "CLKB"; } /* p-type */
+    latch (IQ, IQN) { enable : "CLK"; data_in : "<Y in evaluate>"; clear : "!CLK"; }    /* n-type */
+    latch (IQ, IQN) { enable : "!CLKB"; data_in : "<Y in evaluate>"; preset : "CLKB"; } /* p-type */
 
-with the output `function : "IQ"` (n-type: firing raises Y) or `"IQN"` (p-type: firing
-lowers Y), `<fire>` the evaluate condition of the transistors (e.g. `(A&B)`,
-`(AN&B)|(A&BN)`, `(!AN&!BN)`). The timing groups are:
+with the output `function : "IQ"` and `<Y in evaluate>` the output's value while the clock
+holds evaluate, read from the transistors (`Domino.latch_data`) as a sum of products over
+every data vector: for an n-type gate its evaluate condition (`(A&B)`, `(AN&B)|(A&BN)`), for
+a p-type gate the complement of its active-low condition (p_and2 fires on `(!AN&!BN)`, so
+`(BN)|(AN)`). Either way it is positive in every input in the circuit's sense: an n-type
+input rising raises Y, a p-type input falling lowers Y. The precharge takes Y to 0 in an
+n-type gate (`clear`) and to 1 in a p-type gate (`preset`). The timing groups are:
 
 | group | from | Liberty | meaning |
 |---|---|---|---|
 | evaluate | CLK / CLKB | `rising_edge` (n) / `falling_edge` (p), fired edge only | output after the clock opens evaluate with the inputs already there |
-| precharge | CLK / CLKB | `clear`, positive unate, the other edge | output back to its precharge level |
-| data | each data input | `combinational`, positive unate, fired edge only | the transparent D -> Q arc: an input arriving during evaluate |
+| precharge | CLK / CLKB | `clear` (n) / `preset` (p), positive unate, the other edge | output back to its precharge level |
+| data | each data input | `combinational`, positive unate, fired edge only | the transparent D -> Q arc: the input's active edge (n rising, p falling) during evaluate |
 | setup / hold | each data input to the clock | `setup_falling`/`hold_falling` (n), `setup_rising`/`hold_rising` (p), the input's active edge | the closing edge of evaluate |
 | pulse widths | clock pin | `min_pulse_width_high` / `_low` | evaluate and precharge must each complete |
 
+The edges OpenSTA 3.1 builds from it (`report_edges`, from every pin of one instance of
+every domino cell, at every corner: `tests/test_domino_sta_edges.py` with
+`shtick/views/sta_edges.py`, which also checks each delay against the table's entry):
+
+| arc | n-type (n_and2) | p-type (p_and2) |
+|---|---|---|
+| data | A ^ -> Y ^, "Latch D to Q" | AN v -> Y v, "Latch D to Q" |
+| evaluate | CLK ^ -> Y ^, "Latch En to Q" | CLKB v -> Y v, "Latch En to Q" |
+| precharge | CLK v -> Y v, "Reg Set/Clr" | CLKB ^ -> Y ^, "Reg Set/Clr" |
+
 Why this form:
 
-- It is the form OpenSTA times correctly (`../shared/kit-notes.md`, checked again by
-  `tests/test_dynamic_function.py::test_opensta_times_a_domino_chain_as_latches`): a chain
-  of domino gates becomes latch-to-latch paths with time borrowing through the evaluate
-  phase, and the clock does not propagate through the outputs (`is_clock` is 0 on every
-  Y), so CTS builds no trees on them. Written as combinational logic with CLK in the
-  function, the clock would propagate through every output.
-- The precharge edge is a `clear` arc, not a `falling_edge` arc: OpenSTA takes a
+- It is a form OpenSTA times as the circuit behaves (`../shared/kit-notes.md`, checked
+  again by `tests/test_dynamic_function.py::test_opensta_times_a_domino_chain_as_latches`
+  and `tests/test_domino_sta_edges.py`): a chain of domino gates becomes latch-to-latch
+  paths with time borrowing through the evaluate phase, zipper chains included (an n-type
+  output through an inverter into a p-type input: the path through the p-type gate starts
+  with the time it borrowed), and the clock does not propagate through the outputs
+  (`is_clock` is 0 on every Y), so CTS builds no trees on them. Written as combinational
+  logic with CLK in the function, the clock would propagate through every output.
+- The latch holds the output itself, not the dynamic node: OpenSTA takes a latch D -> Q
+  arc's input edge from the input's sense in `data_in` (positive: the output's edge,
+  negative: the other), whatever the group's `timing_sense`, and does not look through an
+  IQN output. Written as the node (`data_in : "(!AN&!BN)"`, `function : "IQN"`), p_and2 got
+  AN rising -> Y falling and no arc for the falling AN that the previous stage delivers, so
+  no path through a p-type gate was timed. Likewise OpenSTA builds a `clear` arc for a
+  falling output only (its `cell_fall` table) and a `preset` arc for a rising one only: a
+  p-type precharge raises Y, so it is a preset (a clear with a `cell_rise` table gives no
+  edge at all).
+- The precharge edge is a clear / preset, not a `falling_edge` arc: OpenSTA takes a
   `falling_edge` arc from the enable of a positive latch as a second enable edge and warns
   (`latch enable falling_edge is inconsistent with ... setup_falling check`, measured). A
-  clear is also what the circuit does: while CLK is low the output is forced to its
-  precharge level whatever the data. OpenSTA does not propagate timing through clear arcs
-  unless `sta_preset_clr_arcs_enabled` is set, so by default the precharge edge is not
-  timed; its delay and `min_pulse_width_low` (n-type) bound it.
+  reset is also what the circuit does: while the clock is at its precharge level the
+  output is forced to its precharge level whatever the data.
+- OpenSTA times preset and clear arcs only when `sta_preset_clear_arcs_enabled` is 1 (the
+  name in OpenSTA 3.1; `report_edges` shows the arc "Disabled by
+  sta_preset_clear_arcs_enabled" otherwise). `demo/sta.tcl` sets it, so the hold check of a
+  flip-flop that captures a domino output sees the output's return to its precharge level.
+  Without it the precharge edge is not timed, and what bounds it is the clock pin's pulse
+  width of the precharge phase (`min_pulse_width_low` n-type, `min_pulse_width_high`
+  p-type), which OpenSTA checks by default (`report_check_types -min_pulse_width`): it is
+  measured from the same clock edge to the output back within 10 % of its precharge level,
+  at the reference point (0.3 ns clock slew, 20 fF), so it is never shorter than the
+  precharge arc's 50 % delay there (`shtick.views.sta_edges.precharge_bound_problems`, held
+  for every domino cell at every corner by `tests/test_domino_sta_edges.py`). That bound
+  holds at the reference load only: a domino output loaded well above 20 fF can return
+  later than the pulse width (the precharge tables say how much), and neither check makes
+  that load's precharge delay fit the precharge phase.
 - Only the fired edge exists on the evaluate and data arcs: a domino output moves once per
   evaluate phase, from its precharge level, and inputs only move from rest to active
   (monotonic). The data arcs are positive unate (an n-type input rising raises Y; a p-type
@@ -50,8 +87,8 @@ Why this form:
   arrive early enough that the evaluation completes before the closing edge (setup) and the
   next cycle's data must not arrive before the close (hold). An input returning to rest
   must do so during precharge: it is driven by the previous domino stage, whose own
-  precharge arc and `min_pulse_width` of the precharge phase bound that. A check of an
-  input against the opening edge cannot be written: OpenSTA rejects a setup check on the
+  precharge arc and `min_pulse_width` of the precharge phase bound that (above). A check of
+  an input against the opening edge cannot be written: OpenSTA rejects a setup check on the
   enable edge of a latch (same warning as above).
 
 What the numbers mean (`shtick/characterise/dynamic.py`, Magic-extracted netlists with
@@ -67,7 +104,7 @@ parasitic C, ngspice at tt 3.3 V 25 C and ss 3.0 V 125 C):
   Negative hold values are normal for footed gates (the footer turns off with the clock);
 - min_pulse_width: evaluate = clock edge 50 % to the output at 90 % of its evaluate swing;
   precharge = clock edge 50 % to the output back within 10 % and the dynamic node within 10 %
-  of its precharge level (0.12 ns clock slew, 20 fF load);
+  of its precharge level (the reference point: 0.3 ns clock slew, 20 fF load);
 - pin capacitance: charge drawn by the pin's edges at the reference point (mid slew, 20 fF);
   the dynamic-node pin: small-signal capacitance at 1 MHz in precharge (what the FCR switch
   sees);
@@ -93,9 +130,11 @@ it only shortens the precharge of the node it feeds and saves energy (reports/fc
 The domino modules model the dynamic node as a reg: set to its precharge level while the
 clock is at its precharge level, flipped (once) while the clock is at its evaluate level and
 the evaluate condition holds, held otherwise (the keeper); the output is its complement and
-the node drives the DN / DP pin. Specify blocks name the Liberty arcs with their edges
-(`(posedge CLK => (Y : 1'b1))` evaluate, `(negedge CLK => (Y : 1'b0))` precharge,
-`(posedge A => (Y : A))` data), `$setuphold` to the closing edge and `$width` of both phases.
+the node drives the DN / DP pin. Specify blocks name the Liberty arcs with their edges,
+the circuit's as OpenSTA builds them (n-type: `(posedge CLK => (Y : 1'b1))` evaluate,
+`(negedge CLK => (Y : 1'b0))` precharge, `(posedge A => (Y : A))` data; p-type:
+`(negedge CLKB => (Y : 1'b0))`, `(posedge CLKB => (Y : 1'b1))`, `(negedge AN => (Y : AN))`),
+`$setuphold` to the closing edge and `$width` of both phases.
 The FCR module has its ports and no drivers (documented in the module).
 
 ## LEF

@@ -45,4 +45,4 @@ DN is the dynamic node, a pin only for the FCR switch.
 | CLK | min_pulse_width_high | - | 0.5299 | 0.7922 | 0.39 |
 | CLK | min_pulse_width_low | - | 0.4947 | 0.6892 | 0.3927 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

@@ -65,4 +65,4 @@ DN is the dynamic node, a pin only for the FCR switch.
 | CLK | min_pulse_width_high | - | 0.5728 | 0.8985 | 0.3993 |
 | CLK | min_pulse_width_low | - | 0.6209 | 0.886 | 0.4826 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

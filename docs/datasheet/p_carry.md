@@ -40,7 +40,7 @@ DP is the dynamic node, a pin only for the FCR switch.
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
 | CLKB -> CO | falling_edge | fall | 0.5563 | 0.8094 | 0.4164 |
-| CLKB -> CO | clear | rise | 0.4581 | 0.6446 | 0.3559 |
+| CLKB -> CO | preset | rise | 0.4581 | 0.6446 | 0.3559 |
 | AN -> CO | combinational | fall | 0.632 | 0.9148 | 0.4822 |
 | BN -> CO | combinational | fall | 0.6538 | 0.965 | 0.485 |
 | CN -> CO | combinational | fall | 0.6484 | 0.9378 | 0.496 |
@@ -53,4 +53,4 @@ DP is the dynamic node, a pin only for the FCR switch.
 | CLKB | min_pulse_width_high | - | 0.6476 | 0.9437 | 0.4846 |
 | CLKB | min_pulse_width_low | - | 0.7017 | 1.033 | 0.5234 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

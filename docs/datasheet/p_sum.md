@@ -43,7 +43,7 @@ DP is the dynamic node, a pin only for the FCR switch.
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
 | CLKB -> S | falling_edge | fall | 0.8874 | 1.338 | 0.6348 |
-| CLKB -> S | clear | rise | 0.4059 | 0.5733 | 0.3095 |
+| CLKB -> S | preset | rise | 0.4059 | 0.5733 | 0.3095 |
 | A -> S | combinational | fall | 0.7068 | 1.035 | 0.5358 |
 | AN -> S | combinational | fall | 0.7041 | 1.029 | 0.5335 |
 | B -> S | combinational | fall | 0.844 | 1.245 | 0.6081 |
@@ -65,4 +65,4 @@ DP is the dynamic node, a pin only for the FCR switch.
 | CLKB | min_pulse_width_high | - | 0.6019 | 0.8829 | 0.4431 |
 | CLKB | min_pulse_width_low | - | 1.062 | 1.608 | 0.7617 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

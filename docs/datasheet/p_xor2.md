@@ -37,7 +37,7 @@ DP is the dynamic node, a pin only for the FCR switch.
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
 | CLKB -> Y | falling_edge | fall | 0.6522 | 0.9719 | 0.4816 |
-| CLKB -> Y | clear | rise | 0.3756 | 0.5332 | 0.2846 |
+| CLKB -> Y | preset | rise | 0.3756 | 0.5332 | 0.2846 |
 | A -> Y | combinational | fall | 0.6029 | 0.8678 | 0.4625 |
 | AN -> Y | combinational | fall | 0.6045 | 0.87 | 0.4639 |
 | B -> Y | combinational | fall | 0.6315 | 0.932 | 0.4685 |
@@ -53,4 +53,4 @@ DP is the dynamic node, a pin only for the FCR switch.
 | CLKB | min_pulse_width_high | - | 0.5623 | 0.8297 | 0.4117 |
 | CLKB | min_pulse_width_low | - | 0.8062 | 1.208 | 0.5948 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

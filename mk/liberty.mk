@@ -7,7 +7,7 @@ BIN       ?= .venv/bin
 CELLS     ?= cells/row.cdl
 LIB_BUILD := build/lib
 
-.PHONY: liberty liberty-build liberty-reports liberty-check
+.PHONY: liberty liberty-build liberty-reports liberty-check compare-dff
 
 # Characterisation simulates the Magic-extracted cells (NETLIST_SOURCE = "pex"), which
 # reads the verified build's context GDS: build/lib comes from `make library`.
@@ -18,6 +18,12 @@ liberty: liberty-build
 
 liberty-reports: liberty
 	PDK=ihp-sg13g2 $(BIN)/python -m shtick.characterise.reports $(LIB_BUILD) $(CELLS) lib/ reports/
+
+# reports/compare.md's D flip-flop section alone, from the committed Liberty and fresh ngspice
+# runs on the built flops (cycle energy, CLK->Q, the independent bench's setup): no
+# characterisation needed.
+compare-dff: liberty-build
+	PDK=ihp-sg13g2 $(BIN)/python -m shtick.characterise.reports --dff-section $(LIB_BUILD) $(CELLS) lib/ reports/
 
 # Every cell characterised afresh (the edge-triggered ones included, which CI holds by
 # re-simulation only: tests/test_characterise.py) and compared with the committed files.

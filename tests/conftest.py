@@ -109,3 +109,20 @@ def corpus(tmp_path_factory):
     out = tmp_path_factory.mktemp("corpus")
     build(CORPUS_LIST, out, keep_going=True, array=False)
     return out
+
+
+# -- the independent bench of the sequential entries -----------------------------------------
+SEQUENTIAL_CORNERS = ("tt", "ss", "ff")
+
+
+@pytest.fixture(scope="session")
+def sequential_figures(clean_library):
+    """The independent bench's figure (shtick.characterise.sequential_check) of every setup,
+    hold and pulse-width entry of every clocked cell of the library, at every corner, on the
+    session's verified build: {(cell, corner): {entry key: (s, resolution s)}}. One ngspice
+    process per cell and corner, $JOBS at a time."""
+    from shtick import cores
+    from shtick.characterise import sequential_check as S
+    from shtick.netlist.cdl import parse_cdl
+    return S.measure_all(parse_cdl(LIBRARY_LIST), SEQUENTIAL_CORNERS, clean_library,
+                         jobs=cores.jobs())

@@ -46,6 +46,7 @@ from pathlib import Path
 from shtick.characterise import specs
 from shtick.characterise import corners as C
 from shtick.characterise.bench import Bench, parse_results
+from shtick.characterise.netlist import canonical_netlist
 from shtick.characterise.characterise import edge_values, sig
 from shtick.views.domino import Domino, Switch, classify
 
@@ -404,45 +405,6 @@ class DynBench(Bench):
 
     def parse(self, text):
         return parse_results(text, self.cell.name, HEADS)
-
-
-def _canonical_card(kind, f):
-    """A capacitor's two nets in sorted order; a MOSFET's drain and source in sorted order
-    (with their ad/as, pd/ps: the hv models are symmetric)."""
-    if kind == "C":
-        return sorted(f[:2]) + f[2:]
-    params = f[5:]
-    if f[0] > f[2]:
-        swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-        params = []
-        for x in f[5:]:
-            k, eq, val = x.partition("=")
-            params.append(f"{swap.get(k, k)}={val}" if eq else x)
-        f = [f[2], f[1], f[0]] + f[3:5]
-    return f[:5] + sorted(params)
-
-
-def canonical_netlist(path):
-    """Rewrite a `.subckt` netlist in a canonical form: X and C cards sorted and renumbered,
-    the terminals of each in a canonical order. Magic writes the same devices and
-    capacitors in a different order, and with their terminals swapped, from one extraction
-    to the next."""
-    path = Path(path)
-    head, body, tail = [], {"X": [], "C": []}, []
-    for line in path.read_text().splitlines():
-        kind = line[:1].upper()
-        if kind in body and not tail:
-            body[kind].append(_canonical_card(kind, line.split()[1:]))
-        elif body["X"] or body["C"]:
-            tail.append(line)
-        else:
-            head.append(line)
-    cards = []
-    for kind in ("X", "C"):
-        for n, f in enumerate(sorted(body[kind])):
-            cards.append(" ".join([f"{kind}{n}"] + f))
-    path.write_text("\n".join(head + cards + tail) + "\n")
-    return path
 
 
 def _other(edge):

@@ -66,10 +66,11 @@ from shtick.characterise.checks import (RESIM_TOL, claimed_slew_check,  # noqa: 
                                         claimed_slew_limit, clock_resim_check)
 from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
                                          FIXED_CLOCK_SLEW_NS, R_SETTLE, REF_LOAD_I,
-                                         REF_SLEW_I, T0, DynBench, _tmax, canonical_netlist,
-                                         parse_results, ramp_s)
+                                         REF_SLEW_I, T0, DynBench, _tmax, parse_results,
+                                         ramp_s)
 from shtick.characterise.flop import PUSHOUT, SETTLED, bisect_steps
 from shtick.characterise.held import HeldNets
+from shtick.characterise.netlist import canonical_netlist
 from shtick.views.fsm import StateMachine
 
 WARMUP_CYCLES = 2        # cycles before the synchronising word (into the reached states)

@@ -2,6 +2,8 @@
 the characterisation record (BUILD_DIR/characterise.json); nothing is typed by hand.
 
     python -m shtick.characterise.reports BUILD_DIR cells/row.cdl LIB_DIR REPORTS_DIR
+    python -m shtick.characterise.reports --dff-section BUILD_DIR CDL LIB_DIR REPORTS_DIR
+        (compare.md's D flip-flop section alone, from fresh simulation: make compare-dff)
 """
 import json
 import sys
@@ -230,17 +232,48 @@ def kit_dff_libs(corners=("tt", "ss")):
     return {k: read_liberty(KIT_LIB.parent / KIT_DFF_CORNERS[k][0]) for k in corners}
 
 
-def dff_section(libs, kit_libs, energies):
+def dff_setup_rows(lib, cell, corner_key, figures):
+    """The gate on a flop's setup tables (dff_section refuses a Liberty that fails it): the
+    setup_rising entries of D against the independent bench's figures (`figures`:
+    sequential_check.measure of that cell and corner), rows of sequential_check.compare."""
+    from shtick.characterise import sequential_check as S
+    return [r for r in S.compare(lib, cell, corner_key, figures)
+            if r.entry.kind == "setup" and r.entry.pin == "D"]
+
+
+def dff_constraints(cells, build_dir, corners=("tt", "ss")):
+    """The independent bench (shtick.characterise.sequential_check) on our flops' extracted
+    netlists in build_dir: {(corner, cell): figures}."""
+    from shtick.characterise import sequential_check as S
+    by_name = {c.name: c for c in cells}
+    return {(k, n): S.measure(by_name[n], C.CORNERS[k], build_dir)
+            for k in corners for n in OUR_DFFS}
+
+
+def dff_section(libs, kit_libs, energies, constraints, cells):
     """The DFF section of compare.md from our Liberty (`libs` {corner: lib}), the kit's
-    (`kit_libs`) and the cycle runs (`energies`, dff_energies). Raises when our Liberty's
-    CLK -> Q and the fresh simulation disagree by more than DFF_SIM_TOL."""
+    (`kit_libs`), the cycle runs (`energies`, dff_energies) and the independent bench's
+    figures of our flops (`constraints`, dff_constraints; `cells` our parsed cells). Raises
+    when our Liberty's CLK -> Q and the fresh simulation disagree by more than DFF_SIM_TOL,
+    or its setup and the bench by more than that check's tolerance."""
+    from shtick.characterise import sequential_check as S
     s, c = COMPARE_SLEW_NS, COMPARE_LOAD_PF
+    p = S.POINT_NS
+    by_name = {x.name: x for x in cells}
     lines = [DFF_HEADING, "",
              f"- CLK->Q: bilinear interpolation of each Liberty's cell_rise/cell_fall of "
              f"CLK->Q at clock slew {s:g} ns and load {c * 1e3:g} fF (`sim`: the same "
              "delay in a fresh ngspice run, below; ours must agree with its Liberty within "
              f"{DFF_SIM_TOL:.0%} or this report is not written).",
-             f"- setup: setup_rising of D, data and clock slew {s:g} ns, D rising / D falling.",
+             f"- setup: setup_rising of D at data and clock slew {p:g} ns (the constraint "
+             "tables' first point), D rising / D falling. `lib`: the Liberty's table there; "
+             "`sim`: ours measured afresh by the independent bench of the sequential "
+             "entries (shtick.characterise.sequential_check: its own bisection in ngspice "
+             f"on the extracted cell, Q {S.LOAD_PF * 1e3:g} fF; a trial passes when Q "
+             f"crosses 50 % by {S.PUSHOUT:g} x its CLK->Q with the data early and ends "
+             f"within {S.SETTLED:.0%} of its rail). Ours must agree with the bench within "
+             "that check's tolerance or this report is not written; the kit's flop is not "
+             "simulated (-).",
              "- area: Liberty `area` (ours equals our LEF SIZE, the kit's its LEF).",
              "- energy per clock: ngspice, clock period "
              f"{_cycle_period_ns():g} ns, slew {s:g} ns, Q loaded by {c * 1e3:g} fF (Q_N "
@@ -254,10 +287,11 @@ def dff_section(libs, kit_libs, energies):
              "bounds) with its lv models (cornerMOSlv). Data-driver energy not included.",
              "",
              "| corner | cell | supply, temp | area (um2) | CLK->Q rise / fall lib (ps) | "
-             "CLK->Q rise / fall sim (ps) | setup D rise / fall (ps) | "
+             "CLK->Q rise / fall sim (ps) | setup D rise / fall lib (ps) | "
+             "setup D rise / fall sim (ps) | "
              "E/clock supply, D toggling (fJ) | E/clock supply, D held 0 / 1 (fJ) | "
              "E/clock CLK pin, D toggling (fJ) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for k in kit_libs:
         corner = C.CORNERS[k]
         rows = [(n, libs[k], f"{corner.vdd:g} V, {corner.temp:g} C ({corner.section}, hv)")
@@ -275,14 +309,27 @@ def dff_section(libs, kit_libs, energies):
                     if not ok:
                         raise ValueError(f"{name} {k}: Liberty CLK->Q {table[5:]} "
                                          f"{a * 1e3:.1f} ps but ngspice {b * 1e3:.1f} ps")
-            setup = [_constraint(lib, name, "D", "CLK", "setup_rising", t, s, s)
-                     for t in ("rise_constraint", "fall_constraint")]
+                setup_rows = dff_setup_rows(lib, by_name[name], k, constraints[(k, name)])
+                for r in setup_rows:
+                    if not r.ok:
+                        raise ValueError(f"{name} {k}: Liberty setup_rising D "
+                                         f"{r.entry.edge} {r.table_s * 1e12:.1f} ps but the "
+                                         f"independent bench {r.bench_s * 1e12:.1f} ps")
+                by_edge = {r.entry.edge: r for r in setup_rows}
+                setup = " / ".join(f"{by_edge[d].table_s * 1e12:.0f}" for d in ("rise", "fall"))
+                setup_sim = " / ".join(f"{by_edge[d].bench_s * 1e12:.0f}"
+                                       for d in ("rise", "fall"))
+            else:
+                setup = " / ".join(
+                    f"{_constraint(lib, name, 'D', 'CLK', 'setup_rising', t, p, p) * 1e3:.0f}"
+                    for t in ("rise_constraint", "fall_constraint"))
+                setup_sim = "-"
             f = lambda x: f"{x * 1e15:.1f}"
             lines.append(
                 f"| {k} | {name} | {sup} | {area:.2f} | "
                 + " / ".join(f"{x * 1e3:.0f}" for x in lib_d) + " | "
                 + " / ".join(f"{x * 1e3:.0f}" for x in sim_d) + " | "
-                + " / ".join(f"{x * 1e3:.0f}" for x in setup) + " | "
+                + f"{setup} | {setup_sim} | "
                 + f"{f(e['toggle']['supply'])} | {f(e['held0']['supply'])} / "
                   f"{f(e['held1']['supply'])} | {f(e['toggle']['clock'])} |")
     tt = energies[("tt", OUR_DFFS[0])]
@@ -364,8 +411,36 @@ def compare_md(libs, record, dff=None):
     return "\n".join(lines) + "\n"
 
 
+def with_dff_section(md, section):
+    """A compare.md text with its DFF section replaced by `section` (lines)."""
+    lines = md.splitlines()
+    i = lines.index(DFF_HEADING)
+    j = next((n for n in range(i + 1, len(lines)) if lines[n].startswith("## ")), len(lines))
+    return "\n".join(lines[:i] + section + lines[j:]) + "\n"
+
+
+def dff_main(build_dir, cdl, lib_dir, out_dir):
+    """Only the DFF section of OUT_DIR/compare.md, afresh (`make compare-dff`): the rest of
+    the report needs the whole library's characterisation record."""
+    cells = parse_cdl(cdl)
+    corners = list(KIT_DFF_CORNERS)
+    libs = {k: read_liberty(Path(lib_dir) / f"{C.CORNERS[k].library}.lib") for k in corners}
+    kit = kit_dff_libs(corners)
+    energies = dff_energies(cells, build_dir, Path(build_dir) / "work" / "dff_compare", kit,
+                            corners)
+    constraints = dff_constraints(cells, build_dir, corners)
+    path = Path(out_dir) / "compare.md"
+    path.write_text(with_dff_section(path.read_text(), dff_section(
+        libs, kit, energies, constraints, cells)))
+    print(path)
+    return 0
+
+
 def main(argv=None):
-    build_dir, cdl, lib_dir, out_dir = (argv or sys.argv[1:])[:4]
+    argv = list(argv or sys.argv[1:])
+    if argv and argv[0] == "--dff-section":
+        return dff_main(*argv[1:5])
+    build_dir, cdl, lib_dir, out_dir = argv[:4]
     cells = parse_cdl(cdl)
     raw = json.loads((Path(build_dir) / "characterise.json").read_text())
     record = {"wall_s": raw["wall_s"], "netlist": raw["netlist"], "workers": raw["workers"],
@@ -380,7 +455,9 @@ def main(argv=None):
     kit = kit_dff_libs(dff_corners)
     energies = dff_energies(cells, build_dir, Path(build_dir) / "work" / "dff_compare", kit,
                             dff_corners)
-    (out / "compare.md").write_text(compare_md(libs, record, dff_section(libs, kit, energies)))
+    constraints = dff_constraints(cells, build_dir, dff_corners)
+    (out / "compare.md").write_text(compare_md(libs, record, dff_section(
+        libs, kit, energies, constraints, cells)))
     print(out / "delay.md", out / "compare.md")
     return 0
 

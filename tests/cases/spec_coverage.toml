@@ -161,7 +161,7 @@ tests = ["tests/test_characterise.py::test_opensta_reads_clean", "tests/test_dem
 
 [[item]]
 item = "The committed LEF and Liberty equal the regenerated ones"
-tests = ["tests/test_views_lef_verilog.py::test_committed_lef_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_characterise.py::test_resimulation_within_10_percent", "tests/test_kit_copy.py::test_our_cells_copy_no_kit_cell"]
+tests = ["tests/test_views_lef_verilog.py::test_committed_lef_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_characterise.py::test_resimulation_within_10_percent", "tests/test_sequential_constraints.py::test_committed_liberty_agrees_with_the_bench", "tests/test_kit_copy.py::test_our_cells_copy_no_kit_cell"]
 rows = ["ci-liberty-ff", "ci-liberty-sequential", "independent-bench"]
 
 [[item]]
@@ -170,7 +170,7 @@ tests = ["tests/test_lvs_alone.py::test_lvs_alone_catches_size_and_port_order", 
 
 [[item]]
 item = "Damaged copies, each caught"
-tests = ["tests/test_build.py::test_damage_metal1_spacing_caught_by_kit_drc", "tests/test_fcr.py::test_precharge_contact_removed_is_caught", "tests/test_damage.py::test_swapped_inputs_caught", "tests/test_damage.py::test_inner_node_cut_caught", "tests/test_views_lef_verilog.py::test_check_lef_catches_pin_moved_one_m2_pitch", "tests/test_characterise.py::test_halved_table_is_caught"]
+tests = ["tests/test_build.py::test_damage_metal1_spacing_caught_by_kit_drc", "tests/test_fcr.py::test_precharge_contact_removed_is_caught", "tests/test_damage.py::test_swapped_inputs_caught", "tests/test_damage.py::test_inner_node_cut_caught", "tests/test_views_lef_verilog.py::test_check_lef_catches_pin_moved_one_m2_pitch", "tests/test_characterise.py::test_halved_table_is_caught", "tests/test_sequential_constraints.py::test_halved_setup_is_caught"]
 
 [[item]]
 item = "CI ends within 60 minutes."

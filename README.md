@@ -104,6 +104,7 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 | `make reports` | rebuilds the library, characterises it, regenerates `reports/*.md` and the committed views (`lib/*.lef`, `lib/*.lib`, `lib/*.v`, `docs/datasheet/`) |
 | `make lef verilog liberty datasheets` | one view each |
 | `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this at tt and ss for all but the edge-triggered cells; the ff tables and the edge-triggered cells are rows of the unmet list, saying what CI re-simulates of them) |
+| `make compare-dff` | `reports/compare.md`'s D flip-flop section alone, from the committed Liberty and fresh ngspice runs on the built flops (cycle energy, CLK->Q, the independent bench's setup: `shtick/characterise/sequential_check.py`, which CI runs on every clocked cell at tt, ss and ff) |
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
 | `make kit-copy` | every cell against every kit standard cell, under all 8 orientations and within the template's snap tolerance (no copy) |
 | `make corpus-report` | builds every netlist of the corpus (`tests/cases/corpus`: hand-written cells the library never saw) through the kit's DRC and LVS and our deck, `reports/corpus.md`; a cell that cannot be made is listed with the planner's reason |

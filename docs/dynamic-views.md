@@ -62,12 +62,14 @@ parasitic C, ngspice at tt 3.3 V 25 C and ss 3.0 V 125 C):
   reaches 90 % of its evaluate swing (at a 20 fF load) before the precharge takes it back;
   hold: the least (data 50 % - closing clock edge 50 %) for which next-cycle data leaves no
   glitch above 10 % of the swing on the output. Both by bisection inside ngspice, reported
-  at the passing end of the final bracket; 2 x 2 tables over data slew x clock slew (0.05
-  and 1.8 ns), small so that every input of the library fits the 10-minute 2-core budget.
+  at the passing end of the final bracket (the bisection stops at 1/64 of its starting
+  bracket, under 32 ps at the tables' first point); 2 x 2 tables over data slew x clock
+  slew (0.05 and 1.8 ns), small so that every input of the library fits the 10-minute
+  2-core budget.
   Negative hold values are normal for footed gates (the footer turns off with the clock);
 - min_pulse_width: evaluate = clock edge 50 % to the output at 90 % of its evaluate swing;
   precharge = clock edge 50 % to the output back within 10 % and the dynamic node within 10 %
-  of its precharge level (0.12 ns clock slew, 20 fF load);
+  of its precharge level (at the reference point: 0.3 ns clock slew, 20 fF load);
 - pin capacitance: charge drawn by the pin's edges at the reference point (mid slew, 20 fF);
   the dynamic-node pin: small-signal capacitance at 1 MHz in precharge (what the FCR switch
   sees);
@@ -87,6 +89,23 @@ No function and no timing arcs: its gate (CLKB) is an input with its capacitance
 (NN, NP) are inouts with their small-signal capacitance (switch off), and its leakage is
 given for CLKB low (ends at VDD and 0) and high (ends at VDD/2). It decides no logic value;
 it only shortens the precharge of the node it feeds and saves energy (reports/fcr.md).
+
+## How CI holds the sequential entries
+
+The setup, hold and pulse-width entries of every clocked cell (domino gates, TSPC
+flip-flops, the divide-by-2, the 2/3 cell) are measured again in every CI run by an
+independent bench, `shtick/characterise/sequential_check.py`
+(`tests/test_sequential_constraints.py`), which shares no code with the characterisation
+benches: its own decks, start (power-up, no operating point), brackets, bisections and pass
+criteria, on the session's extracted cells at tt, ss and ff. Constraints at the tables'
+first point (0.05 ns data and clock slew, 20 fF on every output); a flip-flop's or state
+machine's trial passes when every output the capture moves crosses 50 % by 1.1 x its
+CLK -> output delay measured with the data 5 ns early, and every output ends within 10 % of
+its rail; a domino gate's by the meanings above. A table may lie below the bench's figure
+by 4 ps + 2 x its resolution + 10 % (an optimistic table is a fault: a halved setup of
+16 ps fails), and above it by 32 ps more (the characterisation's final bracket, below and
+above). `reports/compare.md`'s flip-flop setup figures are this bench's, beside the
+tables'.
 
 ## Verilog
 
@@ -132,9 +151,12 @@ ngspice, tt and ss):
   plus 10 % of it (counted from the start of the clock ramp: the 50 % delay is negative for
   a 1.8 ns clock edge at tt) and ends within 10 % of that rail: a pushout above 10 % or a
   wrong capture fails. Both ends of every bracket must have been seen to pass and fail.
+  The bisection stops at 1/128 of its starting bracket (about 20 ps at the tables' first
+  point) and reports the passing end, so a table lies above its boundary by up to that.
 - min_pulse_width: bisection of the clock's high (low) time at the library's mid-low
   clock slew; a capture must still complete. With these cells every drawable pulse (ramps
-  touching) already captures, so the figure is that smallest pulse.
+  touching) already captures, so the figure is that smallest pulse plus the final bracket
+  (1/128 of a bracket of about 3.5 ns: 0.2277 ns at tt for a 0.2 ns pulse).
 - leakage: an operating point per (CLK, data) state on the schematic netlist (the
   extracted one adds only capacitors), with every node that holds charge in that state
   held at its stored level through 1 mohm (the holding sources' power counted): left

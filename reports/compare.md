@@ -21,18 +21,18 @@ Ours runs at 2.75 x the kit's supply with thick oxide: larger gates, slower edge
 ## D flip-flops against the kit's sg13g2_dfrbp_1
 
 - CLK->Q: bilinear interpolation of each Liberty's cell_rise/cell_fall of CLK->Q at clock slew 0.1 ns and load 20 fF (`sim`: the same delay in a fresh ngspice run, below; ours must agree with its Liberty within 10% or this report is not written).
-- setup: setup_rising of D, data and clock slew 0.1 ns, D rising / D falling.
+- setup: setup_rising of D at data and clock slew 0.05 ns (the constraint tables' first point), D rising / D falling. `lib`: the Liberty's table there; `sim`: ours measured afresh by the independent bench of the sequential entries (shtick.characterise.sequential_check: its own bisection in ngspice on the extracted cell, Q 20 fF; a trial passes when Q crosses 50 % by 1.1 x its CLK->Q with the data early and ends within 10% of its rail). Ours must agree with the bench within that check's tolerance or this report is not written; the kit's flop is not simulated (-).
 - area: Liberty `area` (ours equals our LEF SIZE, the kit's its LEF).
 - energy per clock: ngspice, clock period 5 ns, slew 0.1 ns, Q loaded by 20 fF (Q_N open), reset inactive, averaged over 8 cycles: `supply` is the energy drawn from the cell's own supply (D toggling every cycle, so Q toggles and its load is charged every other cycle; or D held at 0 / at 1), `CLK pin` the charge the clock input takes per cycle x VDD (what a CMOS clock driver draws for it). Ours on the Magic-extracted netlist (parasitic C); the kit's on its own schematic netlist (libs.ref/sg13g2_stdcell/spice, no parasitics, so its figures are low bounds) with its lv models (cornerMOSlv). Data-driver energy not included.
 
-| corner | cell | supply, temp | area (um2) | CLK->Q rise / fall lib (ps) | CLK->Q rise / fall sim (ps) | setup D rise / fall (ps) | E/clock supply, D toggling (fJ) | E/clock supply, D held 0 / 1 (fJ) | E/clock CLK pin, D toggling (fJ) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | tspc_dff | 3.3 V, 25 C (mos_tt, hv) | 50.80 | 249 / 276 | 249 / 275 | 22 / 136 | 295.3 | 167.0 / 0.4 | 146.0 |
-| tt | tspc_dffr | 3.3 V, 25 C (mos_tt, hv) | 53.63 | 249 / 277 | 249 / 276 | 16 / 176 | 303.0 | 170.2 / 0.4 | 139.2 |
-| tt | sg13g2_dfrbp_1 | 1.2 V, 25 C (mos_tt, lv) | 52.62 | 279 / 255 | 272 / 243 | 126 / 124 | 61.6 | 19.0 / 19.2 | 5.6 |
-| ss | tspc_dff | 3 V, 125 C (mos_ss, hv) | 50.80 | 374 / 416 | 374 / 415 | 35 / 206 | 241.0 | 131.9 / 0.6 | 115.3 |
-| ss | tspc_dffr | 3 V, 125 C (mos_ss, hv) | 53.63 | 374 / 419 | 374 / 418 | 11 / 246 | 247.6 | 134.9 / 0.6 | 109.7 |
-| ss | sg13g2_dfrbp_1 | 1.08 V, 125 C (mos_ss, lv) | 52.62 | 417 / 387 | 407 / 368 | 206 / 192 | 49.3 | 15.2 / 15.3 | 4.3 |
+| corner | cell | supply, temp | area (um2) | CLK->Q rise / fall lib (ps) | CLK->Q rise / fall sim (ps) | setup D rise / fall lib (ps) | setup D rise / fall sim (ps) | E/clock supply, D toggling (fJ) | E/clock supply, D held 0 / 1 (fJ) | E/clock CLK pin, D toggling (fJ) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tspc_dff | 3.3 V, 25 C (mos_tt, hv) | 50.80 | 249 / 276 | 249 / 275 | 16 / 119 | 17 / 118 | 295.3 | 167.0 / 0.4 | 146.0 |
+| tt | tspc_dffr | 3.3 V, 25 C (mos_tt, hv) | 53.63 | 249 / 277 | 249 / 276 | 16 / 156 | 4 / 142 | 303.0 | 170.2 / 0.4 | 139.2 |
+| tt | sg13g2_dfrbp_1 | 1.2 V, 25 C (mos_tt, lv) | 52.62 | 279 / 255 | 272 / 243 | 118 / 118 | - | 61.6 | 19.0 / 19.2 | 5.6 |
+| ss | tspc_dff | 3 V, 125 C (mos_ss, hv) | 50.80 | 374 / 416 | 374 / 415 | 30 / 191 | 19 / 183 | 241.0 | 131.9 / 0.6 | 115.3 |
+| ss | tspc_dffr | 3 V, 125 C (mos_ss, hv) | 53.63 | 374 / 419 | 374 / 418 | 10 / 228 | 5 / 221 | 247.6 | 134.9 / 0.6 | 109.7 |
+| ss | sg13g2_dfrbp_1 | 1.08 V, 125 C (mos_ss, lv) | 52.62 | 417 / 387 | 407 / 368 | 195 / 187 | - | 49.3 | 15.2 / 15.3 | 4.3 |
 
 At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (supply + CLK pin) for a similar CLK->Q and area. The supply explains it: 2.75 x the kit's VDD is 7.6 x the energy per unit of switched capacitance, and the switched capacitance per clock (E / VDD^2) is 0.87 x the kit's, in thick-oxide devices (L 0.45 um) and with the kit's parasitics left out. The TSPC flop pays at its clock pin (four gates on CLK, no local clock inverters) and in its dynamic node s2, precharged and discharged every cycle while D is 0 (the 'held 0' supply energy) but not while D is 1; the kit's static master-slave cell draws the same with D held either way.
 

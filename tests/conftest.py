@@ -118,3 +118,20 @@ def damaged_copies(tmp_path_factory, clean_library):
     (tests/damaged.py): one kit DRC run for them all, the kit's LVS and our deck per copy."""
     import damaged
     return damaged.verify_all(tmp_path_factory.mktemp("damaged"), clean_library)
+
+
+# -- the independent bench of the sequential entries -----------------------------------------
+SEQUENTIAL_CORNERS = ("tt", "ss", "ff")
+
+
+@pytest.fixture(scope="session")
+def sequential_figures(clean_library):
+    """The independent bench's figure (shtick.characterise.sequential_check) of every setup,
+    hold and pulse-width entry of every clocked cell of the library, at every corner, on the
+    session's verified build: {(cell, corner): {entry key: (s, resolution s)}}. One ngspice
+    process per cell and corner, $JOBS at a time."""
+    from shtick import cores
+    from shtick.characterise import sequential_check as S
+    from shtick.netlist.cdl import parse_cdl
+    return S.measure_all(parse_cdl(LIBRARY_LIST), SEQUENTIAL_CORNERS, clean_library,
+                         jobs=cores.jobs())

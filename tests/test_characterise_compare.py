@@ -90,7 +90,7 @@ def test_halved_clk_to_q_is_flagged(dff, tmp_path, monkeypatch):
     assert section != committed
 
 
-@pytest.mark.damage("31a", "tspc_dff's tt setup_rising tables halved (tests/fixtures/"
+@pytest.mark.damage("36a", "tspc_dff's tt setup_rising tables halved (tests/fixtures/"
                     "flop_setup_halved), compare.md's setup figures changed to agree",
                     "compare.md's D flip-flop section from the independent bench")
 def test_halved_setup_with_agreeing_report_is_refused(dff, tmp_path):

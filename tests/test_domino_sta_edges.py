@@ -72,7 +72,7 @@ def test_precharge_pulse_width_bounds_the_precharge_arc(corner):
 
 
 # -- damaged copies ----------------------------------------------------------------------------
-@pytest.mark.damage(31, "Liberty of p_and2 with AN negated in the latch data_in (OpenSTA: "
+@pytest.mark.damage(32, "Liberty of p_and2 with AN negated in the latch data_in (OpenSTA: "
                         "AN rising -> Y falling)", "OpenSTA report_edges against the circuit")
 def test_p_type_data_sense_swapped_is_caught(tmp_path):
     d = Domino(DOMINO["p_and2"])
@@ -85,7 +85,7 @@ def test_p_type_data_sense_swapped_is_caught(tmp_path):
     assert any("AN -> Y" in p and "^ -> v" in p for p in problems), problems
 
 
-@pytest.mark.damage(32, "Liberty of p_carry with the CN data arc's tables on the wrong "
+@pytest.mark.damage(33, "Liberty of p_carry with the CN data arc's tables on the wrong "
                         "output edge (cell_rise, rise_transition)", "OpenSTA report_edges "
                         "against the circuit")
 def test_p_type_data_edge_swapped_is_caught(tmp_path):
@@ -105,7 +105,7 @@ def test_p_type_data_edge_swapped_is_caught(tmp_path):
     assert any("CN -> CO" in p for p in problems), problems
 
 
-@pytest.mark.damage(33, "Liberty of p_or2 with its precharge as a clear (its output rises: "
+@pytest.mark.damage(34, "Liberty of p_or2 with its precharge as a clear (its output rises: "
                         "OpenSTA builds no edge)", "OpenSTA report_edges against the circuit")
 def test_p_type_precharge_as_clear_is_caught(tmp_path):
     bad = patched(tmp_path, "tt", "p_or2", "preset", "clear", count=2)
@@ -197,7 +197,7 @@ def test_zipper_chain_n_to_p_is_timed_through_the_p_type_gate(tmp_path):
     assert chain_timed_through_p_gate(into, out_path), into + out_path
 
 
-@pytest.mark.damage(34, "Liberty of p_and2 as the latch of its dynamic node (data_in the "
+@pytest.mark.damage(35, "Liberty of p_and2 as the latch of its dynamic node (data_in the "
                         "active-low condition, output IQN, precharge a clear)",
                     "OpenSTA timing of an n -> p zipper chain through the p-type gate")
 def test_zipper_chain_on_the_node_form_is_caught(tmp_path):

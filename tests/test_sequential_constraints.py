@@ -97,7 +97,7 @@ def test_committed_liberty_agrees_with_the_bench(corner, sequential_figures):
     assert not bad, "\n" + table(bad)
 
 
-@pytest.mark.damage(31, "tspc_dff's tt setup_rising tables halved (tests/fixtures/"
+@pytest.mark.damage(36, "tspc_dff's tt setup_rising tables halved (tests/fixtures/"
                     "flop_setup_halved: its lib hunk applied to a copy of lib/)",
                     "sequential entries against the independent bench")
 def test_halved_setup_is_caught(tmp_path, sequential_figures):
@@ -108,7 +108,7 @@ def test_halved_setup_is_caught(tmp_path, sequential_figures):
         ("tspc_dff", "tt", "setup:D:rise"), ("tspc_dff", "tt", "setup:D:fall")}
 
 
-@pytest.mark.damage(32, "ss Liberty with tspc_dffr's RN hold_rising fall_constraint doubled "
+@pytest.mark.damage(37, "ss Liberty with tspc_dffr's RN hold_rising fall_constraint doubled "
                     "at its first point", "sequential entries against the independent bench")
 def test_one_entry_at_one_corner_is_caught_alone(sequential_figures):
     """One entry of one pin at one corner damaged: that row fails, every other row of every

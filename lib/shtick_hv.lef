@@ -1403,8 +1403,8 @@ MACRO tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.400 0.000 0.560 0.550 ;
-      RECT 0.400 5.270 0.560 5.880 ;
+      RECT 0.400 0.000 0.560 0.615 ;
+      RECT 0.400 5.200 0.560 5.880 ;
   END
 END tap
 

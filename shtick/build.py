@@ -27,6 +27,7 @@ from shtick.verify.deck import deck_checked, run_deck
 
 BATCH = "SHTICK_DRC_BATCH"
 ARRAY = "SHTICK_ROW_ARRAY"
+ARRANGEMENT = "shtick_ctx_arrangement"
 
 
 def read_cells(netlist, frame):
@@ -133,13 +134,23 @@ def write_json(path, data):
     Path(path).write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def build(netlist, out, jobs=None, verify=True, frame=None, array=True, keep_going=False):
+def build(netlist, out, jobs=None, verify=True, frame=None, array=True, keep_going=False,
+          arrangements=()):
     """Build every subckt of `netlist` into `out`. Returns {cell: report}. A cell that
     cannot be made raises NoPlanError before anything is written; with keep_going the
-    others are built and the refused cells are listed in build.json (`no_plan`)."""
+    others are built and the refused cells are listed in build.json (`no_plan`).
+    `arrangements`: CSV files of placements of the netlist's cells (context.read_arrangement),
+    each checked by the kit's DRC in the same batch run (build.json `arrangement_drc_errors`,
+    by file stem)."""
     start = time.monotonic()
     frame = frame or load_frame()
     cells = read_cells(netlist, frame)
+    placed = {}
+    for path in arrangements:
+        stem = Path(path).stem
+        if stem in placed:
+            raise ShtickError(f"a second arrangement named {stem}", path=path, rule="arrangement")
+        placed[stem] = context.read_arrangement(path, {c.name for c in cells}, frame.grid)
     jobs = jobs or cores.jobs()
     cpsat = {}
     failed = {} if keep_going else None
@@ -179,12 +190,13 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True, keep_goi
             **cpsat[c.name],
         }
     if verify:
-        verify_cells(cells, plans, work, frame, reports, jobs, array)
+        verify_cells(cells, plans, work, frame, reports, jobs, array, placed)
     for c in cells:
         shutil.copyfile(work / f"{c.name}.gds", out / f"{c.name}.gds")
         shutil.copyfile(plan_paths[c.name], out / f"{c.name}.plan.json")
         write_json(out / f"{c.name}.report.json", reports[c.name])
     array_errors = reports.pop("__array__", None)
+    arrangement_errors = reports.pop("__arrangements__", None)
     summary = {"netlist": str(netlist), "cells": len(cells), "jobs": jobs,
                "wall_time_s": round(time.monotonic() - start, 1),
                "clean": not failed and all(r["drc_errors"] == {} and r["lvs_match"]
@@ -195,6 +207,8 @@ def build(netlist, out, jobs=None, verify=True, frame=None, array=True, keep_goi
                               for n, e in failed.items()}
     if array_errors is not None:
         summary["array_drc_errors"] = array_errors
+    if arrangement_errors is not None:
+        summary["arrangement_drc_errors"] = arrangement_errors
     write_json(out / "build.json", {"summary": summary, "cells": reports})
     return reports, summary
 
@@ -207,7 +221,11 @@ def tap_pitch(frame):
     return int(2 * lu) // frame.site * frame.site
 
 
-def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
+def verify_cells(cells, plans, work, frame, reports, jobs, array=True, arrangements=None):
+    """Kit DRC (one batch run), kit LVS and our deck of `cells`, each between taps; with
+    `array`, the abutment array too (reports['__array__']); `arrangements` ({name: placements
+    from context.read_arrangement}) are drawn from the same plans and checked in the same
+    DRC run (reports['__arrangements__'])."""
     # The context's own cells carry no rail labels: the only VDD/VSS names are the cell's
     # own, so a rail the cell fails to carry splits a supply net and LVS sees it.
     tap = context.unlabelled_rails(plan_cell(context.context_tap(), frame))
@@ -231,15 +249,33 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
         placements.append((c.name, (-1.0, y / 1000 - 0.5, ctx["width_nm"] / 1000 + 1.0,
                                     (y + frame.height) / 1000 + 0.5)))
         y += pitch
+
+    def place(plan, key):
+        """The context `plan` in the batch above what is placed, its markers under `key`."""
+        nonlocal y
+        x0, y0, x1, y1 = plan["bbox_nm"]
+        dx, dy = -x0, y - y0
+        ctx_plans.append(plan)
+        tops.append((plan["cell"], dx, dy, False))
+        placements.append((key, (-1.0, y / 1000 - 0.5, (x1 + dx) / 1000 + 1.0,
+                                 (y1 + dy) / 1000 + 0.5)))
+        y += y1 - y0 + 2 * frame.height
+
     if array:
+        # every cell across each rail from the netlist's own taps (the context tap when it
+        # has none), and each tap across each rail from fill, corner to corner with taps
         logic = [plans[c.name] for c in cells]
-        arr = context.abutment_array(ARRAY, logic, tap, tap_pitch(frame))
-        ctx_plans.append(arr)
-        y += frame.height
-        tops.append((ARRAY, 0, y, False))
-        placements.append(("__array__", (-1.0, (y - frame.height) / 1000 - 0.5,
-                                         arr["width_nm"] / 1000 + 1.0, (y + frame.height) / 1000 + 0.5)))
-        y += pitch
+        fill = context.unlabelled_rails(plan_cell(context.context_fill(), frame))
+        ctx_plans.append(fill)
+        taps = [p for p in logic if p["role"] == "tap"] or [tap]
+        place(context.abutment_array(ARRAY, logic, tap, tap_pitch(frame), fill, taps), "__array__")
+    unmade = {}     # an arrangement that names a cell which could not be made is not drawn
+    for k, (name, placed) in enumerate(sorted((arrangements or {}).items())):
+        missing = sorted({p[0] for p in placed} - set(plans))
+        if missing:
+            unmade[name] = {"cells not made: " + ", ".join(missing): 1}
+            continue
+        place(context.arrangement(f"{ARRANGEMENT}{k}", placed, plans), ("arrangement", name))
     batch = context.container(BATCH, tops, 0, y)
     paths = []
     for p in [plans[c.name] for c in cells] + ctx_plans + [batch]:
@@ -284,5 +320,8 @@ def verify_cells(cells, plans, work, frame, reports, jobs, array=True):
                  f"{'clean' if not rep['deck_errors'] else rep['deck_errors']}")
     if array:
         reports["__array__"] = drc.get("__array__", {})
+    if arrangements:
+        reports["__arrangements__"] = {name: unmade.get(name) or drc.get(("arrangement", name), {})
+                                       for name in sorted(arrangements)}
     if drc.get("<unplaced>"):
         raise ShtickError(f"DRC markers outside every placed cell: {drc['<unplaced>']}")

@@ -70,16 +70,22 @@ def pytest_runtest_makereport(item, call):
 # building its own copy of the same cells.
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY_LIST = ROOT / "cells" / "library.list"
+# Arrangements of the library's cells checked in the same build's one kit DRC run
+# (`shtick build --arrangement`): cells across shared rails from taps and from each other
+# (tests/fixtures/abutment_across_rails/README.md; tests/test_abutment.py reads the verdict).
+ARRANGEMENTS = [ROOT / "tests" / "fixtures" / "abutment_across_rails" / f"{n}.csv"
+                for n in ("face", "rows")]
 
 
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
     """{'dir', 'proc' (the CLI run), 'report' (build.json)} of a fresh verified build of
-    every library cell, in a folder of this session's own (two sessions in one checkout
-    never share one)."""
+    every library cell, with the ARRANGEMENTS in its DRC run, in a folder of this session's
+    own (two sessions in one checkout never share one)."""
     LIBRARY_BUILD = tmp_path_factory.mktemp("library")
+    places = [a for path in ARRANGEMENTS for a in ("--arrangement", str(path))]
     proc = subprocess.run([sys.executable, "-m", "shtick.cli", "build", str(LIBRARY_LIST),
-                           "--out", str(LIBRARY_BUILD)], cwd=ROOT, capture_output=True,
+                           "--out", str(LIBRARY_BUILD), *places], cwd=ROOT, capture_output=True,
                           text=True)
     bj = LIBRARY_BUILD / "build.json"
     assert bj.exists(), proc.stdout + proc.stderr

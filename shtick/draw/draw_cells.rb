@@ -26,10 +26,13 @@ $plans.split(",").each do |path|
     b = p["box"]
     cell.shapes(ly.layer(ln, dt)).insert(RBA::Box.new(b[0], b[1], b[2], b[3]))
   end
-  (plan["instances"] || []).each do |name, x, y, mirror|
-    # a context cell (cells between taps, abutment arrays): instances of cells drawn above
+  (plan["instances"] || []).each do |name, x, y, orient|
+    # a context cell (cells between taps, abutment arrays, arrangements): instances of cells
+    # drawn above; true (or "MX") mirrors top to bottom, "MY" left to right, "R180" both
     child = ly.cell(name)
-    t = mirror ? RBA::Trans.new(RBA::Trans::M0, x, y) : RBA::Trans.new(x, y)
+    rot = { true => RBA::Trans::M0, "MX" => RBA::Trans::M0, "MY" => RBA::Trans::M90,
+            "R180" => RBA::Trans::R180 }.fetch(orient, RBA::Trans::R0)
+    t = RBA::Trans.new(rot, x, y)
     cell.insert(RBA::CellInstArray.new(child.cell_index, t))
   end
   plan["labels"].each do |l|

@@ -45,15 +45,24 @@ def frame_shapes(frame, width, role="logic"):
 
 
 def tap_shapes(frame, width, cell):
-    """Substrate tie (P+ in pSD) under VSS and NWell tie (N+) under VDD."""
+    """Substrate tie (P+ in pSD) under VSS and NWell tie (N+) under VDD, each within the
+    row's rail-edge budget (frame.rail_budget): the substrate tie's pSD keeps its share from
+    the VSS edge, so a tap may face any cell, or another tap at any site offset, across it;
+    at the VDD edge the tap covers its whole width with pSD as every cell does, and its N+
+    tie keeps pSD.d1 below that strip."""
     r, H = frame.r, frame.height
     x1, x2 = frame.edge, width - frame.edge
     # a tie is one contact high, taller where Activ would fall below its minimum area
     tie_h = frame.snap_up(max(r["Cnt_a"] + 2 * r["Cnt_c"], -(-r["Act_d"] * 1000 // max(1, x2 - x1))))
+    # the VDD strip of pSD is as deep as pSD.a asks, deeper where a narrow tap's strip alone
+    # would fall below pSD.k's area
+    strip = frame.snap_up(max(frame.vdd_cover["pSD"], -(-r["pSD_k"] * 1000 // width)))
+    psd_vss = frame.vss_keep["pSD"]
     out = []
-    ys = {"VSS": max(r["TGO_a"], r["pSD_c"], r["Act_b"] // 2),
+    ys = {"VSS": max(r["TGO_a"], psd_vss + r["pSD_c"], frame.vss_keep["Activ"]),
           "VDD": H - max(r["TGO_a"], r["NW_e1_dig"] if frame.template["row"]["digibnd"]
-                         else r["NW_e1"]) - tie_h}
+                         else r["NW_e1"], strip + r["pSD_d1"], frame.vdd_keep["n_activ"],
+                         frame.vdd_keep["Activ"]) - tie_h}
     if x2 - x1 < r["Cnt_a"] + 2 * r["Cnt_c"]:
         raise ShtickError("tap cell too narrow for a tie", cell=cell.name, rule="Cnt.c")
     for net, y in ys.items():
@@ -68,9 +77,10 @@ def tap_shapes(frame, width, cell):
         lo, hi = y + r["Cnt_c"] - r["M1_c1"], y + r["Cnt_c"] + r["Cnt_a"] + r["M1_c1"]
         if net == "VSS":
             out.append(Shape("Metal1", (cx - r["M1_c"], 0, cx + used + r["M1_c"], hi), net))
-            out.append(Shape("pSD", (0, 0, width, frame.snap_up(y + tie_h + r["pSD_c"])), net))
+            out.append(Shape("pSD", (0, psd_vss, width, frame.snap_up(y + tie_h + r["pSD_c"])), net))
         else:
             out.append(Shape("Metal1", (cx - r["M1_c"], lo, cx + used + r["M1_c"], H), net))
+            out.append(Shape("pSD", (0, H - strip, width, H)))
     return out
 
 

@@ -56,8 +56,13 @@ def render(build):
         "",
         *rows,
         "",
-        f"Abutment array (every cell side by side, a flipped row below sharing VSS, taps at the "
-        f"ends): DRC {'clean' if arr == {} else arr}.",
+        f"Abutment array (every cell side by side with taps as the tap policy places them; a "
+        f"flipped copy below sharing VSS; a flipped row above of taps across every cell and fill "
+        f"across every tap, a second row of the cells above it, so every cell faces taps across "
+        f"both rails and taps meet corner to corner), in the same DRC run: "
+        f"{'clean' if arr == {} else arr}.",
+        *[f"Arrangement {name} (`--arrangement`), in the same DRC run: "
+          f"{'clean' if a == {} else a}." for name, a in s.get("arrangement_drc_errors", {}).items()],
         "",
         f"Wall time of the whole build including DRC and LVS: **{s['wall_time_s']} s** "
         f"on this machine ({s.get('cores', '?')} cores).",

@@ -37,6 +37,9 @@ class Frame:
     nwell_y: int
     psd_y: int
     edge: int           # Activ clearance to the cell's left/right edge
+    vss_keep: dict      # rail-edge budget: layer -> what every cell keeps from its VSS edge
+    vdd_keep: dict      # layer -> what every cell keeps from its VDD edge
+    vdd_cover: dict     # layer -> depth to which every cell covers its whole VDD edge
     l: int              # drawn gate length of every device (a column's shortest)
     l_max: int          # longest drawn gate a device may take (a weak keeper)
     r: dict             # rule values in nm
@@ -118,6 +121,18 @@ def load_frame(rules=None, template=None, tech_lef=None):
     psd_y = snap_down((lo + hi) // 2)
 
     edge = snap_up(max(r["TGO_a"], r["pSD_c"], nw_c, (r["Act_b"] + 1) // 2))
+    vss_keep, vdd_keep, vdd_cover = rail_budget(r, snap_up, n_bot, nw_d)
+    _need(n_bot >= max(vss_keep["nfet_gate"], vss_keep["n_activ"], vss_keep["Activ"]),
+          f"NMOS Activ {n_bot} nm from the VSS edge, inside its share", "pSD.j1/pSD.d/Act.b")
+    _need(n_bot - r["Gat_c"] >= vss_keep["GatPoly"], "poly endcap inside its share of the VSS edge",
+          "Gat.b")
+    _need(nwell_y >= vss_keep["NWell"] and psd_y >= vss_keep["pSD"],
+          "NWell or pSD inside its share of the VSS edge", "NW.b/pSD.b")
+    _need(height - p_top >= vdd_keep["Activ"] and height - p_top - r["Gat_c"] >= vdd_keep["GatPoly"],
+          "PMOS Activ or poly endcap inside its share of the VDD edge", "Act.b/Gat.b")
+    _need(height - psd_y >= vdd_cover["pSD"] and height - nwell_y >= vdd_cover["NWell"],
+          "pSD or NWell at the VDD edge narrower than its minimum width", "pSD.a/NW.a")
+
     l = nm(t["devices"]["l"])
     _need(l >= max(r["Gat_a3"], r["Gat_a4"]), f"device length {l} nm", "Gat.a3/Gat.a4")
     l_max = nm(t["devices"].get("l_max", t["devices"]["l"]))
@@ -125,4 +140,39 @@ def load_frame(rules=None, template=None, tech_lef=None):
           f"below devices.l or off the grid", "template")
     _need(n_top - n_bot >= r["Act_a"] and p_top - p_bot >= r["Act_a"], "no room for Activ", "Act.a")
     return Frame(rules, t, grid, p1, p2, height, site, rail_half, tracks, track_y, line_w,
-                 stub_w, n_bot, n_top, p_bot, p_top, nwell_y, psd_y, edge, l, l_max, r)
+                 stub_w, n_bot, n_top, p_bot, p_top, nwell_y, psd_y, edge, vss_keep, vdd_keep,
+                 vdd_cover, l, l_max, r)
+
+
+def rail_budget(r, snap_up, n_bot, nw_d):
+    """The rail-edge budget: (vss_keep, vdd_keep, vdd_cover), in nm.
+
+    Rows flipped to share a rail put any cell across that edge from any other, at any site
+    offset: a tap's substrate tie across the VSS edge from a logic cell's NFET gates, two taps
+    corner to corner. Every kit rule between shapes on the two sides is split into two shares,
+    one kept by each cell from its own edge, so two cells meet clean whichever they are:
+
+    - at the VSS edge every layer keeps away. pSD keeps half of pSD.b (the pSD of a cell
+      across, a tap's, keeps the other half), and whatever pSD.j1 (to an NFET gate) and pSD.d
+      (to N+ Activ) leave beyond the NMOS Activ, which starts n_bot from the edge; NFET gates
+      and N+ Activ keep the rest of those rules; NWell keeps half of NW.b and what NW.d1
+      leaves beyond the N+ Activ; Activ and GatPoly half of Act.b and Gat.b.
+    - at the VDD edge pSD and NWell reach the edge over the cell's whole width, at least their
+      minimum width deep (pSD.a, NW.a: a strip alone at the top row is legal), and merge with
+      the cell's across; N+ Activ (a well tie) keeps pSD.d1 beyond that pSD; Activ and GatPoly
+      keep half of Act.b and Gat.b.
+    """
+    half = lambda v: snap_up((v + 1) // 2)
+    psd = snap_up(max(half(r["pSD_b"]), r["pSD_j1"] - n_bot, r["pSD_d"] - n_bot))
+    n_activ = max(r["pSD_d"] - psd, half(r["Act_b"]))
+    vss_keep = {"pSD": psd,
+                "nfet_gate": max(r["pSD_j1"] - psd, half(r["Gat_b1"])),
+                "n_activ": n_activ,
+                "NWell": snap_up(max(half(r["NW_b"]), nw_d - n_activ)),
+                "Activ": half(r["Act_b"]),
+                "GatPoly": half(r["Gat_b"])}
+    vdd_cover = {"pSD": snap_up(r["pSD_a"]), "NWell": snap_up(r["NW_a"])}
+    vdd_keep = {"n_activ": vdd_cover["pSD"] + r["pSD_d1"],
+                "Activ": half(r["Act_b"]),
+                "GatPoly": half(r["Gat_b"])}
+    return vss_keep, vdd_keep, vdd_cover

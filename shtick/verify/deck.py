@@ -1,4 +1,5 @@
-"""Run our own deck (deck.rb) on a cell: pin tracks and access, dynamic nodes, straight gates.
+"""Run our own deck (deck.rb) on a cell: pin tracks and access, dynamic nodes, straight gates,
+the rail-edge budget.
 
 Every number the deck uses comes from here: the template (tracks, access count, coupling
 bound), the kit's rules (Via1 size and enclosures, Metal1 and Metal2 width and spacing)
@@ -13,8 +14,10 @@ from shtick.errors import ShtickError
 from shtick.plan.geometry import rail_of
 
 DECK = Path(__file__).with_name("deck.rb")
-LAYERS = ["Metal1", "Metal1.pin", "Metal1.text", "Via1", "Metal2", "Cont", "GatPoly", "Activ", "TEXT"]
-CHECKS = ("off_track", "under_accessed", "dynamic_on_metal2", "dynamic_coupling", "bent_gates")
+LAYERS = ["Metal1", "Metal1.pin", "Metal1.text", "Via1", "Metal2", "Cont", "GatPoly", "Activ", "TEXT",
+          "pSD", "NWell", "prBoundary"]
+CHECKS = ("off_track", "under_accessed", "dynamic_on_metal2", "dynamic_coupling", "bent_gates",
+          "rail_edges")
 
 
 def params(frame, cell):
@@ -31,6 +34,9 @@ def params(frame, cell):
         "height": frame.height / 1000,
         "rails": [p for p in cell.pins if rail_of(frame, p, cell)] + ["VDD", "VSS"],
         "dynamic": list(cell.dynamic),
+        # the row's rail-edge budget (shtick.tech.frame.rail_budget), um
+        "rail_edges": {k: {layer: v / 1000 for layer, v in getattr(frame, k).items()}
+                       for k in ("vss_keep", "vdd_keep", "vdd_cover")},
         "coupling": {"gap": t["dynamic"]["coupling_gap_tracks"] * frame.m1_pitch / 1000,
                      "max_run": t["dynamic"]["coupling_max_run_um"]},
     }

@@ -10,6 +10,11 @@
 #   dynamic_on_metal2  a *.DYNAMIC net has Metal2 (or Via1) on it
 #   dynamic_coupling   a dynamic node's Metal1 runs beside a foreign signal too long
 #   bent_gates         GatPoly over Activ that is not a plain rectangle
+#   rail_edges         a shape inside the share of a rail edge that the row's budget leaves
+#                      to the cell across it (vss_keep / vdd_keep: pSD, NWell, Activ, GatPoly,
+#                      NFET gates = GatPoly over Activ outside pSD, N+ Activ = Activ outside
+#                      pSD, kept that far from the edge), or a layer that must cover the cell's
+#                      whole VDD edge that deep (vdd_cover) and does not
 # and, beside the checks, what was looked at: checked.gates = the number of gates (merged
 # GatPoly over Activ polygons) the bent_gates check saw, so a test can tell "every gate
 # straight" from "no gate seen".
@@ -121,7 +126,35 @@ gates.each do |g|
   out["bent_gates"] << { "bbox_um" => g.bbox.to_dtype(dbu).to_s } unless g.is_box?
 end
 
+# the rail-edge budget, in the cell's own frame: VSS edge at y = 0, VDD edge at the row height
+box = region.("prBoundary").bbox
+box = top.bbox if box.empty?
+psd, activ, poly = region.("pSD").merged, region.("Activ").merged, region.("GatPoly").merged
+layers = { "pSD" => psd, "NWell" => region.("NWell").merged, "Activ" => activ, "GatPoly" => poly,
+           "nfet_gate" => (poly & activ) - psd, "n_activ" => activ - psd }
+far = box.width + height
+keep = lambda do |edge, layer, d, band|
+  hit = layers.fetch(layer) & RBA::Region.new(band)
+  next if hit.is_empty?
+  b = hit.bbox
+  near = edge == "VSS" ? b.bottom : height - b.top
+  out["rail_edges"] << { "edge" => edge, "layer" => layer, "keep_um" => d,
+                         "nearest_um" => (near * dbu).round(3) }
+end
+P["rail_edges"]["vss_keep"].each do |layer, d|
+  keep.("VSS", layer, d, RBA::Box.new(box.left - far, -far, box.right + far, um.(d)))
+end
+P["rail_edges"]["vdd_keep"].each do |layer, d|
+  keep.("VDD", layer, d, RBA::Box.new(box.left - far, height - um.(d), box.right + far, height + far))
+end
+P["rail_edges"]["vdd_cover"].each do |layer, d|
+  bare = RBA::Region.new(RBA::Box.new(box.left, height - um.(d), box.right, height)) - layers.fetch(layer)
+  next if bare.is_empty?
+  out["rail_edges"] << { "edge" => "VDD", "layer" => layer, "cover_um" => d,
+                         "bare_um2" => (bare.area * dbu * dbu).round(4) }
+end
+
 result = {}
-%w[off_track under_accessed dynamic_on_metal2 dynamic_coupling bent_gates].each { |k| result[k] = out[k] }
+%w[off_track under_accessed dynamic_on_metal2 dynamic_coupling bent_gates rail_edges].each { |k| result[k] = out[k] }
 result["checked"] = { "gates" => gates.count }
 File.write($out, JSON.pretty_generate(result))

@@ -144,8 +144,7 @@ tests = ["tests/test_build.py::test_library_cells_clean"]
 
 [[item]]
 item = "The kit's run_drc.py with --no_density"
-tests = ["tests/test_build.py::test_library_cells_clean"]
-rows = ["abutment-any"]
+tests = ["tests/test_build.py::test_library_cells_clean", "tests/test_abutment.py::test_every_abutment_clean"]
 
 [[item]]
 item = "LVS (the kit's KLayout deck, or Magic with netgen)"

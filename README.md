@@ -54,6 +54,18 @@ line per cell and stage on stderr (`shtick: CELL: plan: ...`, `draw`, `verify`).
 `--no-verify` skips DRC and LVS. `--keep-going` builds every cell that can be made and lists
 the others in build.json (`summary.no_plan`) with their reasons (exit 1).
 
+**Abutment.** The build's one kit DRC run also checks an abutment array of the netlist's
+cells: every cell side by side with taps as the tap policy places them, a flipped copy
+below sharing VSS, and a flipped row above of taps across every cell (fill across every
+tap, so taps meet corner to corner) with a second row of the cells above it, so every cell
+faces taps across both rails (`summary.array_drc_errors`; `--no-array` leaves it out).
+`--arrangement FILE.csv` (repeatable) adds a placement of your own to the same run: lines
+`cell,x_um,y_um,orientation` under that header, (x, y) the lower-left corner of the placed
+cell's box, orientation `R0`, `MX` (mirrored top to bottom: a flipped row), `MY` or `R180`;
+its markers per rule are in `summary.arrangement_drc_errors` under the file's stem (exit 1
+unless clean). A bad line is refused naming file, line and cell (exit 2, nothing written).
+Why any cell may face any other across a rail: docs/template.md, rail edges.
+
 **Wide devices and stacks.** A finger is at most as wide as the row's Activ allows: 1.465 um
 for NMOS and 1.855 um for PMOS today (derived at run time from the kit's rules and the
 template's row, docs/template.md). A wider device, or one written with `ng` > 1, is split into
@@ -129,7 +141,7 @@ EDA tool is the machine's own (see `../shared/kit-notes.md`).
 | placement | `shtick/placement` | P/N column alignment so shared gates share one straight poly; cells of many stages (TSPC) placed stage after stage |
 | plan | `shtick/plan` | x positions, device shapes, CP-SAT (OR-Tools) channel routing with pin windows (Metal2 stubs and trunks for crossing nets as the last resort); channel density and a relaxed solve refuse a column order before it is routed; the work bound by count |
 | draw | `shtick/draw` | KLayout Ruby macro under `klayout -b`, GDS without timestamps |
-| verify | `shtick/verify` | kit DRC (batched, one run) and kit LVS (parallel), cells between taps; our own deck `deck.rb`; the no-kit-copy comparison (orientations, snap tolerance) |
+| verify | `shtick/verify` | kit DRC (batched, one run: cells between taps, the abutment array, arrangements) and kit LVS (parallel), cells between taps; our own deck `deck.rb` (pins, dynamic nodes, straight gates, the rail-edge budget); the no-kit-copy comparison (orientations, snap tolerance) |
 | extract | `shtick/extract` | Magic extraction and netgen LVS |
 | characterise | `shtick/characterise` | ngspice benches (cornerMOShv tt, ss and ff) on the extracted cells |
 | views | `shtick/views` | LEF, Liberty, Verilog, datasheets, logic from the transistors |

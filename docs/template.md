@@ -21,8 +21,9 @@ derives the row from both and refuses, naming the rule, a template the rules can
 | pSD edge | midway between NMOS and PMOS gates | pSD.i1 (0.40 around PFET gates) and pSD.j1 (0.40 from NFET gates) |
 | ThickGateOx | the whole cell box | every device is 3.3 V; abutting cells merge (TGO.e) |
 | DigiBnd | the whole cell box (used) | the kit's layout rules say DigiBnd encloses digital library layout; inside it the hv NWell rules relax (NW.c1.dig 0.31 instead of 0.62), which the 5.88 um row needs |
-| cell edges | self-contained | every Activ keeps max(TGO.a, pSD.c, NW.c1.dig, Act.b/2) from the cell's left/right edge, so any neighbour and any row end is clean |
-| taps | separate tap cell (2 sites), cells are tapless | tap holds a P+ substrate tie under VSS and an N+ NWell tie under VDD; place taps so that no Activ is farther than LU.a / LU.b (20 um) from one: at most 2 x LU.a between taps |
+| cell edges (left, right) | self-contained | every Activ keeps max(TGO.a, pSD.c, NW.c1.dig, Act.b/2) from the cell's left/right edge, so any neighbour in the row and any row end is clean |
+| rail edges (VSS, VDD) | self-contained: a budget of shares (`shtick/tech/frame.py`, `rail_budget`) | rows flipped to share a rail put any cell across it from any other, at any site offset: a tap's substrate tie across the VSS edge from a logic cell's NFET gates, two taps corner to corner. Every kit rule that spans the edge is split into two shares, one kept by each cell from its own edge, so two cells meet clean whichever they are. At the VSS edge every layer keeps away: pSD half of pSD.b (the pSD of a tap across keeps the other half), and whatever pSD.j1 and pSD.d leave beyond the NMOS Activ; NFET gates and N+ Activ the rest of pSD.j1 (at least half of Gat.b1) and pSD.d; NWell half of NW.b; Activ and GatPoly half of Act.b and Gat.b. At the VDD edge pSD and NWell cover the cell's whole width to the edge, at least pSD.a and NW.a deep (legal alone at the top row), and merge with the cell's across whatever it is; N+ Activ keeps pSD.d1 beyond that pSD; Activ and GatPoly keep half of Act.b and Gat.b. Only the tap's layers reach into another cell's share: its substrate tie's pSD starts at pSD's VSS share (the tie pSD.c inside it), and it covers its VDD edge with a strip of pSD (deeper where the strip alone would fall below pSD.k) with its N+ tie pSD.d1 below. Our deck checks every cell against the budget (`rail_edges`); the build's abutment array puts every cell across each rail from the netlist's own tap, and every tap across each rail from fill with taps corner to corner beside it, in the build's one kit DRC run |
+| taps | separate tap cell (2 sites), cells are tapless | tap holds a P+ substrate tie under VSS and an N+ NWell tie under VDD, each within the rail-edge budget; place taps so that no Activ is farther than LU.a / LU.b (20 um) from one: at most 2 x LU.a between taps, at any x in each row (the rail-edge budget lets a tap face any cell or tap across a rail) |
 | gate length | 0.45 um for every device (`devices.l`), unless its CDL line gives a longer one up to 2.0 um (`devices.l_max`) | 0.45 is the NFET minimum (Gat.a3); one length keeps P and N gates of a net in one straight poly rectangle. A longer gate is for a keeper whose K (eq. 18 of "PNS-FCR: Flexible Charge Recycling Dynamic Circuit Technique for Low-Power Microprocessors", Section IV-A) needs a W/L below that of a contacted minimum-width device (the p-type cells' NMOS keepers: W 0.30 um, L 1.46 / 1.95 um, `cells/dynamic.cdl`): one long device in one column instead of a stack of minimum devices over 2-3 columns. A length off the grid, below `devices.l` or above `devices.l_max` is refused naming cell, line and rule |
 | long-gate columns | a column is as long as its longest gate; a shorter gate in it sits centred | only cells with a longer gate: the long finger, alone in its column, may move into a column that holds only a finger of the other row (its own row's order and diffusion sharing unchanged; a finger between the same two nets may trade places with it first), so the other row's length is not left empty. Each finger keeps its own straight poly rectangle; the router reaches a long gate from the channel through a row-length poly strip at its centre. Candidates are tried narrowest first, fewest gate-less diffusion columns next; every other cell is planned exactly as before |
 | folded stacks | a series stack whose devices need F fingers is laid out as F parallel copies of the stack | `shtick/topology/fold.py`: a finger inside a stack would make the trail revisit every internal node once per finger, turning each internal node and gate into a cell-long net; each copy keeps its internal nodes to itself. LVS compares with the folded schematic, proved equal to the netlist by split-gate reduction. When the copies do not route, the netlist as written with each device's fingers side by side (one poly run per device) is tried, then both with bypass tracks over the rows |
@@ -34,7 +35,8 @@ derives the row from both and refuses, naming the rule, a template the rules can
 
 Why tapless cells: ties in every cell would widen every cell by a tie's Activ and its NWell
 enclosures; a row needs a tie only every 2 x LU.a. The kit's DRC and LVS judge each cell
-between two tap cells, as a row holds it.
+between two tap cells, as a row holds it, and the kit's DRC judges every cell in the abutment
+array, across each rail from taps and from its own mirror image.
 
 Why no gate on a rail: a gate tied straight to VDD or VSS is refused (a tie cell provides the
 level); the tie cells and the decap use a diode-connected or cross-coupled device instead.

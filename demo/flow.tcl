@@ -38,12 +38,10 @@ set_routing_layers -signal Metal2-Metal5
 
 # --- taps by the policy (docs/template.md): a tap serves both of its sides, so in every row
 # no run of cells between two taps is longer than tap_pitch, and our tap closes both row
-# ends.  The taps stand in columns, the same x in every row, as in the abutment array in
-# which the library's DRC and LVS verify the cells (shtick.verify.context): tapcell's
-# checkerboard staggers the rows and, where its top/bottom-row taps round differently, puts
-# taps of two rows corner to corner; the tap leaves out the pSD that every other cell
-# carries over its NWell half, so two such taps make a pSD checkerboard corner (kit pSD.a /
-# pSD.b, measured on this block).
+# ends.  The taps stand in columns, the same x in every row. Any other pattern is clean as
+# well: every cell keeps its share of each rule across a rail edge (docs/template.md, rail
+# edges), and the library's abutment array faces every cell with taps, and taps with taps
+# corner to corner, across both rails (shtick.verify.context).
 proc place_taps {tap_pitch} {
   set block [ord::get_db_block]
   set master [[ord::get_db] findMaster tap]

@@ -158,7 +158,7 @@ def _tap_psd_from_vss(plan, y):
     return bad
 
 
-@pytest.mark.damage(31, "tap whose substrate-tie pSD reaches the VSS edge (its old extent)",
+@pytest.mark.damage(38, "tap whose substrate-tie pSD reaches the VSS edge (its old extent)",
                     "our deck (rail_edges)")
 def test_tap_psd_on_the_vss_edge_caught(tmp_path, row_cells):
     frame, cells, plans = row_cells
@@ -167,7 +167,7 @@ def test_tap_psd_on_the_vss_edge_caught(tmp_path, row_cells):
                     "nearest_um": 0.0}]
 
 
-@pytest.mark.damage("31a", "tap without pSD over its VDD edge (a gap in the rail's pSD)",
+@pytest.mark.damage("38a", "tap without pSD over its VDD edge (a gap in the rail's pSD)",
                     "our deck (rail_edges)")
 def test_tap_without_vdd_strip_caught(tmp_path, row_cells):
     frame, cells, plans = row_cells

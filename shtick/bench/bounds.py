@@ -14,19 +14,22 @@ does. Counts come from shtick.bench.counts (what ngspice ran).
       BISECT_RES_S or 1/BISECT_MAX_DIV of it, so it takes at most ceil(log2(BISECT_MAX_DIV))
       trials (6), one transient each, whatever the bracket.
   flip-flops (flop.characterise_flop): a first process (clock arcs slew x load, clock power
-      slew x stored 0/1, data power input x slew), the leakage states (operating points
-      only), and one of constraints (input x setup/hold x data edge x data slew x clock
+      slew x stored 0/1, data power input x slew), the leakage states (one transient and
+      one operating point per level of the clock and the data inputs), and one of
+      constraints (input x setup/hold x data edge x data slew x clock
       slew) and pulse widths (high/low x stored 0/1): at most ceil(log2(flop.BISECT_MAX_DIV))
       trials (7) each.
 
   toggle flip-flops (toggle.characterise_toggle): the clock-slew check (slew x the
       smallest and largest load), the arcs (output x slew x load) with the two pulse-width
-      bisections, the leakage states: three processes.
+      bisections, the leakage states (one transient per clock level and stored value):
+      three processes.
   state machines (fsm.characterise_fsm, fsm.JOBS processes at a time): the clock-slew
       check and the arcs (each at most fsm.JOBS processes), the bisections driven from
       Python in lock-step rounds (one round for both ends of every bracket, then at most
       FLOP_TRIALS rounds, at most fsm.JOBS processes each; every trial one transient) and
-      the leakage states (one process). Its per-point trial cap shows as rounds.
+      the leakage states (one process, one transient per reached state, clock level and
+      data vector). Its per-point trial cap shows as rounds.
 
 The FCR switch is not bounded here (its bench is counted all the same).
 """
@@ -76,12 +79,14 @@ def ngspice_bound(cell):
         if ff.uses_state():
             return {"kind": "toggle", "processes": 3,
                     "transients": 2 * NS + len(ff.outputs) * NS * NL
-                    + PULSE_LEVELS * FLOP_TRIALS,
+                    + PULSE_LEVELS * FLOP_TRIALS + 2 * 2,
                     "bisections": PULSE_LEVELS, "trials": FLOP_TRIALS, "exact": False}
         n_in = len(ff.inputs)
         first = NS * NL + 2 * NS + n_in * NS
+        leak = 2 ** (n_in + 1)
         nb = n_in * 2 * 2 * CONSTRAINT_POINTS + PULSE_WIDTHS
-        return {"kind": "flop", "processes": 3, "transients": first + nb * FLOP_TRIALS,
+        return {"kind": "flop", "processes": 3,
+                "transients": first + leak + nb * FLOP_TRIALS,
                 "bisections": nb, "trials": FLOP_TRIALS, "exact": False}
     if k == "fsm":
         m = StateMachine(cell)
@@ -89,7 +94,7 @@ def ngspice_bound(cell):
         rounds = 1 + FLOP_TRIALS
         return {"kind": "fsm", "processes": fsm.JOBS * (2 + rounds) + 1,
                 "transients": 2 * NS + len(m.outputs) * NS * NL + 1
-                + items * (2 + FLOP_TRIALS),
+                + len(m.states) * 2 * len(m.vectors()) + items * (2 + FLOP_TRIALS),
                 "bisections": 0, "trials": 0, "exact": False}
     return None
 

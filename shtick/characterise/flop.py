@@ -33,7 +33,9 @@ D = 1 for RN):
                bisection at the reference clock slew and load, for both values, the larger
                kept. A bisection whose every trial passed reports its smallest trial (the
                ramps of a narrower pulse would overlap);
-  leakage      an operating point per (clock, data) state, Q set to the stored value.
+  leakage      per (data, clock) state: the cell's dissipation with its clock stopped at
+               that level after RUN_EDGES active edges with the data at the state's vector
+               (shtick.characterise.stopped), Q checked against the stored value.
 
 Criteria and points are the module constants below; docs/dynamic-views.md states them.
 """
@@ -48,7 +50,7 @@ from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
                                          FIXED_CLOCK_SLEW_NS, R_SETTLE, RAMP_SEGMENTS,
                                          REF_LOAD_I, REF_SLEW_I, T0, DynBench, _tmax,
                                          parse_results, ramp_s)
-from shtick.characterise.held import HeldNets
+from shtick.characterise.stopped import RUN_EDGES, StoppedClock
 from shtick.views.tspc import Flop
 
 PUSHOUT = 1.1            # CLK -> Q may grow by 10 % before a constraint fails
@@ -58,8 +60,6 @@ BISECT_MAX_DIV = 128
 SETUP_GOOD_S = 2.0e-9    # data this long before the clock edge (beyond the ramps) passes
 IDLE_S = 1.2e-9          # a clock phase that is not measured (fixed slew), s
 AFTER_S = 1.0e-9
-LEAK_HOLD_S = 20e-9      # a state held this long after its last edge ...
-LEAK_AVG_S = 10e-9       # ... and its supply power averaged over the last part
 
 HEADS = {"K": 3, "P": 3, "Q": 3, "L": 2, "S": 5, "H": 5, "W": 3}
 
@@ -81,24 +81,21 @@ def bisect_steps(width):
     return max(1, math.ceil(math.log2(width / max(BISECT_RES_S, width / BISECT_MAX_DIV))))
 
 
-class FlopBench(HeldNets, DynBench):
-    """One deck of a flip-flop (DynBench's PWL sources and `alter`, its own load on Q;
-    schematic=True: the internal nets brought out, for the leakage states)."""
+class FlopBench(StoppedClock, DynBench):
+    """One deck of a flip-flop (DynBench's PWL sources and `alter`, its own load on Q; the
+    leakage states with the clock stopped, shtick.characterise.stopped)."""
 
-    def __init__(self, cell, corner, build_dir=None, schematic=False):
+    def __init__(self, cell, corner, build_dir=None, stopped=False):
         super().__init__(cell, corner, build_dir)
         self.ff = self.reading = Flop(cell)
-        self.schematic = schematic
+        self.stopped = stopped
 
     def header(self, netlist_name):
         out = super().header(netlist_name)
         q = self.ff.output
         out.insert(4, ".param ns_q=0")
         out += [f"CL_{q} {q} 0 1e-15", f".nodeset v({q})={{ns_q}}"]
-        return self._bring_out(out) if self.schematic else out
-
-    def netlist(self, work):
-        return self._held_netlist(work) if self.schematic else super().netlist(work)
+        return out
 
     def apply(self, levels, edges=None, cl=None):
         super().apply(levels, edges)
@@ -221,28 +218,20 @@ class FlopBench(HeldNets, DynBench):
         self._echo(tag, names)
 
     def add_leakage_states(self):
-        """Operating point per (clock, data) state, on the schematic netlist (the
-        extracted one differs by capacitors only, which carry no DC current). Every node
-        that holds charge in the state (its switch-level value depends on history) is held
-        at its stored level through 1 mohm, as the clock's refresh holds it in operation;
-        left floating, DC would put it where its leakages balance (mid-rail: a crowbar
-        current that no clocked flop ever sees). The holding sources' power is counted."""
+        """Per (data, clock) state: the clock stopped at its level after RUN_EDGES active
+        edges with the data at the state's vector (shtick.characterise.stopped), tag
+        'L <levels of pins_in>'."""
         ff, clk = self.ff, self.ff.clock
-        act = self._act()
         ins = self.pins_in
-        if not self.schematic:
-            raise ValueError("leakage states need the schematic bench (node names)")
         for bits in itertools.product((0, 1), repeat=len(ins)):
             vec = dict(zip(ins, bits))
             data = {p: vec[p] for p in ff.inputs}
-            s = {n: 0 for n in ff.nets}
-            s = ff._cycle(clk, act, data, s)
-            s = ff._cycle(clk, act, data, s)
-            s = ff.logic.evaluate(vec, s)
-            params = self._hold(s, ff.floating(s), f" in state {bits}")
-            self._set(**params)
-            self.apply(vec)
-            self._held_op(zip(ins, bits), params, "L " + "".join(map(str, bits)))
+            self.add_stopped("L " + "".join(map(str, bits)), [data] * RUN_EDGES, data,
+                             vec[clk])
+
+    def state_outputs(self, q):
+        """{output: 0/1} with the stored value `q`."""
+        return {o: q if self.ff.function(o) == "IQ" else 1 - q for o in self.ff.outputs}
 
     # -- bisections ----------------------------------------------------------------------
     def _bisect(self, tag, fixed, var_pin, var_edges, lo0, hi0, make_times, stop,
@@ -431,7 +420,7 @@ def characterise_flop(cell, corner, build_dir):
         for i in range(ns):
             b.add_data_power(p, i)
     rows = b.run()
-    bl = FlopBench(cell, corner, build_dir, schematic=True)
+    bl = FlopBench(cell, corner, build_dir, stopped=True)
     bl.add_leakage_states()
     rows += bl.run()
     tab = {k: [[None] * nl for _ in range(ns)] for k in
@@ -481,7 +470,10 @@ def characterise_flop(cell, corner, build_dir):
                     res["pins"][p] = {"capacitance": sig((rc + fc) / 2),
                                       "fall_capacitance": sig(fc), "rise_capacitance": sig(rc)}
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
+            vec = dict(zip(bl.pins_in, map(int, tag[1])))
+            want = bl.state_outputs(ff.next_q({p: vec[p] for p in ff.inputs}))
+            w, _s, _ = bl.stopped_levels(vals, f"leakage state {tag[1]}", want)
+            res["leakage"][tag[1]] = sig(specs.leakage_pw(w, f"{cell.name} {tag}"))
     res["arcs"].append({"input": ff.clock, "output": ff.output, "kind": "clock",
                         "edge": act_edge, **tab})
     res["clock_power"] = {str(s): cpow[s] for s in (0, 1)}

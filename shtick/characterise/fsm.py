@@ -45,11 +45,12 @@ Data inputs change early in the clock's idle phase (DATA_AFTER_S after its edge)
                     drawable pulse (ramps touching) already passes, it is reported;
   pin capacitance   CLK: charge of its rising and falling ramps (reference slew and load);
                     each data input: charge of its edges with the clock at its idle level;
-  leakage           an operating point per (clock level, data vector, reached state), on
-                    the schematic, every node that holds charge held at its switch-level
-                    value through 1 mohm (the flip-flops' method,
-                    shtick.characterise.flop.FlopBench.add_leakage_states), averaged per
-                    condition on the pins (CLK, data, outputs).
+  leakage           per (reached state, clock level, data vector): the cell's dissipation
+                    with its clock stopped in it (shtick.characterise.stopped), reached by
+                    the prefix and the shortest vector sequence into the state (through the
+                    data vector itself at the last edge where a reached state leads there
+                    with it), the outputs checked against the state; averaged per condition
+                    on the pins (CLK, data, outputs).
 
 No internal power is written for this cell (docs/dynamic-views.md says so).
 """
@@ -69,7 +70,7 @@ from shtick.characterise.dynamic import (CONSTRAINT_CLOCK_I, CONSTRAINT_DATA_I,
                                          REF_SLEW_I, T0, DynBench, _tmax, canonical_netlist,
                                          parse_results, ramp_s)
 from shtick.characterise.flop import PUSHOUT, SETTLED, bisect_steps
-from shtick.characterise.held import HeldNets
+from shtick.characterise.stopped import RUN_EDGES, StoppedClock
 from shtick.views.fsm import StateMachine
 
 WARMUP_CYCLES = 2        # cycles before the synchronising word (into the reached states)
@@ -170,29 +171,28 @@ def rich_sequence(m):
 
 
 # -- the bench -------------------------------------------------------------------------
-class FsmBench(HeldNets, DynBench):
+class FsmBench(StoppedClock, DynBench):
     """One deck (DynBench's PWL sources rewritten with `alter`), a load on every output;
-    schematic=True: the internal nets brought out, for the leakage states."""
+    the leakage states with the clock stopped (shtick.characterise.stopped)."""
 
-    def __init__(self, cell, corner, build_dir=None, schematic=False):
+    def __init__(self, cell, corner, build_dir=None, stopped=False):
         super().__init__(cell, corner, build_dir)
         self.m = self.reading = StateMachine(cell)
-        self.schematic = schematic
-        self.source = "schematic" if schematic else netlist_source(build_dir, cell.name)
+        self.stopped = stopped
+        self.source = netlist_source(build_dir, cell.name)
         self.rf = ramp_s(FIXED_CLOCK_SLEW_NS)
 
     def header(self, netlist_name):
         out = super().header(netlist_name)
         for o in self.m.outputs:
             out.append(f"CL_{o} {o} 0 1e-15")
-        return self._bring_out(out) if self.schematic else out
+        return out
 
     def netlist(self, work):
         from shtick.characterise.netlist import netlist_file
-        if self.schematic:
-            return self._held_netlist(work)
         path = netlist_file(self.build_dir, self.cell, work / "cell.sp", source=self.source)
-        return canonical_netlist(path) if self.source == "pex" else path
+        path = canonical_netlist(path) if self.source == "pex" else path
+        return self._bring_out(path) if self.stopped else path
 
     def parse(self, text):
         """Bisection trials (tag S) may fail a measurement (an output that never
@@ -619,28 +619,64 @@ def add_pin_charges(b):
     return ns, _predicted(m, vecs, len(pv), s0)
 
 
-def leakage(cell, corner, build_dir):
-    """{when condition: pW}: the mean over the reached states that share it."""
-    b = FsmBench(cell, corner, build_dir, schematic=True)
-    m = b.m
-    conds, tags = {}, []
+def paths(m, s0):
+    """{state code: the shortest data-vector sequence that takes s0 there} (breadth first;
+    the empty sequence for s0)."""
+    found, layer = {s0: []}, [s0]
+    while layer:
+        nxt = []
+        for s in layer:
+            for v in m.vectors():
+                t = m.step(v, s)
+                if t not in found:
+                    found[t] = found[s] + [v]
+                    nxt.append(t)
+        layer = nxt
+    return found
+
+
+def leakage_states(m):
+    """[(when condition, vectors, final vector, clock level, {output: 0/1})]: every reached
+    state at both clock levels with every data vector. The vectors are the prefix and the
+    shortest sequence into the state, its last active edge the one that stores the state
+    (the clock then stays at the active level or returns once to the idle one); the final
+    vector is applied after that. Where a reached state leads into the state with the
+    final vector itself, the sequence goes through it, so the data are the same before and
+    after the last edge (as a cell whose inputs stay put when its clock stops)."""
+    pv, s0 = prefix(m)
+    way = paths(m, s0)
+    out = []
     for code in m.states:
+        if code not in way:
+            raise ValueError(f"{m.cell.name}: state {code} is not reached after the "
+                             "synchronising word")
+        outs = {o: m.output(o, code) for o in m.outputs}
         for lvl in (0, 1):
             for vec in m.vectors():
-                s = m.logic.evaluate({m.clock: lvl, **vec}, m.full[code])
-                params = b._hold(s, m.floating(s))
-                b._set(**params)
-                b.apply({m.clock: lvl, **vec})
-                pins = {m.clock: lvl, **vec,
-                        **{o: m.output(o, code) for o in m.outputs}}
+                pins = {m.clock: lvl, **vec, **outs}
                 when = "&".join(("" if pins[p] else "!") + p
                                 for p in [m.clock] + m.inputs + m.outputs)
-                conds.setdefault(when, [])
-                tags.append(when)
-                b._held_op([(m.clock, lvl)] + [(p, vec[p]) for p in m.inputs], params,
-                           f"L {len(tags) - 1}")
+                into = [way[s] + [vec] for s in m.states
+                        if s in way and m.step(vec, s) == code]
+                seq = pv + (min(into, key=len) if into else way[code])
+                # a running cell: at least RUN_EDGES edges, the first vector repeated
+                seq = [seq[0]] * max(0, RUN_EDGES - len(seq)) + seq
+                out.append((when, seq, vec, lvl, outs))
+    return out
+
+
+def leakage(cell, corner, build_dir):
+    """{when condition: pW}: the dissipation with the clock stopped in each reached state
+    (shtick.characterise.stopped), the mean over the states that share a condition."""
+    b = FsmBench(cell, corner, build_dir, stopped=True)
+    states = leakage_states(b.m)
+    for n, (_w, vecs, final, lvl, _o) in enumerate(states):
+        b.add_stopped(f"L {n}", vecs, final, lvl)
+    conds = {}
     for tag, vals in b.run():
-        conds[tags[int(tag[1])]].append(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
+        when, _v, _f, _l, outs = states[int(tag[1])]
+        w, _s, _ = b.stopped_levels(vals, f"leakage state {when}", outs)
+        conds.setdefault(when, []).append(specs.leakage_pw(w, f"{cell.name} {when}"))
     return {w: sig(sum(v) / len(v)) for w, v in conds.items()}
 
 

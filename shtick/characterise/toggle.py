@@ -31,9 +31,10 @@ both ways: the output's level just before the edge says whether it rose or fell 
                 flipped after each pulse and settled (within SETTLED of its rail) before
                 the next. A bisection whose every trial passed reports its smallest trial
                 (the ramps of a narrower pulse would overlap), as the other flip-flops;
-  leakage       an operating point per (clock level, stored value), on the schematic, each
-                node that holds charge held at its switch-level value (shtick.characterise
-                .flop.FlopBench.add_leakage_states says why).
+  leakage       per (clock level, stored value): the cell's dissipation with the clock
+                stopped at that level after RUN_EDGES and after one more active edge,
+                whichever value each run stored (read from the outputs;
+                shtick.characterise.stopped).
 """
 import time
 
@@ -46,13 +47,14 @@ from shtick.characterise.checks import (RESIM_TOL, claimed_slew_check,  # noqa: 
 from shtick.characterise.dynamic import (FIXED_CLOCK_SLEW_NS, R_SETTLE, REF_LOAD_I,
                                          REF_SLEW_I, T0, _tmax, parse_results, ramp_s)
 from shtick.characterise.flop import SETTLED, FlopBench
+from shtick.characterise.stopped import RUN_EDGES
 from shtick.views.tspc import Flop
 
 TOGGLE_CYCLES = 4        # cycles at the slew under test
 WARMUP_CYCLES = 2        # cycles at the fixed clock slew before them
 SETTLE_S = 2e-9          # after each clock ramp, plus R_SETTLE x the largest load
 PULSE_IDLE_S = 3e-9      # the other clock level around a measured pulse
-HEADS = {"G": 3, "K": 4, "W": 2, "L": 2}
+HEADS = {"G": 3, "K": 4, "W": 2, "L": 3}
 
 
 def _other(e):
@@ -227,19 +229,12 @@ class ToggleBench(FlopBench):
 
     # -- leakage -----------------------------------------------------------------------------
     def add_toggle_leakage(self):
-        """Operating point per (clock level, stored value), tag 'L <clk><q>'."""
-        ff, clk = self.ff, self.ff.clock
-        act = self._act()
+        """Per clock level, the clock stopped there after RUN_EDGES and after one more
+        active edge (shtick.characterise.stopped): one run of each stored value, whichever
+        the cell started in; tag 'L <clock level> <edges>'."""
         for lvl in (0, 1):
-            for cycles in (2, 3):       # two consecutive states: both stored values
-                s = {n: 0 for n in ff.nets}
-                for _ in range(cycles):
-                    s = ff._cycle(clk, act, {}, s)
-                s = ff.logic.evaluate({clk: lvl}, s)
-                params = self._hold(s, ff.floating(s))
-                self._set(ns_q=self.vdd * s[ff.output], **params)
-                self.apply({clk: lvl})
-                self._held_op([(clk, lvl)], params, f"L {lvl}{s[ff.output]}")
+            for edges in (RUN_EDGES, RUN_EDGES + 1):
+                self.add_stopped(f"L {lvl} {edges}", [{}] * edges, {}, lvl)
 
     def parse(self, text):
         return parse_results(text, self.cell.name, HEADS)
@@ -295,7 +290,7 @@ def characterise_toggle(cell, corner, build_dir):
     for level in ("high", "low"):
         b.add_toggle_pulse(level)
     rows = b.run()
-    bl = ToggleBench(cell, corner, build_dir, schematic=True)
+    bl = ToggleBench(cell, corner, build_dir, stopped=True)
     bl.add_toggle_leakage()
     rows += bl.run()
     keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -339,7 +334,22 @@ def characterise_toggle(cell, corner, build_dir):
                                    "no trial passed")
             widths[tag[1]] = sig(hi * 1e9)
         elif tag[0] == "L":
-            res["leakage"][tag[1]] = sig(specs.leakage_pw(vals[0], f"{cell.name} {tag}"))
+            lvl = tag[1]
+            w, _s, got = bl.stopped_levels(vals, f"leakage state, clock {lvl} after "
+                                           f"{tag[2]} edges")
+            q = got[ff.output]
+            if got != bl.state_outputs(q):
+                raise RuntimeError(f"{cell.name} {corner.name}: outputs {got} disagree with "
+                                   "their functions while the clock is stopped")
+            if f"{lvl}{q}" in res["leakage"]:
+                raise RuntimeError(f"{cell.name} {corner.name}: one more active edge left "
+                                   f"{ff.output} at {q}: it did not toggle")
+            res["leakage"][f"{lvl}{q}"] = sig(specs.leakage_pw(w, f"{cell.name} {tag}"))
+    res["leakage"] = dict(sorted(res["leakage"].items()))
+    if len(res["leakage"]) != 4:
+        raise RuntimeError(f"{cell.name} {corner.name}: leakage states "
+                           f"{sorted(res['leakage'])}, not both stored values at both clock "
+                           "levels")
     for o in ff.outputs:
         arc = {"input": ff.clock, "output": o, "kind": "clock", "edge": ff.edge,
                **{k: tabs[o][k] for k in keys[:4]}}

@@ -135,11 +135,19 @@ ngspice, tt and ss):
 - min_pulse_width: bisection of the clock's high (low) time at the library's mid-low
   clock slew; a capture must still complete. With these cells every drawable pulse (ramps
   touching) already captures, so the figure is that smallest pulse.
-- leakage: an operating point per (CLK, data) state on the schematic netlist (the
-  extracted one adds only capacitors), with every node that holds charge in that state
-  held at its stored level through 1 mohm (the holding sources' power counted): left
-  floating, DC puts such a node mid-rail and reports a crowbar current no running flop
-  draws.
+- leakage: per (CLK, data) state, the power the cell dissipates two microseconds after its
+  clock stopped in that state (`shtick/characterise/stopped.py`): on the extracted netlist,
+  six active edges at 200 MHz (0.05 ns edges, 5 fF on the outputs) with the data at the
+  state's vector, the clock left at the state's level for 2 us, then an operating point
+  with every node of the cell set to the level the transient left it at; the power all
+  the sources deliver there is the devices' dissipation. Nothing is held against the
+  cell: a node that holds charge drifts as the cell's own leakage moves it, and a stage
+  it drives may conduct part way. Neither a DC operating point (it puts such a node where
+  its leakages balance, mid-rail) nor one with those nodes held at their switch-level
+  values (it fights the cell where charge sharing gives two joined nodes different values:
+  about a milliwatt) is the cell's state; the supply's own average at that time is not a
+  leakage either (charge the clock pumped above VDD flows back into it: negative in many
+  states).
 
 ## The divide-by-2 (cells/divider.cdl): a toggle flip-flop with a clock-slew limit
 
@@ -157,7 +165,8 @@ reads Q instead of qb does not.
 
 Liberty: `ff (IQ, IQN) { clocked_on : "CLK"; next_state : "(!IQ)"; }`, Q and QN each with a
 `rising_edge` CLK arc (non_unate), no setup/hold (no data input), `min_pulse_width_high/_low`
-on CLK, leakage per (CLK, Q) state, the idle (falling) CLK edge's own energy on the CLK pin,
+on CLK, leakage per (CLK, Q) state (as the D flip-flops', after six and after seven active
+edges: one run for each stored value), the idle (falling) CLK edge's own energy on the CLK pin,
 the active edge's energy on the Q arc only (one edge switches both outputs).
 
 The TSPC toggle stops toggling when its clock edges are slow (both clock phases then
@@ -219,7 +228,11 @@ readings fail) are written from the same state machine; nothing names the cell:
   it decides the state observably (the outputs differ within three edges); a trial passes
   when every later sample agrees and the output edges at the capturing and the next edge
   are within the flip-flops' 10 % pushout. Pulse widths bisect the clock's high (low) time
-  over a constant vector. The netlist is the Magic-extracted cell when the build dir holds
+  over a constant vector. Leakage per reached state, clock level and data vector: the
+  flip-flops' stopped-clock dissipation (above), the state reached by the prefix and the
+  shortest vector sequence into it, through the state's own data vector at the last edge
+  where a reached state leads there with it; the Liberty condition's figure is the mean of
+  the states that share it. The netlist is the Magic-extracted cell when the build dir holds
   it, else the schematic; the datasheet says which.
 
 The cell is in the library (cells/divider.cdl is listed), so `make liberty verilog lef

@@ -38,5 +38,5 @@ At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (sup
 
 ## Characterisation wall time
 
-Whole library (27 cells) at 3 corners (tt, ss, ff): 2606.0 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 508.6 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -15,8 +15,8 @@ FO4 input slew (20-80 %): 184.6 ps
 | inv_x1 | A->Y | 5.95 | 23.79 | 214.7 | 172.4 | **214.7** | 215.1 |
 | inv_x2 | A->Y | 11.71 | 46.85 | 210.2 | 168.7 | **210.2** | 210.3 |
 | inv_x4 | A->Y | 23.28 | 93.10 | 209.3 | 168.0 | **209.3** | 208.7 |
-| buf_x2 | A->X | 6.34 | 25.34 | 228.8 | 252.2 | **252.2** | 250.3 |
-| buf_x4 | A->X | 6.38 | 25.52 | 255.0 | 291.2 | **291.2** | 290.6 |
+| buf_x2 | A->X | 6.34 | 25.35 | 228.8 | 252.2 | **252.2** | 250.3 |
+| buf_x4 | A->X | 6.38 | 25.53 | 255.0 | 291.2 | **291.2** | 290.6 |
 
 Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance; each simulated under every vector that fires the gate, the slowest shown (a table holds the worst case of its arc).
 
@@ -27,9 +27,9 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 | n_xor2 | CLK->Y | 4.03 | 16.13 | 302.0 | 378.3 | **378.3** | 378.3 |
 | p_and2 | CLKB->Y | 3.73 | 14.94 | 313.1 | 580.7 | **580.7** | 579.5 |
 | p_or2 | CLKB->Y | 2.52 | 10.09 | 274.7 | 510.9 | **510.9** | 511.7 |
-| p_xor2 | CLKB->Y | 3.61 | 14.42 | 316.6 | 597.3 | **597.3** | 595.2 |
+| p_xor2 | CLKB->Y | 3.61 | 14.43 | 316.6 | 597.3 | **597.3** | 595.2 |
 | n_carry | CLK->CO | 8.71 | 34.84 | 461.7 | 577.6 | **577.6** | 577.4 |
-| n_sum | CLK->SN | 4.08 | 16.31 | 365.3 | 440.0 | **440.0** | 439.9 |
+| n_sum | CLK->SN | 4.08 | 16.31 | 365.3 | 440.1 | **440.1** | 439.9 |
 | p_carry | CLKB->CO | 7.32 | 29.30 | 479.7 | 774.4 | **774.4** | 773.2 |
 | p_sum | CLKB->S | 3.92 | 15.68 | 350.5 | 845.2 | **845.2** | 842.1 |
 
@@ -40,25 +40,25 @@ FO4 input slew (20-80 %): 268.3 ps
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
 | inv_x1 | A->Y | 5.71 | 22.85 | 318.4 | 252.6 | **318.4** | 318.7 |
-| inv_x2 | A->Y | 11.24 | 44.97 | 311.0 | 247.0 | **311.0** | 310.8 |
+| inv_x2 | A->Y | 11.24 | 44.97 | 311.0 | 247.1 | **311.0** | 310.8 |
 | inv_x4 | A->Y | 22.33 | 89.34 | 309.6 | 246.0 | **309.6** | 309.6 |
-| buf_x2 | A->X | 6.10 | 24.40 | 343.5 | 373.3 | **373.3** | 372.0 |
+| buf_x2 | A->X | 6.10 | 24.41 | 343.5 | 373.3 | **373.3** | 372.1 |
 | buf_x4 | A->X | 6.15 | 24.58 | 374.1 | 438.4 | **438.4** | 437.4 |
 
 Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance; each simulated under every vector that fires the gate, the slowest shown (a table holds the worst case of its arc).
 
 | cell | arc | Cin (fF) | load (fF) | D0-1 sim (ps) | D1-0 sim (ps) | **max sim (ps)** | max lib (ps) |
 |---|---|---|---|---|---|---|---|
-| n_and2 | CLK->Y | 4.02 | 16.07 | 457.1 | 544.0 | **544.0** | 543.2 |
+| n_and2 | CLK->Y | 4.02 | 16.07 | 457.1 | 544.0 | **544.0** | 543.3 |
 | n_or2 | CLK->Y | 2.72 | 10.89 | 410.7 | 462.4 | **462.4** | 461.6 |
 | n_xor2 | CLK->Y | 3.86 | 15.43 | 466.2 | 565.8 | **565.8** | 564.8 |
 | p_and2 | CLKB->Y | 3.59 | 14.37 | 467.5 | 883.8 | **883.8** | 880.6 |
 | p_or2 | CLKB->Y | 2.43 | 9.73 | 411.3 | 788.0 | **788.0** | 786.9 |
-| p_xor2 | CLKB->Y | 3.47 | 13.87 | 472.2 | 910.0 | **910.0** | 906.3 |
+| p_xor2 | CLKB->Y | 3.47 | 13.87 | 472.2 | 910.0 | **910.0** | 906.4 |
 | n_carry | CLK->CO | 8.35 | 33.41 | 705.3 | 859.0 | **859.0** | 857.1 |
 | n_sum | CLK->SN | 3.90 | 15.60 | 569.5 | 663.1 | **663.1** | 661.4 |
 | p_carry | CLKB->CO | 7.06 | 28.23 | 708.6 | 1174.2 | **1174.2** | 1171.4 |
-| p_sum | CLKB->S | 3.78 | 15.11 | 519.2 | 1283.8 | **1283.8** | 1279.8 |
+| p_sum | CLKB->S | 3.78 | 15.11 | 519.2 | 1283.9 | **1283.9** | 1279.8 |
 
 ## shtick_hv_ff_3p60V_m40C (mos_ff, 3.6 V, -40 C)
 
@@ -69,7 +69,7 @@ FO4 input slew (20-80 %): 136.9 ps
 | inv_x1 | A->Y | 6.23 | 24.90 | 155.1 | 130.8 | **155.1** | 154.9 |
 | inv_x2 | A->Y | 12.27 | 49.06 | 152.1 | 128.1 | **152.1** | 152.0 |
 | inv_x4 | A->Y | 24.38 | 97.53 | 151.5 | 127.5 | **151.5** | 151.3 |
-| buf_x2 | A->X | 6.61 | 26.46 | 167.6 | 185.7 | **185.7** | 184.5 |
+| buf_x2 | A->X | 6.62 | 26.46 | 167.6 | 185.7 | **185.7** | 184.5 |
 | buf_x4 | A->X | 6.66 | 26.63 | 191.8 | 210.8 | **210.8** | 210.0 |
 
 Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and precharge edges), load 4 x the first data input's capacitance; each simulated under every vector that fires the gate, the slowest shown (a table holds the worst case of its arc).
@@ -79,15 +79,15 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 | n_and2 | CLK->Y | 4.38 | 17.54 | 212.8 | 267.8 | **267.8** | 267.5 |
 | n_or2 | CLK->Y | 2.96 | 11.85 | 199.5 | 226.5 | **226.5** | 225.8 |
 | n_xor2 | CLK->Y | 4.22 | 16.88 | 217.0 | 276.4 | **276.4** | 276.0 |
-| p_and2 | CLKB->Y | 3.91 | 15.62 | 230.1 | 413.4 | **413.4** | 413.2 |
-| p_or2 | CLKB->Y | 2.64 | 10.55 | 201.5 | 361.7 | **361.7** | 361.8 |
+| p_and2 | CLKB->Y | 3.91 | 15.62 | 230.1 | 413.5 | **413.5** | 413.2 |
+| p_or2 | CLKB->Y | 2.64 | 10.55 | 201.6 | 361.7 | **361.7** | 361.9 |
 | p_xor2 | CLKB->Y | 3.78 | 15.10 | 233.3 | 424.0 | **424.0** | 423.4 |
 | n_carry | CLK->CO | 9.28 | 37.13 | 336.5 | 427.4 | **427.4** | 426.9 |
-| n_sum | CLK->SN | 4.26 | 17.06 | 260.1 | 318.0 | **318.0** | 317.6 |
+| n_sum | CLK->SN | 4.26 | 17.06 | 260.2 | 318.0 | **318.0** | 317.6 |
 | p_carry | CLKB->CO | 7.70 | 30.80 | 357.7 | 556.1 | **556.1** | 555.6 |
 | p_sum | CLKB->S | 4.09 | 16.36 | 259.7 | 598.8 | **598.8** | 597.4 |
 
 ## Characterisation wall time
 
-Whole library (27 cells) at 3 corners (tt, ss, ff): 2606.0 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 508.6 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

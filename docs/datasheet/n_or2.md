@@ -37,12 +37,12 @@ DN is the dynamic node, a pin only for the FCR switch.
 | CLK -> Y | rising_edge | rise | 0.3534 | 0.5132 | 0.2695 |
 | CLK -> Y | clear | fall | 0.3947 | 0.5369 | 0.3189 |
 | A -> Y | combinational | rise | 0.3601 | 0.5136 | 0.2745 |
-| B -> Y | combinational | rise | 0.3615 | 0.5156 | 0.2756 |
+| B -> Y | combinational | rise | 0.3615 | 0.5156 | 0.2757 |
 | A (to CLK) | setup_falling | rise | 0.9106 | 1.131 | 0.8026 |
 | A (to CLK) | hold_falling | rise | -0.7427 | -0.992 | -0.7294 |
 | B (to CLK) | setup_falling | rise | 0.9109 | 1.131 | 0.8028 |
 | B (to CLK) | hold_falling | rise | -0.7435 | -0.994 | -0.7299 |
 | CLK | min_pulse_width_high | - | 0.5299 | 0.7922 | 0.39 |
-| CLK | min_pulse_width_low | - | 0.5142 | 0.7183 | 0.4082 |
+| CLK | min_pulse_width_low | - | 0.5142 | 0.7183 | 0.4083 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

@@ -44,7 +44,7 @@ DN is the dynamic node, a pin only for the FCR switch.
 |---|---|---|---|---|---|
 | CLK -> SN | rising_edge | rise | 0.3968 | 0.6208 | 0.2778 |
 | CLK -> SN | clear | fall | 0.5022 | 0.7071 | 0.3944 |
-| A -> SN | combinational | rise | 0.3655 | 0.5442 | 0.262 |
+| A -> SN | combinational | rise | 0.3655 | 0.5442 | 0.2621 |
 | AN -> SN | combinational | rise | 0.3668 | 0.546 | 0.2629 |
 | B -> SN | combinational | rise | 0.389 | 0.5899 | 0.2758 |
 | BN -> SN | combinational | rise | 0.3915 | 0.5939 | 0.2777 |
@@ -53,16 +53,16 @@ DN is the dynamic node, a pin only for the FCR switch.
 | A (to CLK) | setup_falling | rise | 0.5868 | 0.8476 | 0.4368 |
 | A (to CLK) | hold_falling | rise | -0.4588 | -0.6217 | -0.3508 |
 | AN (to CLK) | setup_falling | rise | 0.5869 | 0.8479 | 0.4368 |
-| AN (to CLK) | hold_falling | rise | -0.4592 | -0.6225 | -0.3511 |
+| AN (to CLK) | hold_falling | rise | -0.4593 | -0.6225 | -0.3511 |
 | B (to CLK) | setup_falling | rise | 0.5244 | 0.8456 | 0.3782 |
 | B (to CLK) | hold_falling | rise | -0.3636 | -0.5697 | -0.2524 |
-| BN (to CLK) | setup_falling | rise | 0.5246 | 0.8463 | 0.3784 |
-| BN (to CLK) | hold_falling | rise | -0.3622 | -0.5678 | -0.2515 |
+| BN (to CLK) | setup_falling | rise | 0.5247 | 0.8463 | 0.3784 |
+| BN (to CLK) | hold_falling | rise | -0.3622 | -0.5679 | -0.2515 |
 | C (to CLK) | setup_falling | rise | 0.4573 | 0.769 | 0.2644 |
 | C (to CLK) | hold_falling | rise | -0.2668 | -0.5169 | -0.1528 |
 | CN (to CLK) | setup_falling | rise | 0.4565 | 0.7671 | 0.2639 |
 | CN (to CLK) | hold_falling | rise | -0.2647 | -0.514 | -0.1511 |
-| CLK | min_pulse_width_high | - | 0.5762 | 0.9035 | 0.4016 |
+| CLK | min_pulse_width_high | - | 0.5762 | 0.9036 | 0.4016 |
 | CLK | min_pulse_width_low | - | 0.6255 | 0.8933 | 0.4851 |
 
 Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

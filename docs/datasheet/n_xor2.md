@@ -36,8 +36,8 @@ DN is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
-| CLK -> Y | rising_edge | rise | 0.3383 | 0.518 | 0.2426 |
-| CLK -> Y | clear | fall | 0.4425 | 0.6095 | 0.3553 |
+| CLK -> Y | rising_edge | rise | 0.3383 | 0.5181 | 0.2426 |
+| CLK -> Y | clear | fall | 0.4425 | 0.6095 | 0.3554 |
 | A -> Y | combinational | rise | 0.3414 | 0.5049 | 0.247 |
 | AN -> Y | combinational | rise | 0.3427 | 0.5068 | 0.248 |
 | B -> Y | combinational | rise | 0.3358 | 0.5078 | 0.2381 |

@@ -40,10 +40,10 @@ DP is the dynamic node, a pin only for the FCR switch.
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
 | CLKB -> CO | falling_edge | fall | 0.7384 | 1.094 | 0.5402 |
-| CLKB -> CO | clear | rise | 0.4581 | 0.6446 | 0.3559 |
+| CLKB -> CO | preset | rise | 0.4581 | 0.6446 | 0.3559 |
 | AN -> CO | combinational | fall | 0.6953 | 1.032 | 0.5255 |
 | BN -> CO | combinational | fall | 0.6796 | 1.007 | 0.5014 |
-| CN -> CO | combinational | fall | 0.6484 | 0.9378 | 0.496 |
+| CN -> CO | combinational | fall | 0.6485 | 0.9378 | 0.496 |
 | AN (to CLKB) | setup_rising | fall | 1.702 | 1.938 | 1.673 |
 | AN (to CLKB) | hold_rising | fall | -1.242 | -1.402 | -1.197 |
 | BN (to CLKB) | setup_rising | fall | 1.567 | 1.807 | 1.47 |
@@ -53,4 +53,4 @@ DP is the dynamic node, a pin only for the FCR switch.
 | CLKB | min_pulse_width_high | - | 0.6476 | 0.9437 | 0.4846 |
 | CLKB | min_pulse_width_low | - | 0.8942 | 1.343 | 0.6546 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

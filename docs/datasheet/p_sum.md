@@ -42,14 +42,14 @@ DP is the dynamic node, a pin only for the FCR switch.
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
-| CLKB -> S | falling_edge | fall | 0.8941 | 1.348 | 0.6392 |
-| CLKB -> S | clear | rise | 0.4071 | 0.5748 | 0.3107 |
+| CLKB -> S | falling_edge | fall | 0.8942 | 1.348 | 0.6392 |
+| CLKB -> S | preset | rise | 0.4071 | 0.5748 | 0.3107 |
 | A -> S | combinational | fall | 0.7068 | 1.035 | 0.5358 |
 | AN -> S | combinational | fall | 0.7041 | 1.029 | 0.5335 |
 | B -> S | combinational | fall | 0.844 | 1.245 | 0.6081 |
 | BN -> S | combinational | fall | 0.8376 | 1.233 | 0.6021 |
 | C -> S | combinational | fall | 0.8985 | 1.31 | 0.6261 |
-| CN -> S | combinational | fall | 0.8874 | 1.296 | 0.6197 |
+| CN -> S | combinational | fall | 0.8875 | 1.296 | 0.6197 |
 | A (to CLKB) | setup_rising | fall | 1.815 | 1.996 | 1.711 |
 | A (to CLKB) | hold_rising | fall | -1.496 | -1.549 | -1.477 |
 | AN (to CLKB) | setup_rising | fall | 1.814 | 1.993 | 1.71 |
@@ -65,4 +65,4 @@ DP is the dynamic node, a pin only for the FCR switch.
 | CLKB | min_pulse_width_high | - | 0.6034 | 0.8847 | 0.4445 |
 | CLKB | min_pulse_width_low | - | 1.069 | 1.619 | 0.7668 |
 
-Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear the precharge edge (docs/dynamic-views.md).
+Delays at the middle index of each table (mid slew, mid load); setup and hold at the middle index of theirs (1.8 ns data and 1.8 ns clock slew). rising_edge/falling_edge is the evaluate edge, clear (n-type) or preset (p-type) the precharge edge (docs/dynamic-views.md).

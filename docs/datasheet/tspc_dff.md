@@ -24,10 +24,10 @@ Edge-triggered flip-flop (TSPC): at every rising edge of CLK, Q <= (D). Its inne
 |---|---|---|---|---|---|
 | CLK -> Q | rising_edge | rise | 0.2643 | 0.4152 | 0.1671 |
 | CLK -> Q | rising_edge | fall | 0.2709 | 0.4271 | 0.1842 |
-| D (to CLK) | setup_rising | rise | 0.1132 | 0.07543 | 0.09476 |
+| D (to CLK) | setup_rising | rise | 0.1132 | 0.07542 | 0.09477 |
 | D (to CLK) | setup_rising | fall | 0.7719 | 0.7045 | 0.8313 |
 | D (to CLK) | hold_rising | rise | 0.2378 | 0.1416 | 0.4319 |
-| D (to CLK) | hold_rising | fall | -0.2385 | -0.205 | -0.2238 |
+| D (to CLK) | hold_rising | fall | -0.2385 | -0.205 | -0.2239 |
 | CLK | min_pulse_width_high | - | 0.2277 | 0.2301 | 0.2263 |
 | CLK | min_pulse_width_low | - | 0.2277 | 0.2301 | 0.2263 |
 

@@ -44,13 +44,13 @@ This cell was characterised on its extracted netlist.
 | CLK -> MODOUT | rising_edge | rise | 0.2813 | 0.4351 | 0.1934 |
 | CLK -> MODOUT | rising_edge | fall | 0.2472 | 0.3703 | 0.1798 |
 | P (to CLK) | setup_rising | rise | 0.155 | 0.2121 | 0.1163 |
-| P (to CLK) | setup_rising | fall | 0.1744 | 0.2744 | 0.1351 |
+| P (to CLK) | setup_rising | fall | 0.1744 | 0.2744 | 0.135 |
 | P (to CLK) | hold_rising | rise | -0.1355 | -0.1913 | -0.09758 |
 | P (to CLK) | hold_rising | fall | -0.1355 | -0.2121 | -0.09758 |
-| MODIN (to CLK) | setup_rising | rise | 0.03808 | 0.04572 | 0.04138 |
-| MODIN (to CLK) | setup_rising | fall | 0.09652 | 0.1497 | 0.07885 |
-| MODIN (to CLK) | hold_rising | rise | 0.0008734 | -0.004133 | -0.003916 |
-| MODIN (to CLK) | hold_rising | fall | -0.07704 | -0.1289 | -0.06012 |
+| MODIN (to CLK) | setup_rising | rise | 0.03808 | 0.04572 | 0.04137 |
+| MODIN (to CLK) | setup_rising | fall | 0.09652 | 0.1497 | 0.07884 |
+| MODIN (to CLK) | hold_rising | rise | 0.0008734 | -0.004133 | -0.003907 |
+| MODIN (to CLK) | hold_rising | fall | -0.07704 | -0.1289 | -0.06011 |
 | CLK | min_pulse_width_high | - | 0.2 | 0.2 | 0.2 |
 | CLK | min_pulse_width_low | - | 0.2 | 0.2 | 0.2 |
 

@@ -14,7 +14,6 @@ separately.
 import itertools
 import math
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -194,15 +193,7 @@ class Bench:
             work, env = C.ngspice_dir(work)
             netlist = self.netlist(work)
             deck = self.deck(Path(netlist).name)
-            (work / "bench.sp").write_text(deck)
-            (work / "results.txt").unlink(missing_ok=True)
-            p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=env,
-                               capture_output=True, text=True)
-            res = work / "results.txt"
-            text = res.read_text() if res.exists() else ""
-            if p.returncode != 0 or not text:
-                raise RuntimeError(f"ngspice failed on {self.cell.name} "
-                                   f"({self.corner.name}):\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
+            text = C.run_deck(work, env, deck, f"{self.cell.name} ({self.corner.name})")
             counts.ngspice_run(self, deck, text, work)   # transients, bisection trials
             return self.parse(text)
         finally:

@@ -61,3 +61,19 @@ def ngspice_dir(work):
     with open(work / ".spiceinit", "a") as f:
         f.write("\nset num_threads=1\n")
     return work, kit.tool_env()
+
+
+def run_deck(work, env, deck, what):
+    """Run `deck` (text) as bench.sp in `work` (an ngspice_dir) and return its results.txt;
+    a failed run or one that wrote nothing raises RuntimeError naming `what`."""
+    import subprocess
+    work = Path(work)
+    (work / "bench.sp").write_text(deck)
+    (work / "results.txt").unlink(missing_ok=True)
+    p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=env,
+                       capture_output=True, text=True)
+    res = work / "results.txt"
+    text = res.read_text() if res.exists() else ""
+    if p.returncode != 0 or not text:
+        raise RuntimeError(f"ngspice failed on {what}:\n{p.stdout[-3000:]}{p.stderr[-2000:]}")
+    return text

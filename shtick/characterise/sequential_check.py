@@ -67,7 +67,6 @@ whenever |bench| > (TOL_ABS_S + 2 x resolution + TABLE_BRACKET_S) / (1 - TOL_REL
 import itertools
 import math
 import shutil
-import subprocess
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -291,15 +290,8 @@ class Deck:
         try:
             work, env = C.ngspice_dir(work)
             net = canonical_netlist(netlist_file(build_dir, self.cell, work / "cell.sp"))
-            (work / "bench.sp").write_text(self.deck(Path(net).name))
-            (work / "results.txt").unlink(missing_ok=True)
-            p = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=env,
-                               capture_output=True, text=True)
-            res = work / "results.txt"
-            text = res.read_text() if res.exists() else ""
-            if p.returncode != 0 or not text:
-                raise RuntimeError(f"{self.cell.name} ({self.corner.name}): ngspice failed:\n"
-                                   f"{p.stdout[-3000:]}{p.stderr[-2000:]}")
+            text = C.run_deck(work, env, self.deck(Path(net).name),
+                              f"{self.cell.name} ({self.corner.name})")
             out = {}
             for line in text.splitlines():
                 f = line.split()

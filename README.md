@@ -109,6 +109,28 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 `devices.l_max`, for a weak keeper); `*.DYNAMIC net ...` names dynamic nodes;
 `*.ROLE tap|fill` and `*.SITES n` describe cells without logic.
 
+## What the Liberty holds, and where it stops
+
+- **Delays are worst cases.** Each domino table is the largest over the vectors that
+  exercise its arc (every firing vector for the clock arcs, every sensitising side vector for
+  a data arc); the off-grid re-simulation in CI picks its vectors itself
+  (docs/dynamic-views.md; tests/test_domino_vectors.py).
+- **OpenSTA times the circuit's edges.** Every data input of a domino gate, n- or p-type, is
+  timed from its active edge to the output's fired edge, and a two-stage n -> p chain is
+  timed through the p-type gate (tests/test_domino_sta_edges.py). The precharge edge is a
+  `clear` (n-type) or `preset` (p-type) arc, which OpenSTA leaves untimed unless
+  `sta_preset_clear_arcs_enabled` is set; what bounds it instead is the clock's
+  `min_pulse_width` of the precharge phase, and that bound holds at the reference point
+  (0.3 ns clock slew, 20 fF) only: at heavier loads the precharge delay can exceed it.
+- **Sequential entries are held by an independent bench** (setup, hold, pulse widths of every
+  clocked cell at tt, ss and ff, at the tables' first point; tests/test_sequential_constraints.py).
+  A table below the bench (optimistic) is refused from a few ps off; a table above it
+  (pessimistic) is allowed up to 32 ps more, the characteriser's final bisection bracket, so a
+  setup or hold under about 40 ps written twice too large is not caught.
+- **Leakage of the cells that keep state on dynamic nodes** (TSPC flip-flops and dividers) is
+  the stopped cell's dissipation two microseconds after its clock stopped in that state
+  (tests/test_state_leakage.py holds it within sqrt(2) of an independent bench).
+
 ## Make targets
 
 | target | what it does |

@@ -1,14 +1,25 @@
 """A deliberate test bug kept as a patch (tests/fixtures/*/ *.patch) applied to a copy of the
-files it touches, never to the project (not a test file)."""
+files it touches, never to the project (not a test file).
+
+A patch against a regenerated file (a Liberty) stops applying as soon as the numbers under it
+are regenerated, while the fault it plants (a table scaled) is still meant. Such a patch is
+re-based: each hunk whose removed and added lines differ only in their numbers, all by one
+factor, is applied where its lines stand in the current file (the lines' words equal, the
+numbers masked; the place nearest the line the hunk names), scaling the current numbers by that factor. Anything else must apply as
+written."""
 import re
 import shutil
 import subprocess
 
+NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
 
 def patched_copy(patch, root, dest, include=None):
     """Copy the files `patch` touches (those matching the glob `include` only, when given)
-    from `root` into `dest` and apply the patch there with git apply; returns `dest`."""
-    files = re.findall(r"^diff --git a/(\S+) b/", patch.read_text(), re.M)
+    from `root` into `dest` and apply the patch there with git apply, re-based (module
+    docstring) when the numbers under a hunk were regenerated; returns `dest`."""
+    text = patch.read_text()
+    files = re.findall(r"^diff --git a/(\S+) b/", text, re.M)
     args = ["git", "apply"]
     if include:
         args.append(f"--include={include}")
@@ -18,5 +29,69 @@ def patched_copy(patch, root, dest, include=None):
         shutil.copy(root / rel, dest / rel)
     p = subprocess.run(args + [str(patch)], cwd=dest, capture_output=True, text=True)
     if p.returncode:
-        raise RuntimeError(f"git apply {patch.name}: {p.stderr}")
+        for rel, hunks in file_hunks(text).items():
+            if rel in files:
+                path = dest / rel
+                path.write_text(rebased(path.read_text(), hunks, patch.name, rel))
     return dest
+
+
+def file_hunks(text):
+    """{file: [(first old line number, [(' ' | '-' | '+', line), ...]) per hunk]} of a
+    unified diff."""
+    out, rel, hunk = {}, None, None
+    for line in text.splitlines():
+        m = re.match(r"^diff --git a/(\S+) b/", line)
+        if m:
+            rel, hunk = m[1], None
+            out[rel] = []
+        elif rel and line.startswith("@@"):
+            hunk = []
+            out[rel].append((int(re.match(r"@@ -(\d+)", line)[1]), hunk))
+        elif hunk is not None and line[:1] in (" ", "-", "+") \
+                and not line.startswith(("--- ", "+++ ")):
+            hunk.append((line[0], line[1:]))
+    return out
+
+
+def _masked(line):
+    return NUMBER.sub("#", line.strip())
+
+
+def scale_factor(hunk, where):
+    """The one factor by which a hunk's added lines scale its removed lines' numbers."""
+    old = [l for k, l in hunk if k == "-"]
+    new = [l for k, l in hunk if k == "+"]
+    factors = set()
+    if len(old) != len(new) or not old:
+        raise ValueError(f"{where}: a hunk that does not only change numbers")
+    for a, b in zip(old, new):
+        if _masked(a) != _masked(b):
+            raise ValueError(f"{where}: {a.strip()!r} -> {b.strip()!r} changes more than numbers")
+        for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)):
+            x, y = float(x), float(y)
+            if x != 0:
+                factors.add(round(y / x, 3))
+    if len(factors) != 1:
+        raise ValueError(f"{where}: numbers scaled by {sorted(factors)}, not one factor")
+    return factors.pop()
+
+
+def rebased(current, hunks, name, rel):
+    """`current` with every hunk applied where its lines stand (of several such places, the
+    one nearest the line the hunk names), numbers scaled."""
+    lines = current.split("\n")
+    masked = [_masked(l) for l in lines]
+    for n, (first, hunk) in enumerate(hunks):
+        where = f"{name} ({rel}, hunk {n + 1})"
+        f = scale_factor(hunk, where)
+        old = [_masked(l) for k, l in hunk if k != "+"]
+        at = [i for i in range(len(lines) - len(old) + 1) if masked[i:i + len(old)] == old]
+        if not at:
+            raise ValueError(f"{where}: its lines stand nowhere in the current file")
+        i = min(at, key=lambda j: abs(j + 1 - first))
+        for k, _l in (x for x in hunk if x[0] != "+"):
+            if k == "-":
+                lines[i] = NUMBER.sub(lambda m: f"{float(m[0]) * f:.6g}", lines[i])
+            i += 1
+    return "\n".join(lines)

@@ -33,7 +33,9 @@ Criteria (a trial passes when ...):
       edge (a state machine, its outputs predicted from the state machine);
   domino gates (the tables' documented meaning): setup passes when the output reaches
       (1 - SETTLED) of its swing before the precharge takes it back; hold passes when data
-      arriving for the next cycle leaves no glitch above SETTLED of the swing;
+      arriving for the next cycle leaves no glitch above SETTLED of the swing; each
+      bisected under every side vector that sensitises the input, the largest kept (the
+      constraint every vector needs);
   pulse widths, by bisection of the clock level's width x (50 % to 50 %): a flip-flop, one
       pulse completes a capture of a value (its outputs end within SETTLED of it), the
       larger of the two values' widths kept; the toggle, its state output flips and every
@@ -42,7 +44,8 @@ Criteria (a trial passes when ...):
       pulse (ramps touching) passes, it is the figure. Domino gates (their documented
       meaning, measured, no bisection): evaluate = clock edge 50 % to the output at
       (1 - SETTLED) of its swing; precharge = clock edge 50 % to the output and the dynamic
-      node both back within SETTLED of their precharge levels (the later of the two).
+      node both back within SETTLED of their precharge levels (the later of the two); under
+      every firing vector, the largest kept.
 
 Bisection: at most steps_for(bracket, RES_S) halvings (RES_WIDE_S for the domino gates and
 the widths), stopping early once the bracket is below RES_REL of its passing end; the ends
@@ -653,8 +656,9 @@ def add_domino(deck, d):
     tc = t_open + DOMINO_EVAL_S
     ck = [(t_open, rf, d.clk_eval), (tc, rc, d.clk_pre)]
     fired = d.out_fired
-    for inp in d.inputs:
-        side = d.side_vector(inp)
+    for inp, side in ((inp, side) for inp in d.inputs for side in d.side_vectors(inp)):
+        # every side vector that sensitises the input, each bisected: the figure is the
+        # largest (measure keeps it), the constraint every vector needs
         levels = {clk: d.clk_pre, inp: d.inactive, **side}
         for check in ("setup", "hold"):
             if check == "setup":
@@ -679,29 +683,30 @@ def add_domino(deck, d):
                 return lines + [f"let ok_{k} = {cond}"]
             deck.bisect(f"{check}:{inp}:{'rise' if d.active else 'fall'}", RES_WIDE_S, lo, hi,
                         trial)
-    # pulse widths: one run, the firing vector, a long evaluate phase at the width slew
+    # pulse widths: one run per firing vector, a long evaluate phase at the width slew; the
+    # figure is the largest over the vectors (measure keeps it)
     r = ramp_s(DOMINO_WIDTH_SLEW_NS)
-    vec = d.fire_vectors()[0]
     t_close = t_open + 2 * PHASE_S
-    k = deck.uid()
-    deck.lines += deck.sources({clk: d.clk_pre, **vec},
-                               {clk: [(t_open, r, d.clk_eval), (t_close, r, d.clk_pre)]})
-    deck.lines.append(deck.tran(t_close + SETTLE_S))
     half = _num(v / 2)
     td = f"td={_num(t_open - 0.5e-9)}"
     ev, ce = _edge(d.clk_eval), _edge(d.clk_pre)
     y_done = (1 - SETTLED) * v if fired else SETTLED * v
     y_back = SETTLED * v if fired else (1 - SETTLED) * v
     n_back = (1 - SETTLED) * v if d.node_pre else SETTLED * v
-    deck.lines += [
-        f"meas tran we_{k} trig v({clk}) val={half} {td} {ev}=1 targ v({y}) "
-        f"val={_num(y_done)} {td} {_edge(fired)}=1",
-        f"meas tran wy_{k} trig v({clk}) val={half} {td} {ce}=1 targ v({y}) "
-        f"val={_num(y_back)} {td} {_edge(1 - fired)}=1",
-        f"meas tran wn_{k} trig v({clk}) val={half} {td} {ce}=1 targ v({d.node}) "
-        f"val={_num(n_back)} {td} {_edge(d.node_pre)}=1"]
-    deck.echo(f"W{k}", [f"we_{k}", f"wy_{k}", f"wn_{k}"])
-    deck.keys[f"W{k}"] = ("widths", 0.0)
+    for vec in d.fire_vectors():
+        k = deck.uid()
+        deck.lines += deck.sources({clk: d.clk_pre, **vec},
+                                   {clk: [(t_open, r, d.clk_eval), (t_close, r, d.clk_pre)]})
+        deck.lines.append(deck.tran(t_close + SETTLE_S))
+        deck.lines += [
+            f"meas tran we_{k} trig v({clk}) val={half} {td} {ev}=1 targ v({y}) "
+            f"val={_num(y_done)} {td} {_edge(fired)}=1",
+            f"meas tran wy_{k} trig v({clk}) val={half} {td} {ce}=1 targ v({y}) "
+            f"val={_num(y_back)} {td} {_edge(1 - fired)}=1",
+            f"meas tran wn_{k} trig v({clk}) val={half} {td} {ce}=1 targ v({d.node}) "
+            f"val={_num(n_back)} {td} {_edge(d.node_pre)}=1"]
+        deck.echo(f"W{k}", [f"we_{k}", f"wy_{k}", f"wn_{k}"])
+        deck.keys[f"W{k}"] = ("widths", 0.0)
 
 
 # -- one cell ----------------------------------------------------------------------------
@@ -738,8 +743,9 @@ def measure(cell, corner, build_dir, work=None):
             d = Domino(cell)
             pre = later(wy, wn)
             hi, lo = (we, pre) if d.clk_eval else (pre, we)
-            out[f"width:{d.clock}:high"] = (hi, 0.0)
-            out[f"width:{d.clock}:low"] = (lo, 0.0)
+            for lvl, w in (("high", hi), ("low", lo)):
+                key = f"width:{d.clock}:{lvl}"
+                out[key] = larger([out[key], (w, 0.0)]) if key in out else (w, 0.0)
             continue
         lo, hi, passed, failed = vals
         res = hi - lo
@@ -747,7 +753,8 @@ def measure(cell, corner, build_dir, work=None):
             raise RuntimeError(f"{cell.name} {corner.name} {key}: no trial "
                                f"{'passed' if passed < 1 else 'failed'}: the boundary is "
                                "not inside the bracket")
-        out[key] = (hi, res)
+        # a key bisected under several vectors (a domino input's side vectors): the largest
+        out[key] = larger([out[key], (hi, res)]) if key in out else (hi, res)
     # a flip-flop's width: the larger of the two captured values
     for lvl in ("high", "low"):
         pair = [out.pop(k) for k in list(out) if k.startswith("width:") and

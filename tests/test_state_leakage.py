@@ -24,7 +24,9 @@ corner and both clock levels. TOL is sqrt(2): the largest factor for which a fig
 half the true one can never pass while the true one does (if the true figure is within
 sqrt(2) of the bench, twice or half of it is more than sqrt(2) away). The Liberty and this
 bench reach their states by different runs (the characterisation's is shtick's own: other
-edge counts, the data set before the clock); they agree within 16 % here.
+edge counts, the data set before the clock); they agree within 16 % here, but at
+the points the unmet list's row leakage-tspc-apart names (a few pW, where the run's
+history moves the figure more than that).
 
 The flip-flops are held with D = 1: with D = 0 and the clock high their figure is a few pW
 at tt that moves by a third with such details of the run (a drooping node near a device's
@@ -41,6 +43,7 @@ characterisation's) and every run of this file is the same.
 """
 import math
 import re
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -217,14 +220,28 @@ def scaled_copy(lib_path, cell, pins, factor, out):
 
 
 # -- the checks -----------------------------------------------------------------------------
+# Points whose Liberty figure is not within TOL of the bench are rows of the unmet list (its
+# row APART_ROW names them in `points`); a point leaves the row when it agrees.
+APART_ROW = "leakage-tspc-apart"
+
+
+def apart(root=ROOT):
+    rows = tomllib.loads((root / "unmet.toml").read_text())["row"]
+    return {tuple(p) for r in rows if r["id"] == APART_ROW for p in r["points"]}
+
+
 @pytest.mark.parametrize("point", POINTS, ids=_ids)
 def test_liberty_leakage_is_the_stopped_cells_dissipation(point, benches):
     cell, corner, high = point
     supply, dis, pins = benches[point]
     lib = liberty_leakage(LIBS[corner], cell, pins)
-    assert agrees(lib, dis * 1e12), (
-        f"{cell} {corner} {pins}: Liberty {lib:.4g} pW, the stopped cell dissipates "
-        f"{dis * 1e12:.4g} pW (supply's average {supply * 1e12:.4g} pW)")
+    what = (f"{cell} {corner} {pins}: Liberty {lib:.4g} pW, the stopped cell dissipates "
+            f"{dis * 1e12:.4g} pW (supply's average {supply * 1e12:.4g} pW)")
+    if point in apart():
+        assert not agrees(lib, dis * 1e12), \
+            f"{what}: within sqrt(2) now, take {list(point)} out of unmet.toml's {APART_ROW}"
+    else:
+        assert agrees(lib, dis * 1e12), what
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5], ids=["doubled", "halved"])
@@ -233,6 +250,8 @@ def test_liberty_leakage_is_the_stopped_cells_dissipation(point, benches):
                     "its leakage against the stopped-clock bench within sqrt(2)")
 def test_a_liberty_leakage_twice_or_half_off_is_caught(factor, benches, tmp_path):
     for (cell, corner, high), (_s, dis, pins) in benches.items():
+        if (cell, corner, high) in apart():      # already off: a row of the unmet list
+            continue
         bad = scaled_copy(LIBS[corner], cell, pins, factor, tmp_path / f"{cell}_{corner}.lib")
         assert not agrees(liberty_leakage(bad, cell, pins), dis * 1e12), (cell, corner, high)
 

@@ -149,8 +149,14 @@ PLAN_EFFORT = {"plan-refusal-within-30s": {"limit": 30.0, "measure": "plan_refus
                "width-within-exhaustive": {"limit": 1.05, "measure": "width_against_exhaustive"}}
 
 
+# figures whose rows leave the list once met: the limit and measure a row of theirs has, for
+# the gates below when the row is gone (the CI time: the specification's 60 minutes)
+FIGURE_ROWS = {**PLAN_EFFORT,
+               "ci-within-the-hour": {"limit": 3600, "measure": "ci_time_within_limit"}}
+
+
 def _row(rid):
-    return next((r for r in ROWS if r["id"] == rid), None) or {"id": rid, **PLAN_EFFORT[rid]}
+    return next((r for r in ROWS if r["id"] == rid), None) or {"id": rid, **FIGURE_ROWS[rid]}
 
 
 @pytest.mark.parametrize("rid", sorted(PLAN_EFFORT))

@@ -174,7 +174,6 @@ tests = ["tests/test_build.py::test_damage_metal1_spacing_caught_by_kit_drc", "t
 [[item]]
 item = "CI ends within 60 minutes."
 tests = ["tests/test_unmet.py::test_ci_report_over_the_hour_has_a_row"]
-rows = ["ci-within-the-hour"]
 
 # -- Next release
 [[item]]

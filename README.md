@@ -11,8 +11,10 @@ report with the kit's DRC and LVS verdicts.
     make test   # runs every test (the kit's DRC and LVS included)
 
 `.ci/run` runs `make test` with an empty HOME and then prints the unmet list (`make unmet`),
-pass or fail. It first installs, from Debian's packages, what the machine lacks of make, git,
-python3-venv, klayout, ngspice, iverilog and netgen, and stops with a message naming any tool
+pass or fail. `make test` takes about 50 minutes on 2 cores (reports/ci.md, `make ci-report`:
+the wall time of each test file), within the specification's 60. It first installs, from
+Debian's packages, what the machine lacks of make, git, python3-venv, klayout, ngspice,
+iverilog and netgen, and stops with a message naming any tool
 that is still missing (magic, openroad and sta have no Debian package of the versions the
 project is held to; see `../shared/kit-notes.md`). The tests never skip: a missing tool stops
 the session before the first test. The kit is `ihp-sg13g2` under `$PDK_ROOT`; `$PYTHON_EXE`

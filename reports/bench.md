@@ -10,12 +10,12 @@ shtick's characterisation of the cell at tt (Magic extraction of the cell for ea
 
 | cell | ngspice processes | transients | bisections (max trials) | shtick CPU s | one-deck CPU s (processes) | ratio | one extraction CPU s | same results |
 |---|---:|---:|---:|---:|---:|---:|---:|:---:|
-| inv_x1 | 1 | 49 | 0 (0) | 10.00 | 8.32 (1) | **1.20** | 0.42 | yes |
-| buf_x2 | 1 | 49 | 0 (0) | 28.78 | 22.50 (1) | **1.28** | 0.40 | yes |
-| n_and2 | 2 | 250 | 16 (6) | 14.68 | 14.15 (1) | **1.04** | 0.42 | yes |
-| tspc_dff | 3 | 210 | 20 (7) | 44.65 | 41.96 (2) | **1.06** | 0.65 | yes |
+| inv_x1 | 1 | 49 | 0 (0) | 5.76 | 5.50 (1) | **1.05** | 0.24 | yes |
+| buf_x2 | 1 | 49 | 0 (0) | 13.59 | 13.46 (1) | **1.01** | 0.25 | yes |
+| n_and2 | 2 | 250 | 16 (6) | 9.60 | 9.23 (1) | **1.04** | 0.29 | yes |
+| tspc_dff | 3 | 214 | 20 (7) | 28.43 | 29.57 (2) | **0.96** | 0.41 | yes |
 
-Both sides do the same ngspice work, so the ratio is shtick's overhead: one Magic extraction per bench process (the column beside it), one model load per ngspice process, deck writing and parsing. On a shared host the CPU seconds of the same deck vary from run to run; the counts are exact.
+Both sides do the same ngspice work, so the ratio is shtick's overhead: one Magic extraction per bench process (the column beside it), one model load per ngspice process, deck writing and parsing. On a shared host the CPU seconds of the same deck vary from run to run, so a ratio below 1 here is that noise, not a saving; the counts are exact.
 
 ## (b) Build per cell: plan + draw
 
@@ -23,23 +23,23 @@ build.json's build_time_s (plan + draw wall seconds of each cell in the 2-wide p
 
 | cell | build_time_s | / fastest | / median | plan CPU s | draw CPU s | plan + draw CPU s | / fastest | / median | CP-SAT solves | CP-SAT det. time (largest solve) | solves at the limit |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| inv_x1 | 4.61 | **1.20** | 1.07 | 0.02 | 2.66 | 2.68 | **1.00** | 0.78 | 2 | 0.0002333 (0.000231) | 0 |
-| buf_x2 | 3.98 | **1.03** | 0.93 | 0.28 | 2.78 | 3.06 | **1.14** | 0.89 | 7 | 0.002481 (0.001583) | 0 |
-| n_and2 | 5.50 | **1.43** | 1.28 | 1.77 | 2.85 | 4.62 | **1.72** | 1.34 | 2 | 0.009289 (0.009215) | 0 |
-| tspc_dff | 3.85 | **1.00** | 0.90 | 0.77 | 3.04 | 3.81 | **1.42** | 1.11 | 19 | 0.005951 (0.005705) | 0 |
+| inv_x1 | 2.07 | **1.00** | 0.89 | 0.01 | 1.76 | 1.77 | **1.00** | 0.79 | 2 | 0.0002333 (0.000231) | 0 |
+| buf_x2 | 2.07 | **1.00** | 0.89 | 0.21 | 1.92 | 2.13 | **1.20** | 0.96 | 7 | 0.002481 (0.001583) | 0 |
+| n_and2 | 3.51 | **1.70** | 1.51 | 1.09 | 1.83 | 2.92 | **1.65** | 1.31 | 2 | 0.009289 (0.009215) | 0 |
+| tspc_dff | 2.59 | **1.25** | 1.11 | 0.48 | 1.85 | 2.33 | **1.32** | 1.04 | 19 | 0.005951 (0.005705) | 0 |
 
-The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 109.6 s wall, 238.4 s CPU (2.18 cores busy on average).
+The whole `shtick build` of the 4 cells (plan, draw, kit DRC and LVS, our deck, the abutment array): 67.5 s wall, 128.5 s CPU (1.90 cores busy on average).
 
 ## (c) Kit DRC and LVS per cell, against plan + draw
 
-The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 173.5 s CPU (87.4 s wall), 0 violations: 43.38 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
+The kit DRC of the build's batch GDS (each cell between taps, the probes and the abutment array; one run, --mp=2) took 93.1 s CPU (49.0 s wall), 0 violations: 23.27 s CPU per cell. The kit LVS runs once per cell (the cell between taps). Ratios are against the cell's plan + draw CPU seconds of (b).
 
 | cell | DRC CPU s per cell | / plan + draw | LVS CPU s | / plan + draw | LVS match |
 |---|---:|---:|---:|---:|:---:|
-| inv_x1 | 43.38 | **16.19** | 6.20 | **2.31** | yes |
-| buf_x2 | 43.38 | **14.18** | 5.79 | **1.89** | yes |
-| n_and2 | 43.38 | **9.39** | 5.96 | **1.29** | yes |
-| tspc_dff | 43.38 | **11.39** | 5.68 | **1.49** | yes |
+| inv_x1 | 23.27 | **13.15** | 3.38 | **1.91** | yes |
+| buf_x2 | 23.27 | **10.92** | 3.41 | **1.60** | yes |
+| n_and2 | 23.27 | **7.97** | 3.27 | **1.12** | yes |
+| tspc_dff | 23.27 | **9.99** | 3.51 | **1.51** | yes |
 
 ## Count bounds
 
@@ -50,7 +50,7 @@ What ngspice ran for each cell (counted from its decks and results, shtick/bench
 | inv_x1 | static | 1 (1) | 49 (49) | 0 (0) | 0 (0) | none | yes |
 | buf_x2 | static | 1 (1) | 49 (49) | 0 (0) | 0 (0) | none | yes |
 | n_and2 | domino | 2 (3) | 250 (346) | 16 (32) | 6 (6) | none | yes |
-| tspc_dff | flop | 3 (3) | 210 (210) | 20 (20) | 7 (7) | W high 0 (7 pass, 0 fail), W high 1 (7 pass, 0 fail), W low 0 (7 pass, 0 fail), W low 1 (7 pass, 0 fail) | yes |
+| tspc_dff | flop | 3 (3) | 214 (214) | 20 (20) | 7 (7) | W high 0 (7 pass, 0 fail), W high 1 (7 pass, 0 fail), W low 0 (7 pass, 0 fail), W low 1 (7 pass, 0 fail) | yes |
 
 One-sided bisections the benches accept: a flip-flop's pulse width whose every trial passed reports its smallest trial (a narrower pulse's ramps would overlap); a domino constraint whose tight bracket missed is run again from a wide one. Any other is a bound broken.
 

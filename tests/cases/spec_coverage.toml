@@ -19,7 +19,7 @@ tests = ["tests/test_rules.py::test_template_the_rules_cannot_meet", "tests/test
 # -- Outputs per cell
 [[item]]
 item = "GDS (built, never committed); LEF with our own SITE"
-tests = ["tests/test_build.py::test_reports_written", "tests/test_views_lef_verilog.py::test_lef_has_site_and_every_macro_and_pin", "tests/test_views_lef_verilog.py::test_committed_verilog_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_div23_views.py::test_datasheet_says_what_it_was_characterised_on"]
+tests = ["tests/test_build.py::test_reports_written", "tests/test_views_lef_verilog.py::test_lef_has_site_and_every_macro_and_pin", "tests/test_lef_pin_kinds.py::test_lef_pins_follow_pininfo", "tests/test_views_lef_verilog.py::test_committed_verilog_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_div23_views.py::test_datasheet_says_what_it_was_characterised_on"]
 rows = ["liberty-arcs-true", "ci-datasheets"]
 
 # -- Invariants

@@ -109,7 +109,10 @@ setup file).
 CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
 `MN0 D G S B sg13_hv_nmos w=.. l=0.45u ng=..` (a longer `l`, up to the template's
 `devices.l_max`, for a weak keeper); `*.DYNAMIC net ...` names dynamic nodes;
-`*.ROLE tap|fill` and `*.SITES n` describe cells without logic.
+`*.ROLE tap|fill` and `*.SITES n` describe cells without logic. The LEF's pins follow
+`*.PININFO`: I is DIRECTION INPUT (USE SIGNAL, or CLOCK for a clock), O OUTPUT, B INOUT, P
+INOUT with USE POWER, G INOUT with USE GROUND; `make lef` checks them against the CDL text
+with the LEF's geometry against the GDS (`shtick/views/lef_check.py`).
 
 ## What the Liberty holds, and where it stops
 

@@ -21,7 +21,9 @@ def read_liberty(path):
 
 
 def _template_index(lib, name):
-    t = lib.get_group("lu_table_template", name)
+    """(index_1, index_2) of the delay or power table template `name`."""
+    t = next(g for kind in ("lu_table_template", "power_lut_template")
+             for g in lib.get_groups(kind) if str(g.args[0]).strip('"') == name)
     return [float(x) for x in t["index_1"][0].value.split(",")], \
         [float(x) for x in t["index_2"][0].value.split(",")]
 

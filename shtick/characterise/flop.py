@@ -60,6 +60,17 @@ BISECT_MAX_DIV = 128
 SETUP_GOOD_S = 2.0e-9    # data this long before the clock edge (beyond the ramps) passes
 IDLE_S = 1.2e-9          # a clock phase that is not measured (fixed slew), s
 AFTER_S = 1.0e-9
+# A measured edge's window (its trigger, its output's crossings, its supply energy) opens
+# this long before that edge's ramp starts: it holds the measured edge alone, never an
+# earlier clock or data edge, whatever the ramp (a window opened a whole ramp before the
+# edge's 50 % reached back over the stored value's clock edges at slow slews).
+WINDOW_LEAD_S = 0.05e-9
+# The step cap of a CLK -> Q run: the supply's energy over a flip-flop's edge is a few per
+# cent of C V^2 at the heavy loads, and the delay benches' cap (shtick.characterise.dynamic
+# ._tmax, 100 ps there) loses a quarter of it: on tspc_dff at tt into 0.3 pF, a falling Q at
+# the sharpest clock edge, 0.064 pJ with 100 ps, 0.0846 with 30 ps, 0.0854 with 10 ps, 0.0851
+# with 3 ps; the delays moved by under 0.1 %.
+ARC_TMAX_S = 2e-11
 
 HEADS = {"K": 3, "P": 3, "Q": 3, "L": 2, "S": 5, "H": 5, "W": 3}
 
@@ -138,7 +149,7 @@ class FlopBench(StoppedClock, DynBench):
             v0, v1 = v1, v0
         half = ramp + 2e-9 + R_SETTLE * cl
         ta = T0 + rf / 2
-        tfa = ta + rf + IDLE_S
+        tfa = ta + rf + IDLE_S + R_SETTLE * cl      # Q settled into its load at the old value
         t1 = tfa + rf / 2 + IDLE_S + ramp / 2
         t1f = t1 + half
         t2 = t1f + half + ramp / 2 + rf + 0.5e-9
@@ -154,12 +165,22 @@ class FlopBench(StoppedClock, DynBench):
             edges[p] = e
         self.apply({clk: 1 - act, **v0}, edges, cl)
         k = len(self.lines)
-        tm = _tmax(ramp, load=cl)
+        tm = min(_tmax(ramp, load=cl), ARC_TMAX_S)
         ing = "rise" if act else "fall"
         m = [f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}"]
         names = []
-        for n, (oedge, a, b) in enumerate((("rise", t1 - ramp, t1f - ramp / 2),
-                                           ("fall", t2 - ramp, stop)), 1):
+        # each window from just before its edge's ramp to the start of the next clock edge
+        windows = (("rise", t1 - ramp / 2 - WINDOW_LEAD_S, t1f - ramp / 2),
+                   ("fall", t2 - ramp / 2 - WINDOW_LEAD_S, stop))
+        # every clock and data edge (t50, ramp): each window opens after the last one
+        # before its edge has ended
+        events = [(t, r) for p in edges for t, r, _ in edges[p]]
+        for (_o, a, _b), t_edge in zip(windows, (t1, t2)):
+            late = max(t + r / 2 for t, r in events if t < t_edge)
+            if late >= a:
+                raise ValueError(f"{self.cell.name}: the CLK -> Q window at {a:.4g} s opens "
+                                 f"before an earlier edge ends ({late:.4g} s)")
+        for n, (oedge, a, b) in enumerate(windows, 1):
             m += [self._meas_at(f"d{n}_{k}", clk, ing, a, q, oedge, 0.5),
                   self._slew_at(f"s{n}_{k}", q, oedge, a),
                   f"meas tran e{n}_{k} integ i(VVDD) from={a:.6g} to={b:.6g}",
@@ -206,11 +227,11 @@ class FlopBench(StoppedClock, DynBench):
         self.apply({clk: 1 - act, **vec}, edges, cl)
         k = len(self.lines)
         tm = _tmax(ramp, load=cl)
-        a = t1 - ramp / 2 - 0.05e-9
+        a = t1 - ramp / 2 - WINDOW_LEAD_S
         self.lines += [f"tran {tm / 4:.4g} {stop:.6g} 0 {tm:.4g}"]
         names = []
-        for n, (x, y) in enumerate(((a, t2 - ramp / 2 - 0.05e-9),
-                                    (t2 - ramp / 2 - 0.05e-9, stop)), 1):
+        for n, (x, y) in enumerate(((a, t2 - ramp / 2 - WINDOW_LEAD_S),
+                                    (t2 - ramp / 2 - WINDOW_LEAD_S, stop)), 1):
             self.lines += [f"meas tran e{n}_{k} integ i(VVDD) from={x:.6g} to={y:.6g}",
                            f"meas tran q{n}_{k} integ i(V_{src}) from={x:.6g} to={y:.6g}",
                            f"meas tran v{n}_{k} find v({ff.output}) at={y - 1e-12:.6g}"]

@@ -217,9 +217,14 @@ of each data input and `$width` of both levels.
 How the numbers are measured (`shtick/characterise/flop.py`, Magic-extracted netlist,
 ngspice, tt and ss):
 
-- CLK -> Q: a first edge stores the old value, the data changes 1.2 ns into the low phase,
-  then the measured edge; delay 50 % -> 50 %, slew 20-80 %; internal energy of the edge
-  minus C V^2 on a rising Q.
+- CLK -> Q: a first edge stores the old value (its high phase long enough for Q to settle
+  into the load), the data changes early in the low phase, then the measured edge; delay
+  50 % -> 50 % (negative where Q crosses before the clock does: a slow clock edge), slew
+  20-80 %; internal energy of the edge minus C V^2 on a rising Q. Each edge's window opens
+  0.05 ns before its own ramp starts, after every earlier clock and data edge has ended (the
+  bench refuses a window that would not), and runs to the next clock edge; the step is
+  capped at 20 ps, which the energy of a heavily loaded edge needs
+  (tests/test_clock_to_q.py holds the tables' corners against a bench of its own).
 - setup / hold: bisection of the data edge against the clock edge inside ngspice. A trial
   passes when Q has crossed 50 % towards the value it must capture by the nominal CLK -> Q
   plus 10 % of it (counted from the start of the clock ramp: the 50 % delay is negative for

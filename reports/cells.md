@@ -8,37 +8,37 @@ inverters).
 
 | cell | role | width um | height um | area um2 | DRC (kit) | LVS (kit) | build s |
 |---|---|---:|---:|---:|---|---|---:|
-| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 3.42 |
-| buf_x4 | logic | 5.28 | 5.88 | 31.05 | clean | match | 3.36 |
-| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 3.31 |
-| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.21 |
-| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 3.28 |
-| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 2.44 |
-| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 3.07 |
-| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 3.18 |
-| inv_x2 | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.78 |
-| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.75 |
-| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.63 |
-| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 4.13 |
-| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 5.11 |
-| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 5.27 |
-| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 3.78 |
-| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 3.40 |
-| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 3.66 |
-| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 2.66 |
-| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 8.79 |
-| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 3.13 |
-| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 2.15 |
-| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 3.40 |
-| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 3.29 |
-| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 3.14 |
-| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 5.47 |
-| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 7.47 |
-| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 43.13 |
+| buf_x2 | logic | 3.84 | 5.88 | 22.58 | clean | match | 2.88 |
+| buf_x4 | logic | 5.28 | 5.88 | 31.05 | clean | match | 2.44 |
+| decap_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 2.83 |
+| fcr | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.82 |
+| fill_x1 | fill | 0.48 | 5.88 | 2.82 | clean | match | 2.01 |
+| fill_x2 | fill | 0.96 | 5.88 | 5.64 | clean | match | 2.58 |
+| fill_x4 | fill | 1.92 | 5.88 | 11.29 | clean | match | 1.94 |
+| inv_x1 | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.47 |
+| inv_x2 | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.86 |
+| inv_x4 | logic | 4.32 | 5.88 | 25.40 | clean | match | 3.08 |
+| n_and2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 3.56 |
+| n_carry | logic | 7.68 | 5.88 | 45.16 | clean | match | 3.60 |
+| n_or2 | logic | 5.28 | 5.88 | 31.05 | clean | match | 4.28 |
+| n_sum | logic | 11.52 | 5.88 | 67.74 | clean | match | 5.74 |
+| n_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 2.99 |
+| p_and2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 2.35 |
+| p_carry | logic | 8.16 | 5.88 | 47.98 | clean | match | 3.03 |
+| p_or2 | logic | 5.76 | 5.88 | 33.87 | clean | match | 3.16 |
+| p_sum | logic | 12.48 | 5.88 | 73.38 | clean | match | 8.49 |
+| p_xor2 | logic | 7.20 | 5.88 | 42.34 | clean | match | 2.96 |
+| tap | tap | 0.96 | 5.88 | 5.64 | clean | match | 2.05 |
+| tiehi | logic | 2.88 | 5.88 | 16.93 | clean | match | 2.55 |
+| tielo | logic | 1.92 | 5.88 | 11.29 | clean | match | 2.50 |
+| tspc_dff | logic | 8.64 | 5.88 | 50.80 | clean | match | 2.70 |
+| tspc_dffr | logic | 9.12 | 5.88 | 53.63 | clean | match | 4.29 |
+| tspc_div2 | logic | 9.60 | 5.88 | 56.45 | clean | match | 6.73 |
+| tspc_div23 | logic | 20.64 | 5.88 | 121.36 | clean | match | 40.06 |
 
 Abutment array (every cell side by side with taps as the tap policy places them; a flipped copy below sharing VSS; a flipped row above of taps across every cell and fill across every tap, a second row of the cells above it, so every cell faces taps across both rails and taps meet corner to corner), in the same DRC run: clean.
 
-Wall time of the whole build including DRC and LVS: **128.9 s** on this machine (? cores).
+Wall time of the whole build including DRC and LVS: **118.7 s** on this machine (? cores).
 
 ## Beside the kit's own cells
 

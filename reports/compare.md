@@ -27,7 +27,7 @@ Ours runs at 2.75 x the kit's supply with thick oxide: larger gates, slower edge
 
 | corner | cell | supply, temp | area (um2) | CLK->Q rise / fall lib (ps) | CLK->Q rise / fall sim (ps) | setup D rise / fall lib (ps) | setup D rise / fall sim (ps) | E/clock supply, D toggling (fJ) | E/clock supply, D held 0 / 1 (fJ) | E/clock CLK pin, D toggling (fJ) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | tspc_dff | 3.3 V, 25 C (mos_tt, hv) | 50.80 | 249 / 276 | 249 / 275 | 16 / 119 | 17 / 118 | 295.3 | 167.0 / 0.4 | 146.0 |
+| tt | tspc_dff | 3.3 V, 25 C (mos_tt, hv) | 50.80 | 249 / 275 | 249 / 275 | 16 / 119 | 17 / 118 | 295.3 | 167.0 / 0.4 | 146.0 |
 | tt | tspc_dffr | 3.3 V, 25 C (mos_tt, hv) | 53.63 | 249 / 277 | 249 / 276 | 16 / 156 | 4 / 142 | 303.0 | 170.2 / 0.4 | 139.2 |
 | tt | sg13g2_dfrbp_1 | 1.2 V, 25 C (mos_tt, lv) | 52.62 | 279 / 255 | 272 / 243 | 118 / 118 | - | 61.6 | 19.0 / 19.2 | 5.6 |
 | ss | tspc_dff | 3 V, 125 C (mos_ss, hv) | 50.80 | 374 / 416 | 374 / 415 | 30 / 191 | 19 / 183 | 241.0 | 131.9 / 0.6 | 115.3 |
@@ -38,5 +38,5 @@ At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (sup
 
 ## Characterisation wall time
 
-Whole library (27 cells) at 3 corners (tt, ss, ff): 508.6 s on 8 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 1137.6 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -22,11 +22,11 @@ Edge-triggered flip-flop (TSPC): at every rising edge of CLK, Q <= (D). Its inne
 
 | arc | timing_type | edge | tt 3.30 V 25 C (ns) | ss 3.00 V 125 C (ns) | ff 3.60 V -40 C (ns) |
 |---|---|---|---|---|---|
-| CLK -> Q | rising_edge | rise | 0.2643 | 0.4152 | 0.1671 |
-| CLK -> Q | rising_edge | fall | 0.2709 | 0.4271 | 0.1842 |
-| D (to CLK) | setup_rising | rise | 0.1132 | 0.07542 | 0.09477 |
-| D (to CLK) | setup_rising | fall | 0.7719 | 0.7045 | 0.8313 |
-| D (to CLK) | hold_rising | rise | 0.2378 | 0.1416 | 0.4319 |
+| CLK -> Q | rising_edge | rise | 0.2642 | 0.4151 | 0.1671 |
+| CLK -> Q | rising_edge | fall | 0.2708 | 0.4269 | 0.184 |
+| D (to CLK) | setup_rising | rise | 0.1132 | 0.07546 | 0.09481 |
+| D (to CLK) | setup_rising | fall | 0.772 | 0.7046 | 0.8312 |
+| D (to CLK) | hold_rising | rise | 0.2377 | 0.1415 | 0.432 |
 | D (to CLK) | hold_rising | fall | -0.2385 | -0.205 | -0.2239 |
 | CLK | min_pulse_width_high | - | 0.2277 | 0.2301 | 0.2263 |
 | CLK | min_pulse_width_low | - | 0.2277 | 0.2301 | 0.2263 |

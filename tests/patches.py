@@ -5,7 +5,8 @@ A patch against a regenerated file (a Liberty) stops applying as soon as the num
 are regenerated, while the fault it plants (a table scaled) is still meant. Such a patch is
 re-based: each hunk whose removed and added lines differ only in their numbers, all by one
 factor, is applied where its lines stand in the current file (the lines' words equal, the
-numbers masked; the place nearest the line the hunk names), scaling the current numbers by that factor. Anything else must apply as
+numbers masked; the place nearest the line the hunk names), scaling the current numbers that
+the hunk scales by that factor and keeping those it keeps. Anything else must apply as
 written."""
 import re
 import shutil
@@ -58,23 +59,26 @@ def _masked(line):
     return NUMBER.sub("#", line.strip())
 
 
-def scale_factor(hunk, where):
-    """The one factor by which a hunk's added lines scale its removed lines' numbers."""
+def scale_factors(hunk, where):
+    """Per removed line of a hunk, the factor by which its added line scales each of its
+    numbers: one factor for the whole hunk, each number scaled by it or kept (factor 1)."""
     old = [l for k, l in hunk if k == "-"]
     new = [l for k, l in hunk if k == "+"]
-    factors = set()
+    per_line, factors = [], set()
     if len(old) != len(new) or not old:
         raise ValueError(f"{where}: a hunk that does not only change numbers")
     for a, b in zip(old, new):
         if _masked(a) != _masked(b):
             raise ValueError(f"{where}: {a.strip()!r} -> {b.strip()!r} changes more than numbers")
+        row = []
         for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)):
             x, y = float(x), float(y)
-            if x != 0:
-                factors.add(round(y / x, 3))
+            row.append(1.0 if x == y or x == 0 else round(y / x, 3))
+        factors |= {f for f in row if f != 1.0}
+        per_line.append(row)
     if len(factors) != 1:
         raise ValueError(f"{where}: numbers scaled by {sorted(factors)}, not one factor")
-    return factors.pop()
+    return per_line
 
 
 def rebased(current, hunks, name, rel):
@@ -84,7 +88,7 @@ def rebased(current, hunks, name, rel):
     masked = [_masked(l) for l in lines]
     for n, (first, hunk) in enumerate(hunks):
         where = f"{name} ({rel}, hunk {n + 1})"
-        f = scale_factor(hunk, where)
+        factors = iter(scale_factors(hunk, where))
         old = [_masked(l) for k, l in hunk if k != "+"]
         at = [i for i in range(len(lines) - len(old) + 1) if masked[i:i + len(old)] == old]
         if not at:
@@ -92,6 +96,9 @@ def rebased(current, hunks, name, rel):
         i = min(at, key=lambda j: abs(j + 1 - first))
         for k, _l in (x for x in hunk if x[0] != "+"):
             if k == "-":
-                lines[i] = NUMBER.sub(lambda m: f"{float(m[0]) * f:.6g}", lines[i])
+                row = iter(next(factors))
+                lines[i] = NUMBER.sub(lambda m: (lambda f: m[0] if f == 1.0 else
+                                                 f"{float(m[0]) * f:.6g}")(next(row)),
+                                      lines[i])
             i += 1
     return "\n".join(lines)

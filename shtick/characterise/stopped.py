@@ -16,9 +16,15 @@ cell reaches it, and nothing is held against it:
     state (at least RUN_EDGES, so that every node has the levels of a running cell; each
     vector applied DATA_AFTER_S after the idle edge). After the last active edge the clock
     stays at the active level or returns once to the idle one, as the state says, and the
-    state's data vector is applied after that last clock edge. The callers lead into the
-    state with its own data vector where the cell allows it, so that the data do not move
-    at the last edge (a cell whose inputs stay put when its clock stops);
+    state's data vector is applied FINAL_AFTER_S after that last clock edge, once every
+    node the edge moved has settled. The callers lead into the state with its own data
+    vector where the cell allows it, so that the data do not move at the last edge (a cell
+    whose inputs stay put when its clock stops). Where they must move, sooner is a race
+    with the edge's own transition that the figure follows: tspc_div23 with the clock
+    high, P falling from 1 and MODIN rising (CLK&!P&MODIN&!CLKOUT&!MODOUT) dissipates
+    170, 134 and 129 pW at tt with the data moved 0.05, 0.15 and 0.3 ns after the edge,
+    and 61.9 pW from 0.5 ns to 2 ns after it (ss: 637 to 557 pW up to 0.5 ns, 489 to 490
+    from 0.8 ns; ff: 209 and 167 pW, then 92.7 from 0.3 ns);
   * the clock and the data then stay where they are for HOLD_S. Every node moves only as
     the cell's own devices move it: a node that holds charge drifts off its rail, and the
     stage it drives may conduct part way. A node may also start off its rail: in
@@ -33,7 +39,12 @@ cell reaches it, and nothing is held against it:
     that instant (Tellegen: capacitors carry no DC current), and it is never negative. A
     node source at its node's own level delivers only the current that was moving the node;
     one a few microvolts off a driven node's level adds that error squared over the
-    driver's resistance (1e-14 W for 10 uV and 5 kohm).
+    driver's resistance (1e-14 W for 10 uV and 5 kohm). The sum is of terms up to VDD
+    times the nanoamperes such sources trade through conducting devices, so the operating
+    point's currents must balance to a small part of the figure over VDD: each node source
+    sits behind R_ON (an ohm: the drop across it, from which ngspice's current is read, far
+    above the rounding of the node's voltage), and a run whose source currents miss zero
+    by more than OP_BALANCE of the figure is an error.
 
 Why the dissipation and not the supply's power averaged over a window at the end of the hold
 (each run reports that too): two microseconds after the clock stopped, the supply's average
@@ -60,13 +71,20 @@ gives it, or the run is an error.
 The runs are transients of pA currents: ngspice's default absolute current tolerance (1 pA)
 and charge tolerance (1e-14 C) leave errors of hundreds of pW in the supply's average, and
 move the drifting nodes; OPTIONS tightens both (in the netlist: an `option` command in the
-control script does not outlive the `reset` of each run). One thread per ngspice, fixed
-stimuli: the same figures on every run.
+control script does not outlive the `reset` of each run). OPTIONS also integrates by Gear's
+method: under the trapezoidal rule a node held by a conducting device (a few kohm and fF,
+picoseconds) rings about its level at the hold's nanosecond steps and ends the hold tens of
+microvolts off it, which the operating point turns into the holding device's current times
+that offset: in tspc_div2 at tt with the clock high and Q low, first-stage nodes 120 uV
+below ground gave 66.4 pW where Gear's method, whose held nodes end within nanovolts of
+their levels, gives 44.1 pW (tests/test_state_leakage.py's bench on the same netlist).
+One thread per ngspice, fixed stimuli: the same figures on every run.
 """
 import re
 from pathlib import Path
 
 from shtick.characterise.dynamic import T0
+from shtick.characterise.specs import LEAKAGE_FLOOR_PW
 
 RAMP_S = 0.05e-9            # every clock and data edge, 0-100 % (see above)
 PERIOD_S = 5e-9             # 200 MHz: far below every cell's f_max, far above its leakage limit
@@ -74,17 +92,27 @@ RUN_EDGES = 6               # at least this many active edges before the clock s
 LOAD_F = 5e-15              # on every output: about one hv x1 input
 HOLD_S = 2e-6               # the clock stopped this long in the state
 AVG_S = 30e-9               # the supply's power averaged over the last part of the hold
-OPTIONS = "abstol=1e-15 chgtol=1e-17"
+OPTIONS = "abstol=1e-15 chgtol=1e-17 method=gear"
 STEP_S = AVG_S / 10         # largest step of a run (its edges are breakpoints)
 TAIL_S = 1e-9               # the run goes on past the hold (a measurement at its last
                             # instant may find nothing)
-SETTLE_S = 2e-9             # the hold starts this long after the last edge
+SETTLE_S = 2e-9             # the hold starts this long after the state's data
 DATA_AFTER_S = 0.15e-9      # a data change after the end of a clock ramp
+FINAL_AFTER_S = 2e-9        # the state's data after the last clock edge (settled, above)
 SETTLED = 0.1               # an output within 10 % of VDD of its rail
 # a node source's resistor in the transient (off: a node that holds charge here leaks a few
 # fA, and 1e15 ohm to ground moves such a node's drift and the supply's average by hundreds
-# of pW; 1e21 ohm leaves them as without the source) / in the operating point
-R_OFF, R_ON = 1e21, 1e-3
+# of pW; 1e21 ohm leaves them as without the source) / in the operating point (on: far
+# below the kohms of a node's driver, so the node sits within nanovolts of its level; not
+# far below an ohm: ngspice reads a source's current off the drop across its resistor, and
+# 1e-3 ohm leaves the currents of the operating point out of balance by a few pA, which
+# times VDD is several pW (tspc_dff at tt with D = 0 and the clock high: 17.0 pW against
+# 10.6 pW at 1 to 10 ohm, the same node levels). See OP_BALANCE.
+R_OFF, R_ON = 1e21, 1.0
+# the currents of all the sources of the operating point (supply, ground, inputs, node
+# sources) sum to zero in DC; what they miss by, times VDD, is an error of the dissipation,
+# which must stay under this fraction of it (or LEAKAGE_FLOOR_PW, whichever is larger)
+OP_BALANCE = 0.01
 
 
 def subckt_nodes(text, name):
@@ -165,9 +193,10 @@ class StoppedClock:
 
     def _stop_times(self, vecs, final, level):
         """Edges of one run: {pin: [(t50, ramp, new)]}, the initial levels, the start of
-        the hold (SETTLE_S after the last edge) and its end. The clock starts at its idle
-        level; each vector of `vecs` is applied DATA_AFTER_S after the idle edge and
-        captured by the active edge half a period later."""
+        the hold (SETTLE_S after the state's data, which come FINAL_AFTER_S after the last
+        clock edge) and its end. The clock starts at its idle level; each vector of `vecs`
+        is applied DATA_AFTER_S after the idle edge and captured by the active edge half a
+        period later."""
         r = self.reading
         clk, act = r.clock, (1 if r.edge == "rise" else 0)
         start = vecs[0] if vecs else final
@@ -189,8 +218,8 @@ class StoppedClock:
                 edges[clk].append((t_act + PERIOD_S / 2, RAMP_S, 1 - act))
                 last = t_act + PERIOD_S / 2 + RAMP_S / 2
             t = t_act + PERIOD_S / 2
-        data(last + DATA_AFTER_S, final)
-        hold = last + DATA_AFTER_S + RAMP_S + SETTLE_S
+        data(last + FINAL_AFTER_S, final)
+        hold = last + FINAL_AFTER_S + RAMP_S + SETTLE_S
         init = {clk: (1 - act) if vecs else level, **start}
         return edges, init, hold, hold + HOLD_S
 
@@ -256,7 +285,10 @@ class StoppedClock:
             [f"i(V_{p})*{self.vdd * levels[p]:.6g}" for p in self.pins_in if levels[p]] + \
             [f"i(VF_{c})*v(g_{c})" for c, _ in clamps]
         self.lines.append(f"let dp_{k} = -({' + '.join(terms)})")
-        self.lines.append(f'echo "{tag} $&dp_{k} $st_{k}" >> results.txt')
+        every = ["i(VVDD)", "i(VVSS)"] + [f"i(V_{p})" for p in self.pins_in] + \
+            [f"i(VF_{c})" for c, _ in clamps]
+        self.lines.append(f"let kb_{k} = {' + '.join(every)}")
+        self.lines.append(f'echo "{tag} $&dp_{k} $st_{k} $&kb_{k}" >> results.txt')
         self.lines.append("destroy all")
         out, self.lines = self.lines, saved
         return out
@@ -264,9 +296,16 @@ class StoppedClock:
     def stopped_levels(self, vals, what, want=None):
         """(dissipation W, supply power W, {output: 0/1}) of an add_stopped result; every
         output within SETTLED of a rail at both samples and the same at both, and equal to
-        `want` {output: 0/1} when given, else an error naming `what`."""
+        `want` {output: 0/1} when given, and the operating point's source currents
+        balanced (OP_BALANCE), else an error naming `what`."""
         r, v = self.reading, self.vdd
         no = len(r.outputs)
+        miss = abs(vals[2 + 2 * no]) * v
+        if miss > max(OP_BALANCE * abs(vals[0]), LEAKAGE_FLOOR_PW * 1e-12):
+            raise RuntimeError(
+                f"{self.cell.name} {self.corner.name} {what}: the operating point's source "
+                f"currents sum to {miss / v:.3g} A, times VDD {miss * 1e12:.3g} pW: more than "
+                f"{OP_BALANCE:g} of the dissipation {vals[0] * 1e12:.4g} pW")
         got = {}
         for n in range(2):
             for m, o in enumerate(r.outputs):

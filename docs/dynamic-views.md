@@ -236,7 +236,10 @@ ngspice, tt and ss):
   six active edges at 200 MHz (0.05 ns edges, 5 fF on the outputs) with the data at the
   state's vector, the clock left at the state's level for 2 us, then an operating point
   with every node of the cell set to the level the transient left it at; the power all
-  the sources deliver there is the devices' dissipation. Nothing is held against the
+  the sources deliver there is the devices' dissipation (the transient integrated by
+  Gear's method, so that a node a conducting device holds ends the hold at its level, not
+  ringing about it; each node source behind an ohm in the operating point, and its
+  sources' currents balanced to 1 % of the figure). Nothing is held against the
   cell: a node that holds charge drifts as the cell's own leakage moves it, and a stage
   it drives may conduct part way. Neither a DC operating point (it puts such a node where
   its leakages balance, mid-rail) nor one with those nodes held at their switch-level
@@ -327,9 +330,12 @@ readings fail) are written from the same state machine; nothing names the cell:
   over a constant vector. Leakage per reached state, clock level and data vector: the
   flip-flops' stopped-clock dissipation (above), the state reached by the prefix and the
   shortest vector sequence into it, through the state's own data vector at the last edge
-  where a reached state leads there with it; the Liberty condition's figure is the mean of
-  the states that share it. The netlist is the Magic-extracted cell when the build dir holds
-  it, else the schematic; the datasheet says which.
+  where a reached state leads there with it, else with the state's data set 2 ns after the
+  last clock edge, once the cell has settled (sooner, the change races the edge: tspc_div23
+  at tt with the clock high, P falling and MODIN rising, dissipates 134 pW with the data
+  moved 0.15 ns after the edge, 61.9 pW from 0.5 ns on); the Liberty condition's figure is
+  the mean of the states that share it. The netlist is the Magic-extracted cell when the
+  build dir holds it, else the schematic; the datasheet says which.
 
 The cell is in the library (cells/divider.cdl is listed), so `make liberty verilog lef
 datasheets` characterise it on its extracted netlist like every other cell.

@@ -5,13 +5,30 @@ A patch against a regenerated file (a Liberty) stops applying as soon as the num
 are regenerated, while the fault it plants (a table scaled) is still meant. Such a patch is
 re-based: each hunk whose removed and added lines differ only in their numbers, all by one
 factor, is applied where its lines stand in the current file (the lines' words equal, the
-numbers masked; the place nearest the line the hunk names), scaling the current numbers by that factor. Anything else must apply as
-written."""
+numbers masked; the place nearest the line the hunk names), scaling the current numbers by
+that factor. The digits of a JSON object's key ("01": in a datasheet) are words, not numbers.
+Anything else must apply as written."""
 import re
 import shutil
 import subprocess
 
 NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+KEY = re.compile(r'"[^"]*"\s*:')     # a JSON object's key is a word, digits and all ("01":)
+
+
+def _numbers(line):
+    """The NUMBER matches of a line that are not inside a JSON key."""
+    keys = [m.span() for m in KEY.finditer(line)]
+    return [m for m in NUMBER.finditer(line) if not any(a <= m.start() < b for a, b in keys)]
+
+
+def _sub_numbers(line, fn):
+    """`line` with each of its numbers (_numbers) replaced by fn(match)."""
+    out, at = [], 0
+    for m in _numbers(line):
+        out += [line[at:m.start()], fn(m)]
+        at = m.end()
+    return "".join(out) + line[at:]
 
 
 def patched_copy(patch, root, dest, include=None):
@@ -55,7 +72,7 @@ def file_hunks(text):
 
 
 def _masked(line):
-    return NUMBER.sub("#", line.strip())
+    return _sub_numbers(line.strip(), lambda m: "#")
 
 
 def scale_factor(hunk, where):
@@ -68,8 +85,8 @@ def scale_factor(hunk, where):
     for a, b in zip(old, new):
         if _masked(a) != _masked(b):
             raise ValueError(f"{where}: {a.strip()!r} -> {b.strip()!r} changes more than numbers")
-        for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)):
-            x, y = float(x), float(y)
+        for x, y in zip(_numbers(a), _numbers(b)):
+            x, y = float(x[0]), float(y[0])
             if x != 0:
                 factors.add(round(y / x, 3))
     if len(factors) != 1:
@@ -92,6 +109,6 @@ def rebased(current, hunks, name, rel):
         i = min(at, key=lambda j: abs(j + 1 - first))
         for k, _l in (x for x in hunk if x[0] != "+"):
             if k == "-":
-                lines[i] = NUMBER.sub(lambda m: f"{float(m[0]) * f:.6g}", lines[i])
+                lines[i] = _sub_numbers(lines[i], lambda m: f"{float(m[0]) * f:.6g}")
             i += 1
     return "\n".join(lines)

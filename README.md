@@ -131,7 +131,8 @@ CDL conventions: kit-style `.SUBCKT`, `*.PININFO A:I Y:O VDD:P VSS:G`, devices
   setup or hold under about 40 ps written twice too large is not caught.
 - **Leakage of the cells that keep state on dynamic nodes** (TSPC flip-flops and dividers) is
   the stopped cell's dissipation two microseconds after its clock stopped in that state
-  (tests/test_state_leakage.py holds it within sqrt(2) of an independent bench).
+  (tests/test_state_leakage.py holds every state of the four cells, at tt, ss and ff, within
+  sqrt(2) of an independent bench that reaches each state by stimuli of its own).
 
 ## Make targets
 

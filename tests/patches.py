@@ -6,13 +6,29 @@ are regenerated, while the fault it plants (a table scaled) is still meant. Such
 re-based: each hunk whose removed and added lines differ only in their numbers, all by one
 factor, is applied where its lines stand in the current file (the lines' words equal, the
 numbers masked; the place nearest the line the hunk names), scaling the current numbers that
-the hunk scales by that factor and keeping those it keeps. Anything else must apply as
-written."""
+the hunk scales by that factor and keeping those it keeps. The digits of a JSON object's key
+("01": in a datasheet) are words, not numbers. Anything else must apply as written."""
 import re
 import shutil
 import subprocess
 
 NUMBER = re.compile(r"-?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+KEY = re.compile(r'"[^"]*"\s*:')     # a JSON object's key is a word, digits and all ("01":)
+
+
+def _numbers(line):
+    """The NUMBER matches of a line that are not inside a JSON key."""
+    keys = [m.span() for m in KEY.finditer(line)]
+    return [m for m in NUMBER.finditer(line) if not any(a <= m.start() < b for a, b in keys)]
+
+
+def _sub_numbers(line, fn):
+    """`line` with each of its numbers (_numbers) replaced by fn(match)."""
+    out, at = [], 0
+    for m in _numbers(line):
+        out += [line[at:m.start()], fn(m)]
+        at = m.end()
+    return "".join(out) + line[at:]
 
 
 def patched_copy(patch, root, dest, include=None):
@@ -56,7 +72,7 @@ def file_hunks(text):
 
 
 def _masked(line):
-    return NUMBER.sub("#", line.strip())
+    return _sub_numbers(line.strip(), lambda m: "#")
 
 
 def scale_factors(hunk, where):
@@ -71,8 +87,8 @@ def scale_factors(hunk, where):
         if _masked(a) != _masked(b):
             raise ValueError(f"{where}: {a.strip()!r} -> {b.strip()!r} changes more than numbers")
         row = []
-        for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)):
-            x, y = float(x), float(y)
+        for x, y in zip(_numbers(a), _numbers(b)):
+            x, y = float(x[0]), float(y[0])
             row.append(1.0 if x == y or x == 0 else round(y / x, 3))
         factors |= {f for f in row if f != 1.0}
         per_line.append(row)
@@ -97,8 +113,7 @@ def rebased(current, hunks, name, rel):
         for k, _l in (x for x in hunk if x[0] != "+"):
             if k == "-":
                 row = iter(next(factors))
-                lines[i] = NUMBER.sub(lambda m: (lambda f: m[0] if f == 1.0 else
-                                                 f"{float(m[0]) * f:.6g}")(next(row)),
-                                      lines[i])
+                lines[i] = _sub_numbers(lines[i], lambda m: (lambda f: m[0] if f == 1.0 else
+                                                             f"{float(m[0]) * f:.6g}")(next(row)))
             i += 1
     return "\n".join(lines)

@@ -38,5 +38,5 @@ At tt with D toggling, tspc_dff takes 6.6 x the kit flop's energy per clock (sup
 
 ## Characterisation wall time
 
-Whole library (27 cells) at 3 corners (tt, ss, ff): 1137.6 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 728.7 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

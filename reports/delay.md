@@ -89,5 +89,5 @@ Clocked domino gates: D0-1 and D1-0 of the clock -> output arcs (evaluate and pr
 
 ## Characterisation wall time
 
-Whole library (27 cells) at 3 corners (tt, ss, ff): 1137.6 s on 4 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
+Whole library (27 cells) at 3 corners (tt, ss, ff): 728.7 s on 6 worker processes (one single-threaded ngspice each), as last run by `make liberty`.
 

@@ -1,5 +1,5 @@
 # Liberty views and characterisation reports (included by the Makefile; uses its venv
-# target and $(BIN)). `make liberty` characterises every cell of CELLS at tt and ss with
+# target and $(BIN)). `make liberty` characterises every cell of CELLS at tt, ss and ff with
 # ngspice (row cells, clocked domino gates and the FCR switch: docs/dynamic-views.md) and
 # writes lib/*.lib and lib/shtick_hv_datasheet.json; `make liberty-reports` also
 # regenerates reports/delay.md and reports/compare.md (never edited by hand).
@@ -25,8 +25,8 @@ liberty-reports: liberty
 compare-dff: liberty-build
 	PDK=ihp-sg13g2 $(BIN)/python -m shtick.characterise.reports --dff-section $(LIB_BUILD) $(CELLS) lib/ reports/
 
-# Every cell characterised afresh (the edge-triggered ones included, which CI holds by
-# re-simulation only: tests/test_characterise.py) and compared with the committed files.
+# Every cell characterised afresh (tspc_div23 included, which CI holds by re-simulation and
+# independent benches only: tests/test_characterise.py) and compared with the committed files.
 liberty-check: liberty-build
 	rm -rf build/liberty-check
 	PDK=ihp-sg13g2 $(BIN)/python -m shtick.views.liberty $(LIB_BUILD) $(CELLS) build/liberty-check/ --jobs $(JOBS)

@@ -1,10 +1,12 @@
 """Liberty views (shtick.characterise + shtick.views.liberty): OpenSTA reads them clean,
 liberty-parser finds every cell and arc with full tables, the committed files equal a fresh
-characterisation, one arc per cell re-simulated off-grid agrees with the tables within 10 %
+characterisation at every corner (every cell but tspc_div23, see FRESH_CELLS; the damaged
+parts of tests/fixtures/liberty_parts_damaged are caught by that comparison), one arc per cell re-simulated off-grid agrees with the tables within 10 %
 (and a damaged table is caught by the same check), and the DC figures of the tie, decap,
 tap and fill cells meet the stated specs."""
 import json
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,31 +20,33 @@ from shtick.characterise.checks import read_liberty, resim_check
 from shtick.netlist.cdl import parse_cdl
 from shtick.views.domino import classify
 from shtick.views.logic import Logic, arcs
+from patches import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT / "cells" / "library.list"
 LIB_DIR = ROOT / "lib"
 CELLS = parse_cdl(CDL)
 CORNERS = ("tt", "ss", "ff")
-# the fresh characterisation in CI: tt and ss (the ff corner and the sequential cells are rows
-# of unmet.toml until CI regenerates them); ff is held by re-simulation here and
-# compared in full by `make liberty-check`
-FRESH_CORNERS = ("tt", "ss")
+# the fresh characterisation in CI: every corner
+FRESH_CORNERS = CORNERS
 COMMITTED = {k: LIB_DIR / f"{C.CORNERS[k].library}.lib" for k in CORNERS}
 
 # Stated here and in lib/shtick_hv_datasheet.json (from shtick.characterise.specs).
 TIE_CURRENT_A = 10e-6      # sourced by tiehi, sunk by tielo
-TIE_MARGIN_V = 0.05        # output within this of its rail at that current, tt and ss
+TIE_MARGIN_V = 0.05        # output within this of its rail at that current, every corner
 DECAP_MIN_CAP_PF = 0.008
 DECAP_MAX_LEAKAGE_PW = 1000.0
-# The CI characterises afresh every cell whose benches fit its time (static, domino, switch,
-# ties, decap, tap, fill) and requires their committed Liberty groups and datasheet entries
-# to be identical. The edge-triggered cells (TSPC flip-flops, dividers: classify() 'flop' or
-# 'fsm') take most of a full characterisation (tspc_div23 alone ~15 min on one core), so in
-# CI their committed tables are held by re-simulation instead (test_tspc.py and
-# test_characterise_compare.py, test_div2_views.py, test_div23_views.py: off-grid arcs
-# within 10 %, claimed slew limits, CLK->Q); `make liberty-check` compares every cell.
-SEQUENTIAL = {c.name for c in CELLS if classify(c) in ("flop", "fsm")}
+# The CI characterises afresh every cell at every corner but the cells of several state
+# bits (classify() 'fsm': the 2/3 divider cell tspc_div23), and requires their committed
+# Liberty groups and datasheet entries to be identical. tspc_div23's benches (every state
+# and input vector of its state machine, each clock slew's check that it still divides)
+# take half of a whole characterisation, about 700 s of one core per corner, more than CI
+# has; its tables are held by re-simulation instead (test_div23_views.py: off-grid arcs
+# within 10 % and the claimed slew limit at every corner), its constraints and pulse widths
+# by the independent bench (test_sequential_constraints.py) and its leakage by the
+# stopped-clock bench (test_state_leakage.py); it is a row of the unmet list, and `make
+# liberty-check` compares every cell.
+SEQUENTIAL = {c.name for c in CELLS if classify(c) == "fsm"}
 FRESH_CELLS = [c.name for c in CELLS if c.name not in SEQUENTIAL]
 
 
@@ -53,9 +57,9 @@ def run(*args):
 
 @pytest.fixture(scope="session")
 def fresh(clean_library, tmp_path_factory):
-    """A fresh characterisation, on 2 worker processes, of the session's verified library
-    build (conftest.py): every cell but the edge-triggered ones (FRESH_CELLS), in a folder
-    of this session's own."""
+    """A fresh characterisation, on $JOBS worker processes, of the session's verified
+    library build (conftest.py): every cell but tspc_div23 (FRESH_CELLS) at every corner,
+    in a folder of this session's own."""
     OUT = tmp_path_factory.mktemp("characterise")
     cdl = OUT / "fresh.cdl"
     cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
@@ -143,21 +147,56 @@ def differing_cells(fresh_text, committed_text, cells):
     return [c for c in cells if c not in new or c not in old or new[c] != old[c]]
 
 
-def test_committed_equal_fresh(fresh):
-    assert len(FRESH_CELLS) >= 21 and not SEQUENTIAL & set(FRESH_CELLS)
+def stale(fresh_dir, lib_dir):
+    """The comparison of a Liberty folder with a fresh characterisation: [(file, cell)] of
+    every FRESH_CELLS group of every FRESH_CORNERS Liberty, and every entry of the datasheet
+    JSON, that differs (in order); ("shtick_hv_datasheet.json", "specs") when the stated
+    specs differ."""
+    out = []
     for k in FRESH_CORNERS:
         name = COMMITTED[k].name
-        new = (fresh["lib"] / name).read_text()
+        new = (Path(fresh_dir) / name).read_text()
         assert list(cell_groups(new)) == FRESH_CELLS
-        bad = differing_cells(new, COMMITTED[k].read_text(), FRESH_CELLS)
-        assert bad == [], \
-            f"{bad} in lib/{name} differ from a fresh characterisation: run `make liberty`"
+        out += [(name, c) for c in
+                differing_cells(new, (Path(lib_dir) / name).read_text(), FRESH_CELLS)]
     sheet = "shtick_hv_datasheet.json"
-    new = json.loads((fresh["lib"] / sheet).read_text())
-    old = json.loads((LIB_DIR / sheet).read_text())
-    assert new["specs"] == old["specs"]
+    new = json.loads((Path(fresh_dir) / sheet).read_text())
+    old = json.loads((Path(lib_dir) / sheet).read_text())
+    if new["specs"] != old["specs"]:
+        out.append((sheet, "specs"))
     for lib, cells in new["corners"].items():
-        assert cells == {c: old["corners"][lib][c] for c in cells}, lib
+        out += [(sheet, f"{lib}/{c}") for c in cells
+                if cells[c] != old["corners"].get(lib, {}).get(c)]
+    return out
+
+
+def test_committed_equal_fresh(fresh):
+    assert len(FRESH_CELLS) >= 25 and SEQUENTIAL == {"tspc_div23"}
+    bad = stale(fresh["lib"], LIB_DIR)
+    assert bad == [], f"{bad} in lib/ differ from a fresh characterisation: run `make liberty`"
+
+
+DAMAGED = ROOT / "tests" / "fixtures" / "liberty_parts_damaged"
+
+
+@pytest.mark.parametrize("patch, caught", [
+    ("dff-setup-other-points-halved.patch",
+     [("shtick_hv_tt_3p30V_25C.lib", "tspc_dff")]),
+    ("ff-pin-cap-doubled.patch",
+     [("shtick_hv_ff_3p60V_m40C.lib", "n_carry"),
+      ("shtick_hv_datasheet.json", "shtick_hv_ff_3p60V_m40C/n_carry")]),
+], ids=["dff-setup-other-points", "ff-pin-cap"])
+@pytest.mark.damage(47, "a flip-flop's setup tables (tspc_dff tt, all but the first point "
+                    "halved) or an ff pin capacitance (n_carry A doubled), the datasheet "
+                    "changed to agree (tests/fixtures/liberty_parts_damaged)",
+                    "committed-vs-fresh Liberty comparison at every corner")
+def test_damaged_parts_are_caught(patch, caught, fresh, tmp_path):
+    """The case's patch applied to a copy of lib/ (re-based onto the numbers as they are):
+    the comparison test_committed_equal_fresh makes finds that cell, and it alone."""
+    shutil.copytree(LIB_DIR, tmp_path / "lib")
+    copy = patched_copy(DAMAGED / patch, ROOT, tmp_path, include="lib/*")
+    assert stale(fresh["lib"], LIB_DIR) == []
+    assert stale(fresh["lib"], copy / "lib") == caught
 
 
 def _one_number_doubled(text, cell):

@@ -348,7 +348,7 @@ def test_opensta_times_a_chain_with_clkout_as_a_generated_clock(corner, tmp_path
 
 # -- against fresh simulation -------------------------------------------------------------
 @pytest.mark.kit
-@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("corner", LIMIT_CORNERS)
 def test_resimulated_arcs_within_10_percent(corner):
     rows = F.resim_check(LIBS[corner], CELL, C.CORNERS[corner], build_dir())
     assert {r[0] for r in rows} == set(M.outputs)

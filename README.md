@@ -116,6 +116,14 @@ with the LEF's geometry against the GDS (`shtick/views/lef_check.py`).
 
 ## What the Liberty holds, and where it stops
 
+- **CI characterises the library afresh at tt, ss and ff** and requires every cell's Liberty
+  group and datasheet entry to equal the committed one, every cell but the 2/3 divider cell
+  tspc_div23, whose benches alone take about 700 s of one core per corner; its tables are
+  re-simulated off-grid at every corner instead, and the benches below hold its constraints
+  and leakage (tests/test_characterise.py; a row of the unmet list).
+- **The flip-flops' CLK -> Q tables hold at their corners.** A bench of the test's own holds
+  the sharpest and slowest clock edge at the lightest and heaviest load, both output edges
+  (delay, transition, energy), at every corner (tests/test_clock_to_q.py).
 - **Delays are worst cases.** Each domino table is the largest over the vectors that
   exercise its arc (every firing vector for the clock arcs, every sensitising side vector for
   a data arc); the off-grid re-simulation in CI picks its vectors itself
@@ -145,7 +153,7 @@ with the LEF's geometry against the GDS (`shtick/views/lef_check.py`).
 | `make test` | the whole test suite (pytest), as CI runs it |
 | `make reports` | rebuilds the library, characterises it, regenerates `reports/*.md` and the committed views (`lib/*.lef`, `lib/*.lib`, `lib/*.v`, `docs/datasheet/`) |
 | `make lef verilog liberty datasheets` | one view each |
-| `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this at tt and ss for all but the edge-triggered cells; the ff tables and the edge-triggered cells are rows of the unmet list, saying what CI re-simulates of them) |
+| `make liberty-check` | characterises every cell afresh and compares with the committed Liberty and datasheet JSON (CI does this at tt, ss and ff for every cell but tspc_div23, whose benches alone take about 700 s of one core per corner: a row of the unmet list, saying how CI holds it instead) |
 | `make compare-dff` | `reports/compare.md`'s D flip-flop section alone, from the committed Liberty and fresh ngspice runs on the built flops (cycle energy, CLK->Q, the independent bench's setup: `shtick/characterise/sequential_check.py`, which CI runs on every clocked cell at tt, ss and ff) |
 | `make extract magic-lvs` | Magic extraction (parasitics) and netgen LVS, a second opinion |
 | `make kit-copy` | every cell against every kit standard cell, under all 8 orientations and within the template's snap tolerance (no copy) |

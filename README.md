@@ -139,7 +139,12 @@ with the LEF's geometry against the GDS (`shtick/views/lef_check.py`).
   clocked cell at tt, ss and ff, at the tables' first point; tests/test_sequential_constraints.py).
   A table below the bench (optimistic) is refused from a few ps off; a table above it
   (pessimistic) is allowed up to 32 ps more, the characteriser's final bisection bracket, so a
-  setup or hold under about 40 ps written twice too large is not caught.
+  setup or hold under about 40 ps written twice too large is not caught. The tables' other
+  points, and the datasheet pages' setup and hold (the tables' last point), are held only by
+  the comparison with a fresh characterisation (every cell but tspc_div23): the same bench
+  run at those points disagrees with the characteriser at ss by 40 to 70 ps in five entries,
+  depending on how long after a slow clock edge the outputs are judged (a row of the unmet
+  list, independent-bench-every-point).
 - **Leakage of the cells that keep state on dynamic nodes** (TSPC flip-flops and dividers) is
   the stopped cell's dissipation two microseconds after its clock stopped in that state
   (tests/test_state_leakage.py holds every state of the four cells, at tt, ss and ff, within

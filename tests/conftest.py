@@ -94,13 +94,34 @@ def library(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def clean_library(library):
-    """The library build, required clean (every cell DRC 0, LVS match, deck clean)."""
+def clean_library(library, tmp_path_factory, request):
+    """The library build, required clean (every cell DRC 0, LVS match, deck clean). Once it
+    is, the long simulations that read nothing else start beside the tests
+    (tests/background.py)."""
     bad = {n: (r["drc_errors"], r["lvs_match"], r.get("deck_errors"))
            for n, r in library["report"]["cells"].items()
            if r["drc_errors"] or not r["lvs_match"] or r.get("deck_errors")}
     assert not bad, f"library cells not clean: {bad}"
+    import background
+    from shtick import cores
+    request.addfinalizer(background.stop_all)
+    background.start_wanted(library["dir"], tmp_path_factory.mktemp("background"),
+                            cores.jobs())
     return library["dir"]
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The test modules that read a background job (tests/background.py) run last, each in
+    its own order, so that the job has the session to run beside the other tests."""
+    import background
+    late_modules = []
+    for item in items:
+        used = set(getattr(item, "fixturenames", ())) & set(background.READERS)
+        background.WANTED |= {background.READERS[f] for f in used}
+        if used and item.module not in late_modules:
+            late_modules.append(item.module)
+    items[:] = [i for i in items if i.module not in late_modules] + \
+        [i for m in late_modules for i in items if i.module is m]
 
 
 # -- the one corpus build of a test session -------------------------------------------------
@@ -127,17 +148,14 @@ def damaged_copies(tmp_path_factory, clean_library):
 
 
 # -- the independent bench of the sequential entries -----------------------------------------
-SEQUENTIAL_CORNERS = ("tt", "ss", "ff")
-
-
 @pytest.fixture(scope="session")
-def sequential_figures(clean_library):
+def sequential_figures(clean_library, tmp_path_factory):
     """The independent bench's figure (shtick.characterise.sequential_check) of every setup,
     hold and pulse-width entry of every clocked cell of the library, at every corner, on the
     session's verified build: {(cell, corner): {entry key: (s, resolution s)}}. One ngspice
-    process per cell and corner, $JOBS at a time."""
+    process per cell and corner, $JOBS at a time, beside the tests (tests/background.py)."""
+    import background
     from shtick import cores
-    from shtick.characterise import sequential_check as S
-    from shtick.netlist.cdl import parse_cdl
-    return S.measure_all(parse_cdl(LIBRARY_LIST), SEQUENTIAL_CORNERS, clean_library,
-                         jobs=cores.jobs())
+    background.start("sequential", clean_library, tmp_path_factory.mktemp("sequential"),
+                     cores.jobs())
+    return background.read_sequential(background.result("sequential"))

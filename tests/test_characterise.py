@@ -8,7 +8,6 @@ import json
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -50,25 +49,17 @@ SEQUENTIAL = {c.name for c in CELLS if classify(c) == "fsm"}
 FRESH_CELLS = [c.name for c in CELLS if c.name not in SEQUENTIAL]
 
 
-def run(*args):
-    return subprocess.run([sys.executable, "-m", *args], cwd=ROOT, capture_output=True,
-                          text=True)
-
-
 @pytest.fixture(scope="session")
 def fresh(clean_library, tmp_path_factory):
     """A fresh characterisation, on $JOBS worker processes, of the session's verified
     library build (conftest.py): every cell but tspc_div23 (FRESH_CELLS) at every corner,
-    in a folder of this session's own."""
-    OUT = tmp_path_factory.mktemp("characterise")
-    cdl = OUT / "fresh.cdl"
-    cdl.write_text("\n".join(c.text for c in CELLS if c.name in FRESH_CELLS) + "\n")
-    p = run("shtick.views.liberty", str(clean_library), str(cdl), str(OUT / "lib"),
-            "--jobs", str(cores.jobs()), "--corners", ",".join(FRESH_CORNERS))
-    assert p.returncode == 0, p.stdout + p.stderr
+    in a folder of this session's own, run beside the other tests (tests/background.py)."""
+    import background
+    background.start("fresh", clean_library, tmp_path_factory.mktemp("characterise"),
+                     cores.jobs())
+    lib = background.result("fresh")
     record = json.loads((clean_library / "characterise.json").read_text())
-    return {"record": record, "lib": OUT / "lib",
-            "build": clean_library}
+    return {"record": record, "lib": lib, "build": clean_library}
 
 
 @pytest.fixture(scope="session")

@@ -23,7 +23,10 @@ run_lvs.py.
 
 **One setting for cores:** `JOBS` (default 2, what CI runs) sets every parallel width: cells
 planned and drawn at once, the kit DRC's `--mp`, LVS, Magic and ngspice pools, the tests' own
-pools. On a larger machine: `make test JOBS=8`. Every ngspice run is single-threaded
+pools. On a larger machine: `make test JOBS=8`. The session's two long simulations that read
+nothing but the verified library build (the fresh characterisation and the independent
+sequential bench) run beside the tests at the lowest CPU priority (`tests/background.py`),
+on cores the tests leave idle; the tests that read them run last. Every ngspice run is single-threaded
 (`set num_threads=1`), so results do not depend on the width.
 
 **The kit by name:** the Makefile exports `PDK=ihp-sg13g2`. Outside make, set it yourself

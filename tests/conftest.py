@@ -110,9 +110,11 @@ def clean_library(library, tmp_path_factory, request):
     return library["dir"]
 
 
+@pytest.hookimpl(trylast=True)
 def pytest_collection_modifyitems(session, config, items):
     """The test modules that read a background job (tests/background.py) run last, each in
-    its own order, so that the job has the session to run beside the other tests."""
+    its own order, so that the job has the session to run beside the other tests. After
+    every other selection (-k, -m): only the jobs a selected test reads start."""
     import background
     late_modules = []
     for item in items:

@@ -160,7 +160,7 @@ tests = ["tests/test_characterise.py::test_opensta_reads_clean", "tests/test_dem
 
 [[item]]
 item = "The committed LEF and Liberty equal the regenerated ones"
-tests = ["tests/test_views_lef_verilog.py::test_committed_lef_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_characterise.py::test_resimulation_within_10_percent", "tests/test_sequential_constraints.py::test_committed_liberty_agrees_with_the_bench", "tests/test_kit_copy.py::test_our_cells_copy_no_kit_cell"]
+tests = ["tests/test_views_lef_verilog.py::test_committed_lef_is_fresh", "tests/test_characterise.py::test_committed_equal_fresh", "tests/test_characterise.py::test_resimulation_within_10_percent", "tests/test_sequential_constraints.py::test_committed_liberty_agrees_with_the_bench", "tests/test_clock_to_q.py::test_table_corners", "tests/test_state_leakage.py::test_liberty_leakage_is_the_stopped_cells_dissipation", "tests/test_kit_copy.py::test_our_cells_copy_no_kit_cell"]
 rows = ["ci-liberty-div23", "independent-bench", "independent-bench-every-point"]
 
 [[item]]

@@ -177,7 +177,10 @@ its rail; a domino gate's by the meanings above. A table may lie below the bench
 by 4 ps + 2 x its resolution + 10 % (an optimistic table is a fault: a halved setup of
 16 ps fails), and above it by 32 ps more (the characterisation's final bracket, below and
 above). `reports/compare.md`'s flip-flop setup figures are this bench's, beside the
-tables'.
+tables'. The tables' other points (the datasheet pages show the last) are held by the
+comparison with a fresh characterisation (every cell but tspc_div23, tt, ss and ff), not by
+this bench: run at every point it disagrees with the characteriser at slow clock edges by
+40-70 ps in five ss entries (the unmet list's independent-bench-every-point).
 
 ## Verilog
 

@@ -11,7 +11,7 @@ report with the kit's DRC and LVS verdicts.
     make test   # runs every test (the kit's DRC and LVS included)
 
 `.ci/run` runs `make test` with an empty HOME and then prints the unmet list (`make unmet`),
-pass or fail. `make test` takes about 50 minutes on 2 cores (reports/ci.md, `make ci-report`:
+pass or fail. `make test` takes about 48 minutes on 2 cores (reports/ci.md, `make ci-report`:
 the wall time of each test file), within the specification's 60. It first installs, from
 Debian's packages, what the machine lacks of make, git, python3-venv, klayout, ngspice,
 iverilog and netgen, and stops with a message naming any tool

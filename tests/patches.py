@@ -113,7 +113,10 @@ def rebased(current, hunks, name, rel):
         for k, _l in (x for x in hunk if x[0] != "+"):
             if k == "-":
                 row = iter(next(factors))
-                lines[i] = _sub_numbers(lines[i], lambda m: (lambda f: m[0] if f == 1.0 else
-                                                             f"{float(m[0]) * f:.6g}")(next(row)))
+
+                def scaled(m, row=row):
+                    f = next(row)
+                    return m[0] if f == 1.0 else f"{float(m[0]) * f:.6g}"
+                lines[i] = _sub_numbers(lines[i], scaled)
             i += 1
     return "\n".join(lines)

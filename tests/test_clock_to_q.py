@@ -103,20 +103,40 @@ TABLES = {1: {"delay": "cell_rise", "transition": "rise_transition", "energy": "
           0: {"delay": "cell_fall", "transition": "fall_transition", "energy": "fall_power"}}
 
 
-def liberty_entry(lib, cell, q_new, figure, slew_ns, load_pf):
-    """The entry of `cell`'s CLK -> Q table (`figure` of Q's edge to `q_new`) at the grid
-    point (slew_ns, load_pf) of a parsed Liberty."""
+def table_at(lib, cell, q_new, figure, slew_ns, load_pf):
+    """(the table group of `cell`'s CLK -> Q `figure` of Q's edge to `q_new` in a parsed
+    Liberty, the row and column of its grid point (slew_ns, load_pf), its values)."""
     pin = lib.get_group("cell", cell).get_group("pin", "Q")
     kind = "internal_power" if figure == "energy" else "timing"
     group = next(g for g in pin.get_groups(kind) if str(g["related_pin"]).strip('"') == "CLK")
-    i1, i2, vals = table_arrays(lib, group.get_group(TABLES[q_new][figure]))
-    return vals[[round(x, 6) for x in i1].index(round(slew_ns, 6))][
-        [round(x, 6) for x in i2].index(round(load_pf, 6))]
+    table = group.get_group(TABLES[q_new][figure])
+    i1, i2, vals = table_arrays(lib, table)
+    return (table, [round(x, 6) for x in i1].index(round(slew_ns, 6)),
+            [round(x, 6) for x in i2].index(round(load_pf, 6)), vals)
+
+
+def liberty_entry(lib, cell, q_new, figure, slew_ns, load_pf):
+    """The entry of `cell`'s CLK -> Q table (`figure` of Q's edge to `q_new`) at the grid
+    point (slew_ns, load_pf) of a parsed Liberty."""
+    _table, a, b, vals = table_at(lib, cell, q_new, figure, slew_ns, load_pf)
+    return vals[a][b]
 
 
 def agrees(liberty, simulated, figure):
     """The gate (module docstring)."""
     return abs(liberty - simulated) <= max(RESIM_TOL * abs(simulated), FLOOR[figure])
+
+
+def disagreeing(lib, point, sim):
+    """{figure: (Liberty, bench)} of the figures of `point` (cell, corner, slew, load,
+    q_new) whose entry in the parsed Liberty `lib` the gate refuses against `sim`."""
+    cell, _corner, slew, load, q = point
+    out = {}
+    for figure, value in sim.items():
+        entry = liberty_entry(lib, cell, q, figure, slew, load)
+        if not agrees(entry, value, figure):
+            out[figure] = (entry, value)
+    return out
 
 
 # -- the points -----------------------------------------------------------------------------
@@ -182,13 +202,7 @@ def test_case_point(point, simulated, libs):
 
 @pytest.mark.parametrize("point", GRID, ids=lambda p: "-".join(map(str, p)))
 def test_table_corners(point, simulated, libs):
-    cell, corner, slew, load, q = point
-    sim = simulated[point]
-    bad = {}
-    for figure, value in sim.items():
-        lib = liberty_entry(libs[corner], cell, q, figure, slew, load)
-        if not agrees(lib, value, figure):
-            bad[figure] = (lib, value)
+    bad = disagreeing(libs[point[1]], point, simulated[point])
     assert not bad, f"{point}: (Liberty, bench) {bad}"
 
 
@@ -217,13 +231,7 @@ def scaled_entry(lib_path, cell, q_new, figure, slew_ns, load_pf, factor, out):
     """A copy of the Liberty with one entry of `cell`'s CLK -> Q table scaled by `factor`
     (every other entry as it is); returns the parsed copy."""
     lib = read_liberty(lib_path)
-    pin = lib.get_group("cell", cell).get_group("pin", "Q")
-    kind = "internal_power" if figure == "energy" else "timing"
-    group = next(g for g in pin.get_groups(kind) if str(g["related_pin"]).strip('"') == "CLK")
-    table = group.get_group(TABLES[q_new][figure])
-    i1, i2, vals = table_arrays(lib, table)
-    a = [round(x, 6) for x in i1].index(round(slew_ns, 6))
-    b = [round(x, 6) for x in i2].index(round(load_pf, 6))
+    table, a, b, _vals = table_at(lib, cell, q_new, figure, slew_ns, load_pf)
     arr = table.get_array("values")
     arr[a][b] *= factor
     table.set_array("values", arr)
@@ -241,10 +249,6 @@ def test_one_damaged_entry_is_the_one_caught(factor, simulated, libs, tmp_path):
     point = ("tspc_dffr", "ss", S[-1], L[-1], 1)
     bad = scaled_entry(LIBS["ss"], "tspc_dffr", 1, "delay", S[-1], L[-1], factor,
                        tmp_path / "bad.lib")
-    caught = set()
-    for p in GRID:
-        lib = bad if p[1] == "ss" else libs[p[1]]
-        for figure, value in simulated[p].items():
-            if not agrees(liberty_entry(lib, p[0], p[4], figure, p[2], p[3]), value, figure):
-                caught.add((p, figure))
+    caught = {(p, figure) for p in GRID
+              for figure in disagreeing(bad if p[1] == "ss" else libs[p[1]], p, simulated[p])}
     assert caught == {(point, "delay")}
